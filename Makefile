@@ -1,0 +1,83 @@
+# octim_sc18: one entry point. `make` builds every view; `make check` runs every test.
+# Everything generated goes to build/. Safe with -j: every target writes only its own files.
+SHELL   := /bin/sh
+B       := build
+R       := $(B)/res
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+ENV     := OCTIM_ROOT=$(CURDIR)
+
+PCELL_SRC  := pcells/pcells.tcl pcells/rules.tcl checks/lib/magic_util.tcl
+PCELL_CASES := $(basename $(notdir $(wildcard tests/cases/pcells/[0-9]*.tcl)))
+PCELL_BAD  := $(wildcard tests/cases/pcells_bad/*.tcl)
+SYMBOLS    := $(wildcard pcells/symbols/*.sym)
+
+.PHONY: all check check-pcells tools template pcells clean
+.DELETE_ON_ERROR:
+
+all: template pcells
+
+tools: $(B)/tools.ok
+$(B)/tools.ok: checks/tools.sh
+	@mkdir -p $(B)
+	@./checks/tools.sh
+	@touch $@
+
+# ---- template ------------------------------------------------------------------------
+template: template/octim_sc18_site.lef
+template/octim_sc18_site.lef: template/template.tcl
+	tclsh template/template.tcl $@
+
+# ---- PCell sweep -----------------------------------------------------------------------
+pcells: $(foreach c,$(PCELL_CASES),$(B)/pcells/$(c)/done)
+
+# draw one case: layout, Magic full DRC count, LVS extraction, GDS (a failed draw leaves no GDS)
+$(B)/pcells/%/done: tests/cases/pcells/%.tcl checks/pcells/draw_case.tcl $(PCELL_SRC) | $(B)/tools.ok
+	@rm -rf $(@D); mkdir -p $(@D)
+	@echo "pcell  $*"
+	@$(ENV) OCTIM_CASE=$< OCTIM_OUT=$(@D) $(MAGIC) checks/pcells/draw_case.tcl > $(@D)/magic.log 2>&1 || true
+	@touch $@
+
+$(R)/pcells/%.magic_drc.res: $(B)/pcells/%/done checks/drc/magic_res.sh
+	@mkdir -p $(@D)
+	@./checks/drc/magic_res.sh $(B)/pcells/$*/drc_magic.txt pcell/$* > $@
+
+$(R)/pcells/%.klayout_drc.res: $(B)/pcells/%/done checks/drc/klayout.sh
+	@mkdir -p $(@D)
+	@./checks/drc/klayout.sh $(B)/pcells/$*/case_$*.gds case_$* $(B)/pcells/$* pcell/$* > $@
+
+$(R)/pcells/%.lvs.res: $(B)/pcells/%/done checks/lvs/lvs.sh checks/lvs/mksch.tcl $(SYMBOLS)
+	@mkdir -p $(@D) $(B)/pcells/$*/lvs
+	@tclsh checks/lvs/mksch.tcl tests/cases/pcells/$*.tcl $(B)/pcells/$*/lvs/case_$*.sch
+	@./checks/lvs/lvs.sh $(B)/pcells/$*/case_$*.spice $(B)/pcells/$*/lvs/case_$*.sch case_$* $(B)/pcells/$*/lvs \
+	  | sed 's#^\(PASS\|FAIL\) lvs case_$*#\1 lvs pcell/$*#' > $@
+
+$(R)/pcells/bad_params.res: checks/pcells/bad_params.tcl $(PCELL_SRC) $(PCELL_BAD) | $(B)/tools.ok
+	@mkdir -p $(@D)
+	@$(ENV) OCTIM_OUT=$(@D) $(MAGIC) checks/pcells/bad_params.tcl > $(B)/bad_params.log 2>&1 || \
+	  echo "FAIL pcell_badparam runner: magic failed, see $(B)/bad_params.log" > $@
+
+$(R)/rules_vs_kit.res: checks/rules_vs_kit.tcl pcells/rules.tcl
+	@mkdir -p $(@D)
+	@tclsh checks/rules_vs_kit.tcl > $@
+
+$(R)/template.res: checks/template_check.tcl template/template.tcl template/octim_sc18_site.lef
+	@mkdir -p $(@D)
+	@tclsh checks/template_check.tcl > $@
+
+PCELL_RES := $(foreach c,$(PCELL_CASES),$(R)/pcells/$(c).magic_drc.res $(R)/pcells/$(c).klayout_drc.res $(R)/pcells/$(c).lvs.res) \
+             $(R)/pcells/bad_params.res
+
+include checks/mutants/harness.mk
+
+reports/pcells.md: $(PCELL_RES) checks/pcells/report.tcl
+	@tclsh checks/pcells/report.tcl $(PCELL_CASES) > $@
+
+check-pcells: $(PCELL_RES) $(HARNESS_RES) reports/pcells.md
+
+# ---- everything ---------------------------------------------------------------------------
+check: $(R)/rules_vs_kit.res $(R)/template.res check-pcells
+	@./checks/summary.sh $(R)
+
+clean:
+	rm -rf $(B)

@@ -1,0 +1,4 @@
+# PCell sweep case: nfet_01v8_lvt_nf4_w0.42_l0.5
+dict create devices {
+  {name M1 flavour nfet_01v8_lvt W 0.42 L 0.5 nf 4 gate top nets {D d G g S s B b}}
+}

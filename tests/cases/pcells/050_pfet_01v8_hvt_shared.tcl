@@ -1,0 +1,5 @@
+# PCell sweep case: pfet_01v8_hvt_shared
+dict create devices {
+  {name M1 flavour pfet_01v8_hvt W 1 L 0.15 nf 1 gate top share right nets {D x G g1 S s B b}}
+  {name M2 flavour pfet_01v8_hvt W 1 L 0.15 nf 1 gate bottom share left nets {D d G g2 S x B b}}
+}
