@@ -12,10 +12,14 @@ PCELL_CASES := $(basename $(notdir $(wildcard tests/cases/pcells/[0-9]*.tcl)))
 PCELL_BAD  := $(wildcard tests/cases/pcells_bad/*.tcl)
 SYMBOLS    := $(wildcard pcells/symbols/*.sym)
 
-.PHONY: all check check-pcells tools template pcells clean
-.DELETE_ON_ERROR:
+CELLS      := $(notdir $(wildcard cells/octim_sc18__*))
+CELL_SRC   := $(PCELL_SRC) pcells/stdcell.tcl template/template.tcl checks/cells/build_cell.tcl cells/octim_sc18__tap_1/octim_sc18__tap_1.tcl
 
-all: template pcells
+.PHONY: all check check-pcells check-cells tools template pcells cells clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: template pcells cells
 
 tools: $(B)/tools.ok
 $(B)/tools.ok: checks/tools.sh
@@ -75,8 +79,37 @@ reports/pcells.md: $(PCELL_RES) checks/pcells/report.tcl
 
 check-pcells: $(PCELL_RES) $(HARNESS_RES) reports/pcells.md
 
+# ---- row and mux cells ---------------------------------------------------------------------
+cells: $(foreach c,$(CELLS),$(B)/cells/$(c)/done)
+
+# build one cell: layout, GDS, LVS and C-extracted netlists, full DRC between two tap cells
+$(B)/cells/%/done: cells/$$*/$$*.tcl cells/$$*/$$*.sch $(CELL_SRC) | $(B)/tools.ok
+	@rm -rf $(@D); mkdir -p $(@D)
+	@echo "cell   $*"
+	@$(ENV) OCTIM_CELL=$* OCTIM_OUT=$(@D) $(MAGIC) checks/cells/build_cell.tcl > $(@D)/magic.log 2>&1 || true
+	@touch $@
+
+$(R)/cells/%.magic_drc.res: $(B)/cells/%/done checks/drc/magic_res.sh
+	@mkdir -p $(@D)
+	@./checks/drc/magic_res.sh $(B)/cells/$*/drc_magic.txt cell/$* > $@
+
+$(R)/cells/%.klayout_drc.res: $(B)/cells/%/done checks/drc/klayout.sh
+	@mkdir -p $(@D)
+	@./checks/drc/klayout.sh $(B)/cells/$*/$*_tt.gds $*_tt $(B)/cells/$* cell/$* > $@
+
+$(R)/cells/%.lvs.res: $(B)/cells/%/done checks/lvs/lvs.sh checks/lvs/nodevices.tcl cells/$$*/spec.tcl cells/$$*/$$*.sch $(SYMBOLS)
+	@mkdir -p $(@D)
+	@if grep -q "test nodevices" cells/$*/spec.tcl; then \
+	  tclsh checks/lvs/nodevices.tcl $(B)/cells/$*/$*.spice cells/$*/$*.sch $* cell/$*; \
+	else ./checks/lvs/lvs.sh $(B)/cells/$*/$*.spice cells/$*/$*.sch $* $(B)/cells/$*/lvs \
+	  | sed 's#^\(PASS\|FAIL\) lvs $*#\1 lvs cell/$*#'; fi > $@
+
+CELL_RES := $(foreach c,$(CELLS),$(R)/cells/$(c).magic_drc.res $(R)/cells/$(c).klayout_drc.res $(R)/cells/$(c).lvs.res)
+
+check-cells: $(CELL_RES)
+
 # ---- everything ---------------------------------------------------------------------------
-check: $(R)/rules_vs_kit.res $(R)/template.res check-pcells
+check: $(R)/rules_vs_kit.res $(R)/template.res check-pcells check-cells
 	@./checks/summary.sh $(R)
 
 clean:

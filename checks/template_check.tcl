@@ -31,7 +31,7 @@ foreach r {LU.2 LU.3} {
 }
 res $ok lu_distance "template [dict get $t lu_dist], Magic tech $d"
 set gap [expr {[dict get $t tap_pitch] - [dict get $t tap_sites] * [dict get $t site_w]}]
-res [expr {$gap / 2.0 < [dict get $t lu_dist] && [dict get $t tap_pitch_sites] * [dict get $t site_w] == [dict get $t tap_pitch]}] \
+res [expr {$gap / 2.0 < [dict get $t lu_dist] && abs([dict get $t tap_pitch_sites] * [dict get $t site_w] - [dict get $t tap_pitch]) < 1e-6}] \
     tap_pitch "pitch [dict get $t tap_pitch], half gap [expr {$gap/2.0}]"
 set nw [dict get $t nwell_y0]
 lassign [dict get $t nmos_zone] n0 n1; lassign [dict get $t pmos_zone] p0 p1

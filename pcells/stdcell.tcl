@@ -45,8 +45,9 @@ proc octim::sc::rail_mcons {ctx which x0 x1} {
     }
 }
 
-# finish a cell: rail mcons over the whole width, power/ground port labels, the cell boundary
-proc octim::sc::finish {ctx} {
+# finish a cell: rail mcons over the whole width, power/ground port labels (VPB/VNB unless the
+# cell ties the wells itself), the cell boundary
+proc octim::sc::finish {ctx {wells 1}} {
     set w [dict get $ctx w]; set h [dict get $ctx h]
     set m [expr {[r mcon_space] / 2}]
     rail_mcons $ctx VGND $m [expr {$w - $m}]
@@ -56,11 +57,14 @@ proc octim::sc::finish {ctx} {
     port use ground; port class bidirectional
     octim::pc::pin VPWR metal1 0 [expr {$h - $rw}] $w [expr {$h + $rw}]
     port use power; port class bidirectional
-    octim::pc::pin VPB nwell 0 [t nwell_y0] $w [t nwell_y1]
-    port use power; port class bidirectional
-    octim::pc::pin VNB pwell 0 0 $w [t nwell_y0]
-    port use ground; port class bidirectional
-    property FIXED_BBOX [format "0 0 %d %d" [expr {$w / 5}] [expr {$h / 5}]]
+    if {$wells} {
+        octim::pc::pin VPB nwell 0 [t nwell_y0] $w [t nwell_y1]
+        port use power; port class bidirectional
+        octim::pc::pin VNB pwell 0 0 $w [t nwell_y0]
+        port use ground; port class bidirectional
+    }
+    # FIXED_BBOX is read in lambda (0.01 um here, magscale 1 2)
+    property FIXED_BBOX [format "0 0 %d %d" [expr {$w / 10}] [expr {$h / 10}]]
     box values 0um 0um [format %.3fum [expr {$w / 1000.0}]] [format %.3fum [expr {$h / 1000.0}]]
 }
 
@@ -153,13 +157,30 @@ proc octim::sc::rail_taps {ctx xc} {
     }
 }
 
-# clock-tree sizing rule (see cells/README.md): drive k has k unit inverters (unit Wn, Wp);
-# above drive 1 the fingers are two units wide. Returns dict nf wn wp (um per finger).
-proc octim::sc::clk_size {k} {
-    variable T
-    lassign [dict get $T clk_unit] un up
-    if {$k == 1} { return [dict create nf 1 wn $un wp $up] }
-    return [dict create nf [expr {$k / 2}] wn [expr {2 * $un}] wp [expr {2 * $up}]]
+# the transistors of a cell's xschem schematic: dict name -> {flavour W L nf} (W per finger, um).
+# The schematic is the truth; layouts take their sizes from here.
+proc octim::sc::sch_devices {sch} {
+    set f [open $sch]; set text [read $f]; close $f
+    set devs {}
+    foreach {- sym props} [regexp -all -inline -line {^C \{[^\}]*symbols/([a-z0-9_]+)\.sym\} [-0-9. ]+\{([^\}]*)\}} $text] {
+        set d [dict create flavour $sym]
+        foreach kv $props {
+            lassign [split $kv =] k v
+            if {$k in {name W L nf}} { dict set d $k $v }
+        }
+        dict set devs [dict get $d name] $d
+    }
+    return $devs
+}
+
+# stage dict (L nf wn wp fn fp) from the schematic devices named n and p
+proc octim::sc::stage_of {devs n p} {
+    set dn [dict get $devs $n]; set dp [dict get $devs $p]
+    if {[dict get $dn nf] != [dict get $dp nf] || [dict get $dn L] != [dict get $dp L]} {
+        octim::pc::bad $n/$p "[dict get $dn nf]/[dict get $dp nf]" stage "needs equal nf and L on common gates"
+    }
+    return [dict create L [dict get $dn L] nf [dict get $dn nf] wn [dict get $dn W] wp [dict get $dp W] \
+                fn [dict get $dn flavour] fp [dict get $dp flavour]]
 }
 
 # number of sites a right edge (nm) needs
@@ -167,12 +188,11 @@ proc octim::sc::sites_for {xr} {
     return [expr {int(ceil($xr / double([t site_w])))}]
 }
 
-# a clock inverter of drive k: pins A (li1 gate bar), Y (nfet drain li1 strap)
-proc octim::sc::clkinv {name k} {
-    set sz [clk_size $k]
-    set s [dict merge $sz [dict create x0 [first_col] L 0.15]]
-    # the cell width comes from the stage drawn once in a scratch cell
-    set ctx [begin $name [sites_for [stage_right [expr {[first_col] + [dict get $sz nf] * [octim::pc::col_pitch 0.15]}]]]]
+# a clock inverter (MN1/MP1 of its schematic): pins A (li1 gate bar), Y (nfet drain li1 strap)
+proc octim::sc::clkinv {name devs} {
+    set s [dict merge [stage_of $devs MN1 MP1] [dict create x0 [first_col]]]
+    set xl [expr {[first_col] + [dict get $s nf] * [octim::pc::col_pitch [dict get $s L]]}]
+    set ctx [begin $name [sites_for [stage_right $xl]]]
     set st [inverter $ctx $s]
     octim::pc::pin A locali {*}[dict get $st in]; portdir input
     octim::pc::pin Y locali {*}[dict get $st out]; portdir output
@@ -180,13 +200,12 @@ proc octim::sc::clkinv {name k} {
     return $ctx
 }
 
-# a clock buffer of drive k: inverter of drive max(1,k/4) into inverter of drive k; pins A, X
-proc octim::sc::clkbuf {name k} {
-    set L 0.15
-    set cp [octim::pc::col_pitch $L]
-    set s1 [dict merge [clk_size [expr {max(1, $k / 4)}]] [dict create x0 [first_col] L $L]]
-    set s2 [dict merge [clk_size $k] [dict create L $L]]
-    set xl1 [expr {[first_col] + [dict get $s1 nf] * $cp}]
+# a clock buffer: inverter MN1/MP1 into inverter MN2/MP2 of its schematic; pins A, X
+proc octim::sc::clkbuf {name devs} {
+    set s1 [dict merge [stage_of $devs MN1 MP1] [dict create x0 [first_col]]]
+    set s2 [stage_of $devs MN2 MP2]
+    set xl1 [expr {[first_col] + [dict get $s1 nf] * [octim::pc::col_pitch [dict get $s1 L]]}]
+    set cp [octim::pc::col_pitch [dict get $s2 L]]
     # second stage one diffusion space plus a landing for the link after the first
     set x2 [expr {$xl1 + 2 * ([r licon] / 2 + [r diff_enc_dir]) + [r diff_tap_space] + [r li_space]}]
     set x2 [expr {($x2 + 4) / 5 * 5}]
@@ -211,15 +230,68 @@ proc octim::sc::clkbuf {name k} {
 
 # tap cell: substrate tap to VGND and well tap to VPWR, no devices
 proc octim::sc::tapcell {name} {
-    set ctx [begin $name [t tap_sites]]
+    variable T
+    set ctx [begin $name [dict get $T tap_sites]]
     rail_taps $ctx [expr {[dict get $ctx w] / 2}]
-    finish $ctx
+    finish $ctx 0
     return $ctx
 }
 
 # fill cell of n sites: rails and wells only
 proc octim::sc::fillcell {name n} {
     set ctx [begin $name $n]
+    finish $ctx
+    return $ctx
+}
+
+# a tie cell: MN1 (S VGND) and MP1 (S VPWR) cross-coupled, each drain driving the other's gate,
+# so the output reaches its rail through a transistor. which: hi (pin HI = MP1 drain) or
+# lo (pin LO = MN1 drain). The nfet sits left, the pfet one gate-bar space to its right.
+proc octim::sc::tie {name devs which} {
+    variable T
+    set dn [dict get $devs MN1]; set dp [dict get $devs MP1]
+    set cpn [octim::pc::col_pitch [dict get $dn L]]
+    set xn [first_col]
+    # pfet columns start where its gate bar keeps one li1 space to the nfet's
+    set xp [expr {$xn + $cpn + 2 * [r li_enc_dir] + [r li_space]}]
+    set xp [expr {($xp + 4) / 5 * 5}]
+    set xr [stage_right [expr {$xp + [dict get $dp nf] * [octim::pc::col_pitch [dict get $dp L]]}]]
+    set ctx [begin $name [sites_for $xr]]
+    lassign [dict get $T nmos_zone] nz0 nz1
+    lassign [dict get $T pmos_zone] pz0 pz1
+    set ny0 [expr {round($nz1 * 1000) - [octim::pc::nm [dict get $dn W]]}]
+    set py0 [expr {round($pz0 * 1000)}]
+    set n [octim::pc::fet [dict create flavour [dict get $dn flavour] W [dict get $dn W] L [dict get $dn L] nf 1 \
+              x [expr {$xn / 1000.0}] y [expr {$ny0 / 1000.0}] gate top labels 0]]
+    set p [octim::pc::fet [dict create flavour [dict get $dp flavour] W [dict get $dp W] L [dict get $dp L] nf 1 \
+              x [expr {$xp / 1000.0}] y [expr {$py0 / 1000.0}] gate bottom labels 0 nwell 0]]
+    set H [dict get $ctx h]; set lh [expr {[r li_w] / 2}]; set h [expr {[r licon] / 2}]
+    # sources to the rail stripes
+    octim::pc::rect locali [expr {$xn - $h}] $lh [expr {$xn + $h}] $ny0
+    set wp [octim::pc::nm [dict get $dp W]]
+    octim::pc::rect locali [expr {$xp - $h}] [expr {$py0 + $wp}] [expr {$xp + $h}] [expr {$H - $lh}]
+    # mcon + met1 L-route helpers
+    set e [expr {$h + [r m1_enc]}]; set ed [expr {$h + [r m1_enc_dir]}]
+    lassign [dict get $n pins G] - gn; lassign [dict get $p pins G] - gp
+    set yg [expr {([lindex $gn 1] + [lindex $gn 3]) / 2}]
+    set gxn [expr {([lindex $gn 0] + [lindex $gn 2]) / 2}]
+    set gxp [expr {([lindex $gp 0] + [lindex $gp 2]) / 2}]
+    set dxn [lindex [dict get $n cols] 1]; set dxp [lindex [dict get $p cols] 1]
+    # net A: nfet drain -> along the nfet's upper diffusion -> up to the pfet gate bar
+    set ya [expr {$ny0 + [octim::pc::nm [dict get $dn W]] - [r diff_enc] - $h - 20}]
+    # net B: pfet drain -> along the pfet's lower diffusion -> down to the nfet gate bar
+    set yb [expr {$py0 + [r diff_enc] + $h + 20}]
+    foreach {x0 y0 x1 y1} [list $dxn $ya $gxp $yg  $dxp $yb $gxn $yg] {
+        octim::pc::rect metal1 [expr {min($x0, $x1) - $ed}] [expr {$y0 - $e}] [expr {max($x0, $x1) + $ed}] [expr {$y0 + $e}]
+        octim::pc::rect metal1 [expr {$x1 - $e}] [expr {min($y0, $y1) - $ed}] [expr {$x1 + $e}] [expr {max($y0, $y1) + $ed}]
+        octim::pc::rect mcon [expr {$x0 - $h}] [expr {$y0 - $h}] [expr {$x0 + $h}] [expr {$y0 + $h}]
+        octim::pc::rect mcon [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y1 + $h}]
+    }
+    if {$which eq "hi"} {
+        octim::pc::pin HI locali {*}[lindex [dict get $p pins D] 1]; portdir output
+    } else {
+        octim::pc::pin LO locali {*}[lindex [dict get $n pins D] 1]; portdir output
+    }
     finish $ctx
     return $ctx
 }

@@ -11,13 +11,13 @@ proc octim_template {} {
     set rail_w 0.48                             ;# met1 VPWR/VGND rail width, centred on the cell edge
     # latch-up: Magic full DRC "N-diff distance to P-tap must be < 15.0um (LU.2)", same for LU.3
     set lu_dist 15.0
-    # tap cell width in sites and the largest pitch between tap cells (centre to centre) such that
+    # tap cell width in sites (two: its taps keep diff/tap.3 to any neighbour's diffusion) and the largest pitch between tap cells (centre to centre) such that
     # no diffusion is farther than lu_dist from a tap: half the gap must stay below lu_dist, with one
     # site of margin; rounded down to whole sites.
-    set tap_sites 1
+    set tap_sites 2
     set tap_gap_max [expr {2.0 * $lu_dist - 2.0 * $site_w}]
     set tap_pitch_sites [expr {int(floor(($tap_gap_max + $tap_sites * $site_w) / $site_w + 1e-9))}]
-    set tap_pitch [expr {$tap_pitch_sites * $site_w}]
+    set tap_pitch [expr {round($tap_pitch_sites * $site_w * 1000) / 1000.0}]
     # diffusion zones (bottom..top of nmos / pmos diffusion): the nmos top and pmos bottom lie
     # 0.615 um apart so that an nfet's top gate bar and a pfet's bottom gate bar coincide (one shared
     # poly contact bar, licon.14 and licon.9 kept); the outer limits keep the source li1 bars
@@ -49,7 +49,6 @@ proc octim_template {} {
         lu_dist        $lu_dist \
         tap_policy     {cells carry no taps; tap cell octim_sc18__tap_1 ties nwell to VPWR and substrate to VGND} \
         tap_cell       octim_sc18__tap_1 \
-        clk_unit       {0.55 1.20} \
         tap_sites      $tap_sites \
         tap_pitch_sites $tap_pitch_sites \
         tap_pitch      $tap_pitch

@@ -7,6 +7,7 @@ set -u
 if [ $# -ne 4 ]; then echo "usage: $0 LAYOUT.spice SCHEM.sch CELL OUTDIR" >&2; exit 2; fi
 LAY=$1; SCH=$2; CELL=$3; OUT=$4
 HERE=$(cd "$(dirname "$0")" && pwd)
+REPO=$(cd "$HERE/../.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT not set}"
 PDK=${PDK:-sky130A}
 RC=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc
@@ -19,7 +20,7 @@ SNET="$OUT/${CELL}_schem.spice"
 rm -f "$SNET" "$OUT/${CELL}_lvs.json" "$OUT/${CELL}_lvs.txt"
 # subckt name = schematic root name (xschem rule)
 SCELL=$(basename "$SCH" .sch)
-timeout 120 xschem -n -s -q -x --rcfile "$RC" --tcl "set lvs_netlist 1; set top_is_subckt 1" \
+timeout 120 xschem -n -s -q -x --rcfile "$RC" --tcl "set lvs_netlist 1; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$REPO/pcells" \
     -o "$OUT" -N "${CELL}_schem.spice" "$SCH" </dev/null >"$OUT/${CELL}_xschem.log" 2>&1
 if [ ! -s "$SNET" ] || grep -q '^?' "$SNET"; then
     echo "FAIL lvs $CELL: schematic netlist (xschem failed, see $OUT/${CELL}_xschem.log)"; exit 1

@@ -28,6 +28,8 @@ foreach dev [dict get $case devices] {
     set fl [dict get $dev flavour]
     set sym [file join $symdir $fl.sym]
     if {![file exists $sym]} { puts stderr "mksch: no symbol $sym"; exit 2 }
+    # cell schematics name the symbol by its library path (pcells/ is on XSCHEM_LIBRARY_PATH)
+    if {[dict exists $case symref] && [dict get $case symref] eq "library"} { set sym symbols/$fl.sym }
     set W [dict get $dev W]; set L [dict get $dev L]
     set nf [expr {[dict exists $dev nf] ? [dict get $dev nf] : 1}]
     set m  [expr {[dict exists $dev m]  ? [dict get $dev m]  : 1}]
@@ -42,10 +44,18 @@ foreach dev [dict get $case devices] {
     }
     incr x 200
 }
+# pins: the case's "pins" list {net dir ...} (dir in/out/inout) if given, else every net as inout
 set y 100
 set i 0
-foreach net $nets {
-    append out "C {iopin.sym} -200 $y 0 0 {name=p[incr i] lab=$net}\n"
+if {[dict exists $case pins]} {
+    set pins [dict get $case pins]
+} else {
+    set pins {}
+    foreach net $nets { lappend pins $net inout }
+}
+foreach {net dir} $pins {
+    set sym [dict get {in ipin.sym out opin.sym inout iopin.sym} $dir]
+    append out "C {$sym} -200 $y 0 0 {name=p[incr i] lab=$net}\n"
     incr y 20
 }
 file mkdir [file dirname $outsch]
