@@ -104,7 +104,44 @@ $(R)/cells/%.lvs.res: $(B)/cells/%/done checks/lvs/lvs.sh checks/lvs/nodevices.t
 	else ./checks/lvs/lvs.sh $(B)/cells/$*/$*.spice cells/$*/$*.sch $* $(B)/cells/$*/lvs \
 	  | sed 's#^\(PASS\|FAIL\) lvs $*#\1 lvs cell/$*#'; fi > $@
 
-CELL_RES := $(foreach c,$(CELLS),$(R)/cells/$(c).magic_drc.res $(R)/cells/$(c).klayout_drc.res $(R)/cells/$(c).lvs.res)
+# the abutment array (OCTIM_TAPS=0: the mutant without tap cells)
+$(B)/array/done $(B)/array_notap/done: $(B)/%/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) checks/cells/array.tcl
+	@rm -rf $(@D); mkdir -p $(@D)
+	@echo "array  $(@D)"
+	@$(ENV) OCTIM_OUT=$(@D) OCTIM_CELLS="$(CELLS)" OCTIM_TAPS=$(if $(findstring notap,$*),0,1) \
+	  $(MAGIC) checks/cells/array.tcl > $(@D)/magic.log 2>&1 || true
+	@touch $@
+
+$(R)/array/magic_drc.res: $(B)/array/done checks/drc/magic_res.sh
+	@mkdir -p $(@D)
+	@./checks/drc/magic_res.sh $(B)/array/drc_magic.txt array > $@
+
+$(R)/array/klayout_drc.res: $(B)/array/done checks/drc/klayout.sh
+	@mkdir -p $(@D)
+	@./checks/drc/klayout.sh $(B)/array/octim_array.gds octim_array $(B)/array array > $@
+
+$(R)/array/wells.res: $(B)/array/done checks/cells/array_check.tcl
+	@mkdir -p $(@D)
+	@tclsh checks/cells/array_check.tcl $(B)/array/octim_array.spice $(B)/array/octim_array.mag $(CELLS) > $@
+
+# mutant: the array without its tap cells must fail Magic's latch-up/tap rules and the well check
+$(R)/harness/array_notap.res: $(B)/array_notap/done checks/cells/array_check.tcl
+	@mkdir -p $(@D)
+	@d=$$(cat $(B)/array_notap/drc_magic.txt 2>/dev/null); \
+	 w=$$(tclsh checks/cells/array_check.tcl $(B)/array_notap/octim_array.spice $(B)/array_notap/octim_array.mag $(CELLS) | grep -c "^FAIL.*VPB!=VPWR"); \
+	 if echo "$$d" | grep -q "(LU.2)" && echo "$$d" | grep -q "(LU.3)" && echo "$$d" | grep -q "(nwell.4)" && [ "$$w" -gt 0 ]; then \
+	   echo "PASS mutant_array_notap array: Magic reports LU.2, LU.3, nwell.4; $$w cells with wells off the rails"; \
+	 else echo "FAIL mutant_array_notap array: not caught (magic: $$(echo $$d | head -c 200); well failures $$w)"; fi > $@
+
+# mutant: pin A's label moved onto the output net must fail LVS (three cells)
+LABEL_MUTANTS := octim_sc18__clkinv_1:Y octim_sc18__clkbuf_4:X octim_sc18__clkinv_16:Y
+$(R)/harness/label_move.%.res: $(B)/cells/%/done checks/mutants/label_move.sh checks/mutants/label_move.tcl checks/lvs/lvs.sh
+	@mkdir -p $(@D)
+	@./checks/mutants/label_move.sh $* $(lastword $(subst :, ,$(filter $*:%,$(LABEL_MUTANTS)))) > $@
+
+CELL_RES := $(foreach c,$(CELLS),$(R)/cells/$(c).magic_drc.res $(R)/cells/$(c).klayout_drc.res $(R)/cells/$(c).lvs.res) \
+            $(R)/array/magic_drc.res $(R)/array/klayout_drc.res $(R)/array/wells.res $(R)/harness/array_notap.res \
+            $(foreach m,$(LABEL_MUTANTS),$(R)/harness/label_move.$(firstword $(subst :, ,$(m))).res)
 
 check-cells: $(CELL_RES)
 
