@@ -139,7 +139,16 @@ $(R)/harness/label_move.%.res: $(B)/cells/%/done checks/mutants/label_move.sh ch
 	@mkdir -p $(@D)
 	@./checks/mutants/label_move.sh $* $(lastword $(subst :, ,$(filter $*:%,$(LABEL_MUTANTS)))) > $@
 
+# functional simulation on the C-extracted netlist at each corner (cells with logic or a DC test)
+SIM_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -l "test nodevices" cells/$(c)/spec.tcl),,$(c)))
+CORNERS   := tt ss
+$(R)/sim/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/cellsim.tcl checks/sim/corners.tcl cells/$$(basename $$*)/spec.tcl
+	@mkdir -p $(@D)
+	@tclsh checks/sim/cellsim.tcl $(basename $*) $(subst .,,$(suffix $*)) $(B)/sim/$(basename $*) > $@ 2>$(B)/sim/$*.err || \
+	  echo "FAIL sim cell/$*: bench error, see $(B)/sim/$*.err" > $@
+
 CELL_RES := $(foreach c,$(CELLS),$(R)/cells/$(c).magic_drc.res $(R)/cells/$(c).klayout_drc.res $(R)/cells/$(c).lvs.res) \
+            $(foreach c,$(SIM_CELLS),$(foreach k,$(CORNERS),$(R)/sim/$(c).$(k).res)) \
             $(R)/array/magic_drc.res $(R)/array/klayout_drc.res $(R)/array/wells.res $(R)/harness/array_notap.res \
             $(foreach m,$(LABEL_MUTANTS),$(R)/harness/label_move.$(firstword $(subst :, ,$(m))).res)
 

@@ -65,7 +65,7 @@ foreach k {1 4 8 16} {
 }
 sch octim_sc18__tiehi_1 {HI out} [list \
     [list name MN1 flavour nfet_01v8 W 0.55 L 0.15 nf 1 nets {D lo G HI S VGND B VNB}] \
-    [list name MP1 flavour pfet_01v8 W 0.55 L 0.15 nf 1 nets {D HI G lo S VPWR B VPB}]]
+    [list name MP1 flavour pfet_01v8 W 1.2 L 0.15 nf 1 nets {D HI G lo S VPWR B VPB}]]
 model octim_sc18__tiehi_1 {HI out} "assign HI = 1'b1;"
 sch octim_sc18__tielo_1 {LO out} [list \
     [list name MN1 flavour nfet_01v8 W 0.55 L 0.15 nf 1 nets {D LO G hi S VGND B VNB}] \
