@@ -18,6 +18,7 @@ CELL_SRC   := $(PCELL_SRC) pcells/stdcell.tcl template/template.tcl checks/cells
 .PHONY: all check check-pcells check-cells tools template pcells cells clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
+.SECONDARY:
 
 all: template pcells cells
 
@@ -143,7 +144,7 @@ $(R)/harness/label_move.%.res: $(B)/cells/%/done checks/mutants/label_move.sh ch
 SIM_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -l "test nodevices" cells/$(c)/spec.tcl),,$(c)))
 CORNERS   := tt ss
 $(R)/sim/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/cellsim.tcl checks/sim/corners.tcl cells/$$(basename $$*)/spec.tcl
-	@mkdir -p $(@D)
+	@mkdir -p $(@D) $(B)/sim
 	@tclsh checks/sim/cellsim.tcl $(basename $*) $(subst .,,$(suffix $*)) $(B)/sim/$(basename $*) > $@ 2>$(B)/sim/$*.err || \
 	  echo "FAIL sim cell/$*: bench error, see $(B)/sim/$*.err" > $@
 
@@ -152,7 +153,21 @@ CELL_RES := $(foreach c,$(CELLS),$(R)/cells/$(c).magic_drc.res $(R)/cells/$(c).k
             $(R)/array/magic_drc.res $(R)/array/klayout_drc.res $(R)/array/wells.res $(R)/harness/array_notap.res \
             $(foreach m,$(LABEL_MUTANTS),$(R)/harness/label_move.$(firstword $(subst :, ,$(m))).res)
 
-check-cells: $(CELL_RES)
+# the kit's clkbuf_16, extracted in build/kit like ours, and both through the same bench
+$(B)/kit/%/done: checks/sim/kit_extract.tcl checks/lib/magic_util.tcl | $(B)/tools.ok
+	@rm -rf $(@D); mkdir -p $(@D)
+	@$(ENV) OCTIM_KITCELL=$* OCTIM_OUT=$(@D) $(MAGIC) checks/sim/kit_extract.tcl > $(@D)/magic.log 2>&1 || true
+	@touch $@
+$(B)/compare/sky130_fd_sc_hd__%.tt.dict: $(B)/kit/sky130_fd_sc_hd__%/done checks/sim/compare.tcl
+	@tclsh checks/sim/compare.tcl $(B)/kit/sky130_fd_sc_hd__$*/sky130_fd_sc_hd__$*_pex.spice sky130_fd_sc_hd__$* A X 50 tt $@ > /dev/null
+$(B)/compare/octim_sc18__%.tt.dict: $(B)/cells/octim_sc18__%/done checks/sim/compare.tcl
+	@tclsh checks/sim/compare.tcl $(B)/cells/octim_sc18__$*/octim_sc18__$*_pex.spice octim_sc18__$* A X 50 tt $@ > /dev/null
+COMPARE := $(B)/compare/octim_sc18__clkbuf_16.tt.dict $(B)/compare/sky130_fd_sc_hd__clkbuf_16.tt.dict
+
+reports/cells.md: $(CELL_RES) $(COMPARE) checks/cells/report.tcl
+	@tclsh checks/cells/report.tcl $(CELLS) > $@
+
+check-cells: $(CELL_RES) reports/cells.md
 
 # ---- everything ---------------------------------------------------------------------------
 check: $(R)/rules_vs_kit.res $(R)/template.res check-pcells check-cells

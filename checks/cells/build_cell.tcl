@@ -23,14 +23,7 @@ proc build {name} {
 build $cell
 # C-extracted netlist for simulation (coupling included; no R: see cells/README.md)
 load $cell
-extract path pex
-extract do capacitance
-extract do coupling
-extract all
-ext2spice scale off
-ext2spice cthresh 0
-ext2spice subcircuit top on
-ext2spice -p pex -o ${cell}_pex.spice
+extract_pex $cell
 # LVS netlist
 extract path lvs
 extract all

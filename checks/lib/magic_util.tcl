@@ -44,3 +44,17 @@ proc save_drc_extract {cell} {
     extract_lvs $cell
     gds write $cell.gds
 }
+
+# extract the loaded cell with parasitic capacitance (coupling included, no R) into
+# cell_pex.spice, .ext files under pex/; the same for our cells and the kit's
+proc extract_pex {cell} {
+    file mkdir pex
+    extract path pex
+    extract do capacitance
+    extract do coupling
+    extract all
+    ext2spice scale off
+    ext2spice cthresh 0
+    ext2spice subcircuit top on
+    ext2spice -p pex -o ${cell}_pex.spice
+}
