@@ -63,6 +63,21 @@ foreach k {1 4 8 16} {
     sch octim_sc18__clkbuf_$k {A in X out} [concat [inv 1 A n1 $wn1 $wp1 $nf1] [inv 2 n1 X $wn $wp $nf]]
     model octim_sc18__clkbuf_$k {A in X out} "assign X = A;"
 }
+# one fet as a dict for a schematic
+proc fet {name fl W nets {nf 1}} {
+    return [list name $name flavour $fl W $W L 0.15 nf $nf nets $nets]
+}
+# transmission-gate mux2: select inverter, TG pair at minimum width (small select and data
+# capacitance), output buffer = clkinv_1 into the clock inverter of the drive
+foreach k {1 4 8 16} {
+    lassign [clk $k] wn wp nf
+    sch octim_sc18__mux2tg_$k {A0 in A1 in S in X out} [concat \
+        [inv 1 S sb 0.42 0.42 1] \
+        [list [fet MN2 nfet_01v8 0.42 {D m G sb S A0 B VNB}] [fet MP2 pfet_01v8 0.42 {D m G S S A0 B VPB}] \
+              [fet MN3 nfet_01v8 0.42 {D A1 G S S m B VNB}] [fet MP3 pfet_01v8 0.42 {D A1 G sb S m B VPB}]] \
+        [inv 4 m mb 0.55 1.2 1] [inv 5 mb X $wn $wp $nf]]
+    model octim_sc18__mux2tg_$k {A0 in A1 in S in X out} "assign X = S ? A1 : A0;"
+}
 sch octim_sc18__tiehi_1 {HI out} [list \
     [list name MN1 flavour nfet_01v8 W 0.55 L 0.15 nf 1 nets {D lo G HI S VGND B VNB}] \
     [list name MP1 flavour pfet_01v8 W 1.2 L 0.15 nf 1 nets {D HI G lo S VPWR B VPB}]]

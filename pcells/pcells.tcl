@@ -17,7 +17,7 @@ namespace eval octim::pc {
     # defaults of the fet dict
     variable fet_defaults {
         nf 1 x 0 y 0 gate top tap none guard 0 share none
-        nets {D D G G S S B B} labels 1 stack {} nwell 1
+        nets {D D G G S S B B} labels 1 stack {} nwell 1 gate_at {}
     }
 }
 
@@ -81,6 +81,9 @@ proc octim::pc::fet_check {p} {
     if {[dict get $p tap] ni {none left right both}} { bad tap [dict get $p tap] tap "must be none, left, right or both" }
     if {[dict get $p share] ni {none left right both}} { bad share [dict get $p share] share "must be none, left, right or both" }
     if {[dict get $p guard] ni {0 1}} { bad guard [dict get $p guard] guard "must be 0 or 1" }
+    set ga [dict get $p gate_at]
+    if {$ga ne "" && (![string is double -strict $ga] || [nm $ga] % 5 != 0)} { bad gate_at $ga grid "must be an x on the 0.005 um grid" }
+    if {$ga ne "" && [dict get $p gate] eq "none"} { bad gate_at $ga gate "needs a gate contact (gate top or bottom)" }
     if {[dict get $p nwell] ni {0 1}} { bad nwell [dict get $p nwell] nwell "must be 0 or 1" }
     if {[dict get $p guard] && [dict get $p tap] ne "none"} { bad tap [dict get $p tap] guard "cannot be combined with a guard ring" }
     foreach t {D G S B} {
@@ -146,12 +149,17 @@ proc octim::pc::fet {params} {
     if {$gate eq "none"} {
         set bar [list [lindex $gates 0 0] $pcy0 [lindex $gates end 1] $pcy1]
     } else {
-        set pcx0 [expr {min($gmid0 - $h, [lindex $gates 0 0])}]
-        set pcx1 [expr {max($gmid1 + $h, [lindex $gates end 1])}]
+        if {$gate_at eq ""} {
+            set pcx0 [expr {min($gmid0 - $h, [lindex $gates 0 0])}]
+            set pcx1 [expr {max($gmid1 + $h, [lindex $gates end 1])}]
+        } else {
+            # contact moved sideways to x = gate_at; the bar runs from the gates to it
+            set pcx0 [expr {[nm $gate_at] - $h}]; set pcx1 [expr {[nm $gate_at] + $h}]
+        }
         # licon.8a's longer enclosure lies along y so the bar overhangs the gate by little in x
         # (a neighbour sharing the next column keeps poly.2 to it when its gate is on the other side)
-        set bar [list [expr {$pcx0 - [r poly_enc]}] [expr {$pcy0 - [r poly_enc_dir]}] \
-                      [expr {$pcx1 + [r poly_enc]}] [expr {$pcy1 + [r poly_enc_dir]}]]
+        set bar [list [expr {min($pcx0 - [r poly_enc], [lindex $gates 0 0])}] [expr {$pcy0 - [r poly_enc_dir]}] \
+                      [expr {max($pcx1 + [r poly_enc], [lindex $gates end 1])}] [expr {$pcy1 + [r poly_enc_dir]}]]
     }
     foreach g $gates {
         lassign $g gx0 gx1

@@ -200,20 +200,26 @@ proc octim::sc::clkinv {name devs} {
     return $ctx
 }
 
-# a clock buffer: inverter MN1/MP1 into inverter MN2/MP2 of its schematic; pins A, X
-proc octim::sc::clkbuf {name devs} {
-    set s1 [dict merge [stage_of $devs MN1 MP1] [dict create x0 [first_col]]]
-    set s2 [stage_of $devs MN2 MP2]
-    set xl1 [expr {[first_col] + [dict get $s1 nf] * [octim::pc::col_pitch [dict get $s1 L]]}]
-    set cp [octim::pc::col_pitch [dict get $s2 L]]
-    # second stage one diffusion space plus a landing for the link after the first
+# x (nm) of a buffer's second stage when its first stage starts at x1 (one diffusion space plus
+# a landing for the link between them)
+proc octim::sc::buffer_x2 {x1 s1} {
+    set xl1 [expr {$x1 + [dict get $s1 nf] * [octim::pc::col_pitch [dict get $s1 L]]}]
     set x2 [expr {$xl1 + 2 * ([r licon] / 2 + [r diff_enc_dir]) + [r diff_tap_space] + [r li_space]}]
-    set x2 [expr {($x2 + 4) / 5 * 5}]
-    dict set s2 x0 $x2
-    set ctx [begin $name [sites_for [stage_right [expr {$x2 + [dict get $s2 nf] * $cp}]]]]
-    set st1 [inverter $ctx $s1]
-    set st2 [inverter $ctx $s2]
-    # link: stage-1 drain column in met1 -> mcon on stage 2's gate li1 bar extended to the left
+    return [expr {($x2 + 4) / 5 * 5}]
+}
+
+# right edge (nm) a buffer starting at x1 needs
+proc octim::sc::buffer_right {x1 s1 s2} {
+    set x2 [buffer_x2 $x1 $s1]
+    return [stage_right [expr {$x2 + [dict get $s2 nf] * [octim::pc::col_pitch [dict get $s2 L]]}]]
+}
+
+# two inverter stages s1 -> s2 from x1, linked stage-1 drain (met1) -> stage-2 gate bar (mcon on
+# its li1 bar extended left). Returns dict st1 st2.
+proc octim::sc::buffer {ctx x1 s1 s2} {
+    set x2 [buffer_x2 $x1 $s1]
+    set st1 [inverter $ctx [dict merge $s1 [dict create x0 $x1]]]
+    set st2 [inverter $ctx [dict merge $s2 [dict create x0 $x2]]]
     lassign [dict get $st2 in] gx0 gy0 gx1 gy1
     set mc [expr {$x2 - [r licon] / 2 - [r diff_enc_dir] - [r mcon] / 2 - 20}]
     set hc [expr {[r mcon] / 2}]
@@ -222,10 +228,60 @@ proc octim::sc::clkbuf {name devs} {
     set xd [lindex [lindex [dict get $st1 outm1] end] 0]
     octim::pc::rect metal1 $xd [expr {$ym - $hc - [r m1_enc]}] [expr {$mc + $hc + [r m1_enc_dir]}] [expr {$ym + $hc + [r m1_enc]}]
     octim::pc::rect mcon [expr {$mc - $hc}] [expr {$ym - $hc}] [expr {$mc + $hc}] [expr {$ym + $hc}]
-    octim::pc::pin A locali {*}[dict get $st1 in]; portdir input
-    octim::pc::pin X locali {*}[dict get $st2 out]; portdir output
+    return [dict create st1 $st1 st2 $st2]
+}
+
+# a clock buffer: inverter MN1/MP1 into inverter MN2/MP2 of its schematic; pins A, X
+proc octim::sc::clkbuf {name devs} {
+    set s1 [stage_of $devs MN1 MP1]
+    set s2 [stage_of $devs MN2 MP2]
+    set ctx [begin $name [sites_for [buffer_right [first_col] $s1 $s2]]]
+    set b [buffer $ctx [first_col] $s1 $s2]
+    octim::pc::pin A locali {*}[dict get $b st1 in]; portdir input
+    octim::pc::pin X locali {*}[dict get $b st2 out]; portdir output
     finish $ctx
     return $ctx
+}
+
+# ---- routing helpers (nm) -------------------------------------------------------------------
+# a Manhattan wire from (x0,y0) to (x1,y1) on a metal, half width hw, ends extended by hw
+proc octim::sc::wire {layer x0 y0 x1 y1 {hw 115}} {
+    octim::pc::rect $layer [expr {min($x0, $x1) - $hw}] [expr {min($y0, $y1) - $hw}] \
+        [expr {max($x0, $x1) + $hw}] [expr {max($y0, $y1) + $hw}]
+}
+
+# an L-shaped wire: along x first, then along y
+proc octim::sc::wire_xy {layer x0 y0 x1 y1 {hw 115}} {
+    wire $layer $x0 $y0 $x1 $y0 $hw
+    wire $layer $x1 $y0 $x1 $y1 $hw
+}
+
+# a cut stack centred at (x, y) from li1 (an mcon on li1 already there) up to met1 or met2,
+# with metal pads that meet the one-direction enclosures all round
+# (narrow 1: the pads take their longer enclosure along y only, to pass close to a neighbour in x)
+proc octim::sc::via {x y to {narrow 0}} {
+    set h [expr {[r mcon] / 2}]
+    set p1 [expr {$h + [r m1_enc_dir]}]
+    if {$to eq "met2"} { set p1 [expr {max($p1, [r via1_draw] / 2 + [r via1_enc_dir])}] }
+    set q1 [expr {$narrow ? ($to eq "met2" ? [r via1_draw] / 2 : $h + [r m1_enc]) : $p1}]
+    octim::pc::rect metal1 [expr {$x - $q1}] [expr {$y - $p1}] [expr {$x + $q1}] [expr {$y + $p1}]
+    if {$to eq "met2"} {
+        set p2 [expr {[r via1_draw] / 2 + [r m2_enc_dir]}]
+        set q2 [expr {$narrow ? [r via1_draw] / 2 : $p2}]
+        octim::pc::rect metal2 [expr {$x - $q2}] [expr {$y - $p2}] [expr {$x + $q2}] [expr {$y + $p2}]
+        set v [expr {[r via1_draw] / 2}]
+        octim::pc::rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    }
+    octim::pc::rect mcon [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# a via1 only (met1 to met2) centred at (x, y)
+proc octim::sc::via12 {x y} {
+    set p [expr {[r via1_draw] / 2 + [r via1_enc_dir]}]
+    octim::pc::rect metal1 [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    octim::pc::rect metal2 [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    set v [expr {[r via1_draw] / 2}]
+    octim::pc::rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
 }
 
 # tap cell: substrate tap to VGND and well tap to VPWR, no devices
@@ -292,6 +348,111 @@ proc octim::sc::tie {name devs which} {
     } else {
         octim::pc::pin LO locali {*}[lindex [dict get $n pins D] 1]; portdir output
     }
+    finish $ctx
+    return $ctx
+}
+
+# ---- transmission gates ------------------------------------------------------------------------
+# x offset (nm) of a TG pair's select contacts from its outer columns
+proc octim::sc::tg_sel_off {} { return 450 }
+
+# a pair of transmission gates on columns c0 (in0), c1 (out), c2 (in1):
+#   nfets in0-out (gate selb, contact left) and out-in1 (gate sel, contact right) on the n row,
+#   pfets in1-out (gate selb, left) and out-in0 (gate sel, right) on the p row, so each select
+#   has its contacts on one side; in0 crosses from n c0 to p c2 in li1 through the channel,
+#   in1 from n c2 to p c0 in met2, out joins n c1 and p c1 in met1.
+# devs: n0 p0 n1 p1 = device dicts (W L flavour) of in0's nfet/pfet and in1's nfet/pfet.
+# Returns dict: in0 in1 (li1 rects), out_x, sel {x yn yp}, selb {x yn yp}, right (nm).
+proc octim::sc::tg_pair {ctx c0 n0 p0 n1 p1} {
+    variable T
+    set cp [octim::pc::col_pitch [dict get $n0 L]]
+    set c1 [expr {$c0 + $cp}]; set c2 [expr {$c0 + 2 * $cp}]
+    set off [tg_sel_off]
+    set ntop [expr {round([lindex [dict get $T nmos_zone] 1] * 1000)}]
+    # the p row sits one li1 track higher than an inverter's, so li1 can cross the channel
+    set pbot [expr {round([lindex [dict get $T pmos_zone] 0] * 1000) + 55}]
+    set wn [octim::pc::nm [dict get $n0 W]]; set wp [octim::pc::nm [dict get $p0 W]]
+    set yn [expr {($ntop - $wn) / 1000.0}]; set yp [expr {$pbot / 1000.0}]
+    set um {{v} {expr {$v / 1000.0}}}
+    # n row: in0 -[selb]- out -[sel]- in1
+    set a [octim::pc::fet [dict create flavour [dict get $n0 flavour] W [dict get $n0 W] L [dict get $n0 L] \
+        x [apply $um $c0] y $yn gate bottom gate_at [apply $um [expr {$c0 - $off}]] labels 0]]
+    set b [octim::pc::fet [dict create flavour [dict get $n1 flavour] W [dict get $n1 W] L [dict get $n1 L] \
+        x [apply $um $c1] y $yn gate bottom gate_at [apply $um [expr {$c2 + $off}]] labels 0]]
+    # p row: in1 -[selb]- out -[sel]- in0
+    set c [octim::pc::fet [dict create flavour [dict get $p1 flavour] W [dict get $p1 W] L [dict get $p1 L] \
+        x [apply $um $c0] y $yp gate top gate_at [apply $um [expr {$c0 - $off}]] labels 0 nwell 0]]
+    set d [octim::pc::fet [dict create flavour [dict get $p0 flavour] W [dict get $p0 W] L [dict get $p0 L] \
+        x [apply $um $c1] y $yp gate top gate_at [apply $um [expr {$c2 + $off}]] labels 0 nwell 0]]
+    set h [expr {[r licon] / 2}]
+    # in0: n c0 up through the channel and across to p c2, in li1
+    set ych0 [expr {$ntop - [r diff_enc] + [r li_enc_dir] + [r li_space]}]
+    set ych1 [expr {$ych0 + [r li_w]}]
+    octim::pc::rect locali [expr {$c0 - $h}] [expr {$ntop - [r diff_enc]}] [expr {$c0 + $h}] $ych1
+    octim::pc::rect locali [expr {$c0 - $h}] $ych0 [expr {$c2 + $h}] $ych1
+    octim::pc::rect locali [expr {$c2 - $h}] $ych0 [expr {$c2 + $h}] [expr {$pbot + [r diff_enc]}]
+    # out: met1 between the two c1 straps
+    set ymn [expr {$ntop - $wn + [r licon] / 2 + [r diff_enc]}]
+    set ymp [expr {$pbot + $wp - [r licon] / 2 - [r diff_enc]}]
+    via $c1 $ymn met1 1; via $c1 $ymp met1 1
+    wire metal1 $c1 $ymn $c1 $ymp
+    # in1: n c2 -> met2 -> p c0
+    set yan [expr {$ntop - $wn / 2}]; set yap [expr {$pbot + $wp / 2}]
+    via $c2 $yan met2 1; via $c0 $yap met2 1
+    wire_xy metal2 $c2 $yan $c0 $yap
+    # selects: one met1 column joining the n and p contacts on each side
+    lassign [lindex [dict get $a pins G] 1] - gy0 - gy1; set gyn [expr {($gy0 + $gy1) / 2}]
+    lassign [lindex [dict get $c pins G] 1] - gy0 - gy1; set gyp [expr {($gy0 + $gy1) / 2}]
+    foreach x [list [expr {$c0 - $off}] [expr {$c2 + $off}]] {
+        via $x $gyn met1; via $x $gyp met1
+        wire metal1 $x $gyn $x $gyp
+    }
+    return [dict create in0 [lindex [dict get $a pins S] 1] in1 [lindex [dict get $b pins D] 1] \
+        c0 $c0 c1 $c1 c2 $c2 ych [expr {($ych0 + $ych1) / 2}] \
+        sel [list [expr {$c2 + $off}] $gyn $gyp] selb [list [expr {$c0 - $off}] $gyn $gyp] \
+        right [expr {$c2 + $off + [r licon] / 2 + [r poly_enc]}]]
+}
+
+# mux2 from transmission gates: select inverter MN1/MP1, TG pair (MN2/MP2 pass A0, MN3/MP3 pass
+# A1), output buffer MN4/MP4 -> MN5/MP5. X = S ? A1 : A0.
+proc octim::sc::mux2tg {name devs} {
+    set cp [octim::pc::col_pitch 0.15]
+    set off [tg_sel_off]
+    set sinv [stage_of $devs MN1 MP1]
+    set b1 [stage_of $devs MN4 MP4]; set b2 [stage_of $devs MN5 MP5]
+    # select inverter, with room on its left for the S landing
+    set xs0 [expr {[first_col] + 400}]
+    set c0 [expr {$xs0 + 1290}]
+    set xb [expr {$c0 + 2 * $cp + 1200}]
+    set ctx [begin $name [sites_for [buffer_right $xb $b1 $b2]]]
+    set si [inverter $ctx [dict merge $sinv [dict create x0 $xs0]]]
+    set tg [tg_pair $ctx $c0 [dict get $devs MN2] [dict get $devs MP2] [dict get $devs MN3] [dict get $devs MP3]]
+    set bf [buffer $ctx $xb $b1 $b2]
+    set ych [dict get $tg ych]
+    # S: select-inverter gate bar, extended left to a met2 landing, up and over to the TGs' sel
+    lassign [dict get $si in] gx0 gy0 gx1 gy1
+    set gym [expr {($gy0 + $gy1) / 2}]
+    set xsl [expr {$xs0 - 330}]
+    octim::pc::rect locali [expr {$xsl - [r licon] / 2}] $gy0 $gx0 $gy1
+    via $xsl $gym met2
+    lassign [dict get $tg sel] sx - syp
+    via $sx $syp met2
+    wire_xy metal2 $sx $syp $xsl $gym
+    # Sb: select-inverter drain column to the TGs' selb column, in met1
+    set xd [lindex [dict get $si outm1] 0 0]
+    lassign [dict get $tg selb] bx
+    wire metal1 [expr {$xd + 115}] $gym $bx $gym
+    # m: TG output to the buffer's first gate bar, in met2
+    lassign [dict get $bf st1 in] hx0 hy0 hx1 hy1
+    set xbl [expr {$xb - 330}]
+    octim::pc::rect locali [expr {$xbl - [r licon] / 2}] $hy0 $hx0 $hy1
+    via $xbl $gym met2
+    via12 [dict get $tg c1] $gym
+    wire metal2 [dict get $tg c1] $gym $xbl $gym
+    octim::pc::pin S locali {*}[dict get $si in]; portdir input
+    octim::pc::pin A0 locali {*}[dict get $tg in0]; portdir input
+    octim::pc::pin A1 locali {*}[dict get $tg in1]; portdir input
+    octim::pc::pin X locali {*}[dict get $bf st2 out]; portdir output
     finish $ctx
     return $ctx
 }

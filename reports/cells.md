@@ -10,21 +10,25 @@ tpd: mean 50-50 % delay over the edges of the functional run at the rated load.
 
 | cell | width um | area um2 | transistors | Magic DRC | KLayout DRC | LVS | tt | ss | tpd tt ps | tpd ss ps | slew r/f tt ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| octim_sc18__clkbuf_1 | 2.30 | 14.08 | 4 | pass | pass | pass | **FAIL** | **FAIL** | - | - | -/- |
-| octim_sc18__clkbuf_16 | 5.98 | 36.60 | 20 | pass | pass | pass | **FAIL** | **FAIL** | - | - | -/- |
-| octim_sc18__clkbuf_4 | 2.76 | 16.89 | 6 | pass | pass | pass | **FAIL** | **FAIL** | - | - | -/- |
-| octim_sc18__clkbuf_8 | 3.68 | 22.52 | 10 | pass | pass | pass | **FAIL** | **FAIL** | - | - | -/- |
-| octim_sc18__clkinv_1 | 1.38 | 8.45 | 2 | pass | pass | pass | **FAIL** | **FAIL** | - | - | -/- |
-| octim_sc18__clkinv_16 | 4.14 | 25.34 | 16 | pass | pass | pass | **FAIL** | **FAIL** | - | - | -/- |
-| octim_sc18__clkinv_4 | 1.84 | 11.26 | 4 | pass | pass | pass | **FAIL** | **FAIL** | - | - | -/- |
-| octim_sc18__clkinv_8 | 2.30 | 14.08 | 8 | pass | pass | pass | **FAIL** | **FAIL** | - | - | -/- |
+| octim_sc18__clkbuf_1 | 2.30 | 14.08 | 4 | pass | pass | pass | pass | pass | 81 | 115 | 62/50 |
+| octim_sc18__clkbuf_16 | 5.98 | 36.60 | 20 | pass | pass | pass | pass | pass | 109 | 153 | 64/56 |
+| octim_sc18__clkbuf_4 | 2.76 | 16.89 | 6 | pass | pass | pass | pass | pass | 116 | 166 | 68/57 |
+| octim_sc18__clkbuf_8 | 3.68 | 22.52 | 10 | pass | pass | pass | pass | pass | 111 | 156 | 65/57 |
+| octim_sc18__clkinv_1 | 1.38 | 8.45 | 2 | pass | pass | pass | pass | pass | 50 | 67 | 68/53 |
+| octim_sc18__clkinv_16 | 4.14 | 25.34 | 16 | pass | pass | pass | pass | pass | 45 | 60 | 64/46 |
+| octim_sc18__clkinv_4 | 1.84 | 11.26 | 4 | pass | pass | pass | pass | pass | 46 | 61 | 65/46 |
+| octim_sc18__clkinv_8 | 2.30 | 14.08 | 8 | pass | pass | pass | pass | pass | 46 | 60 | 64/46 |
 | octim_sc18__fill_1 | 0.46 | 2.82 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
 | octim_sc18__fill_2 | 0.92 | 5.63 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
 | octim_sc18__fill_4 | 1.84 | 11.26 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
 | octim_sc18__fill_8 | 3.68 | 22.52 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
+| octim_sc18__mux2tg_1 | 5.98 | 36.60 | 10 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux2tg_16 | 9.20 | 56.30 | 24 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux2tg_4 | 6.44 | 39.41 | 12 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux2tg_8 | 7.36 | 45.04 | 16 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__tap_1 | 0.92 | 5.63 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
-| octim_sc18__tiehi_1 | 1.84 | 11.26 | 2 | pass | pass | pass | **FAIL** | **FAIL** | - | - | -/- |
-| octim_sc18__tielo_1 | 1.84 | 11.26 | 2 | pass | pass | pass | **FAIL** | **FAIL** | - | - | -/- |
+| octim_sc18__tiehi_1 | 1.84 | 11.26 | 2 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__tielo_1 | 1.84 | 11.26 | 2 | pass | pass | pass | **FAIL** | pass | - | - | -/- |
 
 Abutment array (two rows, the second mirrored; each cell beside itself and its mirror; taps every
 29.9 um at most): Magic DRC pass, KLayout DRC pass, wells joined to the rails pass.
