@@ -78,6 +78,23 @@ foreach k {1 4 8 16} {
         [inv 4 m mb 0.55 1.2 1] [inv 5 mb X $wn $wp $nf]]
     model octim_sc18__mux2tg_$k {A0 in A1 in S in X out} "assign X = S ? A1 : A0;"
 }
+# transmission-gate pair of a mux: nfet/pfet passing a when sel=0 and b when sel=1, onto o
+proc tgpair {i a b o sel selb} {
+    set j [expr {$i + 1}]
+    return [list [fet MN$i nfet_01v8 0.42 [list D $o G $selb S $a B VNB]] [fet MP$i pfet_01v8 0.42 [list D $o G $sel S $a B VPB]] \
+                 [fet MN$j nfet_01v8 0.42 [list D $b G $sel S $o B VNB]] [fet MP$j pfet_01v8 0.42 [list D $b G $selb S $o B VPB]]]
+}
+# transmission-gate mux4: two levels of TG pairs (two on S0, one on S1), minimum-width TGs and
+# select inverters, output buffer as mux2tg
+foreach k {1 4 8 16} {
+    lassign [clk $k] wn wp nf
+    sch octim_sc18__mux4tg_$k {A0 in A1 in A2 in A3 in S0 in S1 in X out} [concat \
+        [inv 1 S0 s0b 0.42 0.42 1] [tgpair 2 A0 A1 m0 S0 s0b] [tgpair 4 A2 A3 m1 S0 s0b] \
+        [tgpair 6 m0 m1 m S1 s1b] [inv 8 S1 s1b 0.42 0.42 1] \
+        [inv 9 m mb 0.55 1.2 1] [inv 10 mb X $wn $wp $nf]]
+    model octim_sc18__mux4tg_$k {A0 in A1 in A2 in A3 in S0 in S1 in X out} \
+        "assign X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0);"
+}
 sch octim_sc18__tiehi_1 {HI out} [list \
     [list name MN1 flavour nfet_01v8 W 0.55 L 0.15 nf 1 nets {D lo G HI S VGND B VNB}] \
     [list name MP1 flavour pfet_01v8 W 1.2 L 0.15 nf 1 nets {D HI G lo S VPWR B VPB}]]

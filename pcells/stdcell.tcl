@@ -408,7 +408,7 @@ proc octim::sc::tg_pair {ctx c0 n0 p0 n1 p1} {
         wire metal1 $x $gyn $x $gyp
     }
     return [dict create in0 [lindex [dict get $a pins S] 1] in1 [lindex [dict get $b pins D] 1] \
-        c0 $c0 c1 $c1 c2 $c2 ych [expr {($ych0 + $ych1) / 2}] \
+        c0 $c0 c1 $c1 c2 $c2 ych [expr {($ych0 + $ych1) / 2}] ymn $ymn ymp $ymp yan $yan yap $yap \
         sel [list [expr {$c2 + $off}] $gyn $gyp] selb [list [expr {$c0 - $off}] $gyn $gyp] \
         right [expr {$c2 + $off + [r licon] / 2 + [r poly_enc]}]]
 }
@@ -452,6 +452,106 @@ proc octim::sc::mux2tg {name devs} {
     octim::pc::pin S locali {*}[dict get $si in]; portdir input
     octim::pc::pin A0 locali {*}[dict get $tg in0]; portdir input
     octim::pc::pin A1 locali {*}[dict get $tg in1]; portdir input
+    octim::pc::pin X locali {*}[dict get $bf st2 out]; portdir output
+    finish $ctx
+    return $ctx
+}
+
+# y (nm) of the long met2 tracks above the p row (top) and below the n row (bottom)
+proc octim::sc::track {which i} {
+    set top {4400 4860 5320}
+    set bot {1300 840}
+    return [lindex [expr {$which eq "top" ? $top : $bot}] $i]
+}
+
+# a met2 track wire as wide as the via1 pads on it (no notches beside the pads)
+proc octim::sc::trackwire {x0 x1 y} {
+    wire metal2 $x0 $y $x1 $y [expr {[r via1_draw] / 2 + [r via1_enc_dir]}]
+}
+
+# a met1 stub at x from y0 to a met2 track at yt, with the via1 there
+proc octim::sc::stub {x y0 yt} {
+    wire metal1 $x $y0 $x $yt
+    via12 $x $yt
+}
+
+# select inverter at x0 with its input landing (li1 -> met1 pad) at x0 - 330 on the gate bar
+# extended left; returns the stage dict plus land {x y}
+proc octim::sc::sel_inverter {ctx x0 s} {
+    set si [inverter $ctx [dict merge $s [dict create x0 $x0]]]
+    lassign [dict get $si in] gx0 gy0 gx1 gy1
+    set ym [expr {($gy0 + $gy1) / 2}]
+    set xl [expr {$x0 - 330}]
+    octim::pc::rect locali [expr {$xl - [r licon] / 2}] $gy0 $gx0 $gy1
+    return [dict merge $si [dict create land [list $xl $ym]]]
+}
+
+# mux4 from transmission gates, two levels: TG pairs (MN2/MP2 A0, MN3/MP3 A1) and (MN4/MP4 A2,
+# MN5/MP5 A3) on S0 give m0, m1; pair (MN6/MP6 m0, MN7/MP7 m1) on S1 gives m; select inverters
+# MN1/MP1 (S0), MN8/MP8 (S1); buffer MN9/MP9 -> MN10/MP10. Long nets ride met2 tracks above and
+# below the rows, reached by met1 stubs.
+proc octim::sc::mux4tg {name devs} {
+    set cp [octim::pc::col_pitch 0.15]
+    set off [tg_sel_off]
+    set b1 [stage_of $devs MN9 MP9]; set b2 [stage_of $devs MN10 MP10]
+    set xs0 [expr {[first_col] + 400}]
+    set p1 [expr {$xs0 + 1350}]
+    set p2 [expr {$p1 + 2 * $cp + 1400}]
+    set xs1 [expr {$p2 + 2 * $cp + $off + 1300}]
+    set p3 [expr {$xs1 + 1290}]
+    set xb [expr {$p3 + 2 * $cp + 1200}]
+    set ctx [begin $name [sites_for [buffer_right $xb $b1 $b2]]]
+    set i0 [sel_inverter $ctx $xs0 [stage_of $devs MN1 MP1]]
+    set i1 [sel_inverter $ctx $xs1 [stage_of $devs MN8 MP8]]
+    set g1 [tg_pair $ctx $p1 [dict get $devs MN2] [dict get $devs MP2] [dict get $devs MN3] [dict get $devs MP3]]
+    set g2 [tg_pair $ctx $p2 [dict get $devs MN4] [dict get $devs MP4] [dict get $devs MN5] [dict get $devs MP5]]
+    set g3 [tg_pair $ctx $p3 [dict get $devs MN6] [dict get $devs MP6] [dict get $devs MN7] [dict get $devs MP7]]
+    set bf [buffer $ctx $xb $b1 $b2]
+    set T1 [track top 0]; set T2 [track top 1]; set T3 [track top 2]
+    set B1 [track bot 0]; set B2 [track bot 1]
+    # S0 on T1: its landing, and the sel columns of pairs 1 and 2
+    lassign [dict get $i0 land] lx ly
+    via $lx $ly met1; stub $lx $ly $T1
+    foreach g [list $g1 $g2] { lassign [dict get $g sel] x - yp; stub $x $yp $T1 }
+    trackwire $lx [lindex [dict get $g2 sel] 0] $T1
+    # S0b on B1: the inverter's drain column and the selb columns of pairs 1 and 2
+    set xd [expr {[lindex [dict get $i0 outm1] 0 0] + 115}]
+    stub $xd [dict get $i0 ymn] $B1
+    foreach g [list $g1 $g2] { lassign [dict get $g selb] x yn; stub $x $yn $B1 }
+    trackwire $xd [lindex [dict get $g2 selb] 0] $B1
+    # S1 on T2: landing and pair 3's sel column; S1b straight across in met1 to pair 3's selb
+    lassign [dict get $i1 land] lx1 ly1
+    via $lx1 $ly1 met1; stub $lx1 $ly1 $T2
+    lassign [dict get $g3 sel] x3 - yp3; stub $x3 $yp3 $T2
+    trackwire $lx1 $x3 $T2
+    set xd1 [expr {[lindex [dict get $i1 outm1] 0 0] + 115}]
+    wire metal1 $xd1 $ly1 [lindex [dict get $g3 selb] 0] $ly1
+    # m0 on T3: pair 1's output column up, down onto pair 3's in0 at its p-row strap
+    set c13 [dict get $g1 c1]
+    stub $c13 [dict get $g1 ymp] $T3
+    set c23 [dict get $g3 c2]
+    via $c23 [dict get $g3 ymp] met1 1
+    stub $c23 [dict get $g3 ymp] $T3
+    trackwire $c13 $c23 $T3
+    # m1 on B2: pair 2's output column down, up onto pair 3's in1 landing
+    set c12 [dict get $g2 c1]
+    stub $c12 [dict get $g2 ymn] $B2
+    stub $c23 [dict get $g3 yan] $B2
+    trackwire $c12 $c23 $B2
+    # m: pair 3's output to the buffer, in met2 through the channel
+    set ych [dict get $g3 ych]
+    lassign [dict get $bf st1 in] hx0 hy0 hx1 hy1
+    set xbl [expr {$xb - 330}]
+    octim::pc::rect locali [expr {$xbl - [r licon] / 2}] $hy0 $hx0 $hy1
+    via $xbl $ych met2
+    via12 [dict get $g3 c1] $ych
+    wire metal2 [dict get $g3 c1] $ych $xbl $ych
+    octim::pc::pin S0 locali {*}[dict get $i0 in]; portdir input
+    octim::pc::pin S1 locali {*}[dict get $i1 in]; portdir input
+    octim::pc::pin A0 locali {*}[dict get $g1 in0]; portdir input
+    octim::pc::pin A1 locali {*}[dict get $g1 in1]; portdir input
+    octim::pc::pin A2 locali {*}[dict get $g2 in0]; portdir input
+    octim::pc::pin A3 locali {*}[dict get $g2 in1]; portdir input
     octim::pc::pin X locali {*}[dict get $bf st2 out]; portdir output
     finish $ctx
     return $ctx

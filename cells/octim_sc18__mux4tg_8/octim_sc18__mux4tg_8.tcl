@@ -1,0 +1,2 @@
+# octim_sc18__mux4tg_8: transmission-gate mux4 (two levels), drive 8; sizes from its schematic
+octim::sc::mux4tg octim_sc18__mux4tg_8 [octim::sc::sch_devices [file join [file dirname [info script]] octim_sc18__mux4tg_8.sch]]

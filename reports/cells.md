@@ -26,9 +26,13 @@ tpd: mean 50-50 % delay over the edges of the functional run at the rated load.
 | octim_sc18__mux2tg_16 | 9.20 | 56.30 | 24 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2tg_4 | 6.44 | 39.41 | 12 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2tg_8 | 7.36 | 45.04 | 16 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux4tg_1 | 12.42 | 76.01 | 20 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux4tg_16 | 15.18 | 92.90 | 34 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux4tg_4 | 12.88 | 78.83 | 22 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux4tg_8 | 13.80 | 84.46 | 26 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__tap_1 | 0.92 | 5.63 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
 | octim_sc18__tiehi_1 | 1.84 | 11.26 | 2 | pass | pass | pass | pass | pass | - | - | -/- |
-| octim_sc18__tielo_1 | 1.84 | 11.26 | 2 | pass | pass | pass | **FAIL** | pass | - | - | -/- |
+| octim_sc18__tielo_1 | 1.84 | 11.26 | 2 | pass | pass | pass | pass | pass | - | - | -/- |
 
 Abutment array (two rows, the second mirrored; each cell beside itself and its mirror; taps every
 29.9 um at most): Magic DRC pass, KLayout DRC pass, wells joined to the rails pass.
