@@ -95,6 +95,19 @@ foreach k {1 4 8 16} {
     model octim_sc18__mux4tg_$k {A0 in A1 in A2 in A3 in S0 in S1 in X out} \
         "assign X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0);"
 }
+# clocked-inverter mux2: two tri-state inverters (data gate next to the rail, enable next to the
+# output) onto m, then the output inverter of the drive: X = !m
+foreach k {1 4 8 16} {
+    lassign [clk $k] wn wp nf
+    sch octim_sc18__mux2ci_$k {A0 in A1 in S in X out} [concat \
+        [inv 1 S sb 0.42 0.42 1] \
+        [list [fet MN2 nfet_01v8 0.42 {D n0 G A0 S VGND B VNB}] [fet MP2 pfet_01v8 0.64 {D p0 G A0 S VPWR B VPB}] \
+              [fet MN3 nfet_01v8 0.42 {D m G sb S n0 B VNB}] [fet MP3 pfet_01v8 0.64 {D m G S S p0 B VPB}] \
+              [fet MN4 nfet_01v8 0.42 {D m G S S n1 B VNB}] [fet MP4 pfet_01v8 0.64 {D m G sb S p1 B VPB}] \
+              [fet MN5 nfet_01v8 0.42 {D n1 G A1 S VGND B VNB}] [fet MP5 pfet_01v8 0.64 {D p1 G A1 S VPWR B VPB}]] \
+        [inv 6 m X $wn $wp $nf]]
+    model octim_sc18__mux2ci_$k {A0 in A1 in S in X out} "assign X = S ? A1 : A0;"
+}
 sch octim_sc18__tiehi_1 {HI out} [list \
     [list name MN1 flavour nfet_01v8 W 0.55 L 0.15 nf 1 nets {D lo G HI S VGND B VNB}] \
     [list name MP1 flavour pfet_01v8 W 1.2 L 0.15 nf 1 nets {D HI G lo S VPWR B VPB}]]

@@ -556,3 +556,99 @@ proc octim::sc::mux4tg {name devs} {
     finish $ctx
     return $ctx
 }
+
+# place one single-finger fet of a schematic device at column x (nm) on the n or p row of an
+# inverter (n top at the nmos zone top, p bottom at the pmos zone bottom); extra: fet options
+proc octim::sc::place {dev x row extra} {
+    variable T
+    if {$row eq "n"} {
+        set y [expr {[lindex [dict get $T nmos_zone] 1] - [dict get $dev W]}]
+    } else {
+        set y [lindex [dict get $T pmos_zone] 0]
+        dict set extra nwell 0
+    }
+    return [octim::pc::fet [dict merge [dict create flavour [dict get $dev flavour] W [dict get $dev W] \
+        L [dict get $dev L] nf 1 x [expr {$x / 1000.0}] y [format %.3f $y] labels 0] $extra]]
+}
+
+# a clocked inverter on columns c0 (rail), c1 (inner), c2 (out), or mirrored (c0 out, c2 rail):
+# data gate (common, contact bar in the channel) next to the rail, enable gate (split: n contact
+# below, p contact above, moved sideways by noff/poff) next to the output.
+# d: dict nd pd ne pe (schematic devices). Returns dict in (li1 bar), out column x, en {x y} n/p.
+proc octim::sc::clocked_inv {ctx c0 d mirror noff poff} {
+    variable T
+    set cp [octim::pc::col_pitch [dict get $d nd L]]
+    set c1 [expr {$c0 + $cp}]; set c2 [expr {$c0 + 2 * $cp}]
+    set um {{v} {expr {$v / 1000.0}}}
+    if {!$mirror} {
+        set xd $c0; set xe $c1; set rail $c0; set out $c2
+        set gx [expr {$c2 + $noff}]; set gpx [expr {$c2 + $poff}]
+    } else {
+        set xe $c0; set xd $c1; set rail $c2; set out $c0
+        set gx [expr {$c0 - $noff}]; set gpx [expr {$c0 - $poff}]
+    }
+    set a [place [dict get $d nd] $xd n {gate top}]
+    set b [place [dict get $d pd] $xd p {gate bottom}]
+    set e [place [dict get $d ne] $xe n [list gate bottom gate_at [apply $um $gx]]]
+    set f [place [dict get $d pe] $xe p [list gate top gate_at [apply $um $gpx]]]
+    # rails: the rail column's straps to the stripes
+    set h [expr {[r licon] / 2}]; set lh [expr {[r li_w] / 2}]
+    set ny0 [expr {round([lindex [dict get $T nmos_zone] 1] * 1000) - [octim::pc::nm [dict get $d nd W]]}]
+    set py1 [expr {round([lindex [dict get $T pmos_zone] 0] * 1000) + [octim::pc::nm [dict get $d pd W]]}]
+    octim::pc::rect locali [expr {$rail - $h}] $lh [expr {$rail + $h}] $ny0
+    octim::pc::rect locali [expr {$rail - $h}] $py1 [expr {$rail + $h}] [expr {[dict get $ctx h] - $lh}]
+    # output column: n and p straps joined in met1
+    set ymn [expr {$ny0 + [octim::pc::nm [dict get $d nd W]] / 2}]
+    set ymp [expr {$py1 - [octim::pc::nm [dict get $d pd W]] / 2}]
+    via $out $ymn met1 1; via $out $ymp met1 1
+    wire metal1 $out $ymn $out $ymp
+    lassign [lindex [dict get $e pins G] 1] - g0 - g1; set gyn [expr {($g0 + $g1) / 2}]
+    lassign [lindex [dict get $f pins G] 1] - g0 - g1; set gyp [expr {($g0 + $g1) / 2}]
+    return [dict create in [lindex [dict get $a pins G] 1] out $out ymn $ymn ymp $ymp \
+        en_n [list $gx $gyn] en_p [list $gpx $gyp]]
+}
+
+# mux2 from clocked inverters: select inverter MN1/MP1; CI0 (data MN2/MP2 = A0, enable MN3 on
+# Sb / MP3 on S) and CI1 (enable MN4 on S / MP4 on Sb, data MN5/MP5 = A1) drive m; output
+# inverter MN6/MP6 gives X = !m. S rides a met2 track above the rows, Sb one below.
+proc octim::sc::mux2ci {name devs} {
+    set cp [octim::pc::col_pitch 0.15]
+    set xs0 [expr {[first_col] + 400}]
+    set c0 [expr {$xs0 + 1000}]
+    set m0 [expr {$c0 + 2 * $cp}]
+    set m1 [expr {$m0 + 2300}]
+    set xo [expr {$m1 + 2 * $cp + 730}]
+    set so [stage_of $devs MN6 MP6]
+    set xr [stage_right [expr {$xo + [dict get $so nf] * [octim::pc::col_pitch [dict get $so L]]}]]
+    set ctx [begin $name [sites_for $xr]]
+    set si [sel_inverter $ctx $xs0 [stage_of $devs MN1 MP1]]
+    set ci0 [clocked_inv $ctx $c0 [dict create nd [dict get $devs MN2] pd [dict get $devs MP2] \
+        ne [dict get $devs MN3] pe [dict get $devs MP3]] 0 900 450]
+    set ci1 [clocked_inv $ctx $m1 [dict create nd [dict get $devs MN5] pd [dict get $devs MP5] \
+        ne [dict get $devs MN4] pe [dict get $devs MP4]] 1 450 900]
+    set oi [sel_inverter $ctx $xo $so]
+    set T1 [track top 0]; set B1 [track bot 0]
+    # S: landing, CI0's p enable (above), CI1's n enable (below, a long met1 column up)
+    lassign [dict get $si land] lx ly
+    via $lx $ly met1; stub $lx $ly $T1
+    lassign [dict get $ci0 en_p] x y; via $x $y met1; stub $x $y $T1
+    lassign [dict get $ci1 en_n] x y; via $x $y met1; stub $x $y $T1
+    trackwire $lx $x $T1
+    # Sb: the select inverter's drain, CI0's n enable (below), CI1's p enable (a long column down)
+    set xd [expr {[lindex [dict get $si outm1] 0 0] + 115}]
+    stub $xd [dict get $si ymn] $B1
+    lassign [dict get $ci0 en_n] x y; via $x $y met1; stub $x $y $B1
+    lassign [dict get $ci1 en_p] x y; via $x $y met1; stub $x $y $B1
+    trackwire $xd $x $B1
+    # m: both output columns and the output inverter's landing, in met2 through the channel
+    lassign [dict get $oi land] ox oy
+    via $ox $oy met2
+    foreach c [list [dict get $ci0 out] [dict get $ci1 out]] { via12 $c $oy }
+    wire metal2 [dict get $ci0 out] $oy $ox $oy
+    octim::pc::pin S locali {*}[dict get $si in]; portdir input
+    octim::pc::pin A0 locali {*}[dict get $ci0 in]; portdir input
+    octim::pc::pin A1 locali {*}[dict get $ci1 in]; portdir input
+    octim::pc::pin X locali {*}[dict get $oi out]; portdir output
+    finish $ctx
+    return $ctx
+}

@@ -1,0 +1,2 @@
+# octim_sc18__mux2ci_4: clocked-inverter (tri-state) mux2, drive 4; sizes from its schematic
+octim::sc::mux2ci octim_sc18__mux2ci_4 [octim::sc::sch_devices [file join [file dirname [info script]] octim_sc18__mux2ci_4.sch]]

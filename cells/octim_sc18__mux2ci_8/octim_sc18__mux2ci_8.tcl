@@ -1,0 +1,2 @@
+# octim_sc18__mux2ci_8: clocked-inverter (tri-state) mux2, drive 8; sizes from its schematic
+octim::sc::mux2ci octim_sc18__mux2ci_8 [octim::sc::sch_devices [file join [file dirname [info script]] octim_sc18__mux2ci_8.sch]]

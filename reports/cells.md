@@ -22,6 +22,10 @@ tpd: mean 50-50 % delay over the edges of the functional run at the rated load.
 | octim_sc18__fill_2 | 0.92 | 5.63 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
 | octim_sc18__fill_4 | 1.84 | 11.26 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
 | octim_sc18__fill_8 | 3.68 | 22.52 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
+| octim_sc18__mux2ci_1 | 7.36 | 45.04 | 12 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux2ci_16 | 10.58 | 64.75 | 26 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux2ci_4 | 7.82 | 47.86 | 14 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux2ci_8 | 8.74 | 53.49 | 18 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2tg_1 | 5.98 | 36.60 | 10 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2tg_16 | 9.20 | 56.30 | 24 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2tg_4 | 6.44 | 39.41 | 12 | pass | pass | pass | pass | pass | - | - | -/- |
