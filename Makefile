@@ -148,7 +148,15 @@ $(R)/sim/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/cellsim.tcl checks/
 	@tclsh checks/sim/cellsim.tcl $(basename $*) $(subst .,,$(suffix $*)) $(B)/sim/$(basename $*) > $@ 2>$(B)/sim/$*.err || \
 	  echo "FAIL sim cell/$*: bench error, see $(B)/sim/$*.err" > $@
 
+# reduced-swing cells (GDI): the pass-node window and the restoring trip point per corner
+SWING_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -l "swing {" cells/$(c)/spec.tcl),$(c)))
+$(R)/swing/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/gdi_window.tcl checks/sim/corners.tcl cells/$$(basename $$*)/spec.tcl
+	@mkdir -p $(@D) $(B)/sim
+	@tclsh checks/sim/gdi_window.tcl $(basename $*) $(subst .,,$(suffix $*)) $(B)/sim/$(basename $*) > $@ 2>$(B)/sim/$*.swing.err || \
+	  echo "FAIL swing cell/$*: bench error, see $(B)/sim/$*.swing.err" > $@
+
 CELL_RES := $(foreach c,$(CELLS),$(R)/cells/$(c).magic_drc.res $(R)/cells/$(c).klayout_drc.res $(R)/cells/$(c).lvs.res) \
+            $(foreach c,$(SWING_CELLS),$(foreach k,$(CORNERS),$(R)/swing/$(c).$(k).res)) \
             $(foreach c,$(SIM_CELLS),$(foreach k,$(CORNERS),$(R)/sim/$(c).$(k).res)) \
             $(R)/array/magic_drc.res $(R)/array/klayout_drc.res $(R)/array/wells.res $(R)/harness/array_notap.res \
             $(foreach m,$(LABEL_MUTANTS),$(R)/harness/label_move.$(firstword $(subst :, ,$(m))).res)

@@ -108,6 +108,26 @@ foreach k {1 4 8 16} {
         [inv 6 m X $wn $wp $nf]]
     model octim_sc18__mux2ci_$k {A0 in A1 in S in X out} "assign X = S ? A1 : A0;"
 }
+# GDI mux2 after the reference's MVT hybrid: low-Vt pass pair (L 0.35, the pfet_01v8_lvt minimum)
+# where the threshold drop lies, a restoring inverter with a high-Vt pfet (cuts the leakage its
+# reduced-swing input would cause) loading the pass node as little as one unit, then the output
+# inverter of the drive; above drive 4 two more inverters (unit, k/4) taper up to it
+foreach k {1 4 8 16} {
+    lassign [clk $k] wn wp nf
+    set devs [list \
+        [list name MN1 flavour nfet_01v8_lvt W 0.65 L 0.35 nf 1 nets {D g G S S A1 B VNB}] \
+        [list name MP1 flavour pfet_01v8_lvt W 0.65 L 0.35 nf 1 nets {D g G S S A0 B VPB}] \
+        [list name MN2 flavour nfet_01v8 W 0.84 L 0.15 nf 1 nets {D y G g S VGND B VNB}] \
+        [list name MP2 flavour pfet_01v8_hvt W 1.26 L 0.15 nf 1 nets {D y G g S VPWR B VPB}]]
+    if {$k <= 4} {
+        lappend devs {*}[inv 3 y X $wn $wp $nf]
+    } else {
+        lassign [clk [expr {$k / 4}]] wn2 wp2 nf2
+        lappend devs {*}[inv 3 y z 0.55 1.2 1] {*}[inv 4 z w $wn2 $wp2 $nf2] {*}[inv 5 w X $wn $wp $nf]
+    }
+    sch octim_sc18__mux2gdi_$k {A0 in A1 in S in X out} $devs
+    model octim_sc18__mux2gdi_$k {A0 in A1 in S in X out} "assign X = S ? A1 : A0;"
+}
 sch octim_sc18__tiehi_1 {HI out} [list \
     [list name MN1 flavour nfet_01v8 W 0.55 L 0.15 nf 1 nets {D lo G HI S VGND B VNB}] \
     [list name MP1 flavour pfet_01v8 W 1.2 L 0.15 nf 1 nets {D HI G lo S VPWR B VPB}]]

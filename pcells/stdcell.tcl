@@ -92,7 +92,7 @@ proc octim::sc::stage_right {xlast} {
 # xlast (nm, last column).
 proc octim::sc::inverter {ctx s} {
     variable T
-    set fn nfet_01v8; set fp pfet_01v8
+    set fn nfet_01v8; set fp pfet_01v8; set rails 1
     dict with s {}
     lassign [dict get $T nmos_zone] nz0 nz1
     lassign [dict get $T pmos_zone] pz0 pz1
@@ -109,10 +109,12 @@ proc octim::sc::inverter {ctx s} {
     set lh [expr {[r li_w] / 2}]
     set H [dict get $ctx h]
     set outm1 {}
-    # sources: li1 from the strap (or source bar) to the rail stripe
+    # sources: li1 from the strap (or source bar) to the rail stripe, unless the stage's sources
+    # are signals (rails 0, a GDI cell)
     set sx0 [expr {[lindex $cols 0] - $h}]
     set sx1 [expr {[lindex $cols [expr {$nf / 2 * 2}]] + $h}]
-    if {$nf > 1} {
+    if {!$rails} {
+    } elseif {$nf > 1} {
         octim::pc::rect locali $sx0 $lh $sx1 [expr {$ny0 + [r diff_enc] - [r li_enc_dir] - [r li_space]}]
         octim::pc::rect locali $sx0 [expr {$py0 + $wpn - [r diff_enc] + [r li_enc_dir] + [r li_space]}] $sx1 [expr {$H - $lh}]
     } else {
@@ -131,7 +133,8 @@ proc octim::sc::inverter {ctx s} {
     }
     set in [lindex [dict get $n pins G] 1]
     set out [lindex [dict get $n pins D] 1]
-    return [dict create in $in out $out outm1 $outm1 xlast [lindex $cols end] cols $cols ymn $ymn ymp $ymp]
+    return [dict create in $in out $out outm1 $outm1 xlast [lindex $cols end] cols $cols ymn $ymn ymp $ymp \
+        nsrc [lindex [dict get $n pins S] 1] psrc [lindex [dict get $p pins S] 1]]
 }
 
 # a substrate tap under VGND and a well tap under VPWR, one licon column each, centred at xc (nm),
@@ -200,34 +203,51 @@ proc octim::sc::clkinv {name devs} {
     return $ctx
 }
 
-# x (nm) of a buffer's second stage when its first stage starts at x1 (one diffusion space plus
-# a landing for the link between them)
+# x (nm) of the stage after one of s1 that starts at x1 (one diffusion space plus a landing for
+# the link between them)
 proc octim::sc::buffer_x2 {x1 s1} {
     set xl1 [expr {$x1 + [dict get $s1 nf] * [octim::pc::col_pitch [dict get $s1 L]]}]
     set x2 [expr {$xl1 + 2 * ([r licon] / 2 + [r diff_enc_dir]) + [r diff_tap_space] + [r li_space]}]
     return [expr {($x2 + 4) / 5 * 5}]
 }
 
-# right edge (nm) a buffer starting at x1 needs
-proc octim::sc::buffer_right {x1 s1 s2} {
-    set x2 [buffer_x2 $x1 $s1]
-    return [stage_right [expr {$x2 + [dict get $s2 nf] * [octim::pc::col_pitch [dict get $s2 L]]}]]
+# right edge (nm) a chain of stages starting at x1 needs
+proc octim::sc::chain_right {x1 stages} {
+    foreach s [lrange $stages 0 end-1] { set x1 [buffer_x2 $x1 $s] }
+    set s [lindex $stages end]
+    return [stage_right [expr {$x1 + [dict get $s nf] * [octim::pc::col_pitch [dict get $s L]]}]]
 }
 
-# two inverter stages s1 -> s2 from x1, linked stage-1 drain (met1) -> stage-2 gate bar (mcon on
-# its li1 bar extended left). Returns dict st1 st2.
+# right edge (nm) a two-stage buffer starting at x1 needs
+proc octim::sc::buffer_right {x1 s1 s2} { return [chain_right $x1 [list $s1 $s2]] }
+
+# inverter stages from x1, each linked to the next: drain column (met1) -> mcon on the next gate
+# bar extended left. Returns the list of stage dicts.
+proc octim::sc::chain {ctx x1 stages} {
+    set out {}
+    set prev {}
+    foreach s $stages {
+        set st [inverter $ctx [dict merge $s [dict create x0 $x1]]]
+        if {$prev ne ""} {
+            lassign [dict get $st in] gx0 gy0 gx1 gy1
+            set mc [expr {$x1 - [r licon] / 2 - [r diff_enc_dir] - [r mcon] / 2 - 20}]
+            set hc [expr {[r mcon] / 2}]
+            octim::pc::rect locali [expr {$mc - $hc}] $gy0 $gx0 $gy1
+            set ym [expr {($gy0 + $gy1) / 2}]
+            set xd [lindex [lindex [dict get $prev outm1] end] 0]
+            octim::pc::rect metal1 $xd [expr {$ym - $hc - [r m1_enc]}] [expr {$mc + $hc + [r m1_enc_dir]}] [expr {$ym + $hc + [r m1_enc]}]
+            octim::pc::rect mcon [expr {$mc - $hc}] [expr {$ym - $hc}] [expr {$mc + $hc}] [expr {$ym + $hc}]
+        }
+        lappend out $st
+        set prev $st
+        set x1 [buffer_x2 $x1 $s]
+    }
+    return $out
+}
+
+# two inverter stages s1 -> s2 from x1 (see chain). Returns dict st1 st2.
 proc octim::sc::buffer {ctx x1 s1 s2} {
-    set x2 [buffer_x2 $x1 $s1]
-    set st1 [inverter $ctx [dict merge $s1 [dict create x0 $x1]]]
-    set st2 [inverter $ctx [dict merge $s2 [dict create x0 $x2]]]
-    lassign [dict get $st2 in] gx0 gy0 gx1 gy1
-    set mc [expr {$x2 - [r licon] / 2 - [r diff_enc_dir] - [r mcon] / 2 - 20}]
-    set hc [expr {[r mcon] / 2}]
-    octim::pc::rect locali [expr {$mc - $hc}] $gy0 $gx0 $gy1
-    set ym [expr {($gy0 + $gy1) / 2}]
-    set xd [lindex [lindex [dict get $st1 outm1] end] 0]
-    octim::pc::rect metal1 $xd [expr {$ym - $hc - [r m1_enc]}] [expr {$mc + $hc + [r m1_enc_dir]}] [expr {$ym + $hc + [r m1_enc]}]
-    octim::pc::rect mcon [expr {$mc - $hc}] [expr {$ym - $hc}] [expr {$mc + $hc}] [expr {$ym + $hc}]
+    lassign [chain $ctx $x1 [list $s1 $s2]] st1 st2
     return [dict create st1 $st1 st2 $st2]
 }
 
@@ -649,6 +669,23 @@ proc octim::sc::mux2ci {name devs} {
     octim::pc::pin A0 locali {*}[dict get $ci0 in]; portdir input
     octim::pc::pin A1 locali {*}[dict get $ci1 in]; portdir input
     octim::pc::pin X locali {*}[dict get $oi out]; portdir output
+    finish $ctx
+    return $ctx
+}
+
+# GDI mux2 (CMOS-compatible, bodies on the rails): pfet MP1 (gate S) passes A0, nfet MN1 (gate S)
+# passes A1 onto g = S'.A0 + S.A1, drawn as an inverter whose sources are the data inputs; then
+# the swing-restoring inverter MN2/MP2 and the inverters MN3/MP3 ... of the schematic, linked.
+proc octim::sc::mux2gdi {name devs} {
+    set stages [list [dict merge [stage_of $devs MN1 MP1] [dict create rails 0]]]
+    for {set i 2} {[dict exists $devs MN$i]} {incr i} { lappend stages [stage_of $devs MN$i MP$i] }
+    set ctx [begin $name [sites_for [chain_right [first_col] $stages]]]
+    set sts [chain $ctx [first_col] $stages]
+    set st0 [lindex $sts 0]
+    octim::pc::pin S locali {*}[dict get $st0 in]; portdir input
+    octim::pc::pin A0 locali {*}[dict get $st0 psrc]; portdir input
+    octim::pc::pin A1 locali {*}[dict get $st0 nsrc]; portdir input
+    octim::pc::pin X locali {*}[dict get [lindex $sts end] out]; portdir output
     finish $ctx
     return $ctx
 }
