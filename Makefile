@@ -172,10 +172,24 @@ $(B)/compare/octim_sc18__%.tt.dict: $(B)/cells/octim_sc18__%/done checks/sim/com
 	@tclsh checks/sim/compare.tcl $(B)/cells/octim_sc18__$*/octim_sc18__$*_pex.spice octim_sc18__$* A X 50 tt $@ > /dev/null
 COMPARE := $(B)/compare/octim_sc18__clkbuf_16.tt.dict $(B)/compare/sky130_fd_sc_hd__clkbuf_16.tt.dict
 
+# the mux comparison: <cell>.<arc>.<load fF>.dict through checks/sim/compare_arc.tcl
+MUX_ARCS := $(foreach c,octim_sc18__mux2tg_1 octim_sc18__mux2ci_1 octim_sc18__mux2gdi_1 sky130_fd_sc_hd__mux2_1 \
+              octim_sc18__mux4tg_1 sky130_fd_sc_hd__mux4_1,$(c).data.10 $(c).sel.10) \
+            $(foreach c,octim_sc18__mux2tg_16 octim_sc18__mux2ci_16 octim_sc18__mux2gdi_16 kit_mux2_clkbuf16,$(c).data.50)
+cell_of = $(firstword $(subst ., ,$(1)))
+arc_deps = $(if $(filter kit_%,$(1)),$(B)/kit/sky130_fd_sc_hd__mux2_1/done $(B)/kit/sky130_fd_sc_hd__clkbuf_16/done,\
+             $(if $(filter sky130_%,$(1)),$(B)/kit/$(1)/done,$(B)/cells/$(1)/done))
+$(B)/compare/%.dict: $$(call arc_deps,$$(call cell_of,$$*)) checks/sim/compare_arc.tcl checks/sim/compare.tcl
+	@mkdir -p $(@D)
+	@tclsh checks/sim/compare_arc.tcl $(subst ., ,$*) $@ > /dev/null 2> $(@:.dict=.err) || { cat $(@:.dict=.err); rm -f $@; }
+
+reports/compare.md: $(foreach a,$(MUX_ARCS),$(B)/compare/$(a).dict) checks/sim/compare_report.tcl
+	@tclsh checks/sim/compare_report.tcl > $@
+
 reports/cells.md: $(CELL_RES) $(COMPARE) checks/cells/report.tcl
 	@tclsh checks/cells/report.tcl $(CELLS) > $@
 
-check-cells: $(CELL_RES) reports/cells.md
+check-cells: $(CELL_RES) reports/cells.md reports/compare.md
 
 # ---- everything ---------------------------------------------------------------------------
 check: $(R)/rules_vs_kit.res $(R)/template.res check-pcells check-cells
