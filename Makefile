@@ -1,6 +1,6 @@
 # octim_sc18: one entry point. `make` builds every view; `make check` runs every test.
 # Everything generated goes to build/. Safe with -j: every target writes only its own files.
-SHELL   := /bin/sh
+SHELL   := /bin/bash
 B       := build
 R       := $(B)/res
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -15,12 +15,12 @@ SYMBOLS    := $(wildcard pcells/symbols/*.sym)
 CELLS      := $(notdir $(wildcard cells/octim_sc18__*))
 CELL_SRC   := $(PCELL_SRC) pcells/stdcell.tcl template/template.tcl checks/cells/build_cell.tcl cells/octim_sc18__tap_1/octim_sc18__tap_1.tcl
 
-.PHONY: all check check-pcells check-cells tools template pcells cells clean
+.PHONY: all check check-pcells check-cells check-views tools template pcells cells views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
 
-all: template pcells cells
+all: template pcells cells views
 
 tools: $(B)/tools.ok
 $(B)/tools.ok: checks/tools.sh
@@ -191,8 +191,85 @@ reports/cells.md: $(CELL_RES) $(COMPARE) checks/cells/report.tcl
 
 check-cells: $(CELL_RES) reports/cells.md reports/compare.md
 
+# ---- library views: LEF, Liberty (tt, ss), Verilog --------------------------------------------
+LIBNAME   = octim_sc18__$(shell echo 'source checks/sim/corners.tcl; puts [dict get $$octim_corners $(1) name]' | tclsh).lib
+LIB_FILES := octim_sc18.lef octim_sc18.v $(foreach k,$(CORNERS),$(call LIBNAME,$(k)))
+CHAR_SRC  := char/char.tcl char/arcs.tcl char/tables.tcl char/libwriter.tcl checks/sim/corners.tcl
+
+# one cell at one corner: build/char/<corner>/<cell>.lib
+$(B)/char/%.lib: $$(B)/cells/$$(notdir $$*)/done $(CHAR_SRC) cells/$$(notdir $$*)/spec.tcl
+	@mkdir -p $(@D)
+	@echo "char   $*"
+	@tclsh char/char.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) $@ > $@.log 2>&1 || { tail -3 $@.log; rm -f $@; exit 1; }
+
+$(B)/lib/octim_sc18.lef: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) checks/views/mklef.tcl template/template.tcl
+	@mkdir -p $(@D)
+	@tclsh checks/views/mklef.tcl $@ $(CELLS)
+$(B)/lib/octim_sc18.v: $(foreach c,$(CELLS),cells/$(c)/$(c).v)
+	@mkdir -p $(@D)
+	@{ echo "// octim_sc18: behavioural models of every cell (cells/*/*.v, concatenated by make)"; \
+	   for f in $(sort $^); do cat $$f; echo; done; } > $@
+define lib_rule
+$(B)/lib/$(call LIBNAME,$(1)): $(foreach c,$(CELLS),$(B)/char/$(1)/$(c).lib) char/mklib.tcl
+	@mkdir -p $$(@D)
+	@tclsh char/mklib.tcl $(1) $$@ $(CELLS)
+endef
+$(foreach k,$(CORNERS),$(eval $(call lib_rule,$(k))))
+
+# `make views` refreshes the committed copies under lib/
+views: $(foreach f,$(LIB_FILES),$(B)/lib/$(f))
+	@mkdir -p lib
+	@for f in $(LIB_FILES); do cmp -s $(B)/lib/$$f lib/$$f || { cp $(B)/lib/$$f lib/$$f; echo "lib/$$f updated"; }; done
+
+# checks: regenerated = committed, readers accept the Liberty, LEF pins on their nets, LEF/Liberty
+# agree, one arc per cell re-simulated off the table's indices, and the damage that must be caught
+$(R)/views/equal.%.res: $(B)/lib/%
+	@mkdir -p $(@D)
+	@if cmp -s $< lib/$*; then echo "PASS views_equal lib/$*: regenerated file equals the committed one"; \
+	 else echo "FAIL views_equal lib/$*: differs from the regenerated $< ($$(diff $< lib/$* 2>&1 | wc -l) diff lines)"; fi > $@
+$(R)/views/sta.%.res: $(B)/lib/%
+	@mkdir -p $(@D)
+	@echo "read_liberty $<" > $(@:.res=.tcl)
+	@o=$$(sta -no_init -no_splash -exit $(@:.res=.tcl) 2>&1); rc=$$?; \
+	 if [ $$rc -eq 0 ] && ! echo "$$o" | grep -qiE "warning|error"; then echo "PASS opensta_read $*"; \
+	 else echo "FAIL opensta_read $*: rc $$rc $$(echo "$$o" | head -3 | tr '\n' ' ')"; fi > $@
+$(R)/views/yosys.%.res: $(B)/lib/%
+	@mkdir -p $(@D)
+	@o=$$(yosys -q -p "read_liberty -lib $<" 2>&1); rc=$$?; \
+	 if [ $$rc -eq 0 ] && ! echo "$$o" | grep -qiE "warning|error"; then echo "PASS yosys_read $*"; \
+	 else echo "FAIL yosys_read $*: rc $$rc $$(echo "$$o" | head -3 | tr '\n' ' ')"; fi > $@
+$(R)/views/lefpins.res: $(B)/lib/octim_sc18.lef checks/views/lefcheck.py
+	@mkdir -p $(@D)
+	@klayout -b -r checks/views/lefcheck.py -rd lef=$< -rd gdsdir=$(B)/cells -rd out=$@ > $(@:.res=.log) 2>&1 || \
+	  echo "FAIL lef_pins all: klayout failed, see $(@:.res=.log)" > $@
+$(R)/views/cross.res: $(foreach f,$(LIB_FILES),$(B)/lib/$(f)) checks/views/crosscheck.tcl
+	@mkdir -p $(@D)
+	@tclsh checks/views/crosscheck.tcl $(B)/lib/octim_sc18.lef $(B)/lib/octim_sc18.v $(foreach k,$(CORNERS),$(B)/lib/$(call LIBNAME,$(k))) > $@
+define resim_rule
+$(R)/views/resim.$(1).%.res: $(B)/lib/$(call LIBNAME,$(1)) char/verify_arc.tcl char/arcs.tcl
+	@mkdir -p $$(@D)
+	@tclsh char/verify_arc.tcl $$< $$* $(1) $(B)/resim/$(1) > $$@ 2>$$(@:.res=.err) || echo "FAIL resim cell/$$* $(1): bench error" > $$@
+endef
+$(foreach k,$(CORNERS),$(eval $(call resim_rule,$(k))))
+
+# mutants: a LEF pin moved off its shape; a Liberty delay halved (three cells each)
+MUTANT_CELLS := octim_sc18__clkinv_4 octim_sc18__mux2tg_1 octim_sc18__mux2gdi_1
+$(R)/harness/lef_move.%.res: $(B)/lib/octim_sc18.lef checks/views/lef_mutant.sh checks/views/lefcheck.py
+	@mkdir -p $(@D)
+	@./checks/views/lef_mutant.sh $< $* $$(grep -q "mux" <<< "$*" && echo A0 || echo A) > $@
+$(R)/harness/lib_halve.%.res: $(B)/lib/$(call LIBNAME,tt) checks/views/lib_mutant.sh char/verify_arc.tcl
+	@mkdir -p $(@D)
+	@./checks/views/lib_mutant.sh $< $* tt > $@
+
+VIEW_RES := $(foreach f,$(LIB_FILES),$(R)/views/equal.$(f).res) \
+            $(foreach k,$(CORNERS),$(R)/views/sta.$(call LIBNAME,$(k)).res $(R)/views/yosys.$(call LIBNAME,$(k)).res) \
+            $(R)/views/lefpins.res $(R)/views/cross.res \
+            $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(R)/views/resim.$(k).$(c).res)) \
+            $(foreach c,$(MUTANT_CELLS),$(R)/harness/lef_move.$(c).res $(R)/harness/lib_halve.$(c).res)
+check-views: $(VIEW_RES)
+
 # ---- everything ---------------------------------------------------------------------------
-check: $(R)/rules_vs_kit.res $(R)/template.res check-pcells check-cells
+check: $(R)/rules_vs_kit.res $(R)/template.res check-pcells check-cells check-views
 	@./checks/summary.sh $(R)
 
 clean:

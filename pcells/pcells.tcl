@@ -41,6 +41,7 @@ proc octim::pc::pin {name layer x0 y0 x1 y1} {
         [format %.3fum [expr {$x1/1000.0}]] [format %.3fum [expr {$y1/1000.0}]]
     label $name c $layer
     port make
+    set ::octim::pc::lastpin $name
 }
 
 # raise a named parameter error (nothing has been painted when this is called)

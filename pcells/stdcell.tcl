@@ -54,24 +54,25 @@ proc octim::sc::finish {ctx {wells 1}} {
     rail_mcons $ctx VPWR $m [expr {$w - $m}]
     set rw [expr {[t rail_w] / 2}]
     octim::pc::pin VGND metal1 0 [expr {-$rw}] $w $rw
-    port use ground; port class bidirectional
+    port VGND use ground; port VGND class bidirectional
     octim::pc::pin VPWR metal1 0 [expr {$h - $rw}] $w [expr {$h + $rw}]
-    port use power; port class bidirectional
+    port VPWR use power; port VPWR class bidirectional
     if {$wells} {
         octim::pc::pin VPB nwell 0 [t nwell_y0] $w [t nwell_y1]
-        port use power; port class bidirectional
-        octim::pc::pin VNB pwell 0 0 $w [t nwell_y0]
-        port use ground; port class bidirectional
+        port VPB use power; port VPB class bidirectional
+        # (the label keeps clear of the nwell edge and the rail so its port settings land on VNB)
+        octim::pc::pin VNB pwell 0 [t rail_w] $w [expr {[t nwell_y0] - [r li_w]}]
+        port VNB use ground; port VNB class bidirectional
     }
     # FIXED_BBOX is read in lambda (0.01 um here, magscale 1 2)
     property FIXED_BBOX [format "0 0 %d %d" [expr {$w / 10}] [expr {$h / 10}]]
     box values 0um 0um [format %.3fum [expr {$w / 1000.0}]] [format %.3fum [expr {$h / 1000.0}]]
 }
 
-# set the class/direction of the port last made
+# set the class/direction of the port last made (by name: a box may hold several labels)
 proc octim::sc::portdir {dir} {
-    port class $dir
-    port use signal
+    port $::octim::pc::lastpin class $dir
+    port $::octim::pc::lastpin use signal
 }
 
 # smallest x (nm) of a stage's first column so its diffusion keeps half a diffusion space to the

@@ -1,3 +1,3 @@
 # octim_sc18__mux2ci_16: what it is and the test it gets
-dict create function {X = S ? A1 : A0} kind mux2ci drive 16 load_ff 80 \
+dict create function {X = S ? A1 : A0} lib_function {(A0&!S) | (A1&S)} kind mux2ci drive 16 load_ff 80 \
     inputs {S A1 A0} outputs {X} test transient

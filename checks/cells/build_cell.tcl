@@ -30,6 +30,17 @@ extract all
 ext2spice lvs
 ext2spice -p lvs -o $cell.spice
 gds write $cell.gds
+# the LEF view, pins from the layout's ports, class from the cell's spec
+set kind [dict get [source $root/cells/$cell/spec.tcl] kind]
+set class CORE
+if {$kind eq "tap"} { set class "CORE WELLTAP" }
+if {$kind eq "fill"} { set class "CORE SPACER" }
+if {$kind eq "tie"} { set class [expr {[string match *tiehi* $cell] ? "CORE TIEHIGH" : "CORE TIELOW"}] }
+load $cell
+property LEFclass $class
+property LEFsite [dict get $T site]
+property LEFsymmetry "X Y"
+lef write $cell.lef
 
 # the cell between two tap cells, abutted, for full DRC (latch-up and tap rules need the taps)
 if {$cell ne $tap} { build $tap }

@@ -68,7 +68,7 @@ if {[dict get $spec test] eq "dc"} {
     set ua [dict get $spec dc_load_ua]
     set rail [expr {[string match *1 [dict get $spec function]] ? $vdd : 0.0}]
     if {$rail > 0} { puts $f "Iload $o 0 ${ua}u" } else { puts $f "Iload VPWR $o ${ua}u" }
-    puts $f ".control\nop\nprint v($o)\n.endc\n.end"
+    puts $f ".control\nset num_threads=1\nop\nprint v($o)\n.endc\n.end"
     close $f
     set log [exec ngspice -b $deck 2>@1]
     if {![regexp -line "v\\([string tolower $o]\\) = (\\S+)" [string tolower $log] -> v]} { puts "FAIL sim $subj: no operating point"; exit 0 }
@@ -103,7 +103,7 @@ foreach in $ins {
 }
 foreach o $outs { puts $f "Cload $o 0 [dict get $spec load_ff]f" }
 set tend [expr {[llength $vecs] * $T}]
-puts $f ".control"
+puts $f ".control\nset num_threads=1"
 puts $f "tran 2p $tend"
 for {set j 0} {$j < [llength $vecs]} {incr j} {
     foreach o $outs { puts $f "meas tran s_${o}_$j find v($o) at=[expr {($j + 1) * $T - 50e-12}]" }

@@ -31,7 +31,7 @@ puts $f "X1 $ports $cell"
 set t0 [expr {$P + $P / 4}]
 set t1 [expr {$t0 + $P}]
 set th [expr {$vdd / 2}]
-puts $f ".control\ntran 1p [expr {2 * $P + $P / 2}]"
+puts $f ".control\nset num_threads=1\ntran 1p [expr {2 * $P + $P / 2}]"
 puts $f "meas tran tpd_a trig v($in) val=$th rise=2 targ v($out) val=$th td=[expr {$t0 - 1e-11}] cross=1"
 puts $f "meas tran tpd_b trig v($in) val=$th fall=2 targ v($out) val=$th td=[expr {$t0 + $P / 2 - 1e-11}] cross=1"
 foreach {k a b} [list r [expr {0.1 * $vdd}] [expr {0.9 * $vdd}] f [expr {0.9 * $vdd}] [expr {0.1 * $vdd}]] {

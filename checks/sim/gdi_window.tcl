@@ -58,7 +58,7 @@ puts $f "X1 $ports $cell"
 puts $f "Xn y gi VGND VNB sky130_fd_pr__$fl(MN2) w=[expr {$w(MN2) * $nf(MN2)}] l=$l(MN2)"
 puts $f "Xp y gi VPWR VPB sky130_fd_pr__$fl(MP2) w=[expr {$w(MP2) * $nf(MP2)}] l=$l(MP2)"
 puts $f "Vgi gi 0 0"
-puts $f ".control\ntran 2p [expr {[llength $vecs] * $T}]"
+puts $f ".control\nset num_threads=1\ntran 2p [expr {[llength $vecs] * $T}]"
 foreach {name j} {lo0 2 hi0 3 lo1 5 hi1 7} { puts $f "meas tran $name find v(x1.$g) at=[expr {$j * $T - 10e-12}]" }
 puts $f "dc Vgi 0 $vdd 0.001\nmeas dc trip when v(y)=v(gi)"
 puts $f ".endc\n.end"

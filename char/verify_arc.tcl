@@ -1,0 +1,118 @@
+# Re-simulation check of a Liberty file: for one cell, take its slowest arc (largest delay at the
+# middle of its table), simulate it with a bench of its own at a slew and a load that are not
+# table indices (midway between the 3rd and 4th), and compare delay and transition of both output
+# edges with the table's bilinear interpolation: each within 10 %. One result line.
+# usage: tclsh char/verify_arc.tcl LIB CELL CORNER OUTDIR
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here ..]]
+source [file join $root checks sim corners.tcl]
+source [file join $here arcs.tcl]
+lassign $argv lib cell corner out
+file mkdir $out
+set subj "cell/$cell $corner"
+set f [open $lib]; set text [read $f]; close $f
+if {![regexp "\n  cell \\(\"$cell\"\\) \\{\n(.*?)\n  \\}\n" $text -> body]} { puts "FAIL resim $subj: cell not in $lib"; exit 0 }
+# numbers of a quoted list
+proc nums {s} { return [regexp -all -inline {[-0-9.eE+]+} $s] }
+# the tables of each timing group: related pin -> group -> {idx1 idx2 rows}
+set tabs {}
+foreach {- pin tg} [regexp -all -inline {timing \(\) \x7b\s*related_pin : "(\w+)" ;(.*?)\n      \x7d} $body] {
+    foreach grp {cell_rise cell_fall rise_transition fall_transition} {
+        if {![regexp "$grp \\(\"\\w+\"\\) \\x7b\\s*index_1 \\((\[^)\]*)\\) ;\\s*index_2 \\((\[^)\]*)\\) ;\\s*values \\((.*?)\\) ;" $tg -> i1 i2 vals]} continue
+        set rows [lmap r [regexp -all -inline {"[^"]*"} $vals] {nums $r}]
+        dict set tabs $pin $grp [list [nums $i1] [nums $i2] $rows]
+    }
+}
+if {![dict size $tabs]} { puts "PASS resim $subj: no timing arcs (nothing to re-simulate)"; exit 0 }
+# bilinear interpolation of a table at (s, l)
+proc interp {tab s l} {
+    lassign $tab i1 i2 rows
+    set a [expr {min(max([lsearch -bisect -real $i1 $s], 0), [llength $i1] - 2)}]
+    set b [expr {min(max([lsearch -bisect -real $i2 $l], 0), [llength $i2] - 2)}]
+    set s0 [lindex $i1 $a]; set s1 [lindex $i1 [expr {$a + 1}]]
+    set l0 [lindex $i2 $b]; set l1 [lindex $i2 [expr {$b + 1}]]
+    set u [expr {($s - $s0) / ($s1 - $s0)}]; set v [expr {($l - $l0) / ($l1 - $l0)}]
+    set q00 [lindex $rows $a $b]; set q01 [lindex $rows $a [expr {$b + 1}]]
+    set q10 [lindex $rows [expr {$a + 1}] $b]; set q11 [lindex $rows [expr {$a + 1}] [expr {$b + 1}]]
+    return [expr {(1 - $u) * (1 - $v) * $q00 + (1 - $u) * $v * $q01 + $u * (1 - $v) * $q10 + $u * $v * $q11}]
+}
+# slowest arc: largest of cell_rise/cell_fall at the middle of the table
+set worst -1; set pin ""
+dict for {p g} $tabs {
+    foreach grp {cell_rise cell_fall} {
+        set v [lindex [dict get $g $grp] 2 2 2]
+        if {$v > $worst} { set worst $v; set pin $p }
+    }
+}
+lassign [dict get $tabs $pin cell_rise] i1 i2
+set s [expr {([lindex $i1 2] + [lindex $i1 3]) / 2.0}]
+set l [expr {([lindex $i2 2] + [lindex $i2 3]) / 2.0}]
+# the bench: each sensitising state of the pin, one rise and one fall of the input
+set spec [source [file join $root cells $cell spec.tcl]]
+set c [dict get $::octim_corners $corner]
+set vdd [dict get $c vdd]
+set o [lindex [dict get $spec outputs] 0]
+set f [open [file join $root build cells $cell ${cell}_pex.spice]]
+set t [regsub -all { \*\*FLOATING} [string map {"\n+" " "} [read $f]] {}]; close $f
+set net [file join $out ${cell}_pex.spice]
+set g [open $net w]; puts -nonewline $g $t; close $g
+regexp -line "^\\.subckt $cell (.*)\$" $t -> ports
+set ramp [expr {$s * 1e-9 / 0.6}]
+set half [dict get {tt 4e-9 ss 6e-9} $corner]
+set deck [file join $out $cell.$corner.resim.spice]
+set g [open $deck w]
+puts $g "* re-simulation of $cell $pin -> $o, slew $s ns, load $l pF, $corner"
+puts $g ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $c lib]"
+puts $g ".include $net\n.temp [dict get $c temp]"
+puts $g "Vpwr VPWR 0 $vdd\nVpb VPB 0 $vdd\nVgnd VGND 0 0\nVnb VNB 0 0"
+puts $g "X1 $ports $cell\nCl $o 0 ${l}p"
+set senses {}
+foreach a [arcs [dict get $spec lib_function] [dict get $spec inputs]] {
+    lassign $a p sense vals
+    if {$p eq $pin} { lappend senses $sense $vals }
+}
+set i 0
+set mid [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
+set ctl ""
+foreach {sense vals} $senses {
+    foreach p [dict get $spec inputs] {
+        if {$p eq $pin} continue
+        append ctl "alter V$p dc=[expr {[dict get $vals $p] * $vdd}]\n"
+    }
+    append ctl "tran 1p [expr {2 * $half + 1e-10}]\n"
+    set oe [expr {$sense eq "positive" ? {rise fall} : {fall rise}}]
+    foreach e {rise fall} oedge $oe from [list 0 [expr {1e-10 + $half}]] {
+        append ctl "meas tran d${i}_$oedge trig v($pin) val=$mid $e=1 targ v($o) val=$mid $oedge=1\n"
+        set y0 [expr {$oedge eq "rise" ? $lo : $hi}]; set y1 [expr {$oedge eq "rise" ? $hi : $lo}]
+        append ctl "meas tran t${i}_$oedge trig v($o) val=$y0 td=$from $oedge=1 targ v($o) val=$y1 td=$from $oedge=1\n"
+    }
+    incr i
+}
+foreach p [dict get $spec inputs] {
+    if {$p eq $pin} {
+        puts $g "V$p $p 0 PULSE(0 $vdd 0.1n $ramp $ramp [expr {$half - $ramp}] [expr {2 * $half}])"
+    } else { puts $g "V$p $p 0 0" }
+}
+puts $g ".control\nset num_threads=1\n$ctl.endc\n.end"
+close $g
+catch {exec ngspice -b $deck 2>@1} log
+set log [string tolower $log]
+# worst over the sensitising states, as the table holds
+set fails {}; set shown {}
+foreach {kind grp} {d_rise cell_rise d_fall cell_fall t_rise rise_transition t_fall fall_transition} {
+    set sim -1
+    for {set j 0} {$j < $i} {incr j} {
+        set key [string map [list _ "${j}_"] $kind]
+        if {![regexp -line "^$key\\s+=\\s+(\\S+)" $log -> v]} { puts "FAIL resim $subj: no $key"; exit 0 }
+        set sim [expr {max($sim, abs($v) * 1e9)}]
+    }
+    set tab [interp [dict get $tabs $pin $grp] $s $l]
+    set err [expr {abs($sim - $tab) / $tab}]
+    lappend shown [format "%s %.4f/%.4f" $grp $sim $tab]
+    if {$err > 0.10} { lappend fails [format "%s sim %.4f ns table %.4f ns (%.0f %%)" $grp $sim $tab [expr {$err * 100}]] }
+}
+if {[llength $fails]} {
+    puts "FAIL resim $subj: $pin->$o at [format %g $s] ns, [format %g $l] pF: [join $fails {; }]"
+} else {
+    puts "PASS resim $subj: $pin->$o at [format %g $s] ns, [format %g $l] pF within 10 % ([join $shown {, }])"
+}
