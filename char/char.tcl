@@ -85,7 +85,7 @@ for {set m 0} {$m < $nstate} {incr m} {
 }
 puts $f ".endc\n.end"
 close $f
-catch {exec ngspice -b $deck 2>@1} log
+catch {exec stdbuf -oL ngspice -b $deck 2>@1} log
 set log [string tolower $log]
 # a measured value (or an error naming it)
 proc m {key} {

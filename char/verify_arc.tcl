@@ -95,7 +95,7 @@ foreach p [dict get $spec inputs] {
 }
 puts $g ".control\nset num_threads=1\n$ctl.endc\n.end"
 close $g
-catch {exec ngspice -b $deck 2>@1} log
+catch {exec stdbuf -oL ngspice -b $deck 2>@1} log
 set log [string tolower $log]
 # worst over the sensitising states, as the table holds
 set fails {}; set shown {}

@@ -70,7 +70,7 @@ if {[dict get $spec test] eq "dc"} {
     if {$rail > 0} { puts $f "Iload $o 0 ${ua}u" } else { puts $f "Iload VPWR $o ${ua}u" }
     puts $f ".control\nset num_threads=1\nop\nprint v($o)\n.endc\n.end"
     close $f
-    set log [exec ngspice -b $deck 2>@1]
+    set log [exec stdbuf -oL ngspice -b $deck 2>@1]
     if {![regexp -line "v\\([string tolower $o]\\) = (\\S+)" [string tolower $log] -> v]} { puts "FAIL sim $subj: no operating point"; exit 0 }
     set err [expr {abs($v - $rail) * 1000.0}]
     set tol [dict get $spec dc_tol_mv]
@@ -121,7 +121,7 @@ if {$n == 1} {
 }
 puts $f ".endc\n.end"
 close $f
-catch {exec ngspice -b $deck 2>@1} log
+catch {exec stdbuf -oL ngspice -b $deck 2>@1} log
 set log [string tolower $log]
 set fails {}
 for {set j 0} {$j < [llength $vecs]} {incr j} {

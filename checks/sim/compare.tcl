@@ -43,7 +43,7 @@ puts $f "meas tran v_hi find v($out) at=[expr {$t0 + $P / 2 - 100e-12}]"
 puts $f "meas tran v_lo find v($out) at=[expr {$t1 - 100e-12}]"
 puts $f ".endc\n.end"
 close $f
-catch {exec ngspice -b $deck 2>@1} log
+catch {exec stdbuf -oL ngspice -b $deck 2>@1} log
 set log [string tolower $log]
 foreach k {tpd_a tpd_b sl_r sl_f q_vpwr q_in v_hi v_lo} {
     if {![regexp -line "^$k\\s+=\\s+(\\S+)" $log -> v($k)]} { puts stderr "compare: no $k in $deck"; exit 1 }

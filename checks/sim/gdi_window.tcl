@@ -63,7 +63,7 @@ foreach {name j} {lo0 2 hi0 3 lo1 5 hi1 7} { puts $f "meas tran $name find v(x1.
 puts $f "dc Vgi 0 $vdd 0.001\nmeas dc trip when v(y)=v(gi)"
 puts $f ".endc\n.end"
 close $f
-catch {exec ngspice -b $deck 2>@1} log
+catch {exec stdbuf -oL ngspice -b $deck 2>@1} log
 set log [string tolower $log]
 foreach k {lo0 lo1 hi0 hi1 trip} {
     if {![regexp -line "^$k\\s+=\\s+(\\S+)" $log -> v($k)]} { puts "FAIL swing $subj: no $k"; exit 0 }

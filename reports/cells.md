@@ -28,7 +28,7 @@ tpd: mean 50-50 % delay over the edges of the functional run at the rated load.
 | octim_sc18__mux2ci_8 | 8.74 | 53.49 | 18 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2gdi_1 | 3.68 | 22.52 | 6 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2gdi_16 | 9.66 | 59.12 | 26 | pass | pass | pass | pass | pass | - | - | -/- |
-| octim_sc18__mux2gdi_4 | 4.14 | 25.34 | 8 | pass | pass | pass | **FAIL** | pass | - | - | -/- |
+| octim_sc18__mux2gdi_4 | 4.14 | 25.34 | 8 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2gdi_8 | 7.36 | 45.04 | 16 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2tg_1 | 5.98 | 36.60 | 10 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2tg_16 | 9.20 | 56.30 | 24 | pass | pass | pass | pass | pass | - | - | -/- |
