@@ -15,12 +15,12 @@ SYMBOLS    := $(wildcard pcells/symbols/*.sym)
 CELLS      := $(notdir $(wildcard cells/octim_sc18__*))
 CELL_SRC   := $(PCELL_SRC) pcells/stdcell.tcl template/template.tcl checks/cells/build_cell.tcl cells/octim_sc18__tap_1/octim_sc18__tap_1.tcl
 
-.PHONY: all check check-pcells check-cells check-views tools template pcells cells views clean
+.PHONY: all check check-pcells check-cells check-views tools template pcells cells views datasheets clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
 
-all: template pcells cells views
+all: template pcells cells views datasheets
 
 tools: $(B)/tools.ok
 $(B)/tools.ok: checks/tools.sh
@@ -266,7 +266,15 @@ VIEW_RES := $(foreach f,$(LIB_FILES),$(R)/views/equal.$(f).res) \
             $(R)/views/lefpins.res $(R)/views/cross.res \
             $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(R)/views/resim.$(k).$(c).res)) \
             $(foreach c,$(MUTANT_CELLS),$(R)/harness/lef_move.$(c).res $(R)/harness/lib_halve.$(c).res)
-check-views: $(VIEW_RES)
+# datasheets and pictures (pictures into build/png, not committed)
+reports/index.md: $(foreach f,$(LIB_FILES),lib/$(f)) checks/views/datasheets.tcl $(foreach c,$(CELLS),cells/$(c)/spec.tcl)
+	@tclsh checks/views/datasheets.tcl $(CELLS)
+$(B)/png/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) checks/views/png.py
+	@mkdir -p $(@D)
+	@klayout -zz -r checks/views/png.py -rd gdsdir=$(B)/cells -rd out=$(@D) -rd cells="$(CELLS)" > $(@D)/klayout.log 2>&1 && touch $@
+datasheets: reports/index.md $(B)/png/done
+
+check-views: $(VIEW_RES) reports/index.md
 
 # ---- everything ---------------------------------------------------------------------------
 check: $(R)/rules_vs_kit.res $(R)/template.res check-pcells check-cells check-views

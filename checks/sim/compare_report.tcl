@@ -33,7 +33,11 @@ puts "with 100 ps (0-100 %) edges. data arc: clock on A0 with the selects and ot
 puts "energy per clock toggle of a clock mux with S static); sel arc: clock on S (S0), A0 = 0, A1 = 1."
 puts "cin: charge into the clocked pin on its rising edge / VDD. e_vpwr: energy from VPWR per period;"
 puts "e_int = e_vpwr - C_load VDD^2 (the cell's internal energy); e_in: energy the clocked pin's driver"
-puts "gives per period (VDD x its charge); e_sum = e_vpwr + e_in. Delays 50-50 %, slews 10-90 %.\n"
+puts "gives per period (VDD x its charge); e_sum = e_vpwr + e_in. Delays 50-50 %, slews 10-90 %."
+puts "The sel arc holds A0 = 0, A1 = 1 for every cell (the output follows S). With A0 = 1, A1 = 0 the"
+puts "pass node moves against S and Miller coupling raises the select charge: the Liberty pin"
+puts "capacitances (lib/, averaged over every arc and state) are therefore higher for the pass-gate"
+puts "styles, most for the GDI cell.\n"
 puts "## mux2, 10 fF\n"
 set m2 {octim_sc18__mux2tg_1 octim_sc18__mux2ci_1 octim_sc18__mux2gdi_1 sky130_fd_sc_hd__mux2_1}
 table [concat {*}[lmap c $m2 {list $c data 10 $c sel 10}]]

@@ -8,6 +8,10 @@ energy per clock toggle of a clock mux with S static); sel arc: clock on S (S0),
 cin: charge into the clocked pin on its rising edge / VDD. e_vpwr: energy from VPWR per period;
 e_int = e_vpwr - C_load VDD^2 (the cell's internal energy); e_in: energy the clocked pin's driver
 gives per period (VDD x its charge); e_sum = e_vpwr + e_in. Delays 50-50 %, slews 10-90 %.
+The sel arc holds A0 = 0, A1 = 1 for every cell (the output follows S). With A0 = 1, A1 = 0 the
+pass node moves against S and Miller coupling raises the select charge: the Liberty pin
+capacitances (lib/, averaged over every arc and state) are therefore higher for the pass-gate
+styles, most for the GDI cell.
 
 ## mux2, 10 fF
 

@@ -1,0 +1,13 @@
+# octim_sc18__mux2tg_16
+
+Function: `X = S ? A1 : A0`  
+Inputs: S, A1, A0; outputs: X; power: VPWR, VGND, VPB, VNB  
+Area: 56.3040 um2 (9.20 x 6.12 um)  
+Layout: `build/png/octim_sc18__mux2tg_16.png` (made by `make`, not committed)
+
+| corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 3.246 | S 4.43, A1 5.64, A0 5.59 | 384 | 412 | 85 | 80 | 118.6 | 108.7 |
+| ss_100C_1v60 | 15.046 | S 4.36, A1 5.71, A0 5.66 | 555 | 576 | 121 | 109 | 95.4 | 83.3 |
+
+Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

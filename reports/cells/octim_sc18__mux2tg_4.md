@@ -1,0 +1,13 @@
+# octim_sc18__mux2tg_4
+
+Function: `X = S ? A1 : A0`  
+Inputs: S, A1, A0; outputs: X; power: VPWR, VGND, VPB, VNB  
+Area: 39.4128 um2 (6.44 x 6.12 um)  
+Layout: `build/png/octim_sc18__mux2tg_4.png` (made by `make`, not committed)
+
+| corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.022 | S 4.43, A1 5.64, A0 5.59 | 242 | 248 | 50 | 42 | 33.8 | 42.8 |
+| ss_100C_1v60 | 4.901 | S 4.36, A1 5.71, A0 5.66 | 346 | 350 | 69 | 60 | 27.8 | 33.8 |
+
+Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

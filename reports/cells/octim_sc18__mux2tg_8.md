@@ -1,0 +1,13 @@
+# octim_sc18__mux2tg_8
+
+Function: `X = S ? A1 : A0`  
+Inputs: S, A1, A0; outputs: X; power: VPWR, VGND, VPB, VNB  
+Area: 45.0432 um2 (7.36 x 6.12 um)  
+Layout: `build/png/octim_sc18__mux2tg_8.png` (made by `make`, not committed)
+
+| corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.763 | S 4.43, A1 5.64, A0 5.59 | 293 | 306 | 62 | 55 | 60.7 | 64.1 |
+| ss_100C_1v60 | 8.282 | S 4.36, A1 5.71, A0 5.66 | 421 | 429 | 86 | 77 | 49.7 | 50.0 |
+
+Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.
