@@ -266,6 +266,25 @@ VIEW_RES := $(foreach f,$(LIB_FILES),$(R)/views/equal.$(f).res) \
             $(R)/views/lefpins.res $(R)/views/cross.res \
             $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(R)/views/resim.$(k).$(c).res)) \
             $(foreach c,$(MUTANT_CELLS),$(R)/harness/lef_move.$(c).res $(R)/harness/lib_halve.$(c).res)
+# kit XOR: no cell of ours equals a kit cell on diff/poly/li1/met1 (one KLayout process); the
+# mutant copies a kit cell under our name and must be caught
+KIT_GDS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+KIT_TLEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+ROW_H    := $(shell echo 'source template/template.tcl; puts [dict get [octim_template] height]' | tclsh)
+XOR      := klayout -b -r checks/xor/xor_kit.py -rd kit=$(KIT_GDS) -rd tlef=$(KIT_TLEF) -rd height=$(ROW_H)
+$(R)/xor/kit.res: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) checks/xor/xor_kit.py
+	@mkdir -p $(@D)
+	@$(XOR) -rd gdsdir=$(B)/cells -rd cells="$(CELLS)" -rd out=$@ > $(@:.res=.log) 2>&1 || \
+	  echo "FAIL kit_xor all: klayout failed, see $(@:.res=.log)" > $@
+$(R)/harness/xor_copy.res: checks/xor/xor_kit.py checks/xor/copy_kit_cell.py
+	@mkdir -p $(@D) $(B)/harness/xor
+	@klayout -b -r checks/xor/copy_kit_cell.py -rd kit=$(KIT_GDS) -rd src=sky130_fd_sc_hd__inv_1 -rd name=octim_copy -rd out=$(B)/harness/xor > /dev/null 2>&1
+	@$(XOR) -rd gdsdir=$(B)/harness/xor -rd cells=octim_copy -rd out=$(B)/harness/xor/res.txt > /dev/null 2>&1; \
+	 r=$$(cat $(B)/harness/xor/res.txt 2>/dev/null); case "$$r" in \
+	   FAIL*inv_1*) echo "PASS mutant_kit_copy octim_copy: caught ($$(echo $$r | cut -c1-100))";; \
+	   *) echo "FAIL mutant_kit_copy octim_copy: not caught ($$r)";; esac > $@
+VIEW_RES += $(R)/xor/kit.res $(R)/harness/xor_copy.res
+
 # datasheets and pictures (pictures into build/png, not committed)
 reports/index.md: $(foreach f,$(LIB_FILES),lib/$(f)) checks/views/datasheets.tcl $(foreach c,$(CELLS),cells/$(c)/spec.tcl)
 	@tclsh checks/views/datasheets.tcl $(CELLS)
