@@ -35,12 +35,13 @@ proc octim::sc::begin {name sites} {
     return [dict create name $name w $w h $h sites $sites]
 }
 
-# mcons along a rail's li1 stripe between x0 and x1 (nm), one mcon pitch apart
-proc octim::sc::rail_mcons {ctx which x0 x1} {
+# mcons along a rail's li1 stripe, one on each site centre: every cell's rail mcons then lie on
+# one global grid, so two rows sharing a rail (and mirrored cells) put theirs on the same spots
+proc octim::sc::rail_mcons {ctx which} {
     set y [expr {$which eq "VGND" ? 0 : [dict get $ctx h]}]
     set hc [expr {[r mcon] / 2}]
-    set pitch [expr {[r mcon] + [r mcon_space]}]
-    for {set x [expr {$x0 + $hc}]} {$x + $hc <= $x1} {incr x $pitch} {
+    set s [t site_w]
+    for {set x [expr {$s / 2}]} {$x < [dict get $ctx w]} {incr x $s} {
         octim::pc::rect mcon [expr {$x - $hc}] [expr {$y - $hc}] [expr {$x + $hc}] [expr {$y + $hc}]
     }
 }
@@ -49,9 +50,8 @@ proc octim::sc::rail_mcons {ctx which x0 x1} {
 # cell ties the wells itself), the cell boundary
 proc octim::sc::finish {ctx {wells 1}} {
     set w [dict get $ctx w]; set h [dict get $ctx h]
-    set m [expr {[r mcon_space] / 2}]
-    rail_mcons $ctx VGND $m [expr {$w - $m}]
-    rail_mcons $ctx VPWR $m [expr {$w - $m}]
+    rail_mcons $ctx VGND
+    rail_mcons $ctx VPWR
     set rw [expr {[t rail_w] / 2}]
     octim::pc::pin VGND metal1 0 [expr {-$rw}] $w $rw
     port VGND use ground; port VGND class bidirectional
@@ -192,13 +192,26 @@ proc octim::sc::sites_for {xr} {
     return [expr {int(ceil($xr / double([t site_w])))}]
 }
 
+# room (nm) an input pin gets left of its stage: the gate li1 bar runs that far over the source
+# column, so a router can land an mcon on a met1 track clear of the stage's drain column
+proc octim::sc::pin_room {} { return 340 }
+
+# the input pin of a stage whose first column is at x0: its gate bar extended left by pin_room
+proc octim::sc::input_pin {st x0} {
+    lassign [dict get $st in] gx0 gy0 gx1 gy1
+    set r [list [expr {$x0 - [pin_room] - [r licon] / 2}] $gy0 $gx1 $gy1]
+    octim::pc::rect locali {*}$r
+    return $r
+}
+
 # a clock inverter (MN1/MP1 of its schematic): pins A (li1 gate bar), Y (nfet drain li1 strap)
 proc octim::sc::clkinv {name devs} {
-    set s [dict merge [stage_of $devs MN1 MP1] [dict create x0 [first_col]]]
-    set xl [expr {[first_col] + [dict get $s nf] * [octim::pc::col_pitch [dict get $s L]]}]
+    set x0 [expr {[first_col] + [pin_room]}]
+    set s [dict merge [stage_of $devs MN1 MP1] [dict create x0 $x0]]
+    set xl [expr {$x0 + [dict get $s nf] * [octim::pc::col_pitch [dict get $s L]]}]
     set ctx [begin $name [sites_for [stage_right $xl]]]
     set st [inverter $ctx $s]
-    octim::pc::pin A locali {*}[dict get $st in]; portdir input
+    octim::pc::pin A locali {*}[input_pin $st $x0]; portdir input
     octim::pc::pin Y locali {*}[dict get $st out]; portdir output
     finish $ctx
     return $ctx
@@ -256,9 +269,10 @@ proc octim::sc::buffer {ctx x1 s1 s2} {
 proc octim::sc::clkbuf {name devs} {
     set s1 [stage_of $devs MN1 MP1]
     set s2 [stage_of $devs MN2 MP2]
-    set ctx [begin $name [sites_for [buffer_right [first_col] $s1 $s2]]]
-    set b [buffer $ctx [first_col] $s1 $s2]
-    octim::pc::pin A locali {*}[dict get $b st1 in]; portdir input
+    set x0 [expr {[first_col] + [pin_room]}]
+    set ctx [begin $name [sites_for [buffer_right $x0 $s1 $s2]]]
+    set b [buffer $ctx $x0 $s1 $s2]
+    octim::pc::pin A locali {*}[input_pin [dict get $b st1] $x0]; portdir input
     octim::pc::pin X locali {*}[dict get $b st2 out]; portdir output
     finish $ctx
     return $ctx
@@ -480,7 +494,7 @@ proc octim::sc::mux2tg {name devs} {
 
 # y (nm) of the long met2 tracks above the p row (top) and below the n row (bottom)
 proc octim::sc::track {which i} {
-    set top {4400 4860 5320}
+    set top {4460 4920 5380}
     set bot {1300 840}
     return [lindex [expr {$which eq "top" ? $top : $bot}] $i]
 }
@@ -680,10 +694,11 @@ proc octim::sc::mux2ci {name devs} {
 proc octim::sc::mux2gdi {name devs} {
     set stages [list [dict merge [stage_of $devs MN1 MP1] [dict create rails 0]]]
     for {set i 2} {[dict exists $devs MN$i]} {incr i} { lappend stages [stage_of $devs MN$i MP$i] }
-    set ctx [begin $name [sites_for [chain_right [first_col] $stages]]]
-    set sts [chain $ctx [first_col] $stages]
+    set x0 [expr {[first_col] + [pin_room]}]
+    set ctx [begin $name [sites_for [chain_right $x0 $stages]]]
+    set sts [chain $ctx $x0 $stages]
     set st0 [lindex $sts 0]
-    octim::pc::pin S locali {*}[dict get $st0 in]; portdir input
+    octim::pc::pin S locali {*}[input_pin $st0 $x0]; portdir input
     octim::pc::pin A0 locali {*}[dict get $st0 psrc]; portdir input
     octim::pc::pin A1 locali {*}[dict get $st0 nsrc]; portdir input
     octim::pc::pin X locali {*}[dict get [lindex $sts end] out]; portdir output

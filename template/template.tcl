@@ -21,9 +21,11 @@ proc octim_template {} {
     # diffusion zones (bottom..top of nmos / pmos diffusion): the nmos top and pmos bottom lie
     # 0.615 um apart so that an nfet's top gate bar and a pfet's bottom gate bar coincide (one shared
     # poly contact bar, licon.14 and licon.9 kept); the outer limits keep the source li1 bars
-    # (0.38 um beyond the diffusion) one half li1 space inside the cell edge.
+    # (0.38 um beyond the diffusion) one half li1 space inside the cell edge. The shared gate bar
+    # then sits at y 2.805..2.975, centred on the met1 track at 2.89, so a router lands an mcon on
+    # an input pin from a track.
     # nwell: from the split line to 0.19 past the top edge (the mirrored row's nwell abuts it)
-    set nwell_y0 2.91
+    set nwell_y0 2.975
     dict create \
         lib            octim_sc18 \
         site           octim_sc18_site \
@@ -41,8 +43,8 @@ proc octim_template {} {
         nwell_y0       $nwell_y0 \
         nwell_y1       [expr {$height + 0.19}] \
         well_ext       0.19 \
-        nmos_zone      [list 0.47 2.53] \
-        pmos_zone      [list 3.145 5.65] \
+        nmos_zone      [list 0.47 2.595] \
+        pmos_zone      [list 3.21 5.65] \
         pin_layer      li1 \
         pin_grid       [list 0.23 0.46 0.17 0.34] \
         lu_rule        {LU.2 LU.3} \

@@ -14,6 +14,16 @@ puts $f [format "  SIZE %.3f BY %.3f ;\nEND %s\n" [dict get $t site_w] [dict get
 foreach c [lsort [lrange $argv 1 end]] {
     set g [open [file join $root build cells $c $c.lef]]; set text [read $g]; close $g
     if {![regexp "(MACRO $c\n.*?\nEND $c\n)" $text -> macro]} { puts stderr "mklef: no MACRO $c"; exit 1 }
+    # the cell's cut shapes (checks/views/lef_cuts.py) join its obstructions
+    set cf [file join $root build lef_cuts $c.cuts]
+    if {[file exists $cf]} {
+        set g [open $cf]; set cuts [read $g]; close $g
+        if {[string first "\n  OBS\n" $macro] >= 0} {
+            set macro [string map [list "\n  OBS\n" "\n  OBS\n$cuts"] $macro]
+        } else {
+            set macro [string map [list "\nEND $c\n" "\n  OBS\n$cuts  END\nEND $c\n"] $macro]
+        }
+    }
     puts $f $macro
 }
 puts $f "END LIBRARY"

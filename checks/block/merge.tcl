@@ -1,0 +1,24 @@
+# Magic batch: the routed block from its DEF with our cells' layouts (build/cells/*/<c>.mag) and
+# the kit's tech LEF vias; writes the merged GDS, Magic's full DRC count and the extracted netlist.
+# env: OCTIM_ROOT, OCTIM_OUT (block folder), OCTIM_DESIGN, OCTIM_CELLS
+source $::env(OCTIM_ROOT)/checks/lib/magic_util.tcl
+set out $::env(OCTIM_OUT); set d $::env(OCTIM_DESIGN)
+foreach c $::env(OCTIM_CELLS) { addpath $::env(OCTIM_ROOT)/build/cells/$c }
+cd $out
+lef read $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+def read $d.def
+load $d
+save $d
+gds write $d.gds
+# DRC on the flattened block (Magic's hierarchical check flags router vias that overlap a
+# cell's contacts of the same net, which the flat mask data does not have)
+flatten ${d}_flat
+load ${d}_flat
+write_drc ${d}_flat [drc_full_count]
+load $d
+extract path .
+extract unique notopports
+extract all
+ext2spice lvs
+ext2spice -o ${d}_layout.spice
+quit -noprompt

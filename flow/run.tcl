@@ -1,0 +1,44 @@
+# Place and route a block of octim_sc18 cells with OpenROAD (plain script, one step after the
+# other). env: OCTIM_ROOT, DESIGN (folder under flow/designs), OUT (build folder), CORE_UM, THREADS
+set root $::env(OCTIM_ROOT)
+set design $::env(DESIGN)
+set out $::env(OUT)
+source $root/template/template.tcl
+set t [octim_template]
+file mkdir $out
+read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+read_lef $root/lib/octim_sc18.lef
+read_liberty $root/lib/octim_sc18__tt_025C_1v80.lib
+read_verilog $root/flow/designs/$design/$design.v
+link_design $design
+read_sdc $root/flow/designs/$design/$design.sdc
+set c $::env(CORE_UM)
+set m 10.0
+initialize_floorplan -site [dict get $t site] -die_area [list 0 0 [expr {$c + 2 * $m}] [expr {$c + 2 * $m}]] \
+    -core_area [list $m $m [expr {$c + $m}] [expr {$c + $m}]]
+source $::env(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl
+source $root/flow/platform/tapcell.tcl
+source $root/flow/platform/pdn.tcl
+place_pins -hor_layers met3 -ver_layers met2
+global_placement -density 0.6
+detailed_placement
+check_placement
+set fills [lsort [lmap m [get_lib_cells octim_sc18__fill_*] {get_name $m}]]
+filler_placement $fills
+global_route
+set_thread_count $::env(THREADS)
+detailed_route -output_drc $out/route_drc.rpt
+write_def $out/$design.def
+write_verilog -include_pwr_gnd $out/${design}_pwr.v
+write_verilog $out/$design.v
+puts "route done"
+# timing at tt with parasitics estimated from the global routes; endpoints without a constraint
+# are listed by check_setup
+estimate_parasitics -global_routing
+puts "OCTIM worst_slack_max [format %.3f [sta::worst_slack_cmd max]]"
+puts "OCTIM worst_slack_min [format %.3f [sta::worst_slack_cmd min]]"
+check_setup -unconstrained_endpoints
+report_checks -path_delay max -format end -group_path_count 3
+set core [ord::get_db_core]
+puts "OCTIM core_area_um2 [format %.1f [expr {[$core dx] * [$core dy] / 1e6}]]"
+puts "OCTIM utilization [format %.3f [rsz::utilization]]"

@@ -24,3 +24,37 @@ how the schematics and models of the row cells were drawn.
 - `tiehi_1`, `tielo_1`: a cross-coupled nfet/pfet pair, each drain on the other's gate, so the
   output reaches its rail through a transistor (tiehi: pfet 1.2 um, tielo: nfet 0.55 um; within
   50 mV of the rail with a 10 uA load at tt and ss).
+
+## Clock muxes (drives 1, 4, 8, 16)
+
+Every mux has its front end at drive-independent, small sizes (low select and data capacitance);
+only the output stage grows with the drive (the clock-inverter rule above).
+
+- `mux2tg_k`: select inverter (0.42/0.42), a transmission-gate pair at minimum width (0.42/0.42)
+  onto node m, then clkinv_1 into clkinv_k (X = S ? A1 : A0). Layout: the TG pair has its select
+  contacts moved sideways (PCell `gate_at`) so each select has all its contacts on one side; A0
+  crosses the pair in li1, A1 in met2.
+- `mux4tg_k`: two levels of TG pairs (A0/A1 and A2/A3 on S0, then m0/m1 on S1), select inverters,
+  output buffer as mux2tg. Two levels were chosen because they need two select inverters and no
+  decoder (a one-level mux4 needs four decoded selects, i.e. four gates switching on every select
+  change); the decoded alternative was not drawn and measured (left open in the issue note).
+  Long nets ride met2 tracks above and below the rows.
+- `mux2ci_k`: two clocked inverters (data gate next to the rail, enable next to the output; n
+  0.42, p 0.64) onto m, then the output inverter of the drive (X = !m).
+- `mux2gdi_k`: the two-transistor GDI cell of the reference (G = S, P = A0, N = A1, bodies on
+  the rails), then a swing-restoring inverter and the output inverter; above drive 4 an extra
+  unit and k/4 inverter taper up to the output (measured: with a restoring inverter scaled to
+  the output stage, mux2gdi_16 failed its ss functional test, the pass node loaded too much).
+  Device choices, measured on the extracted cell (checks/sim/gdi_window.tcl, 2 ns half period):
+  - pass pair nfet_01v8_lvt + pfet_01v8_lvt, L 0.35 um (the pfet_01v8_lvt minimum; the nfet
+    takes the same L so the pair shares one gate column), W 0.65 um: window 0.485-1.180 V at tt,
+    0.486-1.001 V at ss (the low-Vt devices are where the threshold drop lies);
+  - restoring inverter nfet_01v8 0.84 um + pfet_01v8_hvt 1.26 um: trip point 0.793 V (tt),
+    0.729 V (ss), inside the window by more than 0.2 V at both corners; the high-Vt pfet cuts the
+    current the reduced high level (1.18 / 1.00 V) would otherwise leave flowing through it.
+  These figures are stated in each spec.tcl and checked by `make check` (swing lines).
+
+Comparison with the kit (reports/compare.md, same bench on C-extractions, tt, 10 fF): select Cin
+target met by mux2gdi_1; data Cin closest mux2ci_1 (misses by 0.11 fF); internal energy with S
+static is not met by any style (closest mux2tg_1); delay and the drive-16 energy/delay targets
+are met by mux2tg_1 / mux2tg_16.

@@ -10,14 +10,14 @@ tpd: mean 50-50 % delay over the edges of the functional run at the rated load.
 
 | cell | width um | area um2 | transistors | Magic DRC | KLayout DRC | LVS | tt | ss | tpd tt ps | tpd ss ps | slew r/f tt ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| octim_sc18__clkbuf_1 | 2.30 | 14.08 | 4 | pass | pass | pass | pass | pass | 81 | 115 | 62/50 |
+| octim_sc18__clkbuf_1 | 2.76 | 16.89 | 4 | pass | pass | pass | pass | pass | 81 | 115 | 62/50 |
 | octim_sc18__clkbuf_16 | 5.98 | 36.60 | 20 | pass | pass | pass | pass | pass | 109 | 153 | 64/56 |
-| octim_sc18__clkbuf_4 | 2.76 | 16.89 | 6 | pass | pass | pass | pass | pass | 116 | 166 | 68/57 |
-| octim_sc18__clkbuf_8 | 3.68 | 22.52 | 10 | pass | pass | pass | pass | pass | 111 | 156 | 65/57 |
+| octim_sc18__clkbuf_4 | 3.22 | 19.71 | 6 | pass | pass | pass | pass | pass | 116 | 166 | 68/57 |
+| octim_sc18__clkbuf_8 | 4.14 | 25.34 | 10 | pass | pass | pass | pass | pass | 111 | 156 | 65/57 |
 | octim_sc18__clkinv_1 | 1.38 | 8.45 | 2 | pass | pass | pass | pass | pass | 50 | 67 | 68/53 |
-| octim_sc18__clkinv_16 | 4.14 | 25.34 | 16 | pass | pass | pass | pass | pass | 45 | 60 | 64/46 |
+| octim_sc18__clkinv_16 | 4.60 | 28.15 | 16 | pass | pass | pass | pass | pass | 45 | 60 | 64/46 |
 | octim_sc18__clkinv_4 | 1.84 | 11.26 | 4 | pass | pass | pass | pass | pass | 46 | 61 | 65/46 |
-| octim_sc18__clkinv_8 | 2.30 | 14.08 | 8 | pass | pass | pass | pass | pass | 46 | 60 | 64/46 |
+| octim_sc18__clkinv_8 | 2.76 | 16.89 | 8 | pass | pass | pass | pass | pass | 46 | 60 | 64/46 |
 | octim_sc18__fill_1 | 0.46 | 2.82 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
 | octim_sc18__fill_2 | 0.92 | 5.63 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
 | octim_sc18__fill_4 | 1.84 | 11.26 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
@@ -26,10 +26,10 @@ tpd: mean 50-50 % delay over the edges of the functional run at the rated load.
 | octim_sc18__mux2ci_16 | 10.58 | 64.75 | 26 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2ci_4 | 7.82 | 47.86 | 14 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2ci_8 | 8.74 | 53.49 | 18 | pass | pass | pass | pass | pass | - | - | -/- |
-| octim_sc18__mux2gdi_1 | 3.68 | 22.52 | 6 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux2gdi_1 | 4.14 | 25.34 | 6 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2gdi_16 | 9.66 | 59.12 | 26 | pass | pass | pass | pass | pass | - | - | -/- |
-| octim_sc18__mux2gdi_4 | 4.14 | 25.34 | 8 | pass | pass | pass | pass | pass | - | - | -/- |
-| octim_sc18__mux2gdi_8 | 7.36 | 45.04 | 16 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux2gdi_4 | 4.60 | 28.15 | 8 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux2gdi_8 | 7.82 | 47.86 | 16 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2tg_1 | 5.98 | 36.60 | 10 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2tg_16 | 9.20 | 56.30 | 24 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2tg_4 | 6.44 | 39.41 | 12 | pass | pass | pass | pass | pass | - | - | -/- |
@@ -53,5 +53,5 @@ period (rise + fall) from VPWR and from A's driver.
 
 | cell | tpd_rise_ps | tpd_fall_ps | slew_rise_ps | slew_fall_ps | cin_ff | e_vpwr_fj | e_in_fj | e_sum_fj |
 |---|---|---|---|---|---|---|---|---|
-| octim_sc18__clkbuf_16 | 102.8 | 117.7 | 53.1 | 45.5 | 9.53 | 374.1 | 30.88 | 405.0 |
+| octim_sc18__clkbuf_16 | 102.8 | 117.7 | 53.1 | 45.5 | 9.59 | 374.1 | 31.06 | 405.2 |
 | sky130_fd_sc_hd__clkbuf_16 | 132.0 | 156.6 | 77.1 | 63.1 | 8.17 | 349.5 | 26.48 | 376.0 |

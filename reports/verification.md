@@ -7,10 +7,15 @@ subject (a PCell case, a cell, a cell at a corner, a library file).
 | check | tool | checked | clean/passed |
 |---|---|---|---|
 | array_wells | Magic extraction | 31 | 31 |
-| klayout_drc | KLayout sky130A_mr.drc | 88 | 88 |
+| block_cells | - | 1 | 1 |
+| block_lvs | - | 1 | 1 |
+| block_route | - | 1 | 1 |
+| block_sta | - | 1 | 1 |
+| kit_xor | KLayout | 31 | 31 |
+| klayout_drc | KLayout sky130A_mr.drc | 89 | 89 |
 | lef_pins | KLayout | 31 | 31 |
 | lvs | netgen | 87 | 87 |
-| magic_drc | Magic | 88 | 88 |
+| magic_drc | Magic | 89 | 89 |
 | opensta_read | OpenSTA | 2 | 2 |
 | pcell_badparam | Magic | 12 | 12 |
 | resim | ngspice | 62 | 62 |
@@ -45,15 +50,18 @@ subject (a PCell case, a cell, a cell at a corner, a library file).
 | mutant_lvs_wchange | 001_nfet_01v8_nf1_w0p42_l0p15 | LVS (property W) | yes |
 | mutant_lvs_wchange | 016_pfet_01v8_nf3_w5_l0p15 | LVS (property W) | yes |
 | mutant_lvs_wchange | 048_pfet_01v8_hvt_gatebottom_nf3 | LVS (property W) | yes |
+| mutant_kit_copy | octim_copy | kit XOR (equal to the copied kit cell) | yes |
 
 ## Stages (span between the first and the last result file of each stage, this run)
 
 | stage | results | span s |
 |---|---|---|
-| array | 3 | 6 |
-| cells | 93 | 22 |
-| harness | 19 | 272 |
+| array | 3 | 5 |
+| block | 6 | 4 |
+| cells | 93 | 25 |
+| harness | 20 | 2130 |
 | pcells | 169 | 30 |
-| sim | 52 | 57 |
-| swing | 8 | 1 |
-| views | 72 | 629 |
+| sim | 52 | 79 |
+| swing | 8 | 5 |
+| views | 72 | 2035 |
+| xor | 1 | 0 |

@@ -7,7 +7,7 @@ Layout: `build/png/octim_sc18__clkbuf_16.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.708 | A 9.53 | 128 | 143 | 46 | 40 | 97.8 | 115.6 |
-| ss_100C_1v60 | 16.909 | A 9.38 | 171 | 187 | 62 | 57 | 81.6 | 90.9 |
+| tt_025C_1v80 | 3.708 | A 9.59 | 128 | 143 | 46 | 40 | 97.7 | 115.7 |
+| ss_100C_1v60 | 16.909 | A 9.44 | 171 | 187 | 62 | 57 | 81.5 | 91.0 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

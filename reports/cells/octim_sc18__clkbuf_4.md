@@ -2,12 +2,12 @@
 
 Function: `X = A`  
 Inputs: A; outputs: X; power: VPWR, VGND, VPB, VNB  
-Area: 16.8912 um2 (2.76 x 6.12 um)  
+Area: 19.7064 um2 (3.22 x 6.12 um)  
 Layout: `build/png/octim_sc18__clkbuf_4.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.010 | A 2.53 | 138 | 148 | 49 | 41 | 24.9 | 30.8 |
-| ss_100C_1v60 | 4.803 | A 2.49 | 189 | 193 | 66 | 59 | 20.7 | 24.4 |
+| tt_025C_1v80 | 1.010 | A 2.59 | 138 | 148 | 49 | 41 | 24.8 | 30.8 |
+| ss_100C_1v60 | 4.803 | A 2.55 | 189 | 193 | 66 | 59 | 20.6 | 24.4 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -2,12 +2,12 @@
 
 Function: `X = A`  
 Inputs: A; outputs: X; power: VPWR, VGND, VPB, VNB  
-Area: 22.5216 um2 (3.68 x 6.12 um)  
+Area: 25.3368 um2 (4.14 x 6.12 um)  
 Layout: `build/png/octim_sc18__clkbuf_8.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.854 | A 4.77 | 130 | 147 | 46 | 41 | 49.6 | 60.4 |
-| ss_100C_1v60 | 8.456 | A 4.69 | 176 | 191 | 63 | 58 | 41.3 | 47.8 |
+| tt_025C_1v80 | 1.854 | A 4.82 | 130 | 147 | 46 | 41 | 49.5 | 60.5 |
+| ss_100C_1v60 | 8.456 | A 4.75 | 176 | 191 | 63 | 58 | 41.3 | 47.9 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

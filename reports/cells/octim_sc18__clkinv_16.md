@@ -2,12 +2,12 @@
 
 Function: `Y = !A`  
 Inputs: A; outputs: Y; power: VPWR, VGND, VPB, VNB  
-Area: 25.3368 um2 (4.14 x 6.12 um)  
+Area: 28.1520 um2 (4.60 x 6.12 um)  
 Layout: `build/png/octim_sc18__clkinv_16.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 2.966 | A 38.11 | 70 | 60 | 53 | 41 | 106.1 | 0.0 |
-| ss_100C_1v60 | 13.527 | A 37.50 | 82 | 81 | 60 | 49 | 87.3 | 0.0 |
+| tt_025C_1v80 | 2.966 | A 38.16 | 70 | 60 | 53 | 41 | 106.2 | 0.0 |
+| ss_100C_1v60 | 13.527 | A 37.56 | 82 | 81 | 60 | 49 | 87.3 | 0.0 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -2,12 +2,12 @@
 
 Function: `Y = !A`  
 Inputs: A; outputs: Y; power: VPWR, VGND, VPB, VNB  
-Area: 14.0760 um2 (2.30 x 6.12 um)  
+Area: 16.8912 um2 (2.76 x 6.12 um)  
 Layout: `build/png/octim_sc18__clkinv_8.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.483 | A 19.02 | 70 | 60 | 53 | 41 | 53.1 | 0.0 |
-| ss_100C_1v60 | 6.764 | A 18.72 | 82 | 81 | 60 | 49 | 43.7 | 0.0 |
+| tt_025C_1v80 | 1.483 | A 19.08 | 70 | 60 | 53 | 41 | 53.2 | 0.0 |
+| ss_100C_1v60 | 6.764 | A 18.78 | 82 | 81 | 60 | 49 | 43.8 | 0.0 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -7,7 +7,7 @@ Layout: `build/png/octim_sc18__mux2ci_8.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.601 | S 3.93, A1 1.64, A0 1.61 | 424 | 591 | 96 | 125 | 74.3 | 74.2 |
-| ss_100C_1v60 | 7.750 | S 3.88, A1 1.61, A0 1.58 | 668 | 863 | 152 | 177 | 60.4 | 55.7 |
+| tt_025C_1v80 | 1.601 | S 3.93, A1 1.64, A0 1.61 | 424 | 591 | 96 | 125 | 74.4 | 74.2 |
+| ss_100C_1v60 | 7.750 | S 3.88, A1 1.61, A0 1.58 | 668 | 863 | 152 | 177 | 60.4 | 55.8 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -2,12 +2,12 @@
 
 Function: `X = S ? A1 : A0`  
 Inputs: S, A1, A0; outputs: X; power: VPWR, VGND, VPB, VNB  
-Area: 25.3368 um2 (4.14 x 6.12 um)  
+Area: 28.1520 um2 (4.60 x 6.12 um)  
 Layout: `build/png/octim_sc18__mux2gdi_4.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.750 | S 3.61, A1 4.59, A0 5.31 | 368 | 682 | 83 | 112 | 27.3 | 34.0 |
-| ss_100C_1v60 | 3.419 | S 3.52, A1 4.56, A0 5.43 | 756 | 1220 | 162 | 183 | 24.2 | 26.9 |
+| tt_025C_1v80 | 0.750 | S 3.67, A1 4.59, A0 5.32 | 368 | 682 | 83 | 112 | 27.3 | 34.0 |
+| ss_100C_1v60 | 3.419 | S 3.58, A1 4.56, A0 5.43 | 756 | 1220 | 162 | 183 | 24.2 | 26.9 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

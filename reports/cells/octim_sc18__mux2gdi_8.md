@@ -2,12 +2,12 @@
 
 Function: `X = S ? A1 : A0`  
 Inputs: S, A1, A0; outputs: X; power: VPWR, VGND, VPB, VNB  
-Area: 45.0432 um2 (7.36 x 6.12 um)  
+Area: 47.8584 um2 (7.82 x 6.12 um)  
 Layout: `build/png/octim_sc18__mux2gdi_8.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 2.130 | S 3.61, A1 4.59, A0 5.33 | 384 | 610 | 47 | 41 | 73.7 | 78.3 |
-| ss_100C_1v60 | 9.914 | S 3.52, A1 4.57, A0 5.44 | 713 | 1036 | 64 | 59 | 60.8 | 61.8 |
+| tt_025C_1v80 | 2.130 | S 3.67, A1 4.60, A0 5.33 | 384 | 610 | 47 | 41 | 73.7 | 78.3 |
+| ss_100C_1v60 | 9.914 | S 3.58, A1 4.57, A0 5.44 | 713 | 1036 | 64 | 59 | 60.8 | 61.8 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

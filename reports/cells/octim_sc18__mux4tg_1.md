@@ -7,7 +7,7 @@ Layout: `build/png/octim_sc18__mux4tg_1.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.561 | S1 4.93, S0 6.97, A3 9.06, A2 9.02, A1 10.03, A0 9.87 | 305 | 301 | 49 | 38 | 23.1 | 35.1 |
-| ss_100C_1v60 | 3.037 | S1 4.85, S0 6.86, A3 9.24, A2 9.20, A1 10.20, A0 10.05 | 476 | 452 | 65 | 59 | 18.7 | 28.1 |
+| tt_025C_1v80 | 0.561 | S1 4.93, S0 6.97, A3 9.08, A2 9.03, A1 10.05, A0 9.90 | 305 | 301 | 49 | 38 | 23.1 | 35.1 |
+| ss_100C_1v60 | 3.037 | S1 4.85, S0 6.85, A3 9.25, A2 9.21, A1 10.23, A0 10.08 | 476 | 452 | 65 | 59 | 18.8 | 28.2 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

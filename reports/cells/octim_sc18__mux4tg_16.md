@@ -7,7 +7,7 @@ Layout: `build/png/octim_sc18__mux4tg_16.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.258 | S1 4.94, S0 6.97, A3 9.06, A2 9.02, A1 10.02, A0 9.87 | 519 | 509 | 89 | 80 | 127.9 | 117.0 |
-| ss_100C_1v60 | 15.144 | S1 4.87, S0 6.86, A3 9.24, A2 9.20, A1 10.20, A0 10.05 | 787 | 740 | 126 | 109 | 102.3 | 89.8 |
+| tt_025C_1v80 | 3.258 | S1 4.94, S0 6.96, A3 9.07, A2 9.03, A1 10.05, A0 9.90 | 519 | 510 | 89 | 80 | 127.9 | 117.0 |
+| ss_100C_1v60 | 15.144 | S1 4.87, S0 6.85, A3 9.25, A2 9.20, A1 10.23, A0 10.07 | 787 | 740 | 126 | 109 | 102.3 | 89.8 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.
