@@ -143,19 +143,35 @@ $(R)/harness/label_move.%.res: $(B)/cells/%/done checks/mutants/label_move.sh ch
 # functional simulation on the C-extracted netlist at each corner (cells with logic or a DC test)
 SIM_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -l "test nodevices" cells/$(c)/spec.tcl),,$(c)))
 CORNERS   := tt ss
-$(R)/sim/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/cellsim.tcl checks/sim/corners.tcl cells/$$(basename $$*)/spec.tcl
+$(R)/sim/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/cellsim.tcl checks/sim/bench.tcl checks/sim/corners.tcl cells/$$(basename $$*)/spec.tcl
 	@mkdir -p $(@D) $(B)/sim
 	@tclsh checks/sim/cellsim.tcl $(basename $*) $(subst .,,$(suffix $*)) $(B)/sim/$(basename $*) > $@ 2>$(B)/sim/$*.err || \
 	  echo "FAIL sim cell/$*: bench error, see $(B)/sim/$*.err" > $@
 
 # reduced-swing cells (GDI): the pass-node window and the restoring trip point per corner
 SWING_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -l "swing {" cells/$(c)/spec.tcl),$(c)))
-$(R)/swing/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/gdi_window.tcl checks/sim/corners.tcl cells/$$(basename $$*)/spec.tcl
+$(R)/swing/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/gdi_window.tcl checks/sim/bench.tcl checks/sim/corners.tcl cells/$$(basename $$*)/spec.tcl
 	@mkdir -p $(@D) $(B)/sim
 	@tclsh checks/sim/gdi_window.tcl $(basename $*) $(subst .,,$(suffix $*)) $(B)/sim/$(basename $*) > $@ 2>$(B)/sim/$*.swing.err || \
 	  echo "FAIL swing cell/$*: bench error, see $(B)/sim/$*.swing.err" > $@
 
-CELL_RES := $(foreach c,$(CELLS),$(R)/cells/$(c).magic_drc.res $(R)/cells/$(c).klayout_drc.res $(R)/cells/$(c).lvs.res) \
+# mutants: A0/A1 swapped in a mux copy, the GDI inner node cut (LVS and simulation must fail)
+SWAP_CELLS := octim_sc18__mux2tg_1 octim_sc18__mux2ci_1 octim_sc18__mux2gdi_1
+CUT_CELLS  := octim_sc18__mux2gdi_1 octim_sc18__mux2gdi_4 octim_sc18__mux2gdi_16
+$(R)/harness/swap.%.res: $(B)/cells/%/done checks/mutants/swap_inputs.sh checks/mutants/swap_inputs.tcl checks/sim/cellsim.tcl checks/lvs/lvs.sh
+	@mkdir -p $(@D)
+	@./checks/mutants/swap_inputs.sh $* > $@
+$(R)/harness/gdicut.%.res: $(B)/cells/%/done checks/mutants/gdi_cut.sh checks/mutants/gdi_cut.tcl checks/sim/cellsim.tcl checks/lvs/lvs.sh
+	@mkdir -p $(@D)
+	@./checks/mutants/gdi_cut.sh $* > $@
+
+CONTACT_CELLS := octim_sc18__clkbuf_1 octim_sc18__clkbuf_4 octim_sc18__clkbuf_16
+$(R)/harness/contact.%.res: $(B)/cells/%/done checks/mutants/contact_cut.sh checks/mutants/contact_cut.tcl checks/lvs/lvs.sh
+	@mkdir -p $(@D)
+	@./checks/mutants/contact_cut.sh $* > $@
+
+CELL_RES := $(foreach c,$(CONTACT_CELLS),$(R)/harness/contact.$(c).res) $(foreach c,$(SWAP_CELLS),$(R)/harness/swap.$(c).res) $(foreach c,$(CUT_CELLS),$(R)/harness/gdicut.$(c).res) \
+            $(foreach c,$(CELLS),$(R)/cells/$(c).magic_drc.res $(R)/cells/$(c).klayout_drc.res $(R)/cells/$(c).lvs.res) \
             $(foreach c,$(SWING_CELLS),$(foreach k,$(CORNERS),$(R)/swing/$(c).$(k).res)) \
             $(foreach c,$(SIM_CELLS),$(foreach k,$(CORNERS),$(R)/sim/$(c).$(k).res)) \
             $(R)/array/magic_drc.res $(R)/array/klayout_drc.res $(R)/array/wells.res $(R)/harness/array_notap.res \
@@ -179,7 +195,7 @@ MUX_ARCS := $(foreach c,octim_sc18__mux2tg_1 octim_sc18__mux2ci_1 octim_sc18__mu
 cell_of = $(firstword $(subst ., ,$(1)))
 arc_deps = $(if $(filter kit_%,$(1)),$(B)/kit/sky130_fd_sc_hd__mux2_1/done $(B)/kit/sky130_fd_sc_hd__clkbuf_16/done,\
              $(if $(filter sky130_%,$(1)),$(B)/kit/$(1)/done,$(B)/cells/$(1)/done))
-$(B)/compare/%.dict: $$(call arc_deps,$$(call cell_of,$$*)) checks/sim/compare_arc.tcl checks/sim/compare.tcl
+$(B)/compare/%.dict: $$(call arc_deps,$$(call cell_of,$$*)) checks/sim/compare_arc.tcl checks/sim/compare.tcl checks/sim/bench.tcl
 	@mkdir -p $(@D)
 	@tclsh checks/sim/compare_arc.tcl $(subst ., ,$*) $@ > /dev/null 2> $(@:.dict=.err) || { cat $(@:.dict=.err); rm -f $@; }
 
@@ -194,7 +210,7 @@ check-cells: $(CELL_RES) reports/cells.md reports/compare.md
 # ---- library views: LEF, Liberty (tt, ss), Verilog --------------------------------------------
 LIBNAME   = octim_sc18__$(shell echo 'source checks/sim/corners.tcl; puts [dict get $$octim_corners $(1) name]' | tclsh).lib
 LIB_FILES := octim_sc18.lef octim_sc18.v $(foreach k,$(CORNERS),$(call LIBNAME,$(k)))
-CHAR_SRC  := char/char.tcl char/arcs.tcl char/tables.tcl char/libwriter.tcl checks/sim/corners.tcl
+CHAR_SRC  := char/char.tcl char/arcs.tcl char/tables.tcl char/libwriter.tcl checks/sim/bench.tcl checks/sim/corners.tcl
 
 # one cell at one corner: build/char/<corner>/<cell>.lib
 $(B)/char/%.lib: $$(B)/cells/$$(notdir $$*)/done $(CHAR_SRC) cells/$$(notdir $$*)/spec.tcl
@@ -250,7 +266,7 @@ $(R)/views/cross.res: $(foreach f,$(LIB_FILES),$(B)/lib/$(f)) checks/views/cross
 	@mkdir -p $(@D)
 	@tclsh checks/views/crosscheck.tcl $(B)/lib/octim_sc18.lef $(B)/lib/octim_sc18.v $(foreach k,$(CORNERS),$(B)/lib/$(call LIBNAME,$(k))) > $@
 define resim_rule
-$(R)/views/resim.$(1).%.res: $(B)/lib/$(call LIBNAME,$(1)) char/verify_arc.tcl char/arcs.tcl
+$(R)/views/resim.$(1).%.res: $(B)/lib/$(call LIBNAME,$(1)) char/verify_arc.tcl char/arcs.tcl checks/sim/bench.tcl
 	@mkdir -p $$(@D)
 	@tclsh char/verify_arc.tcl $$< $$* $(1) $(B)/resim/$(1) > $$@ 2>$$(@:.res=.err) || echo "FAIL resim cell/$$* $(1): bench error" > $$@
 endef

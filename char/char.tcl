@@ -5,7 +5,7 @@
 # Thresholds (also in the library header): delay 50 %-50 %, transition 20 %-80 %.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
-source [file join $root checks sim corners.tcl]
+source [file join $root checks sim bench.tcl]
 source [file join $here tables.tcl]
 lassign $argv cell corner out
 set spec [source [file join $root cells $cell spec.tcl]]
@@ -14,12 +14,7 @@ set vdd [dict get $c vdd]
 
 source [file join $here arcs.tcl]
 
-set net [file join [file dirname $out] ${cell}_pex.spice]
-file mkdir [file dirname $out]
-set f [open [file join $root build cells $cell ${cell}_pex.spice]]
-set t [regsub -all { \*\*FLOATING} [string map {"\n+" " "} [read $f]] {}]; close $f
-set f [open $net w]; puts -nonewline $f $t; close $f
-regexp -line "^\\.subckt $cell (.*)\$" $t -> ports
+lassign [bench_netlist [file join $root build cells $cell ${cell}_pex.spice] [file dirname $out] $cell] net ports
 set ins [dict get $spec inputs]
 set outs [dict get $spec outputs]
 set fn [expr {[dict exists $spec lib_function] ? [dict get $spec lib_function] : ""}]
@@ -32,9 +27,8 @@ set arcs [expr {[llength $ins] ? [arcs $fn $ins] : {}}]
 set deck [file rootname $out].spice
 set f [open $deck w]
 puts $f "* $cell characterisation, $corner (char/char.tcl)"
-puts $f ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $c lib]"
-puts $f ".include $net\n.temp [dict get $c temp]\n.option noinit"
-puts $f "Vpwr VPWR 0 $vdd\nVpb VPB 0 $vdd\nVgnd VGND 0 0\nVnb VNB 0 0"
+bench_header $f $corner $net
+puts $f ".option noinit"
 # every input is a pulse source: the clocked one toggles, the others hold a level (v1 = v2)
 foreach p $ins { puts $f "V$p $p 0 PULSE(0 0 0.1n 1p 1p 1n 2n)" }
 # set an input to a constant level

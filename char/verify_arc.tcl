@@ -5,7 +5,7 @@
 # usage: tclsh char/verify_arc.tcl LIB CELL CORNER OUTDIR
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
-source [file join $root checks sim corners.tcl]
+source [file join $root checks sim bench.tcl]
 source [file join $here arcs.tcl]
 lassign $argv lib cell corner out
 file mkdir $out
@@ -52,19 +52,13 @@ set spec [source [file join $root cells $cell spec.tcl]]
 set c [dict get $::octim_corners $corner]
 set vdd [dict get $c vdd]
 set o [lindex [dict get $spec outputs] 0]
-set f [open [file join $root build cells $cell ${cell}_pex.spice]]
-set t [regsub -all { \*\*FLOATING} [string map {"\n+" " "} [read $f]] {}]; close $f
-set net [file join $out ${cell}_pex.spice]
-set g [open $net w]; puts -nonewline $g $t; close $g
-regexp -line "^\\.subckt $cell (.*)\$" $t -> ports
+lassign [bench_netlist [file join $root build cells $cell ${cell}_pex.spice] $out $cell] net ports
 set ramp [expr {$s * 1e-9 / 0.6}]
 set half [dict get {tt 4e-9 ss 6e-9} $corner]
 set deck [file join $out $cell.$corner.resim.spice]
 set g [open $deck w]
 puts $g "* re-simulation of $cell $pin -> $o, slew $s ns, load $l pF, $corner"
-puts $g ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $c lib]"
-puts $g ".include $net\n.temp [dict get $c temp]"
-puts $g "Vpwr VPWR 0 $vdd\nVpb VPB 0 $vdd\nVgnd VGND 0 0\nVnb VNB 0 0"
+bench_header $g $corner $net
 puts $g "X1 $ports $cell\nCl $o 0 ${l}p"
 set senses {}
 foreach a [arcs [dict get $spec lib_function] [dict get $spec inputs]] {

@@ -27,7 +27,8 @@ puts "| mutant | subject | check expected to fail | caught |\n|---|---|---|---|"
 set expect {mutant_drc_spacing "Magic + KLayout DRC (li.3)" mutant_lvs_wchange "LVS (property W)"
     mutant_lvs_swap "LVS (nets/pins)" mutant_label_move "LVS (pins/nets)" mutant_array_notap "Magic DRC (LU.2, LU.3, nwell.4) + well check"
     mutant_lef_move "LEF pin check (off its shape)" mutant_lib_halve "equality + re-simulation (cell_rise)"
-    mutant_kit_copy "kit XOR (equal to the copied kit cell)"}
+    mutant_kit_copy "kit XOR (equal to the copied kit cell)" mutant_swap_inputs "LVS (pins/nets) + simulation"
+    mutant_gdi_cut "LVS (nets) + simulation" mutant_contact_cut "LVS (nets)"}
 foreach l $lines {
     set w [split $l]
     if {![string match mutant_* [lindex $w 1]]} continue

@@ -6,24 +6,16 @@
 # usage: tclsh compare.tcl NETLIST CELL IN OUT LOAD_FF CORNER OUTFILE [STATIC]
 #   STATIC: further pins held at fixed levels, e.g. {S 0 A1 0}
 set here [file dirname [file normalize [info script]]]
-source [file join $here corners.tcl]
+source [file join $here bench.tcl]
 lassign $argv netlist cell in out load corner outfile static
 set c [dict get $::octim_corners $corner]
 set vdd [dict get $c vdd]
-set f [open $netlist]; set t [string map {"\n+" " "} [read $f]]; close $f
-regexp -line "^\\.subckt $cell (.*)\$" $t -> ports
-set dir [file dirname $outfile]
-file mkdir $dir
-set net [file join $dir [file tail $netlist]]
-set f [open $net w]; puts -nonewline $f [regsub -all { \*\*FLOATING} $t {}]; close $f
+lassign [bench_netlist $netlist [file dirname $outfile] $cell] net ports
 set P 4e-9; set tr 100e-12
 set deck [file rootname $outfile].spice
 set f [open $deck w]
 puts $f "* $cell arc $in -> $out, $load fF, $corner (checks/sim/compare.tcl)"
-puts $f ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $c lib]"
-puts $f ".include $net"
-puts $f ".temp [dict get $c temp]"
-puts $f "Vpwr VPWR 0 $vdd\nVpb VPB 0 $vdd\nVgnd VGND 0 0\nVnb VNB 0 0"
+bench_header $f $corner $net
 puts $f "Vin $in 0 PULSE(0 $vdd [expr {$P / 4}] $tr $tr [expr {$P / 2 - $tr}] $P)"
 foreach {pin lvl} $static { puts $f "V$pin $pin 0 [expr {$lvl * $vdd}]" }
 puts $f "Cload $out 0 ${load}f"

@@ -6,7 +6,7 @@
 # usage: tclsh gdi_window.tcl CELL CORNER OUTDIR
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
-source [file join $here corners.tcl]
+source [file join $here bench.tcl]
 lassign $argv cell corner out
 file mkdir $out
 set spec [source [file join $root cells $cell spec.tcl]]
@@ -15,10 +15,8 @@ set vdd [dict get $c vdd]
 set subj "cell/$cell $corner"
 set pex [file join $root build cells $cell ${cell}_pex.spice]
 if {![file exists $pex]} { puts "FAIL swing $subj: no extracted netlist"; exit 0 }
-set f [open $pex]; set t [regsub -all { \*\*FLOATING} [string map {"\n+" " "} [read $f]] {}]; close $f
-set net [file join $out ${cell}_pex.spice]
-set f [open $net w]; puts -nonewline $f $t; close $f
-regexp -line "^\\.subckt $cell (.*)\$" $t -> ports
+lassign [bench_netlist $pex $out $cell] net ports
+set f [open $net]; set t [read $f]; close $f
 # the pass node: drain or source of the low-Vt nfet that is not A1
 set g ""
 foreach line [split $t \n] {
@@ -37,9 +35,7 @@ foreach n {MN2 MP2} {
 set deck [file join $out $corner.gdi.spice]
 set f [open $deck w]
 puts $f "* $cell: pass-node window and restoring trip point, $corner"
-puts $f ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $c lib]"
-puts $f ".include $net\n.temp [dict get $c temp]"
-puts $f "Vpwr VPWR 0 $vdd\nVpb VPB 0 $vdd\nVgnd VGND 0 0\nVnb VNB 0 0"
+bench_header $f $corner $net
 # vectors (S A0 A1), 2 ns each: the levels g reaches within a half period of a 250 MHz clock,
 # after a select edge (lo_s, hi_s) and after a data edge with S static (lo_d, hi_d)
 set vecs {{1 1 1} {0 0 1} {1 0 1} {0 1 1} {0 0 1} {1 0 0} {1 0 1}}

@@ -1,0 +1,27 @@
+# Magic batch mutant: cut the inner node of a GDI mux copy: the met1 column that joins the pass
+# pair's drains (and leads to the restoring inverter) is broken just below the channel.
+# env: OCTIM_ROOT, OCTIM_MAG, OCTIM_OUT
+set root $::env(OCTIM_ROOT)
+source $root/pcells/pcells.tcl
+source $root/pcells/stdcell.tcl
+source $root/checks/lib/magic_util.tcl
+set src $::env(OCTIM_MAG)
+set cell [file rootname [file tail $src]]
+file mkdir $::env(OCTIM_OUT)
+file copy -force $src $::env(OCTIM_OUT)/$cell.mag
+cd $::env(OCTIM_OUT)
+load $cell
+# the pass pair's drain column: first stage at first_col + pin_room, one column pitch (L 0.35) on
+set devs [octim::sc::sch_devices $root/cells/$cell/$cell.sch]
+set xd [expr {[octim::sc::first_col] + [octim::sc::pin_room] + [octim::pc::col_pitch [dict get $devs MN1 L]]}]
+set yc [expr {round([lindex [dict get [octim_template] nmos_zone] 1] * 1000)}]
+box values [format %.3fum [expr {($xd - 200) / 1000.0}]] [format %.3fum [expr {($yc - 150) / 1000.0}]] \
+    [format %.3fum [expr {($xd + 200) / 1000.0}]] [format %.3fum [expr {($yc + 100) / 1000.0}]]
+erase metal1
+save $cell
+extract_pex $cell
+extract path .
+extract all
+ext2spice lvs
+ext2spice -o $cell.spice
+quit -noprompt

@@ -37,7 +37,9 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
     char/       the characteriser (ngspice on C-extracted netlists) and the Liberty writer
     lib/        committed, generated: octim_sc18.lef, octim_sc18__tt_025C_1v80.lib, octim_sc18__ss_100C_1v60.lib, octim_sc18.v
     checks/     drc/, lvs/, sim/, cells/, views/, pcells/, mutants/ (damage that must be caught), summary.sh
-    reports/    pcells.md, cells.md, compare.md (against the kit), index.md + cells/<name>.md (datasheets)
+    flow/       run.tcl (OpenROAD), platform/ (tap cells, PDN), designs/clktree (the block)
+    reports/    pcells.md, cells.md, compare.md (against the kit), index.md + cells/<name>.md (datasheets),
+                char.md, block.md, verification.md
     tests/cases/pcells/       the PCell sweep (gen_cases.tcl says how it was chosen)
     tests/cases/pcells_bad/   bad-parameter cases: the named error, and no layout left
 
@@ -61,6 +63,15 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
   indices within 10 %; mutants: a LEF pin moved, a Liberty delay halved.
 - comparison with the kit (reports/cells.md, reports/compare.md): the same bench on Magic
   C-extractions of our cells and the kit's clkbuf_16, mux2_1, mux4_1.
+- kit XOR: no cell of ours equals any sky130_fd_sc_hd cell on diff/poly/li1/met1 (both alignments);
+  mutant: a kit cell copied under our name must be caught.
+- the block (flow/): `make block` places and routes flow/designs/clktree (every cell of the
+  library) with a plain OpenROAD script (flow/run.tcl; our tapcell.tcl and pdn.tcl in
+  flow/platform/, the kit's tech LEF and ORFS sky130hd make_tracks.tcl), merges the GDS with Magic;
+  checks: 0 routing violations, Magic and KLayout DRC on the merged GDS, netgen LVS of its
+  extraction against the block's Verilog with the cells' schematics, every cell present, timing
+  with no unconstrained endpoint (reports/block.md). The ORFS Makefile flow itself is not used.
+- reports/verification.md: counts per check, the mutant table, stage spans, core count.
 
 ## PCells (pcells/pcells.tcl, inside Magic)
 

@@ -10,14 +10,14 @@ tpd: mean 50-50 % delay over the edges of the functional run at the rated load.
 
 | cell | width um | area um2 | transistors | Magic DRC | KLayout DRC | LVS | tt | ss | tpd tt ps | tpd ss ps | slew r/f tt ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| octim_sc18__clkbuf_1 | 2.76 | 16.89 | 4 | pass | pass | pass | pass | pass | 81 | 115 | 62/50 |
-| octim_sc18__clkbuf_16 | 5.98 | 36.60 | 20 | pass | pass | pass | pass | pass | 109 | 153 | 64/56 |
-| octim_sc18__clkbuf_4 | 3.22 | 19.71 | 6 | pass | pass | pass | pass | pass | 116 | 166 | 68/57 |
-| octim_sc18__clkbuf_8 | 4.14 | 25.34 | 10 | pass | pass | pass | pass | pass | 111 | 156 | 65/57 |
-| octim_sc18__clkinv_1 | 1.38 | 8.45 | 2 | pass | pass | pass | pass | pass | 50 | 67 | 68/53 |
-| octim_sc18__clkinv_16 | 4.60 | 28.15 | 16 | pass | pass | pass | pass | pass | 45 | 60 | 64/46 |
-| octim_sc18__clkinv_4 | 1.84 | 11.26 | 4 | pass | pass | pass | pass | pass | 46 | 61 | 65/46 |
-| octim_sc18__clkinv_8 | 2.76 | 16.89 | 8 | pass | pass | pass | pass | pass | 46 | 60 | 64/46 |
+| octim_sc18__clkbuf_1 | 2.76 | 16.89 | 4 | pass | pass | pass | pass | pass | 89 | 121 | 69/54 |
+| octim_sc18__clkbuf_16 | 5.98 | 36.60 | 20 | pass | pass | pass | pass | pass | 117 | 160 | 70/58 |
+| octim_sc18__clkbuf_4 | 3.22 | 19.71 | 6 | pass | pass | pass | pass | pass | 126 | 174 | 74/59 |
+| octim_sc18__clkbuf_8 | 4.14 | 25.34 | 10 | pass | pass | pass | pass | pass | 120 | 164 | 71/59 |
+| octim_sc18__clkinv_1 | 1.38 | 8.45 | 2 | pass | pass | pass | pass | pass | 55 | 72 | 74/55 |
+| octim_sc18__clkinv_16 | 4.60 | 28.15 | 16 | pass | pass | pass | pass | pass | 51 | 65 | 68/47 |
+| octim_sc18__clkinv_4 | 1.84 | 11.26 | 4 | pass | pass | pass | pass | pass | 51 | 65 | 68/47 |
+| octim_sc18__clkinv_8 | 2.76 | 16.89 | 8 | pass | pass | pass | pass | pass | 51 | 65 | 68/47 |
 | octim_sc18__fill_1 | 0.46 | 2.82 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
 | octim_sc18__fill_2 | 0.92 | 5.63 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
 | octim_sc18__fill_4 | 1.84 | 11.26 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |

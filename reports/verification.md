@@ -32,9 +32,15 @@ subject (a PCell case, a cell, a cell at a corner, a library file).
 | mutant | subject | check expected to fail | caught |
 |---|---|---|---|
 | mutant_array_notap | array | Magic DRC (LU.2, LU.3, nwell.4) + well check | yes |
+| mutant_contact_cut | octim_sc18__clkbuf_1 | LVS (nets) | yes |
+| mutant_contact_cut | octim_sc18__clkbuf_16 | LVS (nets) | yes |
+| mutant_contact_cut | octim_sc18__clkbuf_4 | LVS (nets) | yes |
 | mutant_drc_spacing | 001_nfet_01v8_nf1_w0p42_l0p15 | Magic + KLayout DRC (li.3) | yes |
 | mutant_drc_spacing | 016_pfet_01v8_nf3_w5_l0p15 | Magic + KLayout DRC (li.3) | yes |
 | mutant_drc_spacing | 048_pfet_01v8_hvt_gatebottom_nf3 | Magic + KLayout DRC (li.3) | yes |
+| mutant_gdi_cut | octim_sc18__mux2gdi_1 | LVS (nets) + simulation | yes |
+| mutant_gdi_cut | octim_sc18__mux2gdi_16 | LVS (nets) + simulation | yes |
+| mutant_gdi_cut | octim_sc18__mux2gdi_4 | LVS (nets) + simulation | yes |
 | mutant_label_move | octim_sc18__clkbuf_4 | LVS (pins/nets) | yes |
 | mutant_label_move | octim_sc18__clkinv_1 | LVS (pins/nets) | yes |
 | mutant_label_move | octim_sc18__clkinv_16 | LVS (pins/nets) | yes |
@@ -50,6 +56,9 @@ subject (a PCell case, a cell, a cell at a corner, a library file).
 | mutant_lvs_wchange | 001_nfet_01v8_nf1_w0p42_l0p15 | LVS (property W) | yes |
 | mutant_lvs_wchange | 016_pfet_01v8_nf3_w5_l0p15 | LVS (property W) | yes |
 | mutant_lvs_wchange | 048_pfet_01v8_hvt_gatebottom_nf3 | LVS (property W) | yes |
+| mutant_swap_inputs | octim_sc18__mux2ci_1 | LVS (pins/nets) + simulation | yes |
+| mutant_swap_inputs | octim_sc18__mux2gdi_1 | LVS (pins/nets) + simulation | yes |
+| mutant_swap_inputs | octim_sc18__mux2tg_1 | LVS (pins/nets) + simulation | yes |
 | mutant_kit_copy | octim_copy | kit XOR (equal to the copied kit cell) | yes |
 
 ## Stages (span between the first and the last result file of each stage, this run)
@@ -59,9 +68,9 @@ subject (a PCell case, a cell, a cell at a corner, a library file).
 | array | 3 | 5 |
 | block | 6 | 4 |
 | cells | 93 | 25 |
-| harness | 20 | 2130 |
+| harness | 29 | 2925 |
 | pcells | 169 | 30 |
 | sim | 52 | 79 |
-| swing | 8 | 5 |
-| views | 72 | 2035 |
+| swing | 8 | 6 |
+| views | 72 | 2868 |
 | xor | 1 | 0 |
