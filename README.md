@@ -12,7 +12,7 @@ source of truth; every layout is checked against its schematic with netgen.
 
 Use `make -j$(nproc)`; every rule writes only its own files. `.ci/run` runs `make -j check`.
 `checks/tools.sh` runs first: on a fresh Debian machine it installs a missing tool from Debian's
-packages (magic, netgen-lvs, klayout, xschem, ngspice, tcl) and otherwise stops with one line
+packages (magic, netgen-lvs, klayout, xschem, ngspice, tcl, iverilog, yosys) and otherwise stops with one line
 naming the tool. Everything generated goes to `build/` (git-ignored); nothing is written under
 `$PDK_ROOT` (kit cells used for comparison are copied into build/kit/ first).
 
