@@ -478,12 +478,7 @@ proc octim::sc::mux2tg {name devs} {
     lassign [dict get $tg selb] bx
     wire metal1 [expr {$xd + 115}] $gym $bx $gym
     # m: TG output to the buffer's first gate bar, in met2
-    lassign [dict get $bf st1 in] hx0 hy0 hx1 hy1
-    set xbl [expr {$xb - 330}]
-    octim::pc::rect locali [expr {$xbl - [r licon] / 2}] $hy0 $hx0 $hy1
-    via $xbl $gym met2
-    via12 [dict get $tg c1] $gym
-    wire metal2 [dict get $tg c1] $gym $xbl $gym
+    tg_to_buffer $tg $bf $xb
     octim::pc::pin S locali {*}[dict get $si in]; portdir input
     octim::pc::pin A0 locali {*}[dict get $tg in0]; portdir input
     octim::pc::pin A1 locali {*}[dict get $tg in1]; portdir input
@@ -514,11 +509,24 @@ proc octim::sc::stub {x y0 yt} {
 # extended left; returns the stage dict plus land {x y}
 proc octim::sc::sel_inverter {ctx x0 s} {
     set si [inverter $ctx [dict merge $s [dict create x0 $x0]]]
-    lassign [dict get $si in] gx0 gy0 gx1 gy1
-    set ym [expr {($gy0 + $gy1) / 2}]
+    return [dict merge $si [dict create land [land_left $si $x0]]]
+}
+
+# a landing on a stage's gate li1 bar, extended left 330 nm over its source column (first column
+# at x0); returns the landing centre {x y}
+proc octim::sc::land_left {st x0} {
+    lassign [dict get $st in] gx0 gy0 gx1 gy1
     set xl [expr {$x0 - 330}]
     octim::pc::rect locali [expr {$xl - [r licon] / 2}] $gy0 $gx0 $gy1
-    return [dict merge $si [dict create land [list $xl $ym]]]
+    return [list $xl [expr {($gy0 + $gy1) / 2}]]
+}
+
+# a TG pair's output (met1 column at c1) to a buffer's first gate, in met2 through the channel
+proc octim::sc::tg_to_buffer {tg bf xb} {
+    lassign [land_left [dict get $bf st1] $xb] xl y
+    via $xl $y met2
+    via12 [dict get $tg c1] $y
+    wire metal2 [dict get $tg c1] $y $xl $y
 }
 
 # mux4 from transmission gates, two levels: TG pairs (MN2/MP2 A0, MN3/MP3 A1) and (MN4/MP4 A2,
@@ -574,13 +582,7 @@ proc octim::sc::mux4tg {name devs} {
     stub $c23 [dict get $g3 yan] $B2
     trackwire $c12 $c23 $B2
     # m: pair 3's output to the buffer, in met2 through the channel
-    set ych [dict get $g3 ych]
-    lassign [dict get $bf st1 in] hx0 hy0 hx1 hy1
-    set xbl [expr {$xb - 330}]
-    octim::pc::rect locali [expr {$xbl - [r licon] / 2}] $hy0 $hx0 $hy1
-    via $xbl $ych met2
-    via12 [dict get $g3 c1] $ych
-    wire metal2 [dict get $g3 c1] $ych $xbl $ych
+    tg_to_buffer $g3 $bf $xb
     octim::pc::pin S0 locali {*}[dict get $i0 in]; portdir input
     octim::pc::pin S1 locali {*}[dict get $i1 in]; portdir input
     octim::pc::pin A0 locali {*}[dict get $g1 in0]; portdir input

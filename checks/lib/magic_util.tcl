@@ -58,3 +58,13 @@ proc extract_pex {cell} {
     ext2spice subcircuit top on
     ext2spice -p pex -o ${cell}_pex.spice
 }
+
+# a mutant's working copy: copy a built cell's .mag into out, cd there and load it; returns the cell
+proc mutant_copy {src out} {
+    set cell [file rootname [file tail $src]]
+    file mkdir $out
+    file copy -force $src $out/$cell.mag
+    cd $out
+    load $cell
+    return $cell
+}

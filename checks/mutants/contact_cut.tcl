@@ -5,19 +5,12 @@ set root $::env(OCTIM_ROOT)
 source $root/template/template.tcl
 source $root/checks/lib/magic_util.tcl
 set src $::env(OCTIM_MAG)
-set cell [file rootname [file tail $src]]
-file mkdir $::env(OCTIM_OUT)
-file copy -force $src $::env(OCTIM_OUT)/$cell.mag
-cd $::env(OCTIM_OUT)
-load $cell
+set cell [mutant_copy $src $::env(OCTIM_OUT)]
 set t [octim_template]
 # the channel: between the nmos zone top and the pmos zone bottom
 set y0 [lindex [dict get $t nmos_zone] 1]; set y1 [lindex [dict get $t pmos_zone] 0]
 box values 0um ${y0}um 100um ${y1}um
 erase mcon
 save $cell
-extract path .
-extract all
-ext2spice lvs
-ext2spice -o $cell.spice
+extract_lvs $cell
 quit -noprompt

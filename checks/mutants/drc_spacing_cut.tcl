@@ -5,11 +5,7 @@ set root $::env(OCTIM_ROOT)
 source $root/pcells/pcells.tcl
 source $root/checks/lib/magic_util.tcl
 set src $::env(OCTIM_MAG)
-set cell [file rootname [file tail $src]]
-file mkdir $::env(OCTIM_OUT)
-file copy -force $src $::env(OCTIM_OUT)/$cell.mag
-cd $::env(OCTIM_OUT)
-load $cell
+set cell [mutant_copy $src $::env(OCTIM_OUT)]
 # the source strap of the first column spans x -85..85 nm; the sliver sits one li1 space minus 70 nm away
 set gap [expr {[octim::pc::r li_space] - 70}]
 octim::pc::rect locali [expr {-85 - $gap - [octim::pc::r li_w]}] 0 [expr {-85 - $gap}] 400

@@ -6,11 +6,7 @@ source $root/pcells/pcells.tcl
 source $root/pcells/stdcell.tcl
 source $root/checks/lib/magic_util.tcl
 set src $::env(OCTIM_MAG)
-set cell [file rootname [file tail $src]]
-file mkdir $::env(OCTIM_OUT)
-file copy -force $src $::env(OCTIM_OUT)/$cell.mag
-cd $::env(OCTIM_OUT)
-load $cell
+set cell [mutant_copy $src $::env(OCTIM_OUT)]
 # the pass pair's drain column: first stage at first_col + pin_room, one column pitch (L 0.35) on
 set devs [octim::sc::sch_devices $root/cells/$cell/$cell.sch]
 set xd [expr {[octim::sc::first_col] + [octim::sc::pin_room] + [octim::pc::col_pitch [dict get $devs MN1 L]]}]
@@ -20,8 +16,5 @@ box values [format %.3fum [expr {($xd - 200) / 1000.0}]] [format %.3fum [expr {(
 erase metal1
 save $cell
 extract_pex $cell
-extract path .
-extract all
-ext2spice lvs
-ext2spice -o $cell.spice
+extract_lvs $cell
 quit -noprompt

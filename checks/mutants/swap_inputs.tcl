@@ -14,8 +14,5 @@ puts "swapped $n labels"
 cd $::env(OCTIM_OUT)
 load $cell
 extract_pex $cell
-extract path .
-extract all
-ext2spice lvs
-ext2spice -o $cell.spice
+extract_lvs $cell
 quit -noprompt

@@ -6,7 +6,7 @@ detailed routing), merged GDS by Magic from the DEF and our cells' layouts (chec
 
 - die: ( 0 0 ) ( 80000 80000 ) (DEF units, 1000 per um); core area 3293.8 um2; utilisation 0.422
 - timing (tt Liberty, parasitics estimated from global routes): worst_slack_max -0.000 ns; worst_slack_min 0.000 ns; 
-- runtime on 8 cores (s): openroad 19 magic 5
+- runtime on 8 cores (s): openroad 20 magic 5
 
 | check | result |
 |---|---|

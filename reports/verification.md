@@ -66,13 +66,13 @@ subject (a PCell case, a cell, a cell at a corner, a library file).
 | stage | results | span s |
 |---|---|---|
 | array | 3 | 5 |
-| block | 6 | 4 |
-| cells | 93 | 25 |
-| harness | 29 | 2925 |
-| pcells | 169 | 30 |
-| sim | 52 | 79 |
-| swing | 8 | 6 |
-| views | 72 | 2868 |
+| block | 6 | 5 |
+| cells | 93 | 236 |
+| harness | 29 | 3188 |
+| pcells | 169 | 218 |
+| sim | 52 | 43 |
+| swing | 8 | 1 |
+| views | 72 | 3967 |
 | xor | 1 | 0 |
 
 ## Runtime on 2 cores
