@@ -17,9 +17,10 @@ if {![file exists $pex]} { puts "FAIL sim $subj: no extracted netlist"; exit 0 }
 lassign [bench_netlist $pex $out $cell] pex P
 
 # the Verilog model's outputs for each input vector (iverilog), as a list of bit strings
-proc model_outputs {cell ins outs vecs out} {
+# (the testbench is named after the corner: both corners of a cell run at once in one folder)
+proc model_outputs {cell ins outs vecs out corner} {
     global root
-    set tb [file join $out tb.v]
+    set tb [file join $out tb.$corner.v]
     set f [open $tb w]
     puts $f "`include \"[file join $root cells $cell $cell.v]\""
     puts $f "module tb;"
@@ -34,8 +35,8 @@ proc model_outputs {cell ins outs vecs out} {
     }
     puts $f "  end\nendmodule"
     close $f
-    exec iverilog -g2012 -o [file join $out tb.vvp] $tb
-    return [split [string trim [exec vvp -n [file join $out tb.vvp]]] \n]
+    exec iverilog -g2012 -o [file join $out tb.$corner.vvp] $tb
+    return [split [string trim [exec vvp -n [file join $out tb.$corner.vvp]]] \n]
 }
 
 set ins [dict get $spec inputs]
@@ -74,7 +75,7 @@ set vecs {}
 for {set i 0} {$i < (1 << $n)} {incr i} { lappend vecs [format %0${n}b $i] }
 foreach v [lreverse [lrange $vecs 0 end-1]] { lappend vecs $v }
 lappend vecs [lindex $vecs 1]
-set expect [model_outputs $cell $ins $outs $vecs $out]
+set expect [model_outputs $cell $ins $outs $vecs $out $corner]
 foreach in $ins {
     set idx [lsearch $ins $in]
     set pwl "0 [expr {[string index [lindex $vecs 0] $idx] * $vdd}]"
