@@ -9,10 +9,18 @@ file mkdir $out
 read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 read_lef $root/lib/octim_sc18.lef
 read_liberty $root/lib/octim_sc18__tt_025C_1v80.lib
-read_verilog $root/flow/designs/$design/$design.v
+read_verilog $::env(SRC)/$design.v
 link_design $design
-read_sdc $root/flow/designs/$design/$design.sdc
-set c $::env(CORE_UM)
+read_sdc $::env(SRC)/$design.sdc
+# core side from the cells' area and the target utilisation, rounded up to whole rows
+set area 0.0
+foreach i [[ord::get_db_block] getInsts] {
+    set m [$i getMaster]
+    set area [expr {$area + [$m getWidth] * [$m getHeight] / 1e6}]
+}
+set row [dict get $t height]
+set c [expr {ceil(sqrt($area / $::env(UTIL)) / $row) * $row}]
+puts "OCTIM cell_area_um2 [format %.1f $area]"
 set m 10.0
 initialize_floorplan -site [dict get $t site] -die_area [list 0 0 [expr {$c + 2 * $m}] [expr {$c + 2 * $m}]] \
     -core_area [list $m $m [expr {$c + $m}] [expr {$c + $m}]]
@@ -32,13 +40,10 @@ write_def $out/$design.def
 write_verilog -include_pwr_gnd $out/${design}_pwr.v
 write_verilog $out/$design.v
 puts "route done"
-# timing at tt with parasitics estimated from the global routes; endpoints without a constraint
-# are listed by check_setup
-estimate_parasitics -global_routing
-puts "OCTIM worst_slack_max [format %.3f [sta::worst_slack_cmd max]]"
-puts "OCTIM worst_slack_min [format %.3f [sta::worst_slack_cmd min]]"
-check_setup -unconstrained_endpoints
-report_checks -path_delay max -format end -group_path_count 3
+# parasitics of the routed wires (OpenRCX with the kit platform's sky130 rules) for OpenSTA (flow/sta.tcl)
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+write_spef $out/$design.spef
 set core [ord::get_db_core]
 puts "OCTIM core_area_um2 [format %.1f [expr {[$core dx] * [$core dy] / 1e6}]]"
 puts "OCTIM utilization [format %.3f [rsz::utilization]]"

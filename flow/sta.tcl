@@ -1,0 +1,60 @@
+# Sign-off timing of a routed block with OpenSTA: our Liberty of one corner, the routed netlist,
+# the SPEF that OpenROAD extracted from the routed wires, propagated clocks. Prints OCTIM lines
+# (worst slacks in ns, clock skew at the output ports, unconstrained endpoint count) that the
+# Makefile's result rule reads.  env: DESIGN, SDC, OUT (block folder), LIB (Liberty file)
+set out $::env(OUT); set d $::env(DESIGN)
+read_liberty $::env(LIB)
+read_verilog $out/$d.v
+link_design $d
+read_sdc $::env(SDC)
+set_propagated_clock [all_clocks]
+read_spef $out/$d.spef
+report_parasitic_annotation
+# slack in ns (OpenSTA works in seconds internally)
+proc ns {s} { return [format %.3f [expr {$s * 1e9}]] }
+# the block has no registers: its clock sinks are the pins matched by SINKS (env, a pin pattern)
+# or else the output ports. Skew per clock = the spread of the latest arrival of the clock's rising
+# source edge over the sinks it reaches (ns); the figure is the largest over the clocks.
+# one path search per clock, from its source port (the selects are timed against clk0 too, but
+# are not clock) (OpenSTA 3.1.0 finds nothing for a second -through search once a first
+# has run): enumerate the clock's paths to every output and keep each sink's arrival on them
+proc arrivals {c sinks} {
+    set want {}
+    foreach s $sinks { dict set want [get_full_name $s] 1 }
+    set arr {}
+    foreach pe [find_timing_paths -rise_from [get_property [get_clocks $c] sources] -to [all_outputs] -path_delay max \
+                    -group_path_count 100000 -endpoint_path_count 100000 -unique_paths_to_endpoint] {
+        foreach pt [get_property $pe points] {
+            set n [get_full_name [get_property $pt pin]]
+            if {[dict exists $want $n]} {
+                set a [get_property $pt arrival]
+                if {![dict exists $arr $n] || $a > [dict get $arr $n]} { dict set arr $n $a }
+            }
+        }
+    }
+    return [dict values $arr]
+}
+set sinks [expr {[info exists ::env(SINKS)] && $::env(SINKS) ne "" ? [get_pins $::env(SINKS)] : [all_outputs]}]
+puts "OCTIM sinks [llength $sinks]"
+set skew 0.0
+foreach c [lmap k [all_clocks] {get_name $k}] {
+    set arr [arrivals $c $sinks]
+    if {[llength $arr] > 1} {
+        set s [expr {[tcl::mathfunc::max {*}$arr] - [tcl::mathfunc::min {*}$arr]}]
+        puts "OCTIM skew $c [format %.3f $s] over [llength $arr] sinks (latest [format %.3f [tcl::mathfunc::max {*}$arr]] ns)"
+        set skew [expr {max($skew, $s)}]
+    }
+}
+puts "OCTIM clock_skew [format %.3f $skew]"
+# (after the skew: a -through search finds nothing once worst_slack has run, OpenSTA 3.1.0)
+puts "OCTIM worst_slack_max [ns [sta::worst_slack_cmd max]]"
+puts "OCTIM worst_slack_min [ns [sta::worst_slack_cmd min]]"
+set n 0
+sta::with_output_to_variable u { check_setup -verbose -unconstrained_endpoints }
+foreach line [split $u \n] {
+    if {[regexp {^\s+\S} $line]} { incr n }
+}
+puts "OCTIM unconstrained $n"
+check_setup -verbose -unconstrained_endpoints
+report_checks -path_delay max -group_path_count 1 -format end
+report_checks -path_delay max -fields {slew cap} -digits 3
