@@ -15,7 +15,7 @@ SYMBOLS    := $(wildcard pcells/symbols/*.sym)
 CELLS      := $(notdir $(wildcard cells/octim_sc18__*))
 CELL_SRC   := $(PCELL_SRC) pcells/stdcell.tcl template/template.tcl checks/cells/build_cell.tcl cells/octim_sc18__tap_1/octim_sc18__tap_1.tcl
 
-.PHONY: all check check-pcells check-cells check-views check-block block tools template pcells cells views datasheets clean
+.PHONY: compare all check check-pcells check-cells check-views check-block block tools template pcells cells views datasheets clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -188,24 +188,28 @@ $(B)/compare/octim_sc18__%.tt.dict: $(B)/cells/octim_sc18__%/done checks/sim/com
 	@tclsh checks/sim/compare.tcl $(B)/cells/octim_sc18__$*/octim_sc18__$*_pex.spice octim_sc18__$* A X 50 tt $@ > /dev/null
 COMPARE := $(B)/compare/octim_sc18__clkbuf_16.tt.dict $(B)/compare/sky130_fd_sc_hd__clkbuf_16.tt.dict
 
-# the mux comparison: <cell>.<arc>.<load fF>.dict through checks/sim/compare_arc.tcl
-MUX_ARCS := $(foreach c,octim_sc18__mux2tg_1 octim_sc18__mux2ci_1 octim_sc18__mux2gdi_1 sky130_fd_sc_hd__mux2_1 \
-              octim_sc18__mux4tg_1 sky130_fd_sc_hd__mux4_1,$(c).data.10 $(c).sel.10) \
-            $(foreach c,octim_sc18__mux2tg_16 octim_sc18__mux2ci_16 octim_sc18__mux2gdi_16 kit_mux2_clkbuf16,$(c).data.50)
+# the mux comparison (reports/compare_kit.md): every figure of one cell at one corner from one
+# ngspice run, <cell>.<corner>.<load fF>.dict through checks/sim/compare_arc.tcl; 10 fF for
+# drive 1 and 4, 50 fF for drive 16 (the kit: its mux2_1 / mux4_1 driving its clkbuf_16)
+MUX_10 := $(foreach s,tg ci gdi,$(foreach d,1 4,octim_sc18__mux2$(s)_$(d))) sky130_fd_sc_hd__mux2_1 \
+          octim_sc18__mux4tg_1 sky130_fd_sc_hd__mux4_1
+MUX_50 := $(foreach s,tg ci gdi,octim_sc18__mux2$(s)_16) kit_mux2_clkbuf16 octim_sc18__mux4tg_16 kit_mux4_clkbuf16
+MUX_RUNS := $(foreach k,$(CORNERS),$(foreach c,$(MUX_10),$(c).$(k).10) $(foreach c,$(MUX_50),$(c).$(k).50))
 cell_of = $(firstword $(subst ., ,$(1)))
-arc_deps = $(if $(filter kit_%,$(1)),$(B)/kit/sky130_fd_sc_hd__mux2_1/done $(B)/kit/sky130_fd_sc_hd__clkbuf_16/done,\
+arc_deps = $(if $(filter kit_%,$(1)),$(B)/kit/sky130_fd_sc_hd__$(word 2,$(subst _, ,$(1)))_1/done $(B)/kit/sky130_fd_sc_hd__clkbuf_16/done,\
              $(if $(filter sky130_%,$(1)),$(B)/kit/$(1)/done,$(B)/cells/$(1)/done))
-$(B)/compare/%.dict: $$(call arc_deps,$$(call cell_of,$$*)) checks/sim/compare_arc.tcl checks/sim/compare.tcl checks/sim/bench.tcl
+$(B)/compare/%.dict: $$(call arc_deps,$$(call cell_of,$$*)) checks/sim/compare_arc.tcl checks/sim/compare.tcl checks/sim/bench.tcl checks/sim/corners.tcl
 	@mkdir -p $(@D)
 	@tclsh checks/sim/compare_arc.tcl $(subst ., ,$*) $@ > /dev/null 2> $(@:.dict=.err) || { cat $(@:.dict=.err); rm -f $@; }
 
-reports/compare.md: $(foreach a,$(MUX_ARCS),$(B)/compare/$(a).dict) checks/sim/compare_report.tcl
-	@tclsh checks/sim/compare_report.tcl > $@
+# `make compare` runs the missing or stale benches and always rewrites the report from them
+compare: $(foreach a,$(MUX_RUNS),$(B)/compare/$(a).dict) checks/sim/compare_report.tcl lib/octim_sc18.lef
+	@tclsh checks/sim/compare_report.tcl > reports/compare_kit.md
 
 reports/cells.md: $(CELL_RES) $(COMPARE) checks/cells/report.tcl
 	@tclsh checks/cells/report.tcl $(CELLS) > $@
 
-check-cells: $(CELL_RES) reports/cells.md reports/compare.md
+check-cells: $(CELL_RES) reports/cells.md compare
 
 # ---- library views: LEF, Liberty (tt, ss), Verilog --------------------------------------------
 LIBNAME   = octim_sc18__$(shell echo 'source checks/sim/corners.tcl; puts [dict get $$octim_corners $(1) name]' | tclsh).lib

@@ -1,41 +1,69 @@
-# One comparison figure set: a named arc of one cell (ours or the kit's, or the kit's mux2_1
-# driving its clkbuf_16) through checks/sim/compare.tcl at tt.
-# usage: tclsh compare_arc.tcl CELL ARC LOAD_FF OUTFILE
-#   ARC data: clock on A0, selects at 0, other data at 0 (energy per clock toggle, data Cin)
-#       sel:  clock on S (S0 for a mux4), A0 = 0, A1 = 1, others 0 (select Cin)
-#   CELL kit_mux2_clkbuf16: sky130_fd_sc_hd__mux2_1 into sky130_fd_sc_hd__clkbuf_16
+# Every comparison figure of one mux (ours or the kit's, or a kit mux driving the kit's clkbuf_16)
+# at one corner: one ngspice run of checks/sim/compare.tcl over the phases below.
+# usage: tclsh compare_arc.tcl CELL CORNER LOAD_FF OUTFILE
+#   CELL kit_mux2_clkbuf16 / kit_mux4_clkbuf16: sky130_fd_sc_hd__mux2_1 / mux4_1 into
+#   sky130_fd_sc_hd__clkbuf_16
+# Phases (name: clocked pin, static pins; pins not named are at 0):
+#   <A>.<j>   data pin A clocked with the selects choosing input j; j = A's own index is the
+#             selected case (delay, slew, energy of a clock mux with the selects static), the
+#             others the unselected cases (mux2: 2 states, mux4: 4)
+#   <S>.sw    select S clocked, the data pins it chooses between at 0 and 1 (output follows S)
+#   <S>.inv   the same with those data pins at 1 and 0 (output against S)
+#   <S>.eq    the same with both at 0 (output static)
+# OUTFILE: dict phase -> figures (checks/sim/compare.tcl), plus "phases" in run order.
 set here [file dirname [file normalize [info script]]]
-set root [file normalize [file join $here .. ..]]
-lassign $argv cell arc load out
+source [file join $here compare.tcl]
+lassign $argv cell corner load out
 # netlist file of a cell: ours under build/cells, the kit's under build/kit
 proc netlist {c} {
     global root
     if {[string match sky130_* $c]} { return [file join $root build kit $c ${c}_pex.spice] }
     return [file join $root build cells $c ${c}_pex.spice]
 }
-if {$cell eq "kit_mux2_clkbuf16"} {
-    # one file with both kit cells and a wrapper subcircuit
+set root [file normalize [file join $here .. ..]]
+file mkdir [file dirname $out]
+if {[regexp {^kit_(mux[24])_clkbuf16$} $cell -> m]} {
+    # one file with both kit cells and a wrapper subcircuit; the mux's ports from its netlist
     set net [file rootname $out].net.spice
-    file mkdir [file dirname $net]
     set f [open $net w]
-    foreach c {sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__clkbuf_16} {
-        set g [open [netlist $c]]; puts $f [read $g]; close $g
+    foreach c [list sky130_fd_sc_hd__${m}_1 sky130_fd_sc_hd__clkbuf_16] {
+        set g [open [netlist $c]]; set t [read $g]; close $g
+        puts $f $t
+        if {[string match *mux* $c]} {
+            regexp -line "^\\.subckt $c (.*)\$" [string map {"\n+" " "} $t] -> mports
+        }
     }
-    puts $f ".subckt kit_mux2_clkbuf16 A0 A1 S X VGND VNB VPB VPWR"
-    puts $f "X1 A0 A1 S VGND VNB VPB VPWR m sky130_fd_sc_hd__mux2_1"
+    puts $f ".subckt $cell $mports"
+    puts $f "X1 [string map {X m} $mports] sky130_fd_sc_hd__${m}_1"
     puts $f "X2 m VGND VNB VPB VPWR X sky130_fd_sc_hd__clkbuf_16"
     puts $f ".ends"
     close $f
-    set mux4 0
 } else {
     set net [netlist $cell]
-    set mux4 [string match *mux4* $cell]
 }
+set mux4 [string match *mux4* $cell]
+set phases {}
 if {$mux4} {
-    set static [dict get {data {S0 0 S1 0 A1 0 A2 0 A3 0} sel {A0 0 A1 1 S1 0 A2 0 A3 0}} $arc]
-    set in [dict get {data A0 sel S0} $arc]
+    set data {A0 A1 A2 A3}
+    foreach i {0 1 2 3} {
+        foreach j {0 1 2 3} {
+            lappend phases [list A$i.$j A$i [list S0 [expr {$j & 1}] S1 [expr {$j >> 1}]] [expr {$i == $j}]]
+        }
+    }
+    # S0 chooses between A0 and A1 (S1 = 0), S1 between A0 and A2 (S0 = 0)
+    set sels {S0 {A0 A1} S1 {A0 A2}}
 } else {
-    set static [dict get {data {S 0 A1 0} sel {A0 0 A1 1}} $arc]
-    set in [dict get {data A0 sel S} $arc]
+    foreach i {0 1} {
+        foreach j {0 1} { lappend phases [list A$i.$j A$i [list S $j] [expr {$i == $j}]] }
+    }
+    set sels {S {A0 A1}}
 }
-exec tclsh [file join $here compare.tcl] $net $cell $in X $load tt $out $static
+foreach {s ab} $sels {
+    lassign $ab a b
+    lappend phases [list $s.sw $s [list $a 0 $b 1] 1] [list $s.inv $s [list $a 1 $b 0] 1] [list $s.eq $s [list $a 0 $b 0] 0]
+}
+if {[catch {compare_bench $net $cell X $load $corner [file rootname $out].spice $phases} res]} {
+    puts stderr $res; exit 1
+}
+dict set res phases [lmap p $phases {lindex $p 0}]
+set f [open $out w]; puts $f $res; close $f

@@ -1,80 +1,229 @@
-# Write reports/compare.md: our mux cells beside the kit's, each arc through the same bench on
-# Magic C-extractions (build/compare/<cell>.<arc>.<load>.dict), and for each target of the mux
-# issue the cell that comes closest and by how much it misses.
-# usage: tclsh checks/sim/compare_report.tcl > reports/compare.md
-set vdd 1.80
-# figures of one arc, or {} when missing
-proc fig {c arc load} {
-    set f build/compare/$c.$arc.$load.dict
-    if {![file exists $f]} { return {} }
-    set fh [open $f]; set d [read $fh]; close $fh
-    # internal energy: from VPWR, less the energy the load takes (C V^2 per period)
-    dict set d e_int_fj [format %.1f [expr {[dict get $d e_vpwr_fj] - $load * $::vdd * $::vdd}]]
-    dict set d tpd_ps [expr {max([dict get $d tpd_rise_ps], [dict get $d tpd_fall_ps])}]
+# Write reports/compare_kit.md: our mux cells beside the kit's at tt and ss, every figure from one
+# run of the same bench per cell and corner (checks/sim/compare_arc.tcl ->
+# build/compare/<cell>.<corner>.<load>.dict) on Magic C-extractions, areas from the LEFs, and for
+# each target of the mux issue the cell that comes closest and by how much it misses.
+# usage: tclsh checks/sim/compare_report.tcl > reports/compare_kit.md
+source [file join [file dirname [info script]] corners.tcl]
+set corners {tt ss}
+set kitlef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+
+# the four groups: title, load fF, kind, cells (the kit's reference last)
+set groups {
+    {mux2, drive 1 and 4} 10 mux2 {octim_sc18__mux2tg_1 octim_sc18__mux2ci_1 octim_sc18__mux2gdi_1
+        octim_sc18__mux2tg_4 octim_sc18__mux2ci_4 octim_sc18__mux2gdi_4 sky130_fd_sc_hd__mux2_1}
+    {mux4, drive 1} 10 mux4 {octim_sc18__mux4tg_1 sky130_fd_sc_hd__mux4_1}
+    {mux2, drive 16 (the kit: mux2_1 driving clkbuf_16)} 50 mux2 {octim_sc18__mux2tg_16
+        octim_sc18__mux2ci_16 octim_sc18__mux2gdi_16 kit_mux2_clkbuf16}
+    {mux4, drive 16 (the kit: mux4_1 driving clkbuf_16)} 50 mux4 {octim_sc18__mux4tg_16 kit_mux4_clkbuf16}
+}
+set datapins {mux2 {A0 A1} mux4 {A0 A1 A2 A3}}
+set selpins {mux2 {S} mux4 {S0 S1}}
+# the select states' meaning, for the column heads
+set selhead {mux2 {S {A0=0 A1=1} {A0=1 A1=0} {A0=A1=0}} mux4 {S0 {S1=0 A0=0 A1=1} {A0=1 A1=0} {A0=A1=0}
+    S1 {S0=0 A0=0 A2=1} {A0=1 A2=0} {A0=A2=0}}}
+
+# figures of one cell at one corner: dict phase -> figures, or {} when missing
+array set cache {}
+proc figs {c corner load} {
+    global cache
+    if {[info exists cache($c.$corner)]} { return $cache($c.$corner) }
+    set f build/compare/$c.$corner.$load.dict
+    set d {}
+    if {[file exists $f]} { set fh [open $f]; set d [read $fh]; close $fh }
+    set cache($c.$corner) $d
     return $d
 }
-set cols {tpd_rise_ps tpd_fall_ps slew_rise_ps slew_fall_ps cin_ff e_vpwr_fj e_int_fj e_in_fj e_sum_fj}
-# one markdown table of arcs
-proc table {rows} {
-    global cols
-    puts "| cell | arc | load fF | [join $cols { | }] |"
-    puts "|---|---|---|[string repeat {---|} [llength $cols]]"
-    foreach {c arc load} $rows {
-        set d [fig $c $arc $load]
-        if {$d eq ""} { puts "| $c | $arc | $load | [join [lrepeat [llength $cols] -] { | }] |"; continue }
-        puts "| $c | $arc | $load | [join [lmap k $cols {dict get $d $k}] { | }] |"
+proc vdd {corner} { dict get $::octim_corners $corner vdd }
+# one figure: phase key of cell c, or "-"
+proc val {c corner load phase key} {
+    set d [figs $c $corner $load]
+    if {$d eq "" || ![dict exists $d $phase $key]} { return - }
+    return [dict get $d $phase $key]
+}
+# largest of a key over phases
+proc worst {c corner load phases key} {
+    set m -
+    foreach p $phases {
+        set v [val $c $corner $load $p $key]
+        if {$v eq "-"} { return - }
+        if {$m eq "-" || $v > $m} { set m $v }
+    }
+    return $m
+}
+proc rf {c corner load phase} {
+    set r [val $c $corner $load $phase tpd_rise_ps]
+    set f [val $c $corner $load $phase tpd_fall_ps]
+    return "$r / $f"
+}
+# internal energy: from VPWR less the load's C VDD^2 (per period; per toggle = half a period)
+proc eint {c corner load phase {div 1}} {
+    set e [val $c $corner $load $phase e_vpwr_fj]
+    if {$e eq "-"} { return - }
+    return [format %.1f [expr {($e - $load * [vdd $corner] ** 2) / $div}]]
+}
+proc half {v} { expr {$v eq "-" ? "-" : [format %.1f [expr {$v / 2.0}]]} }
+proc row {cells} { puts "| [join $cells { | }] |" }
+proc head {cols} { row $cols; puts "|[string repeat ---| [llength $cols]]" }
+
+# area of a macro in a LEF, um^2
+proc lef_area {lef cell} {
+    set f [open $lef]; set t [read $f]; close $f
+    if {![regexp "MACRO $cell\\s.*?SIZE (\\S+) BY (\\S+) ;" $t -> w h]} { return {} }
+    return [list $w $h]
+}
+proc area {c} {
+    global kitlef
+    if {[regexp {^kit_(mux[24])_clkbuf16$} $c -> m]} {
+        set a 0
+        foreach k [list sky130_fd_sc_hd__${m}_1 sky130_fd_sc_hd__clkbuf_16] {
+            lassign [lef_area $kitlef $k] w h
+            set a [expr {$a + $w * $h}]
+        }
+        return [list "$m\_1 + clkbuf_16" $a]
+    }
+    set lef [expr {[string match sky130_* $c] ? $kitlef : "lib/octim_sc18.lef"}]
+    lassign [lef_area $lef $c] w h
+    return [list "$w x $h" [expr {$w * $h}]]
+}
+
+puts "# Our muxes beside the kit's\n"
+puts "Generated by \`make compare\` (also part of \`make check\`; checks/sim/compare_report.tcl). Every"
+puts "figure comes from one ngspice run per cell and corner of the same bench (checks/sim/compare_arc.tcl"
+puts "through checks/sim/compare.tcl) on Magic C-extractions of both libraries' cells, made in build/"
+puts "(the kit's .mag files are copied there, never extracted in place)."
+puts "Corners: [join [lmap k $corners {
+    format "%s %.2f V %s C" $k [vdd $k] [dict get $::octim_corners $k temp]}] {, }]."
+puts "Each figure set is the second of two 4 ns periods of a clock (100 ps 0-100 % edges) on one"
+puts "pin, the other pins static; load 10 fF for drive 1 and 4, 50 fF for drive 16. The kit's"
+puts "drive-16 reference is its mux2_1 (mux4_1) driving its clkbuf_16, both extracted.\n"
+puts "- Cin: charge into the clocked pin over its rising half period / VDD. A data pin is *selected*"
+puts "  when the selects choose it (the output follows it) and *unselected* otherwise (for mux4 the"
+puts "  largest of the three unselected states). A select pin is measured with the two data pins it"
+puts "  chooses between at 0/1 (output follows the select), 1/0 (output against it) and equal (output"
+puts "  static); other pins at 0."
+puts "- Delays 50-50 %, named by the output edge (rise / fall); output slew 10-90 % on the A0 arc."
+puts "- E VPWR: energy from VPWR per clock period with A0 clocked and selected (a clock mux with its"
+puts "  selects static); E int = E VPWR - C_load VDD^2; E A0 drv: the energy A0's driver gives per"
+puts "  period (VDD x its charge; a pass-gate mux charges its load partly from it); E unsel: VPWR and"
+puts "  driver energy per period with A0 clocked and unselected (worst state). Per select toggle: half"
+puts "  the energy of a select period (one rising and one falling toggle), output switching (data 0/1)"
+puts "  or static (data equal); its internal energy less C_load VDD^2 / 2.\n"
+
+puts "## Area\n"
+head {cell {size (um)} {area (um^2)} {vs kit reference}}
+foreach {title load kind cells} $groups {
+    lassign [area [lindex $cells end]] - ka
+    foreach c $cells {
+        lassign [area $c] s a
+        row [list $c $s [format %.2f $a] [format %.2f [expr {$a / $ka}]]]
     }
 }
-puts "# Our muxes beside the kit's\n"
-puts "Generated by \`make check\` (checks/sim/compare_report.tcl). Every figure comes from the same"
-puts "bench (checks/sim/compare.tcl) on Magic C-extractions of both libraries' cells, made in build/"
-puts "(the kit's .mag files are copied there, never extracted in place): tt, 1.80 V, 25 C, 4 ns period"
-puts "with 100 ps (0-100 %) edges. data arc: clock on A0 with the selects and other data at 0 (the"
-puts "energy per clock toggle of a clock mux with S static); sel arc: clock on S (S0), A0 = 0, A1 = 1."
-puts "cin: charge into the clocked pin on its rising edge / VDD. e_vpwr: energy from VPWR per period;"
-puts "e_int = e_vpwr - C_load VDD^2 (the cell's internal energy); e_in: energy the clocked pin's driver"
-puts "gives per period (VDD x its charge); e_sum = e_vpwr + e_in. Delays 50-50 %, slews 10-90 %."
-puts "The sel arc holds A0 = 0, A1 = 1 for every cell (the output follows S). With A0 = 1, A1 = 0 the"
-puts "pass node moves against S and Miller coupling raises the select charge: the Liberty pin"
-puts "capacitances (lib/, averaged over every arc and state) are therefore higher for the pass-gate"
-puts "styles, most for the GDI cell.\n"
-puts "## mux2, 10 fF\n"
-set m2 {octim_sc18__mux2tg_1 octim_sc18__mux2ci_1 octim_sc18__mux2gdi_1 sky130_fd_sc_hd__mux2_1}
-table [concat {*}[lmap c $m2 {list $c data 10 $c sel 10}]]
-puts "\n## mux4, 10 fF\n"
-table {octim_sc18__mux4tg_1 data 10 octim_sc18__mux4tg_1 sel 10 sky130_fd_sc_hd__mux4_1 data 10 sky130_fd_sc_hd__mux4_1 sel 10}
-puts "\n## drive 16, 50 fF (the kit: mux2_1 driving clkbuf_16)\n"
-set d16 {octim_sc18__mux2tg_16 octim_sc18__mux2ci_16 octim_sc18__mux2gdi_16 kit_mux2_clkbuf16}
-table [concat {*}[lmap c $d16 {list $c data 50}]]
 
-# targets: value of each of our cells, goal, and the closest one
-puts "\n## Targets\n"
-puts "| target | goal | closest cell | its value | met |"
-puts "|---|---|---|---|---|"
-set kd [fig sky130_fd_sc_hd__mux2_1 data 10]
-set ours {octim_sc18__mux2tg_1 octim_sc18__mux2ci_1 octim_sc18__mux2gdi_1}
+puts "\n## Input capacitance (fF)"
+foreach {title load kind cells} $groups {
+    puts "\n### $title, $load fF\n"
+    set cols {cell corner}
+    foreach a [dict get $datapins $kind] { lappend cols "$a sel" "$a unsel" }
+    foreach {s sw inv eq} [dict get $selhead $kind] { lappend cols "$s ($sw)" "$s ($inv)" "$s ($eq)" }
+    head $cols
+    foreach corner $corners {
+        foreach c $cells {
+            set r [list $c $corner]
+            set n [llength [dict get $datapins $kind]]
+            set i 0
+            foreach a [dict get $datapins $kind] {
+                lappend r [val $c $corner $load $a.$i cin_ff]
+                set un {}
+                for {set j 0} {$j < $n} {incr j} { if {$j != $i} { lappend un $a.$j } }
+                lappend r [worst $c $corner $load $un cin_ff]
+                incr i
+            }
+            foreach s [dict get $selpins $kind] {
+                foreach ph {sw inv eq} { lappend r [val $c $corner $load $s.$ph cin_ff] }
+            }
+            row $r
+        }
+    }
+}
+
+puts "\n## Delay and output slew (ps, rise / fall)"
+foreach {title load kind cells} $groups {
+    puts "\n### $title, $load fF\n"
+    set cols {cell corner}
+    foreach a [dict get $datapins $kind] { lappend cols "$a->X" }
+    foreach {s sw inv eq} [dict get $selhead $kind] { lappend cols "$s->X ($sw)" "$s->X ($inv)" }
+    lappend cols "slew (A0 arc)"
+    head $cols
+    foreach corner $corners {
+        foreach c $cells {
+            set r [list $c $corner]
+            set i 0
+            foreach a [dict get $datapins $kind] { lappend r [rf $c $corner $load $a.$i]; incr i }
+            foreach s [dict get $selpins $kind] { lappend r [rf $c $corner $load $s.sw] [rf $c $corner $load $s.inv] }
+            lappend r "[val $c $corner $load A0.0 slew_rise_ps] / [val $c $corner $load A0.0 slew_fall_ps]"
+            row $r
+        }
+    }
+}
+
+puts "\n## Energy (fJ)"
+foreach {title load kind cells} $groups {
+    puts "\n### $title, $load fF\n"
+    set cols {cell corner {E VPWR / period} {E int / period} {E A0 drv / period} {E unsel VPWR} {E unsel A0 drv}}
+    foreach s [dict get $selpins $kind] {
+        lappend cols "$s toggle VPWR" "$s toggle int" "$s toggle drv" "$s toggle VPWR, data equal"
+    }
+    head $cols
+    set un [expr {$kind eq "mux2" ? {A0.1} : {A0.1 A0.2 A0.3}}]
+    foreach corner $corners {
+        foreach c $cells {
+            set r [list $c $corner [val $c $corner $load A0.0 e_vpwr_fj] [eint $c $corner $load A0.0] \
+                [val $c $corner $load A0.0 e_in_fj] [worst $c $corner $load $un e_vpwr_fj] [worst $c $corner $load $un e_in_fj]]
+            foreach s [dict get $selpins $kind] {
+                lappend r [half [val $c $corner $load $s.sw e_vpwr_fj]] [eint $c $corner $load $s.sw 2] \
+                    [half [val $c $corner $load $s.sw e_in_fj]] [half [val $c $corner $load $s.eq e_vpwr_fj]]
+            }
+            row $r
+        }
+    }
+}
+
+# targets (tt): value of each of our cells, goal, and the closest one
+puts "\n## Targets (tt)\n"
+head {target goal {closest cell} {its value} met}
+# one figure of an arc at tt: key of phase, tpd_ps = the worse edge, e_int_fj as above
+proc tfig {c load phase key} {
+    switch $key {
+        tpd_ps { set r [val $c tt $load $phase tpd_rise_ps]; set f [val $c tt $load $phase tpd_fall_ps]
+                 return [expr {"-" in [list $r $f] ? "-" : max($r, $f)}] }
+        e_int_fj { return [eint $c tt $load $phase] }
+        default { return [val $c tt $load $phase $key] }
+    }
+}
 # report the best of our cells for one figure against a goal (lower is better)
-proc target {name goal cells arc load key} {
+proc target {name goal cells load phase key} {
     set best {}; set bv 1e9
     foreach c $cells {
-        set d [fig $c $arc $load]
-        if {$d eq ""} continue
-        set v [dict get $d $key]
+        set v [tfig $c $load $phase $key]
+        if {$v eq "-"} continue
         if {$v < $bv} { set bv $v; set best $c }
     }
-    if {$best eq ""} { puts "| $name | $goal | - | - | no data |"; return }
+    if {$best eq ""} { row [list $name $goal - - {no data}]; return }
     set met [expr {$bv <= $goal ? "yes" : [format "no, misses by %.2f" [expr {$bv - $goal}]]}]
-    puts "| $name | <= $goal | $best | $bv | $met |"
+    row [list $name "<= $goal" $best $bv $met]
 }
-if {$kd ne ""} {
-    target "select Cin (fF)" 2.0 $ours sel 10 cin_ff
-    target "data Cin (fF)" 1.5 $ours data 10 cin_ff
-    target "internal energy, S static (fJ; 40 % of mux2_1's [dict get $kd e_int_fj])" [format %.1f [expr {0.4 * [dict get $kd e_int_fj]}]] $ours data 10 e_int_fj
-    target "data delay (ps; mux2_1's worst edge)" [dict get $kd tpd_ps] $ours data 10 tpd_ps
+set ours {octim_sc18__mux2tg_1 octim_sc18__mux2ci_1 octim_sc18__mux2gdi_1}
+set k sky130_fd_sc_hd__mux2_1
+if {[figs $k tt 10] ne ""} {
+    target "select Cin (fF; S, A0=0 A1=1)" 2.0 $ours 10 S.sw cin_ff
+    target "data Cin (fF; A0 selected)" 1.5 $ours 10 A0.0 cin_ff
+    set ki [tfig $k 10 A0.0 e_int_fj]
+    target "internal energy, S static (fJ; 40 % of mux2_1's $ki)" [format %.1f [expr {0.4 * $ki}]] $ours 10 A0.0 e_int_fj
+    target "data delay (ps; mux2_1's worst edge)" [tfig $k 10 A0.0 tpd_ps] $ours 10 A0.0 tpd_ps
 }
-set k16 [fig kit_mux2_clkbuf16 data 50]
-if {$k16 ne ""} {
+set k kit_mux2_clkbuf16
+if {[figs $k tt 50] ne ""} {
     set c16 {octim_sc18__mux2tg_16 octim_sc18__mux2ci_16 octim_sc18__mux2gdi_16}
-    target "drive 16 energy incl. driver (fJ; kit mux2_1 + clkbuf_16)" [dict get $k16 e_sum_fj] $c16 data 50 e_sum_fj
-    target "drive 16 delay (ps; kit mux2_1 + clkbuf_16)" [dict get $k16 tpd_ps] $c16 data 50 tpd_ps
+    target "drive 16 energy incl. driver (fJ; kit mux2_1 + clkbuf_16)" [tfig $k 50 A0.0 e_sum_fj] $c16 50 A0.0 e_sum_fj
+    target "drive 16 delay (ps; kit mux2_1 + clkbuf_16)" [tfig $k 50 A0.0 tpd_ps] $c16 50 A0.0 tpd_ps
 }

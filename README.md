@@ -38,7 +38,7 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
     lib/        committed, generated: octim_sc18.lef, octim_sc18__tt_025C_1v80.lib, octim_sc18__ss_100C_1v60.lib, octim_sc18.v
     checks/     drc/, lvs/, sim/, cells/, views/, pcells/, mutants/ (damage that must be caught), summary.sh
     flow/       run.tcl (OpenROAD), platform/ (tap cells, PDN), designs/clktree (the block)
-    reports/    pcells.md, cells.md, compare.md (against the kit), index.md + cells/<name>.md (datasheets),
+    reports/    pcells.md, cells.md, compare_kit.md (against the kit; `make compare`), index.md + cells/<name>.md (datasheets),
                 char.md, block.md, verification.md
     tests/cases/pcells/       the PCell sweep (gen_cases.tcl says how it was chosen)
     tests/cases/pcells_bad/   bad-parameter cases: the named error, and no layout left
@@ -61,8 +61,11 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
   Liberty files without a warning; LEF pin rectangles lie on their nets; LEF, Liberty and Verilog
   name the same cells with the same areas; one arc per cell and corner re-simulated off the table
   indices within 10 %; mutants: a LEF pin moved, a Liberty delay halved.
-- comparison with the kit (reports/cells.md, reports/compare.md): the same bench on Magic
-  C-extractions of our cells and the kit's clkbuf_16, mux2_1, mux4_1.
+- comparison with the kit (reports/cells.md, reports/compare_kit.md by `make compare`): the same
+  bench on Magic C-extractions of our cells and the kit's clkbuf_16, mux2_1, mux4_1; for the muxes
+  (mux2 each style drive 1, 4, 16; mux4 drive 1, 16) area, Cin of every pin selected and
+  unselected, energy per period and per select toggle, delays and slew at tt and ss, one ngspice
+  run per cell and corner.
 - kit XOR: no cell of ours equals any sky130_fd_sc_hd cell on diff/poly/li1/met1 (both alignments);
   mutant: a kit cell copied under our name must be caught.
 - the blocks (flow/): `make block` places and routes flow/designs/clktree (every cell of the

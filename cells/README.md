@@ -54,7 +54,7 @@ only the output stage grows with the drive (the clock-inverter rule above).
     current the reduced high level (1.18 / 1.00 V) would otherwise leave flowing through it.
   These figures are stated in each spec.tcl and checked by `make check` (swing lines).
 
-Comparison with the kit (reports/compare.md, same bench on C-extractions, tt, 10 fF): select Cin
+Comparison with the kit (reports/compare_kit.md, same bench on C-extractions, tt, 10 fF): select Cin
 target met by mux2gdi_1; data Cin closest mux2ci_1 (misses by 0.11 fF); internal energy with S
 static is not met by any style (closest mux2tg_1); delay and the drive-16 energy/delay targets
 are met by mux2tg_1 / mux2tg_16.
