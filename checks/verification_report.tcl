@@ -17,7 +17,8 @@ puts "| check | tool | checked | clean/passed |\n|---|---|---|---|"
 set tools {magic_drc Magic klayout_drc "KLayout sky130A_mr.drc" lvs netgen sim ngspice swing ngspice
     resim ngspice lef_pins KLayout opensta_read OpenSTA yosys_read Yosys views_equal cmp views_cross Tcl
     array_wells "Magic extraction" pcell_badparam Magic rules_vs_kit Tcl template Tcl kit_xor KLayout
-    block_route "OpenROAD detailed route" block_lvs netgen block_sta "OpenSTA + SPEF" block_cells "DEF"}
+    block_route "OpenROAD detailed route" block_lvs netgen block_sta "OpenSTA + SPEF" block_cells "DEF"
+    compare_kit ngspice}
 foreach chk [lsort [dict keys $n]] {
     if {[string match mutant_* $chk]} continue
     set t [expr {[dict exists $tools $chk] ? [dict get $tools $chk] : "-"}]

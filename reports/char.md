@@ -5,5 +5,5 @@ per corner; cells run in parallel under make -j (8 cores here). 5 x 5 tables, ev
 
 | corner | cells | CPU-serial s | slowest cell | its s |
 |---|---|---|---|---|
-| tt | 31 | 400 | octim_sc18__mux4tg_16 | 50 |
-| ss | 31 | 605 | octim_sc18__mux4tg_16 | 91 |
+| tt | 31 | 540 | octim_sc18__mux4tg_16 | 72 |
+| ss | 31 | 748 | octim_sc18__mux4tg_16 | 90 |

@@ -7,15 +7,15 @@ subject (a PCell case, a cell, a cell at a corner, a library file).
 | check | tool | checked | clean/passed |
 |---|---|---|---|
 | array_wells | Magic extraction | 31 | 31 |
-| block_cells | - | 1 | 1 |
-| block_lvs | - | 1 | 1 |
-| block_route | - | 1 | 1 |
-| block_sta | - | 1 | 1 |
+| block_cells | DEF | 2 | 2 |
+| block_lvs | netgen | 2 | 2 |
+| block_route | OpenROAD detailed route | 2 | 2 |
+| block_sta | OpenSTA + SPEF | 4 | 4 |
 | kit_xor | KLayout | 31 | 31 |
-| klayout_drc | KLayout sky130A_mr.drc | 89 | 89 |
+| klayout_drc | KLayout sky130A_mr.drc | 90 | 90 |
 | lef_pins | KLayout | 31 | 31 |
 | lvs | netgen | 87 | 87 |
-| magic_drc | Magic | 89 | 89 |
+| magic_drc | Magic | 90 | 90 |
 | opensta_read | OpenSTA | 2 | 2 |
 | pcell_badparam | Magic | 12 | 12 |
 | resim | ngspice | 62 | 62 |
@@ -65,14 +65,14 @@ subject (a PCell case, a cell, a cell at a corner, a library file).
 
 | stage | results | span s |
 |---|---|---|
-| array | 3 | 5 |
-| block | 6 | 5 |
-| cells | 93 | 236 |
-| harness | 29 | 3188 |
-| pcells | 169 | 218 |
-| sim | 52 | 43 |
-| swing | 8 | 1 |
-| views | 72 | 3967 |
+| array | 3 | 6 |
+| block | 14 | 837 |
+| cells | 93 | 25 |
+| harness | 29 | 285 |
+| pcells | 169 | 32 |
+| sim | 52 | 60 |
+| swing | 8 | 3 |
+| views | 72 | 94 |
 | xor | 1 | 0 |
 
 ## Runtime on 2 cores
