@@ -20,7 +20,9 @@ CELL_SRC   := $(PCELL_SRC) pcells/stdcell.tcl template/template.tcl checks/cells
 .SECONDEXPANSION:
 .SECONDARY:
 
-all: template pcells cells views datasheets
+# the datasheets read the committed lib/, so they run after `views` has refreshed it
+all: template pcells cells views
+	@$(MAKE) --no-print-directory datasheets
 
 tools: $(B)/tools.ok
 $(B)/tools.ok: checks/tools.sh
@@ -142,7 +144,7 @@ $(R)/harness/label_move.%.res: $(B)/cells/%/done checks/mutants/label_move.sh ch
 
 # functional simulation on the C-extracted netlist at each corner (cells with logic or a DC test)
 SIM_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -l "test nodevices" cells/$(c)/spec.tcl),,$(c)))
-CORNERS   := tt ss
+CORNERS   := $(shell echo 'source checks/sim/corners.tcl; puts [dict keys $$octim_corners]' | tclsh)
 $(R)/sim/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/cellsim.tcl checks/sim/bench.tcl checks/sim/corners.tcl cells/$$(basename $$*)/spec.tcl
 	@mkdir -p $(@D) $(B)/sim
 	@tclsh checks/sim/cellsim.tcl $(basename $*) $(subst .,,$(suffix $*)) $(B)/sim/$(basename $*) > $@ 2>$(B)/sim/$*.err || \

@@ -36,7 +36,7 @@ proc hold {f p v} { puts $f "alter @V$p\[pulse\] = \[ $v $v 0.1n 1p 1p 1n 2n \]"
 foreach p $outs { puts $f "Cl$p $p 0 1f" }
 puts $f "X1 $ports $cell"
 puts $f ".control\nset num_threads=1"
-set half [dict get {tt 3e-9 ss 5e-9} $corner]
+set half [dict get $c char_half]
 set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]; set mid [expr {0.5 * $vdd}]
 set k 0
 set plan {}

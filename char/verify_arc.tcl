@@ -54,7 +54,7 @@ set vdd [dict get $c vdd]
 set o [lindex [dict get $spec outputs] 0]
 lassign [bench_netlist [file join $root build cells $cell ${cell}_pex.spice] $out $cell] net ports
 set ramp [expr {$s * 1e-9 / 0.6}]
-set half [dict get {tt 4e-9 ss 6e-9} $corner]
+set half [dict get $c resim_half]
 set deck [file join $out $cell.$corner.resim.spice]
 set g [open $deck w]
 puts $g "* re-simulation of $cell $pin -> $o, slew $s ns, load $l pF, $corner"

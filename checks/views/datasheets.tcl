@@ -43,7 +43,7 @@ proc figs {lib c} {
     return $d
 }
 set libs {}
-foreach k {tt ss} { dict set libs $k [slurp [file join $root lib octim_sc18__[dict get $::octim_corners $k name].lib]] }
+foreach k [dict keys $::octim_corners] { dict set libs $k [slurp [file join $root lib octim_sc18__[dict get $::octim_corners $k name].lib]] }
 file mkdir [file join $root reports cells]
 set idx [open [file join $root reports index.md] w]
 puts $idx "# octim_sc18 cells\n"
@@ -63,7 +63,7 @@ foreach c [lsort $argv] {
     puts $f "Layout: \`build/png/$c.png\` (made by \`make\`, not committed)\n"
     puts $f "| corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |"
     puts $f "|---|---|---|---|---|---|---|---|---|"
-    foreach k {tt ss} {
+    foreach k [dict keys $::octim_corners] {
         set d [figs [dict get $libs $k] $c]
         set cp [join [lmap {p v} [dict get $d caps] {string cat $p " " $v}] {, }]
         puts $f [format "| %s | %.3f | %s | %.0f | %.0f | %.0f | %.0f | %.1f | %.1f |" [dict get $::octim_corners $k name] \

@@ -2,7 +2,7 @@
 
 Our own tall template (18 met1 tracks of 0.34 um, 6.12 um rows), our own Magic Tcl PCells, row
 cells, transmission-gate / clocked-inverter / GDI clock muxes at drives 1, 4, 8, 16, their LEF,
-Liberty (tt, ss) and Verilog views, and a check harness that can fail. Schematics (xschem) are the
+Liberty (tt, ss, ff) and Verilog views, and a check harness that can fail. Schematics (xschem) are the
 source of truth; every layout is checked against its schematic with netgen.
 
 ## Set-up: two commands
@@ -35,7 +35,8 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
     cells/      one folder per cell: <name>.sch (truth), <name>.tcl (layout), <name>.v, spec.tcl;
                 draw_schematics.tcl (how the schematics were drawn), README.md (sizing rules)
     char/       the characteriser (ngspice on C-extracted netlists) and the Liberty writer
-    lib/        committed, generated: octim_sc18.lef, octim_sc18__tt_025C_1v80.lib, octim_sc18__ss_100C_1v60.lib, octim_sc18.v
+    lib/        committed, generated: octim_sc18.lef, octim_sc18__tt_025C_1v80.lib, octim_sc18__ss_100C_1v60.lib,
+                octim_sc18__ff_n40C_1v95.lib, octim_sc18.v
     checks/     drc/, lvs/, sim/, cells/, views/, pcells/, mutants/ (damage that must be caught), summary.sh
     flow/       run.tcl (OpenROAD), platform/ (tap cells, PDN), designs/clktree (the block)
     reports/    pcells.md, cells.md, compare_kit.md (against the kit; `make compare`), index.md + cells/<name>.md (datasheets),
@@ -51,14 +52,14 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
   schematic of the PCell's symbol; 12 bad-parameter cases; mutants: li1 spacing cut (DRC must
   report li.3), W x 1.1 and D/G swapped in the schematic (LVS must fail).
 - every cell: Magic full DRC and KLayout deck with the cell between two tap cells; LVS against its
-  schematic (tap/fill: no devices, pins equal); ngspice on the Magic netlist with parasitic C at tt
-  and ss, every input vector against the Verilog model; tie cells DC with 10 uA; GDI cells: pass-node
+  schematic (tap/fill: no devices, pins equal); ngspice on the Magic netlist with parasitic C at tt,
+  ss and ff (corners: checks/sim/corners.tcl, the one list), every input vector against the Verilog model; tie cells DC with 10 uA; GDI cells: pass-node
   window and restoring trip point against spec.tcl.
 - the abutment array (two rows, mirrored, every cell beside itself and its mirror, taps at the
   policy's pitch): Magic DRC, KLayout DRC, wells joined to the rails; mutants: no taps (Magic must
   report LU.2/LU.3/nwell.4), pin label moved (LVS must fail).
-- views: regenerated LEF/Liberty/Verilog equal the committed ones; OpenSTA and Yosys read both
-  Liberty files without a warning; LEF pin rectangles lie on their nets; LEF, Liberty and Verilog
+- views: regenerated LEF/Liberty/Verilog equal the committed ones; OpenSTA and Yosys read each
+  Liberty file without a warning; LEF pin rectangles lie on their nets; LEF, Liberty and Verilog
   name the same cells with the same areas; one arc per cell and corner re-simulated off the table
   indices within 10 %; mutants: a LEF pin moved, a Liberty delay halved.
 - comparison with the kit (reports/cells.md, reports/compare_kit.md by `make compare`): the same

@@ -48,9 +48,9 @@ only the output stage grows with the drive (the clock-inverter rule above).
   Device choices, measured on the extracted cell (checks/sim/gdi_window.tcl, 2 ns half period):
   - pass pair nfet_01v8_lvt + pfet_01v8_lvt, L 0.35 um (the pfet_01v8_lvt minimum; the nfet
     takes the same L so the pair shares one gate column), W 0.65 um: window 0.485-1.180 V at tt,
-    0.486-1.001 V at ss (the low-Vt devices are where the threshold drop lies);
+    0.486-1.001 V at ss, 0.475-1.311 V at ff (the low-Vt devices are where the threshold drop lies);
   - restoring inverter nfet_01v8 0.84 um + pfet_01v8_hvt 1.26 um: trip point 0.793 V (tt),
-    0.729 V (ss), inside the window by more than 0.2 V at both corners; the high-Vt pfet cuts the
+    0.729 V (ss), 0.835 V (ff), inside the window by more than 0.2 V at every corner; the high-Vt pfet cuts the
     current the reduced high level (1.18 / 1.00 V) would otherwise leave flowing through it.
   These figures are stated in each spec.tcl and checked by `make check` (swing lines).
 

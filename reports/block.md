@@ -18,13 +18,16 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 - die: ( 0 0 ) ( 81200 81200 ) (DEF units, 1000 per um); cell area 1266.8 um2; core area 3344.5 um2; utilisation 0.416
 - timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.799 ns, worst hold slack 1.487 ns, clock skew 0.356 ns
 - timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -2.076 ns, worst hold slack 1.691 ns, clock skew 0.639 ns
+- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.118 ns, worst hold slack 1.320 ns, clock skew 0.208 ns
 - skew tt per clock: clk0 0.247 ns over 8 sinks; clk1 0.249 ns over 8 sinks; clk2 0.335 ns over 8 sinks; clk3 0.356 ns over 8 sinks
 - skew ss per clock: clk0 0.314 ns over 8 sinks; clk1 0.314 ns over 8 sinks; clk2 0.491 ns over 8 sinks; clk3 0.639 ns over 8 sinks
-- runtime on 6 cores (s): openroad 30 magic 7
+- skew ff per clock: clk0 0.159 ns over 8 sinks; clk1 0.160 ns over 8 sinks; clk2 0.201 ns over 8 sinks; clk3 0.208 ns over 8 sinks
+- runtime on 6 cores (s): openroad 26 magic 5
 
 | check | result |
 |---|---|
 | cells | PASS block_cells clktree: every library cell is in the routed DEF |
+| ff.sta | PASS block_sta clktree ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.118 ns, clock skew 0.208 ns |
 | klayout_drc | PASS klayout_drc block/clktree |
 | lvs | PASS block_lvs clktree |
 | magic_drc | PASS magic_drc block/clktree |
@@ -72,13 +75,16 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 - die: ( 0 0 ) ( 246440 246440 ) (DEF units, 1000 per um); cell area 20125.9 um2; core area 49862.8 um2; utilisation 0.436
 - timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -1.075 ns, worst hold slack 0.691 ns, clock skew 0.062 ns
 - timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -2.483 ns, worst hold slack 0.769 ns, clock skew 0.143 ns
+- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.348 ns, worst hold slack 0.647 ns, clock skew 0.063 ns
 - skew tt per clock: clk0 0.062 ns over 256 sinks; clk1 0.062 ns over 256 sinks; clk2 0.062 ns over 256 sinks; clk3 0.062 ns over 256 sinks
 - skew ss per clock: clk0 0.143 ns over 256 sinks; clk1 0.143 ns over 256 sinks; clk2 0.143 ns over 256 sinks; clk3 0.143 ns over 256 sinks
-- runtime on 6 cores (s): openroad 103 magic 114
+- skew ff per clock: clk0 0.063 ns over 256 sinks; clk1 0.063 ns over 256 sinks; clk2 0.063 ns over 256 sinks; clk3 0.063 ns over 256 sinks
+- runtime on 6 cores (s): openroad 78 magic 90
 
 | check | result |
 |---|---|
 | cells | PASS block_cells clkgrid: every library cell is in the routed DEF |
+| ff.sta | PASS block_sta clkgrid ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.348 ns, clock skew 0.063 ns |
 | klayout_drc | PASS klayout_drc block/clkgrid |
 | lvs | PASS block_lvs clkgrid |
 | magic_drc | PASS magic_drc block/clkgrid |

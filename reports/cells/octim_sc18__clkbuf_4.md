@@ -9,5 +9,6 @@ Layout: `build/png/octim_sc18__clkbuf_4.png` (made by `make`, not committed)
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1.010 | A 2.59 | 138 | 148 | 49 | 41 | 24.8 | 30.8 |
 | ss_100C_1v60 | 4.803 | A 2.55 | 189 | 193 | 66 | 59 | 20.6 | 24.4 |
+| ff_n40C_1v95 | 0.293 | A 2.62 | 106 | 124 | 40 | 33 | 27.9 | 36.3 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -9,5 +9,6 @@ Layout: `build/png/octim_sc18__clkbuf_8.png` (made by `make`, not committed)
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1.854 | A 4.82 | 130 | 147 | 46 | 41 | 49.5 | 60.5 |
 | ss_100C_1v60 | 8.456 | A 4.75 | 176 | 191 | 63 | 58 | 41.3 | 47.9 |
+| ff_n40C_1v95 | 0.572 | A 4.89 | 104 | 121 | 39 | 32 | 55.5 | 71.4 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

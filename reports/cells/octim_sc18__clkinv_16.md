@@ -9,5 +9,6 @@ Layout: `build/png/octim_sc18__clkinv_16.png` (made by `make`, not committed)
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 2.966 | A 38.16 | 70 | 60 | 53 | 41 | 106.2 | 0.0 |
 | ss_100C_1v60 | 13.527 | A 37.56 | 82 | 81 | 60 | 49 | 87.3 | 0.0 |
+| ff_n40C_1v95 | 0.915 | A 38.68 | 61 | 44 | 50 | 37 | 124.7 | 0.0 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -9,5 +9,6 @@ Layout: `build/png/octim_sc18__mux2ci_16.png` (made by `make`, not committed)
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 3.084 | S 3.94, A1 1.64, A0 1.61 | 598 | 958 | 138 | 195 | 148.9 | 179.0 |
 | ss_100C_1v60 | 14.514 | S 3.89, A1 1.61, A0 1.58 | 966 | 1392 | 226 | 274 | 119.4 | 120.3 |
+| ff_n40C_1v95 | 0.936 | S 3.97, A1 1.67, A0 1.64 | 425 | 694 | 98 | 151 | 184.6 | 281.4 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -9,5 +9,6 @@ Layout: `build/png/octim_sc18__mux2ci_4.png` (made by `make`, not committed)
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 0.860 | S 3.93, A1 1.64, A0 1.61 | 330 | 402 | 71 | 87 | 44.7 | 44.1 |
 | ss_100C_1v60 | 4.368 | S 3.88, A1 1.61, A0 1.58 | 510 | 589 | 109 | 123 | 36.4 | 34.9 |
+| ff_n40C_1v95 | 0.250 | S 3.97, A1 1.67, A0 1.64 | 242 | 288 | 54 | 66 | 51.7 | 52.9 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -9,5 +9,6 @@ Layout: `build/png/octim_sc18__mux2gdi_4.png` (made by `make`, not committed)
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 0.750 | S 3.67, A1 4.59, A0 5.32 | 368 | 682 | 83 | 112 | 27.3 | 34.0 |
 | ss_100C_1v60 | 3.419 | S 3.58, A1 4.56, A0 5.43 | 756 | 1220 | 162 | 183 | 24.2 | 26.9 |
+| ff_n40C_1v95 | 0.235 | S 3.75, A1 4.63, A0 5.33 | 230 | 436 | 54 | 75 | 30.4 | 41.3 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

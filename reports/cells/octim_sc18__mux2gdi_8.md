@@ -9,5 +9,6 @@ Layout: `build/png/octim_sc18__mux2gdi_8.png` (made by `make`, not committed)
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 2.130 | S 3.67, A1 4.60, A0 5.33 | 384 | 610 | 47 | 41 | 73.7 | 78.3 |
 | ss_100C_1v60 | 9.914 | S 3.58, A1 4.57, A0 5.44 | 713 | 1036 | 64 | 59 | 60.8 | 61.8 |
+| ff_n40C_1v95 | 0.642 | S 3.76, A1 4.64, A0 5.34 | 263 | 412 | 39 | 32 | 83.6 | 92.1 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -9,5 +9,6 @@ Layout: `build/png/octim_sc18__mux2tg_4.png` (made by `make`, not committed)
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1.022 | S 4.43, A1 5.64, A0 5.59 | 242 | 248 | 50 | 42 | 33.8 | 42.8 |
 | ss_100C_1v60 | 4.901 | S 4.36, A1 5.71, A0 5.66 | 346 | 350 | 69 | 60 | 27.8 | 33.8 |
+| ff_n40C_1v95 | 0.296 | S 4.49, A1 5.56, A0 5.51 | 185 | 196 | 41 | 33 | 38.4 | 50.4 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -9,5 +9,6 @@ Layout: `build/png/octim_sc18__mux2tg_8.png` (made by `make`, not committed)
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1.763 | S 4.43, A1 5.64, A0 5.59 | 293 | 306 | 62 | 55 | 60.7 | 64.1 |
 | ss_100C_1v60 | 8.282 | S 4.36, A1 5.71, A0 5.66 | 421 | 429 | 86 | 77 | 49.7 | 50.0 |
+| ff_n40C_1v95 | 0.524 | S 4.49, A1 5.56, A0 5.51 | 222 | 244 | 49 | 45 | 69.9 | 76.5 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

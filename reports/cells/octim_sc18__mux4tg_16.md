@@ -9,5 +9,6 @@ Layout: `build/png/octim_sc18__mux4tg_16.png` (made by `make`, not committed)
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 3.258 | S1 4.94, S0 6.96, A3 9.07, A2 9.03, A1 10.05, A0 9.90 | 519 | 510 | 89 | 80 | 127.9 | 117.0 |
 | ss_100C_1v60 | 15.144 | S1 4.87, S0 6.85, A3 9.25, A2 9.20, A1 10.23, A0 10.07 | 787 | 740 | 126 | 109 | 102.3 | 89.8 |
+| ff_n40C_1v95 | 0.984 | S1 5.00, S0 7.05, A3 8.88, A2 8.84, A1 9.86, A0 9.71 | 376 | 398 | 69 | 66 | 154.0 | 146.2 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

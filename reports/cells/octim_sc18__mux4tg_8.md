@@ -9,5 +9,6 @@ Layout: `build/png/octim_sc18__mux4tg_8.png` (made by `make`, not committed)
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1.775 | S1 4.94, S0 6.96, A3 9.07, A2 9.03, A1 10.05, A0 9.90 | 421 | 403 | 66 | 55 | 68.8 | 72.3 |
 | ss_100C_1v60 | 8.380 | S1 4.87, S0 6.85, A3 9.25, A2 9.21, A1 10.23, A0 10.07 | 644 | 593 | 93 | 78 | 55.8 | 56.5 |
+| ff_n40C_1v95 | 0.527 | S1 5.00, S0 7.05, A3 8.88, A2 8.84, A1 9.86, A0 9.71 | 305 | 309 | 53 | 45 | 80.4 | 86.1 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -9,5 +9,6 @@ Layout: `build/png/octim_sc18__tielo_1.png` (made by `make`, not committed)
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 0.000 | - | 0 | 0 | 0 | 0 | 0.0 | 0.0 |
 | ss_100C_1v60 | 0.000 | - | 0 | 0 | 0 | 0 | 0.0 | 0.0 |
+| ff_n40C_1v95 | 0.000 | - | 0 | 0 | 0 | 0 | 0.0 | 0.0 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.
