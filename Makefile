@@ -208,8 +208,8 @@ $(B)/compare/%.dict: $$(call arc_deps,$$(call cell_of,$$*)) checks/sim/compare_a
 compare: $(foreach a,$(MUX_RUNS),$(B)/compare/$(a).dict) checks/sim/compare_report.tcl lib/octim_sc18.lef
 	@tclsh checks/sim/compare_report.tcl > reports/compare_kit.md
 	@mkdir -p $(R); miss=""; for a in $(MUX_RUNS); do [ -s $(B)/compare/$$a.dict ] || miss="$$miss $$a"; done; \
-	 if [ -z "$$miss" ]; then echo "PASS compare_kit: every bench of reports/compare_kit.md ran ($(words $(MUX_RUNS)) cell-corner runs)"; \
-	 else echo "FAIL compare_kit: no figures for$$miss (see build/compare/*.err)"; fi > $(R)/compare.res
+	 if [ -z "$$miss" ]; then echo "PASS compare_kit reports/compare_kit.md: every bench ran ($(words $(MUX_RUNS)) cell-corner runs)"; \
+	 else echo "FAIL compare_kit reports/compare_kit.md: no figures for$$miss (see build/compare/*.err)"; fi > $(R)/compare.res
 
 reports/cells.md: $(CELL_RES) $(COMPARE) checks/cells/report.tcl
 	@tclsh checks/cells/report.tcl $(CELLS) > $@

@@ -1,10 +1,10 @@
-# Write reports/compare_kit.md: our mux cells beside the kit's at tt and ss, every figure from one
+# Write reports/compare_kit.md: our mux cells beside the kit's at every corner, every figure from one
 # run of the same bench per cell and corner (checks/sim/compare_arc.tcl ->
 # build/compare/<cell>.<corner>.<load>.dict) on Magic C-extractions, areas from the LEFs, and for
 # each target of the mux issue the cell that comes closest and by how much it misses.
 # usage: tclsh checks/sim/compare_report.tcl > reports/compare_kit.md
 source [file join [file dirname [info script]] corners.tcl]
-set corners {tt ss}
+set corners [dict keys $::octim_corners]
 set kitlef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 
 # the four groups: title, load fF, kind, cells (the kit's reference last)

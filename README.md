@@ -65,7 +65,7 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
 - comparison with the kit (reports/cells.md, reports/compare_kit.md by `make compare`): the same
   bench on Magic C-extractions of our cells and the kit's clkbuf_16, mux2_1, mux4_1; for the muxes
   (mux2 each style drive 1, 4, 16; mux4 drive 1, 16) area, Cin of every pin selected and
-  unselected, energy per period and per select toggle, delays and slew at tt and ss, one ngspice
+  unselected, energy per period and per select toggle, delays and slew at every corner, one ngspice
   run per cell and corner.
 - kit XOR: no cell of ours equals any sky130_fd_sc_hd cell on diff/poly/li1/met1 (both alignments);
   mutant: a kit cell copied under our name must be caught.
