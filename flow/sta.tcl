@@ -1,6 +1,6 @@
 # Sign-off timing of a routed block with OpenSTA: our Liberty of one corner, the routed netlist,
 # the SPEF that OpenROAD extracted from the routed wires, propagated clocks. Prints OCTIM lines
-# (worst slacks in ns, clock skew at the output ports, unconstrained endpoint count) that the
+# (worst slacks in ns, clock skew over the sinks, unconstrained endpoint count) that the
 # Makefile's result rule reads.  env: DESIGN, SDC, OUT (block folder), LIB (Liberty file)
 set out $::env(OUT); set d $::env(DESIGN)
 read_liberty $::env(LIB)
@@ -15,9 +15,9 @@ proc ns {s} { return [format %.3f [expr {$s * 1e9}]] }
 # the block has no registers: its clock sinks are the pins matched by SINKS (env, a pin pattern)
 # or else the output ports. Skew per clock = the spread of the latest arrival of the clock's rising
 # source edge over the sinks it reaches (ns); the figure is the largest over the clocks.
-# one path search per clock, from its source port (the selects are timed against clk0 too, but
-# are not clock) (OpenSTA 3.1.0 finds nothing for a second -through search once a first
-# has run): enumerate the clock's paths to every output and keep each sink's arrival on them
+# One path search per clock, from its source port (the selects are timed against clk0 too, but
+# are not clock; and OpenSTA 3.1.0 finds nothing for a second -through search once a first has
+# run): enumerate the clock's paths to every output and keep each sink's arrival on them.
 proc arrivals {c sinks} {
     set want {}
     foreach s $sinks { dict set want [get_full_name $s] 1 }
@@ -46,7 +46,6 @@ foreach c [lmap k [all_clocks] {get_name $k}] {
     }
 }
 puts "OCTIM clock_skew [format %.3f $skew]"
-# (after the skew: a -through search finds nothing once worst_slack has run, OpenSTA 3.1.0)
 puts "OCTIM worst_slack_max [ns [sta::worst_slack_cmd max]]"
 puts "OCTIM worst_slack_min [ns [sta::worst_slack_cmd min]]"
 set n 0
@@ -55,6 +54,6 @@ foreach line [split $u \n] {
     if {[regexp {^\s+\S} $line]} { incr n }
 }
 puts "OCTIM unconstrained $n"
-check_setup -verbose -unconstrained_endpoints
+puts $u
 report_checks -path_delay max -group_path_count 1 -format end
 report_checks -path_delay max -fields {slew cap} -digits 3

@@ -22,7 +22,7 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 - skew tt per clock: clk0 0.247 ns over 8 sinks; clk1 0.249 ns over 8 sinks; clk2 0.335 ns over 8 sinks; clk3 0.356 ns over 8 sinks
 - skew ss per clock: clk0 0.314 ns over 8 sinks; clk1 0.314 ns over 8 sinks; clk2 0.491 ns over 8 sinks; clk3 0.639 ns over 8 sinks
 - skew ff per clock: clk0 0.159 ns over 8 sinks; clk1 0.160 ns over 8 sinks; clk2 0.201 ns over 8 sinks; clk3 0.208 ns over 8 sinks
-- runtime on 6 cores (s): openroad 26 magic 5
+- runtime on 8 cores (s): openroad 26 magic 5
 
 | check | result |
 |---|---|
@@ -79,7 +79,7 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 - skew tt per clock: clk0 0.062 ns over 256 sinks; clk1 0.062 ns over 256 sinks; clk2 0.062 ns over 256 sinks; clk3 0.062 ns over 256 sinks
 - skew ss per clock: clk0 0.143 ns over 256 sinks; clk1 0.143 ns over 256 sinks; clk2 0.143 ns over 256 sinks; clk3 0.143 ns over 256 sinks
 - skew ff per clock: clk0 0.063 ns over 256 sinks; clk1 0.063 ns over 256 sinks; clk2 0.063 ns over 256 sinks; clk3 0.063 ns over 256 sinks
-- runtime on 6 cores (s): openroad 78 magic 90
+- runtime on 8 cores (s): openroad 78 magic 90
 
 | check | result |
 |---|---|

@@ -67,7 +67,7 @@ subject (a PCell case, a cell, a cell at a corner, a library file).
 | stage | results | span s |
 |---|---|---|
 | array | 3 | 6 |
-| block | 16 | 150 |
+| block | 16 | 3748 |
 | cells | 93 | 672 |
 | harness | 29 | 1005 |
 | pcells | 169 | 32 |
@@ -78,7 +78,7 @@ subject (a PCell case, a cell, a cell at a corner, a library file).
 
 ## Runtime on 2 cores
 
-Measured from a clean clone with `taskset -c 0,1 bash .ci/run` (make -j2 check) on 2026-12-16:
-1302 s (21.7 min), 578 passed, 0 failed, for commit "Block: OpenROAD place and route ..." (the
-next commit added nine mutant tests, about half a CPU-minute). The machine was also running
-other work during the measurement. The budget is 60 minutes.
+Measured from a clean clone with `taskset -c 0,1 .ci/run` (make -j2 check) on 2026-12-16, commit
+0b1355e (ff corner added; the next commit only reports the ff compare benches that this run
+already ran): 2393 s (39.9 min), 663 passed, 0 failed; `time` gave 77.3 CPU-min user. The
+machine ran other work on its other cores meanwhile. The budget is 60 minutes.
