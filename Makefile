@@ -7,15 +7,15 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 ENV     := OCTIM_ROOT=$(CURDIR)
 
-PCELL_SRC  := pcells/pcells.tcl pcells/rules.tcl checks/lib/magic_util.tcl
+PCELL_SRC  := pcells/pcells.tcl pcells/rules.tcl pcells/magic_util.tcl
 PCELL_CASES := $(basename $(notdir $(wildcard tests/cases/pcells/[0-9]*.tcl)))
 PCELL_BAD  := $(wildcard tests/cases/pcells_bad/*.tcl)
 SYMBOLS    := $(wildcard pcells/symbols/*.sym)
 
 CELLS      := $(notdir $(wildcard cells/octim_sc18__*))
-CELL_SRC   := $(PCELL_SRC) pcells/stdcell.tcl template/template.tcl checks/cells/build_cell.tcl cells/octim_sc18__tap_1/octim_sc18__tap_1.tcl
+CELL_SRC   := $(PCELL_SRC) $(filter-out pcells/pcells.tcl pcells/rules.tcl pcells/magic_util.tcl,$(wildcard pcells/*.tcl)) template/template.tcl cells/build.tcl cells/octim_sc18__tap_1/octim_sc18__tap_1.tcl
 
-.PHONY: compare all check check-pcells check-cells check-views check-block block tools template pcells cells views datasheets clean
+.PHONY: release compare all check check-pcells check-cells check-views check-block block tools template pcells cells views datasheets clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -89,7 +89,7 @@ cells: $(foreach c,$(CELLS),$(B)/cells/$(c)/done)
 $(B)/cells/%/done: cells/$$*/$$*.tcl cells/$$*/$$*.sch $(CELL_SRC) | $(B)/tools.ok
 	@rm -rf $(@D); mkdir -p $(@D)
 	@echo "cell   $*"
-	@$(ENV) OCTIM_CELL=$* OCTIM_OUT=$(@D) $(MAGIC) checks/cells/build_cell.tcl > $(@D)/magic.log 2>&1 || true
+	@$(ENV) OCTIM_CELL=$* OCTIM_OUT=$(@D) $(MAGIC) cells/build.tcl > $(@D)/magic.log 2>&1 || true
 	@touch $@
 
 $(R)/cells/%.magic_drc.res: $(B)/cells/%/done checks/drc/magic_res.sh
@@ -144,15 +144,15 @@ $(R)/harness/label_move.%.res: $(B)/cells/%/done checks/mutants/label_move.sh ch
 
 # functional simulation on the C-extracted netlist at each corner (cells with logic or a DC test)
 SIM_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -l "test nodevices" cells/$(c)/spec.tcl),,$(c)))
-CORNERS   := $(shell echo 'source checks/sim/corners.tcl; puts [dict keys $$octim_corners]' | tclsh)
-$(R)/sim/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/cellsim.tcl checks/sim/bench.tcl checks/sim/corners.tcl cells/$$(basename $$*)/spec.tcl
+CORNERS   := $(shell echo 'source char/corners.tcl; puts [dict keys $$octim_corners]' | tclsh)
+$(R)/sim/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/cellsim.tcl char/bench.tcl char/corners.tcl cells/$$(basename $$*)/spec.tcl
 	@mkdir -p $(@D) $(B)/sim
 	@tclsh checks/sim/cellsim.tcl $(basename $*) $(subst .,,$(suffix $*)) $(B)/sim/$(basename $*) > $@ 2>$(B)/sim/$*.err || \
 	  echo "FAIL sim cell/$*: bench error, see $(B)/sim/$*.err" > $@
 
 # reduced-swing cells (GDI): the pass-node window and the restoring trip point per corner
 SWING_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -l "swing {" cells/$(c)/spec.tcl),$(c)))
-$(R)/swing/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/gdi_window.tcl checks/sim/bench.tcl checks/sim/corners.tcl cells/$$(basename $$*)/spec.tcl
+$(R)/swing/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/gdi_window.tcl char/bench.tcl char/corners.tcl cells/$$(basename $$*)/spec.tcl
 	@mkdir -p $(@D) $(B)/sim
 	@tclsh checks/sim/gdi_window.tcl $(basename $*) $(subst .,,$(suffix $*)) $(B)/sim/$(basename $*) > $@ 2>$(B)/sim/$*.swing.err || \
 	  echo "FAIL swing cell/$*: bench error, see $(B)/sim/$*.swing.err" > $@
@@ -180,9 +180,9 @@ CELL_RES := $(foreach c,$(CONTACT_CELLS),$(R)/harness/contact.$(c).res) $(foreac
             $(foreach m,$(LABEL_MUTANTS),$(R)/harness/label_move.$(firstword $(subst :, ,$(m))).res)
 
 # the kit's clkbuf_16, extracted in build/kit like ours, and both through the same bench
-$(B)/kit/%/done: checks/sim/kit_extract.tcl checks/lib/magic_util.tcl | $(B)/tools.ok
+$(B)/kit/%/done: char/kit_extract.tcl pcells/magic_util.tcl | $(B)/tools.ok
 	@rm -rf $(@D); mkdir -p $(@D)
-	@$(ENV) OCTIM_KITCELL=$* OCTIM_OUT=$(@D) $(MAGIC) checks/sim/kit_extract.tcl > $(@D)/magic.log 2>&1 || true
+	@$(ENV) OCTIM_KITCELL=$* OCTIM_OUT=$(@D) $(MAGIC) char/kit_extract.tcl > $(@D)/magic.log 2>&1 || true
 	@touch $@
 $(B)/compare/sky130_fd_sc_hd__%.tt.dict: $(B)/kit/sky130_fd_sc_hd__%/done checks/sim/compare.tcl
 	@tclsh checks/sim/compare.tcl $(B)/kit/sky130_fd_sc_hd__$*/sky130_fd_sc_hd__$*_pex.spice sky130_fd_sc_hd__$* A X 50 tt $@ > /dev/null
@@ -200,7 +200,7 @@ MUX_RUNS := $(foreach k,$(CORNERS),$(foreach c,$(MUX_10),$(c).$(k).10) $(foreach
 cell_of = $(firstword $(subst ., ,$(1)))
 arc_deps = $(if $(filter kit_%,$(1)),$(B)/kit/sky130_fd_sc_hd__$(word 2,$(subst _, ,$(1)))_1/done $(B)/kit/sky130_fd_sc_hd__clkbuf_16/done,\
              $(if $(filter sky130_%,$(1)),$(B)/kit/$(1)/done,$(B)/cells/$(1)/done))
-$(B)/compare/%.dict: $$(call arc_deps,$$(call cell_of,$$*)) checks/sim/compare_arc.tcl checks/sim/compare.tcl checks/sim/bench.tcl checks/sim/corners.tcl
+$(B)/compare/%.dict: $$(call arc_deps,$$(call cell_of,$$*)) checks/sim/compare_arc.tcl checks/sim/compare.tcl char/bench.tcl char/corners.tcl
 	@mkdir -p $(@D)
 	@tclsh checks/sim/compare_arc.tcl $(subst ., ,$*) $@ > /dev/null 2> $(@:.dict=.err) || { cat $(@:.dict=.err); rm -f $@; }
 
@@ -217,9 +217,9 @@ reports/cells.md: $(CELL_RES) $(COMPARE) checks/cells/report.tcl
 check-cells: $(CELL_RES) reports/cells.md compare
 
 # ---- library views: LEF, Liberty (tt, ss), Verilog --------------------------------------------
-LIBNAME   = octim_sc18__$(shell echo 'source checks/sim/corners.tcl; puts [dict get $$octim_corners $(1) name]' | tclsh).lib
+LIBNAME   = octim_sc18__$(shell echo 'source char/corners.tcl; puts [dict get $$octim_corners $(1) name]' | tclsh).lib
 LIB_FILES := octim_sc18.lef octim_sc18.v $(foreach k,$(CORNERS),$(call LIBNAME,$(k)))
-CHAR_SRC  := char/char.tcl char/arcs.tcl char/tables.tcl char/libwriter.tcl checks/sim/bench.tcl checks/sim/corners.tcl
+CHAR_SRC  := char/char.tcl char/arcs.tcl char/tables.tcl char/libwriter.tcl char/bench.tcl char/corners.tcl
 
 # one cell at one corner: build/char/<corner>/<cell>.lib
 $(B)/char/%.lib: $$(B)/cells/$$(notdir $$*)/done $(CHAR_SRC) cells/$$(notdir $$*)/spec.tcl
@@ -228,12 +228,12 @@ $(B)/char/%.lib: $$(B)/cells/$$(notdir $$*)/done $(CHAR_SRC) cells/$$(notdir $$*
 	@t0=$$(date +%s.%N); tclsh char/char.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) $@ > $@.log 2>&1 || { tail -3 $@.log; rm -f $@; exit 1; }; \
 	 echo "$$(date +%s.%N) $$t0" | awk '{printf "%.1f\n", $$1 - $$2}' > $@.time
 
-$(B)/lef_cuts/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) checks/views/lef_cuts.py
+$(B)/lef_cuts/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) views/lef_cuts.py
 	@mkdir -p $(@D)
-	@klayout -b -r checks/views/lef_cuts.py -rd gdsdir=$(B)/cells -rd cells="$(CELLS)" -rd out=$(@D) > $(@D)/klayout.log 2>&1 && touch $@
-$(B)/lib/octim_sc18.lef: $(B)/lef_cuts/done checks/views/mklef.tcl template/template.tcl
+	@klayout -b -r views/lef_cuts.py -rd gdsdir=$(B)/cells -rd cells="$(CELLS)" -rd out=$(@D) > $(@D)/klayout.log 2>&1 && touch $@
+$(B)/lib/octim_sc18.lef: $(B)/lef_cuts/done views/mklef.tcl template/template.tcl
 	@mkdir -p $(@D)
-	@tclsh checks/views/mklef.tcl $@ $(CELLS)
+	@tclsh views/mklef.tcl $@ $(CELLS)
 $(B)/lib/octim_sc18.v: $(foreach c,$(CELLS),cells/$(c)/$(c).v)
 	@mkdir -p $(@D)
 	@{ echo "// octim_sc18: behavioural models of every cell (cells/*/*.v, concatenated by make)"; \
@@ -275,7 +275,7 @@ $(R)/views/cross.res: $(foreach f,$(LIB_FILES),$(B)/lib/$(f)) checks/views/cross
 	@mkdir -p $(@D)
 	@tclsh checks/views/crosscheck.tcl $(B)/lib/octim_sc18.lef $(B)/lib/octim_sc18.v $(foreach k,$(CORNERS),$(B)/lib/$(call LIBNAME,$(k))) > $@
 define resim_rule
-$(R)/views/resim.$(1).%.res: $(B)/lib/$(call LIBNAME,$(1)) char/verify_arc.tcl char/arcs.tcl checks/sim/bench.tcl
+$(R)/views/resim.$(1).%.res: $(B)/lib/$(call LIBNAME,$(1)) char/verify_arc.tcl char/arcs.tcl char/bench.tcl
 	@mkdir -p $$(@D)
 	@tclsh char/verify_arc.tcl $$< $$* $(1) $(B)/resim/$(1) > $$@ 2>$$(@:.res=.err) || echo "FAIL resim cell/$$* $(1): bench error" > $$@
 endef
@@ -315,11 +315,11 @@ $(R)/harness/xor_copy.res: checks/xor/xor_kit.py checks/xor/copy_kit_cell.py
 VIEW_RES += $(R)/xor/kit.res $(R)/harness/xor_copy.res
 
 # datasheets and pictures (pictures into build/png, not committed)
-reports/index.md: $(foreach f,$(LIB_FILES),lib/$(f)) checks/views/datasheets.tcl $(foreach c,$(CELLS),cells/$(c)/spec.tcl)
-	@tclsh checks/views/datasheets.tcl $(CELLS)
-$(B)/png/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) checks/views/png.py
+reports/index.md: $(foreach f,$(LIB_FILES),lib/$(f)) views/datasheets.tcl $(foreach c,$(CELLS),cells/$(c)/spec.tcl)
+	@tclsh views/datasheets.tcl $(CELLS)
+$(B)/png/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) views/png.py
 	@mkdir -p $(@D)
-	@klayout -zz -r checks/views/png.py -rd gdsdir=$(B)/cells -rd out=$(@D) -rd cells="$(CELLS)" > $(@D)/klayout.log 2>&1 && touch $@
+	@klayout -zz -r views/png.py -rd gdsdir=$(B)/cells -rd out=$(@D) -rd cells="$(CELLS)" > $(@D)/klayout.log 2>&1 && touch $@
 datasheets: reports/index.md $(B)/png/done
 
 # characterisation time per corner (sum over cells of each one-process run; cells run in parallel)
@@ -398,6 +398,11 @@ check-block: $(BLOCK_RES) reports/block.md
 # ---- everything ---------------------------------------------------------------------------
 check: $(R)/rules_vs_kit.res $(R)/template.res check-pcells check-cells check-views check-block
 	@./checks/summary.sh $(R)
+
+# tag a release: refused while the list of unmet figures (checks/targets.tcl) holds a row
+release: check
+	@tclsh checks/unmet.tcl -release || { echo "release refused: figures not met (build/unmet.md)"; exit 1; }
+	@echo "every target met: tag with git tag"
 
 clean:
 	rm -rf $(B)

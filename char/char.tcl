@@ -5,7 +5,7 @@
 # Thresholds (also in the library header): delay 50 %-50 %, transition 20 %-80 %.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
-source [file join $root checks sim bench.tcl]
+source [file join $root char bench.tcl]
 source [file join $here tables.tcl]
 lassign $argv cell corner out
 set spec [source [file join $root cells $cell spec.tcl]]

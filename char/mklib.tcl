@@ -3,7 +3,7 @@
 # name order. usage: tclsh char/mklib.tcl CORNER OUT.lib CELL...
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
-source [file join $root checks sim corners.tcl]
+source [file join $root char corners.tcl]
 source [file join $here tables.tcl]
 source [file join $here libwriter.tcl]
 lassign $argv corner out

@@ -5,7 +5,7 @@
 # usage: tclsh char/verify_arc.tcl LIB CELL CORNER OUTDIR
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
-source [file join $root checks sim bench.tcl]
+source [file join $root char bench.tcl]
 source [file join $here arcs.tcl]
 lassign $argv lib cell corner out
 file mkdir $out

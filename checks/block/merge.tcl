@@ -1,7 +1,7 @@
 # Magic batch: the routed block from its DEF with our cells' layouts (build/cells/*/<c>.mag) and
 # the kit's tech LEF vias; writes the merged GDS, Magic's full DRC count and the extracted netlist.
 # env: OCTIM_ROOT, OCTIM_OUT (block folder), OCTIM_DESIGN, OCTIM_CELLS
-source $::env(OCTIM_ROOT)/checks/lib/magic_util.tcl
+source $::env(OCTIM_ROOT)/pcells/magic_util.tcl
 set out $::env(OCTIM_OUT); set d $::env(OCTIM_DESIGN)
 foreach c $::env(OCTIM_CELLS) { addpath $::env(OCTIM_ROOT)/build/cells/$c }
 cd $out

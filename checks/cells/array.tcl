@@ -6,7 +6,7 @@
 # the mutant that leaves the taps out).
 set root $::env(OCTIM_ROOT)
 source $root/template/template.tcl
-source $root/checks/lib/magic_util.tcl
+source $root/pcells/magic_util.tcl
 set T [octim_template]
 set out $::env(OCTIM_OUT)
 file mkdir $out

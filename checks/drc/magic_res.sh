@@ -1,5 +1,5 @@
 #!/bin/sh
-# Turn a drc_magic.txt (written by checks/lib/magic_util.tcl) into one result line; exits 0.
+# Turn a drc_magic.txt (written by pcells/magic_util.tcl) into one result line; exits 0.
 # usage: magic_res.sh DRC_MAGIC_TXT SUBJECT
 f=$1; subj=$2
 if [ ! -f "$f" ]; then echo "FAIL magic_drc $subj: no layout"; exit 0; fi

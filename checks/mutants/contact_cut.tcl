@@ -3,7 +3,7 @@
 # then extract for LVS. env: OCTIM_ROOT, OCTIM_MAG, OCTIM_OUT
 set root $::env(OCTIM_ROOT)
 source $root/template/template.tcl
-source $root/checks/lib/magic_util.tcl
+source $root/pcells/magic_util.tcl
 set src $::env(OCTIM_MAG)
 set cell [mutant_copy $src $::env(OCTIM_OUT)]
 set t [octim_template]

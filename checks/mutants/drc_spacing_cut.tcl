@@ -3,7 +3,7 @@
 # env: OCTIM_ROOT, OCTIM_MAG (source .mag, read only), OCTIM_OUT (mutant folder)
 set root $::env(OCTIM_ROOT)
 source $root/pcells/pcells.tcl
-source $root/checks/lib/magic_util.tcl
+source $root/pcells/magic_util.tcl
 set src $::env(OCTIM_MAG)
 set cell [mutant_copy $src $::env(OCTIM_OUT)]
 # the source strap of the first column spans x -85..85 nm; the sliver sits one li1 space minus 70 nm away

@@ -4,7 +4,7 @@
 set root $::env(OCTIM_ROOT)
 source $root/pcells/pcells.tcl
 source $root/pcells/stdcell.tcl
-source $root/checks/lib/magic_util.tcl
+source $root/pcells/magic_util.tcl
 set src $::env(OCTIM_MAG)
 set cell [mutant_copy $src $::env(OCTIM_OUT)]
 # the pass pair's drain column: first stage at first_col + pin_room, one column pitch (L 0.35) on

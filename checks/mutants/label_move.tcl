@@ -1,6 +1,6 @@
 # Magic batch mutant: in a copy of a cell, move the label of input pin A onto the output's shape
 # (another net), then extract for LVS. env: OCTIM_MAG (source .mag), OCTIM_OUT, OCTIM_TO (output pin)
-source $::env(OCTIM_ROOT)/checks/lib/magic_util.tcl
+source $::env(OCTIM_ROOT)/pcells/magic_util.tcl
 set src $::env(OCTIM_MAG)
 set cell [file rootname [file tail $src]]
 file mkdir $::env(OCTIM_OUT)

@@ -2,7 +2,7 @@
 # and leave the cell empty. One result line per case on stdout-file OCTIM_OUT/bad_params.res.
 set root $::env(OCTIM_ROOT)
 source $root/pcells/pcells.tcl
-source $root/checks/lib/magic_util.tcl
+source $root/pcells/magic_util.tcl
 
 # list of paint types present in the loaded cell (empty list = nothing drawn)
 proc drawn_types {} {

@@ -4,7 +4,7 @@
 # devices carry no taps, the row's tap cells do), tied to the body net.
 set root $::env(OCTIM_ROOT)
 source $root/pcells/pcells.tcl
-source $root/checks/lib/magic_util.tcl
+source $root/pcells/magic_util.tcl
 
 # draw every device of a case; a device with share left sits on the previous one's last column
 proc draw_devices {devs} {

@@ -1,10 +1,10 @@
 # Functional simulation of one cell on its Magic C-extracted netlist at one corner, against the
 # Verilog model. One ngspice process runs every vector of the cell; results are one PASS/FAIL line
 # (stdout) and the measured delays/slews in OUT/<corner>.meas.
-# usage: tclsh cellsim.tcl CELL CORNER OUTDIR      (corner: tt or ss, see checks/sim/corners.tcl)
+# usage: tclsh cellsim.tcl CELL CORNER OUTDIR      (corner: tt or ss, see char/corners.tcl)
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
-source [file join $here bench.tcl]
+source [file join $here .. .. char bench.tcl]
 lassign $argv cell corner out
 file mkdir $out
 set spec [source [file join $root cells $cell spec.tcl]]

@@ -12,7 +12,7 @@
 #   STATIC: further pins held at fixed levels, e.g. {S 0 A1 0}; writes the figures as one dict.
 # Sourced: compare_bench (below) runs many phases at once.
 set here [file dirname [file normalize [info script]]]
-source [file join $here bench.tcl]
+source [file join $here .. .. char bench.tcl]
 
 # NETLIST CELL OUT LOAD CORNER DECK PHASES -> dict phase-name -> figures
 # PHASES: list of {name in static switching}; switching 1 = the output must follow IN (delays

@@ -3,7 +3,7 @@
 # build/compare/<cell>.<corner>.<load>.dict) on Magic C-extractions, areas from the LEFs, and for
 # each target of the mux issue the cell that comes closest and by how much it misses.
 # usage: tclsh checks/sim/compare_report.tcl > reports/compare_kit.md
-source [file join [file dirname [info script]] corners.tcl]
+source [file join [file dirname [info script]] .. .. char corners.tcl]
 set corners [dict keys $::octim_corners]
 set kitlef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 

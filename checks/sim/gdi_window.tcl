@@ -6,7 +6,7 @@
 # usage: tclsh gdi_window.tcl CELL CORNER OUTDIR
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
-source [file join $here bench.tcl]
+source [file join $here .. .. char bench.tcl]
 lassign $argv cell corner out
 file mkdir $out
 set spec [source [file join $root cells $cell spec.tcl]]

@@ -1,7 +1,7 @@
 # Magic batch: copy a kit cell's .mag into build/kit/<cell>/ (the kit folder is only read) and
 # extract it with parasitic capacitance exactly as our cells are (extract_pex).
 # env: OCTIM_ROOT, OCTIM_KITCELL, OCTIM_OUT
-source $::env(OCTIM_ROOT)/checks/lib/magic_util.tcl
+source $::env(OCTIM_ROOT)/pcells/magic_util.tcl
 set cell $::env(OCTIM_KITCELL)
 set out $::env(OCTIM_OUT)
 file mkdir $out

@@ -5,7 +5,7 @@
 set root $::env(OCTIM_ROOT)
 source $root/pcells/pcells.tcl
 source $root/pcells/stdcell.tcl
-source $root/checks/lib/magic_util.tcl
+source $root/pcells/magic_util.tcl
 set cell $::env(OCTIM_CELL)
 set out $::env(OCTIM_OUT)
 file mkdir $out/pex $out/lvs

@@ -53,7 +53,7 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
   report li.3), W x 1.1 and D/G swapped in the schematic (LVS must fail).
 - every cell: Magic full DRC and KLayout deck with the cell between two tap cells; LVS against its
   schematic (tap/fill: no devices, pins equal); ngspice on the Magic netlist with parasitic C at tt,
-  ss and ff (corners: checks/sim/corners.tcl, the one list), every input vector against the Verilog model; tie cells DC with 10 uA; GDI cells: pass-node
+  ss and ff (corners: char/corners.tcl, the one list), every input vector against the Verilog model; tie cells DC with 10 uA; GDI cells: pass-node
   window and restoring trip point against spec.tcl.
 - the abutment array (two rows, mirrored, every cell beside itself and its mirror, taps at the
   policy's pitch): Magic DRC, KLayout DRC, wells joined to the rails; mutants: no taps (Magic must
