@@ -395,8 +395,16 @@ reports/block.md: $(BLOCK_RES) checks/block/report.sh
 block: $(foreach d,$(BLOCKS),$(B)/block/$(d)/done)
 check-block: $(BLOCK_RES) reports/block.md
 
+# ---- topic makefiles ------------------------------------------------------------------------
+# one .mk per step family beside its sources (char/, views/, flow/, checks/<topic>/); each adds
+# its result files to EXTRA_RES and its views to EXTRA_VIEWS
+EXTRA_RES   :=
+EXTRA_VIEWS :=
+include $(sort $(wildcard char/*.mk views/*.mk flow/*.mk checks/*.mk $(filter-out checks/mutants/harness.mk,$(wildcard checks/*/*.mk))))
+all: $(EXTRA_VIEWS)
+
 # ---- everything ---------------------------------------------------------------------------
-check: $(R)/rules_vs_kit.res $(R)/template.res check-pcells check-cells check-views check-block
+check: $(R)/rules_vs_kit.res $(R)/template.res check-pcells check-cells check-views check-block $(EXTRA_RES)
 	@./checks/summary.sh $(R)
 
 # tag a release: refused while the list of unmet figures (checks/targets.tcl) holds a row

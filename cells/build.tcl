@@ -5,6 +5,8 @@
 set root $::env(OCTIM_ROOT)
 source $root/pcells/pcells.tcl
 source $root/pcells/stdcell.tcl
+# cell-family layout procs (pcells/sc_<family>.tcl), one file per family
+foreach f [lsort [glob -nocomplain $root/pcells/sc_*.tcl]] { source $f }
 source $root/pcells/magic_util.tcl
 set cell $::env(OCTIM_CELL)
 set out $::env(OCTIM_OUT)
