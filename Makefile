@@ -1,6 +1,11 @@
 # octim_sc18: one entry point. `make` builds every view; `make check` runs every test.
 # Everything generated goes to build/. Safe with -j: every target writes only its own files.
-SHELL   := /bin/bash
+# every recipe line runs in bash through checks/timed.sh, which logs its CPU and wall time per
+# target to build/times/log (checks/runtime.tcl: time per stage)
+SHELL   := $(CURDIR)/checks/timed.sh
+export OCTIM_TARGET = $@
+export OCTIM_TIMES := $(CURDIR)/build/times
+$(shell mkdir -p build/times)
 B       := build
 R       := $(B)/res
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -14,6 +19,12 @@ SYMBOLS    := $(wildcard pcells/symbols/*.sym)
 
 CELLS      := $(notdir $(wildcard cells/octim_sc18__*))
 CELL_SRC   := $(PCELL_SRC) $(filter-out pcells/pcells.tcl pcells/rules.tcl pcells/magic_util.tcl,$(wildcard pcells/*.tcl)) template/template.tcl cells/build.tcl cells/octim_sc18__tap_1/octim_sc18__tap_1.tcl
+
+# a committed file a result reads: the file itself, or (when it is missing) a phony target so the
+# result is remade and reports the missing file as a FAIL instead of make stopping
+committed = $(if $(wildcard $(1)),$(1),MISSING_COMMITTED_FILE)
+.PHONY: MISSING_COMMITTED_FILE
+MISSING_COMMITTED_FILE:
 
 .PHONY: release compare all check check-pcells check-cells check-views check-block block tools template pcells cells views datasheets clean
 .DELETE_ON_ERROR:
@@ -53,7 +64,7 @@ $(R)/pcells/%.klayout_drc.res: $(B)/pcells/%/done checks/drc/klayout.sh
 	@mkdir -p $(@D)
 	@./checks/drc/klayout.sh $(B)/pcells/$*/case_$*.gds case_$* $(B)/pcells/$* pcell/$* > $@
 
-$(R)/pcells/%.lvs.res: $(B)/pcells/%/done checks/lvs/lvs.sh checks/lvs/mksch.tcl $(SYMBOLS)
+$(R)/pcells/%.lvs.res: $(B)/pcells/%/done checks/lvs/lvs.sh checks/lvs/lvs_judge.py checks/lvs/mksch.tcl $(SYMBOLS)
 	@mkdir -p $(@D) $(B)/pcells/$*/lvs
 	@tclsh checks/lvs/mksch.tcl tests/cases/pcells/$*.tcl $(B)/pcells/$*/lvs/case_$*.sch
 	@./checks/lvs/lvs.sh $(B)/pcells/$*/case_$*.spice $(B)/pcells/$*/lvs/case_$*.sch case_$* $(B)/pcells/$*/lvs \
@@ -72,8 +83,14 @@ $(R)/template.res: checks/template_check.tcl template/template.tcl template/octi
 	@mkdir -p $(@D)
 	@tclsh checks/template_check.tcl > $@
 
+# the PCells refuse to draw without the kit's technology (Magic started with an empty rcfile)
+$(R)/pcells/no_tech.res: checks/pcells/no_tech.tcl $(PCELL_SRC) | $(B)/tools.ok
+	@mkdir -p $(@D)
+	@$(ENV) OCTIM_OUT=$(@D) magic -dnull -noconsole -rcfile /dev/null checks/pcells/no_tech.tcl < /dev/null > $(B)/no_tech.log 2>&1; \
+	 [ -s $@ ] || echo "FAIL pcell_badparam no_tech: magic wrote no result, see $(B)/no_tech.log" > $@
+
 PCELL_RES := $(foreach c,$(PCELL_CASES),$(R)/pcells/$(c).magic_drc.res $(R)/pcells/$(c).klayout_drc.res $(R)/pcells/$(c).lvs.res) \
-             $(R)/pcells/bad_params.res
+             $(R)/pcells/bad_params.res $(R)/pcells/no_tech.res
 
 include checks/mutants/harness.mk
 
@@ -89,8 +106,12 @@ cells: $(foreach c,$(CELLS),$(B)/cells/$(c)/done)
 $(B)/cells/%/done: cells/$$*/$$*.tcl cells/$$*/$$*.sch $(CELL_SRC) | $(B)/tools.ok
 	@rm -rf $(@D); mkdir -p $(@D)
 	@echo "cell   $*"
-	@$(ENV) OCTIM_CELL=$* OCTIM_OUT=$(@D) $(MAGIC) cells/build.tcl > $(@D)/magic.log 2>&1 || true
+	@$(ENV) OCTIM_CELL=$* OCTIM_OUT=$(@D) $(MAGIC) cells/build.tcl < /dev/null > $(@D)/magic.log 2>&1; \
+	 mkdir -p $(R)/cells; ./cells/build_status.sh $* $(@D) > $(R)/cells/$*.build.res
 	@touch $@
+# the build's own result line (written with the build; a cell that fails to build says why here)
+$(R)/cells/%.build.res: $(B)/cells/%/done
+	@test -s $@ || ./cells/build_status.sh $* $(B)/cells/$* > $@
 
 $(R)/cells/%.magic_drc.res: $(B)/cells/%/done checks/drc/magic_res.sh
 	@mkdir -p $(@D)
@@ -100,7 +121,7 @@ $(R)/cells/%.klayout_drc.res: $(B)/cells/%/done checks/drc/klayout.sh
 	@mkdir -p $(@D)
 	@./checks/drc/klayout.sh $(B)/cells/$*/$*_tt.gds $*_tt $(B)/cells/$* cell/$* > $@
 
-$(R)/cells/%.lvs.res: $(B)/cells/%/done checks/lvs/lvs.sh checks/lvs/nodevices.tcl cells/$$*/spec.tcl cells/$$*/$$*.sch $(SYMBOLS)
+$(R)/cells/%.lvs.res: $(B)/cells/%/done checks/lvs/lvs.sh checks/lvs/lvs_judge.py checks/lvs/nodevices.tcl cells/$$*/spec.tcl cells/$$*/$$*.sch $(SYMBOLS)
 	@mkdir -p $(@D)
 	@if grep -q "test nodevices" cells/$*/spec.tcl; then \
 	  tclsh checks/lvs/nodevices.tcl $(B)/cells/$*/$*.spice cells/$*/$*.sch $* cell/$*; \
@@ -145,7 +166,7 @@ $(R)/harness/label_move.%.res: $(B)/cells/%/done checks/mutants/label_move.sh ch
 # functional simulation on the C-extracted netlist at each corner (cells with logic or a DC test)
 SIM_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -l "test nodevices" cells/$(c)/spec.tcl),,$(c)))
 CORNERS   := $(shell echo 'source char/corners.tcl; puts [dict keys $$octim_corners]' | tclsh)
-$(R)/sim/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/cellsim.tcl char/bench.tcl char/corners.tcl cells/$$(basename $$*)/spec.tcl
+$(R)/sim/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/cellsim.tcl char/bench.tcl char/corners.tcl cells/$$(basename $$*)/spec.tcl cells/$$(basename $$*)/$$(basename $$*).v
 	@mkdir -p $(@D) $(B)/sim
 	@tclsh checks/sim/cellsim.tcl $(basename $*) $(subst .,,$(suffix $*)) $(B)/sim/$(basename $*) > $@ 2>$(B)/sim/$*.err || \
 	  echo "FAIL sim cell/$*: bench error, see $(B)/sim/$*.err" > $@
@@ -173,7 +194,7 @@ $(R)/harness/contact.%.res: $(B)/cells/%/done checks/mutants/contact_cut.sh chec
 	@./checks/mutants/contact_cut.sh $* > $@
 
 CELL_RES := $(foreach c,$(CONTACT_CELLS),$(R)/harness/contact.$(c).res) $(foreach c,$(SWAP_CELLS),$(R)/harness/swap.$(c).res) $(foreach c,$(CUT_CELLS),$(R)/harness/gdicut.$(c).res) \
-            $(foreach c,$(CELLS),$(R)/cells/$(c).magic_drc.res $(R)/cells/$(c).klayout_drc.res $(R)/cells/$(c).lvs.res) \
+            $(foreach c,$(CELLS),$(R)/cells/$(c).build.res $(R)/cells/$(c).magic_drc.res $(R)/cells/$(c).klayout_drc.res $(R)/cells/$(c).lvs.res) \
             $(foreach c,$(SWING_CELLS),$(foreach k,$(CORNERS),$(R)/swing/$(c).$(k).res)) \
             $(foreach c,$(SIM_CELLS),$(foreach k,$(CORNERS),$(R)/sim/$(c).$(k).res)) \
             $(R)/array/magic_drc.res $(R)/array/klayout_drc.res $(R)/array/wells.res $(R)/harness/array_notap.res \
@@ -225,7 +246,7 @@ CHAR_SRC  := char/char.tcl char/arcs.tcl char/tables.tcl char/libwriter.tcl char
 $(B)/char/%.lib: $$(B)/cells/$$(notdir $$*)/done $(CHAR_SRC) cells/$$(notdir $$*)/spec.tcl
 	@mkdir -p $(@D)
 	@echo "char   $*"
-	@t0=$$(date +%s.%N); tclsh char/char.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) $@ > $@.log 2>&1 || { tail -3 $@.log; rm -f $@; exit 1; }; \
+	@rm -f $(R)/char/$(subst /,.,$*).res; t0=$$(date +%s.%N); tclsh char/char.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) $@ > $@.log 2>&1 || { mkdir -p $(R)/char; echo "FAIL char cell/$(notdir $*) $(patsubst %/,%,$(dir $*)): $$(grep -m1 -iE 'error|missing' $@.log | cut -c1-160) (see $@.log)" > $(R)/char/$(subst /,.,$*).res; : > $@; }; \
 	 echo "$$(date +%s.%N) $$t0" | awk '{printf "%.1f\n", $$1 - $$2}' > $@.time
 
 $(B)/lef_cuts/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) views/lef_cuts.py
@@ -252,9 +273,10 @@ views: $(foreach f,$(LIB_FILES),$(B)/lib/$(f))
 
 # checks: regenerated = committed, readers accept the Liberty, LEF pins on their nets, LEF/Liberty
 # agree, one arc per cell re-simulated off the table's indices, and the damage that must be caught
-$(R)/views/equal.%.res: $(B)/lib/%
+$(R)/views/equal.%.res: $(B)/lib/% $$(call committed,lib/$$*)
 	@mkdir -p $(@D)
-	@if cmp -s $< lib/$*; then echo "PASS views_equal lib/$*: regenerated file equals the committed one"; \
+	@if [ ! -e lib/$* ]; then echo "FAIL views_equal lib/$*: the committed file is missing (make views writes it)"; \
+	 elif cmp -s $< lib/$*; then echo "PASS views_equal lib/$*: regenerated file equals the committed one"; \
 	 else echo "FAIL views_equal lib/$*: differs from the regenerated $< ($$(diff $< lib/$* 2>&1 | wc -l) diff lines)"; fi > $@
 $(R)/views/sta.%.res: $(B)/lib/%
 	@mkdir -p $(@D)
@@ -275,7 +297,7 @@ $(R)/views/cross.res: $(foreach f,$(LIB_FILES),$(B)/lib/$(f)) checks/views/cross
 	@mkdir -p $(@D)
 	@tclsh checks/views/crosscheck.tcl $(B)/lib/octim_sc18.lef $(B)/lib/octim_sc18.v $(foreach k,$(CORNERS),$(B)/lib/$(call LIBNAME,$(k))) > $@
 define resim_rule
-$(R)/views/resim.$(1).%.res: $(B)/lib/$(call LIBNAME,$(1)) char/verify_arc.tcl char/arcs.tcl char/bench.tcl
+$(R)/views/resim.$(1).%.res: $(B)/lib/$(call LIBNAME,$(1)) char/verify_arc.tcl char/arcs.tcl char/bench.tcl char/corners.tcl char/tables.tcl cells/%/spec.tcl
 	@mkdir -p $$(@D)
 	@tclsh char/verify_arc.tcl $$< $$* $(1) $(B)/resim/$(1) > $$@ 2>$$(@:.res=.err) || echo "FAIL resim cell/$$* $(1): bench error" > $$@
 endef
@@ -315,22 +337,14 @@ $(R)/harness/xor_copy.res: checks/xor/xor_kit.py checks/xor/copy_kit_cell.py
 VIEW_RES += $(R)/xor/kit.res $(R)/harness/xor_copy.res
 
 # datasheets and pictures (pictures into build/png, not committed)
-reports/index.md: $(foreach f,$(LIB_FILES),lib/$(f)) views/datasheets.tcl $(foreach c,$(CELLS),cells/$(c)/spec.tcl)
+reports/index.md: $(foreach f,$(LIB_FILES),$(call committed,lib/$(f))) views/datasheets.tcl $(foreach c,$(CELLS),cells/$(c)/spec.tcl)
 	@tclsh views/datasheets.tcl $(CELLS)
 $(B)/png/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) views/png.py
 	@mkdir -p $(@D)
 	@klayout -zz -r views/png.py -rd gdsdir=$(B)/cells -rd out=$(@D) -rd cells="$(CELLS)" > $(@D)/klayout.log 2>&1 && touch $@
 datasheets: reports/index.md $(B)/png/done
 
-# characterisation time per corner (sum over cells of each one-process run; cells run in parallel)
-reports/char.md: $(foreach k,$(CORNERS),$(B)/lib/$(call LIBNAME,$(k)))
-	@{ echo "# Characterisation time"; echo; \
-	   echo "Generated by \`make check\`: wall time of each cell's single ngspice process (char/char.tcl), summed"; \
-	   echo "per corner; cells run in parallel under make -j ($$(nproc) cores here). 5 x 5 tables, every arc."; echo; \
-	   echo "| corner | cells | CPU-serial s | slowest cell | its s |"; echo "|---|---|---|---|---|"; \
-	   for k in $(CORNERS); do awk -v k=$$k 'FNR==1{n++; s+=$$1; if ($$1>m) {m=$$1; c=FILENAME}} END {sub(".*/", "", c); sub(".lib.time", "", c); printf "| %s | %d | %.0f | %s | %.0f |\n", k, n, s, c, m}' $(B)/char/$$k/*.lib.time; done; } > $@
-
-check-views: $(VIEW_RES) reports/index.md reports/char.md
+check-views: $(VIEW_RES) reports/index.md
 
 # ---- the blocks: place and route with OpenROAD, merged GDS, DRC, LVS, OpenSTA on SPEF ----------
 # clktree (flow/designs) uses every cell; clkgrid (over 500 instances, generated by a script in
@@ -346,7 +360,7 @@ $(B)/designs/clkgrid/clkgrid.v: tests/cases/block/clkgrid_gen.tcl
 $(B)/designs/clkgrid/clkgrid.sdc: $(B)/designs/clkgrid/clkgrid.v
 
 define block_rules
-$(B)/block/$(1)/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) $(foreach f,$(LIB_FILES),lib/$(f)) \
+$(B)/block/$(1)/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) $(foreach f,$(LIB_FILES),$(call committed,lib/$(f))) \
                  flow/run.tcl flow/platform/pdn.tcl flow/platform/tapcell.tcl template/template.tcl \
                  $(BLOCK_SRC_$(1))/$(1).v $(BLOCK_SRC_$(1))/$(1).sdc checks/block/merge.tcl
 	@rm -rf $$(@D); mkdir -p $$(@D)
@@ -377,7 +391,7 @@ endef
 $(foreach d,$(BLOCKS),$(eval $(call block_rules,$(d))))
 
 # OpenSTA per block and corner: routed netlist, SPEF, propagated clocks; timed, nothing unconstrained
-$(R)/block/%.sta.res: $$(B)/block/$$(basename $$*)/done flow/sta.tcl
+$(R)/block/%.sta.res: $$(B)/block/$$(basename $$*)/done flow/sta.tcl $$(call committed,lib/$$(call LIBNAME,$$(subst .,,$$(suffix $$*)))) $$(BLOCK_SRC_$$(basename $$*))/$$(basename $$*).sdc
 	@mkdir -p $(@D)
 	@d=$(basename $*); k=$(subst .,,$(suffix $*)); o=$(B)/block/$$d; \
 	 $(ENV) DESIGN=$$d SINKS='$(BLOCK_SINKS_$(basename $*))' SDC=$(BLOCK_SRC_$(basename $*))/$$d.sdc OUT=$$o LIB=lib/$(call LIBNAME,$(subst .,,$(suffix $*))) \

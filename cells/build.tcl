@@ -22,7 +22,24 @@ proc build {name} {
     set width($name) [dict get $ctx w]
     save $name
 }
-build $cell
+# a drawing error ends the build with one line naming the cell, the file and the parameter
+# (written to build_error; the Makefile turns it into the cell's FAIL line)
+proc build_failed {cell msg opts} {
+    global root
+    set code [expr {[dict exists $opts -errorcode] ? [dict get $opts -errorcode] : ""}]
+    # the file: the schematic named by a schematic error, else the layout script that raised it
+    set line [lindex [split $msg \n] 0]
+    if {[lindex $code 1] eq "SCH"} {
+        set line [string map [list [file normalize $root]/ {} $root/ {}] $line]
+    } else {
+        set line "cells/$cell/$cell.tcl: $line"
+    }
+    set f [open build_error w]
+    puts $f $line
+    close $f
+    quit -noprompt
+}
+if {[catch {build $cell} msg opts]} { build_failed $cell $msg $opts }
 # C-extracted netlist for simulation (coupling included; no R: see cells/README.md)
 load $cell
 extract_pex $cell

@@ -11,6 +11,7 @@ awk '{print $2}' "$res/all.txt" | sort | uniq -c | awk '{printf "  %-22s %d\n", 
 grep '^FAIL ' "$res/all.txt"
 if [ "$bad" -gt 0 ]; then echo "$bad malformed result lines:"; grep -v -E '^(PASS|FAIL) ' "$res/all.txt"; f=$((f + bad)); fi
 tclsh checks/verification_report.tcl "$res/all.txt" > reports/verification.md 2>/dev/null || echo "verification report not written"
+tclsh checks/runtime.tcl || echo "runtime report not written"
 tclsh checks/unmet.tcl || echo "unmet list not written"
 echo "$p passed, $f failed"
 [ "$f" -eq 0 ] && [ "$p" -gt 0 ]

@@ -44,6 +44,15 @@ proc octim::pc::pin {name layer x0 y0 x1 y1} {
     set ::octim::pc::lastpin $name
 }
 
+# refuse to draw unless Magic has the sky130A technology loaded (without the kit's magicrc the
+# paint layers do not exist and nothing would be drawn)
+proc octim::pc::tech_loaded {} {
+    set t [expr {[catch {tech name} n] ? "" : $n}]
+    if {![string match sky130* $t]} {
+        bad tech $t tech "is not loaded: start Magic with -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+    }
+}
+
 # raise a named parameter error (nothing has been painted when this is called)
 proc octim::pc::bad {param value rule msg} {
     return -code error -errorcode [list OCTIM PARAM $param $rule] \
@@ -54,6 +63,12 @@ proc octim::pc::bad {param value rule msg} {
 proc octim::pc::fet_check {p} {
     variable flavours
     variable fet_defaults
+    tech_loaded
+    foreach k [dict keys $p] {
+        if {$k ni [concat flavour W L [dict keys $fet_defaults]]} {
+            bad $k [dict get $p $k] key "is not a parameter of fet; known: flavour W L [dict keys $fet_defaults]"
+        }
+    }
     set p [dict merge $fet_defaults $p]
     foreach k {flavour W L} {
         if {![dict exists $p $k]} { bad $k {} required "is missing" }
@@ -68,6 +83,9 @@ proc octim::pc::fet_check {p} {
     set nf [dict get $p nf]
     if {![string is integer -strict $nf] || $nf < 1} { bad nf $nf nf "must be an integer >= 1" }
     set W [dict get $p W]; set L [dict get $p L]
+    foreach {k v} [list nf $nf W $W L $L] {
+        if {$v > [octim::rules::max ${k}_max]} { bad $k $v ${k}_max "is above the bound [octim::rules::max ${k}_max] (pcells/rules.tcl)" }
+    }
     if {[nm $W] < [r diff_w_min]} {
         bad W $W [octim::rules::name diff_w_min] "is below the minimum [octim::rules::v diff_w_min] um"
     }

@@ -48,6 +48,24 @@ namespace eval octim::rules {
     }
 }
 
+# Upper bounds the PCells accept (beside the minimums above): larger values are refused with a named
+# error before anything is drawn. Not kit rules but the limits of a standard cell on our row:
+# a finger wider than the row's device zone cannot fit, and a fet longer than the latch-up tap
+# distance (LU.2: 15 um between taps in Magic's tech; nf 200 drew 201 LU.2 errors) needs taps inside.
+namespace eval octim::rules {
+    variable bounds {
+        nf_max {32  "fingers: 32 x the 0.49 um minimum column pitch is about 15 um, the LU.2 tap distance"}
+        W_max  {10  "finger width (um): a device zone of a 6.12 um row is under 3 um; 10 allows guard-ring test devices"}
+        L_max  {5   "gate length (um): a standard cell has no use for longer gates"}
+    }
+}
+
+# upper bound by key (see bounds above)
+proc octim::rules::max {key} {
+    variable bounds
+    return [lindex [dict get $bounds $key] 0]
+}
+
 # value of a rule by key
 proc octim::rules::v {key} {
     variable table

@@ -163,18 +163,42 @@ proc octim::sc::rail_taps {ctx xc} {
 
 # the transistors of a cell's xschem schematic: dict name -> {flavour W L nf} (W per finger, um).
 # The schematic is the truth; layouts take their sizes from here.
+# A bad value or a missing symbol is refused with an error naming the file, the device and the
+# parameter (errorcode OCTIM SCH file device param).
+namespace eval octim::sc { variable symdir [file join [file dirname [file normalize [info script]]] symbols] }
 proc octim::sc::sch_devices {sch} {
     set f [open $sch]; set text [read $f]; close $f
     set devs {}
-    foreach {- sym props} [regexp -all -inline -line {^C \{[^\}]*symbols/([a-z0-9_]+)\.sym\} [-0-9. ]+\{([^\}]*)\}} $text] {
+    foreach {- sym props} [regexp -all -inline -line {^C \{[^\}]*symbols/([A-Za-z0-9_]+)\.sym\} [-0-9. ]+\{([^\}]*)\}} $text] {
         set d [dict create flavour $sym]
         foreach kv $props {
             lassign [split $kv =] k v
             if {$k in {name W L nf}} { dict set d $k $v }
         }
-        dict set devs [dict get $d name] $d
+        set name [expr {[dict exists $d name] ? [dict get $d name] : "?"}]
+        if {![file exists [file join $::octim::sc::symdir $sym.sym]]} {
+            sch_error $sch $name symbol "symbols/$sym.sym does not exist (pcells/symbols/)"
+        }
+        foreach k {name W L nf} {
+            if {![dict exists $d $k]} { sch_error $sch $name $k "is missing" }
+        }
+        foreach k {W L} {
+            if {![string is double -strict [dict get $d $k]] || [dict get $d $k] <= 0} {
+                sch_error $sch $name $k "$k=[dict get $d $k] is not a positive number"
+            }
+        }
+        if {![string is integer -strict [dict get $d nf]] || [dict get $d nf] < 1} {
+            sch_error $sch $name nf "nf=[dict get $d nf] is not an integer >= 1"
+        }
+        dict set devs $name $d
     }
+    if {![dict size $devs]} { sch_error $sch - devices "no transistor found" }
     return $devs
+}
+
+# raise a schematic error naming the file, the device and the parameter
+proc octim::sc::sch_error {sch dev param msg} {
+    return -code error -errorcode [list OCTIM SCH $sch $dev $param] "$sch: device $dev parameter $param: $msg"
 }
 
 # stage dict (L nf wn wp fn fp) from the schematic devices named n and p

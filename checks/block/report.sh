@@ -1,6 +1,6 @@
 #!/bin/bash
 # reports/block.md from the block runs: per block die, utilisation, the check results, timing per
-# corner (OpenSTA on OpenROAD's SPEF), runtime of each step on this machine; instances per cell.
+# corner (OpenSTA on OpenROAD's SPEF), instances per cell (run times: build/runtime.md).
 # usage: report.sh "BLOCK..." "CORNER..."
 blocks=$1; corners=$2
 echo "# Blocks"
@@ -30,7 +30,6 @@ for top in $blocks; do
   for k in $corners; do
     echo "- skew $k per clock: $(awk '/^OCTIM skew / {printf "%s%s %s ns over %s sinks", s, $3, $4, $6; s="; "}' $d/sta.$k.log)"
   done
-  echo "- runtime on $(nproc) cores (s): $(cat $d/times 2>/dev/null)"
   echo
   echo "| check | result |"
   echo "|---|---|"

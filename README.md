@@ -27,22 +27,51 @@ Tracks are compared with `$FLOW_HOME/platforms/sky130hd/make_tracks.tcl`. Versio
 with: Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, xschem 3.4.7, ngspice-45, OpenSTA 3.1.0,
 Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
 
-## Layout of the repository
+## Layout of the repository (the data flow: each folder makes what it names; checks/ only checks)
 
     template/   template.tcl: the one dict (site, tracks, rails, wells, zones, tap policy); octim_sc18_site.lef from it
-    pcells/     pcells.tcl (Magic Tcl PCells: fet, tap, ring, via stack), rules.tcl (the one rule table),
-                stdcell.tcl (cell frame, stages, TG pair, clocked inverter, routing helpers), symbols/*.sym
+    pcells/     pcells.tcl (Magic Tcl PCells: fet, tap, ring, via stack), rules.tcl (the one rule table, minimums
+                and upper bounds), stdcell.tcl (cell frame, stages, TG pair, clocked inverter, routing helpers),
+                sc_<family>.tcl (further cell families), magic_util.tcl (Magic batch steps: DRC count,
+                extraction), symbols/*.sym
     cells/      one folder per cell: <name>.sch (truth), <name>.tcl (layout), <name>.v, spec.tcl;
+                build.tcl (Magic: layout, GDS, netlists, DRC between taps; build_status.sh: its result line),
                 draw_schematics.tcl (how the schematics were drawn), README.md (sizing rules)
-    char/       the characteriser (ngspice on C-extracted netlists) and the Liberty writer
+    char/       corners.tcl (the one corner list), bench.tcl (every ngspice bench's header), the characteriser
+                and the Liberty writer, kit_extract.tcl (kit cells extracted like ours, in build/kit)
+    views/      mklef.tcl + lef_cuts.py (the LEF), datasheets.tcl + png.py (datasheets, pictures)
     lib/        committed, generated: octim_sc18.lef, octim_sc18__tt_025C_1v80.lib, octim_sc18__ss_100C_1v60.lib,
                 octim_sc18__ff_n40C_1v95.lib, octim_sc18.v
-    checks/     drc/, lvs/, sim/, cells/, views/, pcells/, mutants/ (damage that must be caught), summary.sh
+    checks/     drc/, lvs/, sim/, cells/, views/, pcells/, mutants/ (damage that must be caught), robust/
+                (broken cells, stale results), targets.tcl + unmet.tcl (the one list of unmet figures),
+                timed.sh + runtime.tcl (time per stage), summary.sh
     flow/       run.tcl (OpenROAD), platform/ (tap cells, PDN), designs/clktree (the block)
     reports/    pcells.md, cells.md, compare_kit.md (against the kit; `make compare`), index.md + cells/<name>.md (datasheets),
-                char.md, block.md, verification.md
+                block.md, verification.md, runtime.md (measured CI time). Committed reports change only when
+                the design changes; run times of a run go to build/runtime.md.
     tests/cases/pcells/       the PCell sweep (gen_cases.tcl says how it was chosen)
     tests/cases/pcells_bad/   bad-parameter cases: the named error, and no layout left
+
+## The list of unmet figures
+
+Every target of the library is one row of `checks/targets.tcl` (figure, condition, goal, how it is
+measured). The step that measures a figure writes its value to `build/measured/<id>`;
+`make check` ends with `checks/unmet.tcl`, which prints every row not met (goal and measured value;
+a row nothing measured is "not measured") before the `N passed, N failed` line, and writes
+build/unmet.md. A missed target does not fail the run; `make release` refuses to tag while the
+list holds a row.
+
+## Errors and stale results
+
+- A cell whose build fails (a schematic value that is not a number, a missing symbol, a PCell
+  refusal, a Magic error) gives one `FAIL build cell/<name>: <file>: ... parameter <p> ...` line; the
+  other cells still build and check (`checks/robust/broken_cell.sh` proves it in `make check`).
+- The PCells refuse, with an error naming the parameter and drawing nothing: values below the kit's
+  minimums or above the bounds in pcells/rules.tcl (nf 32, W 10 um, L 5 um), unknown keys, and a
+  Magic started without the kit's technology (`-rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`).
+- Every result depends on the committed files it reads; a missing committed file gives a FAIL line,
+  not a make error. `checks/robust/stale.sh` (in `make check`) deletes, edits and moves committed
+  lib/ content in a copy of the tree and requires three FAIL lines.
 
 ## What `make check` runs (one result line per check)
 
