@@ -5,7 +5,7 @@
 # Makefile. Every damaged file must give a FAIL line and the summary must exit non-zero; the
 # untouched files keep their PASS.
 # usage: checks/robust/stale.sh OUTDIR DELETED EDITED_LIB LEF UNTOUCHED   (names under lib/)
-out=$1; del=$2; edl=$3; lef=$4; keep=$5; root=$(pwd)
+out=$(realpath -m "$1"); del=$2; edl=$3; lef=$4; keep=$5; root=$(pwd)
 rm -rf "$out"; mkdir -p "$out/tree/build/res/views"
 tar -C "$root" --exclude=./build --exclude=./.git -cf - . | tar -C "$out/tree" -xpf -
 cp -a "$root/build/lib" "$out/tree/build/lib"
