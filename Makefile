@@ -180,7 +180,7 @@ CELL_RES := $(foreach c,$(CONTACT_CELLS),$(R)/harness/contact.$(c).res) $(foreac
             $(foreach m,$(LABEL_MUTANTS),$(R)/harness/label_move.$(firstword $(subst :, ,$(m))).res)
 
 # the kit's clkbuf_16, extracted in build/kit like ours, and both through the same bench
-$(B)/kit/%/done: char/kit_extract.tcl pcells/magic_util.tcl | $(B)/tools.ok
+$(B)/kit/%/done: char/kit_extract.tcl pcells/magic_util.tcl pcells/rcnet.tcl | $(B)/tools.ok
 	@rm -rf $(@D); mkdir -p $(@D)
 	@$(ENV) OCTIM_KITCELL=$* OCTIM_OUT=$(@D) $(MAGIC) char/kit_extract.tcl > $(@D)/magic.log 2>&1 || true
 	@touch $@

@@ -1,5 +1,6 @@
 # Magic batch: build one cell from its layout Tcl, then write everything the checks read:
-#   <cell>.mag, <cell>.gds, <cell>.spice (LVS netlist), <cell>_pex.spice (C-extracted, for ngspice),
+#   <cell>.mag, <cell>.gds, <cell>.spice (LVS netlist), <cell>_pex.spice (R+C-extracted, what every
+#   ngspice bench reads), <cell>_c.spice (C only: the reference for the R+C netlist's capacitance),
 #   <cell>_tt.mag/.gds (the cell between two tap cells) and drc_magic.txt (full DRC of that).
 # env: OCTIM_ROOT, OCTIM_CELL (name), OCTIM_OUT (folder).
 set root $::env(OCTIM_ROOT)
@@ -23,7 +24,7 @@ proc build {name} {
     save $name
 }
 build $cell
-# C-extracted netlist for simulation (coupling included; no R: see cells/README.md)
+# simulation netlists: C only (coupling included) and R+C from it (pcells/rcnet.tcl, cells/README.md)
 load $cell
 extract_pex $cell
 # LVS netlist

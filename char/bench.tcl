@@ -14,6 +14,15 @@ proc bench_netlist {src dir cell} {
     return [list $net $ports]
 }
 
+# the simulation netlist of a cell, the one place benches find it: the R+C netlist
+# <cell>_pex.spice under build/cells/<cell>/ (a kit cell's under build/kit/<cell>/). OCTIM_NETLIST=c
+# picks the C-only reference <cell>_c.spice instead, to measure what R changes (no check sets it).
+proc sim_netlist {root cell} {
+    set dir [file join $root build [expr {[string match sky130_* $cell] ? "kit" : "cells"}] $cell]
+    set k [expr {[info exists ::env(OCTIM_NETLIST)] ? $::env(OCTIM_NETLIST) : "pex"}]
+    return [file join $dir ${cell}_$k.spice]
+}
+
 # models, netlist, temperature and the four supplies of a corner, written to an open deck
 proc bench_header {f corner net} {
     set c [dict get $::octim_corners $corner]

@@ -1,6 +1,6 @@
 # octim characteriser: one cell, one corner, one ngspice process. Reads the cell's spec.tcl and
-# its Magic C-extracted netlist; writes the Liberty "cell" group to OUT (NLDM delay/transition
-# and internal-energy tables per arc, pin capacitances, leakage per input state).
+# its R+C-extracted netlist (sim_netlist, char/bench.tcl); writes the Liberty "cell" group to OUT
+# (NLDM delay/transition and internal-energy tables per arc, pin capacitances, leakage per input state).
 # usage: tclsh char/char.tcl CELL CORNER OUT
 # Thresholds (also in the library header): delay 50 %-50 %, transition 20 %-80 %.
 set here [file dirname [file normalize [info script]]]
@@ -14,7 +14,7 @@ set vdd [dict get $c vdd]
 
 source [file join $here arcs.tcl]
 
-lassign [bench_netlist [file join $root build cells $cell ${cell}_pex.spice] [file dirname $out] $cell] net ports
+lassign [bench_netlist [sim_netlist $root $cell] [file dirname $out] $cell] net ports
 set ins [dict get $spec inputs]
 set outs [dict get $spec outputs]
 set fn [expr {[dict exists $spec lib_function] ? [dict get $spec lib_function] : ""}]

@@ -52,7 +52,7 @@ set spec [source [file join $root cells $cell spec.tcl]]
 set c [dict get $::octim_corners $corner]
 set vdd [dict get $c vdd]
 set o [lindex [dict get $spec outputs] 0]
-lassign [bench_netlist [file join $root build cells $cell ${cell}_pex.spice] $out $cell] net ports
+lassign [bench_netlist [sim_netlist $root $cell] $out $cell] net ports
 set ramp [expr {$s * 1e-9 / 0.6}]
 set half [dict get $c resim_half]
 set deck [file join $out $cell.$corner.resim.spice]

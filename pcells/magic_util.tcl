@@ -1,4 +1,6 @@
-# Shared Magic batch steps of the harness: a fresh cell, full DRC count, LVS extraction, GDS.
+# Shared Magic batch steps of the harness: a fresh cell, full DRC count, LVS extraction, GDS,
+# the C-only and R+C simulation netlists.
+source [file join [file dirname [file normalize [info script]]] rcnet.tcl]
 
 # start a new empty edit cell named name
 proc new_cell {name} {
@@ -45,9 +47,9 @@ proc save_drc_extract {cell} {
     gds write $cell.gds
 }
 
-# extract the loaded cell with parasitic capacitance (coupling included, no R) into
-# cell_pex.spice, .ext files under pex/; the same for our cells and the kit's
-proc extract_pex {cell} {
+# extract the loaded cell with parasitic capacitance only (coupling included, no R) into
+# cell_c.spice, .ext files under pex/: the reference for the R+C netlist's capacitance
+proc extract_c {cell} {
     file mkdir pex
     extract path pex
     extract do capacitance
@@ -56,7 +58,40 @@ proc extract_pex {cell} {
     ext2spice scale off
     ext2spice cthresh 0
     ext2spice subcircuit top on
-    ext2spice -p pex -o ${cell}_pex.spice
+    ext2spice -p pex -o ${cell}_c.spice
+}
+
+# Magic's raw R+C extraction of the loaded cell: rc/cell.ext, rc/cell.res.ext (extresist, every
+# net: `select top cell` gives extresist its cell) and rc/cell_raw.spice. Its capacitors are not
+# used as they are (see pcells/rcnet.tcl).
+proc extract_rc_raw {cell} {
+    file mkdir rc
+    extract path rc
+    extract do capacitance
+    extract do coupling
+    extract all
+    ext2sim labels on
+    ext2sim -p rc
+    select top cell
+    extresist tolerance 0.01
+    extresist all
+    ext2spice scale off
+    ext2spice cthresh 0
+    ext2spice subcircuit top on
+    ext2spice extresist on
+    ext2spice -p rc -o rc/${cell}_raw.spice
+    ext2spice extresist off
+}
+
+# the simulation netlist every bench reads, cell_pex.spice: extracted R (li1, met1, met2, poly,
+# diffusion, contacts and vias) and C, each net's total C equal to the C-only cell_c.spice.
+# Resistors below 5 ohm are shorted and capacitor pieces below 0.05 fF join their net's main
+# sub-node: chosen by measurement (cells/README.md, "R+C netlist"): delays within 0.5 % of the
+# unmerged netlist, ngspice 2-4 times faster. The same for our cells and the kit's.
+proc extract_pex {cell {rmin 5.0} {cmin 0.05}} {
+    extract_c $cell
+    extract_rc_raw $cell
+    octim::rc::merge ${cell}_c.spice rc/${cell}_raw.spice rc/$cell.res.ext ${cell}_pex.spice $rmin $cmin
 }
 
 # a mutant's working copy: copy a built cell's .mag into out, cd there and load it; returns the cell

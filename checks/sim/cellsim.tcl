@@ -1,4 +1,4 @@
-# Functional simulation of one cell on its Magic C-extracted netlist at one corner, against the
+# Functional simulation of one cell on its R+C-extracted netlist (sim_netlist) at one corner, against the
 # Verilog model. One ngspice process runs every vector of the cell; results are one PASS/FAIL line
 # (stdout) and the measured delays/slews in OUT/<corner>.meas.
 # usage: tclsh cellsim.tcl CELL CORNER OUTDIR      (corner: tt or ss, see char/corners.tcl)
@@ -11,7 +11,7 @@ set spec [source [file join $root cells $cell spec.tcl]]
 set c [dict get $::octim_corners $corner]
 set vdd [dict get $c vdd]
 # the extracted netlist: the cell's build, or a damaged copy's (mutant tests set OCTIM_PEX)
-set pex [expr {[info exists ::env(OCTIM_PEX)] ? $::env(OCTIM_PEX) : [file join $root build cells $cell ${cell}_pex.spice]}]
+set pex [expr {[info exists ::env(OCTIM_PEX)] ? $::env(OCTIM_PEX) : [sim_netlist $root $cell]}]
 set subj "cell/$cell $corner"
 if {![file exists $pex]} { puts "FAIL sim $subj: no extracted netlist"; exit 0 }
 lassign [bench_netlist $pex $out $cell] pex P

@@ -17,8 +17,7 @@ lassign $argv cell corner load out
 # netlist file of a cell: ours under build/cells, the kit's under build/kit
 proc netlist {c} {
     global root
-    if {[string match sky130_* $c]} { return [file join $root build kit $c ${c}_pex.spice] }
-    return [file join $root build cells $c ${c}_pex.spice]
+    return [sim_netlist $root $c]
 }
 set root [file normalize [file join $here .. ..]]
 file mkdir [file dirname $out]

@@ -1,4 +1,4 @@
-# GDI cells: the reduced swing of the pass node g (measured on the C-extracted netlist, DC, every
+# GDI cells: the reduced swing of the pass node g (measured on the R+C-extracted netlist, every
 # data/select state) and the trip point of the restoring inverter (DC sweep of its schematic
 # devices MN2/MP2). Passes when the trip point lies inside the measured window with at least
 # `margin` on each side and the measured window and trip point are those stated in spec.tcl
@@ -13,15 +13,17 @@ set spec [source [file join $root cells $cell spec.tcl]]
 set c [dict get $::octim_corners $corner]
 set vdd [dict get $c vdd]
 set subj "cell/$cell $corner"
-set pex [file join $root build cells $cell ${cell}_pex.spice]
+set pex [sim_netlist $root $cell]
 if {![file exists $pex]} { puts "FAIL swing $subj: no extracted netlist"; exit 0 }
 lassign [bench_netlist $pex $out $cell] net ports
 set f [open $net]; set t [read $f]; close $f
-# the pass node: drain or source of the low-Vt nfet that is not A1
+# the pass node: drain or source of the low-Vt nfet that is not on net A1 (in the R+C netlist the
+# terminals are sub-nodes "<net>.t<k>": the device's own terminal is measured)
+source [file join $root pcells rcnet.tcl]
 set g ""
 foreach line [split $t \n] {
     if {[regexp {^X\S* (\S+) (\S+) (\S+) \S+ sky130_fd_pr__nfet_01v8_lvt} $line -> d - s]} {
-        set g [expr {$d eq "A1" ? $s : $d}]
+        set g [expr {[octim::rc::net_of $d] eq "A1" ? $s : $d}]
     }
 }
 if {$g eq ""} { puts "FAIL swing $subj: no low-Vt pass device found"; exit 0 }
