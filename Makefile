@@ -85,7 +85,7 @@ check-pcells: $(PCELL_RES) $(HARNESS_RES) reports/pcells.md
 # ---- row and mux cells ---------------------------------------------------------------------
 cells: $(foreach c,$(CELLS),$(B)/cells/$(c)/done)
 
-# build one cell: layout, GDS, LVS and C-extracted netlists, full DRC between two tap cells
+# build one cell: layout, GDS, LVS, C-only and R+C netlists, full DRC between two tap cells
 $(B)/cells/%/done: cells/$$*/$$*.tcl cells/$$*/$$*.sch $(CELL_SRC) | $(B)/tools.ok
 	@rm -rf $(@D); mkdir -p $(@D)
 	@echo "cell   $*"
@@ -142,7 +142,7 @@ $(R)/harness/label_move.%.res: $(B)/cells/%/done checks/mutants/label_move.sh ch
 	@mkdir -p $(@D)
 	@./checks/mutants/label_move.sh $* $(lastword $(subst :, ,$(filter $*:%,$(LABEL_MUTANTS)))) > $@
 
-# functional simulation on the C-extracted netlist at each corner (cells with logic or a DC test)
+# functional simulation on the R+C netlist at each corner (cells with logic or a DC test)
 SIM_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -l "test nodevices" cells/$(c)/spec.tcl),,$(c)))
 CORNERS   := $(shell echo 'source char/corners.tcl; puts [dict keys $$octim_corners]' | tclsh)
 $(R)/sim/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/cellsim.tcl char/bench.tcl char/corners.tcl cells/$$(basename $$*)/spec.tcl

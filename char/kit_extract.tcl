@@ -1,5 +1,6 @@
 # Magic batch: copy a kit cell's .mag into build/kit/<cell>/ (the kit folder is only read) and
-# extract it with parasitic capacitance exactly as our cells are (extract_pex).
+# extract it exactly as our cells are (extract_pex: the C-only <cell>_c.spice and the R+C
+# <cell>_pex.spice the benches read).
 # env: OCTIM_ROOT, OCTIM_KITCELL, OCTIM_OUT
 source $::env(OCTIM_ROOT)/pcells/magic_util.tcl
 set cell $::env(OCTIM_KITCELL)

@@ -1,5 +1,5 @@
 # Magic batch mutant: in a copy of a built cell, swap the labels of two input pins (A0 <-> A1),
-# then extract for LVS and with parasitic C (for the functional simulation).
+# then extract for LVS and the R+C netlist (for the functional simulation).
 # env: OCTIM_ROOT, OCTIM_MAG (source .mag), OCTIM_OUT, OCTIM_PINS ("A0 A1")
 source $::env(OCTIM_ROOT)/pcells/magic_util.tcl
 set src $::env(OCTIM_MAG)

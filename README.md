@@ -34,7 +34,7 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
                 stdcell.tcl (cell frame, stages, TG pair, clocked inverter, routing helpers), symbols/*.sym
     cells/      one folder per cell: <name>.sch (truth), <name>.tcl (layout), <name>.v, spec.tcl;
                 draw_schematics.tcl (how the schematics were drawn), README.md (sizing rules)
-    char/       the characteriser (ngspice on C-extracted netlists) and the Liberty writer
+    char/       the characteriser (ngspice on R+C-extracted netlists) and the Liberty writer
     lib/        committed, generated: octim_sc18.lef, octim_sc18__tt_025C_1v80.lib, octim_sc18__ss_100C_1v60.lib,
                 octim_sc18__ff_n40C_1v95.lib, octim_sc18.v
     checks/     drc/, lvs/, sim/, cells/, views/, pcells/, mutants/ (damage that must be caught), summary.sh
@@ -52,7 +52,7 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
   schematic of the PCell's symbol; 12 bad-parameter cases; mutants: li1 spacing cut (DRC must
   report li.3), W x 1.1 and D/G swapped in the schematic (LVS must fail).
 - every cell: Magic full DRC and KLayout deck with the cell between two tap cells; LVS against its
-  schematic (tap/fill: no devices, pins equal); ngspice on the Magic netlist with parasitic C at tt,
+  schematic (tap/fill: no devices, pins equal); ngspice on the cell's R+C netlist at tt,
   ss and ff (corners: char/corners.tcl, the one list), every input vector against the Verilog model; tie cells DC with 10 uA; GDI cells: pass-node
   window and restoring trip point against spec.tcl.
 - the abutment array (two rows, mirrored, every cell beside itself and its mirror, taps at the
@@ -63,7 +63,7 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
   name the same cells with the same areas; one arc per cell and corner re-simulated off the table
   indices within 10 %; mutants: a LEF pin moved, a Liberty delay halved.
 - comparison with the kit (reports/cells.md, reports/compare_kit.md by `make compare`): the same
-  bench on Magic C-extractions of our cells and the kit's clkbuf_16, mux2_1, mux4_1; for the muxes
+  bench on R+C netlists of our cells and the kit's clkbuf_16, mux2_1, mux4_1; for the muxes
   (mux2 each style drive 1, 4, 16; mux4 drive 1, 16) area, Cin of every pin selected and
   unselected, energy per period and per select toggle, delays and slew at every corner, one ngspice
   run per cell and corner.
@@ -99,3 +99,17 @@ stack {term S to met2} puts a via stack on a terminal. Two devices share a diffu
 the second is placed at `octim::pc::fet_last_col` of the first (share left): give them gate bars on
 opposite sides. A value below a rule returns a Tcl error naming the parameter and the kit rule
 (`-errorcode {OCTIM PARAM W diff/tap.2}`) and draws nothing.
+
+## R+C simulation netlists
+
+Every ngspice bench (functional sims, GDI swing, characterisation, re-simulation, the kit
+comparison) reads `build/cells/<cell>/<cell>_pex.spice` (kit cells: `build/kit/<cell>/`), an R+C
+netlist: Magic `extresist` resistors (li1, met1, met2, poly, diffusion, contacts) with the
+capacitance of the C-only extraction `<cell>_c.spice` spread over each net's sub-nodes
+(pcells/rcnet.tcl; Magic's raw R+C netlist double-counts substrate C and drops internal coupling
+C). Resistors below 5 ohm and C pieces below 0.05 fF are merged (delays within 0.7 % of the
+unmerged netlist, ngspice 3x faster). Wire R is not negligible: delays +5..+27 %, slews +8..+40 %
+against C-only. `make check` runs checks/rc/ per cell with devices and per extracted kit cell:
+each net's total C within 2 % of the C-only netlist (`rc_cap`), a resistor on every multi-contact
+signal net and the same devices (`rc_res`); mutants (R removed, one net's C doubled) must fail.
+Details and measurements: cells/README.md, "Simulation netlists: R+C".

@@ -9,12 +9,14 @@ how the schematics and models of the row cells were drawn.
 ## Clock-tree sizing rule (clkinv, clkbuf)
 
 - Unit inverter: nfet_01v8 Wn = 0.55 um, pfet_01v8 Wp = 1.20 um, L = 0.15 um (Wp/Wn = 2.2 for
-  near-balanced edges; rise stays ~15 ps slower than fall at the rated load, see reports/cells.md).
+  near-balanced edges; on the R+C netlist rise stays 20-35 ps slower than fall at the rated load,
+  see reports/cells.md).
 - Drive k = k unit inverters in parallel: drive 1 is one finger of (0.55, 1.20); above drive 1 the
   fingers are two units wide (1.10, 2.40) and nf = k/2, so drive 4, 8, 16 have nf 2, 4, 8.
 - clkbuf_k = clkinv of drive max(1, k/4) driving clkinv_k (fan-out about 4 inside the cell).
 - Rated load = 5 fF x k: drive k drives k times drive 1's load at about the same output slew
-  (measured at the rated load, tt: 64-68 ps rise, 46-57 ps fall for every drive).
+  (measured on the R+C netlists at the rated load, tt: 80-99 ps rise, 55-78 ps fall for every
+  drive; the C-only netlists gave 68-74 / 47-59 ps, wire R adds 10-40 %).
 
 ## Row infrastructure
 
@@ -54,7 +56,43 @@ only the output stage grows with the drive (the clock-inverter rule above).
     current the reduced high level (1.18 / 1.00 V) would otherwise leave flowing through it.
   These figures are stated in each spec.tcl and checked by `make check` (swing lines).
 
-Comparison with the kit (reports/compare_kit.md, same bench on C-extractions, tt, 10 fF): select Cin
+Comparison with the kit (reports/compare_kit.md, same bench on both libraries' extractions, tt,
+10 fF; the findings below were read off C-only extractions, before the R+C netlists: re-read
+them from the regenerated report): select Cin
 target met by mux2gdi_1; data Cin closest mux2ci_1 (misses by 0.11 fF); internal energy with S
 static is not met by any style (closest mux2tg_1); delay and the drive-16 energy/delay targets
 are met by mux2tg_1 / mux2tg_16.
+
+## Simulation netlists: R+C
+
+`cells/build.tcl` writes two netlists per cell (and `char/kit_extract.tcl` the same two for each
+kit cell copied to build/kit/), through `extract_pex` in pcells/magic_util.tcl:
+
+- `<cell>_c.spice`: Magic C-only extraction (area, fringe and coupling C, no R). Kept as the
+  reference for the capacitance, read by no check (`OCTIM_NETLIST=c` points a bench at it by hand).
+- `<cell>_pex.spice`: the R+C netlist every bench reads (functional sims, GDI swing,
+  characterisation, re-simulation, kit comparison; `sim_netlist` in char/bench.tcl is the one
+  place that names it). Resistors from Magic's `extresist` (li1, met1, met2, poly, diffusion,
+  contacts and vias, every net; `extresist all` needs `select top cell` first, otherwise it says
+  "Couldn't find def corresponding to box" and writes no resistor); device terminals sit on their own sub-nodes (`<net>.t<k>`).
+  Magic's raw R+C netlist (build/cells/<cell>/rc/<cell>_raw.spice) is not used as it is: it keeps
+  each resistive net's lumped substrate C and adds extresist's node C on top (mux2tg_1: S 2.47 fF
+  against 1.77 fF C-only, VNB 13.9 against 5.9 fF) and drops the coupling C of the unlabelled
+  internal nets. pcells/rcnet.tcl keeps its devices and resistors and takes every capacitor of the
+  C-only netlist, split over the sub-nodes of one plate's net in proportion to extresist's node C,
+  the other plate on the nearest sub-node of the other net. Each net's total C equals the C-only
+  netlist's.
+- Merging, chosen by measurement: resistors below 5 ohm are shorted and capacitor pieces below
+  0.05 fF stay on the net's main sub-node. Against the unmerged netlist (characterised at tt) the
+  delay tables move by at most 0.7 % (clkbuf_16; mux2tg_1 0.1 %), the transition tables by at most
+  2.2 %, and ngspice runs 3 times faster (clkbuf_16 69 -> 23 s, mux2tg_1 113 -> 38 s). Left
+  unmerged, the many sub-0.01 fF pieces made mux4tg_16's comparison bench 7 times slower.
+- Effect of R (characterised at tt, R+C against C-only, every table entry): delay +10..+27 %
+  (median +17 %) for clkbuf_16, +5..+14 % (median +9 %) for mux2tg_1, +7..+15 % for mux4tg_16;
+  transitions +8..+40 %. Characterisation time: clkbuf_16 20 -> 23 s, mux2tg_1 33 -> 38 s,
+  mux4tg_16 168 -> 236 s (one ngspice process each, shared machine).
+- Checks (checks/rc/, `make check`): per cell with devices and per extracted kit cell, every
+  net's total C in the R+C netlist within 2 % of the C-only netlist (`rc_cap`, a FAIL names the
+  net and both values), at least one resistor on every signal net with two or more contacts and
+  the same devices in both (`rc_res`). Mutants: all R removed (must fail `rc_res`), one net's C
+  doubled (must fail `rc_cap` naming it), on clkbuf_4, mux2tg_1, mux2gdi_1.
