@@ -102,7 +102,7 @@ check-pcells: $(PCELL_RES) $(HARNESS_RES) reports/pcells.md
 # ---- row and mux cells ---------------------------------------------------------------------
 cells: $(foreach c,$(CELLS),$(B)/cells/$(c)/done)
 
-# build one cell: layout, GDS, LVS and C-extracted netlists, full DRC between two tap cells
+# build one cell: layout, GDS, LVS, C-only and R+C netlists, full DRC between two tap cells
 $(B)/cells/%/done: cells/$$*/$$*.tcl cells/$$*/$$*.sch $(CELL_SRC) | $(B)/tools.ok
 	@rm -rf $(@D); mkdir -p $(@D)
 	@echo "cell   $*"
@@ -163,7 +163,7 @@ $(R)/harness/label_move.%.res: $(B)/cells/%/done checks/mutants/label_move.sh ch
 	@mkdir -p $(@D)
 	@./checks/mutants/label_move.sh $* $(lastword $(subst :, ,$(filter $*:%,$(LABEL_MUTANTS)))) > $@
 
-# functional simulation on the C-extracted netlist at each corner (cells with logic or a DC test)
+# functional simulation on the R+C netlist at each corner (cells with logic or a DC test)
 SIM_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -l "test nodevices" cells/$(c)/spec.tcl),,$(c)))
 CORNERS   := $(shell echo 'source char/corners.tcl; puts [dict keys $$octim_corners]' | tclsh)
 $(R)/sim/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/cellsim.tcl char/bench.tcl char/corners.tcl cells/$$(basename $$*)/spec.tcl cells/$$(basename $$*)/$$(basename $$*).v
@@ -201,7 +201,7 @@ CELL_RES := $(foreach c,$(CONTACT_CELLS),$(R)/harness/contact.$(c).res) $(foreac
             $(foreach m,$(LABEL_MUTANTS),$(R)/harness/label_move.$(firstword $(subst :, ,$(m))).res)
 
 # the kit's clkbuf_16, extracted in build/kit like ours, and both through the same bench
-$(B)/kit/%/done: char/kit_extract.tcl pcells/magic_util.tcl | $(B)/tools.ok
+$(B)/kit/%/done: char/kit_extract.tcl pcells/magic_util.tcl pcells/rcnet.tcl | $(B)/tools.ok
 	@rm -rf $(@D); mkdir -p $(@D)
 	@$(ENV) OCTIM_KITCELL=$* OCTIM_OUT=$(@D) $(MAGIC) char/kit_extract.tcl > $(@D)/magic.log 2>&1 || true
 	@touch $@
