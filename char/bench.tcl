@@ -1,6 +1,7 @@
 # Shared pieces of every ngspice bench (functional, comparison, swing, characterisation,
 # re-simulation): the corners, a readable copy of an extracted netlist, the deck header.
 source [file join [file dirname [info script]] corners.tcl]
+set octim_bench_dir [file dirname [file normalize [info script]]]
 
 # copy a Magic netlist into dir (continuation lines joined, Magic's "**FLOATING" marks dropped:
 # ngspice cannot read them); the copy is named after this process, as benches of one cell at two
@@ -14,11 +15,67 @@ proc bench_netlist {src dir cell} {
     return [list $net $ports]
 }
 
-# models, netlist, temperature and the four supplies of a corner, written to an open deck
+# The 1.8 V core transistors our cells and the kit's standard cells use. Their models are the
+# kit's, unchanged; the model file of a bench holds only these (bench_models).
+set octim_core_fets {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt pfet_01v8_lvt}
+
+# The model library of a corner for a bench whose netlist uses only the core FETs: the kit's
+# section of combined/sky130.lib.spice with models_fet.spice cut to the core FETs' subcircuits
+# (every other line of every file as in the kit). ngspice reads the full models_fet.spice in
+# ~5 s and this one in ~0.2 s (char/README.md "Speed"); the models and results are the same.
+# Written once per corner into build/models (atomic rename: parallel benches may race).
+# Returns the path of the file to .include.
+proc bench_models {corner} {
+    set c [dict get $::octim_corners $corner]
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set dir [file join [file dirname $::octim_bench_dir] build models]
+    set out [file join $dir [dict get $c lib].spice]
+    if {[file exists $out]} { return $out }
+    file mkdir $dir
+    set fet [file join $dir models_fet_core.spice]
+    if {![file exists $fet]} {
+        set h [open [file join $kit continuous models_fet.spice]]; set lines [split [read $h] \n]; close $h
+        set keep [lmap d $::octim_core_fets {string cat sky130_fd_pr__ $d}]
+        set t {}; set insub 0; set k 0
+        foreach l $lines {
+            if {[regexp {^\.subckt\s+(\S+)} $l -> name]} { set insub 1; set k [expr {$name in $keep}] }
+            if {!$insub || $k} { lappend t $l }
+            if {[regexp {^\.ends} $l]} { set insub 0 }
+        }
+        set h [open $fet.[pid] w]; puts -nonewline $h [join $t \n]; close $h
+        file rename -force $fet.[pid] $fet
+    }
+    set h [open [file join $kit sky130.lib.spice]]; set lib [read $h]; close $h
+    if {![regexp "\n\\.lib [dict get $c lib]\n(.*?)\n\\.endl" $lib -> sec]} {
+        error "bench.tcl: no section '[dict get $c lib]' in $kit/sky130.lib.spice (char/corners.tcl lib)"
+    }
+    set t {}
+    foreach l [split $sec \n] {
+        if {[regexp {^\.include\s+(\S+)} $l -> inc]} {
+            set l ".include [expr {$inc eq {continuous/models_fet.spice} ? $fet : [file join $kit $inc]}]"
+        }
+        lappend t $l
+    }
+    set h [open $out.[pid] w]; puts $h "* [dict get $c lib] models, core FETs only (char/bench.tcl bench_models)\n[join $t \n]"; close $h
+    file rename -force $out.[pid] $out
+    return $out
+}
+
+# models, netlist, temperature and the four supplies of a corner, written to an open deck. A
+# netlist with any device other than the core FETs gets the kit's whole library.
 proc bench_header {f corner net} {
     set c [dict get $::octim_corners $corner]
     set vdd [dict get $c vdd]
-    puts $f ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $c lib]"
+    set h [open $net]; set t [read $h]; close $h
+    set other {}
+    foreach d [lsort -unique [regexp -all -inline {sky130_fd_pr__\w+} $t]] {
+        if {[string range $d 14 end] ni $::octim_core_fets} { lappend other $d }
+    }
+    if {[llength $other]} {
+        puts $f ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $c lib]"
+    } else {
+        puts $f ".include [bench_models $corner]"
+    }
     puts $f ".include $net\n.temp [dict get $c temp]"
     puts $f "Vpwr VPWR 0 $vdd\nVpb VPB 0 $vdd\nVgnd VGND 0 0\nVnb VNB 0 0"
 }

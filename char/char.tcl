@@ -1,114 +1,358 @@
 # octim characteriser: one cell, one corner, one ngspice process. Reads the cell's spec.tcl and
-# its Magic C-extracted netlist; writes the Liberty "cell" group to OUT (NLDM delay/transition
-# and internal-energy tables per arc, pin capacitances, leakage per input state).
-# usage: tclsh char/char.tcl CELL CORNER OUT
+# its extracted netlist (<dir>/<cell>_pex.spice, whatever the build writes); writes the Liberty
+# "cell" group to OUT (NLDM delay/transition and internal-energy tables per arc, pin
+# capacitances, leakage per input state), the indices used to OUT.idx and a line
+# "OCTIM points N" (table points simulated) to stdout.
+# usage: tclsh char/char.tcl CELL CORNER OUT ?-spec FILE? ?-dir DIR? ?-index FILE? ?-ref 0|1?
+#   -spec   the cell's spec dict (default cells/CELL/spec.tcl); a kit cell has one in tests/cases
+#   -dir    folder of CELL_pex.spice and CELL.mag (default build/cells/CELL)
+#   -index  a Tcl dict {slews {...} loads {...}} overriding the indices (kit's, or a previous run's)
+#   -ref    1: the slow reference (long windows, 1 ps step, default options) that the fast
+#           settings are measured against (char/speed.tcl); 0 (default): the fast settings
 # Thresholds (also in the library header): delay 50 %-50 %, transition 20 %-80 %.
+# ngspice runs in pipe mode: the models load once, then Tcl sends each transient and reads its
+# measurements, so each point's window is sized from what the cell has already shown.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 source [file join $root char bench.tcl]
 source [file join $here tables.tcl]
-lassign $argv cell corner out
-set spec [source [file join $root cells $cell spec.tcl]]
-set c [dict get $::octim_corners $corner]
-set vdd [dict get $c vdd]
-
 source [file join $here arcs.tcl]
 
-lassign [bench_netlist [file join $root build cells $cell ${cell}_pex.spice] [file dirname $out] $cell] net ports
+# Fast settings, chosen by measurement against the -ref run (char/README.md "Speed"):
+#   settle: window after the input edge = ramp + delay + settle x transition + margin (estimated
+#     from the probe points); tol: output must be within tol x vdd of its rail at the end of each
+#     half window, else the point is re-run with a window 1.5 x longer; tstep_div: print step
+#     (and so max step) = window / tstep_div; options: ngspice .option line.
+#   edge_div: without a predicted output edge (first slew of a row, or a prediction missed),
+#     the step is at most the estimated output transition / edge_div everywhere;
+#   bp_div: with a prediction (from the two previous slews of the same load), only the
+#     interval where each output edge is expected gets breakpoints every transition / bp_div
+#     (ngspice restarts its step small at each), the rest runs at the coarse step; a point whose
+#     edge lands outside its interval is re-run with the global bound.
+set fast {settle 4.0 margin 30e-12 tol 0.002 tstep_div 100 edge_div 20 bp_div 5 options {reltol=1e-4}}
+# the reference: 1 ps step, default options, windows twice the fast estimate (and lengthened by
+# the same settle check). A 5 ps step was tried first: it is itself up to 5 % off on the 10-20 ps
+# transitions of the small loads against a 0.25 ps step; 1 ps is within 0.3 % of it.
+set ref  {tstep 1e-12 window_x 2.0}
+
+lassign $argv cell corner out
+set opt [dict create -spec [file join $root cells $cell spec.tcl] -dir [file join $root build cells $cell] -index "" -ref 0 -fast {} -refset {}]
+foreach {k v} [lrange $argv 3 end] {
+    if {![dict exists $opt $k]} { error "char.tcl: unknown option '$k' (known: [dict keys $opt])" }
+    dict set opt $k $v
+}
+set isref [dict get $opt -ref]
+# -fast {key value ...}: other fast settings, for the measurements that chose them
+set fast [dict merge $fast [dict get $opt -fast]]
+# -refset {tstep T window W}: a stricter reference, to check the reference itself
+set ref [dict merge $ref [dict get $opt -refset]]
+set spec [source [dict get $opt -spec]]
+foreach k [concat {inputs outputs kind} [expr {[llength [dict get $spec outputs]] ? "lib_function" : ""}]] {
+    if {![dict exists $spec $k]} { error "char.tcl: [dict get $opt -spec] has no '$k'" }
+}
+set c [dict get $::octim_corners $corner]
+set vdd [dict get $c vdd]
+set pex [file join [dict get $opt -dir] ${cell}_pex.spice]
+if {![file exists $pex]} { error "char.tcl: no netlist $pex" }
+lassign [bench_netlist $pex [file dirname $out] $cell] net ports
 set ins [dict get $spec inputs]
 set outs [dict get $spec outputs]
 set fn [expr {[dict exists $spec lib_function] ? [dict get $spec lib_function] : ""}]
 set o [lindex $outs 0]
-set slews [char_slews]
-set loads [char_loads [expr {[dict exists $spec drive] ? [dict get $spec drive] : 1}]]
+set drive [expr {[dict exists $spec drive] ? [dict get $spec drive] : 1}]
 set arcs [expr {[llength $ins] ? [arcs $fn $ins] : {}}]
+set idx {}
+if {[dict get $opt -index] ne ""} {
+    set h [open [dict get $opt -index]]; set idx [read $h]; close $h
+    foreach k {slews loads} {
+        if {![dict exists $idx $k]} { error "char.tcl: index file [dict get $opt -index] has no '$k'" }
+    }
+}
+set slews [expr {[dict exists $idx slews] ? [dict get $idx slews] : [char_slews]}]
 
-# the deck: every arc x slew x load as one transient with a rising then a falling input edge
+# ---- the ngspice process ----------------------------------------------------------------
 set deck [file rootname $out].spice
 set f [open $deck w]
 puts $f "* $cell characterisation, $corner (char/char.tcl)"
 bench_header $f $corner $net
 puts $f ".option noinit"
-# every input is a pulse source: the clocked one toggles, the others hold a level (v1 = v2)
+if {!$isref && [dict get $fast options] ne ""} { puts $f ".option [dict get $fast options]" }
+# every input is a pulse source: the switching one is altered per point, the others hold a level
 foreach p $ins { puts $f "V$p $p 0 PULSE(0 0 0.1n 1p 1p 1n 2n)" }
-# set an input to a constant level
-proc hold {f p v} { puts $f "alter @V$p\[pulse\] = \[ $v $v 0.1n 1p 1p 1n 2n \]" }
 foreach p $outs { puts $f "Cl$p $p 0 1f" }
+# breakpoint sources (their PWL corners force small steps where an output edge is expected)
+set nbp 3
+for {set i 0} {$i < $nbp} {incr i} { puts $f "Vbp$i octim_bp$i 0 PWL(0 0 1 0)\nRbp$i octim_bp$i 0 1k" }
 puts $f "X1 $ports $cell"
-puts $f ".control\nset num_threads=1"
-set half [dict get $c char_half]
-set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]; set mid [expr {0.5 * $vdd}]
-set k 0
-set plan {}
-foreach a $arcs {
-    lassign $a pin sense vals
-    foreach {p v} $vals { hold $f $p [expr {$v * $vdd}] }
-    foreach s $slews {
-        # a 0-100 % ramp whose 20-80 % part lasts s
-        set ramp [expr {$s * 1e-9 / 0.6}]
-        puts $f "alter @V$pin\[pulse\] = \[ 0 $vdd 0.1n $ramp $ramp [expr {$half - $ramp}] [expr {2 * $half}] \]"
-        foreach l $loads {
-            puts $f "alter Cl$o = ${l}p"
-            puts $f "tran 5p [expr {0.1e-9 + 2 * $half}]"
-            set t1 [expr {0.1e-9 + $half}]
-            set oe [expr {$sense eq "positive" ? {rise fall} : {fall rise}}]
-            # delay, transition of the output edge after the input's rise (a) and fall (b)
-            puts $f "meas tran d${k}a trig v($pin) val=$mid rise=1 targ v($o) val=$mid [lindex $oe 0]=1"
-            puts $f "meas tran d${k}b trig v($pin) val=$mid fall=1 targ v($o) val=$mid [lindex $oe 1]=1"
-            foreach e {a b} edge $oe from [list 0.1e-9 $t1] {
-                set y0 [expr {$edge eq "rise" ? $lo : $hi}]; set y1 [expr {$edge eq "rise" ? $hi : $lo}]
-                puts $f "meas tran t${k}$e trig v($o) val=$y0 td=$from $edge=1 targ v($o) val=$y1 td=$from $edge=1"
-                # energy from VPWR over the half period after the input edge, and charge into the pin
-                puts $f "meas tran q${k}$e integ i(Vpwr) from=$from to=[expr {$from + $half - 1e-10}]"
-                puts $f "meas tran c${k}$e integ i(V$pin) from=$from to=[expr {$from + $half - 1e-10}]"
-            }
-            # measurements are kept as vectors; the transient itself is dropped
-            puts $f "destroy all"
-            lappend plan [list $k $pin $sense $s $l]
-            incr k
+puts $f ".end"
+close $f
+set ng [open [list | stdbuf -oL ngspice -p $deck 2>@1] r+]
+fconfigure $ng -buffering line
+set nglog [open [file rootname $out].nglog w]
+# send commands to ngspice, return its output lines (up to a marker echoed after them)
+proc ng {cmds} {
+    global ng nglog
+    puts $ng $cmds; puts $ng "echo @@octim_done"
+    set lines {}
+    while {1} {
+        if {[gets $ng l] < 0} { error "char.tcl: ngspice ended (see $::deck, [file rootname $::out].nglog)" }
+        if {[string match *@@octim_done $l] && ![string match *echo* $l]} break
+        puts $nglog $l
+        lappend lines $l
+    }
+    return $lines
+}
+# the "name = value" results in ngspice output lines, as a dict
+proc results {lines} {
+    set r {}
+    foreach l $lines {
+        if {[regexp {^(\w+)\s+=\s+([-+0-9.eE]+)} $l -> k v]} {
+            set k [string tolower $k]
+            dict set r $k $v
+            # the crossing times of a trig/targ measurement
+            if {[regexp {targ=\s*([-+0-9.eE]+)\s+trig=\s*([-+0-9.eE]+)} $l -> tg tr]} { dict set r $k.targ $tg; dict set r $k.trig $tr }
         }
     }
-    hold $f $pin 0
+    return $r
 }
+set tstart [clock milliseconds]
+ng "set num_threads=1"
+set tload [clock milliseconds]
+# set an input to a constant level
+proc hold {p v} { ng "alter @V$p\[pulse\] = \[ $v $v 0.1n 1p 1p 1n 2n \]" }
+
+set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]; set mid [expr {0.5 * $vdd}]
+set t0 0.1e-9
+# one point: input rise at t0, fall at t0 + half, load l (pF), slew s (ns); returns a dict of
+# delays d, transitions t (s), VPWR charge q and input charge c per half (a: after the input's
+# rise, b: after its fall), and the output at the end of each half (e); "" when one is missing
+# regions: {} or the expected interval {lo hi} of each output edge (a, b; times from the start)
+proc point {pin sense s l half trest {regions {}}} {
+    global o vdd lo hi mid t0 isref fast ref nbp
+    set ramp [expr {$s * 1e-9 / 0.6}]
+    set oe [expr {$sense eq "positive" ? {rise fall} : {fall rise}}]
+    set stop [expr {$t0 + 2 * $half}]
+    set bps {}
+    if {$isref} {
+        set step [dict get $ref tstep]
+    } else {
+        set step [expr {$stop / double([dict get $fast tstep_div])}]
+        if {![llength $regions]} {
+            set step [expr {min($step, $trest / double([dict get $fast edge_div]))}]
+        } else {
+            # breakpoints over the regions, at most 100 per source
+            set len [::tcl::mathop::+ {*}[lmap {a b} [concat {*}$regions] {expr {$b - $a}}]]
+            set sp [expr {max($trest / double([dict get $fast bp_div]), $len / (100.0 * $nbp - 4))}]
+            foreach rg $regions {
+                lassign $rg a b
+                for {set t $a} {$t <= $b} {set t [expr {$t + $sp}]} { lappend bps [format %.5g $t] 0 }
+            }
+        }
+    }
+    set cmd ""
+    for {set i 0} {$i < $nbp} {incr i} {
+        set pts [lrange $bps [expr {$i * 200}] [expr {$i * 200 + 199}]]
+        if {[llength $pts] < 4} { set pts {0 0 1 0} }
+        append cmd "alter @Vbp$i\[pwl\] = \[ $pts \]\n"
+    }
+    append cmd "alter @V$pin\[pulse\] = \[ 0 $vdd $t0 $ramp $ramp [expr {$half - $ramp}] [expr {2 * $half}] \]\n"
+    append cmd "alter Cl$o = ${l}p\ntran $step $stop\n"
+    append cmd "meas tran da trig v($pin) val=$mid rise=1 targ v($o) val=$mid [lindex $oe 0]=1\n"
+    append cmd "meas tran db trig v($pin) val=$mid fall=1 targ v($o) val=$mid [lindex $oe 1]=1\n"
+    foreach e {a b} edge $oe from [list $t0 [expr {$t0 + $half}]] {
+        set y0 [expr {$edge eq "rise" ? $lo : $hi}]; set y1 [expr {$edge eq "rise" ? $hi : $lo}]
+        set to [expr {$from + $half - 1e-12}]
+        append cmd "meas tran t$e trig v($o) val=$y0 td=$from $edge=1 targ v($o) val=$y1 td=$from $edge=1\n"
+        append cmd "meas tran q$e integ i(Vpwr) from=$from to=$to\n"
+        append cmd "meas tran c$e integ i(V$pin) from=$from to=$to\n"
+        append cmd "meas tran e$e find v($o) at=$to\n"
+    }
+    append cmd "destroy all"
+    set r [results [ng $cmd]]
+    foreach k {da db ta tb qa qb ca cb ea eb} { if {![dict exists $r $k]} { return "" } }
+    # the output edges (20 % to 80 %) inside their predicted intervals
+    foreach e {a b} rg $regions {
+        if {![llength $rg]} continue
+        lassign $rg a b
+        set t1 [expr {min([dict get $r t$e.trig], [dict get $r t$e.targ])}]
+        set t2 [expr {max([dict get $r t$e.trig], [dict get $r t$e.targ])}]
+        if {$t1 < $a || $t2 > $b} { dict set r missed $e }
+    }
+    # settled: the output sits at its rail at the end of each half
+    foreach e {a b} edge $oe {
+        set rail [expr {$edge eq "rise" ? $vdd : 0}]
+        if {abs([dict get $r e$e] - $rail) > [dict get $fast tol] * $vdd} { dict set r unsettled $e }
+    }
+    return $r
+}
+# estimate of a figure (delay or transition, s) at load l from the probe points {c v ...} of an
+# arc's output edge: piecewise linear in the load, extrapolated from the end segments
+proc est {pts l} {
+    set pts [lsort -real -index 0 -stride 2 $pts]
+    set n [expr {[llength $pts] / 2}]
+    if {$n == 1} { return [lindex $pts 1] }
+    set i 0
+    while {$i < $n - 2 && $l > [lindex $pts [expr {2 * ($i + 1)}]]} { incr i }
+    lassign [lrange $pts [expr {2 * $i}] [expr {2 * $i + 3}]] c0 v0 c1 v1
+    return [expr {max($v0 + ($v1 - $v0) * ($l - $c0) / ($c1 - $c0), 0.1 * $v0)}]
+}
+# the window (half period) of a point from the arc's probe data: input ramp, then the slower
+# output edge's delay and settle x its transition
+proc window {pd s l} {
+    global fast ref isref
+    set ramp [expr {$s * 1e-9 / 0.6}]
+    set w 0
+    foreach e {a b} {
+        set w [expr {max($w, [est [dict get $pd d$e] $l] + [dict get $fast settle] * [est [dict get $pd t$e] $l])}]
+    }
+    set w [expr {$w + [dict get $fast margin]}]
+    return [expr {$ramp + ($isref ? [dict get $ref window_x] * $w : $w)}]
+}
+# the faster output edge's estimated transition at load l (s): sets the time step
+proc trans {pd l} { return [expr {min([est [dict get $pd ta] $l], [est [dict get $pd tb] $l])}] }
+# the expected interval of each output edge at slew s and load l, from the delays and
+# transitions measured at the previous slews of the same load (seen: load -> slew -> {da db ta
+# tb}): delay extrapolated linearly in the input ramp, widened by the change and the transition.
+# Returns {transition {region-a region-b}}, or {"" {}} with fewer than one previous slew.
+proc predict {seen s l half} {
+    global t0
+    if {![dict exists $seen $l]} { return {"" {}} }
+    set prev [dict get $seen $l]
+    set ss [dict keys $prev]
+    set r1 [expr {[lindex $ss end] * 1e-9 / 0.6}]
+    set ramp [expr {$s * 1e-9 / 0.6}]
+    lassign [dict get $prev [lindex $ss end]] da db ta tb
+    set trest [expr {min($ta, $tb)}]
+    set regions {}
+    foreach d1 [list $da $db] tr [list $ta $tb] from [list $t0 [expr {$t0 + $half}]] k {0 1} {
+        if {[llength $ss] >= 2} {
+            set r0 [expr {[lindex $ss end-1] * 1e-9 / 0.6}]
+            set d0 [lindex [dict get $prev [lindex $ss end-1]] $k]
+            set inc [expr {($d1 - $d0) * ($ramp - $r1) / ($r1 - $r0)}]
+        } else {
+            set inc [expr {0.25 * ($ramp - $r1)}]
+        }
+        set c [expr {$from + $ramp / 2 + $d1 + $inc}]
+        set w [expr {0.5 * abs($inc) + 0.1 * ($ramp - $r1) + 1.5 * $tr}]
+        lappend regions [list [expr {max($from, $c - $w)}] [expr {$c + $w}]]
+    }
+    return [list $trest $regions]
+}
+# run a point, lengthening the window until every figure is there and the output has settled
+proc run_point {pin sense s l half {trest 1} {regions {}}} {
+    for {set try 0} {$try < 6} {incr try} {
+        set r [point $pin $sense $s $l $half $trest $regions]
+        if {$r ne "" && ![dict exists $r unsettled] && ![dict exists $r missed]} { return $r }
+        incr ::nretry
+        if {$r ne "" && [dict exists $r missed]} { set regions {}; incr ::nmissed; continue }
+        set half [expr {$half * 1.5}]
+    }
+    if {$r eq ""} { error "char.tcl: $::cell $pin ($sense) at slew $s ns, load $l pF: no measurement (see $::deck)" }
+    return $r
+}
+
+# ---- probe: every arc at the middle slew and a few loads ---------------------------------
+# gives each arc's delay/transition against load (the windows of the table points) and, when no
+# index file is given, max_capacitance: the load where the slower output edge reaches
+# char_maxtran (secant on the transition, which is close to linear in the load)
+set ps [lindex $slews [expr {[llength $slews] / 2}]]
+set maxtran [expr {[char_maxtran] * 1e-9}]
+set probe {}
+set cmax 1e9
+foreach a $arcs {
+    lassign $a pin sense vals
+    foreach {p v} $vals { hold $p [expr {$v * $vdd}] }
+    set pd {da {} db {} ta {} tb {}}
+    set guess 1e-9
+    # add one probe point at load l (pF); returns the slower edge's transition (s)
+    set addp {{l} {
+        upvar pd pd guess guess pin pin sense sense ps ps
+        set r [run_point $pin $sense $ps $l $guess]
+        foreach k {da db ta tb} { dict lappend pd $k $l [expr {abs([dict get $r $k])}] }
+        return [expr {max(abs([dict get $r ta]), abs([dict get $r tb]))}]
+    }}
+    if {[dict exists $idx loads]} {
+        set lmax [lindex [dict get $idx loads] end]
+        apply $addp [expr {$lmax / 16.0}]
+        set guess [window $pd $ps $lmax]
+        apply $addp $lmax
+    } else {
+        set c1 [expr {0.01 * $drive}]; set c2 [expr {4 * $c1}]
+        set tr1 [apply $addp $c1]
+        set guess [window $pd $ps $c2]
+        set tr2 [apply $addp $c2]
+        set c3 [expr {max($c2, $c2 + ($maxtran - $tr2) * ($c2 - $c1) / ($tr2 - $tr1))}]
+        set guess [window $pd $ps $c3]
+        set tr3 [apply $addp $c3]
+        set c4 [expr {$c3 + ($maxtran - $tr3) * ($c3 - $c2) / ($tr3 - $tr2)}]
+        set cmax [expr {min($cmax, $c4)}]
+    }
+    dict set probe $pin $sense $pd
+    hold $pin 0
+}
+if {[dict exists $idx loads]} {
+    set loads [dict get $idx loads]
+} elseif {[llength $arcs]} {
+    set loads [char_loads [format %.4g $cmax]]
+} else {
+    set loads {}
+}
+set h [open [file rootname $out].idx w]; puts $h [list slews $slews loads $loads]; close $h
+
+# ---- the tables: every arc x slew x load, one transient each (input rise then fall) ------------
+set res {}
+set npts 0
+set nretry 0
+set nmissed 0
+foreach a $arcs {
+    lassign $a pin sense vals
+    foreach {p v} $vals { hold $p [expr {$v * $vdd}] }
+    set pd [dict get $probe $pin $sense]
+    set oe [expr {$sense eq "positive" ? {rise fall} : {fall rise}}]
+    set seen {}
+    foreach s $slews {
+        foreach l $loads {
+            set half [window $pd $s $l]
+            lassign [predict $seen $s $l $half] trest regions
+            if {$trest eq ""} { set trest [trans $pd $l] }
+            set r [run_point $pin $sense $s $l $half $trest $regions]
+            dict set seen $l $s [list [dict get $r da] [dict get $r db] [expr {abs([dict get $r ta])}] [expr {abs([dict get $r tb])}]]
+            incr npts
+            foreach e {a b} edge $oe {
+                set d [expr {[dict get $r d$e] * 1e9}]
+                set tr [expr {abs([dict get $r t$e]) * 1e9}]
+                # internal energy (pJ), Liberty's convention (as the kit's): VPWR energy in the half
+                # after the input edge less the load's share 1/2 C V^2 on either output edge (the
+                # tools add 1/2 C V^2 per toggle as switching power); negative on a falling output
+                # edge at large loads, where little is drawn from VPWR
+                set ev [expr {-[dict get $r q$e] * $vdd * 1e12 - 0.5 * $l * $vdd * $vdd}]
+                dict set res $pin $sense $edge [list $s $l] [list $d $tr $ev]
+                # pin charge on the input edge -> capacitance (pF)
+                dict lappend caps $pin [expr {$e eq "a" ? "r" : "f"}] [expr {abs([dict get $r c$e]) / $vdd * 1e12}]
+            }
+        }
+    }
+    hold $pin 0
+}
+set ttab [clock milliseconds]
 # leakage: every input state, DC
 set nstate [expr {1 << [llength $ins]}]
+set leak {}
 for {set m 0} {$m < $nstate} {incr m} {
     set i 0
-    foreach p $ins { hold $f $p [expr {(($m >> $i) & 1) * $vdd}]; incr i }
-    puts $f "op\nlet lk$m = -i(Vpwr)\nprint lk$m"
+    foreach p $ins { hold $p [expr {(($m >> $i) & 1) * $vdd}]; incr i }
+    set r [results [ng "op\nlet lk = -i(Vpwr)\nprint lk\ndestroy all"]]
+    if {![dict exists $r lk]} { error "char.tcl: leakage of state $m missing (see $deck)" }
+    # nW
+    lappend leak [expr {[dict get $r lk] * $vdd * 1e9}]
 }
-puts $f ".endc\n.end"
-close $f
-catch {exec stdbuf -oL ngspice -b $deck 2>@1} log
-set log [string tolower $log]
-# a measured value (or an error naming it)
-proc m {key} {
-    global log deck
-    if {![regexp -line "^$key\\s+=\\s+(\\S+)" $log -> v]} { return -code error "char: $key missing in $deck" }
-    return $v
-}
-# tables per arc: arc key -> dict (slew,load) -> figures
-set res {}
-foreach p $plan {
-    lassign $p k pin sense s l
-    # input rise/fall -> output edges by sense
-    set oe [expr {$sense eq "positive" ? {rise fall} : {fall rise}}]
-    foreach e {a b} edge $oe {
-        set d [expr {[m d${k}$e] * 1e9}]
-        set tr [expr {abs([m t${k}$e]) * 1e9}]
-        # internal energy (pJ): VPWR energy less what the load takes on an output rise
-        set ev [expr {-[m q${k}$e] * $vdd * 1e12}]
-        if {$edge eq "rise"} { set ev [expr {$ev - $l * $vdd * $vdd}] }
-        dict set res $pin $sense $edge [list $s $l] [list $d $tr $ev]
-        # pin charge on the input edge -> capacitance (pF)
-        set q [expr {abs([m c${k}$e]) / $vdd * 1e12}]
-        dict lappend caps $pin [expr {$e eq "a" ? "r" : "f"}] $q
-    }
-}
-# leakage (nW)
-set leak {}
-for {set m 0} {$m < $nstate} {incr m} { lappend leak [expr {[m lk$m] * $vdd * 1e9}] }
+catch {puts $ng quit; flush $ng}
+catch {close $ng}
+close $nglog
 source [file join $here libwriter.tcl]
+set area [expr {[dict exists $spec area] ? [dict get $spec area] : [lib_area [file join [dict get $opt -dir] $cell.mag]]}]
 set f [open $out w]
-puts -nonewline $f [lib_cell $cell $spec $res [expr {[info exists caps] ? $caps : {}}] $leak $slews $loads]
+puts -nonewline $f [lib_cell $cell $spec $res [expr {[info exists caps] ? $caps : {}}] $leak $slews $loads $area]
 close $f
+puts "OCTIM points $npts retries $nretry missed $nmissed"
+puts "OCTIM seconds load [expr {($tload - $tstart) / 1e3}] probe+tables [expr {($ttab - $tload) / 1e3}]"

@@ -16,10 +16,10 @@ proc lib_table {name tmpl slews loads get} {
     return $s
 }
 
-# cell area from the built layout's FIXED_BBOX (lambda 0.01 um in the .mag)
-proc lib_area {cell} {
-    global root
-    set f [open [file join $root build cells $cell $cell.mag]]; set m [read $f]; close $f
+# cell area from a built layout's FIXED_BBOX (lambda 0.01 um in the .mag)
+proc lib_area {mag} {
+    set f [open $mag]; set m [read $f]; close $f
+    if {![regexp {FIXED_BBOX 0 0 (\d+) (\d+)} $m]} { error "libwriter: no FIXED_BBOX in $mag" }
     regexp {FIXED_BBOX 0 0 (\d+) (\d+)} $m -> w h
     return [format %.4f [expr {$w * 0.005 * $h * 0.005}]]
 }
@@ -31,21 +31,25 @@ proc lib_when {ins m} {
     return [join $t &]
 }
 
-# max over the senses of one figure (0 delay, 1 transition, 2 energy) of an output edge
-proc lib_fig {res pin edge idx sl l} {
+# max over the senses (all of them, or the one given) of one figure (0 delay, 1 transition,
+# 2 energy) of an output edge
+proc lib_fig {res pin edge idx senses sl l} {
     set v -1e9
-    foreach sense [dict keys [dict get $res $pin]] {
+    if {$senses eq ""} { set senses [dict keys [dict get $res $pin]] }
+    foreach sense $senses {
         set v [expr {max($v, [lindex [dict get $res $pin $sense $edge [list $sl $l]] $idx])}]
     }
     return $v
 }
 
-# the Liberty cell group
-proc lib_cell {cell spec res caps leak slews loads} {
+# the Liberty cell group; one timing group per related pin and sense (a non-unate pin such as a
+# mux select gets a positive_unate and a negative_unate group, as in the kit), one internal_power
+# group per related pin (worst over the senses)
+proc lib_cell {cell spec res caps leak slews loads area} {
     set ins [dict get $spec inputs]
     set outs [dict get $spec outputs]
     set kind [dict get $spec kind]
-    set s "  cell (\"$cell\") {\n    area : [lib_area $cell] ;\n"
+    set s "  cell (\"$cell\") {\n    area : [format %.4f $area] ;\n"
     if {$kind eq "tap"} { append s "    is_tap_cell : true ;\n" }
     if {$kind eq "fill"} { append s "    is_filler_cell : true ;\n" }
     if {$kind eq "clkbuf" || $kind eq "clkinv"} { append s "    is_clock_cell : true ;\n" }
@@ -70,25 +74,27 @@ proc lib_cell {cell spec res caps leak slews loads} {
         set f [expr {[::tcl::mathop::+ {*}[dict get $caps $p f]] / [llength [dict get $caps $p f]]}]
         append s "    pin (\"$p\") {\n      direction : input ;\n"
         append s "      capacitance : [format %.6f [expr {($r + $f) / 2}]] ;\n"
+        append s "      max_transition : [lindex $slews end] ;\n"
         append s "      rise_capacitance : [format %.6f $r] ;\n      fall_capacitance : [format %.6f $f] ;\n"
         if {$kind eq "clkbuf" || $kind eq "clkinv"} { append s "      clock : true ;\n" }
         append s "      related_power_pin : \"VPWR\" ;\n      related_ground_pin : \"VGND\" ;\n    }\n"
     }
+    set dt "del_[llength $slews]x[llength $loads]"; set pt "pwr_[llength $slews]x[llength $loads]"
     foreach o $outs {
         append s "    pin (\"$o\") {\n      direction : output ;\n      function : \"[dict get $spec lib_function]\" ;\n"
         append s "      related_power_pin : \"VPWR\" ;\n      related_ground_pin : \"VGND\" ;\n"
         if {[llength $ins]} { append s "      max_capacitance : [format %.6f [lindex $loads end]] ;\n" }
         foreach p $ins {
-            set senses [dict keys [dict get $res $p]]
-            set ts [expr {[llength $senses] > 1 ? "non_unate" : "[lindex $senses 0]_unate"}]
-            append s "      timing () {\n        related_pin : \"$p\" ;\n        timing_sense : $ts ;\n        timing_type : combinational ;\n"
-            foreach {grp edge idx} {cell_rise rise 0 rise_transition rise 1 cell_fall fall 0 fall_transition fall 1} {
-                append s [lib_table $grp del_5x5 $slews $loads [list lib_fig $res $p $edge $idx]]
+            foreach sense [lsort [dict keys [dict get $res $p]]] {
+                append s "      timing () {\n        related_pin : \"$p\" ;\n        timing_sense : ${sense}_unate ;\n        timing_type : combinational ;\n"
+                foreach {grp edge idx} {cell_rise rise 0 rise_transition rise 1 cell_fall fall 0 fall_transition fall 1} {
+                    append s [lib_table $grp $dt $slews $loads [list lib_fig $res $p $edge $idx $sense]]
+                }
+                append s "      }\n"
             }
-            append s "      }\n"
             append s "      internal_power () {\n        related_pin : \"$p\" ;\n"
             foreach {grp edge} {rise_power rise fall_power fall} {
-                append s [lib_table $grp pwr_5x5 $slews $loads [list lib_fig $res $p $edge 2]]
+                append s [lib_table $grp $pt $slews $loads [list lib_fig $res $p $edge 2 {}]]
             }
             append s "      }\n"
         }

@@ -1,8 +1,25 @@
 # Table indices of the characterisation (one source for the characteriser, the library header
-# and the re-simulation check). Slews in ns (20-80 %), loads in pF.
-# input slews: the same for every cell
-proc char_slews {} { return {0.02 0.05 0.1 0.2 0.5} }
-# output loads: around the cell's rated load (5 fF x drive), from a fifth of it to four times
-proc char_loads {drive} {
-    return [lmap k {0.2 0.5 1 2 4} {format %g [expr {0.005 * $drive * $k}]}]
+# and the re-simulation check). Slews in ns (20-80 %), loads in pF. 7 x 7 like the kit.
+#
+# How the indices are chosen (README "Characterisation tables"):
+# - input slews: the same for every cell, geometric from 10 ps to 1.5 ns (the kit's own seven
+#   values); 1.5 ns is the max_transition of every input pin and the library default.
+# - max_capacitance of an output: measured per cell and corner, as the kit does it: the load at
+#   which the slowest output edge of the slowest arc reaches a 1.5 ns transition (char_maxtran),
+#   at the middle input slew. A weak output gets a small max_capacitance and a strong one a large
+#   one without a per-drive constant to keep up to date (drive only sets the first probe load).
+# - loads: geometric from 0.5 fF (below the smallest input pin of the library, so a pin-to-pin
+#   net is never below the table) to max_capacitance: delay and transition are close to linear
+#   in the load, so a geometric grid keeps the small-load corner of the table dense where the
+#   clock nets of a block sit, and costs nothing in interpolation error at large loads.
+# the input slews (ns)
+proc char_slews {} { return [lmap i {0 1 2 3 4 5 6} {format %.6g [expr {0.01 * pow(150.0, $i / 6.0)}]}] }
+# the transition that defines max_capacitance, and every input's max_transition (ns)
+proc char_maxtran {} { return 1.5 }
+# the smallest load index (pF)
+proc char_minload {} { return 0.0005 }
+# the load indices up to max_capacitance cmax (pF), geometric
+proc char_loads {cmax} {
+    set c0 [char_minload]
+    return [lmap i {0 1 2 3 4 5 6} {format %.6g [expr {$c0 * pow($cmax / $c0, $i / 6.0)}]}]
 }

@@ -1,7 +1,8 @@
 # Re-simulation check of a Liberty file: for one cell, take its slowest arc (largest delay at the
 # middle of its table), simulate it with a bench of its own at a slew and a load that are not
-# table indices (midway between the 3rd and 4th), and compare delay and transition of both output
-# edges with the table's bilinear interpolation: each within 10 %. One result line.
+# table indices (midway between the two indices below the middle one and the middle one), and
+# compare delay and transition of both output edges with the table's bilinear interpolation (the
+# worst of the pin's timing groups, one per sense): each within 10 %. One result line.
 # usage: tclsh char/verify_arc.tcl LIB CELL CORNER OUTDIR
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
@@ -14,13 +15,13 @@ set f [open $lib]; set text [read $f]; close $f
 if {![regexp "\n  cell \\(\"$cell\"\\) \\{\n(.*?)\n  \\}\n" $text -> body]} { puts "FAIL resim $subj: cell not in $lib"; exit 0 }
 # numbers of a quoted list
 proc nums {s} { return [regexp -all -inline {[-0-9.eE+]+} $s] }
-# the tables of each timing group: related pin -> group -> {idx1 idx2 rows}
+# the tables of each timing group: related pin -> group -> list of {idx1 idx2 rows}, one per sense
 set tabs {}
 foreach {- pin tg} [regexp -all -inline {timing \(\) \x7b\s*related_pin : "(\w+)" ;(.*?)\n      \x7d} $body] {
     foreach grp {cell_rise cell_fall rise_transition fall_transition} {
         if {![regexp "$grp \\(\"\\w+\"\\) \\x7b\\s*index_1 \\((\[^)\]*)\\) ;\\s*index_2 \\((\[^)\]*)\\) ;\\s*values \\((.*?)\\) ;" $tg -> i1 i2 vals]} continue
         set rows [lmap r [regexp -all -inline {"[^"]*"} $vals] {nums $r}]
-        dict set tabs $pin $grp [list [nums $i1] [nums $i2] $rows]
+        dict lappend tabs $pin $grp [list [nums $i1] [nums $i2] $rows]
     }
 }
 if {![dict size $tabs]} { puts "PASS resim $subj: no timing arcs (nothing to re-simulate)"; exit 0 }
@@ -36,17 +37,23 @@ proc interp {tab s l} {
     set q10 [lindex $rows [expr {$a + 1}] $b]; set q11 [lindex $rows [expr {$a + 1}] [expr {$b + 1}]]
     return [expr {(1 - $u) * (1 - $v) * $q00 + (1 - $u) * $v * $q01 + $u * (1 - $v) * $q10 + $u * $v * $q11}]
 }
+# the worst (largest) of a pin's tables of one group at (s, l)
+proc interp_worst {tl s l} { return [tcl::mathfunc::max {*}[lmap t $tl {interp $t $s $l}]] }
 # slowest arc: largest of cell_rise/cell_fall at the middle of the table
 set worst -1; set pin ""
 dict for {p g} $tabs {
     foreach grp {cell_rise cell_fall} {
-        set v [lindex [dict get $g $grp] 2 2 2]
-        if {$v > $worst} { set worst $v; set pin $p }
+        foreach t [dict get $g $grp] {
+            set m [expr {[llength [lindex $t 0]] / 2}]
+            set v [lindex $t 2 $m $m]
+            if {$v > $worst} { set worst $v; set pin $p }
+        }
     }
 }
-lassign [dict get $tabs $pin cell_rise] i1 i2
-set s [expr {([lindex $i1 2] + [lindex $i1 3]) / 2.0}]
-set l [expr {([lindex $i2 2] + [lindex $i2 3]) / 2.0}]
+lassign [lindex [dict get $tabs $pin cell_rise] 0] i1 i2
+set m [expr {[llength $i1] / 2}]
+set s [expr {([lindex $i1 [expr {$m - 1}]] + [lindex $i1 $m]) / 2.0}]
+set l [expr {([lindex $i2 [expr {$m - 1}]] + [lindex $i2 $m]) / 2.0}]
 # the bench: each sensitising state of the pin, one rise and one fall of the input
 set spec [source [file join $root cells $cell spec.tcl]]
 set c [dict get $::octim_corners $corner]
@@ -100,7 +107,7 @@ foreach {kind grp} {d_rise cell_rise d_fall cell_fall t_rise rise_transition t_f
         if {![regexp -line "^$key\\s+=\\s+(\\S+)" $log -> v]} { puts "FAIL resim $subj: no $key"; exit 0 }
         set sim [expr {max($sim, abs($v) * 1e9)}]
     }
-    set tab [interp [dict get $tabs $pin $grp] $s $l]
+    set tab [interp_worst [dict get $tabs $pin $grp] $s $l]
     set err [expr {abs($sim - $tab) / $tab}]
     lappend shown [format "%s %.4f/%.4f" $grp $sim $tab]
     if {$err > 0.10} { lappend fails [format "%s sim %.4f ns table %.4f ns (%.0f %%)" $grp $sim $tab [expr {$err * 100}]] }
