@@ -190,7 +190,8 @@ proc point {pin sense s l half trest {regions {}}} {
 proc est {pts l} {
     set pts [lsort -real -index 0 -stride 2 $pts]
     set n [expr {[llength $pts] / 2}]
-    if {$n == 1} { return [lindex $pts 1] }
+    # one point: proportional to the load above it (an upper bound for an affine figure)
+    if {$n == 1} { return [expr {[lindex $pts 1] * max(1.0, $l / [lindex $pts 0])}] }
     set i 0
     while {$i < $n - 2 && $l > [lindex $pts [expr {2 * ($i + 1)}]]} { incr i }
     lassign [lrange $pts [expr {2 * $i}] [expr {2 * $i + 3}]] c0 v0 c1 v1
@@ -256,6 +257,7 @@ proc run_point {pin sense s l half {trest 1} {regions {}}} {
 # index file is given, max_capacitance: the load where the slower output edge reaches
 # char_maxtran (secant on the transition, which is close to linear in the load)
 set ps [lindex $slews [expr {[llength $slews] / 2}]]
+set nretry 0
 set maxtran [expr {[char_maxtran] * 1e-9}]
 set probe {}
 set cmax 1e9
@@ -263,7 +265,8 @@ foreach a $arcs {
     lassign $a pin sense vals
     foreach {p v} $vals { hold $p [expr {$v * $vdd}] }
     set pd {da {} db {} ta {} tb {}}
-    set guess 1e-9
+    # the first probe window: long enough for a weak cell at the first probe load
+    set guess 3e-9
     # add one probe point at load l (pF); returns the slower edge's transition (s)
     set addp {{l} {
         upvar pd pd guess guess pin pin sense sense ps ps
@@ -300,6 +303,7 @@ if {[dict exists $idx loads]} {
 set h [open [file rootname $out].idx w]; puts $h [list slews $slews loads $loads]; close $h
 
 # ---- the tables: every arc x slew x load, one transient each (input rise then fall) ------------
+set nprobe $nretry
 set res {}
 set npts 0
 set nretry 0
@@ -354,5 +358,5 @@ set area [expr {[dict exists $spec area] ? [dict get $spec area] : [lib_area [fi
 set f [open $out w]
 puts -nonewline $f [lib_cell $cell $spec $res [expr {[info exists caps] ? $caps : {}}] $leak $slews $loads $area]
 close $f
-puts "OCTIM points $npts retries $nretry missed $nmissed"
+puts "OCTIM points $npts retries $nretry missed $nmissed probe-retries $nprobe"
 puts "OCTIM seconds load [expr {($tload - $tstart) / 1e3}] probe+tables [expr {($ttab - $tload) / 1e3}]"

@@ -69,6 +69,7 @@ proc libr_nums {s} { return [regexp -all -inline {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+
 # the records of one cell of Liberty file `file`: a list of dicts
 #   {kind table pin OUT related IN sense S grp cell_rise|... i1 {...} i2 {...} rows {{...} ...}}
 #   {kind cap pin IN capacitance C rise_capacitance R fall_capacitance F}
+#   {kind inpower pin IN grp rise_power|fall_power i1 {...} row {...}}
 # sense: positive/negative/non ("" for internal power)
 proc libr_records {file cell} {
     set h [open $file]; set t [read $h]; close $h
@@ -81,6 +82,16 @@ proc libr_records {file cell} {
             set r [dict create kind cap pin $pin]
             foreach k {capacitance rise_capacitance fall_capacitance} { if {[dict exists $a $k]} { dict set r $k [dict get $a $k] } }
             lappend recs $r
+            # an input pin's own internal power (1-D in its slew): kind inpower
+            foreach g [lindex $p 3] {
+                if {[lindex $g 0] ne "internal_power"} continue
+                foreach k [lindex $g 3] {
+                    lassign $k grp - ka
+                    if {![dict exists $ka values]} continue
+                    lappend recs [dict create kind inpower pin $pin grp $grp i1 [libr_nums [dict get $ka index_1]] \
+                        row [libr_nums [dict get $ka values]]]
+                }
+            }
             continue
         }
         foreach g [lindex $p 3] {

@@ -1,0 +1,39 @@
+# Characteriser checks (included by the Makefile): throughput of the library build, accuracy of the
+# fast settings against the slow reference, and the validation against the kit's own Liberty.
+
+# throughput of the library build per corner: build/reports/char_throughput.md (run times, so not
+# committed) and one result line per corner
+$(R)/char/throughput.res: $(foreach k,$(CORNERS),$(B)/lib/$(call LIBNAME,$(k))) char/throughput.tcl
+	@mkdir -p $(@D) $(B)/reports
+	@tclsh char/throughput.tcl $(B)/char $(B)/reports/char_throughput.md $(CORNERS) > $@
+
+# fast settings against the reference (1 ps step, default options) on two cells at tt:
+# build/char_speed/speed.md; ~150 CPU s, the reference runs take most of it
+CHAR_SPEED_CELLS := octim_sc18__clkinv_1 octim_sc18__mux2tg_1
+$(R)/char/speed.res: $(foreach c,$(CHAR_SPEED_CELLS),$(B)/cells/$(c)/done) $(CHAR_SRC) char/speed.tcl char/libread.tcl
+	@mkdir -p $(@D)
+	@tclsh char/speed.tcl tt $(B)/char_speed $(CHAR_SPEED_CELLS) > $@ 2> $(@:.res=.err) || \
+	  echo "FAIL char_speed tt: speed.tcl failed, see $(@:.res=.err)" >> $@
+
+# the characteriser on kit cells (extracted in build/kit like ours) at the kit's indices, every
+# table entry against the kit's Liberty of each corner (reports/char_vs_kit.md, build/measured)
+KIT_CHAR  := $(addprefix sky130_fd_sc_hd__,clkinv_1 clkbuf_4 clkbuf_16 buf_1 mux2_1 mux2i_1 mux4_1)
+KIT_LIBS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+KITLIBOF   = $(KIT_LIBS)/sky130_fd_sc_hd__$(shell echo 'source char/corners.tcl; puts [dict get $$octim_corners $(1) name]' | tclsh).lib
+# the kit's indices of one cell at one corner (build/char_kit/<corner>/<cell>.idx)
+$(B)/char_kit/%.idx: char/kit_index.tcl char/libread.tcl char/corners.tcl
+	@mkdir -p $(@D)
+	@tclsh char/kit_index.tcl $(call KITLIBOF,$(patsubst %/,%,$(dir $*))) $(notdir $*) $@
+# one kit cell at one corner; a failed run leaves no .lib (the report then FAILs naming it)
+$(B)/char_kit/%.lib: $(B)/char_kit/%.idx $$(B)/kit/$$(notdir $$*)/done $(CHAR_SRC) tests/cases/char_kit/$$(notdir $$*).spec.tcl
+	@echo "char   kit $*"
+	@/usr/bin/time -f "%e %U %S" -o $@.time tclsh char/char.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) $@ \
+	   -spec tests/cases/char_kit/$(notdir $*).spec.tcl -dir $(B)/kit/$(notdir $*) -index $< > $@.log 2>&1 || \
+	   { echo "char kit $* failed: $$(tail -1 $@.log)"; rm -f $@; }
+reports/char_vs_kit.md: $(foreach k,$(CORNERS),$(foreach c,$(KIT_CHAR),$(B)/char_kit/$(k)/$(c).lib)) char/vs_kit.tcl char/libread.tcl
+	@mkdir -p $(R)/char
+	@tclsh char/vs_kit.tcl report $(B)/char_kit $@ $(B)/measured $(KIT_CHAR) > $(R)/char/vs_kit.res 2> $(R)/char/vs_kit.err || \
+	  echo "FAIL char_vs_kit $@: vs_kit.tcl failed, see $(R)/char/vs_kit.err" > $(R)/char/vs_kit.res
+$(R)/char/vs_kit.res: reports/char_vs_kit.md
+
+EXTRA_RES += $(R)/char/throughput.res $(R)/char/speed.res $(R)/char/vs_kit.res
