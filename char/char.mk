@@ -37,3 +37,16 @@ reports/char_vs_kit.md: $(foreach k,$(CORNERS),$(foreach c,$(KIT_CHAR),$(B)/char
 $(R)/char/vs_kit.res: reports/char_vs_kit.md
 
 EXTRA_RES += $(R)/char/throughput.res $(R)/char/speed.res $(R)/char/vs_kit.res
+
+# the blocks' table lookups within the table ranges (OpenSTA does not warn when it extrapolates):
+# per block and corner, every input pin's slew within the slew indices and no max_transition /
+# max_capacitance violator (char/table_range.tcl)
+$(R)/char/range.%.res: $$(B)/block/$$(basename $$*)/done char/table_range.tcl char/tables.tcl
+	@mkdir -p $(@D)
+	@d=$(basename $*); k=$(subst .,,$(suffix $*)); o=$(B)/block/$$d; \
+	 $(ENV) DESIGN=$$d SDC=$(BLOCK_SRC_$(basename $*))/$$d.sdc OUT=$$o LIB=lib/$(call LIBNAME,$(subst .,,$(suffix $*))) \
+	   sta -no_init -exit char/table_range.tcl > $$o/range.$$k.log 2>&1; \
+	 r=$$(grep "^OCTIM range" $$o/range.$$k.log); \
+	 case "$$r" in "OCTIM range PASS"*) echo "PASS table_range $$d $$k: $${r#OCTIM range PASS }";; \
+	   *) echo "FAIL table_range $$d $$k: $${r:-no result, see $$o/range.$$k.log}";; esac > $@
+EXTRA_RES += $(foreach d,$(BLOCKS),$(foreach k,$(CORNERS),$(R)/char/range.$(d).$(k).res))

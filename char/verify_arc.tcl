@@ -17,11 +17,13 @@ if {![regexp "\n  cell \\(\"$cell\"\\) \\{\n(.*?)\n  \\}\n" $text -> body]} { pu
 proc nums {s} { return [regexp -all -inline {[-0-9.eE+]+} $s] }
 # the tables of each timing group: related pin -> group -> list of {idx1 idx2 rows}, one per sense
 set tabs {}
-foreach {- pin tg} [regexp -all -inline {timing \(\) \x7b\s*related_pin : "(\w+)" ;(.*?)\n      \x7d} $body] {
+# (every quantifier non-greedy: in a Tcl regexp the first quantifier sets the preference of all)
+foreach {- pin tg} [regexp -all -inline {timing \(\) \x7b\s*?related_pin : "(\w+?)" ;(.*?)\n      \x7d} $body] {
     foreach grp {cell_rise cell_fall rise_transition fall_transition} {
-        if {![regexp "$grp \\(\"\\w+\"\\) \\x7b\\s*index_1 \\((\[^)\]*)\\) ;\\s*index_2 \\((\[^)\]*)\\) ;\\s*values \\((.*?)\\) ;" $tg -> i1 i2 vals]} continue
+        if {![regexp "$grp \\(\"\\w+?\"\\) \\x7b\\s*index_1 \\((\[^)\]*)\\) ;\\s*index_2 \\((\[^)\]*)\\) ;\\s*values \\((.*?)\\) ;" $tg -> i1 i2 vals]} continue
         set rows [lmap r [regexp -all -inline {"[^"]*"} $vals] {nums $r}]
-        dict lappend tabs $pin $grp [list [nums $i1] [nums $i2] $rows]
+        set have [expr {[dict exists $tabs $pin $grp] ? [dict get $tabs $pin $grp] : {}}]
+        dict set tabs $pin $grp [linsert $have end [list [nums $i1] [nums $i2] $rows]]
     }
 }
 if {![dict size $tabs]} { puts "PASS resim $subj: no timing arcs (nothing to re-simulate)"; exit 0 }

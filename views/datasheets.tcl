@@ -16,9 +16,18 @@ proc cellgroup {lib c} {
 }
 # numbers of a string
 proc nums {s} { return [regexp -all -inline {[-0-9.eE+]+} $s] }
+# bilinear interpolation of a table {idx1 idx2 rows} at (x, y), clamped to its last cells
+proc interp {i1 i2 rows x y} {
+    set a [expr {min(max([lsearch -bisect -real $i1 $x], 0), [llength $i1] - 2)}]
+    set b [expr {min(max([lsearch -bisect -real $i2 $y], 0), [llength $i2] - 2)}]
+    set u [expr {($x - [lindex $i1 $a]) / ([lindex $i1 $a+1] - [lindex $i1 $a])}]
+    set v [expr {($y - [lindex $i2 $b]) / ([lindex $i2 $b+1] - [lindex $i2 $b])}]
+    return [expr {(1 - $u) * (1 - $v) * [lindex $rows $a $b] + (1 - $u) * $v * [lindex $rows $a $b+1] \
+                  + $u * (1 - $v) * [lindex $rows $a+1 $b] + $u * $v * [lindex $rows $a+1 $b+1]}]
+}
 # figures of one cell in one Liberty: area, leakage, input caps, worst delay/transition/energy at
-# the middle slew and the rated load (the table's 3rd load index is the rated load)
-proc figs {lib c} {
+# 0.1 ns input slew and load (pF), interpolated in each table (the indices differ per cell)
+proc figs {lib c load} {
     set g [cellgroup $lib $c]
     set d [dict create area [lindex [nums [lindex [regexp -inline {area : ([0-9.]+)} $g] 1]] 0]]
     if {![regexp {cell_leakage_power : ([0-9.]+)} $g -> lk]} { set lk 0 }
@@ -29,16 +38,17 @@ proc figs {lib c} {
     }
     dict set d caps $caps
     foreach k {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-        set w 0
+        set w -1e9
         set pos 0
         while {[set i [string first "$k (" $g $pos]] >= 0} {
+            regexp -start $i {index_1 \("([^"]*)"\) ;\s*index_2 \("([^"]*)"\) ;} $g -> i1 i2
             set v0 [expr {[string first "values (" $g $i] + 8}]
             set v1 [string first ")" $g $v0]
-            set rows [regexp -all -inline {"[^"]*"} [string range $g $v0 $v1]]
-            set w [expr {max($w, [lindex [nums [lindex $rows 2]] 2])}]
+            set rows [lmap r [regexp -all -inline {"[^"]*"} [string range $g $v0 $v1]] {nums $r}]
+            set w [expr {max($w, [interp [nums $i1] [nums $i2] $rows 0.1 $load])}]
             set pos $v1
         }
-        dict set d $k $w
+        dict set d $k [expr {$w == -1e9 ? 0 : $w}]
     }
     return $d
 }
@@ -58,13 +68,14 @@ foreach c [lsort $argv] {
     puts $f "# $c\n"
     puts $f "Function: [expr {[dict get $spec function] eq "" ? "none ([dict get $spec kind] cell)" : "`[dict get $spec function]`"}]  "
     puts $f "Inputs: [expr {[llength [dict get $spec inputs]] ? [join [dict get $spec inputs] {, }] : "none"}]; outputs: [expr {[llength [dict get $spec outputs]] ? [join [dict get $spec outputs] {, }] : "none"}]; power: VPWR, VGND[expr {[dict get $spec kind] eq "tap" ? "" : ", VPB, VNB"}]  "
-    set tt [figs [dict get $libs tt] $c]
+    set load [expr {[dict exists $spec load_ff] ? [dict get $spec load_ff] / 1000.0 : 0.005}]
+    set tt [figs [dict get $libs tt] $c $load]
     puts $f "Area: [dict get $tt area] um2 ([format %.2f [expr {[dict get $tt area] / [dict get $T height]}]] x [dict get $T height] um)  "
     puts $f "Layout: \`build/png/$c.png\` (made by \`make\`, not committed)\n"
     puts $f "| corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |"
     puts $f "|---|---|---|---|---|---|---|---|---|"
     foreach k [dict keys $::octim_corners] {
-        set d [figs [dict get $libs $k] $c]
+        set d [figs [dict get $libs $k] $c $load]
         set cp [join [lmap {p v} [dict get $d caps] {string cat $p " " $v}] {, }]
         puts $f [format "| %s | %.3f | %s | %.0f | %.0f | %.0f | %.0f | %.1f | %.1f |" [dict get $::octim_corners $k name] \
             [dict get $d leak_nw] [expr {$cp eq "" ? "-" : $cp}] \
