@@ -147,6 +147,18 @@ foreach r $rows { puts $h "| [join $r { | }] |" }
 puts $h "\nSummary (targets in checks/targets.tcl): delay/transition median, worst cell [format %.1f [expr {[dict get $sum delay_med] * 100}]] % (<= 3),"
 puts $h "worst entry [format %.1f [expr {[dict get $sum delay_worst] * 100}]] % (<= 8; $worstall), pin capacitance worst"
 puts $h "[format %.1f [expr {[dict get $sum cap] * 100}]] % (<= 5), internal power median, worst cell [format %.1f [expr {[dict get $sum power_med] * 100}]] % (<= 10).\n"
+puts $h "Causes of the misses, as measured when this comparison was first run (Magic C-only netlists, no wire or"
+puts $h "contact resistance): our delays and transitions are shorter than the kit's, by 5-20 % at small loads and by"
+puts $h "30-45 % at max_capacitance (clkbuf_16 tt, 1.53 pF: delay 0.80 ns against 1.14 ns, transition 1.02 against"
+puts $h "1.51 ns), i.e. the kit's drivers behave as if they had a series resistance ours lack; issue 10 measured the"
+puts $h "kit's clkbuf_16 at 50 fF with R+C within 2 % of this Liberty and C-only 14-18 % faster, so the R+C netlists"
+puts $h "should close most of it (this report reruns on whatever netlist the build writes). The kit's Liberty was"
+puts $h "made with HSPICE (its sim_opt \"runlvl=5 accurate=1\"), on models that may differ from the open_pdks ngspice"
+puts $h "ones; that part is not separated here. The worst relative entries are near-zero values (a 2 ps delay of"
+puts $h "mux2i_1 at a 1.5 ns input slew, an internal-power entry crossing zero), where any absolute difference is a"
+puts $h "large ratio. Pin capacitance: ours is 5-20 % above the kit's on the buffered inputs (C-only extraction of the"
+puts $h "gate nets; the kit's rise and fall values differ where ours, integrated over the whole edge, are nearly equal)."
+puts $h "Internal power agrees within the target for the buffers and inverters; the muxes' medians are 3-14 %.\n"
 if {[info exists worsts]} {
     puts $h "Worst entry per cell, corner and kind:\n\n| corner | cell | kind | entry |\n|---|---|---|---|"
     foreach w $worsts { puts $h $w }

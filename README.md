@@ -34,7 +34,7 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
                 stdcell.tcl (cell frame, stages, TG pair, clocked inverter, routing helpers), symbols/*.sym
     cells/      one folder per cell: <name>.sch (truth), <name>.tcl (layout), <name>.v, spec.tcl;
                 draw_schematics.tcl (how the schematics were drawn), README.md (sizing rules)
-    char/       the characteriser (ngspice on C-extracted netlists) and the Liberty writer
+    char/       the characteriser (ngspice on the extracted netlists) and the Liberty writer; char/README.md
     lib/        committed, generated: octim_sc18.lef, octim_sc18__tt_025C_1v80.lib, octim_sc18__ss_100C_1v60.lib,
                 octim_sc18__ff_n40C_1v95.lib, octim_sc18.v
     checks/     drc/, lvs/, sim/, cells/, views/, pcells/, mutants/ (damage that must be caught), summary.sh
@@ -84,6 +84,21 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
   stop with RSZ-0022 "no buffers found" because our only buffers are clock buffers; running it
   would mean catching that error. A plain (non-clock) buffer cell would let it run.
 - reports/verification.md: counts per check, the mutant table, stage spans, core count.
+
+## Characterisation tables, speed and the check against the kit
+
+Details and the measured figures in char/README.md. Tables are 7 x 7: input slews 10 ps to 1.5 ns
+(the kit's values; 1.5 ns is every input's `max_transition` and the library default); loads
+geometric from 0.5 fF to each output's `max_capacitance`, measured per cell and corner as the load
+where the slower output edge reaches 1.5 ns (the kit's rule), so the indices follow the drive
+without a per-drive constant. Internal power follows the kit's convention (VPWR energy of the edge
+less 1/2 C V^2 of the load). `make check` adds (char/char.mk): the fast settings against a 1 ps
+reference on two cells (`char_speed`), the throughput of the library build (`char_throughput`,
+build/reports/char_throughput.md), every block lookup inside the table ranges (`table_range`), and
+reports/char_vs_kit.md: our characteriser on seven kit cells at the kit's indices against the
+kit's Liberty at tt, ss and ff (`char_vs_kit`, figures in build/measured, misses in the unmet list).
+Throughput at tt: 4.1 table points per CPU second before, 11.0 after on the 7 x 7 tables (12.1 on
+the old 5 x 5 points), within the fast settings' limits against the reference.
 
 ## PCells (pcells/pcells.tcl, inside Magic)
 

@@ -1,0 +1,88 @@
+# char/: the characteriser
+
+`char.tcl CELL CORNER OUT` characterises one cell at one corner in one ngspice process (pipe mode:
+the models load once, Tcl sends each transient and reads its measurements back). It reads the
+cell's `spec.tcl` and whatever `<cell>_pex.spice` the build wrote, and writes the Liberty cell
+group (`libwriter.tcl`); `mklib.tcl` assembles the library. Options: `-spec`, `-dir`, `-index`
+(a kit cell, or other indices), `-ref 1` (the slow reference), `-fast {...}` (settings to try).
+
+## Characterisation tables
+
+7 x 7 like the kit (`tables.tcl` is the one source):
+
+- input slew (20-80 %): 10 ps to 1.5 ns, geometric, the kit's seven values, for every cell;
+  1.5 ns is `max_transition` on every input pin and the library's `default_max_transition`.
+- `max_capacitance` of each output is measured per cell and corner, by the kit's own rule: the
+  load at which the slower output edge of the slowest arc reaches a 1.5 ns transition, at the
+  middle input slew (a probe of three loads per arc, secant on the transition). So a weak cell
+  (a drive-1 mux) gets a small one and clkbuf_16 a large one, with no per-drive constant to
+  keep up to date; `drive` in spec.tcl only sizes the first probe load (10 fF x drive).
+  Measured at tt: clkinv_1 0.220 pF, clkbuf_16 3.57 pF, mux2tg_1 0.220 pF.
+- loads: geometric from 0.5 fF (below any input pin, so no net is under the table) to
+  max_capacitance. Delay and transition are near-linear in the load, so the geometric grid keeps
+  the small-load corner, where clock nets sit, dense and costs nothing in interpolation error at
+  large loads (the re-simulation check `verify_arc.tcl` measures off-index points within 10 %).
+- every sense of an arc gets its own timing group (a mux select: positive_unate and
+  negative_unate, as in the kit); internal power per related pin is the worse sense.
+- internal power per output edge, the kit's convention (checked against its tables): VPWR energy
+  of the half period after the input edge less 1/2 C V^2 of the load on both edges (negative on a
+  falling edge at large loads). The tools add 1/2 C V^2 per toggle as switching power.
+
+`table_range.tcl` checks the blocks' lookups against the ranges (OpenSTA does not warn when it
+extrapolates): every input pin's slew within 10 ps-1.5 ns, no max_transition/max_capacitance
+violator (`build/res/char/range.<block>.<corner>.res`).
+
+## Speed
+
+Where the time went (old characteriser, tt, 31 cells, 5 x 5): 5.0 CPU s per process only to read
+the kit's model library, a fixed 6 ns transient per point at a 5 ps maximum step (1 220+ time
+points each). What changed, each kept only if the tables stay within the limits below:
+
+- `bench_models` (bench.tcl): a model file with the kit's five core-FET subcircuits cut out of
+  `models_fet.spice` (the other lines of every file as the kit's): 5.0 s -> 0.2 s per process.
+  Libraries are bit-identical to those with the full library (tried on clkinv_1).
+- per-point windows: each half period = ramp + delay + 4 x transition + 30 ps, estimated from a
+  three-load probe per arc; a point is re-run 1.5 x longer when the output is not within 0.2 %
+  of its rail at the end of a half (the energy integral is complete).
+- time steps: coarse (window / 100) away from the output edges; where an edge is expected
+  (predicted from the two previous slews at the same load) PWL breakpoint sources force steps of
+  about a fifth of the transition; a point whose edge lands outside its interval is re-run with a
+  global bound (transition / 20). `.option reltol=1e-4` (tighter than the default): with the
+  default the 0.2 pF points of mux2tg_1 were 1.4 % off in delay.
+
+Accuracy, `speed.tcl` (in `make check` for clkinv_1 and mux2tg_1 at tt, `build/char_speed/speed.md`):
+every table entry against the reference, `-ref 1`, at the same indices: 1 ps step, ngspice's
+default options, windows twice as long. The 5 ps step first proposed as reference was itself up
+to 5 % off on the 10-20 ps transitions of the small loads (against a 0.25 ps step; 1 ps is within
+0.3 % of it), so the reference is 1 ps. Limits: delay and transition 1 %, energy 2 % (of the
+point's cycle energy: the per-edge internal entry crosses zero), pin capacitance 1 %. Measured
+(tt): worst delay 0.77 %, transition 0.36 %, energy 0.16 %, pin capacitance 0.75 % over clkinv_1,
+mux2tg_1, clkbuf_16 (294 points); the fast run 15 CPU s against 187 CPU s for the reference.
+
+Throughput, table points per CPU second per core (`build/reports/char_throughput.md` by
+`make check`; CPU = user + system of the process, from /usr/bin/time). The machine was shared
+(load average 12-21 on 8 cores) during every run, which moves wall time far more than CPU time.
+
+| run (tt, 31 cells) | table points | CPU s | points / CPU s |
+|---|---|---|---|
+| before: old characteriser, 5 x 5 | 2 200 | 535 | 4.1 |
+| after, on the same 5 x 5 points (`-index`) | 2 200 | 182 | 12.1 (2.9 x) |
+| after, the new 7 x 7 tables up to max_capacitance | 4 312 | 391 | 11.0 (2.7 x) |
+
+ss 4 312 points in 368 CPU s (11.7 /s), ff 331 CPU s (13.0 /s). The 7 x 7 points cost more each
+than the old 5 x 5 ones (loads up to max_capacitance: 1.5 ns output edges, long windows). The
+target of 3 x per point is met on no run: 2.9 x on the same points, 2.7 x on the new tables;
+the rest of the per-point cost is ngspice's matrix work (about 360-430 time points per point,
+against 1 220+ before, each costlier at the tighter reltol). `make -j2
+build/lib/octim_sc18__tt_025C_1v80.lib` (cells already built) took 5 min 8 s wall, 381 CPU s,
+against the old characteriser's 535 CPU s on the same machine (its wall time was not comparable:
+the first attempt was disturbed by an edit, the rerun went through xargs -P2).
+
+## Validation against the kit (`vs_kit.tcl`, reports/char_vs_kit.md)
+
+`char.tcl`, unchanged, on the kit's clkinv_1, clkbuf_4, clkbuf_16, buf_1, mux2_1, mux2i_1, mux4_1
+extracted in build/kit like our cells (`kit_extract.tcl`), at the kit's own indices
+(`kit_index.tcl`; specs in tests/cases/char_kit), at tt, ss and ff, against
+sky130_fd_sc_hd__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib, every entry. The kit splits an
+output edge's internal energy between the arc and the related input pin's own internal_power;
+the comparison adds the two. See the report for the figures and the unmet list for the misses.
