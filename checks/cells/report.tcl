@@ -38,10 +38,10 @@ puts "DRC: the cell abutted between two tap cells (Magic full style; kit KLayout
 puts "LVS: netgen against the xschem schematic (tap/fill: no devices and the schematic's pins)."
 puts "Functional: ngspice on the cell's R+C netlist (Magic extresist: R of li1, met1, met2, poly,"
 puts "diffusion and contacts; the C of the C-only extraction, coupling included, spread over each net's"
-puts "sub-nodes; checks/rc checks both net by net). R is not negligible: against the C-only netlist it"
-puts "adds 5-27 % to the delays and 8-40 % to the output slews (clkbuf_16, mux2tg_1, mux4tg_16"
-puts "characterised at tt). Every input vector against the Verilog model, levels at 10/90 % of VDD,"
-puts "rated load; tie cells: DC with a 10 uA load."
+puts "sub-nodes; checks/rc checks both net by net). R is not negligible: against the C-only netlist"
+puts "the Liberty delays at tt grow by a per-cell median of 7-28 % and the transitions by 10-31 %"
+puts "(cells/README.md, \"Simulation netlists: R+C\"). Every input vector against the Verilog model,"
+puts "levels at 10/90 % of VDD, rated load; tie cells: DC with a 10 uA load."
 puts "tpd: mean 50-50 % delay over the edges of the functional run at the rated load.\n"
 puts "| cell | width um | area um2 | transistors | Magic DRC | KLayout DRC | LVS | tt | ss | tpd tt ps | tpd ss ps | slew r/f tt ps |"
 puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
@@ -65,7 +65,7 @@ puts "\nAbutment array (two rows, the second mirrored; each cell beside itself a
 puts "[dict get $T tap_pitch] um at most): Magic DRC [verdict build/res/array/magic_drc.res],\
  KLayout DRC [verdict build/res/array/klayout_drc.res], wells joined to the rails [verdict build/res/array/wells.res]."
 puts "\n## clkbuf_16 against the kit\n"
-puts "Same bench (checks/sim/compare.tcl) on the R+C netlists of both cells, made the same way (the kit's .mag copied to"
+puts "Same bench (checks/sim/compare.tcl) on the R+C netlists of both cells (the kit's .mag copied to"
 puts "build/kit/): tt 1.80 V 25 C, 50 fF load, 4 ns clock with 100 ps edges on A; energy per clock"
 puts "period (rise + fall) from VPWR and from A's driver.\n"
 set keys {tpd_rise_ps tpd_fall_ps slew_rise_ps slew_fall_ps cin_ff e_vpwr_fj e_in_fj e_sum_fj}

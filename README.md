@@ -108,8 +108,9 @@ netlist: Magic `extresist` resistors (li1, met1, met2, poly, diffusion, contacts
 capacitance of the C-only extraction `<cell>_c.spice` spread over each net's sub-nodes
 (pcells/rcnet.tcl; Magic's raw R+C netlist double-counts substrate C and drops internal coupling
 C). Resistors below 5 ohm and C pieces below 0.05 fF are merged (delays within 0.7 % of the
-unmerged netlist, ngspice 3x faster). Wire R is not negligible: delays +5..+27 %, slews +8..+40 %
-against C-only. `make check` runs checks/rc/ per cell with devices and per extracted kit cell:
+unmerged netlist, ngspice 3x faster). Wire R is not negligible: against C-only, every Liberty
+table entry at tt moves by +2.6..+61 % in delay (per-cell medians +7..+28 %) and +3.7..+41 % in
+transition (medians +10..+31 %). `make check` runs checks/rc/ per cell with devices and per extracted kit cell:
 each net's total C within 2 % of the C-only netlist (`rc_cap`), a resistor on every multi-contact
 signal net and the same devices (`rc_res`); mutants (R removed, one net's C doubled) must fail.
 Details and measurements: cells/README.md, "Simulation netlists: R+C".

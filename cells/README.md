@@ -87,9 +87,12 @@ kit cell copied to build/kit/), through `extract_pex` in pcells/magic_util.tcl:
   delay tables move by at most 0.7 % (clkbuf_16; mux2tg_1 0.1 %), the transition tables by at most
   2.2 %, and ngspice runs 3 times faster (clkbuf_16 69 -> 23 s, mux2tg_1 113 -> 38 s). Left
   unmerged, the many sub-0.01 fF pieces made mux4tg_16's comparison bench 7 times slower.
-- Effect of R (characterised at tt, R+C against C-only, every table entry): delay +10..+27 %
-  (median +17 %) for clkbuf_16, +5..+14 % (median +9 %) for mux2tg_1, +7..+15 % for mux4tg_16;
-  transitions +8..+40 %. Characterisation time: clkbuf_16 20 -> 23 s, mux2tg_1 33 -> 38 s,
+- Effect of R (the Liberty tables at tt, R+C against C-only, every entry): delay +9..+27 %
+  (median +17 %) for clkbuf_16, +5..+14 % (median +9.5 %) for mux2tg_1, +3..+12 % (median +7 %)
+  for mux2gdi_1, +7..+15 % (median +12 %) for mux4tg_16; per-cell medians +7..+28 % over the
+  library, the largest on clkinv_16 (+28 %; its fastest entry 20 -> 33 ps, +61 %: gate poly and
+  output R of eight fingers). Transitions +4..+41 % (medians +10..+31 %). ss moves a little less
+  (clkbuf_16 median +14 %), ff more (+20 %). Characterisation time: clkbuf_16 20 -> 23 s, mux2tg_1 33 -> 38 s,
   mux4tg_16 168 -> 236 s (one ngspice process each, shared machine).
 - Checks (checks/rc/, `make check`): per cell with devices and per extracted kit cell, every
   net's total C in the R+C netlist within 2 % of the C-only netlist (`rc_cap`, a FAIL names the

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2ci_8.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.601 | S 3.93, A1 1.64, A0 1.61 | 424 | 591 | 96 | 125 | 74.4 | 74.2 |
-| ss_100C_1v60 | 7.750 | S 3.88, A1 1.61, A0 1.58 | 668 | 863 | 152 | 177 | 60.4 | 55.8 |
-| ff_n40C_1v95 | 0.479 | S 3.97, A1 1.67, A0 1.64 | 305 | 426 | 70 | 95 | 87.9 | 99.2 |
+| tt_025C_1v80 | 1.601 | S 3.93, A1 1.64, A0 1.61 | 463 | 633 | 111 | 141 | 74.9 | 75.8 |
+| ss_100C_1v60 | 7.750 | S 3.88, A1 1.61, A0 1.58 | 713 | 910 | 168 | 195 | 60.8 | 56.6 |
+| ff_n40C_1v95 | 0.479 | S 3.97, A1 1.67, A0 1.64 | 340 | 464 | 85 | 109 | 88.5 | 101.0 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2gdi_1.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.276 | S 3.67, A1 4.60, A0 5.33 | 267 | 477 | 61 | 82 | 7.9 | 16.5 |
-| ss_100C_1v60 | 1.458 | S 3.58, A1 4.57, A0 5.44 | 533 | 842 | 115 | 132 | 7.5 | 13.3 |
-| ff_n40C_1v95 | 0.070 | S 3.75, A1 4.64, A0 5.34 | 175 | 309 | 44 | 57 | 8.4 | 19.7 |
+| tt_025C_1v80 | 0.276 | S 3.67, A1 4.60, A0 5.33 | 285 | 501 | 68 | 89 | 7.9 | 16.6 |
+| ss_100C_1v60 | 1.458 | S 3.58, A1 4.57, A0 5.44 | 554 | 868 | 123 | 139 | 7.5 | 13.3 |
+| ff_n40C_1v95 | 0.070 | S 3.75, A1 4.64, A0 5.34 | 190 | 328 | 51 | 63 | 8.4 | 19.6 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.
