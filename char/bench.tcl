@@ -15,7 +15,6 @@ proc bench_netlist {src dir cell} {
     return [list $net $ports]
 }
 
-<<<<<<< HEAD
 # the simulation netlist of a cell, the one place benches find it: the R+C netlist
 # <cell>_pex.spice under build/cells/<cell>/ (a kit cell's under build/kit/<cell>/). OCTIM_NETLIST=c
 # picks the C-only reference <cell>_c.spice instead, to measure what R changes (no check sets it).
@@ -25,8 +24,6 @@ proc sim_netlist {root cell} {
     return [file join $dir ${cell}_$k.spice]
 }
 
-# models, netlist, temperature and the four supplies of a corner, written to an open deck
-=======
 # The 1.8 V core transistors our cells and the kit's standard cells use. Their models are the
 # kit's, unchanged; the model file of a bench holds only these (bench_models).
 set octim_core_fets {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt pfet_01v8_lvt}
@@ -75,7 +72,6 @@ proc bench_models {corner} {
 
 # models, netlist, temperature and the four supplies of a corner, written to an open deck. A
 # netlist with any device other than the core FETs gets the kit's whole library.
->>>>>>> wt-char
 proc bench_header {f corner net} {
     set c [dict get $::octim_corners $corner]
     set vdd [dict get $c vdd]

@@ -37,17 +37,10 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
     cells/      one folder per cell: <name>.sch (truth), <name>.tcl (layout), <name>.v, spec.tcl;
                 build.tcl (Magic: layout, GDS, netlists, DRC between taps; build_status.sh: its result line),
                 draw_schematics.tcl (how the schematics were drawn), README.md (sizing rules)
-<<<<<<< HEAD
-<<<<<<< HEAD
-    char/       corners.tcl (the one corner list), bench.tcl (every ngspice bench's header), the characteriser
-                and the Liberty writer, kit_extract.tcl (kit cells extracted like ours, in build/kit)
+    char/       corners.tcl (the one corner list), bench.tcl (every ngspice bench's header and models), the
+                characteriser (ngspice on the R+C-extracted netlists, char/README.md) and the Liberty writer,
+                kit_extract.tcl (kit cells extracted like ours, in build/kit)
     views/      mklef.tcl + lef_cuts.py (the LEF), datasheets.tcl + png.py (datasheets, pictures)
-=======
-    char/       the characteriser (ngspice on R+C-extracted netlists) and the Liberty writer
->>>>>>> wt-rc
-=======
-    char/       the characteriser (ngspice on the extracted netlists) and the Liberty writer; char/README.md
->>>>>>> wt-char
     lib/        committed, generated: octim_sc18.lef, octim_sc18__tt_025C_1v80.lib, octim_sc18__ss_100C_1v60.lib,
                 octim_sc18__ff_n40C_1v95.lib, octim_sc18.v
     checks/     drc/, lvs/, sim/, cells/, views/, pcells/, mutants/ (damage that must be caught), robust/
