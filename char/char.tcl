@@ -9,6 +9,8 @@ source [file join $root char bench.tcl]
 source [file join $here tables.tcl]
 lassign $argv cell corner out
 set spec [source [file join $root cells $cell spec.tcl]]
+# flops, latches and clock gates have their own characteriser
+if {[dict get $spec kind] eq "seq"} { exec tclsh [file join $here seqchar.tcl] $cell $corner $out >@stdout 2>@stderr; exit 0 }
 set c [dict get $::octim_corners $corner]
 set vdd [dict get $c vdd]
 

@@ -6,6 +6,7 @@ set root [file normalize [file join $here ..]]
 source [file join $root char corners.tcl]
 source [file join $here tables.tcl]
 source [file join $here libwriter.tcl]
+source [file join $here seqlib.tcl]
 lassign $argv corner out
 set c [dict get $::octim_corners $corner]
 set vdd [dict get $c vdd]
@@ -63,6 +64,9 @@ puts $f "library (\"$name\") {
     index_1 (\"[lib_list [char_slews]]\") ;
     index_2 (\"[lib_list [char_loads 1]]\") ;
   }"
+# the sequential tables' templates, when the library has a sequential cell (spec kind seq)
+set seqcells [lmap c [lrange $argv 2 end] {expr {[dict get [source [file join $root cells $c spec.tcl]] kind] eq "seq" ? $c : [continue]}}]
+if {[llength $seqcells]} { puts $f [seq_templates [char_slews]] }
 foreach cell [lsort [lrange $argv 2 end]] {
     set g [open [file join $root build char $corner $cell.lib]]; puts -nonewline $f [read $g]; close $g
 }

@@ -8,6 +8,8 @@ set root [file normalize [file join $here ..]]
 source [file join $root char bench.tcl]
 source [file join $here arcs.tcl]
 lassign $argv lib cell corner out
+# flops, latches and clock gates: their setup is re-measured instead (char/verify_seq.tcl)
+if {[dict get [source [file join $root cells $cell spec.tcl]] kind] eq "seq"} { puts [exec tclsh [file join $here verify_seq.tcl] {*}$argv]; exit 0 }
 file mkdir $out
 set subj "cell/$cell $corner"
 set f [open $lib]; set text [read $f]; close $f

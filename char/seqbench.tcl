@@ -1,0 +1,154 @@
+# Pieces of the sequential benches (char/seqchar.tcl, char/verify_seq.tcl): one ngspice process
+# driven through a pipe (a bisection needs the result of one transient before the next), PWL
+# waveforms built from edge lists, and a Tcl model of ff / latch / icg cells that finds the
+# states a cell can be in and a sequence of input changes that visits them.
+source [file join [file dirname [info script]] bench.tcl]
+
+# ---- the ngspice session -----------------------------------------------------------------------
+# start ngspice in pipe mode on deck; returns the channel
+proc ses_open {deck} {
+    set p [open "|stdbuf -oL ngspice -p $deck 2>@1" r+]
+    fconfigure $p -buffering line
+    ses_cmd $p "set num_threads=1"
+    return $p
+}
+# send one command and return its output (a marker echo closes the reply)
+proc ses_cmd {p c} {
+    puts $p $c
+    puts $p "echo @@octim@@"
+    set out ""
+    while {[gets $p l] >= 0} {
+        if {$l eq "@@octim@@"} { return $out }
+        append out $l\n
+    }
+    return -code error "seqbench: ngspice ended during '$c': [string range $out end-400 end]"
+}
+# CPU seconds used so far by the ngspice process behind channel p (from /proc)
+proc ses_cpu {p} {
+    set pid [lindex [pid $p] end]
+    if {[catch {open /proc/$pid/stat} f]} { return 0 }
+    set s [read $f]; close $f
+    set s [string range $s [expr {[string last ")" $s] + 2}] end]
+    return [expr {([lindex $s 11] + [lindex $s 12]) / double([exec getconf CLK_TCK])}]
+}
+proc ses_close {p} { puts $p quit; catch {close $p} }
+
+# ---- waveforms -----------------------------------------------------------------------------------
+# PWL point list of a pin: starts at v0 (0/1), edges {t50 v slew} (ns, 20-80 % slew); vdd scales
+proc pwl {vdd v0 edges} {
+    set pts [list 0 [expr {$v0 * $vdd}]]
+    set last 0; set v $v0
+    foreach e [lsort -real -index 0 $edges] {
+        lassign $e t nv s
+        set r [expr {$s / 0.6}]
+        set a [expr {$t - $r / 2}]; set b [expr {$t + $r / 2}]
+        if {$a <= $last} { return -code error "seqbench: edges overlap at $t ns ($edges)" }
+        lappend pts ${a}n [expr {$v * $vdd}] ${b}n [expr {$nv * $vdd}]
+        set last $b; set v $nv
+    }
+    return $pts
+}
+# one transient: waves is a dict pin -> {v0 edges}; meas a list of ngspice meas commands (their
+# names are the keys of the returned dict; a failed meas is absent); load {pin pF}; step: the
+# tran step (ngspice's largest step too)
+proc trial {p vdd waves tstop meas {load {}} {step 10p}} {
+    dict for {pin w} $waves {
+        ses_cmd $p "alter @V$pin\[pwl\] = \[ [pwl $vdd {*}$w] \]"
+    }
+    foreach {o l} $load { ses_cmd $p "alter Cl$o = ${l}p" }
+    ses_cmd $p "tran $step ${tstop}n"
+    set r {}
+    foreach m $meas {
+        set out [ses_cmd $p $m]
+        set name [lindex $m 2]
+        if {[regexp -line "^[string tolower $name]\\s+=\\s+(\\S+)" [string tolower $out] -> v]} { dict set r $name $v }
+    }
+    ses_cmd $p "destroy all"
+    return $r
+}
+# the deck of a cell: models, supplies, one PWL source per input, a load on each output
+proc seq_deck {file corner net ports cell ins outs} {
+    set f [open $file w]
+    puts $f "* $cell sequential bench, $corner (char/seqbench.tcl)"
+    bench_header $f $corner $net
+    puts $f ".option noinit"
+    foreach p $ins { puts $f "V$p $p 0 PWL(0 0 1n 0)" }
+    foreach o $outs { puts $f "Cl$o $o 0 1f" }
+    puts $f "X1 $ports $cell\n.end"
+    close $f
+}
+
+# ---- the functional model ---------------------------------------------------------------------------
+# seq spec keys: type ff|latch|icg; ff: clock edge(rise|fall) data [clear]; latch: clock (the
+# gate) level (0|1 transparent) data; icg: clock data (the enable). State: dict of input values,
+# q (output: 0, 1 or x) and l (icg latch).
+proc seq_step {seq st pin v} {
+    set old [dict get $st $pin]
+    dict set st $pin $v
+    set c [dict get $seq clock]; set d [dict get $seq data]
+    switch [dict get $seq type] {
+        ff {
+            set act [expr {[dict get $seq edge] eq "rise"}]
+            if {$pin eq $c && $old != $v && $v == $act} { dict set st q [dict get $st $d] }
+            if {[dict exists $seq clear] && [dict get $st [dict get $seq clear]] == 0} { dict set st q 0 }
+        }
+        latch {
+            if {[dict get $st $c] == [dict get $seq level]} { dict set st q [dict get $st $d] }
+        }
+        icg {
+            if {[dict get $st $c] == 0} { dict set st l [dict get $st $d] }
+            set l [dict get $st l]
+            dict set st q [expr {$l eq "x" ? ([dict get $st $c] ? "x" : 0) : ([dict get $st $c] & $l)}]
+        }
+    }
+    return $st
+}
+# the start state: every input 0, output unknown (the model settles it where it can)
+proc seq_start {seq ins} {
+    set st [dict create q x l x]
+    foreach p $ins { dict set st $p 0 }
+    return [seq_step $seq $st [lindex $ins 0] 0]
+}
+# the visible key of a state (inputs in order, then the output)
+proc seq_key {ins st} { return [concat [lmap p $ins {dict get $st $p}] [dict get $st q]] }
+# every state reachable from st by single input changes: dict key -> shortest path (list of {pin v})
+proc seq_reach {seq ins st} {
+    set full [list [concat [seq_key $ins $st] [dict get $st l]] $st {}]
+    set seen [dict create [lindex $full 0] 1]
+    set queue [list [lrange $full 1 2]]
+    set out {}
+    while {[llength $queue]} {
+        set queue [lassign $queue cur]
+        lassign $cur s path
+        if {[dict get $s q] ne "x" && ![dict exists $out [seq_key $ins $s]]} { dict set out [seq_key $ins $s] $path }
+        foreach p $ins {
+            set n [seq_step $seq $s $p [expr {1 - [dict get $s $p]}]]
+            set k [concat [seq_key $ins $n] [dict get $n l]]
+            if {[dict exists $seen $k]} continue
+            dict set seen $k 1
+            lappend queue [list $n [concat $path [list [list $p [dict get $n $p]]]]]
+        }
+    }
+    return $out
+}
+# a tour: starting from st, visit every reachable known state (nearest first); returns a list of
+# {path key} (path: input changes from the previous state)
+proc seq_tour {seq ins st} {
+    set todo [dict keys [seq_reach $seq $ins $st]]
+    set tour {}
+    while {[llength $todo]} {
+        set r [seq_reach $seq $ins $st]
+        set best ""
+        foreach k $todo { if {$best eq "" || [llength [dict get $r $k]] < [llength [dict get $r $best]]} { set best $k } }
+        set path [dict get $r $best]
+        foreach e $path { set st [seq_step $seq $st {*}$e] }
+        lappend tour [list $path $best]
+        set todo [lsearch -all -inline -not -exact $todo $best]
+    }
+    return $tour
+}
+# state after a path
+proc seq_walk {seq st path} {
+    foreach e $path { set st [seq_step $seq $st {*}$e] }
+    return $st
+}
