@@ -11,6 +11,8 @@ lassign $argv cell corner out
 set spec [source [file join $root cells $cell spec.tcl]]
 set c [dict get $::octim_corners $corner]
 set vdd [dict get $c vdd]
+# sequential cells (spec kind seq) go to their own characteriser, char/seq.tcl
+if {[dict get $spec kind] eq "seq"} { source [file join $here seq.tcl]; exit 0 }
 
 source [file join $here arcs.tcl]
 
