@@ -3,43 +3,45 @@
 # char/verify_seq.tcl (char/verify_arc.tcl hands them over). Here: those extra dependencies, the
 # comparison with the nearest kit cells (reports/seq_vs_kit.md) and the characteriser's validation
 # on kit cells against the kit Liberty (reports/char_vs_kit_seq.md).
-SEQ_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -l "kind seq" cells/$(c)/spec.tcl),$(c)))
-SEQ_SRC   := char/seqchar.tcl char/seqbench.tcl char/seqlib.tcl char/seq_kit.tcl char/bench.tcl char/corners.tcl char/tables.tcl
-$(foreach k,$(CORNERS),$(foreach c,$(SEQ_CELLS),$(B)/char/$(k)/$(c).lib)): $(SEQ_SRC)
-$(foreach k,$(CORNERS),$(foreach c,$(SEQ_CELLS),$(R)/views/resim.$(k).$(c).res)): char/verify_seq.tcl $(SEQ_SRC)
+SEQC_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -l "kind seq" cells/$(c)/spec.tcl),$(c)))
+SEQC_SRC   := char/seqchar.tcl char/seqbench.tcl char/seqlib.tcl char/seq_kit.tcl char/bench.tcl char/corners.tcl char/tables.tcl
+$(foreach k,$(CORNERS),$(foreach c,$(SEQC_CELLS),$(B)/char/$(k)/$(c).lib)): $(SEQC_SRC)
+$(foreach k,$(CORNERS),$(foreach c,$(SEQC_CELLS),$(R)/views/resim.$(k).$(c).res)): char/verify_seq.tcl $(SEQC_SRC)
 
 # a kit cell through the same characteriser at the kit Liberty's indices: build/seqkit/<corner>/<cell>.lib
-SEQ_KIT     := $(shell echo 'source char/seq_kit.tcl; puts [dict keys $$octim_seq_kit]' | tclsh)
+SEQC_KIT     := $(shell echo 'source char/seq_kit.tcl; puts [dict keys $$octim_seq_kit]' | tclsh)
 # validation runs (cell:corner); make check runs tt (the runs the comparison uses too);
 # `make seq-validate-corners` adds ss and ff
-SEQ_VAL     := sky130_fd_sc_hd__dfrtp_1:tt sky130_fd_sc_hd__dlclkp_1:tt
-SEQ_VAL_ALL := $(foreach k,$(CORNERS),sky130_fd_sc_hd__dfrtp_1:$(k) sky130_fd_sc_hd__dlclkp_1:$(k))
+SEQC_VAL     := sky130_fd_sc_hd__dfrtp_1:tt sky130_fd_sc_hd__dlclkp_1:tt
+SEQC_VAL_ALL := $(foreach k,$(CORNERS),sky130_fd_sc_hd__dfrtp_1:$(k) sky130_fd_sc_hd__dlclkp_1:$(k))
 seqkit_lib   = $(B)/seqkit/$(lastword $(subst :, ,$(1)))/$(firstword $(subst :, ,$(1))).lib
-$(B)/seqkit/%.lib: $$(B)/kit/$$(notdir $$*)/done $(SEQ_SRC)
+$(B)/seqkit/%.lib: $$(B)/kit/$$(notdir $$*)/done $(SEQC_SRC)
 	@mkdir -p $(@D)
 	@echo "seqkit $*"
 	@tclsh char/seqchar.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) $@ kit > $@.log 2>&1 || { tail -3 $@.log; rm -f $@ $@.dict; }
 
-$(R)/seq/seq_vs_kit.res: $(foreach c,$(SEQ_KIT),$(B)/seqkit/tt/$(c).lib) $(foreach c,$(SEQ_CELLS),$(B)/char/tt/$(c).lib) char/seq_compare.tcl
+# the cells of ours that have a layout (the report names the others)
+SEQC_DRAWN := $(foreach c,$(SEQC_CELLS),$(if $(wildcard cells/$(c)/$(c).tcl),$(c)))
+$(R)/seq/seq_vs_kit.res: $(foreach c,$(SEQC_KIT),$(B)/seqkit/tt/$(c).lib) $(foreach c,$(SEQC_DRAWN),$(B)/char/tt/$(c).lib) char/seq_compare.tcl
 	@mkdir -p $(@D)
 	@tclsh char/seq_compare.tcl reports/seq_vs_kit.md $@ || echo "FAIL seq_vs_kit reports/seq_vs_kit.md: compare script error" > $@
-$(R)/seq/char_vs_kit_seq.res: $(foreach r,$(SEQ_VAL),$(call seqkit_lib,$(r))) char/seq_validate.tcl
+$(R)/seq/char_vs_kit_seq.res: $(foreach r,$(SEQC_VAL),$(call seqkit_lib,$(r))) char/seq_validate.tcl
 	@mkdir -p $(@D)
-	@tclsh char/seq_validate.tcl reports/char_vs_kit_seq.md $@ $(SEQ_VAL) || echo "FAIL char_vs_kit_seq reports/char_vs_kit_seq.md: script error" > $@
+	@tclsh char/seq_validate.tcl reports/char_vs_kit_seq.md $@ $(SEQC_VAL) || echo "FAIL char_vs_kit_seq reports/char_vs_kit_seq.md: script error" > $@
 .PHONY: seq-validate-corners
-seq-validate-corners: $(foreach r,$(SEQ_VAL_ALL),$(call seqkit_lib,$(r))) char/seq_validate.tcl
+seq-validate-corners: $(foreach r,$(SEQC_VAL_ALL),$(call seqkit_lib,$(r))) char/seq_validate.tcl
 	@mkdir -p $(R)/seq
-	@tclsh char/seq_validate.tcl reports/char_vs_kit_seq.md $(R)/seq/char_vs_kit_seq.res $(SEQ_VAL_ALL)
+	@tclsh char/seq_validate.tcl reports/char_vs_kit_seq.md $(R)/seq/char_vs_kit_seq.res $(SEQC_VAL_ALL)
 
 # the re-simulation check on the kit dfrtp_1's characterised group (it runs with or without cells
 # of ours), and its mutant: that group's setup tables moved (x 0.5 - 50 ps) must fail it
-SEQ_RESIM_KIT := sky130_fd_sc_hd__dfrtp_1
-$(R)/seq/resim_kit.res: $(B)/seqkit/tt/$(SEQ_RESIM_KIT).lib char/verify_seq.tcl
+SEQC_RESIM_KIT := sky130_fd_sc_hd__dfrtp_1
+$(R)/seq/resim_kit.res: $(B)/seqkit/tt/$(SEQC_RESIM_KIT).lib char/verify_seq.tcl
 	@mkdir -p $(@D)
-	@tclsh char/verify_seq.tcl $< $(SEQ_RESIM_KIT) tt $(B)/seqkit/resim > $@ 2> $(@:.res=.err) || echo "FAIL resim_seq $(SEQ_RESIM_KIT) tt: bench error" > $@
-$(R)/harness/seq_setup_moved.res: $(B)/seqkit/tt/$(SEQ_RESIM_KIT).lib char/verify_seq.tcl checks/views/seq_mutant.tcl
+	@tclsh char/verify_seq.tcl $< $(SEQC_RESIM_KIT) tt $(B)/seqkit/resim > $@ 2> $(@:.res=.err) || echo "FAIL resim_seq $(SEQC_RESIM_KIT) tt: bench error" > $@
+$(R)/harness/seq_setup_moved.res: $(B)/seqkit/tt/$(SEQC_RESIM_KIT).lib char/verify_seq.tcl checks/views/seq_mutant.tcl
 	@mkdir -p $(@D) $(B)/harness/seq
-	@tclsh checks/views/seq_mutant.tcl $< $(SEQ_RESIM_KIT) tt $(B)/harness/seq > $@ 2> $(@:.res=.err) || echo "FAIL mutant_seq_setup $(SEQ_RESIM_KIT): script error" > $@
+	@tclsh checks/views/seq_mutant.tcl $< $(SEQC_RESIM_KIT) tt $(B)/harness/seq > $@ 2> $(@:.res=.err) || echo "FAIL mutant_seq_setup $(SEQC_RESIM_KIT): script error" > $@
 
 EXTRA_RES += $(R)/seq/resim_kit.res $(R)/harness/seq_setup_moved.res
 EXTRA_RES += $(R)/seq/seq_vs_kit.res $(R)/seq/char_vs_kit_seq.res

@@ -8,6 +8,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 source [file join $here seq_kit.tcl]
+source [file join $here seqbench.tcl]
 lassign $argv report resfile
 set corner tt
 
@@ -36,7 +37,7 @@ proc config {fig kind e a b} { return [dict get $fig cons $kind $e [list $a $b]]
 proc figures {fig} {
     global octim_seq_cmp
     set s [dict get $octim_seq_cmp slew]; set l [dict get $octim_seq_cmp load]
-    set seq [dict get $fig spec seq]
+    set seq [seq_of [dict get $fig spec]]
     set C [dict get $seq clock]
     set arc [expr {[dict get $seq type] eq "latch" ? "gate" : "clk"}]
     set cs [dict get $fig cslews]
@@ -90,7 +91,11 @@ puts $f "| ours / kit | area um2 | CLK Cin fF | clk->Q rise ps | clk->Q fall ps 
 puts $f "|---|---|---|---|---|---|---|---|---|"
 foreach r $rows {
     lassign $r ours kit a b
-    if {$a eq ""} { puts $f "| $ours / $kit | no figures (bench missing: [expr {[file exists [file join $root cells $ours]] ? "run failed" : "cell not in the library"}]) |||||||| "; continue }
+    if {$a eq ""} {
+        set why [expr {![file exists [file join $root cells $ours]] ? "cell not in the library" : (![file exists [file join $root cells $ours $ours.tcl]] ? "no layout yet" : "a run failed: see build/char/tt/$ours.lib.log, build/seqkit/tt/$kit.lib.log")}]
+        puts $f "| $ours / $kit | no figures ($why) |||||||| "
+        continue
+    }
     set cells {}
     foreach k {area cin cq_rise cq_fall} fmt {%.2f %.2f %.0f %.0f} {
         lappend cells [format "$fmt / $fmt (%.2f x)" [dict get $a $k] [dict get $b $k] [expr {[dict get $a $k] / [dict get $b $k]}]]

@@ -1,11 +1,17 @@
 # The kit cells the sequential benches run on (comparison, validation of the characteriser): the
-# spec each would have as one of our cells, and the one of ours each is compared with.
+# spec each would have as one of our cells (keys as in cells/octim_sc18__dffr_1/spec.tcl), and
+# the one of ours each is compared with.
 set octim_seq_kit {
-    sky130_fd_sc_hd__dfrtp_1  {ours octim_sc18__dffr_1  spec {kind seq drive 1 load_ff 5 inputs {CLK D RESET_B} outputs {Q} seq {type ff clock CLK edge rise data D clear RESET_B}}}
-    sky130_fd_sc_hd__dfrtn_1  {ours octim_sc18__dffnr_1 spec {kind seq drive 1 load_ff 5 inputs {CLK_N D RESET_B} outputs {Q} seq {type ff clock CLK_N edge fall data D clear RESET_B}}}
-    sky130_fd_sc_hd__dlxtn_1  {ours octim_sc18__dlatn_1 spec {kind seq drive 1 load_ff 5 inputs {D GATE_N} outputs {Q} seq {type latch clock GATE_N level 0 data D}}}
-    sky130_fd_sc_hd__dlclkp_1 {ours octim_sc18__icg_1   spec {kind seq drive 1 load_ff 5 inputs {CLK GATE} outputs {GCLK} seq {type icg clock CLK data GATE}}}
-    sky130_fd_sc_hd__dfxtp_1  {ours octim_sc18__dff_1   spec {kind seq drive 1 load_ff 5 inputs {CLK D} outputs {Q} seq {type ff clock CLK edge rise data D}}}
+    sky130_fd_sc_hd__dfrtp_1  {ours octim_sc18__dffr_1  spec {kind seq seq ff drive 1 load_ff 5 inputs {CLK D RESET_B} outputs {Q} clock CLK edge rise data D reset RESET_B
+        liberty {ff {IQ IQN} next_state D clocked_on CLK clear !RESET_B out {Q IQ}}}}
+    sky130_fd_sc_hd__dfrtn_1  {ours octim_sc18__dffnr_1 spec {kind seq seq ff drive 1 load_ff 5 inputs {CLK_N D RESET_B} outputs {Q} clock CLK_N edge fall data D reset RESET_B
+        liberty {ff {IQ IQN} next_state D clocked_on !CLK_N clear !RESET_B out {Q IQ}}}}
+    sky130_fd_sc_hd__dlxtn_1  {ours octim_sc18__dlatn_1 spec {kind seq seq latch drive 1 load_ff 5 inputs {D GATE_N} outputs {Q} clock GATE_N edge rise data D reset none
+        liberty {latch {IQ IQN} data_in D enable !GATE_N out {Q IQ}}}}
+    sky130_fd_sc_hd__dlclkp_1 {ours octim_sc18__icg_1   spec {kind seq seq icg drive 1 load_ff 5 inputs {CLK GATE} outputs {GCLK} clock CLK edge rise data GATE reset none
+        liberty {latch {IQ IQN} data_in GATE enable !CLK icg latch_posedge out {GCLK {CLK & IQ}}}}}
+    sky130_fd_sc_hd__dfxtp_1  {ours octim_sc18__dff_1   spec {kind seq seq ff drive 1 load_ff 5 inputs {CLK D} outputs {Q} clock CLK edge rise data D reset none
+        liberty {ff {IQ IQN} next_state D clocked_on CLK out {Q IQ}}}}
 }
 # the condition of the comparison (reports/seq_vs_kit.md): clock and data slew (ns), output load (pF)
 set octim_seq_cmp {slew 0.1 load 0.005}

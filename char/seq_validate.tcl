@@ -7,6 +7,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 source [file join $here corners.tcl]
 source [file join $here seq_kit.tcl]
+source [file join $here seqbench.tcl]
 lassign $argv report resfile
 set runs [lrange $argv 2 end]
 
@@ -81,7 +82,7 @@ foreach run $runs {
     if {![file exists $dp]} { lappend miss $run; puts $f "| $cell | $corner | no figures |||||||"; continue }
     set g [open $dp]; set fig [read $g]; close $g
     set body [kit_cell $cell $corner]
-    set seq [dict get $fig spec seq]; set C [dict get $seq clock]; set D [dict get $seq data]
+    set seq [seq_of [dict get $fig spec]]; set C [dict get $seq clock]; set D [dict get $seq data]
     set o [lindex [dict get $fig spec outputs] 0]
     set type [dict get $seq type]
     set arc [expr {$type eq "latch" ? "gate" : "clk"}]

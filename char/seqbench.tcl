@@ -79,9 +79,16 @@ proc seq_deck {file corner net ports cell ins outs} {
 }
 
 # ---- the functional model ---------------------------------------------------------------------------
-# seq spec keys: type ff|latch|icg; ff: clock edge(rise|fall) data [clear]; latch: clock (the
-# gate) level (0|1 transparent) data; icg: clock data (the enable). State: dict of input values,
-# q (output: 0, 1 or x) and l (icg latch).
+# the model's view of a cell spec (spec keys: seq ff|latch|icg, clock, edge, data, reset; see
+# cells/octim_sc18__dffr_1/spec.tcl): type; clock; ff: edge (active) and clear (if any); latch:
+# level (the gate level that makes it transparent; the spec's edge closes it); data
+proc seq_of {spec} {
+    set s [dict create type [dict get $spec seq] clock [dict get $spec clock] data [dict get $spec data] edge [dict get $spec edge]]
+    if {[dict get $spec reset] ne "none"} { dict set s clear [dict get $spec reset] }
+    dict set s level [expr {[dict get $spec edge] eq "rise" ? 0 : 1}]
+    return $s
+}
+# State: dict of input values, q (output: 0, 1 or x) and l (icg latch).
 proc seq_step {seq st pin v} {
     set old [dict get $st $pin]
     dict set st $pin $v

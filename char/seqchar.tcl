@@ -26,7 +26,7 @@ set NSTEP 20p
 set CSTEP 25p
 lassign [seq_subject $root $cell] spec srcnet area
 if {[dict get $spec kind] ne "seq"} { return -code error "seqchar: $cell spec.tcl: kind is not seq" }
-set seq [dict get $spec seq]
+set seq [seq_of $spec]
 set ins [dict get $spec inputs]
 set Q [lindex [dict get $spec outputs] 0]
 set C [dict get $seq clock]; set D [dict get $seq data]
@@ -361,8 +361,14 @@ proc margin {res must tv ref} {
 # offset before the edge; hold/removal: smallest offset after it
 proc con_value {kind e cs ds guess} {
     set big [expr {0.6 * [hc $cs $ds]}]
-    set ref [con_trial $kind $e $cs $ds "" $big]
-    if {$ref eq ""} { return -code error "seqchar: $::cell $kind $e: no output change at ${big} ns (cs $cs ds $ds)" }
+    # the relaxed reference depends on the clock slew only (the data edge is far away), except for
+    # a latch's setup (its D->Q delay): measured once per key
+    set key [list $kind $e $cs [expr {$::type eq "latch" ? $ds : ""}]]
+    if {![info exists ::refs($key)]} { set ::refs($key) [con_trial $kind $e $cs $ds "" $big] }
+    set ref $::refs($key)
+    if {$ref eq "" || ($kind in {removal} || ($::type eq "latch" && $kind eq "hold")) && $ref > 0} {
+        return -code error "seqchar: $::cell $kind $e: fails even at ${big} ns (cs $cs ds $ds)"
+    }
     return [root [list con_trial $kind $e $cs $ds $ref] [expr {-$big}] $big $guess]
 }
 

@@ -70,7 +70,7 @@ proc sl_mean {l} { return [expr {[::tcl::mathop::+ {*}$l] / double([llength $l])
 # the cell group
 proc seq_lib_cell {fig} {
     set cell [dict get $fig cell]; set spec [dict get $fig spec]
-    set seq [dict get $spec seq]; set type [dict get $seq type]
+    set seq [seq_of $spec]; set type [dict get $seq type]; set lib [dict get $spec liberty]
     set ins [dict get $spec inputs]; set o [lindex [dict get $spec outputs] 0]
     set C [dict get $seq clock]; set D [dict get $seq data]
     set R [expr {[dict exists $seq clear] ? [dict get $seq clear] : ""}]
@@ -94,17 +94,18 @@ proc seq_lib_cell {fig} {
     set lk [dict get $fig leak]
     append s "    cell_leakage_power : [format %.6f [sl_mean [dict values $lk]]] ;\n"
     dict for {k v} $lk { append s "    leakage_power () {\n      value : [format %.6f $v] ;\n      when : \"[sl_when $ins $o $k]\" ;\n    }\n" }
-    switch $type {
-        ff {
-            append s "    ff (\"IQ\",\"IQN\") {\n      next_state : \"$D\" ;\n      clocked_on : \"[expr {$act eq "rise" ? $C : "!$C"}]\" ;\n"
-            if {$R ne ""} { append s "      clear : \"!$R\" ;\n" }
-            append s "    }\n"
-        }
-        latch { append s "    latch (\"IQ\",\"IQN\") {\n      data_in : \"$D\" ;\n      enable : \"[expr {$lv ? $C : "!$C"}]\" ;\n    }\n" }
-        icg {
-            append s "    clock_gating_integrated_cell : \"latch_posedge\" ;\n"
-            append s "    statetable (\"$C $D\", \"IQ\") {\n      table : \"L L : - : L, L H : - : H, H - : - : N\" ;\n    }\n"
-        }
+    # the logic, from the spec's liberty terms
+    if {$type eq "icg"} {
+        append s "    clock_gating_integrated_cell : \"[dict get $lib icg]\" ;\n"
+        append s "    statetable (\"$C $D\", \"IQ\") {\n      table : \"L L : - : L, L H : - : H, H - : - : N\" ;\n    }\n"
+    } elseif {$type eq "ff"} {
+        lassign [dict get $lib ff] q qn
+        append s "    ff (\"$q\", \"$qn\") {\n      next_state : \"[dict get $lib next_state]\" ;\n      clocked_on : \"[dict get $lib clocked_on]\" ;\n"
+        if {[dict exists $lib clear]} { append s "      clear : \"[dict get $lib clear]\" ;\n" }
+        append s "    }\n"
+    } else {
+        lassign [dict get $lib latch] q qn
+        append s "    latch (\"$q\", \"$qn\") {\n      data_in : \"[dict get $lib data_in]\" ;\n      enable : \"[dict get $lib enable]\" ;\n    }\n"
     }
     foreach {p t} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
         append s "    pg_pin (\"$p\") {\n      pg_type : $t ;\n      voltage_name : \"$p\" ;\n"
@@ -151,9 +152,10 @@ proc seq_lib_cell {fig} {
     }
     if {$type eq "icg"} { append s "    pin (\"IQ\") {\n      direction : internal ;\n      internal_node : \"IQ\" ;\n    }\n" }
     append s "    pin (\"$o\") {\n      direction : output ;\n"
+    set fn [lindex [dict get $lib out] 1]
     switch $type {
-        icg { append s "      clock_gate_out_pin : true ;\n      state_function : \"$C & IQ\" ;\n" }
-        default { append s "      function : \"IQ\" ;\n" }
+        icg { append s "      clock_gate_out_pin : true ;\n      state_function : \"$fn\" ;\n" }
+        default { append s "      function : \"$fn\" ;\n" }
     }
     append s "      related_power_pin : \"VPWR\" ;\n      related_ground_pin : \"VGND\" ;\n      max_capacitance : [format %.6f [lindex $loads end]] ;\n"
     # arcs: {arc-name related-pin timing_type sense edges} with the related pin's edge per output edge

@@ -99,3 +99,35 @@ stack {term S to met2} puts a via stack on a terminal. Two devices share a diffu
 the second is placed at `octim::pc::fet_last_col` of the first (share left): give them gate bars on
 opposite sides. A value below a rule returns a Tcl error naming the parameter and the kit rule
 (`-errorcode {OCTIM PARAM W diff/tap.2}`) and draws nothing.
+
+## Sequential characterisation (char/seqchar.tcl, char/seq.mk)
+
+Flops, latches and clock gates (spec `kind seq`) are characterised by `char/seqchar.tcl` (char/char.tcl
+hands them over): one ngspice process per cell and corner, driven through a pipe (`ngspice -p`),
+because each step of a constraint search needs the previous result. It writes the Liberty group
+(ff / latch group, or `clock_gating_integrated_cell : "latch_posedge"` with a statetable and the
+clock-gate pin attributes), all raw figures (`<cell>.lib.dict`) and the CPU seconds (`.lib.cpu`).
+- clock->output (and latch D->Q, reset->Q) NLDM delay, transition and internal energy over
+  char/tables.tcl's slews x loads; the energy of an arc is less the related pin's own energy with
+  the output static (counted once, by the pin's internal_power).
+- input pin power and capacitance (charge per edge / VDD) with the output static, averaged over every
+  state of the cell's model in which toggling the pin leaves the output alone (so CLK power is "D
+  static"); tables over the three constraint slews (pin power hardly depends on the slew).
+- leakage per state: a Tcl model of the cell (char/seqbench.tcl) finds every reachable state and a
+  tour through them; each state is held 50 us with 1 us steps (nodes of a held state settle over
+  microseconds) and the VPWR current is averaged; abstol 1e-15 A for that run.
+- setup, hold (rise and fall), recovery, removal: 3 x 3 tables (first, middle, last slew for
+  clock and data) and min pulse width (3 clock slews). Criterion: an output that must switch
+  reaches its value with a delay at most 10 % longer than with the constraint relaxed (the kit's
+  violation_delay_degrade_pct); an output that must hold (latch hold, a gated clock, removal) moves
+  less than 10 % of VDD. Search: a bracket grown from the neighbouring table value (+-30 ps,
+  doubling), then bisection to 4 ps (about 8 transients a point). Why 3 x 3: the constraint
+  surfaces are smooth and nearly linear in each slew (kit tables), and the searches are 60 % of
+  the run time; a 7 x 7 table would cost 5 times as much.
+- Re-simulation (char/verify_seq.tcl, through char/verify_arc.tcl): the larger setup table
+  re-measured at the off-index point midway between the 2nd and 3rd index, within 10 % of the
+  interpolated table. Mutant: the setup tables moved (x 0.5 - 50 ps) must fail it.
+- Kit comparison (reports/seq_vs_kit.md) and validation (reports/char_vs_kit_seq.md): the same
+  characteriser on the kit cells extracted in build/kit (char/seq_kit.tcl lists them, the spec each
+  would have, and its counterpart of ours). `make seq-validate-corners` adds ss and ff validation
+  runs (make check runs tt).
