@@ -61,6 +61,12 @@ proc kattr {body pin attr} {
     }
     return ""
 }
+# the element of our index list that is the kit's index value (the kit's tables of one cell differ
+# in the 7th digit)
+proc near {l x} {
+    foreach v $l { if {abs($v - $x) <= 1e-4 * abs($x)} { return $v } }
+    return -code error "seq_validate: kit index $x not among ours ($l)"
+}
 # median of a list
 proc median {l} { set l [lsort -real $l]; set n [llength $l]; set h [expr {$n / 2}]; return [expr {$n % 2 ? [lindex $l $h] : ([lindex $l $h-1] + [lindex $l $h]) / 2.0}] }
 
@@ -95,7 +101,7 @@ foreach run $runs {
         foreach s $i1 row $rows {
             set j 0
             foreach l $i2 kv $row {
-                set ov [lindex [dict get $fig arcs $arc $oe [list [expr {double($s)}] [expr {double($l)}]]] $k]
+                set ov [lindex [dict get $fig arcs $arc $oe [list [near [dict get $fig slews] $s] [near [dict get $fig loads] $l]]] $k]
                 set e [expr {100.0 * abs($ov - $kv) / $kv}]
                 if {$k == 0} { lappend dl $e; if {$j <= $nl / 2} { lappend dm $e } } else { lappend tl $e }
                 incr j
@@ -108,7 +114,7 @@ foreach run $runs {
         foreach e {rise fall} {
             lassign [ktable $ctg ${e}_constraint] i1 i2 rows
             set d {}
-            foreach a $i1 row $rows { foreach b $i2 kv $row { lappend d [expr {1000 * abs([dict get $fig cons $kind $e [list [expr {double($a)}] [expr {double($b)}]]] - $kv)}] } }
+            foreach a $i1 row $rows { foreach b $i2 kv $row { lappend d [expr {1000 * abs([dict get $fig cons $kind $e [list [near [dict get $fig cslews] $a] [near [dict get $fig cslews] $b]]] - $kv)}] } }
             dict set cons $kind $e $d
         }
     }

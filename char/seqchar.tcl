@@ -9,7 +9,7 @@
 # switch, it reaches the new value (within 10 % of VDD at the end of the window) with a delay from
 # the reference edge (clock; the data edge for a latch's setup) at most 10 % longer than with the
 # constraint relaxed; when it must keep its value (latch hold, icg gated phase, removal), it never
-# moves more than 10 % of VDD. Bisection: a bracket grown from a guess (the neighbouring table point), bisected to 3 ps.
+# moves more than 10 % of VDD. Bisection: a bracket grown from a guess (the neighbouring table point), bisected to 5 ps.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 source [file join $here seqbench.tcl]
@@ -19,7 +19,7 @@ source [file join $here seqlib.tcl]
 lassign $argv cell corner out idxmode
 # constraint search: bisection down to TOL ns; constraint trials use a coarser tran step than the
 # delay tables (the push-out is relative to a reference delay of the same step)
-set TOL 0.004
+set TOL 0.005
 # delay tables: 20 ps steps, 10 ps below the middle load (fast output edges: the 20-80 % time of
 # a 30 ps edge reads 4 % high at 10 ps, 17 % at 20 ps; delays agree within 0.2 %)
 set NSTEP 20p
@@ -97,8 +97,12 @@ proc waves0 {} {
 # ---- clock->output (and data->output, clear->output) NLDM tables --------------------------------------
 # one transient per (slew, load); arcs: name -> edge -> {slew load} -> {delay transition energy}
 proc nldm_point {s l} {
-    global type C D R Q H t1 s0 sp vdd
+    global type C D R Q s0 sp vdd
     set r [expr {$s / 0.6}]
+    # half period of this point: the ramp, then a settling time that grows with the load (the
+    # corner's char_half at the largest load)
+    set H [expr {$r + 0.3 + [dict get $::c char_half] * 1e9 * (0.3 + 0.7 * $l / [lindex $::loads end])}]
+    set t1 [expr {$r + 0.5}]
     set w [waves0]; set ms {}
     switch $type {
         ff {
@@ -291,23 +295,26 @@ proc root {g lo hi guess} {
 # Returns the margin (see margin); ref: the relaxed delay ("" to measure it)
 proc con_trial {kind e cs ds ref x} {
     global type C D R Q s0 sp vdd
-    set H [hc $cs $ds]; set t1 [expr {max($cs, $ds) / 0.6 + 0.5}]
+    set H [hc $cs $ds]
     set v [expr {$e eq "rise"}]
-    set rc [expr {$cs / 0.6}]
+    set rc [expr {$cs / 0.6}]; set rd [expr {$ds / 0.6}]
     set w [waves0]
-    set t2 [expr {$t1 + 2 * $H}]
+    # the preparing clock edges are fast: capture at t1, back at tf; the test edge t2 leaves room
+    # for the data edge at its earliest (0.6 H before) after the preparation
+    set t1 0.3; set tf [expr {$t1 + 0.25 * [dict get $::c char_half] * 1e9}]
+    set t2 [expr {max($tf + $rc + 0.8, $t1 + 0.8 + 0.6 * $H + ($rd + $rc) / 2)}]
     set tstop [expr {$t2 + $H}]
     set ms {}
     # must: switch (output to value tv, delay from reference pin edge) or stay (output at value tv)
     switch $type {
         ff {
             set a [expr {[dict get $::seq edge] eq "rise"}]; set ia [expr {1 - $a}]
-            dict set w $C [list $ia [list [list $t1 $a $cs] [list [expr {$t1 + $H}] $ia $cs] [list $t2 $a $cs]]]
+            dict set w $C [list $ia [list [list $t1 $a $s0] [list $tf $ia $s0] [list $t2 $a $cs]]]
             set refp $C; set refe [dir $a]; set reft $t2
             switch $kind {
                 setup { dict set w $D [list [expr {1 - $v}] [list [list [expr {$t2 - $x}] $v $ds]]]; set must switch; set tv $v }
                 hold {
-                    dict set w $D [list $v [list [list [expr {$t1 + $H / 2}] [expr {1 - $v}] $s0] [list [expr {$t2 + $x}] $v $ds]]]
+                    dict set w $D [list $v [list [list [expr {$t1 + 0.4}] [expr {1 - $v}] $s0] [list [expr {$t2 + $x}] $v $ds]]]
                     set must switch; set tv [expr {1 - $v}]
                 }
                 recovery { dict set w $D {1 {}}; dict set w $R [list 0 [list [list [expr {$t2 - $x}] 1 $ds]]]; set must switch; set tv 1 }
@@ -326,7 +333,7 @@ proc con_trial {kind e cs ds ref x} {
             }
         }
         icg {
-            dict set w $C [list 0 [list [list $t1 1 $cs] [list [expr {$t1 + $H}] 0 $cs] [list $t2 1 $cs]]]
+            dict set w $C [list 0 [list [list $t1 1 $s0] [list $tf 0 $s0] [list $t2 1 $cs]]]
             set refp $C; set refe rise; set reft $t2
             set at [expr {$kind eq "setup" ? $t2 - $x : $t2 + $x}]
             dict set w $D [list [expr {1 - $v}] [list [list $at $v $ds]]]

@@ -35,7 +35,9 @@ proc figs {lib c} {
             set v0 [expr {[string first "values (" $g $i] + 8}]
             set v1 [string first ")" $g $v0]
             set rows [regexp -all -inline {"[^"]*"} [string range $g $v0 $v1]]
-            set w [expr {max($w, [lindex [nums [lindex $rows 2]] 2])}]
+            # 1-D tables (a sequential cell's input pin power) have no 3rd row: skipped
+            set v [lindex [nums [lindex $rows 2]] 2]
+            if {$v ne ""} { set w [expr {max($w, $v)}] }
             set pos $v1
         }
         dict set d $k $w

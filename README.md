@@ -121,7 +121,7 @@ clock-gate pin attributes), all raw figures (`<cell>.lib.dict`) and the CPU seco
   reaches its value with a delay at most 10 % longer than with the constraint relaxed (the kit's
   violation_delay_degrade_pct); an output that must hold (latch hold, a gated clock, removal) moves
   less than 10 % of VDD. Search: a bracket grown from the neighbouring table value (+-30 ps,
-  doubling), then bisection to 4 ps (about 8 transients a point). Why 3 x 3: the constraint
+  doubling), then bisection to 5 ps (about 7 transients a point). Why 3 x 3: the constraint
   surfaces are smooth and nearly linear in each slew (kit tables), and the searches are 60 % of
   the run time; a 7 x 7 table would cost 5 times as much.
 - Re-simulation (char/verify_seq.tcl, through char/verify_arc.tcl): the larger setup table
