@@ -57,11 +57,13 @@ proc inv {i a y {wn 0.42} {wp 0.42} {L 0.15}} {
                  [fet MP$i pfet_01v8 $wp $L [list D $y G $a S VPWR B VPB]]]
 }
 # a NAND2 y = !(a & b): nfet on a next to the output, on b next to the rail (node x between);
-# la: length of the devices on a (a weak keeper NAND has its a devices long)
-proc nand {i j a b y x {wn 0.42} {wp 0.42} {la 0.15}} {
+# la: length of the devices on a (a weak keeper NAND has its a devices long), wpa: width of the
+# pfet on a (a data input NAND pulls its output up harder, against the keeper it writes)
+proc nand {i j a b y x {wn 0.42} {wp 0.42} {la 0.15} {wpa ""}} {
+    if {$wpa eq ""} { set wpa $wp }
     return [list [fet MN$i nfet_01v8 $wn $la [list D $y G $a S $x B VNB]] \
                  [fet MN$j nfet_01v8 $wn 0.15 [list D $x G $b S VGND B VNB]] \
-                 [fet MP$i pfet_01v8 $wp $la [list D $y G $a S VPWR B VPB]] \
+                 [fet MP$i pfet_01v8 $wpa $la [list D $y G $a S VPWR B VPB]] \
                  [fet MP$j pfet_01v8 $wp 0.15 [list D $y G $b S VPWR B VPB]]]
 }
 # a transmission gate between a and b: nfet gate gn, pfet gate gp (minimum size)
@@ -69,7 +71,8 @@ proc tg {i a b gn gp} {
     return [list [fet MN$i nfet_01v8 0.42 0.15 [list D $b G $gn S $a B VNB]] \
                  [fet MP$i pfet_01v8 0.42 0.15 [list D $b G $gp S $a B VPB]]]
 }
-# weak keeper length (um): the writers (0.42 um at L 0.15) overpower it at every corner
+# weak keeper length (um): the writers (0.42 um at L 0.15; the data input's pfet 0.84 um, as a
+# rising write fights the keeper's nfet) overpower it at every corner
 set LK 2.0
 
 # flip-flop with reset: clock inverters, NAND(D, RESET_B), TG1 into the master (m), its
@@ -80,7 +83,7 @@ proc dffr {name clk edge} {
     # the phase that opens TG1 (master write) on its nfet, and the other one
     if {$edge eq "rise"} { set o1 cb; set o2 cd } else { set o1 cd; set o2 cb }
     set devs [concat [inv 1 $clk cb] [inv 2 cb cd] \
-        [nand 3 4 D RESET_B db x1] [tg 5 db m $o1 $o2] [inv 6 m mb] \
+        [nand 3 4 D RESET_B db x1 0.42 0.84] [tg 5 db m $o1 $o2] [inv 6 m mb] \
         [nand 7 8 mb RESET_B m x2 0.42 0.42 $LK] [tg 9 mb s $o2 $o1] \
         [nand 10 11 s RESET_B sb x3] [inv 12 sb s 0.42 0.42 $LK] [inv 13 sb Q 0.55 1.2]]
     sch $name [list $clk in D in RESET_B in Q out] $devs
@@ -103,7 +106,7 @@ model octim_sc18__dffnr_1 {CLK_N in D in RESET_B in Q out} {
 }
 # flip-flop without reset: inverters where the reset flop has NANDs
 sch octim_sc18__dff_1 {CLK in D in Q out} [concat [inv 1 CLK cb] [inv 2 cb cd] \
-    [inv 3 D db] [tg 5 db m cb cd] [inv 6 m mb] [inv 7 mb m 0.42 0.42 $LK] [tg 9 mb s cd cb] \
+    [inv 3 D db 0.42 0.84] [tg 5 db m cb cd] [inv 6 m mb] [inv 7 mb m 0.42 0.42 $LK] [tg 9 mb s cd cb] \
     [inv 10 s sb] [inv 12 sb s 0.42 0.42 $LK] [inv 13 sb Q 0.55 1.2]]
 model octim_sc18__dff_1 {CLK in D in Q out} {
     reg q;
@@ -113,7 +116,7 @@ model octim_sc18__dff_1 {CLK in D in Q out} {
 # latch, transparent while GATE_N is low: gate inverters, D inverter, TG into m, inverter m -> mb
 # and keeper mb -> m, output inverter m -> Q
 sch octim_sc18__dlatn_1 {D in GATE_N in Q out} [concat [inv 1 GATE_N gb] [inv 2 gb gd] \
-    [inv 3 D db] [tg 5 db m gb gd] [inv 6 m mb] [inv 7 mb m 0.42 0.42 $LK] [inv 13 m Q 0.55 1.2]]
+    [inv 3 D db 0.42 0.84] [tg 5 db m gb gd] [inv 6 m mb] [inv 7 mb m 0.42 0.42 $LK] [inv 13 m Q 0.55 1.2]]
 model octim_sc18__dlatn_1 {D in GATE_N in Q out} {
     reg q;
     always @(D or GATE_N)
@@ -124,7 +127,7 @@ model octim_sc18__dlatn_1 {D in GATE_N in Q out} {
 # the drive (drive 4: two fingers of 1.10/2.40 um, the clock-tree rule; its NAND a bit wider)
 foreach {k wn wp nand_n nand_p nf} {1 0.55 1.2 0.42 0.42 1  4 1.1 2.4 0.55 0.64 2} {
     set devs [concat [inv 1 CLK cb] [inv 2 cb cd] \
-        [inv 3 GATE gb] [tg 5 gb m cb cd] [inv 6 m en] [inv 7 en m 0.42 0.42 $LK] \
+        [inv 3 GATE gb 0.42 0.84] [tg 5 gb m cb cd] [inv 6 m en] [inv 7 en m 0.42 0.42 $LK] \
         [nand 8 9 en CLK nb x1 $nand_n $nand_p]]
     lappend devs [list name MN10 flavour nfet_01v8 W $wn L 0.15 nf $nf nets {D GCLK G nb S VGND B VNB}] \
                  [list name MP10 flavour pfet_01v8 W $wp L 0.15 nf $nf nets {D GCLK G nb S VPWR B VPB}]

@@ -34,12 +34,12 @@ C {lab_pin.sym} 1020 -30 2 0 {name=l_MN4_D sig_type=std_logic lab=x1}
 C {lab_pin.sym} 980 0 0 0 {name=l_MN4_G sig_type=std_logic lab=RESET_B}
 C {lab_pin.sym} 1020 30 2 0 {name=l_MN4_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 1020 0 2 0 {name=l_MN4_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 1200 0 0 0 {name=MP3 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 1200 0 0 0 {name=MP3 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 2 0 {name=l_MP3_D sig_type=std_logic lab=db}
 C {lab_pin.sym} 1180 0 0 0 {name=l_MP3_G sig_type=std_logic lab=D}
 C {lab_pin.sym} 1220 30 2 0 {name=l_MP3_S sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 1220 0 2 0 {name=l_MP3_B sig_type=std_logic lab=VPB}
-C {symbols/pfet_01v8.sym} 1400 0 0 0 {name=MP4 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 1400 0 0 0 {name=MP4 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 2 0 {name=l_MP4_D sig_type=std_logic lab=db}
 C {lab_pin.sym} 1380 0 0 0 {name=l_MP4_G sig_type=std_logic lab=RESET_B}
 C {lab_pin.sym} 1420 30 2 0 {name=l_MP4_S sig_type=std_logic lab=VPWR}
