@@ -100,8 +100,8 @@ proc nldm_point {s l} {
     global type C D R Q s0 sp vdd
     set r [expr {$s / 0.6}]
     # half period of this point: the ramp, then a settling time that grows with the load (the
-    # corner's char_half at the largest load)
-    set H [expr {$r + 0.3 + [dict get $::c char_half] * 1e9 * (0.3 + 0.7 * $l / [lindex $::loads end])}]
+    # corner's char_half at the largest load) and with the cell's own delay DQ
+    set H [expr {$r + 0.3 + [dict get $::c char_half] * 1e9 * (0.3 + 0.7 * $l / [lindex $::loads end]) + max(0, 1.5 * $::DQ - 0.5)}]
     set t1 [expr {$r + 0.5}]
     set w [waves0]; set ms {}
     switch $type {
@@ -194,7 +194,7 @@ proc pinpow_point {s} {
     foreach p $ins {
         foreach k [static_states $p] {
             set path [dict get [seq_reach $seq $ins $st] $k]
-            set t [walk w st $path $t 1.0]
+            set t [walk w st $path $t [expr {max(1.0, 2 * $::DQ)}]]
             set t [expr {$t + $r}]
             foreach v {1 0} {
                 dict set w $p [list [lindex [dict get $w $p] 0] [concat [lindex [dict get $w $p] 1] [list [list $t $v $s]]]]
@@ -237,7 +237,7 @@ proc leakage {} {
     set t [expr {$::t1 + 3}]; set ms {}; set keys {}; set i 0
     foreach step [seq_tour $seq $ins $st] {
         lassign $step path k
-        set t [walk w st $path $t 1.0]
+        set t [walk w st $path $t [expr {max(1.0, 2 * $::DQ)}]]
         lappend ms "meas tran l$i avg i(Vpwr) from=[expr {$t + 39000}]n to=[expr {$t + 49000}]n"
         lappend keys $k
         set t [expr {$t + 50000}]; incr i
@@ -256,8 +256,9 @@ proc leakage {} {
 }
 
 # ---- constraints by bisection ---------------------------------------------------------------------------
-# half period of a constraint trial: the slower ramp plus half the corner's settling time
-proc hc {cs ds} { return [expr {max($cs, $ds) / 0.6 + [dict get $::c char_half] * 0.5e9}] }
+# half period of a constraint trial: the slower ramp plus half the corner's settling time, or
+# twice the cell's delay DQ if that is longer
+proc hc {cs ds} { return [expr {max($cs, $ds) / 0.6 + max([dict get $::c char_half] * 0.5e9, 2 * $::DQ + 0.3)}] }
 # ---------------------------------------------------------------------------
 # the smallest x in [lo, hi] where the margin {*}g x passes (<= 0; "" is a failure with no
 # figure). The margins are steps (a flop captures or not), so: a bracket grown from guess
@@ -301,7 +302,7 @@ proc con_trial {kind e cs ds ref x} {
     set w [waves0]
     # the preparing clock edges are fast: capture at t1, back at tf; the test edge t2 leaves room
     # for the data edge at its earliest (0.6 H before) after the preparation
-    set t1 0.3; set tf [expr {$t1 + 0.25 * [dict get $::c char_half] * 1e9}]
+    set t1 0.3; set tf [expr {$t1 + max(0.25 * [dict get $::c char_half] * 1e9, 1.5 * $::DQ + 0.2)}]
     set t2 [expr {max($tf + $rc + 0.8, $t1 + 0.8 + 0.6 * $H + ($rd + $rc) / 2)}]
     set tstop [expr {$t2 + $H}]
     set ms {}
@@ -466,11 +467,19 @@ proc period_energy {s l} {
     return [dict create static [expr {([dict get $out static0] + [dict get $out static1]) / 2}] toggle [dict get $out toggle]]
 }
 
+# the cell's own delay DQ (ns): the slowest arc at the first slew and the middle load, measured
+# with generous timing; the benches' settling times grow with it (slow cells need longer phases)
+set DQ [expr {[dict get $c char_half] * 1e9}]
+set dq 0
+dict for {arc es} [nldm_point $s0 $cload] { dict for {oe v} $es { set dq [expr {max($dq, [lindex $v 0])}] } }
+set DQ $dq
+
 # a caller that wants the procs and the session only (char/verify_seq.tcl) stops here
 if {[info exists ::seqchar_procs_only]} return
 
 # ---- run everything -----------------------------------------------------------------------------------
 set fig [dict create cell $cell corner $corner area $area slews $slews loads $loads cslews $cslews cload $cload spec $spec]
+dict set fig dq $DQ
 set arcs {}
 foreach s $slews {
     foreach l $loads {

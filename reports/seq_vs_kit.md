@@ -12,11 +12,11 @@ push-out, see char/seqchar.tcl). Area: our FIXED_BBOX, the kit LEF SIZE.
 
 | ours / kit | area um2 | CLK Cin fF | clk->Q rise ps | clk->Q fall ps | setup r/f ps | hold r/f ps | E/period D static fJ | E/period D toggling fJ |
 |---|---|---|---|---|---|---|---|---|
-| octim_sc18__dffr_1 / sky130_fd_sc_hd__dfrtp_1 | no figures (no layout yet) |||||||| 
-| octim_sc18__dffnr_1 / sky130_fd_sc_hd__dfrtn_1 | no figures (no layout yet) |||||||| 
-| octim_sc18__dlatn_1 / sky130_fd_sc_hd__dlxtn_1 | no figures (no layout yet) |||||||| 
-| octim_sc18__icg_1 / sky130_fd_sc_hd__dlclkp_1 | no figures (no layout yet) |||||||| 
-| octim_sc18__dff_1 / sky130_fd_sc_hd__dfxtp_1 | no figures (no layout yet) |||||||| 
+| octim_sc18__dffr_1 / sky130_fd_sc_hd__dfrtp_1 | no figures (a run failed: see build/char/tt/octim_sc18__dffr_1.lib.log, build/seqkit/tt/sky130_fd_sc_hd__dfrtp_1.lib.log) |||||||| 
+| octim_sc18__dffnr_1 / sky130_fd_sc_hd__dfrtn_1 | no figures (a run failed: see build/char/tt/octim_sc18__dffnr_1.lib.log, build/seqkit/tt/sky130_fd_sc_hd__dfrtn_1.lib.log) |||||||| 
+| octim_sc18__dlatn_1 / sky130_fd_sc_hd__dlxtn_1 | no figures (a run failed: see build/char/tt/octim_sc18__dlatn_1.lib.log, build/seqkit/tt/sky130_fd_sc_hd__dlxtn_1.lib.log) |||||||| 
+| octim_sc18__icg_1 / sky130_fd_sc_hd__dlclkp_1 | no figures (a run failed: see build/char/tt/octim_sc18__icg_1.lib.log, build/seqkit/tt/sky130_fd_sc_hd__dlclkp_1.lib.log) |||||||| 
+| octim_sc18__dff_1 / sky130_fd_sc_hd__dfxtp_1 | no figures (a run failed: see build/char/tt/octim_sc18__dff_1.lib.log, build/seqkit/tt/sky130_fd_sc_hd__dfxtp_1.lib.log) |||||||| 
 
 - seq_clk_cin: not measured (no figures for octim_sc18__dffr_1, octim_sc18__dffnr_1, octim_sc18__dlatn_1, octim_sc18__icg_1, octim_sc18__dff_1)
 - seq_clk_energy: not measured (no figures for octim_sc18__dffr_1, octim_sc18__dffnr_1, octim_sc18__dlatn_1, octim_sc18__icg_1, octim_sc18__dff_1)
