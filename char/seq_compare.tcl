@@ -120,6 +120,11 @@ foreach {id wv} {seq_clk_cin worst_cin seq_clk_energy worst_e} {
     puts $f "- $id (goal <= 0.8 x at no worse clock->output): worst [format %.3f [lindex $w 0]] x ([lindex $w 1])"
 }
 foreach n [lsort -unique $notes] { puts $f "- $n" }
+# the plain ratios, whatever the clock->output delay
+foreach {k name} {cin "CLK Cin" e_static "energy per period, D static"} {
+    set l [lmap r $rows {expr {[lindex $r 2] eq "" ? [continue] : [list [expr {[dict get [lindex $r 2] $k] / [dict get [lindex $r 3] $k]}] [lindex $r 0]]}}]
+    if {[llength $l]} { set w [lindex [lsort -real -index 0 $l] end]; puts $f "- $name ours/kit alone (clock->output aside): worst [format %.2f [lindex $w 0]] x ([lindex $w 1]), best [format %.2f [lindex [lsort -real -index 0 $l] 0 0]] x" }
+}
 puts $f "\nCPU seconds of each bench run (ngspice process): [join [lmap r $rows {expr {[lindex $r 2] eq "" ? [continue] : "[lindex $r 0] [format %.0f [dict get [lindex $r 2] cpu]], [lindex $r 1] [format %.0f [dict get [lindex $r 3] cpu]]"}}] {; }]"
 close $f
 set g [open $resfile w]

@@ -1,7 +1,8 @@
 # Re-simulation check of a sequential cell in a Liberty file: its setup constraint (the larger of
 # the rise and fall tables at the middle) re-measured by the characteriser's own bench and search
-# (char/seqchar.tcl) at a clock slew and a data slew that are not table indices (midway between
-# the 2nd and 3rd), compared with the table's bilinear interpolation: within 10 %. One result line.
+# (char/seqchar.tcl; the search starts from 0, not from the table) at a clock slew and a data
+# slew that are not table indices (midway between the 2nd and 3rd), compared with the table's
+# bilinear interpolation: within 10 %. One result line.
 # usage: tclsh char/verify_seq.tcl LIB CELL CORNER OUTDIR
 set here [file dirname [file normalize [info script]]]
 lassign $argv lib vcell vcorner vout
@@ -39,7 +40,7 @@ set tab [interp [dict get $tabs $e] $cs $ds]
 set ::seqchar_procs_only 1
 set argv [list $vcell $vcorner [file join $vout $vcell.$vcorner.resim]]
 if {[catch {source [file join $here seqchar.tcl]} err]} { puts "FAIL resim_seq $subj: bench error: $err"; exit 0 }
-if {[catch {con_value setup $e $cs $ds $tab} sim]} { ses_close $sp; puts "FAIL resim_seq $subj: bench error: $sim"; exit 0 }
+if {[catch {con_value setup $e $cs $ds 0} sim]} { ses_close $sp; puts "FAIL resim_seq $subj: bench error: $sim"; exit 0 }
 ses_close $sp
 set err [expr {abs($sim - $tab) / max(abs($tab), 1e-9)}]
 set txt [format "%s %s_constraint at clock slew %g ns, data slew %g ns: sim %.4f ns, table %.4f ns (%.1f %%)" $ttype $e $cs $ds $sim $tab [expr {$err * 100}]]
