@@ -44,4 +44,19 @@ $(R)/harness/seq_setup_moved.res: $(B)/seqkit/tt/$(SEQC_RESIM_KIT).lib char/veri
 	@tclsh checks/views/seq_mutant.tcl $< $(SEQC_RESIM_KIT) tt $(B)/harness/seq > $@ 2> $(@:.res=.err) || echo "FAIL mutant_seq_setup $(SEQC_RESIM_KIT): script error" > $@
 
 EXTRA_RES += $(R)/seq/resim_kit.res $(R)/harness/seq_setup_moved.res
+# Yosys recognises the sequential cells in the tt library: dfflibmap maps a rising flop with
+# active-low reset, the falling one, a plain flop and a low-transparent latch onto them; clockgate
+# picks the ICG (tests/cases/seq/seqmap.v)
+SEQC_MAP := $(filter %__dffr_1 %__dffnr_1 %__dff_1 %__dlatn_1 %__icg_1,$(SEQC_CELLS))
+$(R)/seq/yosys_map.res: $(B)/lib/$(call LIBNAME,tt) tests/cases/seq/seqmap.v checks/views/seq_map.sh
+	@mkdir -p $(@D)
+	@./checks/views/seq_map.sh $< $(SEQC_MAP) > $@
+# mutant: the library without its clock_gating_integrated_cell line must fail it
+$(R)/harness/seq_map_noicg.res: $(B)/lib/$(call LIBNAME,tt) tests/cases/seq/seqmap.v checks/views/seq_map.sh
+	@mkdir -p $(@D) $(B)/harness/seq
+	@grep -v "clock_gating_integrated_cell" $< > $(B)/harness/seq/noicg.lib
+	@r=$$(./checks/views/seq_map.sh $(B)/harness/seq/noicg.lib $(SEQC_MAP)); case "$$r" in \
+	   FAIL*icg_1*) echo "PASS mutant_seq_map noicg: caught ($$r)";; *) echo "FAIL mutant_seq_map noicg: not caught ($$r)";; esac > $@
+EXTRA_RES += $(R)/seq/yosys_map.res $(R)/harness/seq_map_noicg.res
+
 EXTRA_RES += $(R)/seq/seq_vs_kit.res $(R)/seq/char_vs_kit_seq.res
