@@ -22,7 +22,7 @@ $(B)/seqkit/%.lib: $$(B)/kit/$$(notdir $$*)/done $(SEQC_SRC)
 
 # the cells of ours that have a layout (the report names the others)
 SEQC_DRAWN := $(foreach c,$(SEQC_CELLS),$(if $(wildcard cells/$(c)/$(c).tcl),$(c)))
-$(R)/seq/seq_vs_kit.res: $(foreach c,$(SEQC_KIT),$(B)/seqkit/tt/$(c).lib) $(foreach c,$(SEQC_DRAWN),$(B)/char/tt/$(c).lib) char/seq_compare.tcl
+$(R)/seq/seq_vs_kit.res: $(foreach c,$(SEQC_KIT),$(B)/seqkit/tt/$(c).lib) $(foreach k,$(CORNERS),$(foreach c,$(SEQC_DRAWN),$(B)/char/$(k)/$(c).lib)) char/seq_compare.tcl
 	@mkdir -p $(@D)
 	@tclsh char/seq_compare.tcl reports/seq_vs_kit.md $@ || echo "FAIL seq_vs_kit reports/seq_vs_kit.md: compare script error" > $@
 $(R)/seq/char_vs_kit_seq.res: $(foreach r,$(SEQC_VAL),$(call seqkit_lib,$(r))) char/seq_validate.tcl
