@@ -301,9 +301,9 @@ proc con_trial {kind e cs ds ref x} {
     set rc [expr {$cs / 0.6}]; set rd [expr {$ds / 0.6}]
     set w [waves0]
     # the preparing clock edges are fast: capture at t1, back at tf; the test edge t2 leaves room
-    # for the data edge at its earliest (0.6 H before) after the preparation
+    # for the data edge at its earliest (0.6 H before) after the preparation has settled (2 DQ)
     set t1 0.3; set tf [expr {$t1 + max(0.25 * [dict get $::c char_half] * 1e9, 1.5 * $::DQ + 0.2)}]
-    set t2 [expr {max($tf + $rc + 0.8, $t1 + 0.8 + 0.6 * $H + ($rd + $rc) / 2)}]
+    set t2 [expr {max($tf + $rc + 0.8, $t1 + max(0.8, 2 * $::DQ) + 0.6 * $H + ($rd + $rc) / 2)}]
     set tstop [expr {$t2 + $H}]
     set ms {}
     # must: switch (output to value tv, delay from reference pin edge) or stay (output at value tv)
