@@ -9,8 +9,6 @@ source [file join $root char bench.tcl]
 source [file join $here tables.tcl]
 lassign $argv cell corner out
 set spec [source [file join $root cells $cell spec.tcl]]
-# flops, latches and clock gates have their own characteriser
-if {[dict get $spec kind] eq "seq"} { exec tclsh [file join $here seqchar.tcl] $cell $corner $out >@stdout 2>@stderr; exit 0 }
 set c [dict get $::octim_corners $corner]
 set vdd [dict get $c vdd]
 # sequential cells (spec kind seq) go to their own characteriser, char/seq.tcl

@@ -1,10 +1,10 @@
 # Sequential cells (spec kind seq: flops, latches, clock gates). Their Liberty groups come from
-# char/seqchar.tcl (char/char.tcl hands them over), their re-simulation check from
+# char/seqchar.tcl (char/char.tcl hands them over through char/seq.tcl), their re-simulation check from
 # char/verify_seq.tcl (char/verify_arc.tcl hands them over). Here: those extra dependencies, the
 # comparison with the nearest kit cells (reports/seq_vs_kit.md) and the characteriser's validation
 # on kit cells against the kit Liberty (reports/char_vs_kit_seq.md).
 SEQC_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -l "kind seq" cells/$(c)/spec.tcl),$(c)))
-SEQC_SRC   := char/seqchar.tcl char/seqbench.tcl char/seqlib.tcl char/seq_kit.tcl char/bench.tcl char/corners.tcl char/tables.tcl
+SEQC_SRC   := char/seq.tcl char/seqchar.tcl char/seqbench.tcl char/seqlib.tcl char/seq_kit.tcl char/bench.tcl char/corners.tcl char/tables.tcl
 $(foreach k,$(CORNERS),$(foreach c,$(SEQC_CELLS),$(B)/char/$(k)/$(c).lib)): $(SEQC_SRC)
 $(foreach k,$(CORNERS),$(foreach c,$(SEQC_CELLS),$(R)/views/resim.$(k).$(c).res)): char/verify_seq.tcl $(SEQC_SRC)
 

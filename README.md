@@ -102,7 +102,7 @@ opposite sides. A value below a rule returns a Tcl error naming the parameter an
 
 ## Sequential characterisation (char/seqchar.tcl, char/seq.mk)
 
-Flops, latches and clock gates (spec `kind seq`) are characterised by `char/seqchar.tcl` (char/char.tcl
+Flops, latches and clock gates (spec `kind seq`) are characterised by `char/seqchar.tcl` (char/char.tcl, via char/seq.tcl,
 hands them over): one ngspice process per cell and corner, driven through a pipe (`ngspice -p`),
 because each step of a constraint search needs the previous result. It writes the Liberty group
 (ff / latch group, or `clock_gating_integrated_cell : "latch_posedge"` with a statetable and the
