@@ -11,7 +11,7 @@ $(foreach k,$(CORNERS),$(foreach c,$(SEQC_CELLS),$(R)/views/resim.$(k).$(c).res)
 # a kit cell through the same characteriser at the kit Liberty's indices: build/seqkit/<corner>/<cell>.lib
 SEQC_KIT     := $(shell echo 'source char/seq_kit.tcl; puts [dict keys $$octim_seq_kit]' | tclsh)
 # validation runs (cell:corner); make check runs tt (the runs the comparison uses too);
-# `make seq-validate-corners` adds ss and ff
+# `make seq-validate-corners` adds ss and ff (reports/char_vs_kit_seq_corners.md, not in make check)
 SEQC_VAL     := sky130_fd_sc_hd__dfrtp_1:tt sky130_fd_sc_hd__dlclkp_1:tt
 SEQC_VAL_ALL := $(foreach k,$(CORNERS),sky130_fd_sc_hd__dfrtp_1:$(k) sky130_fd_sc_hd__dlclkp_1:$(k))
 seqkit_lib   = $(B)/seqkit/$(lastword $(subst :, ,$(1)))/$(firstword $(subst :, ,$(1))).lib
@@ -31,7 +31,8 @@ $(R)/seq/char_vs_kit_seq.res: $(foreach r,$(SEQC_VAL),$(call seqkit_lib,$(r))) c
 .PHONY: seq-validate-corners
 seq-validate-corners: $(foreach r,$(SEQC_VAL_ALL),$(call seqkit_lib,$(r))) char/seq_validate.tcl
 	@mkdir -p $(R)/seq
-	@tclsh char/seq_validate.tcl reports/char_vs_kit_seq.md $(R)/seq/char_vs_kit_seq.res $(SEQC_VAL_ALL)
+	@tclsh char/seq_validate.tcl reports/char_vs_kit_seq_corners.md $(R)/seq/char_vs_kit_seq_corners.res $(SEQC_VAL_ALL)
+	@cat $(R)/seq/char_vs_kit_seq_corners.res
 
 # the re-simulation check on the kit dfrtp_1's characterised group (it runs with or without cells
 # of ours), and its mutant: that group's setup tables moved (x 0.5 - 50 ps) must fail it
