@@ -130,4 +130,4 @@ clock-gate pin attributes), all raw figures (`<cell>.lib.dict`) and the CPU seco
 - Kit comparison (reports/seq_vs_kit.md) and validation (reports/char_vs_kit_seq.md): the same
   characteriser on the kit cells extracted in build/kit (char/seq_kit.tcl lists them, the spec each
   would have, and its counterpart of ours). `make seq-validate-corners` adds ss and ff validation
-  runs (make check runs tt).
+  runs into reports/char_vs_kit_seq_corners.md (make check runs tt).
