@@ -96,12 +96,17 @@ proc waves0 {} {
 
 # ---- clock->output (and data->output, clear->output) NLDM tables --------------------------------------
 # one transient per (slew, load); arcs: name -> edge -> {slew load} -> {delay transition energy}
+# a point whose output edge did not finish within the half period is run again with it 3 x longer
 proc nldm_point {s l} {
+    if {[catch {nldm_run $s $l 1} r]} { set r [nldm_run $s $l 3] }
+    return $r
+}
+proc nldm_run {s l stretch} {
     global type C D R Q s0 sp vdd
     set r [expr {$s / 0.6}]
     # half period of this point: the ramp, then a settling time that grows with the load (the
     # corner's char_half at the largest load) and with the cell's own delay DQ
-    set H [expr {$r + 0.3 + [dict get $::c char_half] * 1e9 * (0.3 + 0.7 * $l / [lindex $::loads end]) + max(0, 1.5 * $::DQ - 0.5)}]
+    set H [expr {$r + $stretch * (0.3 + [dict get $::c char_half] * 1e9 * (0.3 + 0.7 * $l / [lindex $::loads end]) + max(0, 1.5 * $::DQ - 0.5))}]
     set t1 [expr {$r + 0.5}]
     set w [waves0]; set ms {}
     switch $type {
