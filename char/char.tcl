@@ -47,6 +47,8 @@ set fast [dict merge $fast [dict get $opt -fast]]
 # -refset {tstep T window W}: a stricter reference, to check the reference itself
 set ref [dict merge $ref [dict get $opt -refset]]
 set spec [source [dict get $opt -spec]]
+# sequential cells (spec kind seq) go to their own characteriser, char/seq.tcl
+if {[dict exists $spec kind] && [dict get $spec kind] eq "seq"} { source [file join $here seq.tcl]; exit 0 }
 foreach k [concat {inputs outputs kind} [expr {[llength [dict get $spec outputs]] ? "lib_function" : ""}]] {
     if {![dict exists $spec $k]} { error "char.tcl: [dict get $opt -spec] has no '$k'" }
 }
@@ -60,7 +62,7 @@ set outs [dict get $spec outputs]
 set fn [expr {[dict exists $spec lib_function] ? [dict get $spec lib_function] : ""}]
 set o [lindex $outs 0]
 set drive [expr {[dict exists $spec drive] ? [dict get $spec drive] : 1}]
-set arcs [expr {[llength $ins] ? [arcs $fn $ins] : {}}]
+set arcs [expr {[llength $ins] && [llength $outs] ? [arcs $fn $ins] : {}}]
 set idx {}
 if {[dict get $opt -index] ne ""} {
     set h [open [dict get $opt -index]]; set idx [read $h]; close $h

@@ -44,6 +44,8 @@ proc figs {lib c load} {
             regexp -start $i {index_1 \("([^"]*)"\) ;\s*index_2 \("([^"]*)"\) ;} $g -> i1 i2
             set v0 [expr {[string first "values (" $g $i] + 8}]
             set v1 [string first ")" $g $v0]
+            # 1-D tables (a sequential cell's input pin power) have no index_2: skipped
+            if {[string first index_2 [string range $g $i $v0]] < 0} { set pos $v1; continue }
             set rows [lmap r [regexp -all -inline {"[^"]*"} [string range $g $v0 $v1]] {nums $r}]
             set w [expr {max($w, [interp [nums $i1] [nums $i2] $rows 0.1 $load])}]
             set pos $v1
