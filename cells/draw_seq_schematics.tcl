@@ -5,9 +5,10 @@
 # Design (low clock load, static): the clock pin drives one minimum inverter (n/p 0.42 um,
 # pfet_01v8), a second minimum inverter makes the other phase; per latch only the transmission
 # gate that writes it is clocked (two gates per phase in a flip-flop, against four in a clocked-
-# feedback design). Each latch holds its state with a weak keeper (L = 1 um) that the writer
-# overpowers; the reset is a NAND in the data path, the master keeper and the slave's forward gate,
-# so no state fights another while RESET_B is low (no static current in reset).
+# feedback design). Each latch holds its state with a weak keeper (a minimum inverter reaching the
+# rails through always-on 1 um long devices) that the writer overpowers; the reset is a NAND in the
+# data path and in the slave's forward gate plus a pull-up of the master node, so no state fights
+# another while RESET_B is low (no static current in reset).
 set here [file dirname [file normalize [info script]]]
 set mksch [file join $here .. checks lvs mksch.tcl]
 set pwr {VPWR inout VGND inout VPB inout VNB inout}
@@ -71,21 +72,34 @@ proc tg {i a b gn gp} {
     return [list [fet MN$i nfet_01v8 0.42 0.15 [list D $b G $gn S $a B VNB]] \
                  [fet MP$i pfet_01v8 0.42 0.15 [list D $b G $gp S $a B VPB]]]
 }
-# weak keeper length (um): the writers (0.42 um at L 0.15; the data input's pfet 0.84 um, as a
-# rising write fights the keeper's nfet) overpower it at every corner
-set LK 2.0
+# a weak keeper a -> y: a minimum inverter (MN$i/MP$i, gate a) whose sources reach the rails
+# through long always-on devices (MN$j gate VPWR, MP$j gate VGND, lengths LKN, LKP): weak, and
+# its input loads a with two minimum gates only (a long-gate keeper loads its input many times more)
+proc keeper {i j a y} {
+    global LKN LKP
+    return [list [fet MN$i nfet_01v8 0.42 0.15 [list D $y G $a S kn$i B VNB]] \
+                 [fet MN$j nfet_01v8 0.42 $LKN [list D kn$i G VPWR S VGND B VNB]] \
+                 [fet MP$i pfet_01v8 0.42 0.15 [list D $y G $a S kp$i B VPB]] \
+                 [fet MP$j pfet_01v8 0.42 $LKP [list D kp$i G VGND S VPWR B VPB]]]
+}
+# weak keeper lengths (um): a rising write (a pfet of 0.84 um through a transmission gate of
+# 0.42 um) fights the keeper's nfet, so that one is longer; falling writes have nfets. Measured on
+# the schematic (tt): with the nfet at 1 um and the master's inverter pfet at 0.42 um, clock->Q
+# rise was 763 ps; at 2 um and 0.84 um, 240 ps.
+set LKN 2.0
+set LKP 1.0
 
-# flip-flop with reset: clock inverters, NAND(D, RESET_B), TG1 into the master (m), its
-# inverter (mb) and keeper NAND(mb, RESET_B), TG2 into the slave (s), NAND(s, RESET_B) -> sb,
-# keeper inverter sb -> s, output inverter sb -> Q. rise: master open while CLK is low.
+# flip-flop with reset: clock inverters, NAND(D, RESET_B) -> db, TG1 into the master (m), its
+# inverter (mb), keeper mb -> m and reset pull-up of m, TG2 into the slave (s), NAND(s, RESET_B)
+# -> sb, keeper sb -> s, output inverter sb -> Q. rise: master open while CLK is low. While
+# RESET_B is low nothing fights: db and m are 1, mb 0, sb 1 (Q 0), s 0.
 proc dffr {name clk edge} {
-    global LK
     # the phase that opens TG1 (master write) on its nfet, and the other one
     if {$edge eq "rise"} { set o1 cb; set o2 cd } else { set o1 cd; set o2 cb }
     set devs [concat [inv 1 $clk cb] [inv 2 cb cd] \
-        [nand 3 4 D RESET_B db x1 0.42 0.84] [tg 5 db m $o1 $o2] [inv 6 m mb] \
-        [nand 7 8 mb RESET_B m x2 0.42 0.42 $LK] [tg 9 mb s $o2 $o1] \
-        [nand 10 11 s RESET_B sb x3] [inv 12 sb s 0.42 0.42 $LK] [inv 13 sb Q 0.55 1.2]]
+        [nand 3 4 D RESET_B db x1 0.42 0.84] [tg 5 db m $o1 $o2] [inv 6 m mb 0.42 0.84] [keeper 7 8 mb m] \
+        [list [fet MP9 pfet_01v8 0.84 0.15 {D m G RESET_B S VPWR B VPB}]] [tg 10 mb s $o2 $o1] \
+        [nand 11 12 s RESET_B sb x3] [keeper 13 14 sb s] [inv 15 sb Q 0.55 1.2]]
     sch $name [list $clk in D in RESET_B in Q out] $devs
 }
 dffr octim_sc18__dffr_1 CLK rise
@@ -106,8 +120,8 @@ model octim_sc18__dffnr_1 {CLK_N in D in RESET_B in Q out} {
 }
 # flip-flop without reset: inverters where the reset flop has NANDs
 sch octim_sc18__dff_1 {CLK in D in Q out} [concat [inv 1 CLK cb] [inv 2 cb cd] \
-    [inv 3 D db 0.42 0.84] [tg 5 db m cb cd] [inv 6 m mb] [inv 7 mb m 0.42 0.42 $LK] [tg 9 mb s cd cb] \
-    [inv 10 s sb] [inv 12 sb s 0.42 0.42 $LK] [inv 13 sb Q 0.55 1.2]]
+    [inv 3 D db 0.42 0.84] [tg 5 db m cb cd] [inv 6 m mb 0.42 0.84] [keeper 7 8 mb m] [tg 10 mb s cd cb] \
+    [inv 11 s sb] [keeper 13 14 sb s] [inv 15 sb Q 0.55 1.2]]
 model octim_sc18__dff_1 {CLK in D in Q out} {
     reg q;
     always @(posedge CLK) q <= D;
@@ -116,7 +130,7 @@ model octim_sc18__dff_1 {CLK in D in Q out} {
 # latch, transparent while GATE_N is low: gate inverters, D inverter, TG into m, inverter m -> mb
 # and keeper mb -> m, output inverter m -> Q
 sch octim_sc18__dlatn_1 {D in GATE_N in Q out} [concat [inv 1 GATE_N gb] [inv 2 gb gd] \
-    [inv 3 D db 0.42 0.84] [tg 5 db m gb gd] [inv 6 m mb] [inv 7 mb m 0.42 0.42 $LK] [inv 13 m Q 0.55 1.2]]
+    [inv 3 D db 0.42 0.84] [tg 5 db m gb gd] [inv 6 m mb 0.42 0.84] [keeper 7 8 mb m] [inv 15 m Q 0.55 1.2]]
 model octim_sc18__dlatn_1 {D in GATE_N in Q out} {
     reg q;
     always @(D or GATE_N)
@@ -127,10 +141,10 @@ model octim_sc18__dlatn_1 {D in GATE_N in Q out} {
 # the drive (drive 4: two fingers of 1.10/2.40 um, the clock-tree rule; its NAND a bit wider)
 foreach {k wn wp nand_n nand_p nf} {1 0.55 1.2 0.42 0.42 1  4 1.1 2.4 0.55 0.64 2} {
     set devs [concat [inv 1 CLK cb] [inv 2 cb cd] \
-        [inv 3 GATE gb 0.42 0.84] [tg 5 gb m cb cd] [inv 6 m en] [inv 7 en m 0.42 0.42 $LK] \
-        [nand 8 9 en CLK nb x1 $nand_n $nand_p]]
-    lappend devs [list name MN10 flavour nfet_01v8 W $wn L 0.15 nf $nf nets {D GCLK G nb S VGND B VNB}] \
-                 [list name MP10 flavour pfet_01v8 W $wp L 0.15 nf $nf nets {D GCLK G nb S VPWR B VPB}]
+        [inv 3 GATE gb 0.42 0.84] [tg 5 gb m cb cd] [inv 6 m en 0.42 0.84] [keeper 7 8 en m] \
+        [nand 11 12 en CLK nb x1 $nand_n $nand_p]]
+    lappend devs [list name MN15 flavour nfet_01v8 W $wn L 0.15 nf $nf nets {D GCLK G nb S VGND B VNB}] \
+                 [list name MP15 flavour pfet_01v8 W $wp L 0.15 nf $nf nets {D GCLK G nb S VPWR B VPB}]
     sch octim_sc18__icg_$k {CLK in GATE in GCLK out} $devs
     model octim_sc18__icg_$k {CLK in GATE in GCLK out} {
     reg en;

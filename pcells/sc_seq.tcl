@@ -12,9 +12,10 @@
 namespace eval octim::seq {
     # gate slot: x offset (nm) of a gate contact from its device's outer column
     variable GOFF 450
-    # met2 tracks (nm): below the n row (nearest first) and above the p row
-    variable BOT {1420 960}
-    variable TOP {4420 4880 5340}
+    # met2 tracks (nm): below the n row (nearest first) and above the p row; 0.26 um wide at a
+    # 0.40 um pitch, their via1 pads long along the track (via.5a/met2.5 taken along x)
+    variable BOT {1420 1020 620}
+    variable TOP {4400 4800 5200 5600}
     # channel jog y (nm)
     variable YCH 2900
 }
@@ -37,16 +38,17 @@ proc octim::seq::sch_devices {sch} {
 }
 
 # draw one single-finger device with its left column at x (nm); row n or p; gate contact moved
-# to x gx. Returns dict cols {x0 x1} ycol (strap centre) gy (gate pad centre) rects {col0 col1 g}
-proc octim::seq::device {dev x row gx} {
+# to x gx, on the outer side of the row or (inner 1) in the channel, where the n and p contacts
+# of one gate net coincide (the template's shared gate bar). Returns dict cols {x0 x1} ycol (strap centre) gy (gate pad centre) rects {col0 col1 g}
+proc octim::seq::device {dev x row gx {inner 0}} {
     set T $::octim::sc::T
     set W [octim::pc::nm [dict get $dev W]]
     if {$row eq "n"} {
         set y [expr {round([lindex [dict get $T nmos_zone] 1] * 1000) - $W}]
-        set extra [list gate bottom]
+        set extra [list gate [expr {$inner ? "top" : "bottom"}]]
     } else {
         set y [expr {round([lindex [dict get $T pmos_zone] 0] * 1000)}]
-        set extra [list gate top nwell 0]
+        set extra [list gate [expr {$inner ? "bottom" : "top"}] nwell 0]
     }
     set d [octim::pc::fet [dict merge [dict create flavour [dict get $dev flavour] W [dict get $dev W] \
         L [dict get $dev L] nf 1 x [expr {$x / 1000.0}] y [expr {$y / 1000.0}] labels 0 \
@@ -56,6 +58,12 @@ proc octim::seq::device {dev x row gx} {
     return [dict create cols [list $c0 $c1] ycol [expr {$y + $W / 2}] \
         gy [expr {([lindex $g 1] + [lindex $g 3]) / 2}] \
         rects [list [lindex [dict get $d pins S] 1] [lindex [dict get $d pins D] 1] $g]]
+}
+
+# two devices (n and p) with one gate net and length: their gates can share the channel contact
+proc octim::seq::same_gate {devs a b} {
+    set da [dict get $devs $a]; set db [dict get $devs $b]
+    return [expr {[dict get [nets $da] G] eq [dict get [nets $db] G] && [dict get $da L] == [dict get $db L]}]
 }
 
 # orient a device: {left right} nets of its columns, `mid` the net wanted on side `side`
@@ -99,6 +107,12 @@ proc octim::seq::place_plan {devs plan draw} {
                 # each gate pad has the other row free above/below it
                 set pright [expr {$kind eq "u" && $na ne "-" && $pa ne "-" &&
                     [dict get [nets [dict get $devs $na]] G] ne [dict get [nets [dict get $devs $pa]] G]}]
+                # a pair whose second gates differ between the rows has its p contact one slot further
+                set splitB [expr {$nb ne "-" && $pb ne "-" &&
+                    [dict get [nets [dict get $devs $nb]] G] ne [dict get [nets [dict get $devs $pb]] G]}]
+                # gates of one net and length over each other meet in the channel (no met1 joint)
+                set inA [expr {$na ne "-" && $pa ne "-" && !$pright && [same_gate $devs $na $pa]}]
+                set inB [expr {$nb ne "-" && $pb ne "-" && !$splitB && [same_gate $devs $nb $pb]}]
                 set gates {}
                 foreach row {n p} A [list $na $pa] B [list $nb $pb] {
                     if {$A eq "-"} continue
@@ -117,18 +131,22 @@ proc octim::seq::place_plan {devs plan draw} {
                     set cpA [octim::pc::col_pitch [dict get $dA L]]
                     set c0 $x; set c1 [expr {$x + $cpA}]
                     set gA [expr {$row eq "p" && $pright ? $c1 + $GOFF : $c0 - $GOFF}]
-                    if {$draw} { set rA [device $dA $c0 $row $gA] } else { set rA [dict create ycol 0 gy 0 rects {{} {} {}}] }
+                    if {$draw} { set rA [device $dA $c0 $row $gA $inA] } else { set rA [dict create ycol 0 gy 0 rects {{} {} {}}] }
                     lappend pts [list $l0 $c0 [dict get $rA ycol] $row col [lindex [dict get $rA rects] 0]]
                     lappend pts [list $l1 $c1 [dict get $rA ycol] $row col [lindex [dict get $rA rects] 1]]
-                    lappend gates [list [dict get [nets $dA] G] $gA [dict get $rA gy] $row gate [lindex [dict get $rA rects] 2]]
+                    if {!$inA || $row eq "n"} {
+                        lappend gates [list [dict get [nets $dA] G] $gA [dict get $rA gy] [expr {$inA ? "c" : $row}] gate [lindex [dict get $rA rects] 2]]
+                    }
                     set right [expr {max($right, $c1, $gA + 50)}]
                     if {$B ne "-"} {
                         set cpB [octim::pc::col_pitch [dict get $dB L]]
                         set c2 [expr {$c1 + $cpB}]
-                        set gB [expr {$c2 + $GOFF}]
-                        if {$draw} { set rB [device $dB $c1 $row $gB] } else { set rB [dict create ycol 0 gy 0 rects {{} {} {}}] }
+                        set gB [expr {$c2 + $GOFF + ($row eq "p" && $splitB ? 460 : 0)}]
+                        if {$draw} { set rB [device $dB $c1 $row $gB $inB] } else { set rB [dict create ycol 0 gy 0 rects {{} {} {}}] }
                         lappend pts [list $l2 $c2 [dict get $rB ycol] $row col [lindex [dict get $rB rects] 1]]
-                        lappend gates [list [dict get [nets $dB] G] $gB [dict get $rB gy] $row gate [lindex [dict get $rB rects] 2]]
+                        if {!$inB || $row eq "n"} {
+                            lappend gates [list [dict get [nets $dB] G] $gB [dict get $rB gy] [expr {$inB ? "c" : $row}] gate [lindex [dict get $rB rects] 2]]
+                        }
                         set right [expr {max($right, $gB + 50)}]
                     }
                 }
@@ -136,10 +154,11 @@ proc octim::seq::place_plan {devs plan draw} {
                 foreach g $gates {
                     set other 0
                     foreach o $gates { if {[lindex $o 1] == [lindex $g 1] && [lindex $o 3] ne [lindex $g 3]} { set other 1 } }
+                    if {[lindex $g 3] eq "c"} { set other 0 }
                     if {!$other} { lset g 3 c }
                     lappend pts $g
                 }
-                set x [expr {$right + 2 * $GOFF + 10}]
+                set x [expr {$right + 2 * $GOFF + 30}]
             }
             s {
                 # an inverter stage of the row cells (several fingers): its gate bar in the channel,
@@ -162,7 +181,7 @@ proc octim::seq::place_plan {devs plan draw} {
                 } else {
                     lappend pts [list $net_in [expr {$x0 - 330}] 0 c land {}]
                 }
-                set x [expr {$xl + 2 * $GOFF + 10}]
+                set x [expr {$xl + 2 * $GOFF + 30}]
             }
             x {
                 lappend pts [list [lindex $item 1] $x 0 x cross {}]
@@ -171,7 +190,7 @@ proc octim::seq::place_plan {devs plan draw} {
             default { octim::pc::bad plan $item seq "unknown plan item (u d s x)" }
         }
     }
-    return [dict create w [expr {$x - $GOFF - 10}] pts $pts]
+    return [dict create w [expr {$x - $GOFF - 30}] pts $pts]
 }
 
 # route: from the points, the met1 verticals/horizontals and met2 track segments of every net
@@ -325,9 +344,9 @@ proc octim::seq::check {rt} {
     foreach s [dict get $rt mc] { lassign $s n x y; lappend m1 [list $n [expr {$x - 115}] [expr {$y - 145}] [expr {$x + 115}] [expr {$y + 145}]] }
     foreach s [dict get $rt vias] {
         lassign $s n x y
-        lappend m1 [list $n [expr {$x - 160}] [expr {$y - 160}] [expr {$x + 160}] [expr {$y + 160}]]
+        lappend m1 [list $n [expr {$x - 160}] [expr {$y - 130}] [expr {$x + 160}] [expr {$y + 130}]]
     }
-    foreach s [dict get $rt tr] { lassign $s n y x0 x1; lappend m2 [list $n [expr {$x0 - 160}] [expr {$y - 160}] [expr {$x1 + 160}] [expr {$y + 160}]] }
+    foreach s [dict get $rt tr] { lassign $s n y x0 x1; lappend m2 [list $n [expr {$x0 - 160}] [expr {$y - 130}] [expr {$x1 + 160}] [expr {$y + 130}]] }
     set bad {}
     foreach {lay boxes sp} [list met1 $m1 140 met2 $m2 140] {
         set nb [llength $boxes]
@@ -345,6 +364,15 @@ proc octim::seq::check {rt} {
     if {[llength $bad]} { octim::pc::bad route [llength $bad] seq "conflicts: [lrange $bad 0 5]" }
 }
 
+# a via1 on a track at (x, y): met1 and met2 pads with their longer enclosure along x
+proc octim::seq::via12 {x y} {
+    set v [expr {[r via1_draw] / 2}]
+    set p [expr {$v + [r via1_enc_dir]}]
+    octim::pc::rect metal1 [expr {$x - $p}] [expr {$y - $v}] [expr {$x + $p}] [expr {$y + $v}]
+    octim::pc::rect metal2 [expr {$x - $p}] [expr {$y - $v}] [expr {$x + $p}] [expr {$y + $v}]
+    octim::pc::rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+}
+
 # draw the routed shapes
 proc octim::seq::draw {rt} {
     set hc [expr {[r mcon] / 2}]
@@ -354,8 +382,8 @@ proc octim::seq::draw {rt} {
     }
     foreach s [dict get $rt v] { lassign $s - x y0 y1; octim::sc::wire metal1 $x $y0 $x $y1 }
     foreach s [dict get $rt h] { lassign $s - y x0 x1; octim::sc::wire metal1 $x0 $y $x1 $y }
-    foreach s [dict get $rt vias] { lassign $s - x y; octim::sc::via12 $x $y }
-    foreach s [dict get $rt tr] { lassign $s - y x0 x1; octim::sc::trackwire $x0 $x1 $y }
+    foreach s [dict get $rt vias] { lassign $s - x y; via12 $x $y }
+    foreach s [dict get $rt tr] { lassign $s - y x0 x1; octim::sc::wire metal2 $x0 $y $x1 $y 130 }
 }
 
 # rails: li1 from every rail-net column strap to its rail stripe
@@ -384,6 +412,14 @@ proc octim::seq::cell {name devs plan pins} {
     set cnt {}
     foreach p $pts { dict incr cnt [lindex $p 0] }
     dict set rt mc [lmap m [dict get $rt mc] {expr {[dict get $cnt [lindex $m 0]] > 1 ? $m : [continue]}}]
+    # gates on a rail (always-on devices): a met1 column from the pad to the rail
+    foreach p $pts {
+        lassign $p net x y row kind
+        if {$net ni {VPWR VGND} || $kind ne "gate"} continue
+        if {$row ne "c"} { octim::pc::bad gate "$net@$x" seq "a rail gate needs the other row free at its slot" }
+        dict lappend rt v [list $net $x $y [expr {$net eq "VGND" ? 0 : [dict get $ctx h]}]]
+        dict lappend rt mc [list $net $x $y]
+    }
     check $rt
     rails $pts [dict get $ctx h]
     draw $rt

@@ -49,31 +49,41 @@ C {lab_pin.sym} 1620 -30 2 0 {name=l_MN6_D sig_type=std_logic lab=mb}
 C {lab_pin.sym} 1580 0 0 0 {name=l_MN6_G sig_type=std_logic lab=m}
 C {lab_pin.sym} 1620 30 2 0 {name=l_MN6_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 1620 0 2 0 {name=l_MN6_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 1800 0 0 0 {name=MP6 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 1800 0 0 0 {name=MP6 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 2 0 {name=l_MP6_D sig_type=std_logic lab=mb}
 C {lab_pin.sym} 1780 0 0 0 {name=l_MP6_G sig_type=std_logic lab=m}
 C {lab_pin.sym} 1820 30 2 0 {name=l_MP6_S sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 1820 0 2 0 {name=l_MP6_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 2000 0 0 0 {name=MN7 W=0.42 L=2.0 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 2000 0 0 0 {name=MN7 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 2 0 {name=l_MN7_D sig_type=std_logic lab=m}
 C {lab_pin.sym} 1980 0 0 0 {name=l_MN7_G sig_type=std_logic lab=mb}
-C {lab_pin.sym} 2020 30 2 0 {name=l_MN7_S sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 2020 30 2 0 {name=l_MN7_S sig_type=std_logic lab=kn7}
 C {lab_pin.sym} 2020 0 2 0 {name=l_MN7_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 2200 0 0 0 {name=MP7 W=0.42 L=2.0 nf=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2220 -30 2 0 {name=l_MP7_D sig_type=std_logic lab=m}
-C {lab_pin.sym} 2180 0 0 0 {name=l_MP7_G sig_type=std_logic lab=mb}
-C {lab_pin.sym} 2220 30 2 0 {name=l_MP7_S sig_type=std_logic lab=VPWR}
-C {lab_pin.sym} 2220 0 2 0 {name=l_MP7_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 2400 0 0 0 {name=MN13 W=0.55 L=0.15 nf=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2420 -30 2 0 {name=l_MN13_D sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2380 0 0 0 {name=l_MN13_G sig_type=std_logic lab=m}
-C {lab_pin.sym} 2420 30 2 0 {name=l_MN13_S sig_type=std_logic lab=VGND}
-C {lab_pin.sym} 2420 0 2 0 {name=l_MN13_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 2600 0 0 0 {name=MP13 W=1.2 L=0.15 nf=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2620 -30 2 0 {name=l_MP13_D sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2580 0 0 0 {name=l_MP13_G sig_type=std_logic lab=m}
-C {lab_pin.sym} 2620 30 2 0 {name=l_MP13_S sig_type=std_logic lab=VPWR}
-C {lab_pin.sym} 2620 0 2 0 {name=l_MP13_B sig_type=std_logic lab=VPB}
+C {symbols/nfet_01v8.sym} 2200 0 0 0 {name=MN8 W=0.42 L=2.0 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2220 -30 2 0 {name=l_MN8_D sig_type=std_logic lab=kn7}
+C {lab_pin.sym} 2180 0 0 0 {name=l_MN8_G sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 2220 30 2 0 {name=l_MN8_S sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 2220 0 2 0 {name=l_MN8_B sig_type=std_logic lab=VNB}
+C {symbols/pfet_01v8.sym} 2400 0 0 0 {name=MP7 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 2 0 {name=l_MP7_D sig_type=std_logic lab=m}
+C {lab_pin.sym} 2380 0 0 0 {name=l_MP7_G sig_type=std_logic lab=mb}
+C {lab_pin.sym} 2420 30 2 0 {name=l_MP7_S sig_type=std_logic lab=kp7}
+C {lab_pin.sym} 2420 0 2 0 {name=l_MP7_B sig_type=std_logic lab=VPB}
+C {symbols/pfet_01v8.sym} 2600 0 0 0 {name=MP8 W=0.42 L=1.0 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2620 -30 2 0 {name=l_MP8_D sig_type=std_logic lab=kp7}
+C {lab_pin.sym} 2580 0 0 0 {name=l_MP8_G sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 2620 30 2 0 {name=l_MP8_S sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 2620 0 2 0 {name=l_MP8_B sig_type=std_logic lab=VPB}
+C {symbols/nfet_01v8.sym} 2800 0 0 0 {name=MN15 W=0.55 L=0.15 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2820 -30 2 0 {name=l_MN15_D sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2780 0 0 0 {name=l_MN15_G sig_type=std_logic lab=m}
+C {lab_pin.sym} 2820 30 2 0 {name=l_MN15_S sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 2820 0 2 0 {name=l_MN15_B sig_type=std_logic lab=VNB}
+C {symbols/pfet_01v8.sym} 3000 0 0 0 {name=MP15 W=1.2 L=0.15 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 3020 -30 2 0 {name=l_MP15_D sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2980 0 0 0 {name=l_MP15_G sig_type=std_logic lab=m}
+C {lab_pin.sym} 3020 30 2 0 {name=l_MP15_S sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 3020 0 2 0 {name=l_MP15_B sig_type=std_logic lab=VPB}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=D}
 C {ipin.sym} -200 120 0 0 {name=p2 lab=GATE_N}
 C {opin.sym} -200 140 0 0 {name=p3 lab=Q}
