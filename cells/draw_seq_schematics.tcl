@@ -68,9 +68,9 @@ proc nand {i j a b y x {wn 0.42} {wp 0.42} {la 0.15} {wpa ""}} {
                  [fet MP$j pfet_01v8 $wp 0.15 [list D $y G $b S VPWR B VPB]]]
 }
 # a transmission gate between a and b: nfet gate gn, pfet gate gp (minimum size)
-proc tg {i a b gn gp} {
+proc tg {i a b gn gp {wp 0.42}} {
     return [list [fet MN$i nfet_01v8 0.42 0.15 [list D $b G $gn S $a B VNB]] \
-                 [fet MP$i pfet_01v8 0.42 0.15 [list D $b G $gp S $a B VPB]]]
+                 [fet MP$i pfet_01v8 $wp 0.15 [list D $b G $gp S $a B VPB]]]
 }
 # a weak keeper a -> y: a minimum inverter (MN$i/MP$i, gate a) whose sources reach the rails
 # through long always-on devices (MN$j gate VPWR, MP$j gate VGND, lengths LKN, LKP): weak, and
@@ -91,15 +91,18 @@ set LKP 1.0
 
 # flip-flop with reset: clock inverters, NAND(D, RESET_B) -> db, TG1 into the master (m), its
 # inverter (mb), keeper mb -> m and reset pull-up of m, TG2 into the slave (s), NAND(s, RESET_B)
-# -> sb, keeper sb -> s, output inverter sb -> Q. rise: master open while CLK is low. While
+# -> sb, keeper sb -> s, output inverter sb -> Q. rise: master open while CLK is low. The slave
+# path (master inverter, slave transmission gate pfet, NAND, output inverter) is wider than the
+# minimum for clock->Q: measured on the extraction (tt, 5 fF) 437/431 ps rise/fall at minimum
+# widths, 337/368 ps as drawn, against the kit dfrtp_1's 350/388 ps on the same bench. While
 # RESET_B is low nothing fights: db and m are 1, mb 0, sb 1 (Q 0), s 0.
 proc dffr {name clk edge} {
     # the phase that opens TG1 (master write) on its nfet, and the other one
     if {$edge eq "rise"} { set o1 cb; set o2 cd } else { set o1 cd; set o2 cb }
     set devs [concat [inv 1 $clk cb] [inv 2 cb cd] \
-        [nand 3 4 D RESET_B db x1 0.42 0.84] [tg 5 db m $o1 $o2] [inv 6 m mb 0.42 0.84] [keeper 7 8 mb m] \
-        [list [fet MP9 pfet_01v8 0.84 0.15 {D m G RESET_B S VPWR B VPB}]] [tg 10 mb s $o2 $o1] \
-        [nand 11 12 s RESET_B sb x3] [keeper 13 14 sb s] [inv 15 sb Q 0.55 1.2]]
+        [nand 3 4 D RESET_B db x1 0.42 0.84] [tg 5 db m $o1 $o2] [inv 6 m mb 0.64 0.84] [keeper 7 8 mb m] \
+        [list [fet MP9 pfet_01v8 0.84 0.15 {D m G RESET_B S VPWR B VPB}]] [tg 10 mb s $o2 $o1 0.84] \
+        [nand 11 12 s RESET_B sb x3 1.1 0.64] [keeper 13 14 sb s] [inv 15 sb Q 0.65 1.6]]
     sch $name [list $clk in D in RESET_B in Q out] $devs
 }
 dffr octim_sc18__dffr_1 CLK rise
@@ -120,8 +123,8 @@ model octim_sc18__dffnr_1 {CLK_N in D in RESET_B in Q out} {
 }
 # flip-flop without reset: inverters where the reset flop has NANDs
 sch octim_sc18__dff_1 {CLK in D in Q out} [concat [inv 1 CLK cb] [inv 2 cb cd] \
-    [inv 3 D db 0.42 0.84] [tg 5 db m cb cd] [inv 6 m mb 0.42 0.84] [keeper 7 8 mb m] [tg 10 mb s cd cb] \
-    [inv 11 s sb] [keeper 13 14 sb s] [inv 15 sb Q 0.55 1.2]]
+    [inv 3 D db 0.42 0.84] [tg 5 db m cb cd] [inv 6 m mb 0.64 0.84] [keeper 7 8 mb m] [tg 10 mb s cd cb 0.84] \
+    [inv 11 s sb 0.64 0.84] [keeper 13 14 sb s] [inv 15 sb Q 0.65 1.6]]
 model octim_sc18__dff_1 {CLK in D in Q out} {
     reg q;
     always @(posedge CLK) q <= D;
@@ -130,7 +133,7 @@ model octim_sc18__dff_1 {CLK in D in Q out} {
 # latch, transparent while GATE_N is low: gate inverters, D inverter, TG into m, inverter m -> mb
 # and keeper mb -> m, output inverter m -> Q
 sch octim_sc18__dlatn_1 {D in GATE_N in Q out} [concat [inv 1 GATE_N gb] [inv 2 gb gd] \
-    [inv 3 D db 0.42 0.84] [tg 5 db m gb gd] [inv 6 m mb 0.42 0.84] [keeper 7 8 mb m] [inv 15 m Q 0.55 1.2]]
+    [inv 3 D db 0.42 0.84] [tg 5 db m gb gd 0.64] [inv 6 m mb 0.42 0.84] [keeper 7 8 mb m] [inv 15 m Q 0.65 1.2]]
 model octim_sc18__dlatn_1 {D in GATE_N in Q out} {
     reg q;
     always @(D or GATE_N)

@@ -44,7 +44,7 @@ C {lab_pin.sym} 1420 -30 2 0 {name=l_MP5_D sig_type=std_logic lab=m}
 C {lab_pin.sym} 1380 0 0 0 {name=l_MP5_G sig_type=std_logic lab=cd}
 C {lab_pin.sym} 1420 30 2 0 {name=l_MP5_S sig_type=std_logic lab=db}
 C {lab_pin.sym} 1420 0 2 0 {name=l_MP5_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 1600 0 0 0 {name=MN6 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 1600 0 0 0 {name=MN6 W=0.64 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 2 0 {name=l_MN6_D sig_type=std_logic lab=mb}
 C {lab_pin.sym} 1580 0 0 0 {name=l_MN6_G sig_type=std_logic lab=m}
 C {lab_pin.sym} 1620 30 2 0 {name=l_MN6_S sig_type=std_logic lab=VGND}
@@ -79,17 +79,17 @@ C {lab_pin.sym} 2820 -30 2 0 {name=l_MN10_D sig_type=std_logic lab=s}
 C {lab_pin.sym} 2780 0 0 0 {name=l_MN10_G sig_type=std_logic lab=cd}
 C {lab_pin.sym} 2820 30 2 0 {name=l_MN10_S sig_type=std_logic lab=mb}
 C {lab_pin.sym} 2820 0 2 0 {name=l_MN10_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 3000 0 0 0 {name=MP10 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 3000 0 0 0 {name=MP10 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 3020 -30 2 0 {name=l_MP10_D sig_type=std_logic lab=s}
 C {lab_pin.sym} 2980 0 0 0 {name=l_MP10_G sig_type=std_logic lab=cb}
 C {lab_pin.sym} 3020 30 2 0 {name=l_MP10_S sig_type=std_logic lab=mb}
 C {lab_pin.sym} 3020 0 2 0 {name=l_MP10_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 3200 0 0 0 {name=MN11 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 3200 0 0 0 {name=MN11 W=0.64 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 3220 -30 2 0 {name=l_MN11_D sig_type=std_logic lab=sb}
 C {lab_pin.sym} 3180 0 0 0 {name=l_MN11_G sig_type=std_logic lab=s}
 C {lab_pin.sym} 3220 30 2 0 {name=l_MN11_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 3220 0 2 0 {name=l_MN11_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 3400 0 0 0 {name=MP11 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 3400 0 0 0 {name=MP11 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 3420 -30 2 0 {name=l_MP11_D sig_type=std_logic lab=sb}
 C {lab_pin.sym} 3380 0 0 0 {name=l_MP11_G sig_type=std_logic lab=s}
 C {lab_pin.sym} 3420 30 2 0 {name=l_MP11_S sig_type=std_logic lab=VPWR}
@@ -114,12 +114,12 @@ C {lab_pin.sym} 4220 -30 2 0 {name=l_MP14_D sig_type=std_logic lab=kp13}
 C {lab_pin.sym} 4180 0 0 0 {name=l_MP14_G sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 4220 30 2 0 {name=l_MP14_S sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 4220 0 2 0 {name=l_MP14_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 4400 0 0 0 {name=MN15 W=0.55 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 4400 0 0 0 {name=MN15 W=0.65 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 4420 -30 2 0 {name=l_MN15_D sig_type=std_logic lab=Q}
 C {lab_pin.sym} 4380 0 0 0 {name=l_MN15_G sig_type=std_logic lab=sb}
 C {lab_pin.sym} 4420 30 2 0 {name=l_MN15_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 4420 0 2 0 {name=l_MN15_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 4600 0 0 0 {name=MP15 W=1.2 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 4600 0 0 0 {name=MP15 W=1.6 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 4620 -30 2 0 {name=l_MP15_D sig_type=std_logic lab=Q}
 C {lab_pin.sym} 4580 0 0 0 {name=l_MP15_G sig_type=std_logic lab=sb}
 C {lab_pin.sym} 4620 30 2 0 {name=l_MP15_S sig_type=std_logic lab=VPWR}

@@ -54,7 +54,7 @@ C {lab_pin.sym} 1820 -30 2 0 {name=l_MP5_D sig_type=std_logic lab=m}
 C {lab_pin.sym} 1780 0 0 0 {name=l_MP5_G sig_type=std_logic lab=cd}
 C {lab_pin.sym} 1820 30 2 0 {name=l_MP5_S sig_type=std_logic lab=db}
 C {lab_pin.sym} 1820 0 2 0 {name=l_MP5_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 2000 0 0 0 {name=MN6 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 2000 0 0 0 {name=MN6 W=0.64 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 2 0 {name=l_MN6_D sig_type=std_logic lab=mb}
 C {lab_pin.sym} 1980 0 0 0 {name=l_MN6_G sig_type=std_logic lab=m}
 C {lab_pin.sym} 2020 30 2 0 {name=l_MN6_S sig_type=std_logic lab=VGND}
@@ -94,27 +94,27 @@ C {lab_pin.sym} 3420 -30 2 0 {name=l_MN10_D sig_type=std_logic lab=s}
 C {lab_pin.sym} 3380 0 0 0 {name=l_MN10_G sig_type=std_logic lab=cd}
 C {lab_pin.sym} 3420 30 2 0 {name=l_MN10_S sig_type=std_logic lab=mb}
 C {lab_pin.sym} 3420 0 2 0 {name=l_MN10_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 3600 0 0 0 {name=MP10 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 3600 0 0 0 {name=MP10 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 3620 -30 2 0 {name=l_MP10_D sig_type=std_logic lab=s}
 C {lab_pin.sym} 3580 0 0 0 {name=l_MP10_G sig_type=std_logic lab=cb}
 C {lab_pin.sym} 3620 30 2 0 {name=l_MP10_S sig_type=std_logic lab=mb}
 C {lab_pin.sym} 3620 0 2 0 {name=l_MP10_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 3800 0 0 0 {name=MN11 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 3800 0 0 0 {name=MN11 W=1.1 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 3820 -30 2 0 {name=l_MN11_D sig_type=std_logic lab=sb}
 C {lab_pin.sym} 3780 0 0 0 {name=l_MN11_G sig_type=std_logic lab=s}
 C {lab_pin.sym} 3820 30 2 0 {name=l_MN11_S sig_type=std_logic lab=x3}
 C {lab_pin.sym} 3820 0 2 0 {name=l_MN11_B sig_type=std_logic lab=VNB}
-C {symbols/nfet_01v8.sym} 4000 0 0 0 {name=MN12 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 4000 0 0 0 {name=MN12 W=1.1 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 4020 -30 2 0 {name=l_MN12_D sig_type=std_logic lab=x3}
 C {lab_pin.sym} 3980 0 0 0 {name=l_MN12_G sig_type=std_logic lab=RESET_B}
 C {lab_pin.sym} 4020 30 2 0 {name=l_MN12_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 4020 0 2 0 {name=l_MN12_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 4200 0 0 0 {name=MP11 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 4200 0 0 0 {name=MP11 W=0.64 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 4220 -30 2 0 {name=l_MP11_D sig_type=std_logic lab=sb}
 C {lab_pin.sym} 4180 0 0 0 {name=l_MP11_G sig_type=std_logic lab=s}
 C {lab_pin.sym} 4220 30 2 0 {name=l_MP11_S sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 4220 0 2 0 {name=l_MP11_B sig_type=std_logic lab=VPB}
-C {symbols/pfet_01v8.sym} 4400 0 0 0 {name=MP12 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 4400 0 0 0 {name=MP12 W=0.64 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 4420 -30 2 0 {name=l_MP12_D sig_type=std_logic lab=sb}
 C {lab_pin.sym} 4380 0 0 0 {name=l_MP12_G sig_type=std_logic lab=RESET_B}
 C {lab_pin.sym} 4420 30 2 0 {name=l_MP12_S sig_type=std_logic lab=VPWR}
@@ -139,12 +139,12 @@ C {lab_pin.sym} 5220 -30 2 0 {name=l_MP14_D sig_type=std_logic lab=kp13}
 C {lab_pin.sym} 5180 0 0 0 {name=l_MP14_G sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 5220 30 2 0 {name=l_MP14_S sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 5220 0 2 0 {name=l_MP14_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 5400 0 0 0 {name=MN15 W=0.55 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 5400 0 0 0 {name=MN15 W=0.65 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 5420 -30 2 0 {name=l_MN15_D sig_type=std_logic lab=Q}
 C {lab_pin.sym} 5380 0 0 0 {name=l_MN15_G sig_type=std_logic lab=sb}
 C {lab_pin.sym} 5420 30 2 0 {name=l_MN15_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 5420 0 2 0 {name=l_MN15_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 5600 0 0 0 {name=MP15 W=1.2 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 5600 0 0 0 {name=MP15 W=1.6 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 5620 -30 2 0 {name=l_MP15_D sig_type=std_logic lab=Q}
 C {lab_pin.sym} 5580 0 0 0 {name=l_MP15_G sig_type=std_logic lab=sb}
 C {lab_pin.sym} 5620 30 2 0 {name=l_MP15_S sig_type=std_logic lab=VPWR}

@@ -39,7 +39,7 @@ C {lab_pin.sym} 1220 -30 2 0 {name=l_MN5_D sig_type=std_logic lab=m}
 C {lab_pin.sym} 1180 0 0 0 {name=l_MN5_G sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1220 30 2 0 {name=l_MN5_S sig_type=std_logic lab=db}
 C {lab_pin.sym} 1220 0 2 0 {name=l_MN5_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 1400 0 0 0 {name=MP5 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 1400 0 0 0 {name=MP5 W=0.64 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 2 0 {name=l_MP5_D sig_type=std_logic lab=m}
 C {lab_pin.sym} 1380 0 0 0 {name=l_MP5_G sig_type=std_logic lab=gd}
 C {lab_pin.sym} 1420 30 2 0 {name=l_MP5_S sig_type=std_logic lab=db}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 2620 -30 2 0 {name=l_MP8_D sig_type=std_logic lab=kp7}
 C {lab_pin.sym} 2580 0 0 0 {name=l_MP8_G sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 2620 30 2 0 {name=l_MP8_S sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 2620 0 2 0 {name=l_MP8_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 2800 0 0 0 {name=MN15 W=0.55 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 2800 0 0 0 {name=MN15 W=0.65 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 2 0 {name=l_MN15_D sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2780 0 0 0 {name=l_MN15_G sig_type=std_logic lab=m}
 C {lab_pin.sym} 2820 30 2 0 {name=l_MN15_S sig_type=std_logic lab=VGND}
