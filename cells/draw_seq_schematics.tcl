@@ -94,7 +94,7 @@ set LKP 1.0
 # -> sb, keeper sb -> s, output inverter sb -> Q. rise: master open while CLK is low. The slave
 # path (master inverter, slave transmission gate pfet, NAND, output inverter) is wider than the
 # minimum for clock->Q: measured on the extraction (tt, 5 fF) 437/431 ps rise/fall at minimum
-# widths, 337/368 ps as drawn, against the kit dfrtp_1's 350/388 ps on the same bench. While
+# widths, 339/366 ps as drawn, against the kit dfrtp_1's 350/388 ps on the same bench. While
 # RESET_B is low nothing fights: db and m are 1, mb 0, sb 1 (Q 0), s 0.
 proc dffr {name clk edge} {
     # the phase that opens TG1 (master write) on its nfet, and the other one
@@ -133,7 +133,7 @@ model octim_sc18__dff_1 {CLK in D in Q out} {
 # latch, transparent while GATE_N is low: gate inverters, D inverter, TG into m, inverter m -> mb
 # and keeper mb -> m, output inverter m -> Q
 sch octim_sc18__dlatn_1 {D in GATE_N in Q out} [concat [inv 1 GATE_N gb] [inv 2 gb gd] \
-    [inv 3 D db 0.42 0.84] [tg 5 db m gb gd 0.64] [inv 6 m mb 0.42 0.84] [keeper 7 8 mb m] [inv 15 m Q 0.65 1.2]]
+    [inv 3 D db 0.42 1.26] [tg 5 db m gb gd 0.64] [inv 6 m mb 0.42 0.84] [keeper 7 8 mb m] [inv 15 m Q 0.84 1.2]]
 model octim_sc18__dlatn_1 {D in GATE_N in Q out} {
     reg q;
     always @(D or GATE_N)
@@ -142,7 +142,7 @@ model octim_sc18__dlatn_1 {D in GATE_N in Q out} {
 }
 # clock gate: latch of GATE transparent while CLK is low (en), NAND(en, CLK), output inverter of
 # the drive (drive 4: two fingers of 1.10/2.40 um, the clock-tree rule; its NAND a bit wider)
-foreach {k wn wp nand_n nand_p nf} {1 0.55 1.2 0.42 0.42 1  4 1.1 2.4 0.55 0.64 2} {
+foreach {k wn wp nand_n nand_p nf} {1 0.55 1.2 0.42 0.42 1  4 1.1 2.4 0.84 0.64 2} {
     set devs [concat [inv 1 CLK cb] [inv 2 cb cd] \
         [inv 3 GATE gb 0.42 0.84] [tg 5 gb m cb cd] [inv 6 m en 0.42 0.84] [keeper 7 8 en m] \
         [nand 11 12 en CLK nb x1 $nand_n $nand_p]]

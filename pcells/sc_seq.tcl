@@ -4,8 +4,10 @@
 # diffusion column, an inverter stage of the row cells, or a crossing slot. Every terminal is a
 # point (x, y) of its net; points of one net at the same x in both rows are joined by a met1
 # column (a joint); the rest of a net reaches a met2 track below the n row (from n points) or
-# above the p row (from p points) by a met1 stub. Nets with points in both rows and no joint
-# get a jog through the channel between the rows. Every met1 and met2 shape is checked against
+# above the p row (from p points) by a met1 stub, or (a net spanning at most CHMAX) one met1
+# line in the channel between the rows, the cheapest in capacitance. Nets with points in both
+# rows and no joint get a jog through the channel. Gates rising from a rail (the keepers'
+# always-on devices) get a met1 column to the rail. Every met1 and met2 shape is checked against
 # the others before anything is drawn; a conflict is an error naming the nets.
 # Load inside Magic after pcells.tcl and stdcell.tcl.
 
@@ -16,8 +18,9 @@ namespace eval octim::seq {
     # 0.40 um pitch, their via1 pads long along the track (via.5a/met2.5 taken along x)
     variable BOT {1420 1020 620}
     variable TOP {4400 4800 5200 5600}
-    # channel jog y (nm)
+    # channel jog y (nm), and the longest net routed in the channel
     variable YCH 2900
+    variable CHMAX 3500
 }
 
 # rule value in nm (the PCells' table)
@@ -197,7 +200,7 @@ proc octim::seq::place_plan {devs plan draw} {
 # (rails and single-point nets aside). Returns dict v {net x y0 y1 ...} h {net y x0 x1} tr {net y x0 x1}
 # mc {x y} (mcons on terminals) vias {x y} (via1)
 proc octim::seq::route {pts rails} {
-    variable BOT; variable TOP; variable YCH
+    variable BOT; variable TOP; variable YCH; variable CHMAX
     set v {}; set h {}; set mc {}; set vias {}; set tr {}
     set byNet {}
     foreach p $pts {
@@ -208,7 +211,7 @@ proc octim::seq::route {pts rails} {
     set options {}
     dict for {net ps} $byNet {
         # points: fixed to the n row, the p row, free (c: either row's tracks), crossings
-        set fn {}; set fp {}; set fl {}; set cx {}; set ally {}
+        set fn {}; set fp {}; set fl {}; set cx {}; set ally {}; set jog 0
         foreach p $ps {
             lassign $p - x y row kind
             switch $row {
@@ -252,9 +255,15 @@ proc octim::seq::route {pts rails} {
                     set ya [tcl::mathfunc::max {*}[dict get $fn $xa]]; set yb [tcl::mathfunc::min {*}[dict get $fp $xb]]
                     lappend v [list $net $xa $ya $YCH] [list $net $xb $YCH $yb]
                     lappend h [list $net $YCH $xa $xb]
+                    set jog 1
                 }
             }
             set opts [list [list n [concat $xn $cx] p [concat $xp $cx]]]
+        }
+        # a short net may run in the channel instead (one met1 line, no tracks: less capacitance)
+        set xs [lsort -integer $allx]
+        if {!$jog && ![llength $cx] && [llength $xs] > 1 && [lindex $xs end] - [lindex $xs 0] <= $CHMAX} {
+            set opts [linsert $opts 0 [list c $allx]]
         }
         # each option: the sides whose points lie at more than one x need a track
         set ol {}
@@ -273,6 +282,15 @@ proc octim::seq::route {pts rails} {
             if {$row ne "x"} { lappend mc [list $net $x $y] }
         }
     }
+    # what crosses or sits in the channel already: joints, jogs, channel pads, rail-gate columns
+    set chblock {}
+    foreach e $v { lassign $e n x y0 y1; if {min($y0,$y1) < $YCH && max($y0,$y1) > $YCH} { lappend chblock [list $n $x] } }
+    foreach p $pts {
+        lassign $p n x y row kind
+        if {$row eq "c" && (abs($y - $YCH) < 200 || ($n in $rails && $kind eq "gate"))} { lappend chblock [list $n $x] }
+    }
+    set chseg {}
+    foreach e $h { lassign $e n - x0 x1; lappend chseg [list $n [expr {min($x0,$x1)}] [expr {max($x0,$x1)}]] }
     # tracks: nets with one option first, then the others, each on the first option that fits
     set occ [dict create n [lrepeat [llength $BOT] {}] p [lrepeat [llength $TOP] {}]]
     set order {}
@@ -291,6 +309,22 @@ proc octim::seq::route {pts rails} {
             set try $occ; set got {}; set ok 1
             foreach {side xs} $need {
                 set x0 [lindex $xs 0]; set x1 [lindex $xs end]
+                if {$side eq "c"} {
+                    foreach b $chblock { lassign $b n x; if {$n ne $net && $x > $x0 - 370 && $x < $x1 + 370} { set ok 0 } }
+                    foreach sg $chseg { lassign $sg n a b; if {$n ne $net && $a < $x1 + 370 && $x0 < $b + 370} { set ok 0 } }
+                    if {!$ok} break
+                    lappend got c 0 $xs
+                    continue
+                }
+                # stubs that cross the channel keep off its segments
+                foreach x $xs {
+                    if {$x in $cx} continue
+                    set ys2 [dict get $ally $x]
+                    set cross [expr {$side eq "n" ? [tcl::mathfunc::min {*}$ys2] > $YCH + 100 : [tcl::mathfunc::max {*}$ys2] < $YCH - 100}]
+                    if {!$cross} continue
+                    foreach sg $chseg { lassign $sg n a b; if {$n ne $net && $x > $a - 370 && $x < $b + 370} { set ok 0 } }
+                }
+                if {!$ok} break
                 set k -1
                 set tl [dict get $try $side]
                 for {set i 0} {$i < [llength $tl]} {incr i} {
@@ -306,6 +340,18 @@ proc octim::seq::route {pts rails} {
             if {!$ok} continue
             set occ $try; set placed 1
             foreach {side k xs} $got {
+                if {$side eq "c"} {
+                    lappend h [list $net $YCH [lindex $xs 0] [lindex $xs end]]
+                    lappend chseg [list $net [lindex $xs 0] [lindex $xs end]]
+                    foreach x $xs {
+                        set ys2 [dict get $ally $x]
+                        set lo [tcl::mathfunc::min {*}$ys2]; set hi [tcl::mathfunc::max {*}$ys2]
+                        if {$lo < $YCH && $hi > $YCH} continue
+                        set ye [expr {$hi < $YCH ? $hi : $lo}]
+                        if {abs($ye - $YCH) > 50} { lappend v [list $net $x $ye $YCH] }
+                    }
+                    continue
+                }
                 set ty [lindex [expr {$side eq "n" ? $BOT : $TOP}] $k]
                 lappend tr [list $net $ty [lindex $xs 0] [lindex $xs end]]
                 dict set trk $net $side $ty
@@ -315,10 +361,12 @@ proc octim::seq::route {pts rails} {
                     set ye [expr {$side eq "n" ? [tcl::mathfunc::min {*}$ys2] : [tcl::mathfunc::max {*}$ys2]}]
                     lappend v [list $net $x $ye $ty]
                     lappend vias [list $net $x $ty]
+                    if {($side eq "n" && $ye > $YCH + 100) || ($side eq "p" && $ye < $YCH - 100)} { lappend chblock [list $net $x] }
                 }
             }
             break
         }
+        if {[info exists ::env(OCTIM_SEQ_DEBUG)]} { puts "OCTIM_SEQ $net options [llength $ol]: [lindex $ol 0] got $got" }
         if {!$placed} { octim::pc::bad tracks $net seq "no free met2 track for net $net (options: $ol)" }
     }
     # crossings: bottom track to top track

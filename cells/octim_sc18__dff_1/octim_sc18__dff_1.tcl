@@ -2,5 +2,5 @@
 # u = n over p device, d = two such sharing a diffusion column, s = inverter stage; the clock
 # inverters sit between the two transmission gates (short clock nets)
 octim::seq::cell octim_sc18__dff_1 [octim::seq::sch_devices [file join [file dirname [info script]] octim_sc18__dff_1.sch]] \
-    {{u MN3 MP3} {u MN6 MP6} {d MN7 MP7 MN8 MP8} {u MN5 MP5} {d MN1 MP1 MN2 MP2} {u MN10 MP10} {u MN11 MP11} {d MN13 MP13 MN14 MP14} {u MN15 MP15}} \
+    {{u MN3 MP3} {u MN6 MP6} {d MN7 MP7 MN8 MP8} {u MN5 MP5} {u MN1 MP1} {u MN2 MP2} {u MN10 MP10} {u MN11 MP11} {d MN13 MP13 MN14 MP14} {u MN15 MP15}} \
     {CLK in D in Q out}

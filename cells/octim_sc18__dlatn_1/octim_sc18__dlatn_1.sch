@@ -29,7 +29,7 @@ C {lab_pin.sym} 820 -30 2 0 {name=l_MN3_D sig_type=std_logic lab=db}
 C {lab_pin.sym} 780 0 0 0 {name=l_MN3_G sig_type=std_logic lab=D}
 C {lab_pin.sym} 820 30 2 0 {name=l_MN3_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 820 0 2 0 {name=l_MN3_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 1000 0 0 0 {name=MP3 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 1000 0 0 0 {name=MP3 W=1.26 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 2 0 {name=l_MP3_D sig_type=std_logic lab=db}
 C {lab_pin.sym} 980 0 0 0 {name=l_MP3_G sig_type=std_logic lab=D}
 C {lab_pin.sym} 1020 30 2 0 {name=l_MP3_S sig_type=std_logic lab=VPWR}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 2620 -30 2 0 {name=l_MP8_D sig_type=std_logic lab=kp7}
 C {lab_pin.sym} 2580 0 0 0 {name=l_MP8_G sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 2620 30 2 0 {name=l_MP8_S sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 2620 0 2 0 {name=l_MP8_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 2800 0 0 0 {name=MN15 W=0.65 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 2800 0 0 0 {name=MN15 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 2 0 {name=l_MN15_D sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2780 0 0 0 {name=l_MN15_G sig_type=std_logic lab=m}
 C {lab_pin.sym} 2820 30 2 0 {name=l_MN15_S sig_type=std_logic lab=VGND}

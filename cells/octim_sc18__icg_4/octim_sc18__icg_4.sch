@@ -74,12 +74,12 @@ C {lab_pin.sym} 2620 -30 2 0 {name=l_MP8_D sig_type=std_logic lab=kp7}
 C {lab_pin.sym} 2580 0 0 0 {name=l_MP8_G sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 2620 30 2 0 {name=l_MP8_S sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 2620 0 2 0 {name=l_MP8_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 2800 0 0 0 {name=MN11 W=0.55 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 2800 0 0 0 {name=MN11 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 2 0 {name=l_MN11_D sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2780 0 0 0 {name=l_MN11_G sig_type=std_logic lab=en}
 C {lab_pin.sym} 2820 30 2 0 {name=l_MN11_S sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2820 0 2 0 {name=l_MN11_B sig_type=std_logic lab=VNB}
-C {symbols/nfet_01v8.sym} 3000 0 0 0 {name=MN12 W=0.55 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 3000 0 0 0 {name=MN12 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 3020 -30 2 0 {name=l_MN12_D sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2980 0 0 0 {name=l_MN12_G sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 3020 30 2 0 {name=l_MN12_S sig_type=std_logic lab=VGND}

@@ -55,6 +55,10 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
   schematic (tap/fill: no devices, pins equal); ngspice on the Magic netlist with parasitic C at tt,
   ss and ff (corners: char/corners.tcl, the one list), every input vector against the Verilog model; tie cells DC with 10 uA; GDI cells: pass-node
   window and restoring trip point against spec.tcl.
+- sequential cells (flip-flops, latch, clock gates; spec `test seq`): checks/sim/seqsim.tcl on the
+  C-extracted netlist at tt, ss and ff, every input edge against the Verilog model (iverilog, same
+  stimulus); mutant: the falling-edge flop's netlist offered as the rising-edge one must fail
+  (checks/seq/seq.mk; cells/README.md says how they are built and what they cost).
 - the abutment array (two rows, mirrored, every cell beside itself and its mirror, taps at the
   policy's pitch): Magic DRC, KLayout DRC, wells joined to the rails; mutants: no taps (Magic must
   report LU.2/LU.3/nwell.4), pin label moved (LVS must fail).
