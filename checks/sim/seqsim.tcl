@@ -5,7 +5,8 @@
 # phases, rising and falling at each of those places; the reset is asserted in either clock phase
 # and released before and after active edges. Outputs are sampled just before every input event;
 # each sample must be within 10 % of the rail the model gives. One PASS/FAIL line on stdout.
-# usage: tclsh seqsim.tcl CELL CORNER OUTDIR        (OCTIM_PEX: another netlist of the cell)
+# usage: tclsh seqsim.tcl CELL CORNER OUTDIR        (OCTIM_PEX: another netlist of the cell,
+#        OCTIM_MODEL: another Verilog model of it; both for the mutants)
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root char bench.tcl]
@@ -71,7 +72,8 @@ proc model_outputs {cell ins outs ev samples out corner} {
     global root
     set tb [file join $out tb.$corner.v]
     set f [open $tb w]
-    puts $f "`timescale 1ns / 1ps\n`include \"[file join $root cells $cell $cell.v]\""
+    set model [expr {[info exists ::env(OCTIM_MODEL)] ? $::env(OCTIM_MODEL) : [file join $root cells $cell $cell.v]}]
+    puts $f "`timescale 1ns / 1ps\n`include \"[file normalize $model]\""
     puts $f "module tb;"
     foreach i $ins { puts $f "  reg $i;" }
     foreach o $outs { puts $f "  wire $o;" }
