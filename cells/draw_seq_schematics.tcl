@@ -68,8 +68,8 @@ proc nand {i j a b y x {wn 0.42} {wp 0.42} {la 0.15} {wpa ""}} {
                  [fet MP$j pfet_01v8 $wp 0.15 [list D $y G $b S VPWR B VPB]]]
 }
 # a transmission gate between a and b: nfet gate gn, pfet gate gp (minimum size)
-proc tg {i a b gn gp {wp 0.42}} {
-    return [list [fet MN$i nfet_01v8 0.42 0.15 [list D $b G $gn S $a B VNB]] \
+proc tg {i a b gn gp {wp 0.42} {wn 0.42}} {
+    return [list [fet MN$i nfet_01v8 $wn 0.15 [list D $b G $gn S $a B VNB]] \
                  [fet MP$i pfet_01v8 $wp 0.15 [list D $b G $gp S $a B VPB]]]
 }
 # a weak keeper a -> y: a minimum inverter (MN$i/MP$i, gate a) whose sources reach the rails
@@ -98,10 +98,13 @@ set LKP 1.0
 # RESET_B is low nothing fights: db and m are 1, mb 0, sb 1 (Q 0), s 0.
 proc dffr {name clk edge} {
     # the phase that opens TG1 (master write) on its nfet, and the other one
-    if {$edge eq "rise"} { set o1 cb; set o2 cd } else { set o1 cd; set o2 cb }
+    # the slave gate's widths (pfet, nfet): its device on the first inverter's phase is the wider
+    # (fall: measured 416/358 ps clock->Q and 34.6 fJ with 0.84/0.42, 408/354 ps and 33.1 fJ with
+    # 0.64/0.64 and the clock inverters swapped in the layout)
+    if {$edge eq "rise"} { set o1 cb; set o2 cd; set w10 {0.84 0.42} } else { set o1 cd; set o2 cb; set w10 {0.64 0.64} }
     set devs [concat [inv 1 $clk cb] [inv 2 cb cd] \
         [nand 3 4 D RESET_B db x1 0.42 0.84] [tg 5 db m $o1 $o2] [inv 6 m mb 0.64 0.84] [keeper 7 8 mb m] \
-        [list [fet MP9 pfet_01v8 0.84 0.15 {D m G RESET_B S VPWR B VPB}]] [tg 10 mb s $o2 $o1 0.84] \
+        [list [fet MP9 pfet_01v8 0.84 0.15 {D m G RESET_B S VPWR B VPB}]] [tg 10 mb s $o2 $o1 {*}$w10] \
         [nand 11 12 s RESET_B sb x3 1.1 0.64] [keeper 13 14 sb s] [inv 15 sb Q 0.65 1.6]]
     sch $name [list $clk in D in RESET_B in Q out] $devs
 }

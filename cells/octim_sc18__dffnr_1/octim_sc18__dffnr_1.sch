@@ -89,12 +89,12 @@ C {lab_pin.sym} 3220 -30 2 0 {name=l_MP9_D sig_type=std_logic lab=m}
 C {lab_pin.sym} 3180 0 0 0 {name=l_MP9_G sig_type=std_logic lab=RESET_B}
 C {lab_pin.sym} 3220 30 2 0 {name=l_MP9_S sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 3220 0 2 0 {name=l_MP9_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 3400 0 0 0 {name=MN10 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 3400 0 0 0 {name=MN10 W=0.64 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 3420 -30 2 0 {name=l_MN10_D sig_type=std_logic lab=s}
 C {lab_pin.sym} 3380 0 0 0 {name=l_MN10_G sig_type=std_logic lab=cb}
 C {lab_pin.sym} 3420 30 2 0 {name=l_MN10_S sig_type=std_logic lab=mb}
 C {lab_pin.sym} 3420 0 2 0 {name=l_MN10_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 3600 0 0 0 {name=MP10 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 3600 0 0 0 {name=MP10 W=0.64 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 3620 -30 2 0 {name=l_MP10_D sig_type=std_logic lab=s}
 C {lab_pin.sym} 3580 0 0 0 {name=l_MP10_G sig_type=std_logic lab=cd}
 C {lab_pin.sym} 3620 30 2 0 {name=l_MP10_S sig_type=std_logic lab=mb}
