@@ -94,12 +94,13 @@ ours and the kit's, data input static): CLK capacitance, VPWR energy per clock p
 | dffr_1 / dfrtp_1 | 1.496 | 2.070 | 0.72 | 32.30 / 32.81 | 43.23 / 43.21 | 0.75 / 0.76 | 339 / 366 | 350 / 388 |
 | dffnr_1 / dfrtn_1 | 1.502 | 2.059 | 0.73 | 33.09 / 33.12 | 43.13 / 43.15 | 0.77 / 0.77 | 408 / 354 | 438 / 364 |
 | dff_1 / dfxtp_1 | 1.506 | 2.036 | 0.74 | 31.60 / 32.10 | 42.15 / 42.15 | 0.75 / 0.76 | 314 / 316 | 316 / 318 |
-| dlatn_1 / dlxtn_1 | 1.509 | 1.984 | 0.76 | 22.68 / 22.16 | 28.43 / 28.64 | 0.80 / 0.77 | 263 / 315 | 429 / 280 |
+| dlatn_1 / dlxtn_1 | 1.501 | 1.984 | 0.76 | 22.48 / 21.96 | 28.43 / 28.64 | 0.79 / 0.77 | 272 / 313 | 429 / 280 |
 | icg_1 / dlclkp_1 | 2.936 | 4.329 | 0.68 | 21.37 / 64.89 | 26.44 / 65.01 | 0.81 / 1.00 | 132 (rise) | 138 |
 | icg_4 / dlclkp_4 | 3.724 | 5.058 | 0.74 | 21.39 / 102.80 | 27.71 / 102.55 | 0.77 / 1.00 | 106 (rise) | 138 |
 
 Missed at this bench (issue 13 targets: CLK Cin and clock energy with D static <= 0.8x the kit's
-at no worse clock->Q): dlatn_1 clock->Q fall (+35 ps; a 0.84 um gate pfet gave +19 ps but 0.82x energy); icg_1 energy with
+at no worse clock->Q): dlatn_1 clock->Q fall (+33 ps; a 0.84 um gate pfet gave +17 ps but 0.815x energy; its rising
+write passes the pfet, which opens on the second gate inverter); icg_1 energy with
 GATE=0 (0.81) and with GATE=1 (1.00: the output stage switching its load dominates); icg_4 energy
 with GATE=1 (1.00).
 The rows seq_clk_cin and seq_clk_energy of checks/targets.tcl are measured by the sequential
