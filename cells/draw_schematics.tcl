@@ -128,6 +128,92 @@ foreach k {1 4 8 16} {
     sch octim_sc18__mux2gdi_$k {A0 in A1 in S in X out} $devs
     model octim_sc18__mux2gdi_$k {A0 in A1 in S in X out} "assign X = S ? A1 : A0;"
 }
+# ---- data cells (cells/README.md, "Data-cell sizing rule") ---------------------------------
+# unit data inverter Wn 0.52, Wp 0.84 um; a drive-k inverter has fingers of at most two units
+# (nf = ceil(k/2), W = unit x k / nf); a device in a series stack of two takes 1.25 units; every
+# device of one network takes the width of its widest (the diffusion is shared along the row)
+proc dinv {k} {
+    set nf [expr {($k + 1) / 2}]
+    return [list [expr {0.52 * $k / $nf}] [expr {0.84 * $k / $nf}] $nf]
+}
+# width (um, 5 nm grid) of u units
+proc units {u} { return [format %.3f [expr {round($u * 1000 / 5.0) * 5 / 1000.0}]] }
+foreach k {1 2 4} {
+    lassign [dinv $k] wn wp nf
+    sch octim_sc18__inv_$k {A in Y out} [inv 1 A Y [units $wn] [units $wp] $nf]
+    model octim_sc18__inv_$k {A in Y out} "assign Y = ~A;"
+}
+foreach k {1 2 4 8} {
+    lassign [dinv [expr {max(1, $k / 4)}]] wn1 wp1 nf1
+    lassign [dinv $k] wn wp nf
+    sch octim_sc18__buf_$k {A in X out} [concat [inv 1 A n1 [units $wn1] [units $wp1] $nf1] [inv 2 n1 X [units $wn] [units $wp] $nf]]
+    model octim_sc18__buf_$k {A in X out} "assign X = A;"
+}
+# NAND2 (n in series) and NOR2 (p in series) devices: inputs a b, output y, drive k, series node s
+proc nand2 {i a b y k s} {
+    set wn [units [expr {0.52 * 1.25 * $k}]]; set wp [units [expr {0.84 * $k}]]
+    set j [expr {$i + 1}]
+    return [list [fet MN$i nfet_01v8 $wn [list D $s G $a S VGND B VNB]] [fet MN$j nfet_01v8 $wn [list D $y G $b S $s B VNB]] \
+                 [fet MP$i pfet_01v8 $wp [list D $y G $a S VPWR B VPB]] [fet MP$j pfet_01v8 $wp [list D $y G $b S VPWR B VPB]]]
+}
+proc nor2 {i a b y k s} {
+    set wn [units [expr {0.52 * $k}]]; set wp [units [expr {0.84 * 1.25 * $k}]]
+    set j [expr {$i + 1}]
+    return [list [fet MN$i nfet_01v8 $wn [list D $y G $a S VGND B VNB]] [fet MN$j nfet_01v8 $wn [list D $y G $b S VGND B VNB]] \
+                 [fet MP$i pfet_01v8 $wp [list D $s G $a S VPWR B VPB]] [fet MP$j pfet_01v8 $wp [list D $y G $b S $s B VPB]]]
+}
+# AOI21 y = !((a1 & a2) | b1) and OAI21 y = !((a1 | a2) & b1), drive 1, inner nodes sn (n) / sp (p)
+proc aoi21 {i a1 a2 b1 y sn sp} {
+    set wn [units 0.65]; set wp [units 1.05]
+    set j [expr {$i + 1}]; set k [expr {$i + 2}]
+    return [list [fet MN$i nfet_01v8 $wn [list D $y G $a1 S $sn B VNB]] [fet MN$j nfet_01v8 $wn [list D $sn G $a2 S VGND B VNB]] \
+                 [fet MN$k nfet_01v8 $wn [list D $y G $b1 S VGND B VNB]] \
+                 [fet MP$i pfet_01v8 $wp [list D $sp G $a1 S VPWR B VPB]] [fet MP$j pfet_01v8 $wp [list D $sp G $a2 S VPWR B VPB]] \
+                 [fet MP$k pfet_01v8 $wp [list D $y G $b1 S $sp B VPB]]]
+}
+proc oai21 {i a1 a2 b1 y sn sp} {
+    set wn [units 0.65]; set wp [units 1.05]
+    set j [expr {$i + 1}]; set k [expr {$i + 2}]
+    return [list [fet MN$i nfet_01v8 $wn [list D $sn G $a1 S VGND B VNB]] [fet MN$j nfet_01v8 $wn [list D $sn G $a2 S VGND B VNB]] \
+                 [fet MN$k nfet_01v8 $wn [list D $y G $b1 S $sn B VNB]] \
+                 [fet MP$i pfet_01v8 $wp [list D $y G $a1 S $sp B VPB]] [fet MP$j pfet_01v8 $wp [list D $sp G $a2 S VPWR B VPB]] \
+                 [fet MP$k pfet_01v8 $wp [list D $y G $b1 S VPWR B VPB]]]
+}
+foreach k {1 2} {
+    sch octim_sc18__nand2_$k {A in B in Y out} [nand2 1 A B Y $k n1]
+    model octim_sc18__nand2_$k {A in B in Y out} "assign Y = ~(A & B);"
+    sch octim_sc18__nor2_$k {A in B in Y out} [nor2 1 A B Y $k p1]
+    model octim_sc18__nor2_$k {A in B in Y out} "assign Y = ~(A | B);"
+}
+lassign [dinv 1] wn wp
+sch octim_sc18__and2_1 {A in B in X out} [concat [nand2 1 A B m 1 n1] [inv 3 m X [units $wn] [units $wp] 1]]
+model octim_sc18__and2_1 {A in B in X out} "assign X = A & B;"
+sch octim_sc18__or2_1 {A in B in X out} [concat [nor2 1 A B m 1 p1] [inv 3 m X [units $wn] [units $wp] 1]]
+model octim_sc18__or2_1 {A in B in X out} "assign X = A | B;"
+sch octim_sc18__aoi21_1 {A1 in A2 in B1 in Y out} [aoi21 1 A1 A2 B1 Y n1 p1]
+model octim_sc18__aoi21_1 {A1 in A2 in B1 in Y out} "assign Y = ~((A1 & A2) | B1);"
+sch octim_sc18__oai21_1 {A1 in A2 in B1 in Y out} [oai21 1 A1 A2 B1 Y n1 p1]
+model octim_sc18__oai21_1 {A1 in A2 in B1 in Y out} "assign Y = ~((A1 | A2) & B1);"
+# XOR2 = AOI21(A, B, NOR2(A, B)); XNOR2 = OAI21(A, B, NAND2(A, B)): ten transistors each
+sch octim_sc18__xor2_1 {A in B in X out} [concat [nor2 1 A B m 1 p1] [aoi21 3 A B m X n2 p2]]
+model octim_sc18__xor2_1 {A in B in X out} "assign X = A ^ B;"
+sch octim_sc18__xnor2_1 {A in B in Y out} [concat [nand2 1 A B m 1 n1] [oai21 3 A B m Y n2 p2]]
+model octim_sc18__xnor2_1 {A in B in Y out} "assign Y = ~(A ^ B);"
+# antenna diode: n+ diffusion in the p-well (cathode on DIODE, anode the well), 0.50 x 0.87 um
+sch octim_sc18__diode_1 {DIODE in} [list [list name D1 flavour diode_pw2nd_05v5 W 0.5 L 0.87 nets {D DIODE S VNB}]]
+model octim_sc18__diode_1 {DIODE in} ""
+# decoupling: nfets with their gate on VPWR (channel on VGND) and pfets with their gate on VGND
+# (channel on VPWR), L 1.0 um, one nfet/pfet pair per 4 sites (single fingers: each gate takes its
+# own contact beyond its diffusion)
+foreach n {4 8} {
+    set devs {}
+    for {set i 1} {$i <= $n / 4} {incr i} {
+        lappend devs [list name MN$i flavour nfet_01v8 W 1.4 L 1.0 nf 1 nets {D VGND G VPWR S VGND B VNB}] \
+                     [list name MP$i flavour pfet_01v8 W 1.6 L 1.0 nf 1 nets {D VPWR G VGND S VPWR B VPB}]
+    }
+    sch octim_sc18__decap_$n {} $devs
+    model octim_sc18__decap_$n {} ""
+}
 sch octim_sc18__tiehi_1 {HI out} [list \
     [list name MN1 flavour nfet_01v8 W 0.55 L 0.15 nf 1 nets {D lo G HI S VGND B VNB}] \
     [list name MP1 flavour pfet_01v8 W 1.2 L 0.15 nf 1 nets {D HI G lo S VPWR B VPB}]]

@@ -7,6 +7,16 @@ source [file join [file dirname [info script]] corners.tcl]
 # corners may share dir. Returns {path ports-of-cell}
 proc bench_netlist {src dir cell} {
     set f [open $src]; set t [regsub -all { \*\*FLOATING} [string map {"\n+" " "} [read $f]] {}]; close $f
+    # Magic writes a diode's area and perimeter in 1e-12 um2 and 1e-6 um even with `ext2spice
+    # scale off`; the kit models (.option scale=1.0u) read um2 and um
+    set lines {}
+    foreach l [split $t \n] {
+        if {[regexp {^X\S* .* sky130_fd_pr__diode_\S+ perim=(\S+) area=(\S+)$} $l -> pj ar]} {
+            set l [regsub { perim=\S+ area=\S+$} $l [format " perim=%.6g area=%.6g" [expr {$pj * 1e-6}] [expr {$ar * 1e-12}]]]
+        }
+        lappend lines $l
+    }
+    set t [join $lines \n]
     file mkdir $dir
     set net [file join $dir [file rootname [file tail $src]].[pid].spice]
     set f [open $net w]; puts -nonewline $f $t; close $f

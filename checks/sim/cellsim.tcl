@@ -69,6 +69,41 @@ if {[dict get $spec test] eq "dc"} {
     }
     exit 0
 }
+if {[dict get $spec test] in {diode decap}} {
+    # antenna diode: DC current at the clamp voltage and at VPWR; decap: VPWR-VGND capacitance
+    # (AC at 1 MHz) and DC leakage. Limits from spec.tcl.
+    set t [dict get $spec test]
+    if {$t eq "diode"} {
+        set p [lindex $ins 0]
+        puts $f "V$p $p 0 0"
+        puts $f ".control\nset num_threads=1"
+        puts $f "alter V$p dc = [dict get $spec clamp_v]\nop\nlet iclamp = i(V$p)\nprint iclamp"
+        puts $f "alter V$p dc = $vdd\nop\nlet iblock = i(V$p)\nprint iblock\n.endc\n.end"
+    } else {
+        puts $f ".control\nset num_threads=1\nop\nlet ileak = -i(Vpwr)\nprint ileak"
+        puts $f "alter @Vpwr\[acmag\] = 1\nac lin 1 1meg 1meg\nlet cap = imag(-i(Vpwr)) / (2 * 3.14159265 * 1e6)\nprint cap\n.endc\n.end"
+    }
+    close $f
+    set log [string tolower [exec stdbuf -oL ngspice -b $deck 2>@1]]
+    set got {}
+    foreach k {iclamp iblock ileak cap} {
+        if {[regexp -line "^$k = (\\S+)" $log -> v]} { dict set got $k [expr {double([string trimright $v ,])}] }
+    }
+    set fm [open [file join $out $corner.meas] w]; dict for {k v} $got { puts $fm "$k $v" }; close $fm
+    if {$t eq "diode"} {
+        if {![dict exists $got iclamp] || ![dict exists $got iblock]} { puts "FAIL sim $subj: no operating point"; exit 0 }
+        # the source's current flows out of the diode's cathode when it clamps
+        set ic [expr {abs([dict get $got iclamp]) * 1e6}]; set ib [expr {abs([dict get $got iblock]) * 1e9}]
+        set ok [expr {$ic >= [dict get $spec clamp_ua_min] && $ib <= [dict get $spec block_na_max]}]
+        puts "[expr {$ok ? "PASS" : "FAIL"}] sim $subj: [format %.2f $ic] uA at [dict get $spec clamp_v] V (min [dict get $spec clamp_ua_min]), [format %.4f $ib] nA at $vdd V (max [dict get $spec block_na_max])"
+    } else {
+        if {![dict exists $got cap] || ![dict exists $got ileak]} { puts "FAIL sim $subj: no AC or operating point result" ; exit 0 }
+        set c [expr {[dict get $got cap] * 1e15}]; set il [expr {abs([dict get $got ileak]) * 1e9}]
+        set ok [expr {$c >= [dict get $spec cap_ff_min] && $il <= [dict get $spec leak_na_max]}]
+        puts "[expr {$ok ? "PASS" : "FAIL"}] sim $subj: VPWR-VGND [format %.2f $c] fF (min [dict get $spec cap_ff_min]), leakage [format %.4f $il] nA (max [dict get $spec leak_na_max])"
+    }
+    exit 0
+}
 # transient: every input vector in binary order and back down, so every input rises and falls
 set n [llength $ins]
 set vecs {}

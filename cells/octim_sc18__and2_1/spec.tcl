@@ -1,0 +1,3 @@
+# octim_sc18__and2_1: what it is and the test it gets (a data cell: no clock attributes in the Liberty)
+dict create function {X = A & B} lib_function {A&B} kind logic drive 1 load_ff [expr {5 * 1}] \
+    inputs {A B} outputs {X} test transient

@@ -1,0 +1,3 @@
+# octim_sc18__buf_1: what it is and the test it gets (a data cell: no clock attributes in the Liberty)
+dict create function {X = A} lib_function {A} kind buf drive 1 load_ff [expr {5 * 1}] \
+    inputs {A} outputs {X} test transient

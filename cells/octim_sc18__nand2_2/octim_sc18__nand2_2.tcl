@@ -1,0 +1,2 @@
+# octim_sc18__nand2_2: 2-input NAND, drive 2; sizes and nets from its schematic
+octim::lg::gate octim_sc18__nand2_2 [file join [file dirname [info script]] octim_sc18__nand2_2.sch] {{n {MN1 MN2} p {MP1 MP2} out Y}}
