@@ -37,6 +37,8 @@ set kind [dict get [source $root/cells/$cell/spec.tcl] kind]
 set class CORE
 if {$kind eq "tap"} { set class "CORE WELLTAP" }
 if {$kind eq "fill"} { set class "CORE SPACER" }
+if {$kind eq "decap"} { set class "CORE SPACER" }
+if {$kind eq "diode"} { set class "CORE ANTENNACELL" }
 if {$kind eq "tie"} { set class [expr {[string match *tiehi* $cell] ? "CORE TIEHIGH" : "CORE TIELOW"}] }
 load $cell
 property LEFclass $class

@@ -21,7 +21,7 @@ set fn [expr {[dict exists $spec lib_function] ? [dict get $spec lib_function] :
 set o [lindex $outs 0]
 set slews [char_slews]
 set loads [char_loads [expr {[dict exists $spec drive] ? [dict get $spec drive] : 1}]]
-set arcs [expr {[llength $ins] ? [arcs $fn $ins] : {}}]
+set arcs [expr {[llength $ins] && [llength $outs] ? [arcs $fn $ins] : {}}]
 
 # the deck: every arc x slew x load as one transient with a rising then a falling input edge
 set deck [file rootname $out].spice
@@ -70,6 +70,21 @@ foreach a $arcs {
     }
     hold $f $pin 0
 }
+# inputs on no arc (a cell without an output: the antenna diode): capacitance from one ramp each
+set capplan {}
+foreach pin $ins {
+    if {[lsearch -index 0 $arcs $pin] >= 0} continue
+    set ramp [expr {[lindex $slews 1] * 1e-9 / 0.6}]
+    puts $f "alter @V$pin\[pulse\] = \[ 0 $vdd 0.1n $ramp $ramp [expr {$half - $ramp}] [expr {2 * $half}] \]"
+    puts $f "tran 5p [expr {0.1e-9 + 2 * $half}]"
+    set t1 [expr {0.1e-9 + $half}]
+    puts $f "meas tran c${k}a integ i(V$pin) from=0.1e-9 to=[expr {$t1 - 1e-10}]"
+    puts $f "meas tran c${k}b integ i(V$pin) from=$t1 to=[expr {$t1 + $half - 1e-10}]"
+    puts $f "destroy all"
+    lappend capplan [list $k $pin]
+    incr k
+    hold $f $pin 0
+}
 # leakage: every input state, DC
 set nstate [expr {1 << [llength $ins]}]
 for {set m 0} {$m < $nstate} {incr m} {
@@ -104,6 +119,10 @@ foreach p $plan {
         set q [expr {abs([m c${k}$e]) / $vdd * 1e12}]
         dict lappend caps $pin [expr {$e eq "a" ? "r" : "f"}] $q
     }
+}
+foreach p $capplan {
+    lassign $p k pin
+    foreach e {a b} { dict lappend caps $pin [expr {$e eq "a" ? "r" : "f"}] [expr {abs([m c${k}$e]) / $vdd * 1e12}] }
 }
 # leakage (nW)
 set leak {}

@@ -99,3 +99,24 @@ stack {term S to met2} puts a via stack on a terminal. Two devices share a diffu
 the second is placed at `octim::pc::fet_last_col` of the first (share left): give them gate bars on
 opposite sides. A value below a rule returns a Tcl error naming the parameter and the kit rule
 (`-errorcode {OCTIM PARAM W diff/tap.2}`) and draws nothing.
+
+## Data cells and the synthesis check
+
+Besides the clock cells, the library holds plain data cells (no `is_clock_cell`, so OpenROAD's
+resizer takes `buf_k` for signal repair): `inv_1/2/4`, `buf_1/2/4/8`, `nand2_1/2`, `nor2_1/2`,
+`and2_1`, `or2_1`, `aoi21_1`, `oai21_1`, `xor2_1`, `xnor2_1`, an antenna diode `diode_1` (LEF
+CLASS CORE ANTENNACELL, pin DIODE) and decoupling cells `decap_4/8` (LEF CLASS CORE SPACER). The
+gates come from one series/parallel generator (pcells/sc_logic.tcl), sizes and nets read from each
+schematic; the sizing rule is in cells/README.md. Each gets the checks every cell gets (DRC both
+tools between taps, LVS, extracted simulation at tt/ss/ff, abutment array, views, datasheet); the
+diode is checked for clamping and blocking current, the decaps for VPWR-VGND capacitance (mutants:
+the netlists without their devices must fail).
+
+`checks/synth/synth.mk` (about 20 s): Yosys `synth; abc -liberty lib/<tt>.lib` (clock cells and
+muxes dont_use) maps tests/cases/synth/alu16.v (a 16-bit ALU, about 400 cells) with no generic
+cell left; a SAT miter proves the mapped netlist (with lib/octim_sc18.v) equal to the RTL, and a
+netlist with one cell swapped (NAND2<->NOR2, AND2<->OR2, AOI21<->OAI21) must fail the proof.
+OpenROAD's `repair_design` (max fanout 4) on the placed netlist must insert `buf_k` cells; with
+the data buffers dont_use it must stop with RSZ-0022.
+
+    make -j2 build/res/synth/alu16.res build/res/synth/alu16.repair.res build/res/harness/synth_repair.alu16.res

@@ -58,3 +58,43 @@ Comparison with the kit (reports/compare_kit.md, same bench on C-extractions, tt
 target met by mux2gdi_1; data Cin closest mux2ci_1 (misses by 0.11 fF); internal energy with S
 static is not met by any style (closest mux2tg_1); delay and the drive-16 energy/delay targets
 are met by mux2tg_1 / mux2tg_16.
+
+## Data cells (inv, buf, nand2, nor2, and2, or2, aoi21, oai21, xor2, xnor2): sizing rule
+
+Data cells are small: they drive a few gate inputs and short wires, and OpenROAD's resizer picks
+among the drives. They carry no clock attributes in the Liberty (kind `inv`, `buf`, `logic` in
+spec.tcl; only `clkinv`/`clkbuf` get `is_clock_cell`), so repair_design may use `buf_k`.
+
+- Unit data inverter: nfet_01v8 Wn = 0.52 um, pfet_01v8 Wp = 0.84 um, L = 0.15 um (Wp/Wn = 1.6:
+  a smaller p than the clock rule's 2.2, data edges need not be balanced).
+- Drive k: fingers of at most two units (nf = ceil(k/2), W = unit x k / nf): inv_2 is one finger of
+  1.04/1.68, inv_4 two fingers of it. The tall row (nmos zone 2.1 um, pmos zone 2.4 um) holds a
+  double-width finger, which is narrower than two fingers.
+- buf_k = inverter of drive max(1, k/4) into the inverter of drive k (as the clock buffers).
+- Gates: a device in a series stack of two takes 1.25 units (nand2 n 0.65, nor2 p 1.05); every
+  device of one network takes the width of its widest (one shared diffusion per row), so aoi21 and
+  oai21 are n 0.65 / p 1.05 throughout. Drive 2 doubles every width (one finger each).
+- and2 / or2 = nand2_1 / nor2_1 into inv_1; xor2 = AOI21(A, B, NOR2(A, B)), xnor2 = OAI21(A, B,
+  NAND2(A, B)): ten transistors each.
+- Rated load = 5 fF x drive, as the clock cells.
+
+Layout (pcells/sc_logic.tcl, `octim::lg::gate`): one row of shared diffusion per stage, devices in
+the order the cell's .tcl names them, every size and net read from the schematic. Each input's
+poly crosses both rows; its contact lies in the channel on the met1 track at y 2.89 (contacts
+spread 70 nm per step from the middle gate so neighbours keep li.3 and poly.2: at most three gates
+per stage). Rail columns strap in li1 to the rails; the stage output joins its columns in met1 on
+the rows' middles to an li1 spine right of the stage (the output pin, or reached in li1 by the next
+stage's first gate bar); a parallel node (aoi21's p1) runs in met1 on a lane beyond its diffusion;
+an input used by two stages (xor2, xnor2) joins its gates on a met2 track. Two tiers of devices per
+well (stages stacked inside the tall row instead of side by side) were not tried: left open.
+
+## Antenna diode and decoupling cells
+
+- `diode_1` (2 sites, LEF CLASS CORE ANTENNACELL): an n+ diode in the p-well (sky130_fd_pr
+  diode_pw2nd_05v5, 0.50 x 0.87 um = 0.435 um2, the kit's diode_2 area) under pin DIODE (li1).
+  Its Liberty has the input pin only (capacitance, leakage per state), as the kit's diode_2.
+  Checked: at least 1 uA when DIODE is 0.8 V below VGND, at most 1 nA when DIODE is at VPWR.
+- `decap_4`, `decap_8` (LEF CLASS CORE SPACER, as the kit's decap cells): nfet 1.4 x 1.0 um with
+  its gate on VPWR and pfet 1.6 x 1.0 um with its gate on VGND, one pair per 4 sites; each gate's
+  contact lies beyond its diffusion and reaches the opposite rail through a met1 column. Checked:
+  VPWR-VGND capacitance at 1 MHz at least 5 fF per um2 of gate.
