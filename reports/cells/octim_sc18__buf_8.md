@@ -1,0 +1,14 @@
+# octim_sc18__buf_8
+
+Function: `X = A`  
+Inputs: A; outputs: X; power: VPWR, VGND, VPB, VNB  
+Area: 25.3368 um2 (4.14 x 6.12 um)  
+Layout: `build/png/octim_sc18__buf_8.png` (made by `make`, not committed)
+
+| corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.531 | A 3.90 | 134 | 157 | 59 | 45 | 39.1 | 50.6 |
+| ss_100C_1v60 | 7.463 | A 3.83 | 180 | 206 | 79 | 64 | 32.7 | 39.9 |
+| ff_n40C_1v95 | 0.421 | A 3.96 | 107 | 130 | 51 | 36 | 43.6 | 59.8 |
+
+Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

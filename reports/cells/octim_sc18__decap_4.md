@@ -1,0 +1,14 @@
+# octim_sc18__decap_4
+
+Function: none (decap cell)  
+Inputs: none; outputs: none; power: VPWR, VGND, VPB, VNB  
+Area: 11.2608 um2 (1.84 x 6.12 um)  
+Layout: `build/png/octim_sc18__decap_4.png` (made by `make`, not committed)
+
+| corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.000 | - | 0 | 0 | 0 | 0 | 0.0 | 0.0 |
+| ss_100C_1v60 | 0.000 | - | 0 | 0 | 0 | 0 | 0.0 | 0.0 |
+| ff_n40C_1v95 | 0.000 | - | 0 | 0 | 0 | 0 | 0.0 | 0.0 |
+
+Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

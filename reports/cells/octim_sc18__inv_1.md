@@ -1,0 +1,14 @@
+# octim_sc18__inv_1
+
+Function: `Y = !A`  
+Inputs: A; outputs: Y; power: VPWR, VGND, VPB, VNB  
+Area: 8.4456 um2 (1.38 x 6.12 um)  
+Layout: `build/png/octim_sc18__inv_1.png` (made by `make`, not committed)
+
+| corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.191 | A 2.10 | 85 | 66 | 67 | 46 | 6.8 | 0.0 |
+| ss_100C_1v60 | 1.116 | A 2.06 | 101 | 90 | 82 | 58 | 5.7 | 0.0 |
+| ff_n40C_1v95 | 0.038 | A 2.13 | 75 | 46 | 62 | 41 | 7.7 | 0.0 |
+
+Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -1,0 +1,14 @@
+# octim_sc18__nand2_1
+
+Function: `Y = !(A & B)`  
+Inputs: A, B; outputs: Y; power: VPWR, VGND, VPB, VNB  
+Area: 11.2608 um2 (1.84 x 6.12 um)  
+Layout: `build/png/octim_sc18__nand2_1.png` (made by `make`, not committed)
+
+| corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.193 | A 2.19, B 2.29 | 97 | 77 | 76 | 57 | 10.7 | 0.0 |
+| ss_100C_1v60 | 1.120 | A 2.15, B 2.24 | 116 | 113 | 94 | 83 | 8.8 | 0.0 |
+| ff_n40C_1v95 | 0.040 | A 2.23, B 2.32 | 85 | 54 | 68 | 46 | 12.1 | 0.0 |
+
+Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

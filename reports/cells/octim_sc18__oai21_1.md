@@ -1,0 +1,14 @@
+# octim_sc18__oai21_1
+
+Function: `Y = !((A1 | A2) & B1)`  
+Inputs: A1, A2, B1; outputs: Y; power: VPWR, VGND, VPB, VNB  
+Area: 14.0760 um2 (2.30 x 6.12 um)  
+Layout: `build/png/octim_sc18__oai21_1.png` (made by `make`, not committed)
+
+| corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.286 | A1 2.51, A2 2.48, B1 2.52 | 152 | 93 | 132 | 62 | 18.0 | 0.0 |
+| ss_100C_1v60 | 1.659 | A1 2.47, A2 2.45, B1 2.48 | 194 | 142 | 175 | 101 | 15.0 | 0.0 |
+| ff_n40C_1v95 | 0.062 | A1 2.55, A2 2.52, B1 2.56 | 131 | 66 | 113 | 48 | 20.1 | 0.0 |
+
+Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.
