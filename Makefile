@@ -137,7 +137,7 @@ $(R)/harness/array_notap.res: $(B)/array_notap/done checks/cells/array_check.tcl
 	 else echo "FAIL mutant_array_notap array: not caught (magic: $$(echo $$d | head -c 200); well failures $$w)"; fi > $@
 
 # mutant: pin A's label moved onto the output net must fail LVS (three cells)
-LABEL_MUTANTS := octim_sc18__clkinv_1:Y octim_sc18__clkbuf_4:X octim_sc18__clkinv_16:Y
+LABEL_MUTANTS := octim_sc18__clkinv_1:Y octim_sc18__clkbuf_4:X octim_sc18__clkinv_16:Y octim_sc18__nand2_1:Y octim_sc18__xor2_1:X
 $(R)/harness/label_move.%.res: $(B)/cells/%/done checks/mutants/label_move.sh checks/mutants/label_move.tcl checks/lvs/lvs.sh
 	@mkdir -p $(@D)
 	@./checks/mutants/label_move.sh $* $(lastword $(subst :, ,$(filter $*:%,$(LABEL_MUTANTS)))) > $@
