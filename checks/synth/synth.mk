@@ -1,7 +1,7 @@
 # Synthesis with our Liberty (checks/synth): Yosys `abc -liberty` on the tt Liberty maps a
 # combinational design of tests/cases/synth, a SAT miter proves it equal to the RTL (a swapped-cell
 # mutant must fail), and OpenROAD's repair_design buffers it with the data buffers (a mutant with
-# the buffers dont_use must stop with RSZ-0022). About 20 s in all.
+# the buffers dont_use must stop with RSZ-0022). About 3 s in all (yosys, openroad on ~400 cells).
 SYNTH_DESIGNS := alu16
 SYNTH_LIB     := lib/$(call LIBNAME,tt)
 $(R)/synth/%.res: tests/cases/synth/%.v $(SYNTH_LIB) lib/octim_sc18.v checks/synth/synth.tcl

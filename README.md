@@ -112,7 +112,7 @@ tools between taps, LVS, extracted simulation at tt/ss/ff, abutment array, views
 diode is checked for clamping and blocking current, the decaps for VPWR-VGND capacitance (mutants:
 the netlists without their devices must fail).
 
-`checks/synth/synth.mk` (about 20 s): Yosys `synth; abc -liberty lib/<tt>.lib` (clock cells and
+`checks/synth/synth.mk` (3 s here): Yosys `synth; abc -liberty lib/<tt>.lib` (clock cells and
 muxes dont_use) maps tests/cases/synth/alu16.v (a 16-bit ALU, about 400 cells) with no generic
 cell left; a SAT miter proves the mapped netlist (with lib/octim_sc18.v) equal to the RTL, and a
 netlist with one cell swapped (NAND2<->NOR2, AND2<->OR2, AOI21<->OAI21) must fail the proof.
