@@ -340,6 +340,23 @@ foreach a $arcs {
     }
     hold $pin 0
 }
+# inputs on no arc (a cell without an output: the antenna diode): capacitance from one ramp each
+foreach pin $ins {
+    if {[lsearch -index 0 $arcs $pin] >= 0} continue
+    set half 2e-9
+    set ramp [expr {[lindex $slews 1] * 1e-9 / 0.6}]
+    set t1 [expr {$t0 + $half}]
+    set r [results [ng "alter @V$pin\[pulse\] = \[ 0 $vdd $t0 $ramp $ramp [expr {$half - $ramp}] [expr {2 * $half}] \]
+tran 5p [expr {$t0 + 2 * $half}]
+meas tran ca integ i(V$pin) from=$t0 to=[expr {$t1 - 1e-12}]
+meas tran cb integ i(V$pin) from=$t1 to=[expr {$t1 + $half - 1e-12}]
+destroy all"]]
+    foreach e {a b} {
+        if {![dict exists $r c$e]} { error "char.tcl: pin charge of $pin missing (see $deck)" }
+        dict lappend caps $pin [expr {$e eq "a" ? "r" : "f"}] [expr {abs([dict get $r c$e]) / $vdd * 1e12}]
+    }
+    hold $pin 0
+}
 set ttab [clock milliseconds]
 # leakage: every input state, DC
 set nstate [expr {1 << [llength $ins]}]
