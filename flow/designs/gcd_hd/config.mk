@@ -1,0 +1,12 @@
+# ORFS's own gcd on the kit's sky130hd platform (the reference for reports/gcd.md). The RTL is read
+# in place from $(FLOW_HOME)/designs/src/gcd; the settings follow ORFS's designs/sky130hd/gcd.
+export DESIGN_NAME     = gcd
+export DESIGN_NICKNAME = gcd
+export PLATFORM        = sky130hd
+export VERILOG_FILES   = $(FLOW_HOME)/designs/src/gcd/gcd.v
+export SDC_FILE        = $(abspath $(dir $(DESIGN_CONFIG))../gcd.sdc)
+export ADDER_MAP_FILE :=
+export CORE_UTILIZATION = 40
+export TNS_END_PERCENT  = 100
+export SWAP_ARITH_OPERATORS = 1
+export OPENROAD_HIERARCHICAL = 1

@@ -1,0 +1,15 @@
+# ORFS's own gcd on our platform (flow/platforms/octim_sc18). The RTL is read in place from
+# $(FLOW_HOME)/designs/src/gcd; settings as ORFS's designs/sky130hd/gcd, so the two runs differ only
+# in the platform. Run by flow/gcd.mk: make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=<this> WORK_HOME=.
+# from build/gcd/octim.
+export DESIGN_NAME     = gcd
+export DESIGN_NICKNAME = gcd
+export PLATFORM        = octim_sc18
+export PLATFORM_DIR    = $(abspath $(dir $(DESIGN_CONFIG))../../platforms/octim_sc18)
+export VERILOG_FILES   = $(FLOW_HOME)/designs/src/gcd/gcd.v
+export SDC_FILE        = $(abspath $(dir $(DESIGN_CONFIG))../gcd.sdc)
+export ADDER_MAP_FILE :=
+export CORE_UTILIZATION = 40
+export TNS_END_PERCENT  = 100
+export SWAP_ARITH_OPERATORS = 1
+export OPENROAD_HIERARCHICAL = 1

@@ -1,0 +1,5 @@
+# Global-route layers (ORFS FASTROUTE_TCL): signals met1..met5, clocks from MIN_CLK_ROUTING_LAYER,
+# 20 % capacity kept back as on sky130hd.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.2
+set_routing_layers -clock $::env(MIN_CLK_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
