@@ -99,3 +99,65 @@ stack {term S to met2} puts a via stack on a terminal. Two devices share a diffu
 the second is placed at `octim::pc::fet_last_col` of the first (share left): give them gate bars on
 opposite sides. A value below a rule returns a Tcl error naming the parameter and the kit rule
 (`-errorcode {OCTIM PARAM W diff/tap.2}`) and draws nothing.
+
+## Using the library
+
+The views a flow needs are committed under lib/ (small text); the cell GDS is built by `make cells`
+into build/cells/<cell>/<cell>.gds (one flat GDS per cell, never committed).
+
+| file | what | Yosys | OpenROAD / ORFS | LibreLane |
+|---|---|---|---|---|
+| lib/octim_sc18__tt_025C_1v80.lib (and ss_100C_1v60, ff_n40C_1v95) | Liberty per corner | `dfflibmap -liberty`, `abc -liberty` | `read_liberty`, LIB_FILES | LIB |
+| lib/octim_sc18.lef | cells and the SITE octim_sc18_site (0.46 x 6.12 um) | | `read_lef` after the kit's tech LEF, SC_LEF | CELL_LEFS |
+| lib/octim_sc18.v | behavioural models (`USE_POWER_PINS` adds the supplies) | simulation, equivalence | | CELL_VERILOG_MODELS |
+| lib/octim_sc18.cdl | schematic netlists of every cell (from the xschem truth, views/cdl.sh) | | CDL_FILE | CELL_CDLS |
+| build/cells/*/octim_sc18__*.gds | layouts | | GDS_FILES | CELL_GDS |
+| flow/platforms/octim_sc18/ | ORFS platform | | PLATFORM_DIR | |
+| lib/octim_sc18.librelane.yaml | LibreLane SCL variables (views/librelane.tcl) | | | merged into a design config |
+
+Technology: the kit's tech LEF `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`
+(metal stack and vias; our SITE lives in lib/octim_sc18.lef), tracks as sky130hd (li1/met1/met2 from
+template/template.tcl), RC as ORFS sky130hd.
+
+**Yosys.** `read_verilog design.v; synth -top top; dfflibmap -liberty lib/octim_sc18__tt_025C_1v80.lib;
+abc -liberty lib/octim_sc18__tt_025C_1v80.lib; opt_clean`. Keep the clock muxes (mux2tg/mux2ci/mux2gdi/mux4tg)
+out of data logic with `-dont_use` (they are clock cells). `make check` maps tests/cases/abc_equiv/alu.v
+this way and proves the netlist equal to the RTL (checks/synth/abc_equiv.sh; a mutant must fail).
+
+**OpenROAD-flow-scripts.** The platform lives outside ORFS; a design's config.mk names it:
+
+    export PLATFORM     = octim_sc18
+    export PLATFORM_DIR = /path/to/octim_sc18/flow/platforms/octim_sc18
+
+and the unmodified ORFS Makefile runs from a build folder of yours, which receives every output:
+
+    cd build/mydesign && make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/path/to/config.mk WORK_HOME=. NUM_CORES=$(nproc)
+
+(flow/designs/gcd_octim/config.mk is an example; flow/gcd.mk runs it.) The platform gives tie, fill,
+tap and antenna-diode cells, MIN_BUF_CELL_AND_PORTS/ABC_DRIVER_CELL (buf_1), the latch and clock-gate
+maps, the dont-use list (the clock muxes), the PDN (met1 rails as wide as the template's, met4
+straps), and CTS from our clock buffers (CTS_BUF_LIST clkbuf_1/4/8/16) with `-wire_unit 27.2`:
+TritonCTS's default is 10 x the root buffer's height, 61.2 um on our rows; 27.2 um is sky130hd's
+default, so trees on both platforms are planned on the same segment. ORFS's `make lvs` (KLayout)
+does not run as installed; use Magic extraction and netgen (checks/block/lvs.sh, flow/gcd.mk).
+
+**LibreLane.** lib/octim_sc18.librelane.yaml holds the SCL variables (LIB per corner, CELL_LEFS,
+CELL_GDS, CELL_CDLS, tie/fill/decap/welltap/diode cells, SYNTH_BUFFER_CELL, SYNTH_DRIVING_CELL,
+CTS_ROOT_BUFFER/CTS_CLK_BUFFERS, PLACE_SITE, exclude lists) with paths relative to this repository;
+merge them into your design config (flow/librelane_gcd.py does it for gcd) and run
+`librelane --manual-pdk --pdk-root $PDK_ROOT --pdk sky130A config.yaml`.
+
+**Rows of 6.12 um and sky130_fd_sc_hd's 2.72 um do not share a region.** OpenROAD places one row
+height per core region: `initialize_floorplan -site octim_sc18_site -additional_sites unithd` stops
+with `[ERROR IFP-0054] Site unithd height 2.72um is not a multiple of site octim_sc18_site height 6.12um`
+(seen here). To use both in one die, harden the octim_sc18 logic as a block of its own (ORFS on this
+platform, then its LEF/Liberty abstract, e.g. ORFS `make generate_abstract`) and place it as a macro in
+an hd top level (or the reverse), or give each library its own power domain / region with its own
+rows. The cells' rails (VPWR/VGND on met1, 0.48 um) and pin layers (li1) are those of sky130_fd_sc_hd,
+so the same PDN straps and router settings serve both.
+
+**Magic.** The PCells (pcells/pcells.tcl) need the kit's Magic technology; start Magic as
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+
+then `source pcells/pcells.tcl`.
