@@ -27,6 +27,7 @@ initialize_floorplan -site [dict get $t site] -die_area [list 0 0 [expr {$c + 2 
 source $::env(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl
 source $root/flow/platform/tapcell.tcl
 source $root/flow/platform/pdn.tcl
+pdngen
 place_pins -hor_layers met3 -ver_layers met2
 global_placement -density 0.6
 detailed_placement

@@ -1,5 +1,7 @@
-# Power grid for the octim_sc18 template: met1 followpins as wide as the template's rails,
-# met4 straps joining them (sourced by flow/run.tcl after octim_template is loaded)
+# Power grid for the octim_sc18 template: met1 followpins as wide as the template's rails, met4
+# straps joining them. Defines the grid only: the caller runs pdngen (flow/run.tcl; ORFS's pdn step
+# through flow/platforms/octim_sc18/pdn.tcl).
+# (octim_template must be loaded first)
 set t [octim_template]
 add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
 add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPB$}
@@ -11,4 +13,4 @@ define_pdn_grid -name grid -voltage_domains CORE
 add_pdn_stripe -grid grid -layer met1 -width [dict get $t rail_w] -followpins
 add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 20.0 -offset 5.0
 add_pdn_connect -grid grid -layers {met1 met4}
-pdngen
+

@@ -46,11 +46,12 @@ export PLACE_DENSITY ?= 0.60
 
 # ---- CTS --------------------------------------------------------------------------------
 # The tree is built from our clock buffers. TritonCTS's -wire_unit defaults to 10 x the root
-# buffer's height: 61.2 um on 6.12 um rows, 2.2x sky130hd's 27.2 um. We set 27.2 um on purpose so
-# both platforms' trees are planned on the same wire segment (reports/gcd.md compares the cells, not
-# the segmentation). CTS_ARGS replaces ORFS's argument list, so it repeats ORFS's two defaults.
+# buffer's height: 61.2 um on 6.12 um rows, 2.2x sky130hd's 27.2 um. We set 27 um on purpose (the
+# option takes whole microns) so both platforms' trees are planned on about the same wire segment
+# (reports/gcd.md compares the cells, not the segmentation). CTS_ARGS replaces ORFS's argument list,
+# so it repeats ORFS's two defaults.
 export CTS_BUF_LIST = octim_sc18__clkbuf_1 octim_sc18__clkbuf_4 octim_sc18__clkbuf_8 octim_sc18__clkbuf_16
-export CTS_WIRE_UNIT_UM ?= 27.2
+export CTS_WIRE_UNIT_UM ?= 27
 export CTS_ARGS ?= -sink_clustering_enable -repair_clock_nets -wire_unit $(CTS_WIRE_UNIT_UM) -buf_list {$(CTS_BUF_LIST)}
 
 # ---- route ------------------------------------------------------------------------------
