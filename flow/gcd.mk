@@ -38,7 +38,7 @@ $(R)/gcd/$(1).flow.res: $(GCD)/$(1)/post.log
 	 drt=$$$$(grep "Number of violations" $$$$l/5_2_route.log 2>/dev/null | tail -1 | awk '{print $$$$NF}' | tr -d .); \
 	 ant=$$$$(awk '/^OCTIM antenna_nets/ {print $$$$3}' $$<); \
 	 if [ "$$$$rc" = 0 ] && [ -s $(GCD_RES_$(1))/6_final.gds ] && [ "$$$$drt" = 0 ] && [ "$$$$ant" = 0 ]; then \
-	   echo "PASS gcd_flow gcd/$(1): ORFS synth..finish in $$$$t s on $(GCD_CORES) cores, 0 routing violations, 0 antenna violations"; \
+	   echo "PASS gcd_flow gcd/$(1): ORFS synth..finish in $$$$t s on $$$$(awk '{print $$$$6}' $(GCD)/$(1)/time) cores, 0 routing violations, 0 antenna violations"; \
 	 else echo "FAIL gcd_flow gcd/$(1): make rc '$$$$rc', routing violations '$$$$drt', antenna nets '$$$$ant' (see $(GCD)/$(1)/orfs.log)"; fi > $$@
 endef
 $(foreach p,$(GCD_PLATS),$(eval $(call gcd_run,$(p))))

@@ -9,4 +9,6 @@ export ADDER_MAP_FILE :=
 export CORE_UTILIZATION = 40
 export TNS_END_PERCENT  = 100
 export SWAP_ARITH_OPERATORS = 1
-export OPENROAD_HIERARCHICAL = 1
+# flat netlists: the LVS netlist (write_verilog -include_pwr_gnd) must carry the supplies into
+# every cell; ORFS's hierarchical mode kept the ALU as a module with unconnected local supplies
+export OPENROAD_HIERARCHICAL = 0
