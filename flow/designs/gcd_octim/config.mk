@@ -11,7 +11,8 @@ export SDC_FILE        = $(abspath $(dir $(DESIGN_CONFIG))../gcd.sdc)
 export ADDER_MAP_FILE :=
 export CORE_UTILIZATION = 40
 export TNS_END_PERCENT  = 100
-export SWAP_ARITH_OPERATORS = 1
 # flat netlists: the LVS netlist (write_verilog -include_pwr_gnd) must carry the supplies into
-# every cell; ORFS's hierarchical mode kept the ALU as a module with unconnected local supplies
+# every cell; ORFS's hierarchical mode kept the ALU as a module with unconnected local supplies.
+# SWAP_ARITH_OPERATORS (ORFS's sky130hd gcd) needs the hierarchical mode, so it is off too.
 export OPENROAD_HIERARCHICAL = 0
+export SWAP_ARITH_OPERATORS = 0
