@@ -1,0 +1,18 @@
+# ORFS's own gcd on our platform (flow/platforms/octim_sc18). The RTL is read in place from
+# $(FLOW_HOME)/designs/src/gcd; settings as ORFS's designs/sky130hd/gcd, so the two runs differ only
+# in the platform. Run by flow/gcd.mk: make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=<this> WORK_HOME=.
+# from build/gcd/octim.
+export DESIGN_NAME     = gcd
+export DESIGN_NICKNAME = gcd
+export PLATFORM        = octim_sc18
+export PLATFORM_DIR    = $(abspath $(dir $(DESIGN_CONFIG))../../platforms/octim_sc18)
+export VERILOG_FILES   = $(FLOW_HOME)/designs/src/gcd/gcd.v
+export SDC_FILE        = $(abspath $(dir $(DESIGN_CONFIG))../gcd.sdc)
+export ADDER_MAP_FILE :=
+export CORE_UTILIZATION = 40
+export TNS_END_PERCENT  = 100
+# flat netlists: the LVS netlist (write_verilog -include_pwr_gnd) must carry the supplies into
+# every cell; ORFS's hierarchical mode kept the ALU as a module with unconnected local supplies.
+# SWAP_ARITH_OPERATORS (ORFS's sky130hd gcd) needs the hierarchical mode, so it is off too.
+export OPENROAD_HIERARCHICAL = 0
+export SWAP_ARITH_OPERATORS = 0
