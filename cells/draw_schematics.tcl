@@ -144,3 +144,25 @@ foreach n {1 2 4 8} {
 set pwr {VPWR inout VGND inout}
 sch octim_sc18__tap_1 {} {}
 model octim_sc18__tap_1 {} "" {VPWR VGND}
+# inverting clocked-inverter mux2 (Y = !(S ? A1 : A0)): two clocked inverters straight onto the
+# output, data devices next to the output, enables at the rails (a pre-layout study: 1-4 fJ less
+# than the reverse stack), minimum nfets and pfet_01v8 stacks, a minimum select inverter; above
+# drive 1 the core output m goes through the inverter of drive max(1, k/4) into that of drive k
+# (two stages keep Y's polarity). The select inverter's pfet takes the stacks' width: a narrower
+# one would step the shared p strip under gate g5 (poly.11).
+set pwr {VPWR inout VGND inout VPB inout VNB inout}
+foreach k {1 4 8 16} {
+    set y [expr {$k == 1 ? "Y" : "m"}]
+    set devs [concat [inv 1 S sb 0.42 0.84 1] \
+        [list [fet MN2 nfet_01v8 0.42 {D n0 G sb S VGND B VNB}] [fet MP2 pfet_01v8 0.84 {D p0 G S S VPWR B VPB}] \
+              [fet MN3 nfet_01v8 0.42 [list D $y G A0 S n0 B VNB]] [fet MP3 pfet_01v8 0.84 [list D $y G A0 S p0 B VPB]] \
+              [fet MN4 nfet_01v8 0.42 {D n1 G S S VGND B VNB}] [fet MP4 pfet_01v8 0.84 {D p1 G sb S VPWR B VPB}] \
+              [fet MN5 nfet_01v8 0.42 [list D $y G A1 S n1 B VNB]] [fet MP5 pfet_01v8 0.84 [list D $y G A1 S p1 B VPB]]]]
+    if {$k > 1} {
+        lassign [clk [expr {max(1, $k / 4)}]] wn1 wp1 nf1
+        lassign [clk $k] wn wp nf
+        lappend devs {*}[inv 6 m mb $wn1 $wp1 $nf1] {*}[inv 7 mb Y $wn $wp $nf]
+    }
+    sch octim_sc18__mux2i_$k {A0 in A1 in S in Y out} $devs
+    model octim_sc18__mux2i_$k {A0 in A1 in S in Y out} "assign Y = ~(S ? A1 : A0);"
+}
