@@ -153,11 +153,11 @@ model octim_sc18__tap_1 {} "" {VPWR VGND}
 set pwr {VPWR inout VGND inout VPB inout VNB inout}
 foreach k {1 4 8 16} {
     set y [expr {$k == 1 ? "Y" : "m"}]
-    set devs [concat [inv 1 S sb 0.42 0.84 1] \
-        [list [fet MN2 nfet_01v8 0.42 {D n0 G sb S VGND B VNB}] [fet MP2 pfet_01v8 0.84 {D p0 G S S VPWR B VPB}] \
-              [fet MN3 nfet_01v8 0.42 [list D $y G A0 S n0 B VNB]] [fet MP3 pfet_01v8 0.84 [list D $y G A0 S p0 B VPB]] \
-              [fet MN4 nfet_01v8 0.42 {D n1 G S S VGND B VNB}] [fet MP4 pfet_01v8 0.84 {D p1 G sb S VPWR B VPB}] \
-              [fet MN5 nfet_01v8 0.42 [list D $y G A1 S n1 B VNB]] [fet MP5 pfet_01v8 0.84 [list D $y G A1 S p1 B VPB]]]]
+    set devs [concat [inv 1 S sb 0.42 0.77 1] \
+        [list [fet MN2 nfet_01v8 0.42 {D n0 G sb S VGND B VNB}] [fet MP2 pfet_01v8 0.77 {D p0 G S S VPWR B VPB}] \
+              [fet MN3 nfet_01v8 0.42 [list D $y G A0 S n0 B VNB]] [fet MP3 pfet_01v8 0.77 [list D $y G A0 S p0 B VPB]] \
+              [fet MN4 nfet_01v8 0.42 {D n1 G S S VGND B VNB}] [fet MP4 pfet_01v8 0.77 {D p1 G sb S VPWR B VPB}] \
+              [fet MN5 nfet_01v8 0.42 [list D $y G A1 S n1 B VNB]] [fet MP5 pfet_01v8 0.77 [list D $y G A1 S p1 B VPB]]]]
     if {$k > 1} {
         lassign [clk [expr {max(1, $k / 4)}]] wn1 wp1 nf1
         lassign [clk $k] wn wp nf

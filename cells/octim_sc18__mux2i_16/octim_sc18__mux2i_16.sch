@@ -9,7 +9,7 @@ C {lab_pin.sym} 20 -30 2 0 {name=l_MN1_D sig_type=std_logic lab=sb}
 C {lab_pin.sym} -20 0 0 0 {name=l_MN1_G sig_type=std_logic lab=S}
 C {lab_pin.sym} 20 30 2 0 {name=l_MN1_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 20 0 2 0 {name=l_MN1_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 200 0 0 0 {name=MP1 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 200 0 0 0 {name=MP1 W=0.77 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 -30 2 0 {name=l_MP1_D sig_type=std_logic lab=sb}
 C {lab_pin.sym} 180 0 0 0 {name=l_MP1_G sig_type=std_logic lab=S}
 C {lab_pin.sym} 220 30 2 0 {name=l_MP1_S sig_type=std_logic lab=VPWR}
@@ -19,7 +19,7 @@ C {lab_pin.sym} 420 -30 2 0 {name=l_MN2_D sig_type=std_logic lab=n0}
 C {lab_pin.sym} 380 0 0 0 {name=l_MN2_G sig_type=std_logic lab=sb}
 C {lab_pin.sym} 420 30 2 0 {name=l_MN2_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 420 0 2 0 {name=l_MN2_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 600 0 0 0 {name=MP2 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 600 0 0 0 {name=MP2 W=0.77 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 -30 2 0 {name=l_MP2_D sig_type=std_logic lab=p0}
 C {lab_pin.sym} 580 0 0 0 {name=l_MP2_G sig_type=std_logic lab=S}
 C {lab_pin.sym} 620 30 2 0 {name=l_MP2_S sig_type=std_logic lab=VPWR}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 820 -30 2 0 {name=l_MN3_D sig_type=std_logic lab=m}
 C {lab_pin.sym} 780 0 0 0 {name=l_MN3_G sig_type=std_logic lab=A0}
 C {lab_pin.sym} 820 30 2 0 {name=l_MN3_S sig_type=std_logic lab=n0}
 C {lab_pin.sym} 820 0 2 0 {name=l_MN3_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 1000 0 0 0 {name=MP3 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 1000 0 0 0 {name=MP3 W=0.77 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 2 0 {name=l_MP3_D sig_type=std_logic lab=m}
 C {lab_pin.sym} 980 0 0 0 {name=l_MP3_G sig_type=std_logic lab=A0}
 C {lab_pin.sym} 1020 30 2 0 {name=l_MP3_S sig_type=std_logic lab=p0}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 1220 -30 2 0 {name=l_MN4_D sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1180 0 0 0 {name=l_MN4_G sig_type=std_logic lab=S}
 C {lab_pin.sym} 1220 30 2 0 {name=l_MN4_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 1220 0 2 0 {name=l_MN4_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 1400 0 0 0 {name=MP4 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 1400 0 0 0 {name=MP4 W=0.77 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 2 0 {name=l_MP4_D sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1380 0 0 0 {name=l_MP4_G sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1420 30 2 0 {name=l_MP4_S sig_type=std_logic lab=VPWR}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 1620 -30 2 0 {name=l_MN5_D sig_type=std_logic lab=m}
 C {lab_pin.sym} 1580 0 0 0 {name=l_MN5_G sig_type=std_logic lab=A1}
 C {lab_pin.sym} 1620 30 2 0 {name=l_MN5_S sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1620 0 2 0 {name=l_MN5_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 1800 0 0 0 {name=MP5 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 1800 0 0 0 {name=MP5 W=0.77 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 2 0 {name=l_MP5_D sig_type=std_logic lab=m}
 C {lab_pin.sym} 1780 0 0 0 {name=l_MP5_G sig_type=std_logic lab=A1}
 C {lab_pin.sym} 1820 30 2 0 {name=l_MP5_S sig_type=std_logic lab=p1}
