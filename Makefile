@@ -184,18 +184,18 @@ $(B)/kit/%/done: char/kit_extract.tcl pcells/magic_util.tcl | $(B)/tools.ok
 	@rm -rf $(@D); mkdir -p $(@D)
 	@$(ENV) OCTIM_KITCELL=$* OCTIM_OUT=$(@D) $(MAGIC) char/kit_extract.tcl > $(@D)/magic.log 2>&1 || true
 	@touch $@
-$(B)/compare/sky130_fd_sc_hd__%.tt.dict: $(B)/kit/sky130_fd_sc_hd__%/done checks/sim/compare.tcl
-	@tclsh checks/sim/compare.tcl $(B)/kit/sky130_fd_sc_hd__$*/sky130_fd_sc_hd__$*_pex.spice sky130_fd_sc_hd__$* A X 50 tt $@ > /dev/null
-$(B)/compare/octim_sc18__%.tt.dict: $(B)/cells/octim_sc18__%/done checks/sim/compare.tcl
-	@tclsh checks/sim/compare.tcl $(B)/cells/octim_sc18__$*/octim_sc18__$*_pex.spice octim_sc18__$* A X 50 tt $@ > /dev/null
+# (the figures come from the comparison's own 50 fF runs below: no second bench of the same cells)
+$(B)/compare/%.tt.dict: $(B)/compare/%.tt.50.dict
+	@echo 'set f [open [lindex $$argv 0]]; set d [dict get [read $$f] A.0]; close $$f; puts [dict filter $$d key tpd* slew* cin_ff e_*]' | tclsh - $< > $@
 COMPARE := $(B)/compare/octim_sc18__clkbuf_16.tt.dict $(B)/compare/sky130_fd_sc_hd__clkbuf_16.tt.dict
 
 # the mux comparison (reports/compare_kit.md): every figure of one cell at one corner from one
 # ngspice run, <cell>.<corner>.<load fF>.dict through checks/sim/compare_arc.tcl; 10 fF for
 # drive 1 and 4, 50 fF for drive 16 (the kit: its mux2_1 / mux4_1 driving its clkbuf_16)
 MUX_10 := $(foreach s,tg ci gdi,$(foreach d,1 4,octim_sc18__mux2$(s)_$(d))) sky130_fd_sc_hd__mux2_1 \
-          octim_sc18__mux4tg_1 sky130_fd_sc_hd__mux4_1
-MUX_50 := $(foreach s,tg ci gdi,octim_sc18__mux2$(s)_16) kit_mux2_clkbuf16 octim_sc18__mux4tg_16 kit_mux4_clkbuf16
+          octim_sc18__mux4tg_1 sky130_fd_sc_hd__mux4_1 octim_sc18__mux2i_1 octim_sc18__mux2i_4 sky130_fd_sc_hd__mux2i_1
+MUX_50 := $(foreach s,tg ci gdi,octim_sc18__mux2$(s)_16) kit_mux2_clkbuf16 octim_sc18__mux4tg_16 kit_mux4_clkbuf16 \
+          octim_sc18__mux2i_16 kit_mux2i_clkbuf16 octim_sc18__clkbuf_16 sky130_fd_sc_hd__clkbuf_16
 MUX_RUNS := $(foreach k,$(CORNERS),$(foreach c,$(MUX_10),$(c).$(k).10) $(foreach c,$(MUX_50),$(c).$(k).50))
 cell_of = $(firstword $(subst ., ,$(1)))
 arc_deps = $(if $(filter kit_%,$(1)),$(B)/kit/sky130_fd_sc_hd__$(word 2,$(subst _, ,$(1)))_1/done $(B)/kit/sky130_fd_sc_hd__clkbuf_16/done,\
@@ -205,10 +205,11 @@ $(B)/compare/%.dict: $$(call arc_deps,$$(call cell_of,$$*)) checks/sim/compare_a
 	@tclsh checks/sim/compare_arc.tcl $(subst ., ,$*) $@ > /dev/null 2> $(@:.dict=.err) || { cat $(@:.dict=.err); rm -f $@; }
 
 # `make compare` runs the missing or stale benches and always rewrites the report from them
-compare: $(foreach a,$(MUX_RUNS),$(B)/compare/$(a).dict) checks/sim/compare_report.tcl lib/octim_sc18.lef
+compare: $(foreach a,$(MUX_RUNS),$(B)/compare/$(a).dict) checks/sim/compare_report.tcl
 	@tclsh checks/sim/compare_report.tcl > reports/compare_kit.md
-	@mkdir -p $(R); miss=""; for a in $(MUX_RUNS); do [ -s $(B)/compare/$$a.dict ] || miss="$$miss $$a"; done; \
-	 if [ -z "$$miss" ]; then echo "PASS compare_kit reports/compare_kit.md: every bench ran ($(words $(MUX_RUNS)) cell-corner runs)"; \
+	@mkdir -p $(R); miss=""; for a in $(MUX_RUNS) $(notdir $(basename $(DCD_RUNS))); do [ -s $(B)/compare/$$a.dict ] || miss="$$miss $$a"; done; \
+	 for p in mux2_d1 mux4 d16; do [ -s $(B)/compare/e_vs_delay_$$p.png ] || miss="$$miss plot:$$p"; done; \
+	 if [ -z "$$miss" ]; then echo "PASS compare_kit reports/compare_kit.md: every bench ran ($(words $(MUX_RUNS)) cell-corner runs, $(words $(DCD_RUNS)) duty-cycle runs), 3 plots"; \
 	 else echo "FAIL compare_kit reports/compare_kit.md: no figures for$$miss (see build/compare/*.err)"; fi > $(R)/compare.res
 
 reports/cells.md: $(CELL_RES) $(COMPARE) checks/cells/report.tcl

@@ -1,13 +1,16 @@
 # Write reports/compare_kit.md: our mux cells beside the kit's at every corner, every figure from one
 # run of the same bench per cell and corner (checks/sim/compare_arc.tcl ->
 # build/compare/<cell>.<corner>.<load>.dict) on Magic C-extractions, areas from the LEFs, and for
-# each target of the mux issue the cell that comes closest and by how much it misses.
+# each target of checks/targets.tcl that the comparison measures the cell that comes closest.
+# Besides the report it writes build/measured/<id> for those targets (the number, or the number and
+# the condition that failed: a value that does not meet the goal), build/compare/*.png (E against
+# worst delay per class, gnuplot) and reads build/compare/dcd.<corner>.dict (compare_dcd.tcl).
 # usage: tclsh checks/sim/compare_report.tcl > reports/compare_kit.md
 source [file join [file dirname [info script]] .. .. char corners.tcl]
 set corners [dict keys $::octim_corners]
 set kitlef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 
-# the four groups: title, load fF, kind, cells (the kit's reference last)
+# the groups: title, load fF, kind, cells (the kit's reference last)
 set groups {
     {mux2, drive 1 and 4} 10 mux2 {octim_sc18__mux2tg_1 octim_sc18__mux2ci_1 octim_sc18__mux2gdi_1
         octim_sc18__mux2tg_4 octim_sc18__mux2ci_4 octim_sc18__mux2gdi_4 sky130_fd_sc_hd__mux2_1}
@@ -15,11 +18,15 @@ set groups {
     {mux2, drive 16 (the kit: mux2_1 driving clkbuf_16)} 50 mux2 {octim_sc18__mux2tg_16
         octim_sc18__mux2ci_16 octim_sc18__mux2gdi_16 kit_mux2_clkbuf16}
     {mux4, drive 16 (the kit: mux4_1 driving clkbuf_16)} 50 mux4 {octim_sc18__mux4tg_16 kit_mux4_clkbuf16}
+    {inverting mux2 (Y = !(S ? A1 : A0)), drive 1 and 4} 10 mux2 {octim_sc18__mux2i_1 octim_sc18__mux2i_4
+        sky130_fd_sc_hd__mux2i_1}
+    {inverting mux2, drive 16 (the kit: mux2i_1 driving clkbuf_16)} 50 mux2 {octim_sc18__mux2i_16 kit_mux2i_clkbuf16}
+    {clock buffer, drive 16} 50 buf {octim_sc18__clkbuf_16 sky130_fd_sc_hd__clkbuf_16}
 }
-set datapins {mux2 {A0 A1} mux4 {A0 A1 A2 A3}}
-set selpins {mux2 {S} mux4 {S0 S1}}
+set datapins {mux2 {A0 A1} mux4 {A0 A1 A2 A3} buf {A}}
+set selpins {mux2 {S} mux4 {S0 S1} buf {}}
 # the select states' meaning, for the column heads
-set selhead {mux2 {S {A0=0 A1=1} {A0=1 A1=0} {A0=A1=0}} mux4 {S0 {S1=0 A0=0 A1=1} {A0=1 A1=0} {A0=A1=0}
+set selhead {buf {} mux2 {S {A0=0 A1=1} {A0=1 A1=0} {A0=A1=0}} mux4 {S0 {S1=0 A0=0 A1=1} {A0=1 A1=0} {A0=A1=0}
     S1 {S0=0 A0=0 A2=1} {A0=1 A2=0} {A0=A2=0}}}
 
 # figures of one cell at one corner: dict phase -> figures, or {} when missing
@@ -73,7 +80,7 @@ proc lef_area {lef cell} {
 }
 proc area {c} {
     global kitlef
-    if {[regexp {^kit_(mux[24])_clkbuf16$} $c -> m]} {
+    if {[regexp {^kit_(mux2i|mux[24])_clkbuf16$} $c -> m]} {
         set a 0
         foreach k [list sky130_fd_sc_hd__${m}_1 sky130_fd_sc_hd__clkbuf_16] {
             lassign [lef_area $kitlef $k] w h
@@ -81,7 +88,7 @@ proc area {c} {
         }
         return [list "$m\_1 + clkbuf_16" $a]
     }
-    set lef [expr {[string match sky130_* $c] ? $kitlef : "lib/octim_sc18.lef"}]
+    set lef [expr {[string match sky130_* $c] ? $kitlef : "build/cells/$c/$c.lef"}]
     lassign [lef_area $lef $c] w h
     return [list "$w x $h" [expr {$w * $h}]]
 }
@@ -150,9 +157,10 @@ puts "\n## Delay and output slew (ps, rise / fall)"
 foreach {title load kind cells} $groups {
     puts "\n### $title, $load fF\n"
     set cols {cell corner}
-    foreach a [dict get $datapins $kind] { lappend cols "$a->X" }
-    foreach {s sw inv eq} [dict get $selhead $kind] { lappend cols "$s->X ($sw)" "$s->X ($inv)" }
-    lappend cols "slew (A0 arc)"
+    foreach a [dict get $datapins $kind] { lappend cols "$a->out" }
+    foreach {s sw inv eq} [dict get $selhead $kind] { lappend cols "$s->out ($sw)" "$s->out ($inv)" }
+    set a0 [lindex [dict get $datapins $kind] 0]
+    lappend cols "slew ($a0 arc)"
     head $cols
     foreach corner $corners {
         foreach c $cells {
@@ -160,7 +168,7 @@ foreach {title load kind cells} $groups {
             set i 0
             foreach a [dict get $datapins $kind] { lappend r [rf $c $corner $load $a.$i]; incr i }
             foreach s [dict get $selpins $kind] { lappend r [rf $c $corner $load $s.sw] [rf $c $corner $load $s.inv] }
-            lappend r "[val $c $corner $load A0.0 slew_rise_ps] / [val $c $corner $load A0.0 slew_fall_ps]"
+            lappend r "[val $c $corner $load $a0.0 slew_rise_ps] / [val $c $corner $load $a0.0 slew_fall_ps]"
             row $r
         }
     }
@@ -169,16 +177,17 @@ foreach {title load kind cells} $groups {
 puts "\n## Energy (fJ)"
 foreach {title load kind cells} $groups {
     puts "\n### $title, $load fF\n"
-    set cols {cell corner {E VPWR / period} {E int / period} {E A0 drv / period} {E unsel VPWR} {E unsel A0 drv}}
+    set a0 [lindex [dict get $datapins $kind] 0]
+    set cols [list cell corner {E VPWR / period} {E int / period} "E $a0 drv / period" {E unsel VPWR} "E unsel $a0 drv"]
     foreach s [dict get $selpins $kind] {
         lappend cols "$s toggle VPWR" "$s toggle int" "$s toggle drv" "$s toggle VPWR, data equal"
     }
     head $cols
-    set un [expr {$kind eq "mux2" ? {A0.1} : {A0.1 A0.2 A0.3}}]
+    set un [dict get {mux2 {A0.1} mux4 {A0.1 A0.2 A0.3} buf {}} $kind]
     foreach corner $corners {
         foreach c $cells {
-            set r [list $c $corner [val $c $corner $load A0.0 e_vpwr_fj] [eint $c $corner $load A0.0] \
-                [val $c $corner $load A0.0 e_in_fj] [worst $c $corner $load $un e_vpwr_fj] [worst $c $corner $load $un e_in_fj]]
+            set r [list $c $corner [val $c $corner $load $a0.0 e_vpwr_fj] [eint $c $corner $load $a0.0] \
+                [val $c $corner $load $a0.0 e_in_fj] [worst $c $corner $load $un e_vpwr_fj] [worst $c $corner $load $un e_in_fj]]
             foreach s [dict get $selpins $kind] {
                 lappend r [half [val $c $corner $load $s.sw e_vpwr_fj]] [eint $c $corner $load $s.sw 2] \
                     [half [val $c $corner $load $s.sw e_in_fj]] [half [val $c $corner $load $s.eq e_vpwr_fj]]
@@ -188,42 +197,242 @@ foreach {title load kind cells} $groups {
     }
 }
 
-# targets (tt): value of each of our cells, goal, and the closest one
-puts "\n## Targets (tt)\n"
-head {target goal {closest cell} {its value} met}
-# one figure of an arc at tt: key of phase, tpd_ps = the worse edge, e_int_fj as above
-proc tfig {c load phase key} {
-    switch $key {
-        tpd_ps { set r [val $c tt $load $phase tpd_rise_ps]; set f [val $c tt $load $phase tpd_fall_ps]
-                 return [expr {"-" in [list $r $f] ? "-" : max($r, $f)}] }
-        e_int_fj { return [eint $c tt $load $phase] }
-        default { return [val $c tt $load $phase $key] }
+
+# ---- energy with the data driver, E = E_int + E_drv ---------------------------------------------
+# E of a cell: internal energy per period plus the data driver's (first data pin clocked and
+# selected), fJ, or "-"
+proc etot {c corner load} {
+    global kindof
+    set a0 [expr {$kindof($c) eq "buf" ? "A" : "A0"}]
+    set ei [eint $c $corner $load $a0.0]
+    set ed [val $c $corner $load $a0.0 e_in_fj]
+    if {"-" in [list $ei $ed]} { return - }
+    return [format %.1f [expr {$ei + $ed}]]
+}
+foreach {title load kind cells} $groups { foreach c $cells { set kindof($c) $kind; set loadof($c) $load } }
+puts "\n## Energy per period with the clock driver: E = E_int + E_drv (fJ)\n"
+puts "E_int = E VPWR - C_load VDD^2 (the cell's own energy per period), E_drv = VDD x the charge the"
+puts "data pin's driver gives per period (first data pin clocked and selected; A for the buffer). Ratio:"
+puts "E over the kit reference's E (last row of each group) at the same corner."
+foreach {title load kind cells} $groups {
+    puts "\n### $title, $load fF\n"
+    head {cell corner {E int} {E drv} E {E / kit reference}}
+    set ref [lindex $cells end]
+    foreach corner $corners {
+        foreach c $cells {
+            set a0 [expr {$kind eq "buf" ? "A" : "A0"}]
+            set e [etot $c $corner $load]; set k [etot $ref $corner $load]
+            row [list $c $corner [eint $c $corner $load $a0.0] [val $c $corner $load $a0.0 e_in_fj] $e \
+                [expr {"-" in [list $e $k] ? "-" : [format %.2f [expr {$e / $k}]]}]]
+        }
     }
 }
-# report the best of our cells for one figure against a goal (lower is better)
-proc target {name goal cells load phase key} {
-    set best {}; set bv 1e9
+
+# ---- duty-cycle distortion --------------------------------------------------------------------
+array set dcd {}
+foreach corner $corners {
+    set f build/compare/dcd.$corner.dict
+    set dcd($corner) {}
+    if {[file exists $f]} { set fh [open $f]; set dcd($corner) [read $fh]; close $fh }
+}
+puts "\n## Duty-cycle distortion at the rated load\n"
+puts "Every clock cell of ours (checks/sim/compare_dcd.tcl, one ngspice run per corner for all of them):"
+puts "the same 4 ns clock on A (or A0 with the selects at 0), the rated load of spec.tcl (5 fF x drive)"
+puts "on the output; DCD = |tpd_rise - tpd_fall| / their mean. Delays rise / fall in ps.\n"
+head [concat cell {load fF} [concat {*}[lmap k $corners {list "$k delay" "$k DCD %"}]]]
+foreach c [lsort [dict keys $dcd(tt)]] {
+    set r [list $c [dict get $dcd(tt) $c load_ff]]
+    foreach k $corners {
+        if {![dict exists $dcd($k) $c]} { lappend r - -; continue }
+        set d [dict get $dcd($k) $c]
+        lappend r "[dict get $d tpd_rise_ps] / [dict get $d tpd_fall_ps]" [dict get $d dcd_pct]
+    }
+    row $r
+}
+
+# ---- the figures the targets read -------------------------------------------------------------
+# data arcs of a cell (first data pin clocked and selected, and each other's)
+proc arcs {c} {
+    global kindof datapins
+    set i 0
+    return [lmap a [dict get $datapins $kindof($c)] {set x $a.$i; incr i; set x}]
+}
+# worst rise and fall delay over the data arcs at a corner: {rise fall}, or {}
+proc dly {c corner} {
+    global loadof
+    set r [worst $c $corner $loadof($c) [arcs $c] tpd_rise_ps]
+    set f [worst $c $corner $loadof($c) [arcs $c] tpd_fall_ps]
+    return [expr {"-" in [list $r $f] ? {} : [list $r $f]}]
+}
+# worst rise and fall output slew over the data arcs at tt
+proc slw {c} {
+    global loadof
+    set r [worst $c tt $loadof($c) [arcs $c] slew_rise_ps]
+    set f [worst $c tt $loadof($c) [arcs $c] slew_fall_ps]
+    return [expr {"-" in [list $r $f] ? {} : [list $r $f]}]
+}
+# data Cin at tt: the largest over every data pin, selected or not
+proc cind {c} {
+    global kindof loadof datapins
+    set ph {}
+    set n [llength [dict get $datapins $kindof($c)]]
+    foreach a [dict get $datapins $kindof($c)] { for {set j 0} {$j < $n} {incr j} { lappend ph $a.$j } }
+    return [worst $c tt $loadof($c) $ph cin_ff]
+}
+# select Cin at tt: the largest over the select's states (output following, against, static)
+proc cins {c} {
+    global kindof loadof selpins
+    set ph {}
+    foreach s [dict get $selpins $kindof($c)] { lappend ph $s.sw $s.inv $s.eq }
+    return [worst $c tt $loadof($c) $ph cin_ff]
+}
+proc fmax {l} { tcl::mathfunc::max {*}$l }
+
+# ---- plots: E against worst delay per class (gnuplot) -----------------------------------------
+set classes {
+    mux2_d1 {drive-1 mux2 (10 fF)} {octim_sc18__mux2tg_1 octim_sc18__mux2ci_1 octim_sc18__mux2gdi_1
+        octim_sc18__mux2i_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__mux2i_1}
+    mux4 {mux4 drive 1 (10 fF)} {octim_sc18__mux4tg_1 sky130_fd_sc_hd__mux4_1}
+    d16 {drive 16 (50 fF; the kit: mux driving clkbuf_16)} {octim_sc18__mux2tg_16 octim_sc18__mux2ci_16
+        octim_sc18__mux2gdi_16 octim_sc18__mux2i_16 octim_sc18__mux4tg_16 octim_sc18__clkbuf_16
+        kit_mux2_clkbuf16 kit_mux2i_clkbuf16 kit_mux4_clkbuf16 sky130_fd_sc_hd__clkbuf_16}
+}
+file mkdir build/compare
+set plots {}
+foreach {id title cells} $classes {
+    set dat build/compare/e_vs_delay_$id.dat
+    set f [open $dat w]
     foreach c $cells {
-        set v [tfig $c $load $phase $key]
-        if {$v eq "-"} continue
-        if {$v < $bv} { set bv $v; set best $c }
+        set d [dly $c tt]; set e [etot $c tt $loadof($c)]
+        if {$d eq "" || $e eq "-"} continue
+        set who [expr {[string match octim_* $c] ? 0 : 1}]
+        puts $f "[fmax $d] $e $who [regsub {^(octim_sc18|sky130_fd_sc_hd)__} $c {}]"
     }
-    if {$best eq ""} { row [list $name $goal - - {no data}]; return }
-    set met [expr {$bv <= $goal ? "yes" : [format "no, misses by %.2f" [expr {$bv - $goal}]]}]
-    row [list $name "<= $goal" $best $bv $met]
+    close $f
+    set png build/compare/e_vs_delay_$id.png
+    set g [open build/compare/e_vs_delay_$id.gp w]
+    puts $g "set terminal pngcairo size 800,560 font ',10'\nset output '$png'"
+    puts $g "set title 'E = E_{int} + E_{drv} against worst data delay, tt: $title'"
+    puts $g "set xlabel 'worst delay, rise or fall (ps)'\nset ylabel 'E per 4 ns period (fJ)'\nset grid\nset key top left"
+    puts $g "set offsets graph 0.1, graph 0.25, graph 0.1, graph 0.1"
+    puts $g "plot '$dat' using 1:(\$3==0?\$2:1/0) with points pt 7 ps 1.5 lc rgb '#1f77b4' title 'octim\\_sc18', \\"
+    puts $g "     '$dat' using 1:(\$3==1?\$2:1/0) with points pt 5 ps 1.5 lc rgb '#d62728' title 'sky130\\_fd\\_sc\\_hd', \\"
+    puts $g "     '$dat' using 1:2:4 with labels offset 1,0.6 left font ',8' noenhanced notitle"
+    close $g
+    file delete $png
+    if {[catch {exec gnuplot build/compare/e_vs_delay_$id.gp} err]} { puts stderr "gnuplot ($id): $err" }
+    lappend plots $id $title $png
 }
-set ours {octim_sc18__mux2tg_1 octim_sc18__mux2ci_1 octim_sc18__mux2gdi_1}
-set k sky130_fd_sc_hd__mux2_1
-if {[figs $k tt 10] ne ""} {
-    target "select Cin (fF; S, A0=0 A1=1)" 2.0 $ours 10 S.sw cin_ff
-    target "data Cin (fF; A0 selected)" 1.5 $ours 10 A0.0 cin_ff
-    set ki [tfig $k 10 A0.0 e_int_fj]
-    target "internal energy, S static (fJ; 40 % of mux2_1's $ki)" [format %.1f [expr {0.4 * $ki}]] $ours 10 A0.0 e_int_fj
-    target "data delay (ps; mux2_1's worst edge)" [tfig $k 10 A0.0 tpd_ps] $ours 10 A0.0 tpd_ps
+puts "\n## E against worst delay\n"
+puts "One plot per class (\`make compare\` writes them with gnuplot; not committed): E = E_int + E_drv at tt"
+puts "against the worse of the rise and fall delays over the data arcs.\n"
+foreach {id title png} $plots {
+    puts "- $title: \`$png\`[expr {[file exists $png] ? "" : " (not written: gnuplot failed)"}]"
 }
-set k kit_mux2_clkbuf16
-if {[figs $k tt 50] ne ""} {
-    set c16 {octim_sc18__mux2tg_16 octim_sc18__mux2ci_16 octim_sc18__mux2gdi_16}
-    target "drive 16 energy incl. driver (fJ; kit mux2_1 + clkbuf_16)" [tfig $k 50 A0.0 e_sum_fj] $c16 50 A0.0 e_sum_fj
-    target "drive 16 delay (ps; kit mux2_1 + clkbuf_16)" [tfig $k 50 A0.0 tpd_ps] $c16 50 A0.0 tpd_ps
+
+# ---- targets (checks/targets.tcl): measured values and the closest cell -----------------------
+file mkdir build/measured
+# write one target's measured value (a number, or a number with the failed condition)
+proc measured {id v} {
+    set f [open build/measured/$id w]; puts $f $v; close $f
 }
+# true when the two edges of ours, sorted, are each no slower than the kit's sorted edges
+proc sorted_within {d k} { expr {[lindex [lsort -real $d] 0] <= [lindex [lsort -real $k] 0] && [lindex [lsort -real $d] 1] <= [lindex [lsort -real $k] 1]} }
+# true when each edge of ours is no slower than the same edge of the kit's
+proc edges_within {d k} { expr {[lindex $d 0] <= [lindex $k 0] && [lindex $d 1] <= [lindex $k 1]} }
+# the conditions of a candidate: list of failure texts (empty = every condition holds)
+proc fails {c checks} {
+    set out {}
+    foreach {what ref corner limit} $checks {
+        switch $what {
+            sorted - edges {
+                set d [dly $c $corner]; set k [dly $ref $corner]
+                if {$d eq "" || $k eq ""} { lappend out "no $corner delay"; continue }
+                set ok [expr {$what eq "sorted" ? [sorted_within $d $k] : [edges_within $d $k]}]
+                if {!$ok} { lappend out "$corner delay [join $d /] ps against [regsub {^.*__} $ref {}]'s [join $k /]" }
+            }
+            worst {
+                set d [dly $c $corner]; set k [dly $ref $corner]
+                if {$d eq "" || $k eq ""} { lappend out "no $corner delay"; continue }
+                if {[fmax $d] > [fmax $k]} { lappend out "$corner worst delay [fmax $d] ps against [regsub {^.*__} $ref {}]'s [fmax $k]" }
+            }
+            slew {
+                set d [slw $c]
+                set k [expr {$ref eq "" ? [list $limit $limit] : [slw $ref]}]
+                if {$d eq "" || $k eq ""} { lappend out "no slew"; continue }
+                if {![edges_within $d $k]} { lappend out "slew [join $d /] ps against [join $k /]" }
+            }
+        }
+    }
+    return $out
+}
+# the best candidate for an energy target: lowest E among those whose conditions hold, else the
+# lowest E with its failed conditions; writes the measured value, prints the row
+proc etarget {id goal cells checks} {
+    global loadof
+    set best {}
+    foreach c $cells {
+        set e [etot $c tt $loadof($c)]
+        if {$e eq "-"} continue
+        set fl [fails $c $checks]
+        set key [list [expr {[llength $fl] > 0}] $e]
+        if {$best eq "" || [lindex $key 0] < [lindex $best 0] || ([lindex $key 0] == [lindex $best 0] && $e < [lindex $best 1])} {
+            set best [list {*}$key $c $fl]
+        }
+    }
+    if {$best eq ""} { measured $id "not measured"; row [list $id $goal - - no "no figures"]; return }
+    lassign $best bad e c fl
+    if {$bad} {
+        measured $id "$e but [join $fl {; }]"
+        row [list $id $goal $c "$e fJ" no "condition fails: [join $fl {; }]"]
+    } else {
+        measured $id $e
+        row [list $id $goal $c "$e fJ" [expr {$e <= $goal ? "yes" : "no"}] "conditions hold"]
+    }
+}
+# a plain target: the best (lowest or highest as asked) of a figure over cells
+proc ftarget {id goal unit cells fig pick note} {
+    set best {}
+    foreach c $cells {
+        set v [{*}$fig $c]
+        if {$v eq "-" || $v eq ""} continue
+        if {$best eq "" || ($pick eq "min" ? $v < [lindex $best 0] : $v > [lindex $best 0])} { set best [list $v $c] }
+    }
+    if {$best eq ""} { measured $id "not measured"; row [list $id $goal - - no "no figures"]; return }
+    lassign $best v c
+    measured $id $v
+    row [list $id $goal $c "$v $unit" [expr {$v <= $goal ? "yes" : "no"}] $note]
+}
+puts "\n## Targets (issue 12; checks/targets.tcl)\n"
+puts "Measured here at tt on the compare bench (conditions at tt and ss as stated); each value is also"
+puts "written to build/measured/<id>, which \`make check\` lists when unmet. Where a condition fails the"
+puts "value written is the figure with the condition (not a number, so the row stays unmet).\n"
+head {target goal {best cell} measured met note}
+set m21 sky130_fd_sc_hd__mux2_1
+set mi {octim_sc18__mux2i_1}
+set mux2_d1 {octim_sc18__mux2tg_1 octim_sc18__mux2ci_1 octim_sc18__mux2gdi_1}
+etarget e_mux2i_1 19.5 $mi [list sorted $m21 tt - sorted $m21 ss -]
+# the delay ratio: the worse of the sorted edges against mux2_1's, at tt and ss
+proc dratio {c} {
+    set w 0
+    foreach k {tt ss} {
+        set d [lsort -real [dly $c $k]]; set r [lsort -real [dly sky130_fd_sc_hd__mux2_1 $k]]
+        if {$d eq "" || $r eq ""} { return - }
+        set w [expr {max($w, [lindex $d 0] / [lindex $r 0], [lindex $d 1] / [lindex $r 1])}]
+    }
+    return [format %.2f $w]
+}
+ftarget dly_mux2i_1 1.0 x $mi dratio min "sorted edges against mux2_1's ([join [dly $m21 tt] /] ps tt), tt and ss"
+ftarget slew_mux2i_1 420 ps $mi {apply {{c} {set s [slw $c]; expr {$s eq "" ? "-" : [fmax $s]}}}} min "worse edge, data arcs"
+ftarget cin_d_mux2i_1 2.0 fF $mi cind min "largest over data pins, selected or not"
+etarget e_mux2_1 25 $mux2_d1 [list edges $m21 tt - edges $m21 ss - slew "" tt 184]
+etarget e_mux4_1 32 {octim_sc18__mux4tg_1} [list worst sky130_fd_sc_hd__mux4_1 tt - worst sky130_fd_sc_hd__mux4_1 ss -]
+set kb sky130_fd_sc_hd__clkbuf_16
+etarget e_clkbuf_16 165 {octim_sc18__clkbuf_16} [list edges $kb tt - edges $kb ss - slew $kb tt -]
+set kc kit_mux2_clkbuf16
+etarget e_mux2_16 195 {octim_sc18__mux2tg_16 octim_sc18__mux2ci_16 octim_sc18__mux2gdi_16 octim_sc18__mux2i_16} \
+    [list edges $kc tt - edges $kc ss - slew $kc tt -]
+ftarget cin_s_mux2_1 2.0 fF [concat $mux2_d1 $mi] cins min "largest over the select's states"
+ftarget cin_d_mux2_1 1.5 fF [concat $mux2_d1 $mi] cind min "largest over data pins, selected or not"
+ftarget dcd_clock 15 % [dict keys $dcd(tt)] {apply {{c} {dict get $::dcd(tt) $c dcd_pct}}} max "worst cell, rated load"
+ftarget area_mux2_1 16.9 um2 [concat $mux2_d1 $mi] {apply {{c} {format %.2f [lindex [area $c] 1]}}} max "largest of ours (LEF SIZE)"
