@@ -146,22 +146,32 @@ sch octim_sc18__tap_1 {} {}
 model octim_sc18__tap_1 {} "" {VPWR VGND}
 # inverting clocked-inverter mux2 (Y = !(S ? A1 : A0)): two clocked inverters straight onto the
 # output, data devices next to the output, enables at the rails (a pre-layout study: 1-4 fJ less
-# than the reverse stack), minimum nfets and pfet_01v8 stacks, a minimum select inverter; above
-# drive 1 the core output m goes through the inverter of drive max(1, k/4) into that of drive k
-# (two stages keep Y's polarity). The select inverter's pfet takes the stacks' width: a narrower
-# one would step the shared p strip under gate g5 (poly.11).
+# than the reverse stack), minimum nfets and pfet_01v8 stacks of 0.77 um (data Cin 2.0 fF against
+# output rise slew 420 ps at 10 fF), a select inverter whose pfet takes the stacks' width (a
+# narrower one would step the shared p strip under its gate, poly.11). Above drive 1 the core
+# output m goes through an even number of inverters (Y keeps its polarity), sized on the
+# extracted core for balanced edges at the rated load and the least E at 50 fF (cells/README.md):
+# {Wn Wp nf} per stage.
 set pwr {VPWR inout VGND inout VPB inout VNB inout}
-foreach k {1 4 8 16} {
+set mux2i_taper {
+    1  {}
+    4  {{0.42 0.55 1} {0.55 1.2 2}}
+    8  {{0.55 0.84 1} {0.55 1.2 4}}
+    16 {{0.42 0.55 1} {0.42 0.84 2} {0.42 1.0 4} {0.55 1.0 10}}
+}
+foreach {k taper} $mux2i_taper {
     set y [expr {$k == 1 ? "Y" : "m"}]
     set devs [concat [inv 1 S sb 0.42 0.77 1] \
         [list [fet MN2 nfet_01v8 0.42 {D n0 G sb S VGND B VNB}] [fet MP2 pfet_01v8 0.77 {D p0 G S S VPWR B VPB}] \
               [fet MN3 nfet_01v8 0.42 [list D $y G A0 S n0 B VNB]] [fet MP3 pfet_01v8 0.77 [list D $y G A0 S p0 B VPB]] \
               [fet MN4 nfet_01v8 0.42 {D n1 G S S VGND B VNB}] [fet MP4 pfet_01v8 0.77 {D p1 G sb S VPWR B VPB}] \
               [fet MN5 nfet_01v8 0.42 [list D $y G A1 S n1 B VNB]] [fet MP5 pfet_01v8 0.77 [list D $y G A1 S p1 B VPB]]]]
-    if {$k > 1} {
-        lassign [clk [expr {max(1, $k / 4)}]] wn1 wp1 nf1
-        lassign [clk $k] wn wp nf
-        lappend devs {*}[inv 6 m mb $wn1 $wp1 $nf1] {*}[inv 7 mb Y $wn $wp $nf]
+    set i 6
+    foreach st $taper {
+        lassign $st wn wp nf
+        set o [expr {$i - 5 == [llength $taper] ? "Y" : "t[expr {$i - 5}]"}]
+        lappend devs {*}[inv $i [expr {$i == 6 ? "m" : "t[expr {$i - 6}]"}] $o $wn $wp $nf]
+        incr i
     }
     sch octim_sc18__mux2i_$k {A0 in A1 in S in Y out} $devs
     model octim_sc18__mux2i_$k {A0 in A1 in S in Y out} "assign Y = ~(S ? A1 : A0);"

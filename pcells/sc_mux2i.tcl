@@ -1,6 +1,6 @@
 # octim mux2i family: the inverting clocked-inverter mux2, Y = !(S ? A1 : A0), drawn on one
 # n strip and one p strip of six gates (6 sites at drive 1), then at drives above 1 an inverter
-# taper (core -> inverter max(1, k/4) -> inverter k). Sourced by cells/build.tcl after stdcell.tcl.
+# taper (an even number of inverters, sizes from the schematic). Sourced by cells/build.tcl after stdcell.tcl.
 #
 # Columns c0..c5 (pitch 0.43 um), gates g1..g5 between them:
 #   n:  c0 VGND -[g1 sb]- n0 -[g2 A0]- Y -[g3 A1]- n1 -[g4 S ]- c4 VGND -[g5 S]- c5 sb
@@ -142,11 +142,12 @@ proc octim::sc::mux2i::core {ctx devs} {
 }
 
 # a mux2i cell: the core alone at drive 1 (pin Y on the core), else the core's output m through
-# inverters MN6/MP6 and MN7/MP7 of the schematic (pin Y on the last)
+# the inverters MN6/MP6, MN7/MP7 ... of the schematic, linked (pin Y on the last)
 proc octim::sc::mux2i {name devs} {
     set taper [dict exists $devs MN6]
     if {$taper} {
-        set stages [list [stage_of $devs MN6 MP6] [stage_of $devs MN7 MP7]]
+        set stages {}
+        for {set i 6} {[dict exists $devs MN$i]} {incr i} { lappend stages [stage_of $devs MN$i MP$i] }
         # first inverter column: its gate landing (330 left, li1 and met1 pads) keeps one li1 and
         # one met1 space from the core's c5 column
         set x1 [expr {[first_col] + 5 * [octim::pc::col_pitch 0.15] + 790}]

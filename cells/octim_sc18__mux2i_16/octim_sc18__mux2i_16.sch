@@ -54,26 +54,46 @@ C {lab_pin.sym} 1820 -30 2 0 {name=l_MP5_D sig_type=std_logic lab=m}
 C {lab_pin.sym} 1780 0 0 0 {name=l_MP5_G sig_type=std_logic lab=A1}
 C {lab_pin.sym} 1820 30 2 0 {name=l_MP5_S sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1820 0 2 0 {name=l_MP5_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 2000 0 0 0 {name=MN6 W=1.1 L=0.15 nf=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 2020 -30 2 0 {name=l_MN6_D sig_type=std_logic lab=mb}
+C {symbols/nfet_01v8.sym} 2000 0 0 0 {name=MN6 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 2 0 {name=l_MN6_D sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1980 0 0 0 {name=l_MN6_G sig_type=std_logic lab=m}
 C {lab_pin.sym} 2020 30 2 0 {name=l_MN6_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 2020 0 2 0 {name=l_MN6_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 2200 0 0 0 {name=MP6 W=2.4 L=0.15 nf=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 2220 -30 2 0 {name=l_MP6_D sig_type=std_logic lab=mb}
+C {symbols/pfet_01v8.sym} 2200 0 0 0 {name=MP6 W=0.55 L=0.15 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2220 -30 2 0 {name=l_MP6_D sig_type=std_logic lab=t1}
 C {lab_pin.sym} 2180 0 0 0 {name=l_MP6_G sig_type=std_logic lab=m}
 C {lab_pin.sym} 2220 30 2 0 {name=l_MP6_S sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 2220 0 2 0 {name=l_MP6_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 2400 0 0 0 {name=MN7 W=1.1 L=0.15 nf=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 2420 -30 2 0 {name=l_MN7_D sig_type=std_logic lab=Y}
-C {lab_pin.sym} 2380 0 0 0 {name=l_MN7_G sig_type=std_logic lab=mb}
+C {symbols/nfet_01v8.sym} 2400 0 0 0 {name=MN7 W=0.42 L=0.15 nf=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 2 0 {name=l_MN7_D sig_type=std_logic lab=t2}
+C {lab_pin.sym} 2380 0 0 0 {name=l_MN7_G sig_type=std_logic lab=t1}
 C {lab_pin.sym} 2420 30 2 0 {name=l_MN7_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 2420 0 2 0 {name=l_MN7_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 2600 0 0 0 {name=MP7 W=2.4 L=0.15 nf=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 2620 -30 2 0 {name=l_MP7_D sig_type=std_logic lab=Y}
-C {lab_pin.sym} 2580 0 0 0 {name=l_MP7_G sig_type=std_logic lab=mb}
+C {symbols/pfet_01v8.sym} 2600 0 0 0 {name=MP7 W=0.84 L=0.15 nf=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 2620 -30 2 0 {name=l_MP7_D sig_type=std_logic lab=t2}
+C {lab_pin.sym} 2580 0 0 0 {name=l_MP7_G sig_type=std_logic lab=t1}
 C {lab_pin.sym} 2620 30 2 0 {name=l_MP7_S sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 2620 0 2 0 {name=l_MP7_B sig_type=std_logic lab=VPB}
+C {symbols/nfet_01v8.sym} 2800 0 0 0 {name=MN8 W=0.42 L=0.15 nf=4 m=1 spiceprefix=X}
+C {lab_pin.sym} 2820 -30 2 0 {name=l_MN8_D sig_type=std_logic lab=t3}
+C {lab_pin.sym} 2780 0 0 0 {name=l_MN8_G sig_type=std_logic lab=t2}
+C {lab_pin.sym} 2820 30 2 0 {name=l_MN8_S sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 2820 0 2 0 {name=l_MN8_B sig_type=std_logic lab=VNB}
+C {symbols/pfet_01v8.sym} 3000 0 0 0 {name=MP8 W=1.0 L=0.15 nf=4 m=1 spiceprefix=X}
+C {lab_pin.sym} 3020 -30 2 0 {name=l_MP8_D sig_type=std_logic lab=t3}
+C {lab_pin.sym} 2980 0 0 0 {name=l_MP8_G sig_type=std_logic lab=t2}
+C {lab_pin.sym} 3020 30 2 0 {name=l_MP8_S sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 3020 0 2 0 {name=l_MP8_B sig_type=std_logic lab=VPB}
+C {symbols/nfet_01v8.sym} 3200 0 0 0 {name=MN9 W=0.55 L=0.15 nf=10 m=1 spiceprefix=X}
+C {lab_pin.sym} 3220 -30 2 0 {name=l_MN9_D sig_type=std_logic lab=Y}
+C {lab_pin.sym} 3180 0 0 0 {name=l_MN9_G sig_type=std_logic lab=t3}
+C {lab_pin.sym} 3220 30 2 0 {name=l_MN9_S sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 3220 0 2 0 {name=l_MN9_B sig_type=std_logic lab=VNB}
+C {symbols/pfet_01v8.sym} 3400 0 0 0 {name=MP9 W=1.0 L=0.15 nf=10 m=1 spiceprefix=X}
+C {lab_pin.sym} 3420 -30 2 0 {name=l_MP9_D sig_type=std_logic lab=Y}
+C {lab_pin.sym} 3380 0 0 0 {name=l_MP9_G sig_type=std_logic lab=t3}
+C {lab_pin.sym} 3420 30 2 0 {name=l_MP9_S sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 3420 0 2 0 {name=l_MP9_B sig_type=std_logic lab=VPB}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=A0}
 C {ipin.sym} -200 120 0 0 {name=p2 lab=A1}
 C {ipin.sym} -200 140 0 0 {name=p3 lab=S}

@@ -54,24 +54,24 @@ C {lab_pin.sym} 1820 -30 2 0 {name=l_MP5_D sig_type=std_logic lab=m}
 C {lab_pin.sym} 1780 0 0 0 {name=l_MP5_G sig_type=std_logic lab=A1}
 C {lab_pin.sym} 1820 30 2 0 {name=l_MP5_S sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1820 0 2 0 {name=l_MP5_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 2000 0 0 0 {name=MN6 W=1.1 L=0.15 nf=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2020 -30 2 0 {name=l_MN6_D sig_type=std_logic lab=mb}
+C {symbols/nfet_01v8.sym} 2000 0 0 0 {name=MN6 W=0.55 L=0.15 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 2 0 {name=l_MN6_D sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1980 0 0 0 {name=l_MN6_G sig_type=std_logic lab=m}
 C {lab_pin.sym} 2020 30 2 0 {name=l_MN6_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 2020 0 2 0 {name=l_MN6_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 2200 0 0 0 {name=MP6 W=2.4 L=0.15 nf=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2220 -30 2 0 {name=l_MP6_D sig_type=std_logic lab=mb}
+C {symbols/pfet_01v8.sym} 2200 0 0 0 {name=MP6 W=0.84 L=0.15 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2220 -30 2 0 {name=l_MP6_D sig_type=std_logic lab=t1}
 C {lab_pin.sym} 2180 0 0 0 {name=l_MP6_G sig_type=std_logic lab=m}
 C {lab_pin.sym} 2220 30 2 0 {name=l_MP6_S sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 2220 0 2 0 {name=l_MP6_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 2400 0 0 0 {name=MN7 W=1.1 L=0.15 nf=4 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 2400 0 0 0 {name=MN7 W=0.55 L=0.15 nf=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 2420 -30 2 0 {name=l_MN7_D sig_type=std_logic lab=Y}
-C {lab_pin.sym} 2380 0 0 0 {name=l_MN7_G sig_type=std_logic lab=mb}
+C {lab_pin.sym} 2380 0 0 0 {name=l_MN7_G sig_type=std_logic lab=t1}
 C {lab_pin.sym} 2420 30 2 0 {name=l_MN7_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 2420 0 2 0 {name=l_MN7_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 2600 0 0 0 {name=MP7 W=2.4 L=0.15 nf=4 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 2600 0 0 0 {name=MP7 W=1.2 L=0.15 nf=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 2620 -30 2 0 {name=l_MP7_D sig_type=std_logic lab=Y}
-C {lab_pin.sym} 2580 0 0 0 {name=l_MP7_G sig_type=std_logic lab=mb}
+C {lab_pin.sym} 2580 0 0 0 {name=l_MP7_G sig_type=std_logic lab=t1}
 C {lab_pin.sym} 2620 30 2 0 {name=l_MP7_S sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 2620 0 2 0 {name=l_MP7_B sig_type=std_logic lab=VPB}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=A0}

@@ -222,8 +222,8 @@ foreach {title load kind cells} $groups {
         foreach c $cells {
             set a0 [expr {$kind eq "buf" ? "A" : "A0"}]
             set e [etot $c $corner $load]; set k [etot $ref $corner $load]
-            row [list $c $corner [eint $c $corner $load $a0.0] [val $c $corner $load $a0.0 e_in_fj] $e \
-                [expr {"-" in [list $e $k] ? "-" : [format %.2f [expr {$e / $k}]]}]]
+            set ratio [expr {"-" in [list $e $k] ? "-" : [format %.2f [expr {$e / $k}]]}]
+            row [list $c $corner [eint $c $corner $load $a0.0] [val $c $corner $load $a0.0 e_in_fj] $e [format %s $ratio]]
         }
     }
 }

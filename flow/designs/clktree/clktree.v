@@ -2,11 +2,11 @@
 // clock-buffer and clock-inverter trees (every cell of the library is used; tap and fill cells
 // are added by the flow).
 module clktree (clk0, clk1, clk2, clk3, sel0, sel1,
-                out0, out1, out2, out3, out4, out5, out6, out7);
+                out0, out1, out2, out3, out4, out5, out6, out7, out8);
   input clk0, clk1, clk2, clk3, sel0, sel1;
-  output out0, out1, out2, out3, out4, out5, out6, out7;
+  output out0, out1, out2, out3, out4, out5, out6, out7, out8;
   wire hi, lo, a1, a2, a3, a4, b1, b2, b3, b4, c1, c2, c3, c4, d1, d2, d3, d4;
-  wire e1, e2, e3, f1, f2, f3, g1, g2;
+  wire e1, e2, e3, f1, f2, f3, g1, g2, h1, h2, h3;
   octim_sc18__tiehi_1 u_hi (.HI(hi));
   octim_sc18__tielo_1 u_lo (.LO(lo));
   // level 1: every style at drive 1
@@ -46,4 +46,10 @@ module clktree (clk0, clk1, clk2, clk3, sel0, sel1,
   octim_sc18__clkinv_4  u_g4 (.A(d4), .Y(g2));
   octim_sc18__clkinv_8  u_g5 (.A(g2), .Y(out6));
   octim_sc18__clkbuf_16 u_g6 (.A(d4), .X(out7));
+  // the inverting muxes, drive 1 to 16 in a chain (an even count of inversions from clk0/clk3
+  // to the pin before the last; out8 is the inverted selected clock)
+  octim_sc18__mux2i_1  u_h1 (.A0(clk0), .A1(clk3), .S(sel1), .Y(h1));
+  octim_sc18__mux2i_4  u_h2 (.A0(h1), .A1(a2), .S(sel0), .Y(h2));
+  octim_sc18__mux2i_8  u_h3 (.A0(h2), .A1(b1), .S(sel1), .Y(h3));
+  octim_sc18__mux2i_16 u_h4 (.A0(h3), .A1(c2), .S(sel0), .Y(out8));
 endmodule

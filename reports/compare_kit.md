@@ -41,6 +41,13 @@ drive-16 reference is its mux2_1 (mux4_1) driving its clkbuf_16, both extracted.
 | kit_mux2_clkbuf16 | mux2_1 + clkbuf_16 | 36.28 | 1.00 |
 | octim_sc18__mux4tg_16 | 15.180 x 6.120 | 92.90 | 1.81 |
 | kit_mux4_clkbuf16 | mux4_1 + clkbuf_16 | 51.30 | 1.00 |
+| octim_sc18__mux2i_1 | 2.760 x 6.120 | 16.89 | 1.69 |
+| octim_sc18__mux2i_4 | 5.520 x 6.120 | 33.78 | 3.37 |
+| sky130_fd_sc_hd__mux2i_1 | 3.680 x 2.720 | 10.01 | 1.00 |
+| octim_sc18__mux2i_16 | 8.740 x 6.120 | 53.49 | 1.53 |
+| kit_mux2i_clkbuf16 | mux2i_1 + clkbuf_16 | 35.03 | 1.00 |
+| octim_sc18__clkbuf_16 | 5.980 x 6.120 | 36.60 | 1.46 |
+| sky130_fd_sc_hd__clkbuf_16 | 9.200 x 2.720 | 25.02 | 1.00 |
 
 ## Input capacitance (fF)
 
@@ -109,11 +116,47 @@ drive-16 reference is its mux2_1 (mux4_1) driving its clkbuf_16, both extracted.
 | octim_sc18__mux4tg_16 | ff | 9.71 | 5.19 | 9.86 | 5.34 | 8.84 | 4.57 | 8.88 | 4.61 | 5.81 | 7.32 | 6.55 | 3.98 | 5.00 | 4.48 |
 | kit_mux4_clkbuf16 | ff | 1.69 | 1.69 | 1.60 | 1.60 | 1.66 | 1.66 | 1.65 | 1.65 | 4.91 | 4.10 | 4.52 | 3.34 | 2.60 | 2.99 |
 
+### inverting mux2 (Y = !(S ? A1 : A0)), drive 1 and 4, 10 fF
+
+| cell | corner | A0 sel | A0 unsel | A1 sel | A1 unsel | S (A0=0 A1=1) | S (A0=1 A1=0) | S (A0=A1=0) |
+|---|---|---|---|---|---|---|---|---|
+| octim_sc18__mux2i_1 | tt | 1.99 | 1.57 | 1.98 | 1.54 | 4.82 | 4.50 | 4.62 |
+| octim_sc18__mux2i_4 | tt | 1.99 | 1.57 | 1.99 | 1.55 | 4.87 | 4.50 | 4.64 |
+| sky130_fd_sc_hd__mux2i_1 | tt | 2.44 | 1.81 | 2.68 | 1.94 | 4.93 | 4.75 | 4.77 |
+| octim_sc18__mux2i_1 | ss | 1.96 | 1.57 | 1.94 | 1.54 | 4.76 | 4.44 | 4.55 |
+| octim_sc18__mux2i_4 | ss | 1.96 | 1.57 | 1.96 | 1.54 | 4.80 | 4.44 | 4.57 |
+| sky130_fd_sc_hd__mux2i_1 | ss | 2.39 | 1.79 | 2.63 | 1.91 | 4.82 | 4.66 | 4.67 |
+| octim_sc18__mux2i_1 | ff | 2.02 | 1.58 | 2.01 | 1.55 | 4.88 | 4.55 | 4.67 |
+| octim_sc18__mux2i_4 | ff | 2.02 | 1.58 | 2.02 | 1.56 | 4.92 | 4.55 | 4.69 |
+| sky130_fd_sc_hd__mux2i_1 | ff | 2.48 | 1.82 | 2.72 | 1.95 | 5.01 | 4.82 | 4.84 |
+
+### inverting mux2, drive 16 (the kit: mux2i_1 driving clkbuf_16), 50 fF
+
+| cell | corner | A0 sel | A0 unsel | A1 sel | A1 unsel | S (A0=0 A1=1) | S (A0=1 A1=0) | S (A0=A1=0) |
+|---|---|---|---|---|---|---|---|---|
+| octim_sc18__mux2i_16 | tt | 1.99 | 1.57 | 1.99 | 1.55 | 4.87 | 4.49 | 4.64 |
+| kit_mux2i_clkbuf16 | tt | 2.44 | 1.81 | 2.68 | 1.94 | 4.93 | 4.75 | 4.77 |
+| octim_sc18__mux2i_16 | ss | 1.96 | 1.57 | 1.96 | 1.55 | 4.80 | 4.43 | 4.58 |
+| kit_mux2i_clkbuf16 | ss | 2.39 | 1.79 | 2.63 | 1.91 | 4.82 | 4.66 | 4.67 |
+| octim_sc18__mux2i_16 | ff | 2.02 | 1.58 | 2.02 | 1.56 | 4.93 | 4.55 | 4.69 |
+| kit_mux2i_clkbuf16 | ff | 2.48 | 1.82 | 2.72 | 1.95 | 5.01 | 4.82 | 4.84 |
+
+### clock buffer, drive 16, 50 fF
+
+| cell | corner | A sel | A unsel |
+|---|---|---|---|
+| octim_sc18__clkbuf_16 | tt | 9.59 | - |
+| sky130_fd_sc_hd__clkbuf_16 | tt | 8.17 | - |
+| octim_sc18__clkbuf_16 | ss | 9.44 | - |
+| sky130_fd_sc_hd__clkbuf_16 | ss | 8.00 | - |
+| octim_sc18__clkbuf_16 | ff | 9.72 | - |
+| sky130_fd_sc_hd__clkbuf_16 | ff | 8.29 | - |
+
 ## Delay and output slew (ps, rise / fall)
 
 ### mux2, drive 1 and 4, 10 fF
 
-| cell | corner | A0->X | A1->X | S->X (A0=0 A1=1) | S->X (A0=1 A1=0) | slew (A0 arc) |
+| cell | corner | A0->out | A1->out | S->out (A0=0 A1=1) | S->out (A0=1 A1=0) | slew (A0 arc) |
 |---|---|---|---|---|---|---|
 | octim_sc18__mux2tg_1 | tt | 160.7 / 145.7 | 163.4 / 141.2 | 197.9 / 210.9 | 205.9 / 149.2 | 119.6 / 90.6 |
 | octim_sc18__mux2ci_1 | tt | 174.4 / 256.7 | 171.1 / 258.7 | 155.3 / 220.7 | 267.9 / 280.8 | 131.3 / 126.8 |
@@ -139,7 +182,7 @@ drive-16 reference is its mux2_1 (mux4_1) driving its clkbuf_16, both extracted.
 
 ### mux4, drive 1, 10 fF
 
-| cell | corner | A0->X | A1->X | A2->X | A3->X | S0->X (S1=0 A0=0 A1=1) | S0->X (A0=1 A1=0) | S1->X (S0=0 A0=0 A2=1) | S1->X (A0=1 A2=0) | slew (A0 arc) |
+| cell | corner | A0->out | A1->out | A2->out | A3->out | S0->out (S1=0 A0=0 A1=1) | S0->out (A0=1 A1=0) | S1->out (S0=0 A0=0 A2=1) | S1->out (A0=1 A2=0) | slew (A0 arc) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | octim_sc18__mux4tg_1 | tt | 257.1 / 201.5 | 261.7 / 196.9 | 249.1 / 191.8 | 252.6 / 187.1 | 316.5 / 313.9 | 331.9 / 209.4 | 254.5 / 227.0 | 275.1 / 170.4 | 122.3 / 91.5 |
 | sky130_fd_sc_hd__mux4_1 | tt | 289.6 / 607.8 | 286.7 / 628.0 | 277.5 / 598.2 | 270.5 / 594.3 | 263.7 / 504.1 | 426.7 / 634.4 | 201.4 / 302.6 | 291.2 / 333.3 | 199.6 / 212.5 |
@@ -150,7 +193,7 @@ drive-16 reference is its mux2_1 (mux4_1) driving its clkbuf_16, both extracted.
 
 ### mux2, drive 16 (the kit: mux2_1 driving clkbuf_16), 50 fF
 
-| cell | corner | A0->X | A1->X | S->X (A0=0 A1=1) | S->X (A0=1 A1=0) | slew (A0 arc) |
+| cell | corner | A0->out | A1->out | S->out (A0=0 A1=1) | S->out (A0=1 A1=0) | slew (A0 arc) |
 |---|---|---|---|---|---|---|
 | octim_sc18__mux2tg_16 | tt | 305.5 / 312.8 | 308.2 / 308.1 | 342.4 / 378.1 | 350.2 / 316.1 | 107.6 / 97.3 |
 | octim_sc18__mux2ci_16 | tt | 440.4 / 897.2 | 436.2 / 899.3 | 423.6 / 864.9 | 533.5 / 908.0 | 174.7 / 257.4 |
@@ -167,7 +210,7 @@ drive-16 reference is its mux2_1 (mux4_1) driving its clkbuf_16, both extracted.
 
 ### mux4, drive 16 (the kit: mux4_1 driving clkbuf_16), 50 fF
 
-| cell | corner | A0->X | A1->X | A2->X | A3->X | S0->X (S1=0 A0=0 A1=1) | S0->X (A0=1 A1=0) | S1->X (S0=0 A0=0 A2=1) | S1->X (A0=1 A2=0) | slew (A0 arc) |
+| cell | corner | A0->out | A1->out | A2->out | A3->out | S0->out (S1=0 A0=0 A1=1) | S0->out (A0=1 A1=0) | S1->out (S0=0 A0=0 A2=1) | S1->out (A0=1 A2=0) | slew (A0 arc) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | octim_sc18__mux4tg_16 | tt | 433.8 / 372.7 | 438.4 / 367.9 | 422.4 / 362.3 | 425.8 / 357.4 | 493.2 / 485.3 | 508.6 / 380.5 | 427.4 / 398.3 | 449.7 / 340.6 | 113.0 / 97.5 |
 | kit_mux4_clkbuf16 | tt | 429.1 / 765.4 | 426.2 / 785.8 | 416.9 / 754.9 | 409.8 / 750.9 | 403.1 / 661.5 | 566.3 / 792.2 | 340.6 / 456.0 | 430.7 / 489.1 | 79.6 / 64.4 |
@@ -175,6 +218,42 @@ drive-16 reference is its mux2_1 (mux4_1) driving its clkbuf_16, both extracted.
 | kit_mux4_clkbuf16 | ss | 714.7 / 1329.1 | 707.0 / 1363.1 | 692.8 / 1303.5 | 680.0 / 1299.5 | 666.4 / 1159.8 | 939.7 / 1376.3 | 549.5 / 774.3 | 698.7 / 843.1 | 116.5 / 100.9 |
 | octim_sc18__mux4tg_16 | ff | 297.8 / 292.9 | 301.3 / 289.8 | 291.1 / 286.2 | 293.7 / 283.0 | 340.6 / 374.3 | 362.5 / 296.7 | 300.5 / 314.9 | 322.4 / 270.5 | 85.9 / 80.6 |
 | kit_mux4_clkbuf16 | ff | 307.9 / 513.4 | 306.6 / 527.3 | 300.2 / 509.3 | 296.0 / 505.5 | 292.4 / 440.4 | 408.6 / 528.7 | 254.1 / 317.1 | 319.7 / 325.2 | 67.4 / 51.1 |
+
+### inverting mux2 (Y = !(S ? A1 : A0)), drive 1 and 4, 10 fF
+
+| cell | corner | A0->out | A1->out | S->out (A0=0 A1=1) | S->out (A0=1 A1=0) | slew (A0 arc) |
+|---|---|---|---|---|---|---|
+| octim_sc18__mux2i_1 | tt | 202.7 / 144.0 | 203.0 / 144.1 | 222.3 / 141.9 | 264.1 / 197.3 | 413.8 / 212.9 |
+| octim_sc18__mux2i_4 | tt | 242.3 / 203.3 | 243.0 / 203.3 | 247.0 / 198.8 | 299.2 / 261.6 | 58.4 / 44.0 |
+| sky130_fd_sc_hd__mux2i_1 | tt | 216.2 / 100.9 | 219.9 / 104.9 | 258.0 / 103.2 | 281.0 / 164.0 | 418.3 / 137.1 |
+| octim_sc18__mux2i_1 | ss | 267.3 / 249.0 | 267.7 / 249.2 | 293.7 / 248.3 | 363.8 / 323.9 | 554.4 / 385.1 |
+| octim_sc18__mux2i_4 | ss | 348.9 / 318.2 | 350.0 / 318.0 | 349.8 / 313.0 | 435.0 / 401.5 | 81.4 / 63.5 |
+| sky130_fd_sc_hd__mux2i_1 | ss | 307.2 / 156.2 | 312.5 / 163.1 | 366.6 / 162.5 | 407.3 / 246.2 | 595.2 / 228.3 |
+| octim_sc18__mux2i_1 | ff | 163.9 / 97.3 | 164.1 / 97.5 | 179.2 / 95.1 | 205.6 / 140.3 | 331.1 / 139.6 |
+| octim_sc18__mux2i_4 | ff | 179.9 / 150.3 | 180.4 / 150.4 | 185.7 / 146.3 | 219.9 / 196.5 | 46.6 / 35.0 |
+| sky130_fd_sc_hd__mux2i_1 | ff | 178.6 / 70.8 | 181.5 / 73.3 | 213.9 / 71.6 | 225.5 / 124.4 | 349.3 / 92.7 |
+
+### inverting mux2, drive 16 (the kit: mux2i_1 driving clkbuf_16), 50 fF
+
+| cell | corner | A0->out | A1->out | S->out (A0=0 A1=1) | S->out (A0=1 A1=0) | slew (A0 arc) |
+|---|---|---|---|---|---|---|
+| octim_sc18__mux2i_16 | tt | 373.1 / 288.6 | 373.9 / 288.5 | 381.1 / 283.5 | 433.2 / 346.4 | 69.0 / 50.3 |
+| kit_mux2i_clkbuf16 | tt | 387.1 / 255.7 | 393.4 / 260.7 | 421.4 / 259.2 | 444.1 / 319.0 | 86.7 / 64.9 |
+| octim_sc18__mux2i_16 | ss | 529.1 / 466.8 | 530.3 / 466.6 | 535.0 / 460.8 | 619.7 / 549.1 | 94.5 / 74.0 |
+| kit_mux2i_clkbuf16 | ss | 598.9 / 400.3 | 610.8 / 408.8 | 641.2 / 408.5 | 681.3 / 490.6 | 126.7 / 102.0 |
+| octim_sc18__mux2i_16 | ff | 284.4 / 204.5 | 284.9 / 204.5 | 292.4 / 200.3 | 326.8 / 250.5 | 55.6 / 38.8 |
+| kit_mux2i_clkbuf16 | ff | 295.3 / 189.1 | 299.3 / 192.3 | 327.0 / 190.6 | 338.5 / 242.8 | 73.8 / 51.3 |
+
+### clock buffer, drive 16, 50 fF
+
+| cell | corner | A->out | slew (A arc) |
+|---|---|---|---|
+| octim_sc18__clkbuf_16 | tt | 102.8 / 117.7 | 53.1 / 45.5 |
+| sky130_fd_sc_hd__clkbuf_16 | tt | 132.0 / 156.6 | 77.1 / 63.1 |
+| octim_sc18__clkbuf_16 | ss | 141.4 / 156.3 | 73.1 / 65.1 |
+| sky130_fd_sc_hd__clkbuf_16 | ss | 202.8 / 224.7 | 112.9 / 98.7 |
+| octim_sc18__clkbuf_16 | ff | 81.3 / 96.5 | 43.1 / 35.8 |
+| sky130_fd_sc_hd__clkbuf_16 | ff | 99.8 / 129.3 | 64.9 / 50.4 |
 
 ## Energy (fJ)
 
@@ -243,13 +322,212 @@ drive-16 reference is its mux2_1 (mux4_1) driving its clkbuf_16, both extracted.
 | octim_sc18__mux4tg_16 | ff | 459.4 | 269.3 | 36.92 | 0.0 | 19.74 | 240.4 | 145.3 | 11.1 | 9.8 | 235.2 | 140.1 | 7.6 | 5.1 |
 | kit_mux4_clkbuf16 | ff | 478.5 | 288.4 | 6.42 | 18.8 | 6.42 | 242.8 | 147.8 | 9.3 | 8.3 | 233.9 | 138.8 | 6.4 | 5.3 |
 
-## Targets (tt)
+### inverting mux2 (Y = !(S ? A1 : A0)), drive 1 and 4, 10 fF
 
-| target | goal | closest cell | its value | met |
-|---|---|---|---|---|
-| select Cin (fF; S, A0=0 A1=1) | <= 2.0 | octim_sc18__mux2gdi_1 | 1.33 | yes |
-| data Cin (fF; A0 selected) | <= 1.5 | octim_sc18__mux2ci_1 | 1.61 | no, misses by 0.11 |
-| internal energy, S static (fJ; 40 % of mux2_1's 22.9) | <= 9.2 | octim_sc18__mux2tg_1 | 22.1 | no, misses by 12.90 |
-| data delay (ps; mux2_1's worst edge) | <= 314.8 | octim_sc18__mux2tg_1 | 160.7 | yes |
-| drive 16 energy incl. driver (fJ; kit mux2_1 + clkbuf_16) | <= 402.0 | octim_sc18__mux2tg_16 | 389.1 | yes |
-| drive 16 delay (ps; kit mux2_1 + clkbuf_16) | <= 463.7 | octim_sc18__mux2tg_16 | 312.8 | yes |
+| cell | corner | E VPWR / period | E int / period | E A0 drv / period | E unsel VPWR | E unsel A0 drv | S toggle VPWR | S toggle int | S toggle drv | S toggle VPWR, data equal |
+|---|---|---|---|---|---|---|---|---|---|---|
+| octim_sc18__mux2i_1 | tt | 42.7 | 10.3 | 6.44 | 0.0 | 5.09 | 27.8 | 11.5 | 7.8 | 6.3 |
+| octim_sc18__mux2i_4 | tt | 106.9 | 74.5 | 6.46 | 0.0 | 5.09 | 59.6 | 43.4 | 7.9 | 6.5 |
+| sky130_fd_sc_hd__mux2i_1 | tt | 44.5 | 12.1 | 7.91 | 0.1 | 5.87 | 30.5 | 14.3 | 8.0 | 6.8 |
+| octim_sc18__mux2i_1 | ss | 34.1 | 8.5 | 5.01 | 0.0 | 4.01 | 22.3 | 9.5 | 6.1 | 5.2 |
+| octim_sc18__mux2i_4 | ss | 85.3 | 59.7 | 5.02 | 0.0 | 4.01 | 47.8 | 34.9 | 6.1 | 5.3 |
+| sky130_fd_sc_hd__mux2i_1 | ss | 35.6 | 10.0 | 6.12 | 0.1 | 4.58 | 24.5 | 11.7 | 6.2 | 5.5 |
+| octim_sc18__mux2i_1 | ff | 49.5 | 11.5 | 7.67 | 0.0 | 6.01 | 32.1 | 13.1 | 9.3 | 7.2 |
+| octim_sc18__mux2i_4 | ff | 124.6 | 86.6 | 7.69 | 0.0 | 6.01 | 69.4 | 50.4 | 9.4 | 7.5 |
+| sky130_fd_sc_hd__mux2i_1 | ff | 51.5 | 13.5 | 9.43 | 0.0 | 6.94 | 35.2 | 16.2 | 9.5 | 7.8 |
+
+### inverting mux2, drive 16 (the kit: mux2i_1 driving clkbuf_16), 50 fF
+
+| cell | corner | E VPWR / period | E int / period | E A0 drv / period | E unsel VPWR | E unsel A0 drv | S toggle VPWR | S toggle int | S toggle drv | S toggle VPWR, data equal |
+|---|---|---|---|---|---|---|---|---|---|---|
+| octim_sc18__mux2i_16 | tt | 414.8 | 252.8 | 6.46 | 0.0 | 5.09 | 213.3 | 132.3 | 7.9 | 6.5 |
+| kit_mux2i_clkbuf16 | tt | 383.8 | 221.8 | 7.91 | 0.1 | 5.87 | 200.2 | 119.2 | 8.0 | 6.8 |
+| octim_sc18__mux2i_16 | ss | 328.4 | 200.4 | 5.02 | 0.1 | 4.02 | 169.1 | 105.1 | 6.2 | 5.3 |
+| kit_mux2i_clkbuf16 | ss | 304.5 | 176.5 | 6.12 | 0.1 | 4.57 | 159.1 | 95.0 | 6.2 | 5.5 |
+| octim_sc18__mux2i_16 | ff | 488.6 | 298.5 | 7.69 | 0.0 | 6.02 | 250.9 | 155.9 | 9.4 | 7.5 |
+| kit_mux2i_clkbuf16 | ff | 448.4 | 258.3 | 9.43 | 0.0 | 6.94 | 233.7 | 138.6 | 9.5 | 7.8 |
+
+### clock buffer, drive 16, 50 fF
+
+| cell | corner | E VPWR / period | E int / period | E A drv / period | E unsel VPWR | E unsel A drv |
+|---|---|---|---|---|---|---|
+| octim_sc18__clkbuf_16 | tt | 374.1 | 212.1 | 31.06 | - | - |
+| sky130_fd_sc_hd__clkbuf_16 | tt | 349.5 | 187.5 | 26.48 | - | - |
+| octim_sc18__clkbuf_16 | ss | 299.0 | 171.0 | 24.16 | - | - |
+| sky130_fd_sc_hd__clkbuf_16 | ss | 278.7 | 150.7 | 20.48 | - | - |
+| octim_sc18__clkbuf_16 | ff | 434.8 | 244.7 | 36.95 | - | - |
+| sky130_fd_sc_hd__clkbuf_16 | ff | 405.9 | 215.8 | 31.51 | - | - |
+
+## Energy per period with the clock driver: E = E_int + E_drv (fJ)
+
+E_int = E VPWR - C_load VDD^2 (the cell's own energy per period), E_drv = VDD x the charge the
+data pin's driver gives per period (first data pin clocked and selected; A for the buffer). Ratio:
+E over the kit reference's E (last row of each group) at the same corner.
+
+### mux2, drive 1 and 4, 10 fF
+
+| cell | corner | E int | E drv | E | E / kit reference |
+|---|---|---|---|---|---|
+| octim_sc18__mux2tg_1 | tt | 22.1 | 18.11 | 40.2 | 1.4 |
+| octim_sc18__mux2ci_1 | tt | 29.0 | 5.20 | 34.2 | 1.19 |
+| octim_sc18__mux2gdi_1 | tt | 24.6 | 15.92 | 40.5 | 1.41 |
+| octim_sc18__mux2tg_4 | tt | 54.9 | 18.10 | 73.0 | 2.54 |
+| octim_sc18__mux2ci_4 | tt | 64.5 | 5.20 | 69.7 | 2.43 |
+| octim_sc18__mux2gdi_4 | tt | 62.0 | 15.81 | 77.8 | 2.71 |
+| sky130_fd_sc_hd__mux2_1 | tt | 22.9 | 5.84 | 28.7 | 1.0 |
+| octim_sc18__mux2tg_1 | ss | 18.0 | 14.49 | 32.5 | 1.41 |
+| octim_sc18__mux2ci_1 | ss | 23.6 | 4.02 | 27.6 | 1.2 |
+| octim_sc18__mux2gdi_1 | ss | 19.3 | 12.18 | 31.5 | 1.37 |
+| octim_sc18__mux2tg_4 | ss | 44.0 | 14.48 | 58.5 | 2.54 |
+| octim_sc18__mux2ci_4 | ss | 51.0 | 4.02 | 55.0 | 2.39 |
+| octim_sc18__mux2gdi_4 | ss | 49.2 | 11.89 | 61.1 | 2.66 |
+| sky130_fd_sc_hd__mux2_1 | ss | 18.5 | 4.49 | 23.0 | 1.0 |
+| octim_sc18__mux2tg_1 | ff | 25.3 | 20.96 | 46.3 | 1.4 |
+| octim_sc18__mux2ci_1 | ff | 33.1 | 6.22 | 39.3 | 1.19 |
+| octim_sc18__mux2gdi_1 | ff | 28.8 | 19.10 | 47.9 | 1.45 |
+| octim_sc18__mux2tg_4 | ff | 63.9 | 20.94 | 84.8 | 2.56 |
+| octim_sc18__mux2ci_4 | ff | 78.4 | 6.21 | 84.6 | 2.56 |
+| octim_sc18__mux2gdi_4 | ff | 74.4 | 19.04 | 93.4 | 2.82 |
+| sky130_fd_sc_hd__mux2_1 | ff | 26.1 | 6.99 | 33.1 | 1.0 |
+
+### mux4, drive 1, 10 fF
+
+| cell | corner | E int | E drv | E | E / kit reference |
+|---|---|---|---|---|---|
+| octim_sc18__mux4tg_1 | tt | 22.1 | 32.07 | 54.2 | 1.25 |
+| sky130_fd_sc_hd__mux4_1 | tt | 37.9 | 5.34 | 43.2 | 1.0 |
+| octim_sc18__mux4tg_1 | ss | 17.8 | 25.79 | 43.6 | 1.28 |
+| sky130_fd_sc_hd__mux4_1 | ss | 30.0 | 4.08 | 34.1 | 1.0 |
+| octim_sc18__mux4tg_1 | ff | 25.6 | 36.92 | 62.5 | 1.25 |
+| sky130_fd_sc_hd__mux4_1 | ff | 43.6 | 6.42 | 50.0 | 1.0 |
+
+### mux2, drive 16 (the kit: mux2_1 driving clkbuf_16), 50 fF
+
+| cell | corner | E int | E drv | E | E / kit reference |
+|---|---|---|---|---|---|
+| octim_sc18__mux2tg_16 | tt | 209.0 | 18.11 | 227.1 | 0.95 |
+| octim_sc18__mux2ci_16 | tt | 321.4 | 5.15 | 326.5 | 1.36 |
+| octim_sc18__mux2gdi_16 | tt | 266.8 | 15.92 | 282.7 | 1.18 |
+| kit_mux2_clkbuf16 | tt | 234.2 | 5.84 | 240.0 | 1.0 |
+| octim_sc18__mux2tg_16 | ss | 162.6 | 14.49 | 177.1 | 0.93 |
+| octim_sc18__mux2ci_16 | ss | 216.1 | 3.91 | 220.0 | 1.15 |
+| octim_sc18__mux2gdi_16 | ss | 212.2 | 12.18 | 224.4 | 1.17 |
+| kit_mux2_clkbuf16 | ss | 186.6 | 4.49 | 191.1 | 1.0 |
+| octim_sc18__mux2tg_16 | ff | 264.0 | 20.95 | 284.9 | 1.02 |
+| octim_sc18__mux2ci_16 | ff | 473.7 | 6.20 | 479.9 | 1.72 |
+| octim_sc18__mux2gdi_16 | ff | 311.6 | 19.10 | 330.7 | 1.19 |
+| kit_mux2_clkbuf16 | ff | 271.7 | 6.99 | 278.7 | 1.0 |
+
+### mux4, drive 16 (the kit: mux4_1 driving clkbuf_16), 50 fF
+
+| cell | corner | E int | E drv | E | E / kit reference |
+|---|---|---|---|---|---|
+| octim_sc18__mux4tg_16 | tt | 211.3 | 32.06 | 243.4 | 0.96 |
+| kit_mux4_clkbuf16 | tt | 248.4 | 5.34 | 253.7 | 1.0 |
+| octim_sc18__mux4tg_16 | ss | 163.6 | 25.79 | 189.4 | 0.94 |
+| kit_mux4_clkbuf16 | ss | 197.5 | 4.08 | 201.6 | 1.0 |
+| octim_sc18__mux4tg_16 | ff | 269.3 | 36.92 | 306.2 | 1.04 |
+| kit_mux4_clkbuf16 | ff | 288.4 | 6.42 | 294.8 | 1.0 |
+
+### inverting mux2 (Y = !(S ? A1 : A0)), drive 1 and 4, 10 fF
+
+| cell | corner | E int | E drv | E | E / kit reference |
+|---|---|---|---|---|---|
+| octim_sc18__mux2i_1 | tt | 10.3 | 6.44 | 16.7 | 0.83 |
+| octim_sc18__mux2i_4 | tt | 74.5 | 6.46 | 81.0 | 4.05 |
+| sky130_fd_sc_hd__mux2i_1 | tt | 12.1 | 7.91 | 20.0 | 1.0 |
+| octim_sc18__mux2i_1 | ss | 8.5 | 5.01 | 13.5 | 0.84 |
+| octim_sc18__mux2i_4 | ss | 59.7 | 5.02 | 64.7 | 4.02 |
+| sky130_fd_sc_hd__mux2i_1 | ss | 10.0 | 6.12 | 16.1 | 1.0 |
+| octim_sc18__mux2i_1 | ff | 11.5 | 7.67 | 19.2 | 0.84 |
+| octim_sc18__mux2i_4 | ff | 86.6 | 7.69 | 94.3 | 4.12 |
+| sky130_fd_sc_hd__mux2i_1 | ff | 13.5 | 9.43 | 22.9 | 1.0 |
+
+### inverting mux2, drive 16 (the kit: mux2i_1 driving clkbuf_16), 50 fF
+
+| cell | corner | E int | E drv | E | E / kit reference |
+|---|---|---|---|---|---|
+| octim_sc18__mux2i_16 | tt | 252.8 | 6.46 | 259.3 | 1.13 |
+| kit_mux2i_clkbuf16 | tt | 221.8 | 7.91 | 229.7 | 1.0 |
+| octim_sc18__mux2i_16 | ss | 200.4 | 5.02 | 205.4 | 1.12 |
+| kit_mux2i_clkbuf16 | ss | 176.5 | 6.12 | 182.6 | 1.0 |
+| octim_sc18__mux2i_16 | ff | 298.5 | 7.69 | 306.2 | 1.14 |
+| kit_mux2i_clkbuf16 | ff | 258.3 | 9.43 | 267.7 | 1.0 |
+
+### clock buffer, drive 16, 50 fF
+
+| cell | corner | E int | E drv | E | E / kit reference |
+|---|---|---|---|---|---|
+| octim_sc18__clkbuf_16 | tt | 212.1 | 31.06 | 243.2 | 1.14 |
+| sky130_fd_sc_hd__clkbuf_16 | tt | 187.5 | 26.48 | 214.0 | 1.0 |
+| octim_sc18__clkbuf_16 | ss | 171.0 | 24.16 | 195.2 | 1.14 |
+| sky130_fd_sc_hd__clkbuf_16 | ss | 150.7 | 20.48 | 171.2 | 1.0 |
+| octim_sc18__clkbuf_16 | ff | 244.7 | 36.95 | 281.6 | 1.14 |
+| sky130_fd_sc_hd__clkbuf_16 | ff | 215.8 | 31.51 | 247.3 | 1.0 |
+
+## Duty-cycle distortion at the rated load
+
+Every clock cell of ours (checks/sim/compare_dcd.tcl, one ngspice run per corner for all of them):
+the same 4 ns clock on A (or A0 with the selects at 0), the rated load of spec.tcl (5 fF x drive)
+on the output; DCD = |tpd_rise - tpd_fall| / their mean. Delays rise / fall in ps.
+
+| cell | load | fF | tt delay | tt DCD % | ss delay | ss DCD % | ff delay | ff DCD % |
+|---|---|---|---|---|---|---|---|---|
+| octim_sc18__clkbuf_1 | 5 | 87.1 / 91.8 | 5.3 | 118.5 / 124.7 | 5.1 | 68.3 / 72.6 | 6.1 |
+| octim_sc18__clkbuf_16 | 80 | 112.6 / 127.3 | 12.3 | 154.7 / 170.0 | 9.4 | 89.4 / 104.0 | 15.1 |
+| octim_sc18__clkbuf_4 | 20 | 123.1 / 132.1 | 7.1 | 172.6 / 177.2 | 2.6 | 93.8 / 109.6 | 15.6 |
+| octim_sc18__clkbuf_8 | 40 | 115.3 / 130.5 | 12.3 | 159.2 / 174.9 | 9.4 | 91.3 / 106.3 | 15.2 |
+| octim_sc18__clkinv_1 | 5 | 57.7 / 53.3 | 8.0 | 69.1 / 73.0 | 5.5 | 51.9 / 39.2 | 27.9 |
+| octim_sc18__clkinv_16 | 80 | 55.2 / 48.3 | 13.4 | 65.7 / 64.3 | 2.1 | 48.9 / 37.3 | 26.9 |
+| octim_sc18__clkinv_4 | 20 | 55.2 / 48.2 | 13.4 | 65.6 / 64.2 | 2.1 | 48.8 / 37.3 | 26.9 |
+| octim_sc18__clkinv_8 | 40 | 55.2 / 48.3 | 13.4 | 65.7 / 64.3 | 2.1 | 48.9 / 37.3 | 26.9 |
+| octim_sc18__mux2ci_1 | 5 | 148.4 / 226.8 | 41.8 | 241.8 / 327.9 | 30.2 | 106.0 / 163.4 | 42.6 |
+| octim_sc18__mux2ci_16 | 80 | 465.1 / 926.8 | 66.3 | 654.8 / 1318.4 | 67.3 | 335.4 / 678.5 | 67.7 |
+| octim_sc18__mux2ci_4 | 20 | 222.0 / 366.5 | 49.1 | 367.5 / 527.5 | 35.7 | 154.6 / 268.8 | 53.9 |
+| octim_sc18__mux2ci_8 | 40 | 317.3 / 557.9 | 55.0 | 524.8 / 804.5 | 42.1 | 219.5 / 408.3 | 60.2 |
+| octim_sc18__mux2gdi_1 | 5 | 128.1 / 479.5 | 115.6 | 176.0 / 848.0 | 131.2 | 101.3 / 289.4 | 96.3 |
+| octim_sc18__mux2gdi_16 | 80 | 274.1 / 650.1 | 81.4 | 383.3 / 1098.8 | 96.5 | 216.4 / 417.4 | 63.4 |
+| octim_sc18__mux2gdi_4 | 20 | 154.1 / 684.6 | 126.5 | 213.0 / 1226.2 | 140.8 | 119.0 / 416.5 | 111.1 |
+| octim_sc18__mux2gdi_8 | 40 | 242.5 / 612.7 | 86.6 | 341.8 / 1041.5 | 101.2 | 188.9 / 391.7 | 69.9 |
+| octim_sc18__mux2i_1 | 5 | 127.8 / 99.6 | 24.8 | 167.5 / 168.9 | 0.8 | 103.8 / 68.5 | 40.9 |
+| octim_sc18__mux2i_16 | 80 | 384.4 / 298.7 | 25.1 | 544.5 / 481.5 | 12.3 | 293.7 / 212.4 | 32.1 |
+| octim_sc18__mux2i_4 | 20 | 257.2 / 217.1 | 16.9 | 369.5 / 337.9 | 9.0 | 192.1 / 161.2 | 17.5 |
+| octim_sc18__mux2i_8 | 40 | 293.9 / 244.0 | 18.5 | 418.0 / 385.9 | 8.0 | 224.7 / 176.5 | 24.0 |
+| octim_sc18__mux2tg_1 | 5 | 137.3 / 125.0 | 9.4 | 205.5 / 182.5 | 11.9 | 99.2 / 94.4 | 5.0 |
+| octim_sc18__mux2tg_16 | 80 | 322.6 / 329.6 | 2.1 | 477.3 / 461.3 | 3.4 | 232.5 / 268.5 | 14.4 |
+| octim_sc18__mux2tg_4 | 20 | 180.2 / 165.5 | 8.5 | 268.5 / 236.1 | 12.9 | 129.7 / 131.2 | 1.2 |
+| octim_sc18__mux2tg_8 | 40 | 231.6 / 223.1 | 3.8 | 344.0 / 314.8 | 8.9 | 166.9 / 179.4 | 7.2 |
+| octim_sc18__mux4tg_1 | 5 | 233.5 / 180.5 | 25.6 | 384.0 / 283.8 | 30.0 | 152.3 / 130.0 | 15.8 |
+| octim_sc18__mux4tg_16 | 80 | 451.5 / 389.6 | 14.7 | 699.2 / 572.7 | 19.9 | 311.4 / 306.3 | 1.7 |
+| octim_sc18__mux4tg_4 | 20 | 290.8 / 224.4 | 25.8 | 465.9 / 344.1 | 30.1 | 194.1 / 168.7 | 14.0 |
+| octim_sc18__mux4tg_8 | 40 | 351.9 / 282.9 | 21.7 | 554.3 / 425.4 | 26.3 | 238.9 / 217.2 | 9.5 |
+
+## E against worst delay
+
+One plot per class (`make compare` writes them with gnuplot; not committed): E = E_int + E_drv at tt
+against the worse of the rise and fall delays over the data arcs.
+
+- drive-1 mux2 (10 fF): `build/compare/e_vs_delay_mux2_d1.png`
+- mux4 drive 1 (10 fF): `build/compare/e_vs_delay_mux4.png`
+- drive 16 (50 fF; the kit: mux driving clkbuf_16): `build/compare/e_vs_delay_d16.png`
+
+## Targets (issue 12; checks/targets.tcl)
+
+Measured here at tt on the compare bench (conditions at tt and ss as stated); each value is also
+written to build/measured/<id>, which `make check` lists when unmet. Where a condition fails the
+value written is the figure with the condition (not a number, so the row stays unmet).
+
+| target | goal | best cell | measured | met | note |
+|---|---|---|---|---|---|
+| e_mux2i_1 | 19.5 | octim_sc18__mux2i_1 | 16.7 fJ | yes | conditions hold |
+| dly_mux2i_1 | 1.0 | octim_sc18__mux2i_1 | 0.82 x | yes | sorted edges against mux2_1's (193.6/321.3 ps tt), tt and ss |
+| slew_mux2i_1 | 420 | octim_sc18__mux2i_1 | 414.0 ps | yes | worse edge, data arcs |
+| cin_d_mux2i_1 | 2.0 | octim_sc18__mux2i_1 | 1.99 fF | yes | largest over data pins, selected or not |
+| e_mux2_1 | 25 | octim_sc18__mux2ci_1 | 34.2 fJ | no | conditions hold |
+| e_mux4_1 | 32 | octim_sc18__mux4tg_1 | 54.2 fJ | no | conditions hold |
+| e_clkbuf_16 | 165 | octim_sc18__clkbuf_16 | 243.2 fJ | no | conditions hold |
+| e_mux2_16 | 195 | octim_sc18__mux2tg_16 | 227.1 fJ | no | condition fails: slew 107.6/97.3 ps against 79.5/64.1 |
+| cin_s_mux2_1 | 2.0 | octim_sc18__mux2gdi_1 | 3.67 fF | no | largest over the select's states |
+| cin_d_mux2_1 | 1.5 | octim_sc18__mux2ci_1 | 1.63 fF | no | largest over data pins, selected or not |
+| dcd_clock | 15 | octim_sc18__mux2gdi_4 | 126.5 % | no | worst cell, rated load |
+| area_mux2_1 | 16.9 | octim_sc18__mux2ci_1 | 45.04 um2 | no | largest of ours (LEF SIZE) |
