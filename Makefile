@@ -158,7 +158,7 @@ $(R)/swing/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/gdi_window.tcl ch
 	  echo "FAIL swing cell/$*: bench error, see $(B)/sim/$*.swing.err" > $@
 
 # mutants: A0/A1 swapped in a mux copy, the GDI inner node cut (LVS and simulation must fail)
-SWAP_CELLS := octim_sc18__mux2tg_1 octim_sc18__mux2ci_1 octim_sc18__mux2gdi_1
+SWAP_CELLS := octim_sc18__mux2tg_1 octim_sc18__mux2ci_1 octim_sc18__mux2gdi_1 octim_sc18__mux2i_1
 CUT_CELLS  := octim_sc18__mux2gdi_1 octim_sc18__mux2gdi_4 octim_sc18__mux2gdi_16
 $(R)/harness/swap.%.res: $(B)/cells/%/done checks/mutants/swap_inputs.sh checks/mutants/swap_inputs.tcl checks/sim/cellsim.tcl checks/lvs/lvs.sh
 	@mkdir -p $(@D)

@@ -44,7 +44,7 @@ drive-16 reference is its mux2_1 (mux4_1) driving its clkbuf_16, both extracted.
 | octim_sc18__mux2i_1 | 2.760 x 6.120 | 16.89 | 1.69 |
 | octim_sc18__mux2i_4 | 5.520 x 6.120 | 33.78 | 3.37 |
 | sky130_fd_sc_hd__mux2i_1 | 3.680 x 2.720 | 10.01 | 1.00 |
-| octim_sc18__mux2i_16 | 8.740 x 6.120 | 53.49 | 1.53 |
+| octim_sc18__mux2i_16 | 13.340 x 6.120 | 81.64 | 2.33 |
 | kit_mux2i_clkbuf16 | mux2i_1 + clkbuf_16 | 35.03 | 1.00 |
 | octim_sc18__clkbuf_16 | 5.980 x 6.120 | 36.60 | 1.46 |
 | sky130_fd_sc_hd__clkbuf_16 | 9.200 x 2.720 | 25.02 | 1.00 |
@@ -121,24 +121,24 @@ drive-16 reference is its mux2_1 (mux4_1) driving its clkbuf_16, both extracted.
 | cell | corner | A0 sel | A0 unsel | A1 sel | A1 unsel | S (A0=0 A1=1) | S (A0=1 A1=0) | S (A0=A1=0) |
 |---|---|---|---|---|---|---|---|---|
 | octim_sc18__mux2i_1 | tt | 1.99 | 1.57 | 1.98 | 1.54 | 4.82 | 4.50 | 4.62 |
-| octim_sc18__mux2i_4 | tt | 1.99 | 1.57 | 1.99 | 1.55 | 4.87 | 4.50 | 4.64 |
+| octim_sc18__mux2i_4 | tt | 1.99 | 1.57 | 1.99 | 1.55 | 4.87 | 4.49 | 4.64 |
 | sky130_fd_sc_hd__mux2i_1 | tt | 2.44 | 1.81 | 2.68 | 1.94 | 4.93 | 4.75 | 4.77 |
 | octim_sc18__mux2i_1 | ss | 1.96 | 1.57 | 1.94 | 1.54 | 4.76 | 4.44 | 4.55 |
-| octim_sc18__mux2i_4 | ss | 1.96 | 1.57 | 1.96 | 1.54 | 4.80 | 4.44 | 4.57 |
+| octim_sc18__mux2i_4 | ss | 1.96 | 1.57 | 1.96 | 1.54 | 4.80 | 4.43 | 4.57 |
 | sky130_fd_sc_hd__mux2i_1 | ss | 2.39 | 1.79 | 2.63 | 1.91 | 4.82 | 4.66 | 4.67 |
 | octim_sc18__mux2i_1 | ff | 2.02 | 1.58 | 2.01 | 1.55 | 4.88 | 4.55 | 4.67 |
-| octim_sc18__mux2i_4 | ff | 2.02 | 1.58 | 2.02 | 1.56 | 4.92 | 4.55 | 4.69 |
+| octim_sc18__mux2i_4 | ff | 2.02 | 1.58 | 2.02 | 1.56 | 4.93 | 4.54 | 4.69 |
 | sky130_fd_sc_hd__mux2i_1 | ff | 2.48 | 1.82 | 2.72 | 1.95 | 5.01 | 4.82 | 4.84 |
 
 ### inverting mux2, drive 16 (the kit: mux2i_1 driving clkbuf_16), 50 fF
 
 | cell | corner | A0 sel | A0 unsel | A1 sel | A1 unsel | S (A0=0 A1=1) | S (A0=1 A1=0) | S (A0=A1=0) |
 |---|---|---|---|---|---|---|---|---|
-| octim_sc18__mux2i_16 | tt | 1.99 | 1.57 | 1.99 | 1.55 | 4.87 | 4.49 | 4.64 |
+| octim_sc18__mux2i_16 | tt | 1.99 | 1.57 | 1.99 | 1.55 | 4.87 | 4.49 | 4.63 |
 | kit_mux2i_clkbuf16 | tt | 2.44 | 1.81 | 2.68 | 1.94 | 4.93 | 4.75 | 4.77 |
-| octim_sc18__mux2i_16 | ss | 1.96 | 1.57 | 1.96 | 1.55 | 4.80 | 4.43 | 4.58 |
+| octim_sc18__mux2i_16 | ss | 1.96 | 1.57 | 1.96 | 1.54 | 4.80 | 4.43 | 4.57 |
 | kit_mux2i_clkbuf16 | ss | 2.39 | 1.79 | 2.63 | 1.91 | 4.82 | 4.66 | 4.67 |
-| octim_sc18__mux2i_16 | ff | 2.02 | 1.58 | 2.02 | 1.56 | 4.93 | 4.55 | 4.69 |
+| octim_sc18__mux2i_16 | ff | 2.02 | 1.58 | 2.02 | 1.56 | 4.93 | 4.54 | 4.68 |
 | kit_mux2i_clkbuf16 | ff | 2.48 | 1.82 | 2.72 | 1.95 | 5.01 | 4.82 | 4.84 |
 
 ### clock buffer, drive 16, 50 fF
@@ -224,24 +224,24 @@ drive-16 reference is its mux2_1 (mux4_1) driving its clkbuf_16, both extracted.
 | cell | corner | A0->out | A1->out | S->out (A0=0 A1=1) | S->out (A0=1 A1=0) | slew (A0 arc) |
 |---|---|---|---|---|---|---|
 | octim_sc18__mux2i_1 | tt | 202.7 / 144.0 | 203.0 / 144.1 | 222.3 / 141.9 | 264.1 / 197.3 | 413.8 / 212.9 |
-| octim_sc18__mux2i_4 | tt | 242.3 / 203.3 | 243.0 / 203.3 | 247.0 / 198.8 | 299.2 / 261.6 | 58.4 / 44.0 |
+| octim_sc18__mux2i_4 | tt | 212.4 / 225.4 | 213.1 / 225.4 | 218.7 / 221.2 | 270.5 / 283.7 | 74.4 / 70.9 |
 | sky130_fd_sc_hd__mux2i_1 | tt | 216.2 / 100.9 | 219.9 / 104.9 | 258.0 / 103.2 | 281.0 / 164.0 | 418.3 / 137.1 |
 | octim_sc18__mux2i_1 | ss | 267.3 / 249.0 | 267.7 / 249.2 | 293.7 / 248.3 | 363.8 / 323.9 | 554.4 / 385.1 |
-| octim_sc18__mux2i_4 | ss | 348.9 / 318.2 | 350.0 / 318.0 | 349.8 / 313.0 | 435.0 / 401.5 | 81.4 / 63.5 |
+| octim_sc18__mux2i_4 | ss | 316.3 / 352.2 | 317.4 / 352.0 | 317.7 / 347.5 | 402.6 / 435.6 | 103.2 / 104.8 |
 | sky130_fd_sc_hd__mux2i_1 | ss | 307.2 / 156.2 | 312.5 / 163.1 | 366.6 / 162.5 | 407.3 / 246.2 | 595.2 / 228.3 |
 | octim_sc18__mux2i_1 | ff | 163.9 / 97.3 | 164.1 / 97.5 | 179.2 / 95.1 | 205.6 / 140.3 | 331.1 / 139.6 |
-| octim_sc18__mux2i_4 | ff | 179.9 / 150.3 | 180.4 / 150.4 | 185.7 / 146.3 | 219.9 / 196.5 | 46.6 / 35.0 |
+| octim_sc18__mux2i_4 | ff | 159.7 / 156.6 | 160.1 / 156.7 | 166.6 / 152.7 | 200.3 / 202.7 | 62.0 / 52.2 |
 | sky130_fd_sc_hd__mux2i_1 | ff | 178.6 / 70.8 | 181.5 / 73.3 | 213.9 / 71.6 | 225.5 / 124.4 | 349.3 / 92.7 |
 
 ### inverting mux2, drive 16 (the kit: mux2i_1 driving clkbuf_16), 50 fF
 
 | cell | corner | A0->out | A1->out | S->out (A0=0 A1=1) | S->out (A0=1 A1=0) | slew (A0 arc) |
 |---|---|---|---|---|---|---|
-| octim_sc18__mux2i_16 | tt | 373.1 / 288.6 | 373.9 / 288.5 | 381.1 / 283.5 | 433.2 / 346.4 | 69.0 / 50.3 |
+| octim_sc18__mux2i_16 | tt | 323.6 / 317.8 | 324.2 / 317.8 | 330.9 / 313.6 | 382.7 / 376.1 | 82.8 / 58.8 |
 | kit_mux2i_clkbuf16 | tt | 387.1 / 255.7 | 393.4 / 260.7 | 421.4 / 259.2 | 444.1 / 319.0 | 86.7 / 64.9 |
-| octim_sc18__mux2i_16 | ss | 529.1 / 466.8 | 530.3 / 466.6 | 535.0 / 460.8 | 619.7 / 549.1 | 94.5 / 74.0 |
+| octim_sc18__mux2i_16 | ss | 486.5 / 493.9 | 487.5 / 493.7 | 489.3 / 489.2 | 574.1 / 577.3 | 113.2 / 87.8 |
 | kit_mux2i_clkbuf16 | ss | 598.9 / 400.3 | 610.8 / 408.8 | 641.2 / 408.5 | 681.3 / 490.6 | 126.7 / 102.0 |
-| octim_sc18__mux2i_16 | ff | 284.4 / 204.5 | 284.9 / 204.5 | 292.4 / 200.3 | 326.8 / 250.5 | 55.6 / 38.8 |
+| octim_sc18__mux2i_16 | ff | 244.7 / 230.7 | 245.1 / 230.8 | 252.3 / 226.8 | 286.0 / 276.8 | 72.9 / 45.2 |
 | kit_mux2i_clkbuf16 | ff | 295.3 / 189.1 | 299.3 / 192.3 | 327.0 / 190.6 | 338.5 / 242.8 | 73.8 / 51.3 |
 
 ### clock buffer, drive 16, 50 fF
@@ -327,24 +327,24 @@ drive-16 reference is its mux2_1 (mux4_1) driving its clkbuf_16, both extracted.
 | cell | corner | E VPWR / period | E int / period | E A0 drv / period | E unsel VPWR | E unsel A0 drv | S toggle VPWR | S toggle int | S toggle drv | S toggle VPWR, data equal |
 |---|---|---|---|---|---|---|---|---|---|---|
 | octim_sc18__mux2i_1 | tt | 42.7 | 10.3 | 6.44 | 0.0 | 5.09 | 27.8 | 11.5 | 7.8 | 6.3 |
-| octim_sc18__mux2i_4 | tt | 106.9 | 74.5 | 6.46 | 0.0 | 5.09 | 59.6 | 43.4 | 7.9 | 6.5 |
+| octim_sc18__mux2i_4 | tt | 79.3 | 46.9 | 6.46 | 0.0 | 5.09 | 46.0 | 29.8 | 7.9 | 6.5 |
 | sky130_fd_sc_hd__mux2i_1 | tt | 44.5 | 12.1 | 7.91 | 0.1 | 5.87 | 30.5 | 14.3 | 8.0 | 6.8 |
 | octim_sc18__mux2i_1 | ss | 34.1 | 8.5 | 5.01 | 0.0 | 4.01 | 22.3 | 9.5 | 6.1 | 5.2 |
-| octim_sc18__mux2i_4 | ss | 85.3 | 59.7 | 5.02 | 0.0 | 4.01 | 47.8 | 34.9 | 6.1 | 5.3 |
+| octim_sc18__mux2i_4 | ss | 63.4 | 37.8 | 5.02 | 0.0 | 4.01 | 36.9 | 24.0 | 6.2 | 5.3 |
 | sky130_fd_sc_hd__mux2i_1 | ss | 35.6 | 10.0 | 6.12 | 0.1 | 4.58 | 24.5 | 11.7 | 6.2 | 5.5 |
 | octim_sc18__mux2i_1 | ff | 49.5 | 11.5 | 7.67 | 0.0 | 6.01 | 32.1 | 13.1 | 9.3 | 7.2 |
-| octim_sc18__mux2i_4 | ff | 124.6 | 86.6 | 7.69 | 0.0 | 6.01 | 69.4 | 50.4 | 9.4 | 7.5 |
+| octim_sc18__mux2i_4 | ff | 92.2 | 54.2 | 7.69 | 0.0 | 6.01 | 53.4 | 34.3 | 9.4 | 7.5 |
 | sky130_fd_sc_hd__mux2i_1 | ff | 51.5 | 13.5 | 9.43 | 0.0 | 6.94 | 35.2 | 16.2 | 9.5 | 7.8 |
 
 ### inverting mux2, drive 16 (the kit: mux2i_1 driving clkbuf_16), 50 fF
 
 | cell | corner | E VPWR / period | E int / period | E A0 drv / period | E unsel VPWR | E unsel A0 drv | S toggle VPWR | S toggle int | S toggle drv | S toggle VPWR, data equal |
 |---|---|---|---|---|---|---|---|---|---|---|
-| octim_sc18__mux2i_16 | tt | 414.8 | 252.8 | 6.46 | 0.0 | 5.09 | 213.3 | 132.3 | 7.9 | 6.5 |
+| octim_sc18__mux2i_16 | tt | 369.3 | 207.3 | 6.46 | 0.0 | 5.09 | 190.9 | 109.9 | 7.9 | 6.5 |
 | kit_mux2i_clkbuf16 | tt | 383.8 | 221.8 | 7.91 | 0.1 | 5.87 | 200.2 | 119.2 | 8.0 | 6.8 |
-| octim_sc18__mux2i_16 | ss | 328.4 | 200.4 | 5.02 | 0.1 | 4.02 | 169.1 | 105.1 | 6.2 | 5.3 |
+| octim_sc18__mux2i_16 | ss | 293.6 | 165.6 | 5.02 | 0.1 | 4.01 | 151.9 | 87.9 | 6.1 | 5.3 |
 | kit_mux2i_clkbuf16 | ss | 304.5 | 176.5 | 6.12 | 0.1 | 4.57 | 159.1 | 95.0 | 6.2 | 5.5 |
-| octim_sc18__mux2i_16 | ff | 488.6 | 298.5 | 7.69 | 0.0 | 6.02 | 250.9 | 155.9 | 9.4 | 7.5 |
+| octim_sc18__mux2i_16 | ff | 430.5 | 240.4 | 7.69 | 0.0 | 6.01 | 222.5 | 127.4 | 9.4 | 7.5 |
 | kit_mux2i_clkbuf16 | ff | 448.4 | 258.3 | 9.43 | 0.0 | 6.94 | 233.7 | 138.6 | 9.5 | 7.8 |
 
 ### clock buffer, drive 16, 50 fF
@@ -434,24 +434,24 @@ E over the kit reference's E (last row of each group) at the same corner.
 | cell | corner | E int | E drv | E | E / kit reference |
 |---|---|---|---|---|---|
 | octim_sc18__mux2i_1 | tt | 10.3 | 6.44 | 16.7 | 0.83 |
-| octim_sc18__mux2i_4 | tt | 74.5 | 6.46 | 81.0 | 4.05 |
+| octim_sc18__mux2i_4 | tt | 46.9 | 6.46 | 53.4 | 2.67 |
 | sky130_fd_sc_hd__mux2i_1 | tt | 12.1 | 7.91 | 20.0 | 1.0 |
 | octim_sc18__mux2i_1 | ss | 8.5 | 5.01 | 13.5 | 0.84 |
-| octim_sc18__mux2i_4 | ss | 59.7 | 5.02 | 64.7 | 4.02 |
+| octim_sc18__mux2i_4 | ss | 37.8 | 5.02 | 42.8 | 2.66 |
 | sky130_fd_sc_hd__mux2i_1 | ss | 10.0 | 6.12 | 16.1 | 1.0 |
 | octim_sc18__mux2i_1 | ff | 11.5 | 7.67 | 19.2 | 0.84 |
-| octim_sc18__mux2i_4 | ff | 86.6 | 7.69 | 94.3 | 4.12 |
+| octim_sc18__mux2i_4 | ff | 54.2 | 7.69 | 61.9 | 2.7 |
 | sky130_fd_sc_hd__mux2i_1 | ff | 13.5 | 9.43 | 22.9 | 1.0 |
 
 ### inverting mux2, drive 16 (the kit: mux2i_1 driving clkbuf_16), 50 fF
 
 | cell | corner | E int | E drv | E | E / kit reference |
 |---|---|---|---|---|---|
-| octim_sc18__mux2i_16 | tt | 252.8 | 6.46 | 259.3 | 1.13 |
+| octim_sc18__mux2i_16 | tt | 207.3 | 6.46 | 213.8 | 0.93 |
 | kit_mux2i_clkbuf16 | tt | 221.8 | 7.91 | 229.7 | 1.0 |
-| octim_sc18__mux2i_16 | ss | 200.4 | 5.02 | 205.4 | 1.12 |
+| octim_sc18__mux2i_16 | ss | 165.6 | 5.02 | 170.6 | 0.93 |
 | kit_mux2i_clkbuf16 | ss | 176.5 | 6.12 | 182.6 | 1.0 |
-| octim_sc18__mux2i_16 | ff | 298.5 | 7.69 | 306.2 | 1.14 |
+| octim_sc18__mux2i_16 | ff | 240.4 | 7.69 | 248.1 | 0.93 |
 | kit_mux2i_clkbuf16 | ff | 258.3 | 9.43 | 267.7 | 1.0 |
 
 ### clock buffer, drive 16, 50 fF
@@ -490,9 +490,9 @@ on the output; DCD = |tpd_rise - tpd_fall| / their mean. Delays rise / fall in p
 | octim_sc18__mux2gdi_4 | 20 | 154.1 / 684.6 | 126.5 | 213.0 / 1226.2 | 140.8 | 119.0 / 416.5 | 111.1 |
 | octim_sc18__mux2gdi_8 | 40 | 242.5 / 612.7 | 86.6 | 341.8 / 1041.5 | 101.2 | 188.9 / 391.7 | 69.9 |
 | octim_sc18__mux2i_1 | 5 | 127.8 / 99.6 | 24.8 | 167.5 / 168.9 | 0.8 | 103.8 / 68.5 | 40.9 |
-| octim_sc18__mux2i_16 | 80 | 384.4 / 298.7 | 25.1 | 544.5 / 481.5 | 12.3 | 293.7 / 212.4 | 32.1 |
-| octim_sc18__mux2i_4 | 20 | 257.2 / 217.1 | 16.9 | 369.5 / 337.9 | 9.0 | 192.1 / 161.2 | 17.5 |
-| octim_sc18__mux2i_8 | 40 | 293.9 / 244.0 | 18.5 | 418.0 / 385.9 | 8.0 | 224.7 / 176.5 | 24.0 |
+| octim_sc18__mux2i_16 | 80 | 341.0 / 331.7 | 2.8 | 509.4 / 514.5 | 1.0 | 261.2 / 240.9 | 8.1 |
+| octim_sc18__mux2i_4 | 20 | 236.7 / 250.9 | 5.8 | 348.7 / 389.9 | 11.2 | 181.1 / 174.9 | 3.5 |
+| octim_sc18__mux2i_8 | 40 | 274.5 / 275.7 | 0.4 | 392.0 / 423.9 | 7.8 | 209.0 / 200.7 | 4.1 |
 | octim_sc18__mux2tg_1 | 5 | 137.3 / 125.0 | 9.4 | 205.5 / 182.5 | 11.9 | 99.2 / 94.4 | 5.0 |
 | octim_sc18__mux2tg_16 | 80 | 322.6 / 329.6 | 2.1 | 477.3 / 461.3 | 3.4 | 232.5 / 268.5 | 14.4 |
 | octim_sc18__mux2tg_4 | 20 | 180.2 / 165.5 | 8.5 | 268.5 / 236.1 | 12.9 | 129.7 / 131.2 | 1.2 |
@@ -526,7 +526,7 @@ value written is the figure with the condition (not a number, so the row stays u
 | e_mux2_1 | 25 | octim_sc18__mux2ci_1 | 34.2 fJ | no | conditions hold |
 | e_mux4_1 | 32 | octim_sc18__mux4tg_1 | 54.2 fJ | no | conditions hold |
 | e_clkbuf_16 | 165 | octim_sc18__clkbuf_16 | 243.2 fJ | no | conditions hold |
-| e_mux2_16 | 195 | octim_sc18__mux2tg_16 | 227.1 fJ | no | condition fails: slew 107.6/97.3 ps against 79.5/64.1 |
+| e_mux2_16 | 195 | octim_sc18__mux2i_16 | 213.8 fJ | no | condition fails: slew 82.8/58.8 ps against 79.5/64.1 |
 | cin_s_mux2_1 | 2.0 | octim_sc18__mux2gdi_1 | 3.67 fF | no | largest over the select's states |
 | cin_d_mux2_1 | 1.5 | octim_sc18__mux2ci_1 | 1.63 fF | no | largest over data pins, selected or not |
 | dcd_clock | 15 | octim_sc18__mux2gdi_4 | 126.5 % | no | worst cell, rated load |
