@@ -89,7 +89,7 @@ C {lab_pin.sym} 3220 -30 2 0 {name=l_MN9_D sig_type=std_logic lab=Y}
 C {lab_pin.sym} 3180 0 0 0 {name=l_MN9_G sig_type=std_logic lab=t3}
 C {lab_pin.sym} 3220 30 2 0 {name=l_MN9_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 3220 0 2 0 {name=l_MN9_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 3400 0 0 0 {name=MP9 W=1.0 L=0.15 nf=10 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 3400 0 0 0 {name=MP9 W=1.1 L=0.15 nf=10 m=1 spiceprefix=X}
 C {lab_pin.sym} 3420 -30 2 0 {name=l_MP9_D sig_type=std_logic lab=Y}
 C {lab_pin.sym} 3380 0 0 0 {name=l_MP9_G sig_type=std_logic lab=t3}
 C {lab_pin.sym} 3420 30 2 0 {name=l_MP9_S sig_type=std_logic lab=VPWR}

@@ -58,3 +58,37 @@ Comparison with the kit (reports/compare_kit.md, same bench on C-extractions, tt
 target met by mux2gdi_1; data Cin closest mux2ci_1 (misses by 0.11 fF); internal energy with S
 static is not met by any style (closest mux2tg_1); delay and the drive-16 energy/delay targets
 are met by mux2tg_1 / mux2tg_16.
+
+## Inverting mux (mux2i, drives 1, 4, 8, 16)
+
+`mux2i_k`: Y = !(S ? A1 : A0). Layout procs in pcells/sc_mux2i.tcl, schematic from
+cells/draw_schematics.tcl.
+
+- Core (all of mux2i_1, 6 sites = 2.76 x 6.12 = 16.89 um2): two clocked inverters straight onto Y,
+  data devices next to Y, enables at the rails, and the select inverter, on one n strip and one p
+  strip of five gates sharing diffusion (VGND/VPWR -[en]- -[A0]- Y -[A1]- -[en]- VGND/VPWR -[S]- sb).
+  A0, A1 and the select inverter's gate are straight poly; the two enable gates are split (n on sb,
+  p on S and the reverse). The n strip sits 0.54 um below the template's n row, so the channel
+  holds two rows of gate contacts; S runs in met1 down the left edge and under the n strip to a
+  poly bar joining its two n gates, sb in met1 (row B) and met2 (along the n strip).
+- Sizes: every nfet 0.42 um; every pfet 0.77 um pfet_01v8 (one width for the whole p strip: a
+  width step at a shared column lies under the neighbouring gate, Magic poly.11). The width was
+  chosen by a sweep on the extracted cell (pfet width only, tt, 10 fF): 0.84 um gave data Cin 2.07
+  fF (over the 2.0 fF target) and rise slew 385 ps; 0.70 um 1.91 fF and 453 ps; 0.77 um meets both
+  (1.99 fF, 414 ps in reports/compare_kit.md).
+- Measured (tt, 10 fF, reports/compare_kit.md): E = E_int + E_drv = 10.3 + 6.4 = 16.7 fJ against the
+  kit mux2i_1's 20.0 (0.83x); delays 203 / 144 ps (rise / fall; kit mux2_1 194 / 321 sorted, kit
+  mux2i_1 216 / 101); select Cin 4.5-4.8 fF. Duty-cycle distortion at its rated 5 fF: 24.8 % at tt
+  (the stacked pfets rise slower than the stacked minimum nfets fall; balancing it needs a slower
+  fall, i.e. longer enable nfets, which do not fit in 6 sites).
+- Drives 4, 8, 16: the same core (its output m), then an even number of inverters (Y keeps its
+  polarity), sized on the extracted core with the rated load for balanced edges and for the least E
+  at 50 fF: 4: (0.42/0.55) -> 2 x (0.55/1.2); 8: (0.55/0.84) -> 4 x (0.55/1.2); 16: (0.42/0.55) ->
+  2 x (0.42/0.84) -> 4 x (0.42/1.0) -> 10 x (0.55/1.1). The first draw (core -> clkinv max(1,k/4)
+  -> clkinv_k) was slower to rise than to fall (DCD 16.9 / 18.5 / 25.1 % at drives 4 / 8 / 16, E of
+  mux2i_16 259 fJ at 50 fF); the tapers give 5.8 / 0.4 / 1.1 % and mux2i_16 219.3 fJ at 50 fF
+  (kit mux2i_1 -> clkbuf_16: 229.7 fJ; kit mux2_1 -> clkbuf_16: 240.0), delays 323 / 321 ps
+  against the kit cascade's 387 / 256, slews 77.5 / 59.6 ps (kit mux2_1 -> clkbuf_16: 79.5 / 64.1).
+  With 10 x (0.55/1.0) last the extracted cell gave 213.8 fJ but a rise slew of 82.8 ps, over the
+  cascade's; the wider pfets buy it back for 5.5 fJ. E misses the 195 fJ drive-16 target: the
+  pre-layout model of this taper said 190 fJ, the extracted wiring adds about 30 fJ.

@@ -237,11 +237,11 @@ drive-16 reference is its mux2_1 (mux4_1) driving its clkbuf_16, both extracted.
 
 | cell | corner | A0->out | A1->out | S->out (A0=0 A1=1) | S->out (A0=1 A1=0) | slew (A0 arc) |
 |---|---|---|---|---|---|---|
-| octim_sc18__mux2i_16 | tt | 323.6 / 317.8 | 324.2 / 317.8 | 330.9 / 313.6 | 382.7 / 376.1 | 82.8 / 58.8 |
+| octim_sc18__mux2i_16 | tt | 322.5 / 320.8 | 323.1 / 320.8 | 329.8 / 316.5 | 381.6 / 379.1 | 77.5 / 59.6 |
 | kit_mux2i_clkbuf16 | tt | 387.1 / 255.7 | 393.4 / 260.7 | 421.4 / 259.2 | 444.1 / 319.0 | 86.7 / 64.9 |
-| octim_sc18__mux2i_16 | ss | 486.5 / 493.9 | 487.5 / 493.7 | 489.3 / 489.2 | 574.1 / 577.3 | 113.2 / 87.8 |
+| octim_sc18__mux2i_16 | ss | 485.6 / 498.1 | 486.6 / 497.9 | 488.4 / 493.4 | 573.2 / 581.5 | 107.0 / 88.9 |
 | kit_mux2i_clkbuf16 | ss | 598.9 / 400.3 | 610.8 / 408.8 | 641.2 / 408.5 | 681.3 / 490.6 | 126.7 / 102.0 |
-| octim_sc18__mux2i_16 | ff | 244.7 / 230.7 | 245.1 / 230.8 | 252.3 / 226.8 | 286.0 / 276.8 | 72.9 / 45.2 |
+| octim_sc18__mux2i_16 | ff | 241.4 / 233.3 | 241.7 / 233.3 | 249.0 / 229.3 | 282.7 / 279.3 | 65.2 / 45.9 |
 | kit_mux2i_clkbuf16 | ff | 295.3 / 189.1 | 299.3 / 192.3 | 327.0 / 190.6 | 338.5 / 242.8 | 73.8 / 51.3 |
 
 ### clock buffer, drive 16, 50 fF
@@ -340,11 +340,11 @@ drive-16 reference is its mux2_1 (mux4_1) driving its clkbuf_16, both extracted.
 
 | cell | corner | E VPWR / period | E int / period | E A0 drv / period | E unsel VPWR | E unsel A0 drv | S toggle VPWR | S toggle int | S toggle drv | S toggle VPWR, data equal |
 |---|---|---|---|---|---|---|---|---|---|---|
-| octim_sc18__mux2i_16 | tt | 369.3 | 207.3 | 6.46 | 0.0 | 5.09 | 190.9 | 109.9 | 7.9 | 6.5 |
+| octim_sc18__mux2i_16 | tt | 374.8 | 212.8 | 6.46 | 0.0 | 5.09 | 193.8 | 112.8 | 7.9 | 6.5 |
 | kit_mux2i_clkbuf16 | tt | 383.8 | 221.8 | 7.91 | 0.1 | 5.87 | 200.2 | 119.2 | 8.0 | 6.8 |
-| octim_sc18__mux2i_16 | ss | 293.6 | 165.6 | 5.02 | 0.1 | 4.01 | 151.9 | 87.9 | 6.1 | 5.3 |
+| octim_sc18__mux2i_16 | ss | 298.1 | 170.1 | 5.02 | 0.1 | 4.01 | 154.2 | 90.2 | 6.1 | 5.3 |
 | kit_mux2i_clkbuf16 | ss | 304.5 | 176.5 | 6.12 | 0.1 | 4.57 | 159.1 | 95.0 | 6.2 | 5.5 |
-| octim_sc18__mux2i_16 | ff | 430.5 | 240.4 | 7.69 | 0.0 | 6.01 | 222.5 | 127.4 | 9.4 | 7.5 |
+| octim_sc18__mux2i_16 | ff | 436.8 | 246.7 | 7.69 | 0.0 | 6.01 | 225.7 | 130.6 | 9.4 | 7.5 |
 | kit_mux2i_clkbuf16 | ff | 448.4 | 258.3 | 9.43 | 0.0 | 6.94 | 233.7 | 138.6 | 9.5 | 7.8 |
 
 ### clock buffer, drive 16, 50 fF
@@ -447,11 +447,11 @@ E over the kit reference's E (last row of each group) at the same corner.
 
 | cell | corner | E int | E drv | E | E / kit reference |
 |---|---|---|---|---|---|
-| octim_sc18__mux2i_16 | tt | 207.3 | 6.46 | 213.8 | 0.93 |
+| octim_sc18__mux2i_16 | tt | 212.8 | 6.46 | 219.3 | 0.95 |
 | kit_mux2i_clkbuf16 | tt | 221.8 | 7.91 | 229.7 | 1.0 |
-| octim_sc18__mux2i_16 | ss | 165.6 | 5.02 | 170.6 | 0.93 |
+| octim_sc18__mux2i_16 | ss | 170.1 | 5.02 | 175.1 | 0.96 |
 | kit_mux2i_clkbuf16 | ss | 176.5 | 6.12 | 182.6 | 1.0 |
-| octim_sc18__mux2i_16 | ff | 240.4 | 7.69 | 248.1 | 0.93 |
+| octim_sc18__mux2i_16 | ff | 246.7 | 7.69 | 254.4 | 0.95 |
 | kit_mux2i_clkbuf16 | ff | 258.3 | 9.43 | 267.7 | 1.0 |
 
 ### clock buffer, drive 16, 50 fF
@@ -490,7 +490,7 @@ on the output; DCD = |tpd_rise - tpd_fall| / their mean. Delays rise / fall in p
 | octim_sc18__mux2gdi_4 | 20 | 154.1 / 684.6 | 126.5 | 213.0 / 1226.2 | 140.8 | 119.0 / 416.5 | 111.1 |
 | octim_sc18__mux2gdi_8 | 40 | 242.5 / 612.7 | 86.6 | 341.8 / 1041.5 | 101.2 | 188.9 / 391.7 | 69.9 |
 | octim_sc18__mux2i_1 | 5 | 127.8 / 99.6 | 24.8 | 167.5 / 168.9 | 0.8 | 103.8 / 68.5 | 40.9 |
-| octim_sc18__mux2i_16 | 80 | 341.0 / 331.7 | 2.8 | 509.4 / 514.5 | 1.0 | 261.2 / 240.9 | 8.1 |
+| octim_sc18__mux2i_16 | 80 | 338.5 / 334.7 | 1.1 | 506.9 / 518.8 | 2.3 | 255.5 / 243.5 | 4.8 |
 | octim_sc18__mux2i_4 | 20 | 236.7 / 250.9 | 5.8 | 348.7 / 389.9 | 11.2 | 181.1 / 174.9 | 3.5 |
 | octim_sc18__mux2i_8 | 40 | 274.5 / 275.7 | 0.4 | 392.0 / 423.9 | 7.8 | 209.0 / 200.7 | 4.1 |
 | octim_sc18__mux2tg_1 | 5 | 137.3 / 125.0 | 9.4 | 205.5 / 182.5 | 11.9 | 99.2 / 94.4 | 5.0 |
@@ -526,7 +526,7 @@ value written is the figure with the condition (not a number, so the row stays u
 | e_mux2_1 | 25 | octim_sc18__mux2ci_1 | 34.2 fJ | no | conditions hold |
 | e_mux4_1 | 32 | octim_sc18__mux4tg_1 | 54.2 fJ | no | conditions hold |
 | e_clkbuf_16 | 165 | octim_sc18__clkbuf_16 | 243.2 fJ | no | conditions hold |
-| e_mux2_16 | 195 | octim_sc18__mux2i_16 | 213.8 fJ | no | condition fails: slew 82.8/58.8 ps against 79.5/64.1 |
+| e_mux2_16 | 195 | octim_sc18__mux2i_16 | 219.3 fJ | no | conditions hold |
 | cin_s_mux2_1 | 2.0 | octim_sc18__mux2gdi_1 | 3.67 fF | no | largest over the select's states |
 | cin_d_mux2_1 | 1.5 | octim_sc18__mux2ci_1 | 1.63 fF | no | largest over data pins, selected or not |
 | dcd_clock | 15 | octim_sc18__mux2gdi_4 | 126.5 % | no | worst cell, rated load |
