@@ -16,24 +16,24 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 
 - instances in the routed DEF: 186, of which 34 logic (the rest tap and fill)
 - die: ( 0 0 ) ( 81200 81200 ) (DEF units, 1000 per um); cell area 1266.8 um2; core area 3344.5 um2; utilisation 0.416
-- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.799 ns, worst hold slack 1.487 ns, clock skew 0.356 ns
-- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -2.076 ns, worst hold slack 1.691 ns, clock skew 0.639 ns
-- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.118 ns, worst hold slack 1.320 ns, clock skew 0.208 ns
-- skew tt per clock: clk0 0.247 ns over 8 sinks; clk1 0.249 ns over 8 sinks; clk2 0.335 ns over 8 sinks; clk3 0.356 ns over 8 sinks
-- skew ss per clock: clk0 0.314 ns over 8 sinks; clk1 0.314 ns over 8 sinks; clk2 0.491 ns over 8 sinks; clk3 0.639 ns over 8 sinks
-- skew ff per clock: clk0 0.159 ns over 8 sinks; clk1 0.160 ns over 8 sinks; clk2 0.201 ns over 8 sinks; clk3 0.208 ns over 8 sinks
-- runtime on 8 cores (s): openroad 26 magic 5
+- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -1.030 ns, worst hold slack 1.562 ns, clock skew 0.395 ns
+- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -2.338 ns, worst hold slack 1.773 ns, clock skew 0.693 ns
+- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.324 ns, worst hold slack 1.453 ns, clock skew 0.242 ns
+- skew tt per clock: clk0 0.283 ns over 8 sinks; clk1 0.285 ns over 8 sinks; clk2 0.370 ns over 8 sinks; clk3 0.395 ns over 8 sinks
+- skew ss per clock: clk0 0.358 ns over 8 sinks; clk1 0.358 ns over 8 sinks; clk2 0.545 ns over 8 sinks; clk3 0.693 ns over 8 sinks
+- skew ff per clock: clk0 0.182 ns over 8 sinks; clk1 0.183 ns over 8 sinks; clk2 0.229 ns over 8 sinks; clk3 0.242 ns over 8 sinks
+- runtime on 8 cores (s): openroad 99 magic 18
 
 | check | result |
 |---|---|
 | cells | PASS block_cells clktree: every library cell is in the routed DEF |
-| ff.sta | PASS block_sta clktree ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.118 ns, clock skew 0.208 ns |
+| ff.sta | PASS block_sta clktree ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.324 ns, clock skew 0.242 ns |
 | klayout_drc | PASS klayout_drc block/clktree |
 | lvs | PASS block_lvs clktree |
 | magic_drc | PASS magic_drc block/clktree |
 | route | PASS block_route clktree: 0 detailed-routing violations |
-| ss.sta | PASS block_sta clktree ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -2.076 ns, clock skew 0.639 ns |
-| tt.sta | PASS block_sta clktree tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.799 ns, clock skew 0.356 ns |
+| ss.sta | PASS block_sta clktree ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -2.338 ns, clock skew 0.693 ns |
+| tt.sta | PASS block_sta clktree tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -1.030 ns, clock skew 0.395 ns |
 
 | cell | instances |
 |---|---|
@@ -73,24 +73,24 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 
 - instances in the routed DEF: 2851, of which 702 logic (the rest tap and fill)
 - die: ( 0 0 ) ( 246440 246440 ) (DEF units, 1000 per um); cell area 20125.9 um2; core area 49862.8 um2; utilisation 0.436
-- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -1.075 ns, worst hold slack 0.691 ns, clock skew 0.062 ns
-- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -2.483 ns, worst hold slack 0.769 ns, clock skew 0.143 ns
-- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.348 ns, worst hold slack 0.647 ns, clock skew 0.063 ns
-- skew tt per clock: clk0 0.062 ns over 256 sinks; clk1 0.062 ns over 256 sinks; clk2 0.062 ns over 256 sinks; clk3 0.062 ns over 256 sinks
-- skew ss per clock: clk0 0.143 ns over 256 sinks; clk1 0.143 ns over 256 sinks; clk2 0.143 ns over 256 sinks; clk3 0.143 ns over 256 sinks
-- skew ff per clock: clk0 0.063 ns over 256 sinks; clk1 0.063 ns over 256 sinks; clk2 0.063 ns over 256 sinks; clk3 0.063 ns over 256 sinks
-- runtime on 8 cores (s): openroad 78 magic 90
+- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -1.393 ns, worst hold slack 0.709 ns, clock skew 0.073 ns
+- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -2.853 ns, worst hold slack 0.790 ns, clock skew 0.131 ns
+- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.624 ns, worst hold slack 0.664 ns, clock skew 0.072 ns
+- skew tt per clock: clk0 0.073 ns over 256 sinks; clk1 0.073 ns over 256 sinks; clk2 0.073 ns over 256 sinks; clk3 0.073 ns over 256 sinks
+- skew ss per clock: clk0 0.131 ns over 256 sinks; clk1 0.131 ns over 256 sinks; clk2 0.131 ns over 256 sinks; clk3 0.131 ns over 256 sinks
+- skew ff per clock: clk0 0.072 ns over 256 sinks; clk1 0.072 ns over 256 sinks; clk2 0.072 ns over 256 sinks; clk3 0.072 ns over 256 sinks
+- runtime on 8 cores (s): openroad 347 magic 98
 
 | check | result |
 |---|---|
 | cells | PASS block_cells clkgrid: every library cell is in the routed DEF |
-| ff.sta | PASS block_sta clkgrid ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.348 ns, clock skew 0.063 ns |
+| ff.sta | PASS block_sta clkgrid ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.624 ns, clock skew 0.072 ns |
 | klayout_drc | PASS klayout_drc block/clkgrid |
 | lvs | PASS block_lvs clkgrid |
 | magic_drc | PASS magic_drc block/clkgrid |
 | route | PASS block_route clkgrid: 0 detailed-routing violations |
-| ss.sta | PASS block_sta clkgrid ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -2.483 ns, clock skew 0.143 ns |
-| tt.sta | PASS block_sta clkgrid tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -1.075 ns, clock skew 0.062 ns |
+| ss.sta | PASS block_sta clkgrid ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -2.853 ns, clock skew 0.131 ns |
+| tt.sta | PASS block_sta clkgrid tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -1.393 ns, clock skew 0.073 ns |
 
 | cell | instances |
 |---|---|
