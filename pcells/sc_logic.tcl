@@ -7,7 +7,8 @@
 # and the proc reads every size and net from the schematic (the truth). Wiring:
 #   - a column on VGND (n row) or VPWR (p row): li1 strap to the rail stripe;
 #   - the stage output: met1 from each of its columns (row middle) to an li1 spine right of the
-#     stage; the spine is the output pin, or the next stage's first gate bar reaches it in li1;
+#     stage; the spine is the output pin, or the next stage's first gate bar reaches it in li1
+#     (a last stage whose output is only its last column: a met1 column joins the two straps);
 #   - a net on several columns of one row (a parallel node): met1 on an outer lane beyond the
 #     diffusion (below the n row, above the p row), reached by the columns' li1 straps;
 #   - an input on gates of two stages: via stacks to met2, joined on a met2 track (octim::sc::track).
@@ -79,8 +80,14 @@ proc octim::lg::stage_plan {st devs nets x0} {
     }
     # the spine's mcon keeps mcon.2 to the last column's
     set spine [expr {[lindex $xs end] + [r mcon] + [r mcon_space]}]
-    return [dict merge $st [dict create cp $cp L $L cols $xs ncols [row_cols $ns $nets] pcols [row_cols $ps $nets] \
-        gates $gates spine $spine]]
+    set nc [row_cols $ns $nets]; set pc [row_cols $ps $nets]
+    set out [dict get $st out]
+    # no spine when the output is the last column of both rows and no other: the two straps are
+    # joined by a met1 column, the n strap is the pin (a cell's last stage only)
+    set col 0
+    if {[dict exists $st last] && [dict get $st last] && [lsearch -all -exact $nc $out] eq [expr {[llength $nc] - 1}] \
+            && [lsearch -all -exact $pc $out] eq [expr {[llength $pc] - 1}]} { set col 1 }
+    return [dict merge $st [dict create cp $cp L $L cols $xs ncols $nc pcols $pc gates $gates spine $spine outcol $col]]
 }
 
 # draw one planned stage; returns the plan with the gate contacts (x, li1 bar) and spine rect
@@ -138,7 +145,7 @@ proc octim::lg::stage_draw {ctx sp devs} {
                 octim::pc::bad net $net sc_logic "joins both rows but is not the stage output [dict get $sp out]"
             }
         }
-        if {[llength $outx]} {
+        if {[llength $outx] && ![dict get $sp outcol]} {
             octim::sc::via $spx $ymid($row) met1
             octim::sc::wire metal1 [lindex $outx 0] $ymid($row) $spx $ymid($row) [pad]
         }
@@ -149,6 +156,14 @@ proc octim::lg::stage_draw {ctx sp devs} {
             octim::pc::bad net $net sc_logic "two parallel nodes on one lane of the $row row"
         }
         octim::sc::wire metal1 [lindex $xl 0] $ylane($row) [lindex $xl end] $ylane($row) [pad]
+    }
+    if {[dict get $sp outcol]} {
+        # the output column: met1 between the straps' mcons; the pin is the n strap
+        set xl [lindex $xs end]
+        octim::sc::wire metal1 $xl $ymid(n) $xl $ymid(p)
+        set sr [list [expr {$xl - $h}] [expr {$ntop - $wmin(n) + [r diff_enc] - [r li_enc_dir]}] \
+                     [expr {$xl + $h}] [expr {$ntop - [r diff_enc] + [r li_enc_dir]}]]
+        return [dict merge $sp [dict create gl $gl spine_rect $sr]]
     }
     # the output spine: li1 from the n row middle to the p row middle
     set sr [octim::pc::rect locali [expr {$spx - $h}] [expr {$ymid(n) - $h - 80}] [expr {$spx + $h}] [expr {$ymid(p) + $h + 80}]]
@@ -163,12 +178,19 @@ proc octim::lg::gate {name sch stages} {
     # plan: stage k+1 starts one column pitch beyond stage k's spine
     set x [octim::sc::first_col]
     set plans {}
+    set k 0
     foreach st $stages {
+        dict set st last [expr {[incr k] == [llength $stages]}]
         set sp [stage_plan $st $devs $nets $x]
         lappend plans $sp
         set x [expr {[dict get $sp spine] + [dict get $sp cp]}]
     }
-    set right [expr {[dict get [lindex $plans end] spine] + [r licon] / 2 + ([r li_space] + 1) / 2}]
+    set lp [lindex $plans end]
+    if {[dict get $lp outcol]} {
+        set right [octim::sc::stage_right [lindex [dict get $lp cols] end]]
+    } else {
+        set right [expr {[dict get $lp spine] + [r licon] / 2 + ([r li_space] + 1) / 2}]
+    }
     set ctx [octim::sc::begin $name [octim::sc::sites_for $right]]
     set drawn {}
     foreach sp $plans { lappend drawn [stage_draw $ctx $sp $devs] }

@@ -70,7 +70,9 @@ spec.tcl; only `clkinv`/`clkbuf` get `is_clock_cell`), so repair_design may use 
 - Drive k: fingers of at most two units (nf = ceil(k/2), W = unit x k / nf): inv_2 is one finger of
   1.04/1.68, inv_4 two fingers of it. The tall row (nmos zone 2.1 um, pmos zone 2.4 um) holds a
   double-width finger, which is narrower than two fingers.
-- buf_k = inverter of drive max(1, k/4) into the inverter of drive k (as the clock buffers).
+- buf_k = inverter of drive max(1, k/4) into the inverter of drive k (as the clock buffers); buf_1
+  and buf_2 are drawn by the logic generator (two single-finger stages), buf_4/8 and inv_k by the
+  clock cells' inverter/buffer procs (their fingers).
 - Gates: a device in a series stack of two takes 1.25 units (nand2 n 0.65, nor2 p 1.05); every
   device of one network takes the width of its widest (one shared diffusion per row), so aoi21 and
   oai21 are n 0.65 / p 1.05 throughout. Drive 2 doubles every width (one finger each).
@@ -79,14 +81,16 @@ spec.tcl; only `clkinv`/`clkbuf` get `is_clock_cell`), so repair_design may use 
 - Rated load = 5 fF x drive, as the clock cells.
 
 Layout (pcells/sc_logic.tcl, `octim::lg::gate`): one row of shared diffusion per stage, devices in
-the order the cell's .tcl names them, every size and net read from the schematic. Each input's
-poly crosses both rows; its contact lies in the channel on the met1 track at y 2.89 (contacts
-spread 70 nm per step from the middle gate so neighbours keep li.3 and poly.2: at most three gates
-per stage). Rail columns strap in li1 to the rails; the stage output joins its columns in met1 on
-the rows' middles to an li1 spine right of the stage (the output pin, or reached in li1 by the next
-stage's first gate bar); a parallel node (aoi21's p1) runs in met1 on a lane beyond its diffusion;
-an input used by two stages (xor2, xnor2) joins its gates on a met2 track. Two tiers of devices per
-well (stages stacked inside the tall row instead of side by side) were not tried: left open.
+the order the cell's .tcl names them, every size and net read from the schematic. Each input's poly
+crosses both rows; its contact lies in the channel on the met1 track at y 2.89 (contacts spread 70
+nm per step from the middle gate so neighbours keep li.3 and poly.2: at most three gates per stage).
+Rail columns strap in li1 to the rails; the stage output joins its columns in met1 on the rows'
+middles to an li1 spine right of the stage (the output pin, or reached in li1 by the next stage's
+first gate bar; a last stage whose output is only its last column joins its two straps with a met1
+column instead, the n strap being the pin); a parallel node (aoi21's p1) runs in met1 on a lane
+beyond its diffusion; an input used by two stages (xor2, xnor2) joins its gates on a met2 track. Two
+tiers of devices per well (stages stacked inside the tall row instead of side by side) were not
+tried: left open.
 
 ## Antenna diode and decoupling cells
 

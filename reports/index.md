@@ -6,10 +6,10 @@ and each cell's rated load (5 fF x drive); worst arc. Energy: internal energy pe
 
 | cell | area um2 | largest Cin fF | delay ps | energy per toggle fJ | leakage nW |
 |---|---|---|---|---|---|
-| [octim_sc18__and2_1](cells/octim_sc18__and2_1.md) | 19.71 | 2.3 | 127 | 11.0 | 0.477 |
+| [octim_sc18__and2_1](cells/octim_sc18__and2_1.md) | 16.89 | 2.3 | 127 | 11.0 | 0.477 |
 | [octim_sc18__aoi21_1](cells/octim_sc18__aoi21_1.md) | 14.08 | 2.53 | 152 | 9.3 | 0.246 |
-| [octim_sc18__buf_1](cells/octim_sc18__buf_1.md) | 16.89 | 2.13 | 112 | 8.9 | 0.381 |
-| [octim_sc18__buf_2](cells/octim_sc18__buf_2.md) | 16.89 | 2.12 | 126 | 14.0 | 0.497 |
+| [octim_sc18__buf_1](cells/octim_sc18__buf_1.md) | 14.08 | 2.05 | 111 | 8.8 | 0.381 |
+| [octim_sc18__buf_2](cells/octim_sc18__buf_2.md) | 14.08 | 2.05 | 126 | 13.9 | 0.497 |
 | [octim_sc18__buf_4](cells/octim_sc18__buf_4.md) | 19.71 | 2.12 | 158 | 22.7 | 0.803 |
 | [octim_sc18__buf_8](cells/octim_sc18__buf_8.md) | 25.34 | 3.9 | 157 | 44.8 | 1.531 |
 | [octim_sc18__clkbuf_1](cells/octim_sc18__clkbuf_1.md) | 16.89 | 2.6 | 106 | 10.8 | 0.537 |
@@ -51,7 +51,7 @@ and each cell's rated load (5 fF x drive); worst arc. Energy: internal energy pe
 | [octim_sc18__nor2_1](cells/octim_sc18__nor2_1.md) | 11.26 | 2.33 | 126 | 6.6 | 0.184 |
 | [octim_sc18__nor2_2](cells/octim_sc18__nor2_2.md) | 11.26 | 4.33 | 123 | 12.2 | 0.242 |
 | [octim_sc18__oai21_1](cells/octim_sc18__oai21_1.md) | 14.08 | 2.52 | 152 | 9.0 | 0.286 |
-| [octim_sc18__or2_1](cells/octim_sc18__or2_1.md) | 19.71 | 2.35 | 151 | 11.9 | 0.281 |
+| [octim_sc18__or2_1](cells/octim_sc18__or2_1.md) | 16.89 | 2.35 | 151 | 11.9 | 0.281 |
 | [octim_sc18__tap_1](cells/octim_sc18__tap_1.md) | 5.63 | - | 0 | 0.0 | 0.000 |
 | [octim_sc18__tiehi_1](cells/octim_sc18__tiehi_1.md) | 11.26 | - | 0 | 0.0 | 0.000 |
 | [octim_sc18__tielo_1](cells/octim_sc18__tielo_1.md) | 11.26 | - | 0 | 0.0 | 0.000 |

@@ -2,7 +2,7 @@
 
 Function: `X = A & B`  
 Inputs: A, B; outputs: X; power: VPWR, VGND, VPB, VNB  
-Area: 19.7064 um2 (3.22 x 6.12 um)  
+Area: 16.8912 um2 (2.76 x 6.12 um)  
 Layout: `build/png/octim_sc18__and2_1.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
