@@ -18,7 +18,7 @@ set tools {magic_drc Magic klayout_drc "KLayout sky130A_mr.drc" lvs netgen sim n
     resim ngspice lef_pins KLayout opensta_read OpenSTA yosys_read Yosys views_equal cmp views_cross Tcl
     array_wells "Magic extraction" pcell_badparam Magic rules_vs_kit Tcl template Tcl kit_xor KLayout
     block_route "OpenROAD detailed route" block_lvs netgen block_sta "OpenSTA + SPEF" block_cells "DEF"
-    compare_kit ngspice}
+    compare_kit ngspice synth_map "Yosys + ABC" synth_equiv "Yosys SAT miter" synth_repair "OpenROAD repair_design"}
 foreach chk [lsort [dict keys $n]] {
     if {[string match mutant_* $chk]} continue
     set t [expr {[dict exists $tools $chk] ? [dict get $tools $chk] : "-"}]
@@ -30,7 +30,9 @@ set expect {mutant_drc_spacing "Magic + KLayout DRC (li.3)" mutant_lvs_wchange "
     mutant_lvs_swap "LVS (nets/pins)" mutant_label_move "LVS (pins/nets)" mutant_array_notap "Magic DRC (LU.2, LU.3, nwell.4) + well check"
     mutant_lef_move "LEF pin check (off its shape)" mutant_lib_halve "equality + re-simulation (cell_rise)"
     mutant_kit_copy "kit XOR (equal to the copied kit cell)" mutant_swap_inputs "LVS (pins/nets) + simulation"
-    mutant_gdi_cut "LVS (nets) + simulation" mutant_contact_cut "LVS (nets)"}
+    mutant_gdi_cut "LVS (nets) + simulation" mutant_contact_cut "LVS (nets)"
+    mutant_devless "diode/decap bench (clamp current, capacitance)" mutant_diode_area "LVS (property area/perim)"
+    mutant_synth_equiv "SAT equivalence proof" mutant_synth_repair "repair_design (RSZ-0022)"}
 foreach l $lines {
     set w [split $l]
     if {![string match mutant_* [lindex $w 1]]} continue
