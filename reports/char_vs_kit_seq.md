@@ -10,5 +10,5 @@ ours is stated in char/seqchar.tcl.
 
 | cell | corner | clk->Q delay median / max % | (to mid load) max % | transition median / max % | setup rise/fall median / max ps | hold rise/fall median / max ps | CLK Cin ours / kit fF | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | tt | 6.4 / 20.3 | 8.9 | 15.2 / 24.1 | 20/34 / 46/68 | 12/12 / 35/32 | 2.07 / 1.79 | 95 |
-| sky130_fd_sc_hd__dlclkp_1 | tt | 1.7 / 8.9 | 5.6 | 6.7 / 15.4 | 35/82 / 81/142 | 14/46 / 36/102 | 4.34 / 4.15 | 35 |
+| sky130_fd_sc_hd__dfrtp_1 | tt | 6.4 / 20.3 | 8.9 | 15.2 / 24.1 | 20/34 / 46/68 | 12/12 / 35/32 | 2.07 / 1.79 | 83 |
+| sky130_fd_sc_hd__dlclkp_1 | tt | 1.7 / 8.9 | 5.6 | 6.7 / 15.4 | 35/82 / 81/142 | 14/46 / 36/102 | 4.34 / 4.15 | 33 |

@@ -12,38 +12,32 @@ push-out, see char/seqchar.tcl). Area: our FIXED_BBOX, the kit LEF SIZE.
 
 | ours / kit | area um2 | CLK Cin fF | clk->Q rise ps | clk->Q fall ps | setup r/f ps | hold r/f ps | E/period D static fJ | E/period D toggling fJ |
 |---|---|---|---|---|---|---|---|---|
-| octim_sc18__dffr_1 / sky130_fd_sc_hd__dfrtp_1 | 129.50 / 18.40 (7.04 x) | 2.25 / 2.05 (1.10 x) | 1125 / 375 (3.00 x) | 683 / 412 (1.66 x) | 578/454 / 79/134 | -135/-22 / -42/-47 | 45.1 / 42.5 (1.06 x) | 186.2 / 91.8 (2.03 x) |
-| octim_sc18__dffnr_1 / sky130_fd_sc_hd__dfrtn_1 | 129.50 / 18.40 (7.04 x) | 2.26 / 2.05 (1.10 x) | 1215 / 468 (2.59 x) | 701 / 394 (1.78 x) | 469/450 / -62/165 | 8/75 / 116/-47 | 45.2 / 42.4 (1.07 x) | 188.0 / 94.6 (1.99 x) |
-| octim_sc18__dlatn_1 / sky130_fd_sc_hd__dlxtn_1 | 70.38 / 11.04 (6.38 x) | 2.28 / 1.96 (1.16 x) | 339 / 460 (0.74 x) | 611 / 311 (1.97 x) | 169/435 / 172/150 | -101/-187 / -155/-134 | 31.9 / 27.8 (1.15 x) | 108.0 / 66.8 (1.62 x) |
-| octim_sc18__icg_1 / sky130_fd_sc_hd__dlclkp_1 | 84.46 / 12.88 (6.56 x) | 7.18 / 4.34 (1.65 x) | 158 / 156 (1.01 x) | 211 / 158 (1.33 x) | 549/311 / 145/179 | -124/-229 / -68/-157 | 55.1 / 44.6 (1.24 x) | 120.4 / 70.2 (1.71 x) |
-| octim_sc18__dff_1 / sky130_fd_sc_hd__dfxtp_1 | 106.98 / 14.72 (7.27 x) | 2.30 / 2.02 (1.14 x) | 930 / 341 (2.73 x) | 680 / 342 (1.99 x) | 488/360 / 75/137 | -67/-4 / -37/-57 | 51.6 / 41.4 (1.24 x) | 180.8 / 90.0 (2.01 x) |
+| octim_sc18__dffr_1 / sky130_fd_sc_hd__dfrtp_1 | 143.58 / 18.40 (7.80 x) | 1.48 / 2.05 (0.72 x) | 365 / 375 (0.97 x) | 392 / 412 (0.95 x) | 315/270 / 79/134 | -131/-37 / -42/-47 | 32.2 / 42.5 (0.76 x) | 130.5 / 91.8 (1.42 x) |
+| octim_sc18__dffnr_1 / sky130_fd_sc_hd__dfrtn_1 | 143.58 / 18.40 (7.80 x) | 1.49 / 2.05 (0.73 x) | 438 / 468 (0.94 x) | 383 / 394 (0.97 x) | 199/308 / -62/165 | -22/26 / 116/-47 | 32.6 / 42.4 (0.77 x) | 131.7 / 94.6 (1.39 x) |
+| octim_sc18__dlatn_1 / sky130_fd_sc_hd__dlxtn_1 | 81.64 / 11.04 (7.40 x) | 1.49 / 1.96 (0.76 x) | 301 / 460 (0.65 x) | 342 / 311 (1.10 x) | 146/124 / 172/150 | -109/-90 / -155/-134 | 21.8 / 27.8 (0.78 x) | 67.8 / 66.8 (1.01 x) |
+| octim_sc18__icg_1 / sky130_fd_sc_hd__dlclkp_1 | 92.90 / 12.88 (7.21 x) | 2.94 / 4.34 (0.68 x) | 153 / 156 (0.98 x) | 204 / 158 (1.29 x) | 199/202 / 145/179 | -105/-161 / -68/-157 | 42.5 / 44.6 (0.95 x) | 85.4 / 70.2 (1.22 x) |
+| octim_sc18__dff_1 / sky130_fd_sc_hd__dfxtp_1 | 126.68 / 14.72 (8.61 x) | 1.49 / 2.02 (0.74 x) | 341 / 341 (1.00 x) | 342 / 342 (1.00 x) | 180/221 / 75/137 | -71/-26 / -37/-57 | 31.4 / 41.4 (0.76 x) | 115.2 / 90.0 (1.28 x) |
 
-- seq_clk_cin (goal <= 0.8 x at no worse clock->output): worst 2.997 x (octim_sc18__dffr_1)
-- seq_clk_energy (goal <= 0.8 x at no worse clock->output): worst 2.997 x (octim_sc18__dffr_1)
-- octim_sc18__dff_1: clock->output 2.73 x the kit's, so its cin figure counts as 2.73 (target not met for this cell)
-- octim_sc18__dff_1: clock->output 2.73 x the kit's, so its e_static figure counts as 2.73 (target not met for this cell)
-- octim_sc18__dffnr_1: clock->output 2.59 x the kit's, so its cin figure counts as 2.59 (target not met for this cell)
-- octim_sc18__dffnr_1: clock->output 2.59 x the kit's, so its e_static figure counts as 2.59 (target not met for this cell)
-- octim_sc18__dffr_1: clock->output 3.00 x the kit's, so its cin figure counts as 3.00 (target not met for this cell)
-- octim_sc18__dffr_1: clock->output 3.00 x the kit's, so its e_static figure counts as 3.00 (target not met for this cell)
-- octim_sc18__dlatn_1: clock->output 1.97 x the kit's, so its cin figure counts as 1.97 (target not met for this cell)
-- octim_sc18__dlatn_1: clock->output 1.97 x the kit's, so its e_static figure counts as 1.97 (target not met for this cell)
-- octim_sc18__icg_1: clock->output 1.33 x the kit's, so its cin figure counts as 1.65 (target not met for this cell)
-- octim_sc18__icg_1: clock->output 1.33 x the kit's, so its e_static figure counts as 1.33 (target not met for this cell)
-- CLK Cin ours/kit alone (clock->output aside): worst 1.65 x (octim_sc18__icg_1), best 1.10 x
-- energy per period, D static ours/kit alone (clock->output aside): worst 1.24 x (octim_sc18__dff_1), best 1.06 x
+- seq_clk_cin (goal <= 0.8 x at no worse clock->output): worst 1.290 x (octim_sc18__icg_1)
+- seq_clk_energy (goal <= 0.8 x at no worse clock->output): worst 1.290 x (octim_sc18__icg_1)
+- octim_sc18__dlatn_1: clock->output 1.10 x the kit's, so its cin figure counts as 1.10 (target not met for this cell)
+- octim_sc18__dlatn_1: clock->output 1.10 x the kit's, so its e_static figure counts as 1.10 (target not met for this cell)
+- octim_sc18__icg_1: clock->output 1.29 x the kit's, so its cin figure counts as 1.29 (target not met for this cell)
+- octim_sc18__icg_1: clock->output 1.29 x the kit's, so its e_static figure counts as 1.29 (target not met for this cell)
+- CLK Cin ours/kit alone (clock->output aside): worst 0.76 x (octim_sc18__dlatn_1), best 0.68 x
+- energy per period, D static ours/kit alone (clock->output aside): worst 0.95 x (octim_sc18__icg_1), best 0.76 x
 
-CPU seconds of each bench run (ngspice process): octim_sc18__dffr_1 64, sky130_fd_sc_hd__dfrtp_1 95; octim_sc18__dffnr_1 67, sky130_fd_sc_hd__dfrtn_1 96; octim_sc18__dlatn_1 18, sky130_fd_sc_hd__dlxtn_1 38; octim_sc18__icg_1 18, sky130_fd_sc_hd__dlclkp_1 35; octim_sc18__dff_1 30, sky130_fd_sc_hd__dfxtp_1 49
+CPU seconds of each bench run (ngspice process): octim_sc18__dffr_1 53, sky130_fd_sc_hd__dfrtp_1 83; octim_sc18__dffnr_1 46, sky130_fd_sc_hd__dfrtn_1 96; octim_sc18__dlatn_1 16, sky130_fd_sc_hd__dlxtn_1 38; octim_sc18__icg_1 17, sky130_fd_sc_hd__dlclkp_1 33; octim_sc18__dff_1 28, sky130_fd_sc_hd__dfxtp_1 49
 
 ## Characterisation CPU seconds (char/seqchar.tcl, one ngspice process per cell and corner)
 
 | cell | tt | ss | ff |
 |---|---|---|---|
-| octim_sc18__dff_1 | 30.3 | 43.5 | 25.1 |
-| octim_sc18__dffnr_1 | 66.7 | 92.8 | 47.9 |
-| octim_sc18__dffr_1 | 63.6 | 88.2 | 45.1 |
-| octim_sc18__dlatn_1 | 17.8 | 24.7 | 16.6 |
-| octim_sc18__icg_1 | 18.0 | 25.3 | 17.2 |
-| octim_sc18__icg_4 | 20.6 | 26.1 | 19.7 |
+| octim_sc18__dff_1 | 27.9 | 38.6 | 35.7 |
+| octim_sc18__dffnr_1 | 46.4 | 67.4 | 55.7 |
+| octim_sc18__dffr_1 | 53.2 | 66.6 | 53.0 |
+| octim_sc18__dlatn_1 | 16.3 | 27.3 | 22.2 |
+| octim_sc18__icg_1 | 16.5 | 28.5 | 25.8 |
+| octim_sc18__icg_4 | 21.0 | 27.9 | 30.4 |
 
-Total 689 CPU s (5.7 min of wall time on 2 cores).
+Total 660 CPU s (5.5 min of wall time on 2 cores).
