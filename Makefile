@@ -252,10 +252,12 @@ $(B)/char/%.lib: $$(B)/cells/$$(notdir $$*)/done $(CHAR_SRC) cells/$$(notdir $$*
 
 $(B)/lef_cuts/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) views/lef_cuts.py
 	@mkdir -p $(@D)
-	@klayout -b -r views/lef_cuts.py -rd gdsdir=$(B)/cells -rd cells="$(CELLS)" -rd out=$(@D) > $(@D)/klayout.log 2>&1 && touch $@
+	@rm -f $(R)/views/lef_cuts.res; klayout -b -r views/lef_cuts.py -rd gdsdir=$(B)/cells -rd cells="$(CELLS)" -rd out=$(@D) > $(@D)/klayout.log 2>&1 || \
+	  { mkdir -p $(R)/views; echo "FAIL lef_cuts all: $$(grep -m1 ERROR $(@D)/klayout.log | cut -c1-200)" > $(R)/views/lef_cuts.res; }; touch $@
 $(B)/lib/octim_sc18.lef: $(B)/lef_cuts/done views/mklef.tcl template/template.tcl
 	@mkdir -p $(@D)
-	@tclsh views/mklef.tcl $@ $(CELLS)
+	@rm -f $(R)/views/mklef.res; tclsh views/mklef.tcl $@ $(CELLS) 2> $@.err || \
+	  { mkdir -p $(R)/views; echo "FAIL mklef lib/octim_sc18.lef: $$(head -1 $@.err)" > $(R)/views/mklef.res; }
 $(B)/lib/octim_sc18.v: $(foreach c,$(CELLS),cells/$(c)/$(c).v)
 	@mkdir -p $(@D)
 	@{ echo "// octim_sc18: behavioural models of every cell (cells/*/*.v, concatenated by make)"; \

@@ -143,12 +143,27 @@ proc octim::rc::merge {cfile rawfile resext out {rmin 0} {cmin 0}} {
     set devs {}
     set want [lsort [lmap l [dict get $C devs] {octim::rc::dev_key $l {}}]]
     set got {}
+    # a device whose drain and source are one net (a decap) has its diffusion split differently by
+    # extresist (as=0): it takes the C-only line's parameters, found by the key without areas
+    set sameds {}
+    foreach l [dict get $C devs] {
+        set k [octim::rc::dev_key $l {}]
+        if {[lindex $k 0] eq [lindex $k 2]} { dict lappend sameds [octim::rc::key_noarea $k] [lrange $k 4 end] }
+    }
     foreach l [dict get $raw devs] {
         set w [regexp -all -inline {\S+} $l]
         set ns [octim::rc::dev_nodes $l]
         set mapped [lmap n $ns {octim::rc::rep $mm [octim::rc::map_node $n $nets]}]
-        lappend devs [join [concat [lindex $w 0] $mapped [lrange $w [expr {[llength $ns] + 1}] end]]]
-        lappend got [octim::rc::dev_key $l $nets]
+        set k [octim::rc::dev_key $l $nets]
+        set tail [lrange $w [expr {[llength $ns] + 1}] end]
+        set ka [octim::rc::key_noarea $k]
+        if {[lindex $k 0] eq [lindex $k 2] && [dict exists $sameds $ka] && [llength [dict get $sameds $ka]]} {
+            set tail [lindex [dict get $sameds $ka] 0]
+            dict set sameds $ka [lrange [dict get $sameds $ka] 1 end]
+            set k [concat [lrange $k 0 3] $tail]
+        }
+        lappend devs [join [concat [lindex $w 0] $mapped $tail]]
+        lappend got $k
     }
     if {[lsort $got] ne $want} { error "rcnet: devices of $rawfile differ from $cfile" }
     # capacitors: each C-only capacitor over the sub-nodes of its first plate's net, the other
@@ -206,6 +221,11 @@ proc octim::rc::dev_key {line nets} {
     set ns [octim::rc::dev_nodes $line]
     set t [lmap n $ns {octim::rc::net_of [expr {[dict size $nets] ? [octim::rc::map_node $n $nets] : $n}]}]
     return [concat $t [lrange $w [expr {[llength $ns] + 1}] end]]
+}
+
+# a device key without its diffusion areas and perimeters (ad as pd ps)
+proc octim::rc::key_noarea {k} {
+    return [lsearch -all -inline -not -regexp $k {^(ad|as|pd|ps)=}]
 }
 
 # number of sub-nodes of a net (1 for a net without resistors)

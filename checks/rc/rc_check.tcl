@@ -55,13 +55,24 @@ dict for {n k} $contacts {
     incr nsig
     if {![dict exists $rcount $n]} { lappend rbad $n }
 }
+# a cell without signal nets (a decap): its multi-contact supply nets must carry the resistors
+set what "signal"
+if {$nsig == 0} {
+    set what "supply (no signal net in the cell)"
+    dict for {n k} $contacts {
+        if {!($n in {VPWR VGND}) || $k < 2} continue
+        incr nsig
+        if {![dict exists $rcount $n]} { lappend rbad $n }
+    }
+}
 if {!$devok} {
     puts "FAIL rc_res $subj: the R+C netlist's devices differ from the C-only netlist's"
 } elseif {[llength $rbad]} {
-    puts "FAIL rc_res $subj: no resistor on signal net(s) [join $rbad {, }] ([llength [dict get $RC res]] resistors in $rcfile)"
+    puts "FAIL rc_res $subj: no resistor on $what net(s) [join $rbad {, }] ([llength [dict get $RC res]] resistors in $rcfile)"
 } elseif {$nsig == 0} {
-    puts "FAIL rc_res $subj: no multi-contact signal net found in $cfile"
+    puts "FAIL rc_res $subj: no multi-contact signal or supply net found in $cfile"
 } else {
-    set rmin [tcl::mathfunc::min {*}[lmap n [dict keys $contacts] {expr {[dict exists $rcount $n] && !($n in $supplies) && [dict get $contacts $n] > 1 ? [dict get $rcount $n] : 1e9}}]]
-    puts "PASS rc_res $subj: $nsig multi-contact signal nets, each with resistors (at least [expr {int($rmin)}]), [llength [dict get $RC res]] in all, devices equal"
+    set nets [expr {$what eq "signal" ? [lmap n [dict keys $contacts] {expr {$n in $supplies ? [continue] : $n}}] : {VPWR VGND}}]
+    set rmin [tcl::mathfunc::min {*}[lmap n $nets {expr {[dict exists $rcount $n] && [dict get $contacts $n] > 1 ? [dict get $rcount $n] : 1e9}}]]
+    puts "PASS rc_res $subj: $nsig multi-contact $what nets, each with resistors (at least [expr {int($rmin)}]), [llength [dict get $RC res]] in all, devices equal"
 }
