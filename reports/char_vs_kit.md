@@ -11,31 +11,44 @@ pin cap = capacitance, rise_ and fall_capacitance of every input.
 
 | corner | cell | delay med | delay worst | transition med | transition worst | power med | power worst | pin cap med | pin cap worst |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | clkinv_1 | 10.3 | 66.3 | 8.2 | 22.9 | 1.7 | 51.8 | 4.2 | 10.5 |
+| tt | clkinv_1 | 10.4 | 66.3 | 8.2 | 22.9 | 1.7 | 51.8 | 3.9 | 10.0 |
 | tt | clkbuf_4 | 5.4 | 9.9 | 6.2 | 12.2 | 1.9 | 2433.7 | 9.1 | 15.6 |
-| tt | clkbuf_16 | 10.2 | 29.9 | 18.6 | 32.5 | 3.7 | 10.3 | 10.0 | 17.7 |
-| tt | buf_1 | 10.2 | 17.7 | 7.6 | 19.5 | 4.2 | 70.3 | 6.0 | 10.6 |
-| tt | mux2_1 | 8.0 | 22.0 | 9.3 | 23.4 | 2.6 | 680.8 | 17.1 | 24.2 |
-| tt | mux2i_1 | 5.1 | 31.1 | 6.3 | 34.8 | 13.6 | 21583.9 | 10.5 | 24.1 |
-| tt | mux4_1 | 7.1 | 23.1 | 11.5 | 52.2 | 7.4 | 3003.2 | 11.0 | 29.9 |
+| tt | clkbuf_16 | 10.2 | 29.9 | 18.5 | 32.5 | 3.7 | 10.3 | 10.2 | 18.2 |
+| tt | buf_1 | 10.2 | 17.7 | 7.6 | 19.5 | 4.2 | 70.3 | 6.0 | 10.5 |
+| tt | mux2_1 | 8.0 | 22.0 | 9.3 | 23.4 | 2.7 | 685.7 | 17.1 | 24.8 |
+| tt | mux2i_1 | 5.1 | 31.1 | 6.3 | 34.9 | 13.6 | 21583.9 | 10.2 | 24.1 |
+| tt | mux4_1 | 7.1 | 23.1 | 11.5 | 52.2 | 7.4 | 3039.9 | 11.8 | 29.9 |
 | ss | clkinv_1 | 15.9 | 221.0 | 4.3 | 21.0 | 1.4 | 64.3 | 2.6 | 7.4 |
 | ss | clkbuf_4 | 11.5 | 25.4 | 11.9 | 20.2 | 1.3 | 7.9 | 7.0 | 12.5 |
-| ss | clkbuf_16 | 19.6 | 37.1 | 22.4 | 38.2 | 2.2 | 12.8 | 7.0 | 13.5 |
-| ss | buf_1 | 7.7 | 44.8 | 4.8 | 21.4 | 2.7 | 18.3 | 5.6 | 8.6 |
-| ss | mux2_1 | 12.4 | 30.7 | 9.7 | 25.4 | 3.1 | 99.5 | 19.7 | 26.4 |
+| ss | clkbuf_16 | 19.7 | 37.1 | 22.4 | 38.2 | 2.2 | 12.8 | 7.1 | 13.5 |
+| ss | buf_1 | 7.8 | 44.8 | 4.8 | 21.4 | 2.7 | 18.3 | 5.7 | 8.7 |
+| ss | mux2_1 | 12.4 | 30.6 | 9.8 | 25.4 | 3.1 | 99.5 | 19.7 | 26.4 |
 | ss | mux2i_1 | 21.2 | 64.2 | 11.2 | 28.5 | 12.3 | 5879.0 | 7.5 | 20.8 |
-| ss | mux4_1 | 11.1 | 33.4 | 5.2 | 36.3 | 6.4 | 41788.9 | 13.1 | 30.5 |
-| ff | clkinv_1 | 13.9 | 296.0 | 7.8 | 38.0 | 1.1 | 2121.1 | 5.3 | 11.2 |
-| ff | clkbuf_4 | 10.0 | 33.2 | 8.8 | 29.3 | 2.6 | 72.3 | 9.1 | 15.7 |
-| ff | clkbuf_16 | 8.9 | 36.7 | 10.7 | 33.3 | 2.8 | 10.7 | 10.4 | 18.0 |
-| ff | buf_1 | 21.8 | 801.2 | 17.2 | 33.5 | 6.9 | 6240.9 | 4.5 | 9.2 |
-| ff | mux2_1 | 18.0 | 730.8 | 19.0 | 50.6 | 4.9 | 1021.5 | 13.9 | 20.9 |
-| ff | mux2i_1 | 17.6 | 4280.6 | 13.9 | 26.0 | 10.4 | 5034.3 | 12.1 | 25.7 |
-| ff | mux4_1 | 20.0 | 38.3 | 24.2 | 35.9 | 8.6 | 1704.3 | 9.8 | 22.8 |
+| ss | mux4_1 | 11.1 | 33.4 | 5.3 | 36.3 | 6.4 | 41788.9 | 13.1 | 30.5 |
+| ff | clkinv_1 | 13.9 | 296.0 | 7.8 | 38.0 | 1.2 | 2121.1 | 5.3 | 11.2 |
+| ff | clkbuf_4 | 10.0 | 33.1 | 8.8 | 29.3 | 2.6 | 72.3 | 9.1 | 15.7 |
+| ff | clkbuf_16 | 8.9 | 36.7 | 10.7 | 33.3 | 2.8 | 10.7 | 10.2 | 17.4 |
+| ff | buf_1 | 21.9 | 801.3 | 17.3 | 33.5 | 7.0 | 6240.9 | 4.6 | 9.3 |
+| ff | mux2_1 | 18.0 | 730.8 | 19.0 | 50.6 | 4.9 | 1021.5 | 13.9 | 21.0 |
+| ff | mux2i_1 | 17.6 | 4280.6 | 13.9 | 26.0 | 10.5 | 5034.3 | 12.1 | 25.5 |
+| ff | mux4_1 | 20.0 | 38.3 | 24.2 | 35.9 | 8.6 | 1704.3 | 9.8 | 22.6 |
 
 Summary (targets in checks/targets.tcl): delay/transition median, worst cell 24.2 % (<= 3),
 worst entry 4280.6 % (<= 8; sky130_fd_sc_hd__mux2i_1 ff: A1 negative cell_fall at 1.5 ns, 0.0070316 pF: ours 0.0927, kit 0.0021), pin capacitance worst
 30.5 % (<= 5), internal power median, worst cell 13.6 % (<= 10).
+
+Causes of the misses, as measured when this comparison was first run (Magic C-only netlists, no wire or
+contact resistance): our delays and transitions are shorter than the kit's, by 5-20 % at small loads and by
+30-45 % at max_capacitance (clkbuf_16 tt, 1.53 pF: delay 0.80 ns against 1.14 ns, transition 1.02 against
+1.51 ns), i.e. the kit's drivers behave as if they had a series resistance ours lack; issue 10 measured the
+kit's clkbuf_16 at 50 fF with R+C within 2 % of this Liberty and C-only 14-18 % faster, so the R+C netlists
+should close most of it (this report reruns on whatever netlist the build writes). The kit's Liberty was
+made with HSPICE (its sim_opt "runlvl=5 accurate=1"), on models that may differ from the open_pdks ngspice
+ones; that part is not separated here. The worst relative entries are near-zero values (a 2 ps delay of
+mux2i_1 at a 1.5 ns input slew, an internal-power entry crossing zero), where any absolute difference is a
+large ratio. Pin capacitance: ours is 5-20 % above the kit's on the buffered inputs (C-only extraction of the
+gate nets; the kit's rise and fall values differ where ours, integrated over the whole edge, are nearly equal).
+Internal power agrees within the target for the buffers and inverters; the muxes' medians are 3-14 %.
 
 Worst entry per cell, corner and kind:
 
@@ -47,8 +60,8 @@ Worst entry per cell, corner and kind:
 | tt | sky130_fd_sc_hd__clkbuf_4 | delay | A positive cell_fall at 1.5 ns, 0.0005 pF: ours 0.5675, kit 0.5162 |
 | tt | sky130_fd_sc_hd__clkbuf_4 | transition | A positive fall_transition at 0.01 ns, 0.0005 pF: ours 0.0230, kit 0.0205 |
 | tt | sky130_fd_sc_hd__clkbuf_4 | power | A  fall_power at 0.01 ns, 0.0160823 pF: ours 0.0012, kit 0.0000 |
-| tt | sky130_fd_sc_hd__clkbuf_16 | delay | A positive cell_rise at 0.01 ns, 1.53169 pF: ours 0.8000, kit 1.1409 |
-| tt | sky130_fd_sc_hd__clkbuf_16 | transition | A positive rise_transition at 0.282311 ns, 1.53169 pF: ours 1.0180, kit 1.5082 |
+| tt | sky130_fd_sc_hd__clkbuf_16 | delay | A positive cell_rise at 0.01 ns, 1.53169 pF: ours 0.8001, kit 1.1409 |
+| tt | sky130_fd_sc_hd__clkbuf_16 | transition | A positive rise_transition at 0.282311 ns, 1.53169 pF: ours 1.0183, kit 1.5082 |
 | tt | sky130_fd_sc_hd__clkbuf_16 | power | A  fall_power at 0.650743 ns, 0.0276739 pF: ours 0.0512, kit 0.0464 |
 | tt | sky130_fd_sc_hd__buf_1 | delay | A positive cell_fall at 1.5 ns, 0.0005 pF: ours 0.4189, kit 0.3559 |
 | tt | sky130_fd_sc_hd__buf_1 | transition | A positive rise_transition at 0.01 ns, 0.0005 pF: ours 0.0239, kit 0.0200 |
@@ -56,7 +69,7 @@ Worst entry per cell, corner and kind:
 | tt | sky130_fd_sc_hd__mux2_1 | delay | S positive cell_rise at 0.0230506 ns, 0.173045 pF: ours 1.3888, kit 1.1381 |
 | tt | sky130_fd_sc_hd__mux2_1 | transition | S negative rise_transition at 0.01 ns, 0.00930174 pF: ours 0.1170, kit 0.0948 |
 | tt | sky130_fd_sc_hd__mux2_1 | power | A1  fall_power at 0.01 ns, 0.00930174 pF: ours 0.0012, kit -0.0002 |
-| tt | sky130_fd_sc_hd__mux2i_1 | delay | A0 negative cell_rise at 0.01 ns, 0.0005 pF: ours 0.0504, kit 0.0731 |
+| tt | sky130_fd_sc_hd__mux2i_1 | delay | A0 negative cell_rise at 0.01 ns, 0.0005 pF: ours 0.0503, kit 0.0731 |
 | tt | sky130_fd_sc_hd__mux2i_1 | transition | A1 negative rise_transition at 0.282311 ns, 0.0005 pF: ours 0.1321, kit 0.0980 |
 | tt | sky130_fd_sc_hd__mux2i_1 | power | A1  fall_power at 0.282311 ns, 0.00113573 pF: ours -0.0033, kit 0.0000 |
 | tt | sky130_fd_sc_hd__mux4_1 | delay | S1 negative cell_rise at 1.5 ns, 0.0005 pF: ours 0.6504, kit 0.5283 |
@@ -69,12 +82,12 @@ Worst entry per cell, corner and kind:
 | ss | sky130_fd_sc_hd__clkbuf_4 | transition | A positive rise_transition at 0.0281727 ns, 0.30928 pF: ours 1.1251, kit 1.4101 |
 | ss | sky130_fd_sc_hd__clkbuf_4 | power | A  fall_power at 0.629961 ns, 0.0018082 pF: ours 0.0170, kit 0.0158 |
 | ss | sky130_fd_sc_hd__clkbuf_16 | delay | A positive cell_rise at 0.01 ns, 3.45689 pF: ours 2.3517, kit 3.7368 |
-| ss | sky130_fd_sc_hd__clkbuf_16 | transition | A positive rise_transition at 0.0281727 ns, 0.792014 pF: ours 0.7288, kit 1.1786 |
+| ss | sky130_fd_sc_hd__clkbuf_16 | transition | A positive rise_transition at 0.0281727 ns, 0.792014 pF: ours 0.7289, kit 1.1786 |
 | ss | sky130_fd_sc_hd__clkbuf_16 | power | A  fall_power at 5 ns, 0.0415746 pF: ours 0.0262, kit 0.0232 |
 | ss | sky130_fd_sc_hd__buf_1 | delay | A positive cell_rise at 5 ns, 0.0005 pF: ours 0.4084, kit 0.7392 |
 | ss | sky130_fd_sc_hd__buf_1 | transition | A positive fall_transition at 0.223607 ns, 0.0959773 pF: ours 0.8393, kit 1.0672 |
 | ss | sky130_fd_sc_hd__buf_1 | power | A  fall_power at 5 ns, 0.011719 pF: ours -0.0036, kit -0.0044 |
-| ss | sky130_fd_sc_hd__mux2_1 | delay | A1 positive cell_fall at 0.0281727 ns, 0.0005 pF: ours 0.4096, kit 0.5910 |
+| ss | sky130_fd_sc_hd__mux2_1 | delay | A1 positive cell_fall at 0.0281727 ns, 0.0005 pF: ours 0.4103, kit 0.5910 |
 | ss | sky130_fd_sc_hd__mux2_1 | transition | A1 positive rise_transition at 5 ns, 0.00150274 pF: ours 0.1459, kit 0.1956 |
 | ss | sky130_fd_sc_hd__mux2_1 | power | S  fall_power at 0.629961 ns, 0.0135741 pF: ours 0.0042, kit 0.0021 |
 | ss | sky130_fd_sc_hd__mux2i_1 | delay | A0 negative cell_fall at 5 ns, 0.0005 pF: ours 0.2538, kit 0.7095 |
@@ -92,8 +105,8 @@ Worst entry per cell, corner and kind:
 | ff | sky130_fd_sc_hd__clkbuf_16 | delay | A positive cell_rise at 1.5 ns, 0.0005 pF: ours 0.1185, kit 0.0867 |
 | ff | sky130_fd_sc_hd__clkbuf_16 | transition | A positive fall_transition at 0.01 ns, 1.95374 pF: ours 0.5764, kit 0.8644 |
 | ff | sky130_fd_sc_hd__clkbuf_16 | power | A  fall_power at 0.0230506 ns, 0.031255 pF: ours 0.0583, kit 0.0526 |
-| ff | sky130_fd_sc_hd__buf_1 | delay | A positive cell_rise at 1.5 ns, 0.00935082 pF: ours 0.0912, kit 0.0101 |
-| ff | sky130_fd_sc_hd__buf_1 | transition | A positive rise_transition at 0.01 ns, 0.0005 pF: ours 0.0187, kit 0.0140 |
+| ff | sky130_fd_sc_hd__buf_1 | delay | A positive cell_rise at 1.5 ns, 0.00935082 pF: ours 0.0913, kit 0.0101 |
+| ff | sky130_fd_sc_hd__buf_1 | transition | A positive rise_transition at 0.0230506 ns, 0.0005 pF: ours 0.0187, kit 0.0140 |
 | ff | sky130_fd_sc_hd__buf_1 | power | A  fall_power at 0.650743 ns, 0.00935082 pF: ours -0.0024, kit -0.0000 |
 | ff | sky130_fd_sc_hd__mux2_1 | delay | A0 positive cell_rise at 1.5 ns, 0.0005 pF: ours 0.0967, kit 0.0116 |
 | ff | sky130_fd_sc_hd__mux2_1 | transition | A0 positive rise_transition at 0.282311 ns, 0.0298573 pF: ours 0.3034, kit 0.2015 |
@@ -101,6 +114,6 @@ Worst entry per cell, corner and kind:
 | ff | sky130_fd_sc_hd__mux2i_1 | delay | A1 negative cell_fall at 1.5 ns, 0.0070316 pF: ours 0.0927, kit 0.0021 |
 | ff | sky130_fd_sc_hd__mux2i_1 | transition | S negative rise_transition at 0.01 ns, 0.0070316 pF: ours 0.1774, kit 0.1408 |
 | ff | sky130_fd_sc_hd__mux2i_1 | power | A0  fall_power at 0.650743 ns, 0.00120688 pF: ours -0.0034, kit 0.0001 |
-| ff | sky130_fd_sc_hd__mux4_1 | delay | S0 negative cell_rise at 1.5 ns, 0.207835 pF: ours 2.0688, kit 1.4961 |
+| ff | sky130_fd_sc_hd__mux4_1 | delay | S0 negative cell_rise at 1.5 ns, 0.207835 pF: ours 2.0687, kit 1.4961 |
 | ff | sky130_fd_sc_hd__mux4_1 | transition | S1 negative rise_transition at 1.5 ns, 0.207835 pF: ours 2.0259, kit 1.4905 |
 | ff | sky130_fd_sc_hd__mux4_1 | power | S0  fall_power at 1.5 ns, 0.0278485 pF: ours -0.0118, kit 0.0007 |

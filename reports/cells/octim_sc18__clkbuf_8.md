@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__clkbuf_8.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.854 | A 4.82 | 130 | 147 | 46 | 41 | 49.5 | 60.5 |
-| ss_100C_1v60 | 8.456 | A 4.75 | 176 | 191 | 63 | 58 | 41.3 | 47.9 |
-| ff_n40C_1v95 | 0.572 | A 4.89 | 104 | 121 | 39 | 32 | 55.5 | 71.4 |
+| tt_025C_1v80 | 1.854 | A 4.80 | 130 | 146 | 47 | 41 | 114.3 | -4.6 |
+| ss_100C_1v60 | 8.456 | A 4.74 | 175 | 190 | 63 | 58 | 92.4 | -3.8 |
+| ff_n40C_1v95 | 0.572 | A 4.86 | 103 | 120 | 39 | 32 | 131.9 | -4.7 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

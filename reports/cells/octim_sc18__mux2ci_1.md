@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2ci_1.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.387 | S 3.91, A1 1.64, A0 1.61 | 258 | 265 | 56 | 62 | 26.6 | 27.7 |
-| ss_100C_1v60 | 2.407 | S 3.87, A1 1.61, A0 1.58 | 389 | 395 | 81 | 91 | 21.7 | 22.6 |
-| ff_n40C_1v95 | 0.086 | S 3.95, A1 1.67, A0 1.64 | 194 | 184 | 46 | 46 | 30.5 | 31.9 |
+| tt_025C_1v80 | 0.387 | S 3.88, A1 1.64, A0 1.61 | 258 | 264 | 56 | 61 | 34.7 | 19.6 |
+| ss_100C_1v60 | 2.407 | S 3.86, A1 1.61, A0 1.58 | 387 | 393 | 81 | 90 | 28.1 | 16.2 |
+| ff_n40C_1v95 | 0.086 | S 3.92, A1 1.67, A0 1.64 | 193 | 182 | 46 | 46 | 40.0 | 22.4 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

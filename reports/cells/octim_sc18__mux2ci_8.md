@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2ci_8.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.601 | S 3.93, A1 1.64, A0 1.61 | 424 | 591 | 96 | 125 | 74.4 | 74.2 |
-| ss_100C_1v60 | 7.750 | S 3.88, A1 1.61, A0 1.58 | 668 | 863 | 152 | 177 | 60.4 | 55.8 |
-| ff_n40C_1v95 | 0.479 | S 3.97, A1 1.67, A0 1.64 | 305 | 426 | 70 | 95 | 87.9 | 99.2 |
+| tt_025C_1v80 | 1.601 | S 3.92, A1 1.65, A0 1.61 | 416 | 586 | 94 | 123 | 140.2 | 9.4 |
+| ss_100C_1v60 | 7.750 | S 3.86, A1 1.62, A0 1.58 | 653 | 854 | 149 | 174 | 112.2 | 4.2 |
+| ff_n40C_1v95 | 0.479 | S 3.95, A1 1.67, A0 1.64 | 300 | 422 | 70 | 94 | 165.5 | 23.9 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2gdi_1.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.276 | S 3.67, A1 4.60, A0 5.33 | 267 | 477 | 61 | 82 | 7.9 | 16.5 |
-| ss_100C_1v60 | 1.458 | S 3.58, A1 4.57, A0 5.44 | 533 | 842 | 115 | 132 | 7.5 | 13.3 |
-| ff_n40C_1v95 | 0.070 | S 3.75, A1 4.64, A0 5.34 | 175 | 309 | 44 | 57 | 8.4 | 19.7 |
+| tt_025C_1v80 | 0.276 | S 3.66, A1 4.70, A0 5.40 | 267 | 476 | 61 | 81 | 15.8 | 8.4 |
+| ss_100C_1v60 | 1.458 | S 3.56, A1 4.65, A0 5.50 | 529 | 840 | 114 | 130 | 13.3 | 6.9 |
+| ff_n40C_1v95 | 0.070 | S 3.74, A1 4.71, A0 5.39 | 175 | 302 | 45 | 56 | 17.8 | 9.5 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2gdi_16.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.984 | S 3.67, A1 4.60, A0 5.33 | 417 | 647 | 47 | 41 | 137.2 | 133.5 |
-| ss_100C_1v60 | 18.368 | S 3.58, A1 4.57, A0 5.44 | 765 | 1093 | 64 | 59 | 112.3 | 104.4 |
-| ff_n40C_1v95 | 1.214 | S 3.76, A1 4.64, A0 5.34 | 290 | 437 | 39 | 32 | 156.1 | 158.0 |
+| tt_025C_1v80 | 3.984 | S 3.66, A1 4.70, A0 5.40 | 416 | 647 | 48 | 41 | 266.2 | 2.9 |
+| ss_100C_1v60 | 18.368 | S 3.57, A1 4.66, A0 5.50 | 762 | 1091 | 65 | 59 | 213.7 | 1.1 |
+| ff_n40C_1v95 | 1.214 | S 3.75, A1 4.71, A0 5.38 | 290 | 430 | 40 | 32 | 308.1 | 5.1 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2gdi_4.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.750 | S 3.67, A1 4.59, A0 5.32 | 368 | 682 | 83 | 112 | 27.3 | 34.0 |
-| ss_100C_1v60 | 3.419 | S 3.58, A1 4.56, A0 5.43 | 756 | 1220 | 162 | 183 | 24.2 | 26.9 |
-| ff_n40C_1v95 | 0.235 | S 3.75, A1 4.63, A0 5.33 | 230 | 436 | 54 | 75 | 30.4 | 41.3 |
+| tt_025C_1v80 | 0.750 | S 3.65, A1 4.70, A0 5.40 | 367 | 682 | 83 | 111 | 59.6 | 1.2 |
+| ss_100C_1v60 | 3.419 | S 3.56, A1 4.65, A0 5.48 | 752 | 1218 | 161 | 182 | 49.3 | 0.8 |
+| ff_n40C_1v95 | 0.235 | S 3.74, A1 4.71, A0 5.38 | 229 | 430 | 54 | 75 | 68.4 | 3.2 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2gdi_8.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 2.130 | S 3.67, A1 4.60, A0 5.33 | 384 | 610 | 47 | 41 | 73.7 | 78.3 |
-| ss_100C_1v60 | 9.914 | S 3.58, A1 4.57, A0 5.44 | 713 | 1036 | 64 | 59 | 60.8 | 61.8 |
-| ff_n40C_1v95 | 0.642 | S 3.76, A1 4.64, A0 5.34 | 263 | 412 | 39 | 32 | 83.6 | 92.1 |
+| tt_025C_1v80 | 2.130 | S 3.66, A1 4.70, A0 5.39 | 384 | 610 | 47 | 41 | 138.1 | 13.3 |
+| ss_100C_1v60 | 9.914 | S 3.57, A1 4.66, A0 5.49 | 711 | 1035 | 64 | 59 | 111.2 | 10.2 |
+| ff_n40C_1v95 | 0.642 | S 3.74, A1 4.71, A0 5.39 | 263 | 404 | 39 | 32 | 159.5 | 15.5 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2tg_1.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.549 | S 4.42, A1 5.64, A0 5.59 | 199 | 208 | 47 | 38 | 15.5 | 26.8 |
-| ss_100C_1v60 | 2.940 | S 4.35, A1 5.71, A0 5.66 | 283 | 297 | 62 | 58 | 12.8 | 21.5 |
-| ff_n40C_1v95 | 0.131 | S 4.48, A1 5.56, A0 5.51 | 156 | 159 | 41 | 28 | 17.6 | 31.1 |
+| tt_025C_1v80 | 0.549 | S 4.42, A1 5.64, A0 5.58 | 199 | 207 | 47 | 38 | 23.6 | 18.7 |
+| ss_100C_1v60 | 2.940 | S 4.33, A1 5.70, A0 5.65 | 282 | 296 | 62 | 58 | 19.1 | 15.1 |
+| ff_n40C_1v95 | 0.131 | S 4.46, A1 5.55, A0 5.50 | 155 | 158 | 41 | 28 | 27.1 | 21.6 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2tg_16.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.246 | S 4.43, A1 5.64, A0 5.59 | 384 | 412 | 85 | 80 | 118.6 | 108.7 |
-| ss_100C_1v60 | 15.046 | S 4.36, A1 5.71, A0 5.66 | 555 | 576 | 121 | 109 | 95.4 | 83.3 |
-| ff_n40C_1v95 | 0.981 | S 4.49, A1 5.56, A0 5.51 | 287 | 333 | 66 | 66 | 141.1 | 136.5 |
+| tt_025C_1v80 | 3.246 | S 4.42, A1 5.64, A0 5.59 | 380 | 408 | 83 | 77 | 249.2 | -19.7 |
+| ss_100C_1v60 | 15.046 | S 4.35, A1 5.72, A0 5.66 | 548 | 570 | 119 | 107 | 198.2 | -18.8 |
+| ff_n40C_1v95 | 0.981 | S 4.48, A1 5.56, A0 5.51 | 284 | 330 | 65 | 64 | 295.2 | -9.5 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

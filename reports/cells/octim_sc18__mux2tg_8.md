@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2tg_8.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.763 | S 4.43, A1 5.64, A0 5.59 | 293 | 306 | 62 | 55 | 60.7 | 64.1 |
-| ss_100C_1v60 | 8.282 | S 4.36, A1 5.71, A0 5.66 | 421 | 429 | 86 | 77 | 49.7 | 50.0 |
-| ff_n40C_1v95 | 0.524 | S 4.49, A1 5.56, A0 5.51 | 222 | 244 | 49 | 45 | 69.9 | 76.5 |
+| tt_025C_1v80 | 1.763 | S 4.42, A1 5.63, A0 5.58 | 292 | 304 | 62 | 54 | 125.6 | -0.8 |
+| ss_100C_1v60 | 8.282 | S 4.36, A1 5.71, A0 5.65 | 418 | 427 | 86 | 76 | 100.9 | -1.4 |
+| ff_n40C_1v95 | 0.524 | S 4.47, A1 5.55, A0 5.51 | 221 | 243 | 50 | 44 | 146.1 | 0.4 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux4tg_1.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.561 | S1 4.93, S0 6.97, A3 9.08, A2 9.03, A1 10.05, A0 9.90 | 305 | 301 | 49 | 38 | 23.1 | 35.1 |
-| ss_100C_1v60 | 3.037 | S1 4.85, S0 6.85, A3 9.25, A2 9.21, A1 10.23, A0 10.08 | 476 | 452 | 65 | 59 | 18.8 | 28.2 |
-| ff_n40C_1v95 | 0.134 | S1 4.99, S0 7.05, A3 8.89, A2 8.84, A1 9.86, A0 9.71 | 221 | 223 | 43 | 28 | 26.8 | 40.9 |
+| tt_025C_1v80 | 0.561 | S1 4.91, S0 6.94, A3 9.06, A2 9.02, A1 10.04, A0 9.89 | 305 | 301 | 49 | 38 | 31.3 | 27.0 |
+| ss_100C_1v60 | 3.037 | S1 4.84, S0 6.86, A3 9.25, A2 9.21, A1 10.23, A0 10.08 | 475 | 452 | 66 | 59 | 25.2 | 21.7 |
+| ff_n40C_1v95 | 0.134 | S1 4.97, S0 7.03, A3 8.88, A2 8.83, A1 9.86, A0 9.71 | 221 | 222 | 43 | 28 | 36.4 | 31.3 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux4tg_4.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.034 | S1 4.94, S0 6.97, A3 9.07, A2 9.03, A1 10.05, A0 9.90 | 361 | 345 | 54 | 42 | 41.3 | 51.0 |
-| ss_100C_1v60 | 4.998 | S1 4.87, S0 6.85, A3 9.25, A2 9.20, A1 10.23, A0 10.07 | 557 | 512 | 74 | 61 | 33.6 | 40.2 |
-| ff_n40C_1v95 | 0.298 | S1 5.01, S0 7.05, A3 8.88, A2 8.84, A1 9.86, A0 9.71 | 261 | 261 | 45 | 33 | 47.8 | 60.0 |
+| tt_025C_1v80 | 1.034 | S1 4.94, S0 6.95, A3 9.07, A2 9.02, A1 10.04, A0 9.89 | 360 | 345 | 54 | 42 | 73.7 | 18.5 |
+| ss_100C_1v60 | 4.998 | S1 4.87, S0 6.86, A3 9.25, A2 9.21, A1 10.23, A0 10.08 | 556 | 512 | 75 | 61 | 59.2 | 14.5 |
+| ff_n40C_1v95 | 0.298 | S1 4.98, S0 7.02, A3 8.87, A2 8.83, A1 9.85, A0 9.70 | 261 | 261 | 45 | 33 | 85.9 | 21.9 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.
