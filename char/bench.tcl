@@ -3,11 +3,39 @@
 source [file join [file dirname [info script]] corners.tcl]
 set octim_bench_dir [file dirname [file normalize [info script]]]
 
+# the element lines of a netlist in one canonical order: Magic writes the same devices and
+# parasitics in an order that changes from one extraction to the next, and the order of the
+# matrix entries moves ngspice's results in the last digits (enough to change a Liberty file).
+# Two-terminal R and C get their nodes sorted; every element line is sorted on its text after
+# the name and the R/C are renamed in that order (names are referenced nowhere else).
+proc bench_canonical {t} {
+    set out {}; set els {}
+    foreach l [split $t \n] {
+        if {[regexp {^([RC])\S*\s+(\S+)\s+(\S+)\s+(.*)$} $l -> k a b rest]} {
+            lassign [lsort [list $a $b]] a b
+            lappend els [list $k "$a $b $rest"]
+        } elseif {[regexp {^([XM])(\S*)\s+(.*)$} $l -> k name rest]} {
+            lappend els [list $k "$rest" $name]
+        } elseif {[regexp {^\.ends} $l]} {
+            set n 0
+            foreach e [lsort -index 1 [lsort -index 0 $els]] {
+                lassign $e k body name
+                lappend out [expr {$k in {R C} ? "$k[incr n] $body" : "$k$name $body"}]
+            }
+            set els {}
+            lappend out $l
+        } else {
+            lappend out $l
+        }
+    }
+    return [join $out \n]
+}
+
 # copy a Magic netlist into dir (continuation lines joined, Magic's "**FLOATING" marks dropped:
-# ngspice cannot read them); the copy is named after this process, as benches of one cell at two
-# corners may share dir. Returns {path ports-of-cell}
+# ngspice cannot read them; element lines in canonical order); the copy is named after this
+# process, as benches of one cell at two corners may share dir. Returns {path ports-of-cell}
 proc bench_netlist {src dir cell} {
-    set f [open $src]; set t [regsub -all { \*\*FLOATING} [string map {"\n+" " "} [read $f]] {}]; close $f
+    set f [open $src]; set t [bench_canonical [regsub -all { \*\*FLOATING} [string map {"\n+" " "} [read $f]] {}]]; close $f
     file mkdir $dir
     set net [file join $dir [file rootname [file tail $src]].[pid].spice]
     set f [open $net w]; puts -nonewline $f $t; close $f

@@ -43,6 +43,7 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
                 char.md, block.md, verification.md
     tests/cases/pcells/       the PCell sweep (gen_cases.tcl says how it was chosen)
     tests/cases/pcells_bad/   bad-parameter cases: the named error, and no layout left
+    tests/cases/char_kit/     what the characteriser needs to run on seven kit cells (char/vs_kit.tcl)
 
 ## What `make check` runs (one result line per check)
 
@@ -97,8 +98,8 @@ reference on two cells (`char_speed`), the throughput of the library build (`cha
 build/reports/char_throughput.md), every block lookup inside the table ranges (`table_range`), and
 reports/char_vs_kit.md: our characteriser on seven kit cells at the kit's indices against the
 kit's Liberty at tt, ss and ff (`char_vs_kit`, figures in build/measured, misses in the unmet list).
-Throughput at tt: 4.1 table points per CPU second before, 11.0 after on the 7 x 7 tables (12.1 on
-the old 5 x 5 points), within the fast settings' limits against the reference.
+Throughput at tt: 4.1 table points per CPU second before, 11.0-12.7 after on the 7 x 7 tables
+(12.1 on the old 5 x 5 points), within the fast settings' limits against the reference.
 
 ## PCells (pcells/pcells.tcl, inside Magic)
 

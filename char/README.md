@@ -67,16 +67,25 @@ Throughput, table points per CPU second per core (`build/reports/char_throughput
 |---|---|---|---|
 | before: old characteriser, 5 x 5 | 2 200 | 535 | 4.1 |
 | after, on the same 5 x 5 points (`-index`) | 2 200 | 182 | 12.1 (2.9 x) |
-| after, the new 7 x 7 tables up to max_capacitance | 4 312 | 391 | 11.0 (2.7 x) |
+| after, the new 7 x 7 tables up to max_capacitance (three runs) | 4 312 | 338-391 | 11.0-12.7 (2.7-3.1 x) |
 
-ss 4 312 points in 368 CPU s (11.7 /s), ff 331 CPU s (13.0 /s). The 7 x 7 points cost more each
-than the old 5 x 5 ones (loads up to max_capacitance: 1.5 ns output edges, long windows). The
-target of 3 x per point is met on no run: 2.9 x on the same points, 2.7 x on the new tables;
-the rest of the per-point cost is ngspice's matrix work (about 360-430 time points per point,
-against 1 220+ before, each costlier at the tighter reltol). `make -j2
-build/lib/octim_sc18__tt_025C_1v80.lib` (cells already built) took 5 min 8 s wall, 381 CPU s,
-against the old characteriser's 535 CPU s on the same machine (its wall time was not comparable:
-the first attempt was disturbed by an edit, the rerun went through xargs -P2).
+Last run, all corners (`make -j2` of the three libraries, cells built): 10 min 51 s wall, tt 338,
+ss 367, ff 368 CPU s (12.7, 11.8, 11.7 points per CPU s); the old characteriser's reports/char.md
+gave 465 / 642 / 463 s (wall, 5 x 5) and 535 CPU s at tt in the rerun here. The 7 x 7 points cost
+more each than the old 5 x 5 ones (loads up to max_capacitance: 1.5 ns output edges, long
+windows). The target of 3 x per point is met only in the best run: 2.9 x on the same points,
+2.7-3.1 x on the new tables across three runs on the shared machine; the rest of the per-point
+cost is ngspice's matrix work (about 360-430 time points per point against 1 220+ before, each
+costlier at the tighter reltol). `make -j2 build/lib/octim_sc18__tt_025C_1v80.lib` (cells built)
+took 5 min 8 s wall and 381 CPU s in the first run after the change; the old characteriser's
+535 CPU s were measured with xargs -P2 (its `make` run was disturbed by an edit), so its wall
+time is not comparable.
+
+Determinism: Magic writes the parasitic capacitors in an order that changes between
+extractions, which moved the adaptive runs' results in the 5th decimal (enough to fail the
+committed-equals-regenerated check). `bench_netlist` now writes every netlist copy in a canonical
+order (R/C nodes sorted, elements sorted, R/C renamed): two extractions of clkbuf_16 in different
+orders give the same netlist copy and the same Liberty group, byte for byte.
 
 ## Validation against the kit (`vs_kit.tcl`, reports/char_vs_kit.md)
 
