@@ -19,12 +19,13 @@ GCD_DEPS_octim := $(foreach c,$(CELLS),$(B)/cells/$(c)/done) $(foreach f,$(LIB_F
                   $(wildcard flow/platforms/octim_sc18/*) flow/platform/pdn.tcl flow/platform/tapcell.tcl template/template.tcl
 GCD_DEPS_hd    :=
 
-# one ORFS run per platform; the wall time and core count go to <p>/time
+# one ORFS run per platform (a make of its own: ORFS is not run under our jobserver, its
+# parallelism is NUM_CORES); the wall time and core count go to <p>/time
 define gcd_run
 $(GCD)/$(1)/done: flow/designs/gcd_$(1)/config.mk flow/designs/gcd.sdc $(GCD_DEPS_$(1))
 	@rm -rf $$(@D); mkdir -p $$(@D)
 	@echo "gcd    $(1) (ORFS, $(GCD_CORES) cores)"
-	@t0=$$$$(date +%s); cd $$(@D) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	@t0=$$$$(date +%s); cd $$(@D) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -f $(FLOW_HOME)/Makefile \
 	   DESIGN_CONFIG=$(CURDIR)/flow/designs/gcd_$(1)/config.mk WORK_HOME=. NUM_CORES=$(GCD_CORES) > orfs.log 2>&1; \
 	 echo "rc $$$$? seconds $$$$(( $$$$(date +%s) - t0 )) cores $(GCD_CORES)" > time; touch done
 $(GCD)/$(1)/post.log: $(GCD)/$(1)/done flow/gcd_post.tcl

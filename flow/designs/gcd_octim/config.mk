@@ -13,6 +13,5 @@ export CORE_UTILIZATION = 40
 export TNS_END_PERCENT  = 100
 # flat netlists: the LVS netlist (write_verilog -include_pwr_gnd) must carry the supplies into
 # every cell; ORFS's hierarchical mode kept the ALU as a module with unconnected local supplies.
-# SWAP_ARITH_OPERATORS (ORFS's sky130hd gcd) needs the hierarchical mode, so it is off too.
+# SWAP_ARITH_OPERATORS (set in ORFS's sky130hd gcd) needs the hierarchical mode: not set here.
 export OPENROAD_HIERARCHICAL = 0
-export SWAP_ARITH_OPERATORS = 0
