@@ -70,17 +70,18 @@ $(R)/gcd/octim.%.sta.res: $(GCD)/octim/done flow/sta.tcl
 	 else echo "FAIL gcd_sta gcd/octim $*: slack '$$ws', unconstrained '$$un', unannotated '$$ua' (see $$l)"; fi > $@
 
 # the side-by-side report and the measured ratios
-reports/gcd.md $(B)/measured/gcd_fmax $(B)/measured/gcd_clkpower &: $(foreach p,$(GCD_PLATS),$(GCD)/$(p)/post.log $(GCD)/$(p)/cmp.log) flow/gcd_report.tcl
+GCD_CHECKS := $(foreach p,$(GCD_PLATS),$(R)/gcd/$(p).flow.res) $(R)/gcd/octim.magic_drc.res $(R)/gcd/octim.klayout_drc.res \
+              $(R)/gcd/octim.lvs.res $(foreach k,$(CORNERS),$(R)/gcd/octim.$(k).sta.res)
+reports/gcd.md $(B)/measured/gcd_fmax $(B)/measured/gcd_clkpower &: $(foreach p,$(GCD_PLATS),$(GCD)/$(p)/post.log $(GCD)/$(p)/cmp.log) $(GCD_CHECKS) flow/gcd_report.tcl
 	@mkdir -p $(B)/measured
-	@tclsh flow/gcd_report.tcl $(GCD) $(B)/measured > reports/gcd.md.tmp && mv reports/gcd.md.tmp reports/gcd.md
+	@tclsh flow/gcd_report.tcl $(GCD) $(B)/measured $(GCD_CHECKS) > reports/gcd.md.tmp && mv reports/gcd.md.tmp reports/gcd.md
 $(R)/gcd/report.res: reports/gcd.md
 	@mkdir -p $(@D)
 	@if [ -s $(B)/measured/gcd_fmax ] && [ -s $(B)/measured/gcd_clkpower ]; then \
 	   echo "PASS gcd_report reports/gcd.md: fmax ratio $$(cat $(B)/measured/gcd_fmax), clock-power ratio $$(cat $(B)/measured/gcd_clkpower) (ours/sky130hd)"; \
 	 else echo "FAIL gcd_report reports/gcd.md: a figure is missing on one platform (see reports/gcd.md)"; fi > $@
 
-GCD_RESULTS := $(foreach p,$(GCD_PLATS),$(R)/gcd/$(p).flow.res) $(R)/gcd/octim.magic_drc.res $(R)/gcd/octim.klayout_drc.res \
-               $(R)/gcd/octim.lvs.res $(foreach k,$(CORNERS),$(R)/gcd/octim.$(k).sta.res) $(R)/gcd/report.res
+GCD_RESULTS := $(GCD_CHECKS) $(R)/gcd/report.res
 EXTRA_RES += $(GCD_RESULTS)
 .PHONY: gcd
 gcd: $(GCD_RESULTS)

@@ -2,8 +2,8 @@
 # (OCTIM lines of flow/gcd_post.tcl, flow/gcd_sta.tcl, flow/sta.tcl; the run's time file). Writes
 # the ratios ours/hd to MEASURED/gcd_fmax and MEASURED/gcd_clkpower (checks/targets.tcl rows);
 # a figure missing on either platform leaves its ratio file unwritten.
-# usage: tclsh gcd_report.tcl GCDDIR MEASUREDDIR > reports/gcd.md
-lassign $argv gcd meas
+# usage: tclsh gcd_report.tcl GCDDIR MEASUREDDIR RESULTFILE... > reports/gcd.md
+set checks [lassign $argv gcd meas]
 # the OCTIM name/value pairs of one log ({} when the log is missing)
 proc octim {f} {
     set d {}
@@ -89,6 +89,13 @@ foreach k {tt ss ff} {
     set f [expr {[string is double -strict $ws] ? 1000.0 / (1.1 - $ws) : "--"}]
     if {$f ne "--"} { set f [format %.1f $f] }
     puts "| $k | $ws | $f | [val $s worst_slack_min] | [val $s clock_skew] |"
+}
+puts ""
+puts "## Checks of this run (build/res/gcd)"
+puts ""
+foreach f $checks {
+    if {![file exists $f]} { puts "- [file tail $f]: not run"; continue }
+    set h [open $f]; foreach line [split [string trim [read $h]] \n] { puts "- `$line`" }; close $h
 }
 puts ""
 puts "Area is reported, not a target: the 6.12 um row is the library's choice (drive), sky130hd's is 2.72 um."

@@ -197,7 +197,17 @@ does not run as installed; use Magic extraction and netgen (checks/block/lvs.sh,
 CELL_GDS, CELL_CDLS, tie/fill/decap/welltap/diode cells, SYNTH_BUFFER_CELL, SYNTH_DRIVING_CELL,
 CTS_ROOT_BUFFER/CTS_CLK_BUFFERS, PLACE_SITE, exclude lists) with paths relative to this repository;
 merge them into your design config (flow/librelane_gcd.py does it for gcd) and run
-`librelane --manual-pdk --pdk-root $PDK_ROOT --pdk sky130A config.yaml`.
+`librelane --manual-pdk --pdk-root $PDK_ROOT --pdk sky130A config.yaml`. STD_CELL_LIBRARY stays the
+PDK's default (LibreLane loads that library's settings from $PDK_ROOT, where octim_sc18 is not) and
+every SCL variable is replaced. LibreLane reads the cell models only to blackbox them, and its
+blackboxing breaks the flops' if/else bodies, so the config names port-only models
+(lib/octim_sc18_bb.v, written by Yosys from lib/octim_sc18.v). Seen here (2026-12-16, by hand, not
+in `make check`: LibreLane is not a project dependency): librelane 3.0.12 installs from PyPI into a
+venv (`python3 -m venv build/ll-venv && build/ll-venv/bin/pip install librelane==3.0.12`) and takes
+ORFS's gcd (10 ns clock) on octim_sc18 from RTL to GDS in 5 min 51 s, 0 antenna violations, but its
+sign-off checks fail: Magic DRC 784 and KLayout DRC 538 markers (the implant spacing of abutting
+data cells below, and decap cells used as fill), LVS 197 errors (nets 351 vs 521, devices equal; not
+analysed). The same gcd on sky130_fd_sc_hd ran to the end in 8 min 10 s.
 
 **Rows of 6.12 um and sky130_fd_sc_hd's 2.72 um do not share a region.** OpenROAD places one row
 height per core region: `initialize_floorplan -site octim_sc18_site -additional_sites unithd` stops
@@ -207,6 +217,17 @@ platform, then its LEF/Liberty abstract, e.g. ORFS `make generate_abstract`) and
 an hd top level (or the reverse), or give each library its own power domain / region with its own
 rows. The cells' rails (VPWR/VGND on met1, 0.48 um) and pin layers (li1) are those of sky130_fd_sc_hd,
 so the same PDN straps and router settings serve both.
+
+**gcd through ORFS** (`make check`, flow/gcd.mk, reports/gcd.md): on our platform it routes with 0
+violations and 0 antenna violations, Magic's full DRC on the flattened GDS is clean and netgen LVS of
+its extraction matches the final netlist with our schematics; timing at tt/ss/ff on the SPEF. The kit
+KLayout deck reports nsdm.1/psdm.1 (280 markers) where data cells abut cells of another kind: the
+gate generator's cells (nor2_1, nand2_1, ...) draw their implants from 0.01 um inside the left edge,
+buf_1/buf_2/inv_1 stop theirs 0.28 um inside the right edge, so side by side they leave a 0.29 um gap
+(< 0.38 um). The abutment array only places a cell beside itself, which hides it; Magic's DRC does not
+see it because Magic rebuilds implants from its own layers. First and last rows: OpenROAD's tapcell
+stacks taps there over the next row's taps, whose implants then face at 0.26 um; the platform's
+tapcell.tcl removes those stacked taps (those rows keep the inner rows' tap pitch).
 
 **Magic.** The PCells (pcells/pcells.tcl) need the kit's Magic technology; start Magic as
 
