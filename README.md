@@ -83,6 +83,14 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
   The ORFS Makefile flow is not used: its resizer steps (floorplan and post-route repair, CTS)
   stop with RSZ-0022 "no buffers found" because our only buffers are clock buffers; running it
   would mean catching that error. A plain (non-clock) buffer cell would let it run.
+- flows (flow/gcd.mk, flow/sta.mk, checks/synth/abc_equiv.mk): ORFS's gcd through the unmodified ORFS
+  Makefile on our platform (flow/platforms/octim_sc18) and on sky130hd in the same run: 0 routing and
+  antenna violations, Magic and KLayout DRC and netgen LVS on ORFS's GDS, OpenSTA at tt/ss/ff on the
+  SPEF, reports/gcd.md side by side, build/measured/gcd_fmax and gcd_clkpower (about 6 and 8 min on one
+  core each, the two in parallel, then 4 min of Magic and 3 of KLayout on this loaded machine);
+  flow/sta.tcl on a combinational block timed by a virtual clock (tests/cases/sta_virtual, 5 s);
+  dfflibmap + abc -liberty on tests/cases/abc_equiv/alu.v (851 cells, 25 flops) proved equal to the
+  RTL by yosys-abc dprove, and a nand2->nor2 mutant that must fail (15 s).
 - reports/verification.md: counts per check, the mutant table, stage spans, core count.
 
 ## PCells (pcells/pcells.tcl, inside Magic)
