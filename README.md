@@ -239,7 +239,7 @@ tapcell.tcl removes those stacked taps (those rows keep the inner rows' tap pitc
 Both gcd runs are flat (OPENROAD_HIERARCHICAL=0, so without ORFS's SWAP_ARITH_OPERATORS, which needs
 the hierarchical mode): the LVS netlist must carry the supplies into every cell. With ORFS's own
 sky130hd gcd settings (hierarchical, operators swapped) an earlier run here (2026-12-16, same SDC,
-same scripts) gave sky130hd 361.1 MHz and octim_sc18 304.8 MHz (0.84x); flat, reports/gcd.md has
+same scripts, our CTS list then clkbuf_1/4/8/16) gave sky130hd 361.1 MHz and octim_sc18 304.8 MHz (0.84x); flat, reports/gcd.md has
 292.7 vs 285.0 MHz (1.03x). The fmax row is met only in the flat comparison.
 
 **Magic.** The PCells (pcells/pcells.tcl) need the kit's Magic technology; start Magic as
