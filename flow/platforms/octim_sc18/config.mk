@@ -50,11 +50,11 @@ export PLACE_DENSITY ?= 0.60
 # option takes whole microns) so both platforms' trees are planned on about the same wire segment
 # (reports/gcd.md compares the cells, not the segmentation). CTS_ARGS replaces ORFS's argument list,
 # so it repeats ORFS's two defaults.
-# Buffers clkbuf_4 and clkbuf_8: with all four (1/4/8/16) TritonCTS characterised on clkbuf_16 and
-# built gcd's tree and its dummy loads from clkbuf_16 (clock-network power 1.97 mW at CTS, tt, 1.1 ns);
-# with 4 and 8 it took clkbuf_8 and the same tree drew 1.44 mW (measured 2026-12-16 on gcd's placed
-# netlist). sky130hd's CTS also settles on its clkbuf_8.
-export CTS_BUF_LIST = octim_sc18__clkbuf_4 octim_sc18__clkbuf_8
+# Buffer clkbuf_4, chosen by measurement on gcd's placed netlist (2026-12-16; clock-network power
+# at CTS, tt, 1.1 ns, placement parasitics): list 1/4/8/16 -> TritonCTS characterised on clkbuf_16 and
+# built the tree and its dummy loads from it, 1.97 mW; 4/8 -> clkbuf_8, 1.30-1.44 mW; 4 (or 1/4) ->
+# clkbuf_4, 1.03 mW. The tall template's clkbuf_4 drives gcd's 35 flops in two levels.
+export CTS_BUF_LIST = octim_sc18__clkbuf_4
 export CTS_WIRE_UNIT_UM ?= 27
 export CTS_ARGS ?= -sink_clustering_enable -repair_clock_nets -wire_unit $(CTS_WIRE_UNIT_UM) -buf_list {$(CTS_BUF_LIST)}
 

@@ -195,7 +195,7 @@ and the unmodified ORFS Makefile runs from a build folder of yours, which receiv
 (flow/designs/gcd_octim/config.mk is an example; flow/gcd.mk runs it.) The platform gives tie, fill,
 tap and antenna-diode cells, MIN_BUF_CELL_AND_PORTS/ABC_DRIVER_CELL (buf_1), the latch and clock-gate
 maps, the dont-use list (the clock muxes), the PDN (met1 rails as wide as the template's, met4
-straps), and CTS from our clock buffers (CTS_BUF_LIST clkbuf_4/8: with clkbuf_16 in the list the tree used it and drew 37 % more power on gcd) with `-wire_unit 27` (whole microns):
+straps), and CTS from our clock buffers (CTS_BUF_LIST clkbuf_4: with clkbuf_16 or clkbuf_8 in the list TritonCTS built gcd's tree from the larger buffer and it drew 26-91 % more power) with `-wire_unit 27` (whole microns):
 TritonCTS's default is 10 x the root buffer's height, 61.2 um on our rows; 27.2 um is sky130hd's
 default (27 is the nearest whole value the option takes), so trees on both platforms are planned on
 about the same segment. ORFS's `make lvs` (KLayout)
