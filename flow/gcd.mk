@@ -19,12 +19,13 @@ GCD_DEPS_octim := $(foreach c,$(CELLS),$(B)/cells/$(c)/done) $(foreach f,$(LIB_F
                   $(wildcard flow/platforms/octim_sc18/*) flow/platform/pdn.tcl flow/platform/tapcell.tcl template/template.tcl
 GCD_DEPS_hd    :=
 
-# one ORFS run per platform; the wall time and core count go to <p>/time
+# one ORFS run per platform (a make of its own: ORFS is not run under our jobserver, its
+# parallelism is NUM_CORES); the wall time and core count go to <p>/time
 define gcd_run
 $(GCD)/$(1)/done: flow/designs/gcd_$(1)/config.mk flow/designs/gcd.sdc $(GCD_DEPS_$(1))
 	@rm -rf $$(@D); mkdir -p $$(@D)
 	@echo "gcd    $(1) (ORFS, $(GCD_CORES) cores)"
-	@t0=$$$$(date +%s); cd $$(@D) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	@t0=$$$$(date +%s); cd $$(@D) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -f $(FLOW_HOME)/Makefile \
 	   DESIGN_CONFIG=$(CURDIR)/flow/designs/gcd_$(1)/config.mk WORK_HOME=. NUM_CORES=$(GCD_CORES) > orfs.log 2>&1; \
 	 echo "rc $$$$? seconds $$$$(( $$$$(date +%s) - t0 )) cores $(GCD_CORES)" > time; touch done
 $(GCD)/$(1)/post.log: $(GCD)/$(1)/done flow/gcd_post.tcl
@@ -69,17 +70,18 @@ $(R)/gcd/octim.%.sta.res: $(GCD)/octim/done flow/sta.tcl
 	 else echo "FAIL gcd_sta gcd/octim $*: slack '$$ws', unconstrained '$$un', unannotated '$$ua' (see $$l)"; fi > $@
 
 # the side-by-side report and the measured ratios
-reports/gcd.md $(B)/measured/gcd_fmax $(B)/measured/gcd_clkpower &: $(foreach p,$(GCD_PLATS),$(GCD)/$(p)/post.log $(GCD)/$(p)/cmp.log) flow/gcd_report.tcl
+GCD_CHECKS := $(foreach p,$(GCD_PLATS),$(R)/gcd/$(p).flow.res) $(R)/gcd/octim.magic_drc.res $(R)/gcd/octim.klayout_drc.res \
+              $(R)/gcd/octim.lvs.res $(foreach k,$(CORNERS),$(R)/gcd/octim.$(k).sta.res)
+reports/gcd.md $(B)/measured/gcd_fmax $(B)/measured/gcd_clkpower &: $(foreach p,$(GCD_PLATS),$(GCD)/$(p)/post.log $(GCD)/$(p)/cmp.log) $(GCD_CHECKS) flow/gcd_report.tcl
 	@mkdir -p $(B)/measured
-	@tclsh flow/gcd_report.tcl $(GCD) $(B)/measured > reports/gcd.md.tmp && mv reports/gcd.md.tmp reports/gcd.md
+	@tclsh flow/gcd_report.tcl $(GCD) $(B)/measured $(GCD_CHECKS) > reports/gcd.md.tmp && mv reports/gcd.md.tmp reports/gcd.md
 $(R)/gcd/report.res: reports/gcd.md
 	@mkdir -p $(@D)
 	@if [ -s $(B)/measured/gcd_fmax ] && [ -s $(B)/measured/gcd_clkpower ]; then \
 	   echo "PASS gcd_report reports/gcd.md: fmax ratio $$(cat $(B)/measured/gcd_fmax), clock-power ratio $$(cat $(B)/measured/gcd_clkpower) (ours/sky130hd)"; \
 	 else echo "FAIL gcd_report reports/gcd.md: a figure is missing on one platform (see reports/gcd.md)"; fi > $@
 
-GCD_RESULTS := $(foreach p,$(GCD_PLATS),$(R)/gcd/$(p).flow.res) $(R)/gcd/octim.magic_drc.res $(R)/gcd/octim.klayout_drc.res \
-               $(R)/gcd/octim.lvs.res $(foreach k,$(CORNERS),$(R)/gcd/octim.$(k).sta.res) $(R)/gcd/report.res
+GCD_RESULTS := $(GCD_CHECKS) $(R)/gcd/report.res
 EXTRA_RES += $(GCD_RESULTS)
 .PHONY: gcd
 gcd: $(GCD_RESULTS)
