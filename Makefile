@@ -18,7 +18,7 @@ PCELL_BAD  := $(wildcard tests/cases/pcells_bad/*.tcl)
 SYMBOLS    := $(wildcard pcells/symbols/*.sym)
 
 CELLS      := $(notdir $(wildcard cells/octim_sc18__*))
-CELL_SRC   := $(PCELL_SRC) $(filter-out pcells/pcells.tcl pcells/rules.tcl pcells/magic_util.tcl,$(wildcard pcells/*.tcl)) template/template.tcl cells/build.tcl cells/octim_sc18__tap_1/octim_sc18__tap_1.tcl
+CELL_SRC   := cells/implant_edges.py $(PCELL_SRC) $(filter-out pcells/pcells.tcl pcells/rules.tcl pcells/magic_util.tcl,$(wildcard pcells/*.tcl)) template/template.tcl cells/build.tcl cells/octim_sc18__tap_1/octim_sc18__tap_1.tcl
 
 # a committed file a result reads: the file itself, or (when it is missing) a phony target so the
 # result is remade and reports the missing file as a FAIL instead of make stopping
@@ -107,6 +107,10 @@ $(B)/cells/%/done: cells/$$*/$$*.tcl cells/$$*/$$*.sch $(CELL_SRC) | $(B)/tools.
 	@rm -rf $(@D); mkdir -p $(@D)
 	@echo "cell   $*"
 	@$(ENV) OCTIM_CELL=$* OCTIM_OUT=$(@D) $(MAGIC) cells/build.tcl < /dev/null > $(@D)/magic.log 2>&1; \
+	 if [ -s $(@D)/$*.gds ] && [ -s $(@D)/$*.lef ]; then \
+	   klayout -b -r cells/implant_edges.py -rd gds=$(@D)/$*.gds -rd cell=$* \
+	     $$(awk '/SIZE/ {print "-rd width=" $$2 " -rd height=" $$4; exit}' $(@D)/$*.lef) > $(@D)/implants.log 2>&1 || \
+	     echo "implant_edges.py failed (see $(@D)/implants.log)" >> $(@D)/magic.log; fi; \
 	 mkdir -p $(R)/cells; ./cells/build_status.sh $* $(@D) > $(R)/cells/$*.build.res
 	@touch $@
 # the build's own result line (written with the build; a cell that fails to build says why here)
@@ -135,6 +139,19 @@ $(B)/array/done $(B)/array_notap/done: $(B)/%/done: $(foreach c,$(CELLS),$(B)/ce
 	@$(ENV) OCTIM_OUT=$(@D) OCTIM_CELLS="$(CELLS)" OCTIM_TAPS=$(if $(findstring notap,$*),0,1) \
 	  $(MAGIC) checks/cells/array.tcl > $(@D)/magic.log 2>&1 || true
 	@touch $@
+
+# every cell's implant edges on the cell edge or >= 0.38 um inside (any two cells can abut)
+$(R)/cells/implant_edges.res: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) $(B)/lib/octim_sc18.lef checks/cells/implant_check.py
+	@mkdir -p $(@D)
+	@klayout -b -r checks/cells/implant_check.py -rd gdsdir=$(B)/cells -rd cells="$(CELLS)" -rd lef=$(B)/lib/octim_sc18.lef -rd out=$@ > $(@:.res=.log) 2>&1 || \
+	  echo "FAIL implant_edges all: klayout failed, see $(@:.res=.log)" > $@
+# mutant: a cell's GDS as Magic wrote it (before the implant policy) must fail the check
+$(R)/harness/implant_raw.res: $(B)/cells/octim_sc18__nand2_1/done checks/cells/implant_check.py $(B)/lib/octim_sc18.lef
+	@mkdir -p $(@D) $(B)/harness/implant/octim_sc18__nand2_1
+	@cd $(B)/harness/implant && $(ENV) OCTIM_CELL=octim_sc18__nand2_1 OCTIM_OUT=$(CURDIR)/$(B)/harness/implant/octim_sc18__nand2_1 $(MAGIC) $(CURDIR)/cells/build.tcl < /dev/null > magic.log 2>&1; \
+	 klayout -b -r $(CURDIR)/checks/cells/implant_check.py -rd gdsdir=. -rd cells=octim_sc18__nand2_1 -rd lef=$(CURDIR)/$(B)/lib/octim_sc18.lef -rd out=res.txt > kl.log 2>&1; \
+	 r=$$(cat res.txt 2>/dev/null); case "$$r" in FAIL*off\ the\ edge*) echo "PASS mutant_implant_raw nand2_1: caught ($$(echo $$r | cut -c1-120))";; \
+	   *) echo "FAIL mutant_implant_raw nand2_1: not caught ($$r)";; esac > $(CURDIR)/$@
 
 $(R)/array/magic_drc.res: $(B)/array/done checks/drc/magic_res.sh
 	@mkdir -p $(@D)
@@ -198,7 +215,7 @@ CELL_RES := $(foreach c,$(CONTACT_CELLS),$(R)/harness/contact.$(c).res) $(foreac
             $(foreach c,$(CELLS),$(R)/cells/$(c).build.res $(R)/cells/$(c).magic_drc.res $(R)/cells/$(c).klayout_drc.res $(R)/cells/$(c).lvs.res) \
             $(foreach c,$(SWING_CELLS),$(foreach k,$(CORNERS),$(R)/swing/$(c).$(k).res)) \
             $(foreach c,$(SIM_CELLS),$(foreach k,$(CORNERS),$(R)/sim/$(c).$(k).res)) \
-            $(R)/array/magic_drc.res $(R)/array/klayout_drc.res $(R)/array/wells.res $(R)/harness/array_notap.res \
+            $(R)/cells/implant_edges.res $(R)/harness/implant_raw.res $(R)/array/magic_drc.res $(R)/array/klayout_drc.res $(R)/array/wells.res $(R)/harness/array_notap.res \
             $(foreach m,$(LABEL_MUTANTS),$(R)/harness/label_move.$(firstword $(subst :, ,$(m))).res)
 
 # the kit's clkbuf_16, extracted in build/kit like ours, and both through the same bench
