@@ -55,11 +55,24 @@ proc clk {k} {
     return [list 1.1 2.4 [expr {$k / 2}]]
 }
 
+# buffer sizing (measured, cells/README.md): u units of n 0.42 / p 1.0 um in parallel, as the
+# fewest fingers (1, or an even number, drains inside) whose pfet stays within 2.0 um
+proc units {u} {
+    set nf 1
+    while {1.0 * $u / $nf > 2.0} { set nf [expr {$nf == 1 ? 2 : $nf + 2}] }
+    return [list [format %.3g [expr {0.42 * $u / $nf}]] [format %.3g [expr {1.0 * $u / $nf}]] $nf]
+}
+# clkbuf_k: a first stage of max(1, 3k/16) units into an output stage of max(1, 3k/4) units
+proc bufstages {k} {
+    return [list [units [expr {max(1, 3 * $k / 16.0)}]] [units [expr {max(1, 3 * $k / 4.0)}]]]
+}
+
 foreach k {1 4 8 16} {
-    lassign [clk $k] wn wp nf
+    lassign [units $k] wn wp nf
     sch octim_sc18__clkinv_$k {A in Y out} [inv 1 A Y $wn $wp $nf]
     model octim_sc18__clkinv_$k {A in Y out} "assign Y = ~A;"
-    lassign [clk [expr {max(1, $k / 4)}]] wn1 wp1 nf1
+    lassign [bufstages $k] s1 s2
+    lassign $s1 wn1 wp1 nf1; lassign $s2 wn wp nf
     sch octim_sc18__clkbuf_$k {A in X out} [concat [inv 1 A n1 $wn1 $wp1 $nf1] [inv 2 n1 X $wn $wp $nf]]
     model octim_sc18__clkbuf_$k {A in X out} "assign X = A;"
 }
@@ -68,14 +81,18 @@ proc fet {name fl W nets {nf 1}} {
     return [list name $name flavour $fl W $W L 0.15 nf $nf nets $nets]
 }
 # transmission-gate mux2: select inverter, TG pair at minimum width (small select and data
-# capacitance), output buffer = clkinv_1 into the clock inverter of the drive
+# capacitance), output buffer: drive 1 n 0.42 / p 0.6 into n 0.42 / p 1.0 (the first inverter is
+# what the data pin's driver charges through the TG), above it clkinv_1 into the clock inverter
+# of the drive
 foreach k {1 4 8 16} {
     lassign [clk $k] wn wp nf
+    set buf [expr {$k == 1 ? [concat [inv 4 m mb 0.42 0.6 1] [inv 5 mb X 0.42 1.0 1]] \
+                           : [concat [inv 4 m mb 0.55 1.2 1] [inv 5 mb X $wn $wp $nf]]}]
     sch octim_sc18__mux2tg_$k {A0 in A1 in S in X out} [concat \
         [inv 1 S sb 0.42 0.42 1] \
         [list [fet MN2 nfet_01v8 0.42 {D m G sb S A0 B VNB}] [fet MP2 pfet_01v8 0.42 {D m G S S A0 B VPB}] \
               [fet MN3 nfet_01v8 0.42 {D A1 G S S m B VNB}] [fet MP3 pfet_01v8 0.42 {D A1 G sb S m B VPB}]] \
-        [inv 4 m mb 0.55 1.2 1] [inv 5 mb X $wn $wp $nf]]
+        $buf]
     model octim_sc18__mux2tg_$k {A0 in A1 in S in X out} "assign X = S ? A1 : A0;"
 }
 # transmission-gate pair of a mux: nfet/pfet passing a when sel=0 and b when sel=1, onto o
@@ -84,29 +101,49 @@ proc tgpair {i a b o sel selb} {
     return [list [fet MN$i nfet_01v8 0.42 [list D $o G $selb S $a B VNB]] [fet MP$i pfet_01v8 0.42 [list D $o G $sel S $a B VPB]] \
                  [fet MN$j nfet_01v8 0.42 [list D $b G $sel S $o B VNB]] [fet MP$j pfet_01v8 0.42 [list D $b G $selb S $o B VPB]]]
 }
-# transmission-gate mux4: two levels of TG pairs (two on S0, one on S1), minimum-width TGs and
-# select inverters, output buffer as mux2tg
-foreach k {1 4 8 16} {
-    lassign [clk $k] wn wp nf
-    sch octim_sc18__mux4tg_$k {A0 in A1 in A2 in A3 in S0 in S1 in X out} [concat \
-        [inv 1 S0 s0b 0.42 0.42 1] [tgpair 2 A0 A1 m0 S0 s0b] [tgpair 4 A2 A3 m1 S0 s0b] \
-        [tgpair 6 m0 m1 m S1 s1b] [inv 8 S1 s1b 0.42 0.42 1] \
-        [inv 9 m mb 0.55 1.2 1] [inv 10 mb X $wn $wp $nf]]
-    model octim_sc18__mux4tg_$k {A0 in A1 in A2 in A3 in S0 in S1 in X out} \
-        "assign X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0);"
+# clocked-inverter mux2: two tri-state inverters at minimum width (enable gate next to the rail,
+# data gate next to the output: the inner node then switches only with the select, not with the
+# clock) onto m, then inverters to the output (X = !m): drive 1 one inverter n 0.42 / p 0.8,
+# above it a taper of 1 unit, 1 / 2 / 3.5 units (drive 4 / 8 / 16) and clkbuf_k's output stage.
+# Drive 16: the first two inverters skewed (n 0.6 / p 0.7, then 2 x n 0.63 / p 2.2) to speed the
+# output fall, which follows the slow rise of m through the clocked inverters' pfet pair
+# (measured at 80 fF: 327/352 ps instead of 274/396, E unchanged within 1 %)
+proc ci_out {k} {
+    if {$k == 1} { return [inv 6 m X 0.42 0.8 1] }
+    set mid [dict get {4 1 8 2 16 3.5} $k]
+    lassign [units 1] wn1 wp1 nf1; lassign [units $mid] wn2 wp2 nf2
+    if {$k == 16} { lassign {0.6 0.7 1 0.63 2.2 2} wn1 wp1 nf1 wn2 wp2 nf2 }
+    lassign [lindex [bufstages $k] 1] wn3 wp3 nf3
+    return [concat [inv 6 m y $wn1 $wp1 $nf1] [inv 7 y z $wn2 $wp2 $nf2] [inv 8 z X $wn3 $wp3 $nf3]]
 }
-# clocked-inverter mux2: two tri-state inverters (data gate next to the rail, enable next to the
-# output) onto m, then the output inverter of the drive: X = !m
 foreach k {1 4 8 16} {
-    lassign [clk $k] wn wp nf
     sch octim_sc18__mux2ci_$k {A0 in A1 in S in X out} [concat \
         [inv 1 S sb 0.42 0.42 1] \
-        [list [fet MN2 nfet_01v8 0.42 {D n0 G A0 S VGND B VNB}] [fet MP2 pfet_01v8 0.64 {D p0 G A0 S VPWR B VPB}] \
-              [fet MN3 nfet_01v8 0.42 {D m G sb S n0 B VNB}] [fet MP3 pfet_01v8 0.64 {D m G S S p0 B VPB}] \
-              [fet MN4 nfet_01v8 0.42 {D m G S S n1 B VNB}] [fet MP4 pfet_01v8 0.64 {D m G sb S p1 B VPB}] \
-              [fet MN5 nfet_01v8 0.42 {D n1 G A1 S VGND B VNB}] [fet MP5 pfet_01v8 0.64 {D p1 G A1 S VPWR B VPB}]] \
-        [inv 6 m X $wn $wp $nf]]
+        [list [fet MN3 nfet_01v8 0.42 {D n0 G sb S VGND B VNB}] [fet MP3 pfet_01v8 0.42 {D p0 G S S VPWR B VPB}] \
+              [fet MN2 nfet_01v8 0.42 {D m G A0 S n0 B VNB}] [fet MP2 pfet_01v8 0.42 {D m G A0 S p0 B VPB}] \
+              [fet MN5 nfet_01v8 0.42 {D m G A1 S n1 B VNB}] [fet MP5 pfet_01v8 0.42 {D m G A1 S p1 B VPB}] \
+              [fet MN4 nfet_01v8 0.42 {D n1 G S S VGND B VNB}] [fet MP4 pfet_01v8 0.42 {D p1 G sb S VPWR B VPB}]] \
+        [ci_out $k]]
     model octim_sc18__mux2ci_$k {A0 in A1 in S in X out} "assign X = S ? A1 : A0;"
+}
+# mux4 in one level: four clocked inverters onto m, each a stack of three minimum devices from
+# its rail: the S0 enable, the S1 enable, the data gate next to m (with the selects static the
+# inner nodes stay put and only m switches); select inverters; output as mux2ci (X = !m).
+# ci3 i a s0n s0p s1n s1p: devices MN/MP i (S0 level), i+1 (S1 level), i+2 (data a), inner
+# nodes named after i
+proc ci3 {i a s0n s0p s1n s1p} {
+    lassign [list $i [expr {$i + 1}] [expr {$i + 2}]] e0 e1 d
+    return [list [fet MN$e0 nfet_01v8 0.42 [list D na$i G $s0n S VGND B VNB]] [fet MP$e0 pfet_01v8 0.42 [list D pa$i G $s0p S VPWR B VPB]] \
+                 [fet MN$e1 nfet_01v8 0.42 [list D nb$i G $s1n S na$i B VNB]] [fet MP$e1 pfet_01v8 0.42 [list D pb$i G $s1p S pa$i B VPB]] \
+                 [fet MN$d nfet_01v8 0.42 [list D m G $a S nb$i B VNB]] [fet MP$d pfet_01v8 0.42 [list D m G $a S pb$i B VPB]]]
+}
+foreach k {1 4 8 16} {
+    set out [string map {MN6 MN9 MP6 MP9 MN7 MN10 MP7 MP10 MN8 MN11 MP8 MP11} [ci_out $k]]
+    sch octim_sc18__mux4tg_$k {A0 in A1 in A2 in A3 in S0 in S1 in X out} [concat \
+        [inv 1 S0 s0b 0.42 0.42 1] [inv 8 S1 s1b 0.42 0.42 1] \
+        [ci3 20 A0 s0b S0 s1b S1] [ci3 23 A1 S0 s0b s1b S1] [ci3 30 A2 s0b S0 S1 s1b] [ci3 33 A3 S0 s0b S1 s1b] $out]
+    model octim_sc18__mux4tg_$k {A0 in A1 in A2 in A3 in S0 in S1 in X out} \
+        "assign X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0);"
 }
 # GDI mux2 after the reference's MVT hybrid: low-Vt pass pair (L 0.35, the pfet_01v8_lvt minimum)
 # where the threshold drop lies, a restoring inverter with a high-Vt pfet (cuts the leakage its

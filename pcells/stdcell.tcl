@@ -487,11 +487,11 @@ proc octim::sc::mux2tg {name devs} {
     return $ctx
 }
 
-# y (nm) of the long met2 tracks above the p row (top) and below the n row (bottom)
+# y (nm) of the long met2 tracks above the p row (top), below the n row (bottom) and over the
+# n row (nrow: clear of the channel and of the n row's via pads)
 proc octim::sc::track {which i} {
-    set top {4460 4920 5380}
-    set bot {1300 840}
-    return [lindex [expr {$which eq "top" ? $top : $bot}] $i]
+    set tracks {top {4460 4920 5380} bot {1300 840} nrow {2330}}
+    return [lindex [dict get $tracks $which] $i]
 }
 
 # a met2 track wire as wide as the via1 pads on it (no notches beside the pads)
@@ -529,67 +529,150 @@ proc octim::sc::tg_to_buffer {tg bf xb} {
     wire metal2 [dict get $tg c1] $y $xl $y
 }
 
-# mux4 from transmission gates, two levels: TG pairs (MN2/MP2 A0, MN3/MP3 A1) and (MN4/MP4 A2,
-# MN5/MP5 A3) on S0 give m0, m1; pair (MN6/MP6 m0, MN7/MP7 m1) on S1 gives m; select inverters
-# MN1/MP1 (S0), MN8/MP8 (S1); buffer MN9/MP9 -> MN10/MP10. Long nets ride met2 tracks above and
-# below the rows, reached by met1 stubs.
+# two three-high clocked inverters sharing their output column, on columns c0 (rail) .. c3 (out)
+# .. c6 (rail): from each rail the S0-level enable (contacts moved outward past the rail strap:
+# n by off0 / off1n, p by off0 / off1p), the S1-level enable (contacts centred, n below, p above),
+# the data gate next to the output (left: contact bar in the channel; right: contact on a second
+# row below the n row, its n and p gates joined by poly across the channel).
+# d: dict e0l e1l dl dr e1r e0r -> {n p} schematic device names. Returns dict inl inr (li1
+# pads), out, ymn, ymp and the contact centres {x y}: e0ln e0lp e1ln e1lp e1rn e1rp e0rn e0rp.
+proc octim::sc::ci3_pair {ctx c0 devs d off0 off1n off1p} {
+    variable T
+    set dv [dict map {k v} $d { list [dict get $devs [lindex $v 0]] [dict get $devs [lindex $v 1]] }]
+    set L [dict get [lindex [dict get $dv dl] 0] L]
+    set cp [octim::pc::col_pitch $L]
+    set c {}
+    for {set i 0} {$i < 7} {incr i} { lappend c [expr {$c0 + $i * $cp}] }
+    set um {{v} {expr {$v / 1000.0}}}
+    set res [dict create]
+    # a fet pair's contact centre (from its li1 pad) into res
+    set cc {{k f} {
+        lassign [lindex [dict get $f pins G] 1] x0 y0 x1 y1
+        return [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+    }}
+    foreach {k col opt} [list e0l 0 [list gate_at [apply $um [expr {[lindex $c 0] - $off0}]]] e1l 1 {} \
+                              e1r 4 {} e0r 5 [list gate_at [apply $um [expr {[lindex $c 6] + $off1n}]]]] {
+        lassign [dict get $dv $k] dn dp
+        set popt $opt
+        if {$k eq "e0r"} { set popt [list gate_at [apply $um [expr {[lindex $c 6] + $off1p}]]] }
+        set fn [place $dn [lindex $c $col] n [concat {gate bottom} $opt]]
+        set fp [place $dp [lindex $c $col] p [concat {gate top} $popt]]
+        dict set res ${k}n [apply $cc n $fn]
+        dict set res ${k}p [apply $cc p $fp]
+    }
+    lassign [dict get $dv dl] dn dp
+    set a [place $dn [lindex $c 2] n {gate top}]
+    place $dp [lindex $c 2] p {gate bottom}
+    dict set res inl [lindex [dict get $a pins G] 1]
+    # right data gate: no contact on the fets; poly down to a second contact row below the n row
+    # (the S1-level bars sit on the first), and across the channel to the p gate
+    lassign [dict get $dv dr] dn dp
+    place $dn [lindex $c 3] n {gate none}
+    place $dp [lindex $c 3] p {gate none}
+    set ntop [expr {round([lindex [dict get $T nmos_zone] 1] * 1000)}]
+    set ny0 [expr {$ntop - [octim::pc::nm [dict get $dn W]]}]
+    set py0 [expr {round([lindex [dict get $T pmos_zone] 0] * 1000)}]
+    set gx0 [expr {[lindex $c 3] + [r licon] / 2 + [r licon_gate]}]
+    set gx1 [expr {$gx0 + [octim::pc::nm $L]}]
+    set gxc [expr {($gx0 + $gx1) / 2}]
+    octim::pc::rect poly $gx0 $ntop $gx1 $py0
+    set pcsp [expr {max([r pc_diff_space], [r li_enc_dir] - [r diff_enc] + [r li_space])}]
+    # first row's poly bottom, then one poly space, then the second row's bar
+    set row1 [expr {$ny0 - $pcsp - [r licon] - [r poly_enc_dir]}]
+    set pc1 [expr {$row1 - [r poly_space] - [r poly_enc_dir]}]
+    set pc0 [expr {$pc1 - [r licon]}]
+    set h [expr {[r licon] / 2}]
+    octim::pc::rect poly $gx0 [expr {$pc0 - [r poly_enc_dir]}] $gx1 [expr {$ny0 - [r poly_ext]}]
+    octim::pc::rect poly [expr {$gxc - $h - [r poly_enc]}] [expr {$pc0 - [r poly_enc_dir]}] \
+        [expr {$gxc + $h + [r poly_enc]}] [expr {$pc1 + [r poly_enc_dir]}]
+    octim::pc::rect pc [expr {$gxc - $h}] $pc0 [expr {$gxc + $h}] $pc1
+    dict set res inr [octim::pc::rect locali [expr {$gxc - $h - [r li_enc_dir]}] $pc0 [expr {$gxc + $h + [r li_enc_dir]}] $pc1]
+    # rails
+    set lh [expr {[r li_w] / 2}]
+    set py1 [expr {$py0 + [octim::pc::nm [dict get $dp W]]}]
+    foreach x [list [lindex $c 0] [lindex $c 6]] {
+        octim::pc::rect locali [expr {$x - $h}] $lh [expr {$x + $h}] $ny0
+        octim::pc::rect locali [expr {$x - $h}] $py1 [expr {$x + $h}] [expr {[dict get $ctx h] - $lh}]
+    }
+    # output column
+    set out [lindex $c 3]
+    set ymn [expr {$ny0 + [octim::pc::nm [dict get $dn W]] / 2}]
+    set ymp [expr {$py1 - [octim::pc::nm [dict get $dp W]] / 2}]
+    via $out $ymn met1 1; via $out $ymp met1 1
+    wire metal1 $out $ymn $out $ymp
+    return [dict merge $res [dict create out $out ymn $ymn ymp $ymp c $c]]
+}
+
+# mux4 in one level: select inverters MN1/MP1 (S0), MN8/MP8 (S1); four three-high clocked
+# inverters (ci3_pair: A2/A3 = MN30..35, A0/A1 = MN20..25) onto m; inverters MN9/MP9 ... to X.
+# Order: S0 inverter, S1 inverter, pair A2/A3, output stages, pair A0/A1 (m, the one node that
+# switches with the data, stays short). S0 rides T1 and S0b B2 over both pairs; S1 goes to pair
+# A0/A1's p enables on T2 and pair A2/A3's n enables on a met2 track over the n row; S1b to pair
+# A2/A3's p enables on T3 and pair A0/A1's n enables on B1.
 proc octim::sc::mux4tg {name devs} {
     set cp [octim::pc::col_pitch 0.15]
-    set off [tg_sel_off]
-    set b1 [stage_of $devs MN9 MP9]; set b2 [stage_of $devs MN10 MP10]
+    set stages {}
+    for {set i 9} {$i < 12 && [dict exists $devs MN$i]} {incr i} { lappend stages [stage_of $devs MN$i MP$i] }
     set xs0 [expr {[first_col] + 400}]
-    set p1 [expr {$xs0 + 1350}]
-    set p2 [expr {$p1 + 2 * $cp + 1400}]
-    set xs1 [expr {$p2 + 2 * $cp + $off + 1300}]
-    set p3 [expr {$xs1 + 1290}]
-    set xb [expr {$p3 + 2 * $cp + 1200}]
-    set ctx [begin $name [sites_for [buffer_right $xb $b1 $b2]]]
+    set xs1 [expr {$xs0 + 1250}]
+    set q2 [expr {$xs1 + 1350}]
+    set xo [expr {$q2 + 6 * $cp + 1700}]
+    set q1 [expr {[chain_right $xo $stages] + 700}]
+    set ctx [begin $name [sites_for [expr {$q1 + 6 * $cp + 1235}]]]
     set i0 [sel_inverter $ctx $xs0 [stage_of $devs MN1 MP1]]
     set i1 [sel_inverter $ctx $xs1 [stage_of $devs MN8 MP8]]
-    set g1 [tg_pair $ctx $p1 [dict get $devs MN2] [dict get $devs MP2] [dict get $devs MN3] [dict get $devs MP3]]
-    set g2 [tg_pair $ctx $p2 [dict get $devs MN4] [dict get $devs MP4] [dict get $devs MN5] [dict get $devs MP5]]
-    set g3 [tg_pair $ctx $p3 [dict get $devs MN6] [dict get $devs MP6] [dict get $devs MN7] [dict get $devs MP7]]
-    set bf [buffer $ctx $xb $b1 $b2]
+    set names {{e0l 0} {e1l 1} {dl 2} {dr 5} {e1r 4} {e0r 3}}
+    foreach {g base} {g2 30 g1 20} {
+        set d [dict create]
+        foreach kv $names { lassign $kv k o; dict set d $k [list MN[expr {$base + $o}] MP[expr {$base + $o}]] }
+        set $g [ci3_pair $ctx [expr {$g eq "g2" ? $q2 : $q1}] $devs $d 450 450 900]
+    }
+    set sts [chain $ctx $xo $stages]
     set T1 [track top 0]; set T2 [track top 1]; set T3 [track top 2]
-    set B1 [track bot 0]; set B2 [track bot 1]
-    # S0 on T1: its landing, and the sel columns of pairs 1 and 2
+    set B1 [track bot 0]; set B2 [track bot 1]; set N1 [track nrow 0]
+    # a contact of a pair onto a track: via to met1 and a stub; returns its x
+    set tostub {{g e t} {
+        lassign [dict get $g $e] x y
+        octim::sc::via $x $y met1; octim::sc::stub $x $y $t
+        return $x
+    }}
+    # S0 on T1: landing, each pair's left p and right n S0-level contacts
     lassign [dict get $i0 land] lx ly
     via $lx $ly met1; stub $lx $ly $T1
-    foreach g [list $g1 $g2] { lassign [dict get $g sel] x - yp; stub $x $yp $T1 }
-    trackwire $lx [lindex [dict get $g2 sel] 0] $T1
-    # S0b on B1: the inverter's drain column and the selb columns of pairs 1 and 2
+    foreach g [list $g2 $g1] { apply $tostub $g e0lp $T1; set x [apply $tostub $g e0rn $T1] }
+    trackwire $lx $x $T1
+    # S0b on B2: drain column, each pair's left n and right p S0-level contacts
     set xd [expr {[lindex [dict get $i0 outm1] 0 0] + 115}]
-    stub $xd [dict get $i0 ymn] $B1
-    foreach g [list $g1 $g2] { lassign [dict get $g selb] x yn; stub $x $yn $B1 }
-    trackwire $xd [lindex [dict get $g2 selb] 0] $B1
-    # S1 on T2: landing and pair 3's sel column; S1b straight across in met1 to pair 3's selb
+    stub $xd [dict get $i0 ymn] $B2
+    foreach g [list $g2 $g1] { apply $tostub $g e0ln $B2; set x [apply $tostub $g e0rp $B2] }
+    trackwire $xd $x $B2
+    # S1: landing down to N1 (pair A2/A3's n S1-level contacts) and up to T2 (pair A0/A1's p)
     lassign [dict get $i1 land] lx1 ly1
-    via $lx1 $ly1 met1; stub $lx1 $ly1 $T2
-    lassign [dict get $g3 sel] x3 - yp3; stub $x3 $yp3 $T2
-    trackwire $lx1 $x3 $T2
+    via $lx1 $ly1 met1; stub $lx1 $ly1 $T2; stub $lx1 $ly1 $N1
+    apply $tostub $g2 e1ln $N1; set x [apply $tostub $g2 e1rn $N1]
+    trackwire $lx1 $x $N1
+    apply $tostub $g1 e1lp $T2; set x [apply $tostub $g1 e1rp $T2]
+    trackwire $lx1 $x $T2
+    # S1b: drain column down to B1 (pair A0/A1's n contacts) and up to T3 (pair A2/A3's p)
     set xd1 [expr {[lindex [dict get $i1 outm1] 0 0] + 115}]
-    wire metal1 $xd1 $ly1 [lindex [dict get $g3 selb] 0] $ly1
-    # m0 on T3: pair 1's output column up, down onto pair 3's in0 at its p-row strap
-    set c13 [dict get $g1 c1]
-    stub $c13 [dict get $g1 ymp] $T3
-    set c23 [dict get $g3 c2]
-    via $c23 [dict get $g3 ymp] met1 1
-    stub $c23 [dict get $g3 ymp] $T3
-    trackwire $c13 $c23 $T3
-    # m1 on B2: pair 2's output column down, up onto pair 3's in1 landing
-    set c12 [dict get $g2 c1]
-    stub $c12 [dict get $g2 ymn] $B2
-    stub $c23 [dict get $g3 yan] $B2
-    trackwire $c12 $c23 $B2
-    # m: pair 3's output to the buffer, in met2 through the channel
-    tg_to_buffer $g3 $bf $xb
+    stub $xd1 [dict get $i1 ymn] $B1; stub $xd1 [dict get $i1 ymp] $T3
+    apply $tostub $g1 e1ln $B1; set x [apply $tostub $g1 e1rn $B1]
+    trackwire $xd1 $x $B1
+    apply $tostub $g2 e1lp $T3; set x [apply $tostub $g2 e1rp $T3]
+    trackwire $xd1 $x $T3
+    # m: both output columns and the first output stage's landing between them, in met2
+    # through the channel
+    lassign [land_left [lindex $sts 0] $xo] ox oy
+    via $ox $oy met2
+    foreach g [list $g2 $g1] { via12 [dict get $g out] $oy }
+    wire metal2 [dict get $g2 out] $oy [dict get $g1 out] $oy
     octim::pc::pin S0 locali {*}[dict get $i0 in]; portdir input
     octim::pc::pin S1 locali {*}[dict get $i1 in]; portdir input
-    octim::pc::pin A0 locali {*}[dict get $g1 in0]; portdir input
-    octim::pc::pin A1 locali {*}[dict get $g1 in1]; portdir input
-    octim::pc::pin A2 locali {*}[dict get $g2 in0]; portdir input
-    octim::pc::pin A3 locali {*}[dict get $g2 in1]; portdir input
-    octim::pc::pin X locali {*}[dict get $bf st2 out]; portdir output
+    octim::pc::pin A0 locali {*}[dict get $g1 inl]; portdir input
+    octim::pc::pin A1 locali {*}[dict get $g1 inr]; portdir input
+    octim::pc::pin A2 locali {*}[dict get $g2 inl]; portdir input
+    octim::pc::pin A3 locali {*}[dict get $g2 inr]; portdir input
+    octim::pc::pin X locali {*}[dict get [lindex $sts end] out]; portdir output
     finish $ctx
     return $ctx
 }
@@ -645,47 +728,94 @@ proc octim::sc::clocked_inv {ctx c0 d mirror noff poff} {
         en_n [list $gx $gyn] en_p [list $gpx $gyp]]
 }
 
-# mux2 from clocked inverters: select inverter MN1/MP1; CI0 (data MN2/MP2 = A0, enable MN3 on
-# Sb / MP3 on S) and CI1 (enable MN4 on S / MP4 on Sb, data MN5/MP5 = A1) drive m; output
-# inverter MN6/MP6 gives X = !m. S rides a met2 track above the rows, Sb one below.
+# two clocked inverters sharing their output column, on columns c0 (rail) c1 c2 (out) c3 c4 (rail):
+# enable gates at the rails (MN3/MP3 left, MN4/MP4 right: split, n contact below, p above, moved
+# outward so the rail straps pass), data gates next to the output (MN2/MP2 = A0, MN5/MP5 = A1:
+# common gates; A0's contact bar in the channel, A1's below the n row). Returns dict in0 in1 (li1 bars), out
+# column x, ymn ymp, e0n e0p e1n e1p {x y} (contact centres). map: pair names -> schematic names.
+proc octim::sc::ci_pair {ctx c0 devs off0 off1n off1p {map {}}} {
+    variable T
+    # the pair's own device names (e0n e0p a0n a0p a1n a1p e1n e1p) for the schematic's
+    set names [dict merge {e0n MN3 e0p MP3 a0n MN2 a0p MP2 a1n MN5 a1p MP5 e1n MN4 e1p MP4} $map]
+    set devs [dict map {k v} $names { dict get $devs $v }]
+    set cp [octim::pc::col_pitch [dict get $devs a0n L]]
+    set c {}
+    for {set i 0} {$i < 5} {incr i} { lappend c [expr {$c0 + $i * $cp}] }
+    set um {{v} {expr {$v / 1000.0}}}
+    # gate centre of the gate right of column x
+    set e0n [place [dict get $devs e0n] [lindex $c 0] n [list gate bottom gate_at [apply $um [expr {[lindex $c 0] - $off0}]]]]
+    set e0p [place [dict get $devs e0p] [lindex $c 0] p [list gate top gate_at [apply $um [expr {[lindex $c 0] - $off0}]]]]
+    set a0n [place [dict get $devs a0n] [lindex $c 1] n {gate top}]
+    set a0p [place [dict get $devs a0p] [lindex $c 1] p {gate bottom}]
+    # A1's contact lies below the n row (two bars in the channel would sit closer than poly.2);
+    # its n and p gates are joined by a poly strip across the channel
+    set a1n [place [dict get $devs a1n] [lindex $c 2] n {gate bottom}]
+    set a1p [place [dict get $devs a1p] [lindex $c 2] p {gate none}]
+    set gx0 [expr {[lindex $c 2] + [r licon] / 2 + [r licon_gate]}]
+    octim::pc::rect poly $gx0 [expr {round([lindex [dict get $T nmos_zone] 1] * 1000)}] \
+        [expr {$gx0 + [octim::pc::nm [dict get $devs a1n L]]}] [expr {round([lindex [dict get $T pmos_zone] 0] * 1000)}]
+    set e1n [place [dict get $devs e1n] [lindex $c 3] n [list gate bottom gate_at [apply $um [expr {[lindex $c 4] + $off1n}]]]]
+    set e1p [place [dict get $devs e1p] [lindex $c 3] p [list gate top gate_at [apply $um [expr {[lindex $c 4] + $off1p}]]]]
+    # rail columns to the stripes
+    set h [expr {[r licon] / 2}]; set lh [expr {[r li_w] / 2}]
+    set ny0 [expr {round([lindex [dict get $T nmos_zone] 1] * 1000) - [octim::pc::nm [dict get $devs a0n W]]}]
+    set py1 [expr {round([lindex [dict get $T pmos_zone] 0] * 1000) + [octim::pc::nm [dict get $devs a0p W]]}]
+    foreach x [list [lindex $c 0] [lindex $c 4]] {
+        octim::pc::rect locali [expr {$x - $h}] $lh [expr {$x + $h}] $ny0
+        octim::pc::rect locali [expr {$x - $h}] $py1 [expr {$x + $h}] [expr {[dict get $ctx h] - $lh}]
+    }
+    # output column: n and p straps joined in met1
+    set out [lindex $c 2]
+    set ymn [expr {$ny0 + [octim::pc::nm [dict get $devs a0n W]] / 2}]
+    set ymp [expr {$py1 - [octim::pc::nm [dict get $devs a0p W]] / 2}]
+    via $out $ymn met1 1; via $out $ymp met1 1
+    wire metal1 $out $ymn $out $ymp
+    set res [dict create in0 [lindex [dict get $a0n pins G] 1] in1 [lindex [dict get $a1n pins G] 1] \
+        out $out ymn $ymn ymp $ymp c $c]
+    foreach k {e0n e0p e1n e1p} {
+        lassign [lindex [dict get [set $k] pins G] 1] x0 y0 x1 y1
+        dict set res $k [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+    }
+    return $res
+}
+
+# mux2 from clocked inverters: select inverter MN1/MP1; CI0 (enable MN3 on Sb / MP3 on S, data
+# MN2/MP2 = A0) and CI1 (data MN5/MP5 = A1, enable MN4 on S / MP4 on Sb) drive m (ci_pair);
+# inverters MN6/MP6 ... of the schematic give X (= !m through an odd chain). S rides a met2 track
+# above the rows, Sb one below; m goes to the first output gate in met2 through the channel.
 proc octim::sc::mux2ci {name devs} {
     set cp [octim::pc::col_pitch 0.15]
+    set stages {}
+    for {set i 6} {[dict exists $devs MN$i]} {incr i} { lappend stages [stage_of $devs MN$i MP$i] }
     set xs0 [expr {[first_col] + 400}]
-    set c0 [expr {$xs0 + 1000}]
-    set m0 [expr {$c0 + 2 * $cp}]
-    set m1 [expr {$m0 + 2300}]
-    set xo [expr {$m1 + 2 * $cp + 730}]
-    set so [stage_of $devs MN6 MP6]
-    set xr [stage_right [expr {$xo + [dict get $so nf] * [octim::pc::col_pitch [dict get $so L]]}]]
-    set ctx [begin $name [sites_for $xr]]
+    set c0 [expr {$xs0 + 1350}]
+    set xo [expr {$c0 + 4 * $cp + 1700}]
+    set ctx [begin $name [sites_for [chain_right $xo $stages]]]
     set si [sel_inverter $ctx $xs0 [stage_of $devs MN1 MP1]]
-    set ci0 [clocked_inv $ctx $c0 [dict create nd [dict get $devs MN2] pd [dict get $devs MP2] \
-        ne [dict get $devs MN3] pe [dict get $devs MP3]] 0 900 450]
-    set ci1 [clocked_inv $ctx $m1 [dict create nd [dict get $devs MN5] pd [dict get $devs MP5] \
-        ne [dict get $devs MN4] pe [dict get $devs MP4]] 1 450 900]
-    set oi [sel_inverter $ctx $xo $so]
+    set ci [ci_pair $ctx $c0 $devs 450 450 900]
+    set sts [chain $ctx $xo $stages]
     set T1 [track top 0]; set B1 [track bot 0]
     # S: landing, CI0's p enable (above), CI1's n enable (below, a long met1 column up)
     lassign [dict get $si land] lx ly
     via $lx $ly met1; stub $lx $ly $T1
-    lassign [dict get $ci0 en_p] x y; via $x $y met1; stub $x $y $T1
-    lassign [dict get $ci1 en_n] x y; via $x $y met1; stub $x $y $T1
+    lassign [dict get $ci e0p] x y; via $x $y met1; stub $x $y $T1
+    lassign [dict get $ci e1n] x y; via $x $y met1; stub $x $y $T1
     trackwire $lx $x $T1
     # Sb: the select inverter's drain, CI0's n enable (below), CI1's p enable (a long column down)
     set xd [expr {[lindex [dict get $si outm1] 0 0] + 115}]
     stub $xd [dict get $si ymn] $B1
-    lassign [dict get $ci0 en_n] x y; via $x $y met1; stub $x $y $B1
-    lassign [dict get $ci1 en_p] x y; via $x $y met1; stub $x $y $B1
+    lassign [dict get $ci e0n] x y; via $x $y met1; stub $x $y $B1
+    lassign [dict get $ci e1p] x y; via $x $y met1; stub $x $y $B1
     trackwire $xd $x $B1
-    # m: both output columns and the output inverter's landing, in met2 through the channel
-    lassign [dict get $oi land] ox oy
+    # m: the output column to the first output stage's landing, in met2 through the channel
+    lassign [land_left [lindex $sts 0] $xo] ox oy
     via $ox $oy met2
-    foreach c [list [dict get $ci0 out] [dict get $ci1 out]] { via12 $c $oy }
-    wire metal2 [dict get $ci0 out] $oy $ox $oy
+    via12 [dict get $ci out] $oy
+    wire metal2 [dict get $ci out] $oy $ox $oy
     octim::pc::pin S locali {*}[dict get $si in]; portdir input
-    octim::pc::pin A0 locali {*}[dict get $ci0 in]; portdir input
-    octim::pc::pin A1 locali {*}[dict get $ci1 in]; portdir input
-    octim::pc::pin X locali {*}[dict get $oi out]; portdir output
+    octim::pc::pin A0 locali {*}[dict get $ci in0]; portdir input
+    octim::pc::pin A1 locali {*}[dict get $ci in1]; portdir input
+    octim::pc::pin X locali {*}[dict get [lindex $sts end] out]; portdir output
     finish $ctx
     return $ctx
 }

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {symbols/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=0.55 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l_MN1_D sig_type=std_logic lab=Y}
 C {lab_pin.sym} -20 0 0 0 {name=l_MN1_G sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 30 2 0 {name=l_MN1_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 20 0 2 0 {name=l_MN1_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 200 0 0 0 {name=MP1 W=1.2 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 200 0 0 0 {name=MP1 W=1 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 -30 2 0 {name=l_MP1_D sig_type=std_logic lab=Y}
 C {lab_pin.sym} 180 0 0 0 {name=l_MP1_G sig_type=std_logic lab=A}
 C {lab_pin.sym} 220 30 2 0 {name=l_MP1_S sig_type=std_logic lab=VPWR}

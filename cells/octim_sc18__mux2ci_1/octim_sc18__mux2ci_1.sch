@@ -14,52 +14,52 @@ C {lab_pin.sym} 220 -30 2 0 {name=l_MP1_D sig_type=std_logic lab=sb}
 C {lab_pin.sym} 180 0 0 0 {name=l_MP1_G sig_type=std_logic lab=S}
 C {lab_pin.sym} 220 30 2 0 {name=l_MP1_S sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 220 0 2 0 {name=l_MP1_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 400 0 0 0 {name=MN2 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 -30 2 0 {name=l_MN2_D sig_type=std_logic lab=n0}
-C {lab_pin.sym} 380 0 0 0 {name=l_MN2_G sig_type=std_logic lab=A0}
-C {lab_pin.sym} 420 30 2 0 {name=l_MN2_S sig_type=std_logic lab=VGND}
-C {lab_pin.sym} 420 0 2 0 {name=l_MN2_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 600 0 0 0 {name=MP2 W=0.64 L=0.15 nf=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 620 -30 2 0 {name=l_MP2_D sig_type=std_logic lab=p0}
-C {lab_pin.sym} 580 0 0 0 {name=l_MP2_G sig_type=std_logic lab=A0}
-C {lab_pin.sym} 620 30 2 0 {name=l_MP2_S sig_type=std_logic lab=VPWR}
-C {lab_pin.sym} 620 0 2 0 {name=l_MP2_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 800 0 0 0 {name=MN3 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 820 -30 2 0 {name=l_MN3_D sig_type=std_logic lab=m}
-C {lab_pin.sym} 780 0 0 0 {name=l_MN3_G sig_type=std_logic lab=sb}
-C {lab_pin.sym} 820 30 2 0 {name=l_MN3_S sig_type=std_logic lab=n0}
-C {lab_pin.sym} 820 0 2 0 {name=l_MN3_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 1000 0 0 0 {name=MP3 W=0.64 L=0.15 nf=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 -30 2 0 {name=l_MP3_D sig_type=std_logic lab=m}
-C {lab_pin.sym} 980 0 0 0 {name=l_MP3_G sig_type=std_logic lab=S}
-C {lab_pin.sym} 1020 30 2 0 {name=l_MP3_S sig_type=std_logic lab=p0}
-C {lab_pin.sym} 1020 0 2 0 {name=l_MP3_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 1200 0 0 0 {name=MN4 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 2 0 {name=l_MN4_D sig_type=std_logic lab=m}
-C {lab_pin.sym} 1180 0 0 0 {name=l_MN4_G sig_type=std_logic lab=S}
-C {lab_pin.sym} 1220 30 2 0 {name=l_MN4_S sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1220 0 2 0 {name=l_MN4_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 1400 0 0 0 {name=MP4 W=0.64 L=0.15 nf=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1420 -30 2 0 {name=l_MP4_D sig_type=std_logic lab=m}
-C {lab_pin.sym} 1380 0 0 0 {name=l_MP4_G sig_type=std_logic lab=sb}
-C {lab_pin.sym} 1420 30 2 0 {name=l_MP4_S sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1420 0 2 0 {name=l_MP4_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 1600 0 0 0 {name=MN5 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 2 0 {name=l_MN5_D sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1580 0 0 0 {name=l_MN5_G sig_type=std_logic lab=A1}
-C {lab_pin.sym} 1620 30 2 0 {name=l_MN5_S sig_type=std_logic lab=VGND}
-C {lab_pin.sym} 1620 0 2 0 {name=l_MN5_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 1800 0 0 0 {name=MP5 W=0.64 L=0.15 nf=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1820 -30 2 0 {name=l_MP5_D sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1780 0 0 0 {name=l_MP5_G sig_type=std_logic lab=A1}
-C {lab_pin.sym} 1820 30 2 0 {name=l_MP5_S sig_type=std_logic lab=VPWR}
-C {lab_pin.sym} 1820 0 2 0 {name=l_MP5_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 2000 0 0 0 {name=MN6 W=0.55 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 400 0 0 0 {name=MN3 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 -30 2 0 {name=l_MN3_D sig_type=std_logic lab=n0}
+C {lab_pin.sym} 380 0 0 0 {name=l_MN3_G sig_type=std_logic lab=sb}
+C {lab_pin.sym} 420 30 2 0 {name=l_MN3_S sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 420 0 2 0 {name=l_MN3_B sig_type=std_logic lab=VNB}
+C {symbols/pfet_01v8.sym} 600 0 0 0 {name=MP3 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 620 -30 2 0 {name=l_MP3_D sig_type=std_logic lab=p0}
+C {lab_pin.sym} 580 0 0 0 {name=l_MP3_G sig_type=std_logic lab=S}
+C {lab_pin.sym} 620 30 2 0 {name=l_MP3_S sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 620 0 2 0 {name=l_MP3_B sig_type=std_logic lab=VPB}
+C {symbols/nfet_01v8.sym} 800 0 0 0 {name=MN2 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 820 -30 2 0 {name=l_MN2_D sig_type=std_logic lab=m}
+C {lab_pin.sym} 780 0 0 0 {name=l_MN2_G sig_type=std_logic lab=A0}
+C {lab_pin.sym} 820 30 2 0 {name=l_MN2_S sig_type=std_logic lab=n0}
+C {lab_pin.sym} 820 0 2 0 {name=l_MN2_B sig_type=std_logic lab=VNB}
+C {symbols/pfet_01v8.sym} 1000 0 0 0 {name=MP2 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 2 0 {name=l_MP2_D sig_type=std_logic lab=m}
+C {lab_pin.sym} 980 0 0 0 {name=l_MP2_G sig_type=std_logic lab=A0}
+C {lab_pin.sym} 1020 30 2 0 {name=l_MP2_S sig_type=std_logic lab=p0}
+C {lab_pin.sym} 1020 0 2 0 {name=l_MP2_B sig_type=std_logic lab=VPB}
+C {symbols/nfet_01v8.sym} 1200 0 0 0 {name=MN5 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 2 0 {name=l_MN5_D sig_type=std_logic lab=m}
+C {lab_pin.sym} 1180 0 0 0 {name=l_MN5_G sig_type=std_logic lab=A1}
+C {lab_pin.sym} 1220 30 2 0 {name=l_MN5_S sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1220 0 2 0 {name=l_MN5_B sig_type=std_logic lab=VNB}
+C {symbols/pfet_01v8.sym} 1400 0 0 0 {name=MP5 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1420 -30 2 0 {name=l_MP5_D sig_type=std_logic lab=m}
+C {lab_pin.sym} 1380 0 0 0 {name=l_MP5_G sig_type=std_logic lab=A1}
+C {lab_pin.sym} 1420 30 2 0 {name=l_MP5_S sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1420 0 2 0 {name=l_MP5_B sig_type=std_logic lab=VPB}
+C {symbols/nfet_01v8.sym} 1600 0 0 0 {name=MN4 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 2 0 {name=l_MN4_D sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1580 0 0 0 {name=l_MN4_G sig_type=std_logic lab=S}
+C {lab_pin.sym} 1620 30 2 0 {name=l_MN4_S sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 1620 0 2 0 {name=l_MN4_B sig_type=std_logic lab=VNB}
+C {symbols/pfet_01v8.sym} 1800 0 0 0 {name=MP4 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 2 0 {name=l_MP4_D sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1780 0 0 0 {name=l_MP4_G sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1820 30 2 0 {name=l_MP4_S sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 1820 0 2 0 {name=l_MP4_B sig_type=std_logic lab=VPB}
+C {symbols/nfet_01v8.sym} 2000 0 0 0 {name=MN6 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 2 0 {name=l_MN6_D sig_type=std_logic lab=X}
 C {lab_pin.sym} 1980 0 0 0 {name=l_MN6_G sig_type=std_logic lab=m}
 C {lab_pin.sym} 2020 30 2 0 {name=l_MN6_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 2020 0 2 0 {name=l_MN6_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 2200 0 0 0 {name=MP6 W=1.2 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 2200 0 0 0 {name=MP6 W=0.8 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 2 0 {name=l_MP6_D sig_type=std_logic lab=X}
 C {lab_pin.sym} 2180 0 0 0 {name=l_MP6_G sig_type=std_logic lab=m}
 C {lab_pin.sym} 2220 30 2 0 {name=l_MP6_S sig_type=std_logic lab=VPWR}

@@ -34,22 +34,22 @@ C {lab_pin.sym} 1020 -30 2 0 {name=l_MP3_D sig_type=std_logic lab=A1}
 C {lab_pin.sym} 980 0 0 0 {name=l_MP3_G sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1020 30 2 0 {name=l_MP3_S sig_type=std_logic lab=m}
 C {lab_pin.sym} 1020 0 2 0 {name=l_MP3_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 1200 0 0 0 {name=MN4 W=0.55 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 1200 0 0 0 {name=MN4 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 2 0 {name=l_MN4_D sig_type=std_logic lab=mb}
 C {lab_pin.sym} 1180 0 0 0 {name=l_MN4_G sig_type=std_logic lab=m}
 C {lab_pin.sym} 1220 30 2 0 {name=l_MN4_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 1220 0 2 0 {name=l_MN4_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 1400 0 0 0 {name=MP4 W=1.2 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 1400 0 0 0 {name=MP4 W=0.6 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 2 0 {name=l_MP4_D sig_type=std_logic lab=mb}
 C {lab_pin.sym} 1380 0 0 0 {name=l_MP4_G sig_type=std_logic lab=m}
 C {lab_pin.sym} 1420 30 2 0 {name=l_MP4_S sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 1420 0 2 0 {name=l_MP4_B sig_type=std_logic lab=VPB}
-C {symbols/nfet_01v8.sym} 1600 0 0 0 {name=MN5 W=0.55 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/nfet_01v8.sym} 1600 0 0 0 {name=MN5 W=0.42 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 2 0 {name=l_MN5_D sig_type=std_logic lab=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l_MN5_G sig_type=std_logic lab=mb}
 C {lab_pin.sym} 1620 30 2 0 {name=l_MN5_S sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 1620 0 2 0 {name=l_MN5_B sig_type=std_logic lab=VNB}
-C {symbols/pfet_01v8.sym} 1800 0 0 0 {name=MP5 W=1.2 L=0.15 nf=1 m=1 spiceprefix=X}
+C {symbols/pfet_01v8.sym} 1800 0 0 0 {name=MP5 W=1.0 L=0.15 nf=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 2 0 {name=l_MP5_D sig_type=std_logic lab=X}
 C {lab_pin.sym} 1780 0 0 0 {name=l_MP5_G sig_type=std_logic lab=mb}
 C {lab_pin.sym} 1820 30 2 0 {name=l_MP5_S sig_type=std_logic lab=VPWR}

@@ -8,13 +8,15 @@ how the schematics and models of the row cells were drawn.
 
 ## Clock-tree sizing rule (clkinv, clkbuf)
 
-- Unit inverter: nfet_01v8 Wn = 0.55 um, pfet_01v8 Wp = 1.20 um, L = 0.15 um (Wp/Wn = 2.2 for
-  near-balanced edges; rise stays ~15 ps slower than fall at the rated load, see reports/cells.md).
-- Drive k = k unit inverters in parallel: drive 1 is one finger of (0.55, 1.20); above drive 1 the
-  fingers are two units wide (1.10, 2.40) and nf = k/2, so drive 4, 8, 16 have nf 2, 4, 8.
-- clkbuf_k = clkinv of drive max(1, k/4) driving clkinv_k (fan-out about 4 inside the cell).
-- Rated load = 5 fF x k: drive k drives k times drive 1's load at about the same output slew
-  (measured at the rated load, tt: 64-68 ps rise, 46-57 ps fall for every drive).
+- Clock unit: nfet_01v8 Wn = 0.42 um, pfet_01v8 Wp = 1.00 um, L = 0.15 um (Wp/Wn = 2.38). A
+  stage of u units is drawn as the fewest fingers (1, or an even number so the drains lie inside)
+  whose pfet stays within 2.0 um (`units` in draw_schematics.tcl).
+- clkinv_k = k units: drive 1 one finger (0.42, 1.0); drive 4, 8, 16 nf 2, 4, 8 of (0.84, 2.0).
+- clkbuf_k = max(1, 3k/16) units into max(1, 3k/4) units: clkbuf_16 is 3 units (2 x 0.63/1.5)
+  into 12 units (6 x 0.84/2.0), clkbuf_8 1.5 into 6, clkbuf_4 1 into 3, clkbuf_1 1 into 1.
+- Rated load = 5 fF x k.
+- The former unit (0.55, 1.20; first buffer stage at k/4 of the output) is still the output stage
+  of mux2tg_4/8/16 and of the mux2gdi cells (`clk` in draw_schematics.tcl).
 
 ## Row infrastructure
 
@@ -31,16 +33,23 @@ Every mux has its front end at drive-independent, small sizes (low select and da
 only the output stage grows with the drive (the clock-inverter rule above).
 
 - `mux2tg_k`: select inverter (0.42/0.42), a transmission-gate pair at minimum width (0.42/0.42)
-  onto node m, then clkinv_1 into clkinv_k (X = S ? A1 : A0). Layout: the TG pair has its select
+  onto node m, then a two-inverter buffer (X = S ? A1 : A0): drive 1 n 0.42 / p 0.6 into
+  n 0.42 / p 1.0, drive 4/8/16 the former clkinv_1 (0.55/1.2) into the clock inverter of the
+  drive (0.55/1.2 units). Layout: the TG pair has its select
   contacts moved sideways (PCell `gate_at`) so each select has all its contacts on one side; A0
   crosses the pair in li1, A1 in met2.
-- `mux4tg_k`: two levels of TG pairs (A0/A1 and A2/A3 on S0, then m0/m1 on S1), select inverters,
-  output buffer as mux2tg. Two levels were chosen because they need two select inverters and no
-  decoder (a one-level mux4 needs four decoded selects, i.e. four gates switching on every select
-  change); the decoded alternative was not drawn and measured (left open in the issue note).
-  Long nets ride met2 tracks above and below the rows.
-- `mux2ci_k`: two clocked inverters (data gate next to the rail, enable next to the output; n
-  0.42, p 0.64) onto m, then the output inverter of the drive (X = !m).
+- `mux4tg_k` (name kept; no transmission gate left since the rework below): one level of four
+  clocked inverters onto m, each a stack of three minimum devices (0.42/0.42) from its rail: the
+  S0 enable, the S1 enable, the data gate next to m; select inverters for S0 and S1 (no decoder:
+  the two enables in series decode); then the output inverters of mux2ci_k. Layout: two
+  `ci3_pair`s (A2/A3, A0/A1) sharing their output columns, the output stages between them so m
+  stays short; the selects ride met2 tracks (S1 on both sides of the S1 inverter, one track
+  over the n row).
+- `mux2ci_k`: two clocked inverters at minimum width (n and p 0.42), enable gates at the rails and
+  data gates next to the shared output column m, then the output inverters (X = !m): drive 1 one
+  inverter n 0.42 / p 0.8; drive 4/8/16 a taper of 1 unit, 1/2/3.5 units and clkbuf_k's output
+  stage (drive 16: the first two skewed, see the rework below). Layout `ci_pair`: A0's contact in
+  the channel, A1's below the n row (its n and p gates joined by poly across the channel).
 - `mux2gdi_k`: the two-transistor GDI cell of the reference (G = S, P = A0, N = A1, bodies on
   the rails), then a swing-restoring inverter and the output inverter; above drive 4 an extra
   unit and k/4 inverter taper up to the output (measured: with a restoring inverter scaled to
@@ -58,3 +67,101 @@ Comparison with the kit (reports/compare_kit.md, same bench on C-extractions, tt
 target met by mux2gdi_1; data Cin closest mux2ci_1 (misses by 0.11 fF); internal energy with S
 static is not met by any style (closest mux2tg_1); delay and the drive-16 energy/delay targets
 are met by mux2tg_1 / mux2tg_16.
+
+## Energy rework (issue 12)
+
+Measured with the compare bench (checks/sim/compare.tcl, compare_arc.tcl: tt 1.80 V 25 C, 4 ns
+period, Magic C-extractions of ours and the kit's cells made the same way); E = E_int + E_drv per
+period, E_int = E_VPWR - C_load VDD^2, E_drv = the clocked pin's driver (VDD x charge into the
+pin). Delays rise / fall (output edge), slew 10-90 %. "Before" is the previous commit's cells
+through the same bench. Area from the LEF.
+
+### clkinv, clkbuf (the clock unit n 0.42 / p 1.0, see the sizing rule above)
+
+Waste: the buffers' first stage at k/4 of the output and an output stage faster than the kit's
+(clkbuf_16 103/118 ps against 132/157 ps); the inverters' 0.55/1.2 unit, whose Wp/Wn 2.2 left the
+rise 13 % slower than the fall. Change: the 0.42/1.0 unit, clkbuf_k = 3k/16 units into 3k/4
+units (the study's 3x into 12x for clkbuf_16).
+
+| cell, load | E before | E after | tpd r/f before | tpd r/f after | slew r/f after | DCD before / after | width um before / after |
+|---|---|---|---|---|---|---|---|
+| clkbuf_16, 50 fF | 243.2 | 153.1 | 102.8/117.7 | 121.2/130.6 | 73.2/61.8 | 13.5 / 7.5 % | 5.98 / 5.52 |
+| clkbuf_16, 80 fF (rated) | 246.9 | 155.7 | 112.6/127.3 | 136.2/145.2 | 100.7/82.8 | 12.3 / 6.4 % | |
+| clkbuf_8, 40 fF | 126.8 | 81.8 | 115.3/130.5 | 141.2/152.5 | 102.7/88.2 | 12.4 / 7.7 % | 4.14 / 4.14 |
+| clkbuf_4, 20 fF | 64.6 | 44.8 | 123.1/132.1 | 129.7/137.8 | 99.5/83.9 | 7.1 / 6.1 % | 3.22 / 3.22 |
+| clkbuf_1, 5 fF | 30.2 | 25.3 | 87.1/91.8 | 94.3/99.4 | 80.2/65.8 | 5.3 / 5.3 % | 2.76 / 2.76 |
+| clkinv_16, 80 fF | 195.6 | 161.9 | 55.2/48.3 | 59.6/55.3 | 76.9/57.7 | 13.3 / 7.5 % | 4.60 / 4.60 |
+| clkinv_8, 40 fF | 97.8 | 81.0 | 55.2/48.3 | 59.6/55.3 | 76.9/57.7 | 13.3 / 7.5 % | 2.76 / 2.76 |
+| clkinv_4, 20 fF | 48.9 | 40.4 | 55.2/48.2 | 59.6/55.3 | 77.0/57.7 | 13.5 / 7.5 % | 1.84 / 1.84 |
+| clkinv_1, 5 fF | 14.7 | 12.3 | 57.7/53.3 | 62.4/60.0 | 83.6/65.6 | 7.9 / 3.9 % | 1.38 / 1.38 |
+
+clkbuf_16 at 50 fF against the kit's clkbuf_16 (E 214.0, 132.0/156.6 ps, slew 77.1/63.1 ps): E
+153.1 fJ (target <= 165 met), delay and slew within the kit's; at ss 169.3/175.1 ps, slew
+100.5/90.6 ps against the kit's 202.8/224.7, 112.9/98.7. Input capacitance 9.59 -> 6.07 fF.
+
+### mux2ci (the best non-inverting mux2; the drive-16 edge)
+
+Waste: data gates next to the rails and enables next to m, pfets 0.64, two output columns joined
+in met2, and at drive 16 a minimum core driving the 16x inverter directly (fall 0.90 ns at 50 fF).
+Change: enables at the rails and data gates next to the output (the inner nodes switch with the
+select only), every core device 0.42, one output column shared by both clocked inverters
+(`ci_pair`); drive 1 ends in one inverter n 0.42 / p 0.8 (p 0.65 gave 22.9 fJ but a 210 ps rise
+slew, above mux2_1's 184); drive 4/8/16 a taper 1 unit -> 1/2/3.5 units -> clkbuf_k's output
+stage, at drive 16 the first two stages skewed (n 0.6 / p 0.7, 2 x n 0.63 / p 2.2) so the output
+fall, which follows m's slow rise through the pfet pair, catches up with the rise.
+
+| cell, load (tt) | E before | E after | A0->X r/f before | after | worst arc before / after | slew r/f before / after | width um before / after |
+|---|---|---|---|---|---|---|---|
+| mux2ci_1, 10 fF | 34.2 | 23.9 | 174.4/256.7 | 165.5/264.1 | 280.8 / 332.7 | 131.3/126.8 / 174.3/160.6 | 7.36 / 6.44 |
+| mux2ci_16, 50 fF | 326.6 | 185.5 | 440.4/897.2 | 311.7/338.5 | 908.0 / 408.8 | 174.7/257.4 / 77.3/56.3 | 10.58 / 11.50 |
+| mux2ci_4, 10 fF | 69.7 | 69.4 | 201.5/341.1 | 213.1/323.0 | 359.5 / 395.7 | 81.8/99.7 / 63.1/54.7 | 7.82 / 9.20 |
+
+mux2ci_1 against mux2_1 (E 28.7; 191.1/314.8 on A0, S arcs 196.6/371.8 and 272.4/369.5, slew
+184.4/143.0): E 23.9 fJ (target <= 25 met), every data and select edge no slower than mux2_1's at
+tt (select arcs 165.0/283.9 and 260.5/332.7) and at ss (A0 247.7/413.0 against 298.1/532.1, worst
+516.2 against 628.8), slew 174.3/160.6 ps, data Cin 1.42 fF. mux2ci_16 against mux2_1 ->
+clkbuf_16 (E 240.0, 329.7/463.7, slew 79.5/64.0): E 185.5 fJ (target <= 195 met), delay and slew
+within the cascade's at tt and at ss (467.0/502.6 against 524.5/764.1, slew 106.1/84.3 against
+116.3/100.5). Drive 4 and 8 wider: the taper's stages; their energy barely moves.
+Duty-cycle distortion at the rated load stays above 15 % at drive 1 (130.6/224.6 ps at 5 fF: the
+pair's pfet stack is the slow edge; balancing it means pfets of about 0.84 and E above 25 fJ);
+drive 16 at 80 fF 327/352 ps (7 %).
+
+### mux4tg (name kept; now one level of clocked inverters)
+
+Waste: two transmission-gate levels put 32 fJ per period on the data pin's driver (Cin 9.9 fF).
+Change (cells above): four three-high clocked inverters (S0 enable, S1 enable, data next to m) onto
+one node; data Cin 1.43 fF. A first version (two clocked-inverter pairs into a TG pair on S1)
+measured 37.1 fJ; the one-level form 35.1 fJ. The rest of E_int is the unselected inverters'
+inner pfet nodes that follow m while their data pins sit at 0, and m's wiring; 32 fJ was not
+reached.
+
+| cell, load (tt) | E before | E after | A0->X r/f before | after | worst arc before / after (kit) | width um before / after |
+|---|---|---|---|---|---|---|
+| mux4tg_1, 10 fF | 54.2 | 35.1 | 257.1/201.5 | 258.7/466.2 | 331.9 / 632.7 (mux4_1 634.4) | 12.42 / 12.88 |
+| mux4tg_16, 50 fF | 243.4 | 200.1 | 433.8/372.7 | 423.4/568.0 | 508.6 / 739.1 (cascade 792.2) | 15.18 / 17.94 |
+
+At ss mux4tg_1's worst arc is 1003.6 ps against mux4_1's 1132.1.
+
+### mux2tg_1 (buffer)
+
+Waste: the clkinv_1 (0.55/1.2) behind the TG pair, charged through the TG by the data pin's
+driver. Change: n 0.42 / p 0.6 into n 0.42 / p 1.0. E 40.2 -> 32.6 fJ (E_drv 18.1 -> 15.1),
+A0 160.7/145.7 -> 160.5/171.3 ps, slew 119.6/90.6 -> 140.4/116.9 ps, every edge still within
+mux2_1's; width unchanged (5.98 um). Drives 4/8/16 unchanged.
+
+### Not reworked, and why
+
+- Area of the drive-1 mux2s (target <= 16.9 um2, 6 sites): not met (mux2ci_1 39.4, mux2tg_1
+  36.6, mux2gdi_1 25.3 um2). A two-tier mux2ci_1 was planned but not drawn: with the clocked
+  inverters in one tier, the rail straps of that tier cross the rows between the tiers where the
+  split enable gates need their contacts, and with the inverters in the other tier the A0, A1, m,
+  S, Sb and X columns crowd into about 2.3 um of met1; no arrangement keeping met1.2 and li.3 was
+  found in the time, so the layouts stay one tier (mux2ci_1 shrank from 16 to 14 sites only).
+- GDI rise/fall balance: not changed. The pass pfet passes the low level slowly (A0 arc fall)
+  and the pass nfet the high level (A1 arc rise); the same output edge is the fast one on one
+  arc and the slow one on the other, so the restoring inverter's trip point only trades one arc
+  against the other. Measured on mux2gdi_1 at 10 fF: as drawn A0 151.5/515.1, A1 233.5/151.7;
+  restoring pfet_01v8 1.26 (for the hvt) A0 152.6/358.1, A1 244.0/136.9, E 43.2 fJ (more
+  leakage through the reduced high level); with nfet 0.42 as well A0 169.3/306.1, A1 315.2/130.5.
+  Wider pass devices (pfet 1.3) A0 136.4/413.3 at E 46.2 fJ.

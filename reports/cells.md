@@ -10,22 +10,22 @@ tpd: mean 50-50 % delay over the edges of the functional run at the rated load.
 
 | cell | width um | area um2 | transistors | Magic DRC | KLayout DRC | LVS | tt | ss | tpd tt ps | tpd ss ps | slew r/f tt ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| octim_sc18__clkbuf_1 | 2.76 | 16.89 | 4 | pass | pass | pass | pass | pass | 89 | 121 | 69/54 |
-| octim_sc18__clkbuf_16 | 5.98 | 36.60 | 20 | pass | pass | pass | pass | pass | 117 | 160 | 70/58 |
-| octim_sc18__clkbuf_4 | 3.22 | 19.71 | 6 | pass | pass | pass | pass | pass | 126 | 174 | 74/59 |
-| octim_sc18__clkbuf_8 | 4.14 | 25.34 | 10 | pass | pass | pass | pass | pass | 120 | 164 | 71/59 |
-| octim_sc18__clkinv_1 | 1.38 | 8.45 | 2 | pass | pass | pass | pass | pass | 55 | 72 | 74/55 |
-| octim_sc18__clkinv_16 | 4.60 | 28.15 | 16 | pass | pass | pass | pass | pass | 51 | 65 | 68/47 |
-| octim_sc18__clkinv_4 | 1.84 | 11.26 | 4 | pass | pass | pass | pass | pass | 51 | 65 | 68/47 |
-| octim_sc18__clkinv_8 | 2.76 | 16.89 | 8 | pass | pass | pass | pass | pass | 51 | 65 | 68/47 |
+| octim_sc18__clkbuf_1 | 2.76 | 16.89 | 4 | pass | pass | pass | pass | pass | 96 | 136 | 80/66 |
+| octim_sc18__clkbuf_16 | 5.52 | 33.78 | 16 | pass | pass | pass | pass | pass | 139 | 192 | 101/83 |
+| octim_sc18__clkbuf_4 | 3.22 | 19.71 | 6 | pass | pass | pass | pass | pass | 132 | 189 | 100/84 |
+| octim_sc18__clkbuf_8 | 4.14 | 25.34 | 10 | pass | pass | pass | pass | pass | 145 | 201 | 103/88 |
+| octim_sc18__clkinv_1 | 1.38 | 8.45 | 2 | pass | pass | pass | pass | pass | 61 | 84 | 84/66 |
+| octim_sc18__clkinv_16 | 4.60 | 28.15 | 16 | pass | pass | pass | pass | pass | 57 | 74 | 77/58 |
+| octim_sc18__clkinv_4 | 1.84 | 11.26 | 4 | pass | pass | pass | pass | pass | 57 | 74 | 77/58 |
+| octim_sc18__clkinv_8 | 2.76 | 16.89 | 8 | pass | pass | pass | pass | pass | 57 | 74 | 77/58 |
 | octim_sc18__fill_1 | 0.46 | 2.82 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
 | octim_sc18__fill_2 | 0.92 | 5.63 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
 | octim_sc18__fill_4 | 1.84 | 11.26 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
 | octim_sc18__fill_8 | 3.68 | 22.52 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
-| octim_sc18__mux2ci_1 | 7.36 | 45.04 | 12 | pass | pass | pass | pass | pass | - | - | -/- |
-| octim_sc18__mux2ci_16 | 10.58 | 64.75 | 26 | pass | pass | pass | pass | pass | - | - | -/- |
-| octim_sc18__mux2ci_4 | 7.82 | 47.86 | 14 | pass | pass | pass | pass | pass | - | - | -/- |
-| octim_sc18__mux2ci_8 | 8.74 | 53.49 | 18 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux2ci_1 | 6.44 | 39.41 | 12 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux2ci_16 | 11.50 | 70.38 | 28 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux2ci_4 | 9.20 | 56.30 | 18 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux2ci_8 | 10.12 | 61.93 | 22 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2gdi_1 | 4.14 | 25.34 | 6 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2gdi_16 | 9.66 | 59.12 | 26 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2gdi_4 | 4.60 | 28.15 | 8 | pass | pass | pass | pass | pass | - | - | -/- |
@@ -34,10 +34,10 @@ tpd: mean 50-50 % delay over the edges of the functional run at the rated load.
 | octim_sc18__mux2tg_16 | 9.20 | 56.30 | 24 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2tg_4 | 6.44 | 39.41 | 12 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__mux2tg_8 | 7.36 | 45.04 | 16 | pass | pass | pass | pass | pass | - | - | -/- |
-| octim_sc18__mux4tg_1 | 12.42 | 76.01 | 20 | pass | pass | pass | pass | pass | - | - | -/- |
-| octim_sc18__mux4tg_16 | 15.18 | 92.90 | 34 | pass | pass | pass | pass | pass | - | - | -/- |
-| octim_sc18__mux4tg_4 | 12.88 | 78.83 | 22 | pass | pass | pass | pass | pass | - | - | -/- |
-| octim_sc18__mux4tg_8 | 13.80 | 84.46 | 26 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux4tg_1 | 12.88 | 78.83 | 30 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux4tg_16 | 17.94 | 109.79 | 46 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux4tg_4 | 15.64 | 95.72 | 36 | pass | pass | pass | pass | pass | - | - | -/- |
+| octim_sc18__mux4tg_8 | 16.56 | 101.35 | 40 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__tap_1 | 0.92 | 5.63 | 0 | pass | pass | pass | n/a | n/a | - | - | -/- |
 | octim_sc18__tiehi_1 | 1.84 | 11.26 | 2 | pass | pass | pass | pass | pass | - | - | -/- |
 | octim_sc18__tielo_1 | 1.84 | 11.26 | 2 | pass | pass | pass | pass | pass | - | - | -/- |
@@ -53,5 +53,5 @@ period (rise + fall) from VPWR and from A's driver.
 
 | cell | tpd_rise_ps | tpd_fall_ps | slew_rise_ps | slew_fall_ps | cin_ff | e_vpwr_fj | e_in_fj | e_sum_fj |
 |---|---|---|---|---|---|---|---|---|
-| octim_sc18__clkbuf_16 | 102.8 | 117.7 | 53.1 | 45.5 | 9.59 | 374.1 | 31.06 | 405.2 |
+| octim_sc18__clkbuf_16 | 121.2 | 130.6 | 73.2 | 61.8 | 6.07 | 295.4 | 19.66 | 315.1 |
 | sky130_fd_sc_hd__clkbuf_16 | 132.0 | 156.6 | 77.1 | 63.1 | 8.17 | 349.5 | 26.48 | 376.0 |
