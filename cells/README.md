@@ -64,9 +64,9 @@ only the output stage grows with the drive (the clock-inverter rule above).
   These figures are stated in each spec.tcl and checked by `make check` (swing lines).
 
 Comparison with the kit (reports/compare_kit.md, same bench on C-extractions, tt, 10 fF): select Cin
-target met by mux2gdi_1; data Cin closest mux2ci_1 (misses by 0.11 fF); internal energy with S
-static is not met by any style (closest mux2tg_1); delay and the drive-16 energy/delay targets
-are met by mux2tg_1 / mux2tg_16.
+target met by mux2gdi_1, data Cin by mux2ci_1 (1.42 fF); internal energy with S static is not met
+by any style (closest mux2tg_1, 17.5 fJ); the delay and drive-16 energy/delay targets are met
+(see the energy rework below for E = E_int + E_drv).
 
 ## Energy rework (issue 12)
 

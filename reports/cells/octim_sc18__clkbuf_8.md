@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__clkbuf_8.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.854 | A 4.82 | 130 | 147 | 46 | 41 | 49.5 | 60.5 |
-| ss_100C_1v60 | 8.456 | A 4.75 | 176 | 191 | 63 | 58 | 41.3 | 47.9 |
-| ff_n40C_1v95 | 0.572 | A 4.89 | 104 | 121 | 39 | 32 | 55.5 | 71.4 |
+| tt_025C_1v80 | 1.457 | A 3.06 | 156 | 168 | 68 | 61 | 32.1 | 39.0 |
+| ss_100C_1v60 | 7.288 | A 3.02 | 214 | 224 | 91 | 90 | 26.7 | 30.9 |
+| ff_n40C_1v95 | 0.384 | A 3.10 | 122 | 137 | 57 | 46 | 35.8 | 45.9 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

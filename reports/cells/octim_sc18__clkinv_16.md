@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__clkinv_16.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 2.966 | A 38.16 | 70 | 60 | 53 | 41 | 106.2 | 0.0 |
-| ss_100C_1v60 | 13.527 | A 37.56 | 82 | 81 | 60 | 49 | 87.3 | 0.0 |
-| ff_n40C_1v95 | 0.915 | A 38.68 | 61 | 44 | 50 | 37 | 124.7 | 0.0 |
+| tt_025C_1v80 | 2.672 | A 31.27 | 75 | 69 | 57 | 47 | 88.1 | 0.0 |
+| ss_100C_1v60 | 12.577 | A 30.80 | 88 | 92 | 66 | 59 | 72.8 | 0.0 |
+| ff_n40C_1v95 | 0.780 | A 31.67 | 66 | 51 | 55 | 42 | 102.4 | 0.0 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -2,13 +2,13 @@
 
 Function: `X = S ? A1 : A0`  
 Inputs: S, A1, A0; outputs: X; power: VPWR, VGND, VPB, VNB  
-Area: 45.0432 um2 (7.36 x 6.12 um)  
+Area: 39.4128 um2 (6.44 x 6.12 um)  
 Layout: `build/png/octim_sc18__mux2ci_1.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.387 | S 3.91, A1 1.64, A0 1.61 | 258 | 265 | 56 | 62 | 26.6 | 27.7 |
-| ss_100C_1v60 | 2.407 | S 3.87, A1 1.61, A0 1.58 | 389 | 395 | 81 | 91 | 21.7 | 22.6 |
-| ff_n40C_1v95 | 0.086 | S 3.95, A1 1.67, A0 1.64 | 194 | 184 | 46 | 46 | 30.5 | 31.9 |
+| tt_025C_1v80 | 0.205 | S 4.42, A1 1.47, A0 1.42 | 242 | 310 | 68 | 77 | 22.4 | 27.1 |
+| ss_100C_1v60 | 1.297 | S 4.35, A1 1.43, A0 1.38 | 361 | 478 | 94 | 124 | 18.2 | 21.8 |
+| ff_n40C_1v95 | 0.042 | S 4.48, A1 1.50, A0 1.45 | 183 | 214 | 55 | 55 | 25.7 | 31.5 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

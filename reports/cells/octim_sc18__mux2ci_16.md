@@ -2,13 +2,13 @@
 
 Function: `X = S ? A1 : A0`  
 Inputs: S, A1, A0; outputs: X; power: VPWR, VGND, VPB, VNB  
-Area: 64.7496 um2 (10.58 x 6.12 um)  
+Area: 70.3800 um2 (11.50 x 6.12 um)  
 Layout: `build/png/octim_sc18__mux2ci_16.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.084 | S 3.94, A1 1.64, A0 1.61 | 598 | 958 | 138 | 195 | 148.9 | 179.0 |
-| ss_100C_1v60 | 14.514 | S 3.89, A1 1.61, A0 1.58 | 966 | 1392 | 226 | 274 | 119.4 | 120.3 |
-| ff_n40C_1v95 | 0.936 | S 3.97, A1 1.67, A0 1.64 | 425 | 694 | 98 | 151 | 184.6 | 281.4 |
+| tt_025C_1v80 | 2.867 | S 4.41, A1 1.47, A0 1.42 | 439 | 437 | 68 | 54 | 106.3 | 107.6 |
+| ss_100C_1v60 | 13.793 | S 4.34, A1 1.43, A0 1.38 | 648 | 650 | 92 | 80 | 86.4 | 84.8 |
+| ff_n40C_1v95 | 0.829 | S 4.47, A1 1.50, A0 1.45 | 328 | 311 | 57 | 40 | 121.9 | 126.6 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -2,13 +2,13 @@
 
 Function: `X = S ? A1 : A0`  
 Inputs: S, A1, A0; outputs: X; power: VPWR, VGND, VPB, VNB  
-Area: 47.8584 um2 (7.82 x 6.12 um)  
+Area: 56.3040 um2 (9.20 x 6.12 um)  
 Layout: `build/png/octim_sc18__mux2ci_4.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.860 | S 3.93, A1 1.64, A0 1.61 | 330 | 402 | 71 | 87 | 44.7 | 44.1 |
-| ss_100C_1v60 | 4.368 | S 3.88, A1 1.61, A0 1.58 | 510 | 589 | 109 | 123 | 36.4 | 34.9 |
-| ff_n40C_1v95 | 0.250 | S 3.97, A1 1.67, A0 1.64 | 242 | 288 | 54 | 66 | 51.7 | 52.9 |
+| tt_025C_1v80 | 1.119 | S 4.42, A1 1.47, A0 1.42 | 345 | 430 | 66 | 58 | 46.5 | 49.8 |
+| ss_100C_1v60 | 5.874 | S 4.35, A1 1.43, A0 1.38 | 521 | 652 | 89 | 87 | 37.7 | 39.6 |
+| ff_n40C_1v95 | 0.281 | S 4.47, A1 1.50, A0 1.45 | 262 | 309 | 56 | 44 | 53.2 | 58.1 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -2,13 +2,13 @@
 
 Function: `X = S ? A1 : A0`  
 Inputs: S, A1, A0; outputs: X; power: VPWR, VGND, VPB, VNB  
-Area: 53.4888 um2 (8.74 x 6.12 um)  
+Area: 61.9344 um2 (10.12 x 6.12 um)  
 Layout: `build/png/octim_sc18__mux2ci_8.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.601 | S 3.93, A1 1.64, A0 1.61 | 424 | 591 | 96 | 125 | 74.4 | 74.2 |
-| ss_100C_1v60 | 7.750 | S 3.88, A1 1.61, A0 1.58 | 668 | 863 | 152 | 177 | 60.4 | 55.8 |
-| ff_n40C_1v95 | 0.479 | S 3.97, A1 1.67, A0 1.64 | 305 | 426 | 70 | 95 | 87.9 | 99.2 |
+| tt_025C_1v80 | 1.784 | S 4.41, A1 1.47, A0 1.42 | 356 | 448 | 65 | 58 | 68.2 | 70.4 |
+| ss_100C_1v60 | 9.008 | S 4.34, A1 1.43, A0 1.38 | 526 | 681 | 86 | 87 | 55.4 | 55.8 |
+| ff_n40C_1v95 | 0.473 | S 4.47, A1 1.50, A0 1.45 | 275 | 317 | 55 | 42 | 77.9 | 82.4 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2tg_1.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.549 | S 4.42, A1 5.64, A0 5.59 | 199 | 208 | 47 | 38 | 15.5 | 26.8 |
-| ss_100C_1v60 | 2.940 | S 4.35, A1 5.71, A0 5.66 | 283 | 297 | 62 | 58 | 12.8 | 21.5 |
-| ff_n40C_1v95 | 0.131 | S 4.48, A1 5.56, A0 5.51 | 156 | 159 | 41 | 28 | 17.6 | 31.1 |
+| tt_025C_1v80 | 0.343 | S 4.44, A1 4.73, A0 4.67 | 186 | 226 | 54 | 49 | 15.2 | 22.5 |
+| ss_100C_1v60 | 2.055 | S 4.36, A1 4.80, A0 4.75 | 276 | 332 | 71 | 80 | 12.5 | 18.0 |
+| ff_n40C_1v95 | 0.075 | S 4.50, A1 4.64, A0 4.59 | 149 | 169 | 50 | 34 | 17.3 | 26.2 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -2,13 +2,13 @@
 
 Function: `X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)`  
 Inputs: S1, S0, A3, A2, A1, A0; outputs: X; power: VPWR, VGND, VPB, VNB  
-Area: 76.0104 um2 (12.42 x 6.12 um)  
+Area: 78.8256 um2 (12.88 x 6.12 um)  
 Layout: `build/png/octim_sc18__mux4tg_1.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.561 | S1 4.93, S0 6.97, A3 9.08, A2 9.03, A1 10.05, A0 9.90 | 305 | 301 | 49 | 38 | 23.1 | 35.1 |
-| ss_100C_1v60 | 3.037 | S1 4.85, S0 6.85, A3 9.25, A2 9.21, A1 10.23, A0 10.08 | 476 | 452 | 65 | 59 | 18.8 | 28.2 |
-| ff_n40C_1v95 | 0.134 | S1 4.99, S0 7.05, A3 8.89, A2 8.84, A1 9.86, A0 9.71 | 221 | 223 | 43 | 28 | 26.8 | 40.9 |
+| tt_025C_1v80 | 0.229 | S1 8.30, S0 8.68, A3 1.54, A2 1.42, A1 1.54, A0 1.43 | 416 | 607 | 83 | 135 | 37.8 | 56.6 |
+| ss_100C_1v60 | 1.476 | S1 8.22, S0 8.58, A3 1.50, A2 1.39, A1 1.50, A0 1.39 | 660 | 963 | 123 | 223 | 30.3 | 45.4 |
+| ff_n40C_1v95 | 0.053 | S1 8.36, S0 8.76, A3 1.57, A2 1.45, A1 1.57, A0 1.46 | 299 | 414 | 64 | 94 | 43.9 | 65.9 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

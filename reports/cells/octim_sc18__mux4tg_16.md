@@ -2,13 +2,13 @@
 
 Function: `X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)`  
 Inputs: S1, S0, A3, A2, A1, A0; outputs: X; power: VPWR, VGND, VPB, VNB  
-Area: 92.9016 um2 (15.18 x 6.12 um)  
+Area: 109.7928 um2 (17.94 x 6.12 um)  
 Layout: `build/png/octim_sc18__mux4tg_16.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.258 | S1 4.94, S0 6.96, A3 9.07, A2 9.03, A1 10.05, A0 9.90 | 519 | 510 | 89 | 80 | 127.9 | 117.0 |
-| ss_100C_1v60 | 15.144 | S1 4.87, S0 6.85, A3 9.25, A2 9.20, A1 10.23, A0 10.07 | 787 | 740 | 126 | 109 | 102.3 | 89.8 |
-| ff_n40C_1v95 | 0.984 | S1 5.00, S0 7.05, A3 8.88, A2 8.84, A1 9.86, A0 9.71 | 376 | 398 | 69 | 66 | 154.0 | 146.2 |
+| tt_025C_1v80 | 2.891 | S1 9.22, S0 9.65, A3 1.54, A2 1.42, A1 1.54, A0 1.43 | 658 | 788 | 69 | 55 | 127.2 | 142.9 |
+| ss_100C_1v60 | 13.972 | S1 9.14, S0 9.55, A3 1.50, A2 1.39, A1 1.50, A0 1.39 | 1025 | 1201 | 92 | 82 | 102.8 | 113.0 |
+| ff_n40C_1v95 | 0.840 | S1 9.27, S0 9.74, A3 1.57, A2 1.45, A1 1.57, A0 1.46 | 473 | 550 | 57 | 41 | 146.5 | 168.6 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -2,13 +2,13 @@
 
 Function: `X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)`  
 Inputs: S1, S0, A3, A2, A1, A0; outputs: X; power: VPWR, VGND, VPB, VNB  
-Area: 78.8256 um2 (12.88 x 6.12 um)  
+Area: 95.7168 um2 (15.64 x 6.12 um)  
 Layout: `build/png/octim_sc18__mux4tg_4.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.034 | S1 4.94, S0 6.97, A3 9.07, A2 9.03, A1 10.05, A0 9.90 | 361 | 345 | 54 | 42 | 41.3 | 51.0 |
-| ss_100C_1v60 | 4.998 | S1 4.87, S0 6.85, A3 9.25, A2 9.20, A1 10.23, A0 10.07 | 557 | 512 | 74 | 61 | 33.6 | 40.2 |
-| ff_n40C_1v95 | 0.298 | S1 5.01, S0 7.05, A3 8.88, A2 8.84, A1 9.86, A0 9.71 | 261 | 261 | 45 | 33 | 47.8 | 60.0 |
+| tt_025C_1v80 | 1.144 | S1 8.79, S0 9.12, A3 1.54, A2 1.42, A1 1.54, A0 1.43 | 536 | 752 | 66 | 59 | 64.7 | 83.1 |
+| ss_100C_1v60 | 6.052 | S1 8.71, S0 9.01, A3 1.50, A2 1.39, A1 1.50, A0 1.39 | 848 | 1174 | 89 | 88 | 52.0 | 66.1 |
+| ff_n40C_1v95 | 0.292 | S1 8.85, S0 9.20, A3 1.57, A2 1.45, A1 1.57, A0 1.46 | 390 | 528 | 56 | 44 | 74.7 | 97.7 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -2,13 +2,13 @@
 
 Function: `X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)`  
 Inputs: S1, S0, A3, A2, A1, A0; outputs: X; power: VPWR, VGND, VPB, VNB  
-Area: 84.4560 um2 (13.80 x 6.12 um)  
+Area: 101.3472 um2 (16.56 x 6.12 um)  
 Layout: `build/png/octim_sc18__mux4tg_8.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.775 | S1 4.94, S0 6.96, A3 9.07, A2 9.03, A1 10.05, A0 9.90 | 421 | 403 | 66 | 55 | 68.8 | 72.3 |
-| ss_100C_1v60 | 8.380 | S1 4.87, S0 6.85, A3 9.25, A2 9.21, A1 10.23, A0 10.07 | 644 | 593 | 93 | 78 | 55.8 | 56.5 |
-| ff_n40C_1v95 | 0.527 | S1 5.00, S0 7.05, A3 8.88, A2 8.84, A1 9.86, A0 9.71 | 305 | 309 | 53 | 45 | 80.4 | 86.1 |
+| tt_025C_1v80 | 1.808 | S1 8.95, S0 9.29, A3 1.54, A2 1.42, A1 1.54, A0 1.43 | 558 | 790 | 65 | 58 | 87.4 | 104.6 |
+| ss_100C_1v60 | 9.187 | S1 8.88, S0 9.19, A3 1.50, A2 1.39, A1 1.50, A0 1.39 | 871 | 1235 | 87 | 88 | 70.5 | 83.1 |
+| ff_n40C_1v95 | 0.484 | S1 9.01, S0 9.37, A3 1.57, A2 1.45, A1 1.57, A0 1.46 | 410 | 550 | 56 | 43 | 100.6 | 123.0 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.
