@@ -563,7 +563,7 @@ proc octim::sc::ci3_pair {ctx c0 devs d off0 off1n off1p} {
     lassign [dict get $dv dl] dn dp
     set a [place $dn [lindex $c 2] n {gate top}]
     place $dp [lindex $c 2] p {gate bottom}
-    dict set res inl [lindex [dict get $a pins G] 1]
+    dict set res inl [pad_left [lindex [dict get $a pins G] 1]]
     # right data gate: no contact on the fets; poly down to a second contact row below the n row
     # (the S1-level bars sit on the first), and across the channel to the p gate
     lassign [dict get $dv dr] dn dp
@@ -728,6 +728,13 @@ proc octim::sc::clocked_inv {ctx c0 d mirror noff poff} {
         en_n [list $gx $gyn] en_p [list $gpx $gyp]]
 }
 
+# a channel contact's li1 pad extended left by pin_room (over the channel, clear of the output
+# column's met1), so a router lands an mcon on a met1 track; returns the pad
+proc octim::sc::pad_left {r} {
+    lassign $r x0 y0 x1 y1
+    return [octim::pc::rect locali [expr {$x0 - [pin_room]}] $y0 $x1 $y1]
+}
+
 # two clocked inverters sharing their output column, on columns c0 (rail) c1 c2 (out) c3 c4 (rail):
 # enable gates at the rails (MN3/MP3 left, MN4/MP4 right: split, n contact below, p above, moved
 # outward so the rail straps pass), data gates next to the output (MN2/MP2 = A0, MN5/MP5 = A1:
@@ -770,7 +777,7 @@ proc octim::sc::ci_pair {ctx c0 devs off0 off1n off1p {map {}}} {
     set ymp [expr {$py1 - [octim::pc::nm [dict get $devs a0p W]] / 2}]
     via $out $ymn met1 1; via $out $ymp met1 1
     wire metal1 $out $ymn $out $ymp
-    set res [dict create in0 [lindex [dict get $a0n pins G] 1] in1 [lindex [dict get $a1n pins G] 1] \
+    set res [dict create in0 [pad_left [lindex [dict get $a0n pins G] 1]] in1 [lindex [dict get $a1n pins G] 1] \
         out $out ymn $ymn ymp $ymp c $c]
     foreach k {e0n e0p e1n e1p} {
         lassign [lindex [dict get [set $k] pins G] 1] x0 y0 x1 y1
