@@ -49,7 +49,8 @@ only the output stage grows with the drive (the clock-inverter rule above).
   data gates next to the shared output column m, then the output inverters (X = !m): drive 1 one
   inverter n 0.42 / p 0.8; drive 4/8/16 a taper of 1 unit, 1/2/3.5 units and clkbuf_k's output
   stage (drive 16: the first two skewed, see the rework below). Layout `ci_pair`: A0's contact in
-  the channel, A1's below the n row (its n and p gates joined by poly across the channel).
+  the channel (its li1 pad extended left by pin_room so a router reaches it), A1's below the n
+  row (its n and p gates joined by poly across the channel).
 - `mux2gdi_k`: the two-transistor GDI cell of the reference (G = S, P = A0, N = A1, bodies on
   the rails), then a swing-restoring inverter and the output inverter; above drive 4 an extra
   unit and k/4 inverter taper up to the output (measured: with a restoring inverter scaled to

@@ -14,26 +14,26 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 
 ## clktree
 
-- instances in the routed DEF: 186, of which 34 logic (the rest tap and fill)
-- die: ( 0 0 ) ( 81200 81200 ) (DEF units, 1000 per um); cell area 1266.8 um2; core area 3344.5 um2; utilisation 0.416
-- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.799 ns, worst hold slack 1.487 ns, clock skew 0.356 ns
-- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -2.076 ns, worst hold slack 1.691 ns, clock skew 0.639 ns
-- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.118 ns, worst hold slack 1.320 ns, clock skew 0.208 ns
-- skew tt per clock: clk0 0.247 ns over 8 sinks; clk1 0.249 ns over 8 sinks; clk2 0.335 ns over 8 sinks; clk3 0.356 ns over 8 sinks
-- skew ss per clock: clk0 0.314 ns over 8 sinks; clk1 0.314 ns over 8 sinks; clk2 0.491 ns over 8 sinks; clk3 0.639 ns over 8 sinks
-- skew ff per clock: clk0 0.159 ns over 8 sinks; clk1 0.160 ns over 8 sinks; clk2 0.201 ns over 8 sinks; clk3 0.208 ns over 8 sinks
-- runtime on 8 cores (s): openroad 26 magic 5
+- instances in the routed DEF: 179, of which 34 logic (the rest tap and fill)
+- die: ( 0 0 ) ( 81200 81200 ) (DEF units, 1000 per um); cell area 1328.8 um2; core area 3344.5 um2; utilisation 0.434
+- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.683 ns, worst hold slack 1.583 ns, clock skew 0.238 ns
+- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -2.011 ns, worst hold slack 1.921 ns, clock skew 0.434 ns
+- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.009 ns, worst hold slack 1.276 ns, clock skew 0.159 ns
+- skew tt per clock: clk0 0.088 ns over 8 sinks; clk1 0.086 ns over 8 sinks; clk2 0.206 ns over 8 sinks; clk3 0.238 ns over 8 sinks
+- skew ss per clock: clk0 0.059 ns over 8 sinks; clk1 0.062 ns over 8 sinks; clk2 0.282 ns over 8 sinks; clk3 0.434 ns over 8 sinks
+- skew ff per clock: clk0 0.080 ns over 8 sinks; clk1 0.078 ns over 8 sinks; clk2 0.157 ns over 8 sinks; clk3 0.159 ns over 8 sinks
+- runtime on 8 cores (s): openroad 70 magic 9
 
 | check | result |
 |---|---|
 | cells | PASS block_cells clktree: every library cell is in the routed DEF |
-| ff.sta | PASS block_sta clktree ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.118 ns, clock skew 0.208 ns |
+| ff.sta | PASS block_sta clktree ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.009 ns, clock skew 0.159 ns |
 | klayout_drc | PASS klayout_drc block/clktree |
 | lvs | PASS block_lvs clktree |
 | magic_drc | PASS magic_drc block/clktree |
 | route | PASS block_route clktree: 0 detailed-routing violations |
-| ss.sta | PASS block_sta clktree ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -2.076 ns, clock skew 0.639 ns |
-| tt.sta | PASS block_sta clktree tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.799 ns, clock skew 0.356 ns |
+| ss.sta | PASS block_sta clktree ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -2.011 ns, clock skew 0.434 ns |
+| tt.sta | PASS block_sta clktree tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.683 ns, clock skew 0.238 ns |
 
 | cell | instances |
 |---|---|
@@ -46,8 +46,8 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 | octim_sc18__clkinv_4 | 2 |
 | octim_sc18__clkinv_8 | 2 |
 | octim_sc18__fill_1 | 14 |
-| octim_sc18__fill_2 | 28 |
-| octim_sc18__fill_4 | 20 |
+| octim_sc18__fill_2 | 25 |
+| octim_sc18__fill_4 | 16 |
 | octim_sc18__fill_8 | 68 |
 | octim_sc18__mux2ci_1 | 1 |
 | octim_sc18__mux2ci_16 | 1 |
@@ -71,26 +71,26 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 
 ## clkgrid
 
-- instances in the routed DEF: 2851, of which 702 logic (the rest tap and fill)
-- die: ( 0 0 ) ( 246440 246440 ) (DEF units, 1000 per um); cell area 20125.9 um2; core area 49862.8 um2; utilisation 0.436
-- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -1.075 ns, worst hold slack 0.691 ns, clock skew 0.062 ns
-- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -2.483 ns, worst hold slack 0.769 ns, clock skew 0.143 ns
-- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.348 ns, worst hold slack 0.647 ns, clock skew 0.063 ns
-- skew tt per clock: clk0 0.062 ns over 256 sinks; clk1 0.062 ns over 256 sinks; clk2 0.062 ns over 256 sinks; clk3 0.062 ns over 256 sinks
-- skew ss per clock: clk0 0.143 ns over 256 sinks; clk1 0.143 ns over 256 sinks; clk2 0.143 ns over 256 sinks; clk3 0.143 ns over 256 sinks
-- skew ff per clock: clk0 0.063 ns over 256 sinks; clk1 0.063 ns over 256 sinks; clk2 0.063 ns over 256 sinks; clk3 0.063 ns over 256 sinks
-- runtime on 8 cores (s): openroad 78 magic 90
+- instances in the routed DEF: 2828, of which 702 logic (the rest tap and fill)
+- die: ( 0 0 ) ( 246440 246440 ) (DEF units, 1000 per um); cell area 20072.4 um2; core area 49862.8 um2; utilisation 0.435
+- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -1.306 ns, worst hold slack 0.691 ns, clock skew 0.101 ns
+- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -3.010 ns, worst hold slack 0.769 ns, clock skew 0.184 ns
+- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.469 ns, worst hold slack 0.647 ns, clock skew 0.092 ns
+- skew tt per clock: clk0 0.101 ns over 256 sinks; clk1 0.101 ns over 256 sinks; clk2 0.101 ns over 256 sinks; clk3 0.101 ns over 256 sinks
+- skew ss per clock: clk0 0.184 ns over 256 sinks; clk1 0.184 ns over 256 sinks; clk2 0.184 ns over 256 sinks; clk3 0.184 ns over 256 sinks
+- skew ff per clock: clk0 0.092 ns over 256 sinks; clk1 0.092 ns over 256 sinks; clk2 0.092 ns over 256 sinks; clk3 0.092 ns over 256 sinks
+- runtime on 8 cores (s): openroad 208 magic 95
 
 | check | result |
 |---|---|
 | cells | PASS block_cells clkgrid: every library cell is in the routed DEF |
-| ff.sta | PASS block_sta clkgrid ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.348 ns, clock skew 0.063 ns |
+| ff.sta | PASS block_sta clkgrid ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.469 ns, clock skew 0.092 ns |
 | klayout_drc | PASS klayout_drc block/clkgrid |
 | lvs | PASS block_lvs clkgrid |
 | magic_drc | PASS magic_drc block/clkgrid |
 | route | PASS block_route clkgrid: 0 detailed-routing violations |
-| ss.sta | PASS block_sta clkgrid ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -2.483 ns, clock skew 0.143 ns |
-| tt.sta | PASS block_sta clkgrid tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -1.075 ns, clock skew 0.062 ns |
+| ss.sta | PASS block_sta clkgrid ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -3.010 ns, clock skew 0.184 ns |
+| tt.sta | PASS block_sta clkgrid tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -1.306 ns, clock skew 0.101 ns |
 
 | cell | instances |
 |---|---|
@@ -102,10 +102,10 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 | octim_sc18__clkinv_16 | 1 |
 | octim_sc18__clkinv_4 | 1 |
 | octim_sc18__clkinv_8 | 1 |
-| octim_sc18__fill_1 | 271 |
-| octim_sc18__fill_2 | 325 |
-| octim_sc18__fill_4 | 268 |
-| octim_sc18__fill_8 | 1000 |
+| octim_sc18__fill_1 | 268 |
+| octim_sc18__fill_2 | 306 |
+| octim_sc18__fill_4 | 251 |
+| octim_sc18__fill_8 | 1016 |
 | octim_sc18__mux2ci_1 | 64 |
 | octim_sc18__mux2ci_16 | 1 |
 | octim_sc18__mux2ci_4 | 1 |
