@@ -113,16 +113,16 @@ fall, which follows m's slow rise through the pfet pair, catches up with the ris
 
 | cell, load (tt) | E before | E after | A0->X r/f before | after | worst arc before / after | slew r/f before / after | width um before / after |
 |---|---|---|---|---|---|---|---|
-| mux2ci_1, 10 fF | 34.2 | 23.9 | 174.4/256.7 | 165.5/264.1 | 280.8 / 332.7 | 131.3/126.8 / 174.3/160.6 | 7.36 / 6.44 |
-| mux2ci_16, 50 fF | 326.6 | 185.5 | 440.4/897.2 | 311.7/338.5 | 908.0 / 408.8 | 174.7/257.4 / 77.3/56.3 | 10.58 / 11.50 |
-| mux2ci_4, 10 fF | 69.7 | 69.4 | 201.5/341.1 | 213.1/323.0 | 359.5 / 395.7 | 81.8/99.7 / 63.1/54.7 | 7.82 / 9.20 |
+| mux2ci_1, 10 fF | 34.2 | 24.1 | 174.4/256.7 | 165.6/264.5 | 280.8 / 333.1 | 131.3/126.8 / 174.3/160.6 | 7.36 / 6.44 |
+| mux2ci_16, 50 fF | 326.6 | 185.8 | 440.4/897.2 | 311.9/338.9 | 908.0 / 409.2 | 174.7/257.4 / 77.3/56.3 | 10.58 / 11.50 |
+| mux2ci_4, 10 fF | 69.7 | 69.6 | 201.5/341.1 | 213.3/323.4 | 359.5 / 396.0 | 81.8/99.7 / 63.1/54.7 | 7.82 / 9.20 |
 
 mux2ci_1 against mux2_1 (E 28.7; 191.1/314.8 on A0, S arcs 196.6/371.8 and 272.4/369.5, slew
-184.4/143.0): E 23.9 fJ (target <= 25 met), every data and select edge no slower than mux2_1's at
-tt (select arcs 165.0/283.9 and 260.5/332.7) and at ss (A0 247.7/413.0 against 298.1/532.1, worst
-516.2 against 628.8), slew 174.3/160.6 ps, data Cin 1.42 fF. mux2ci_16 against mux2_1 ->
-clkbuf_16 (E 240.0, 329.7/463.7, slew 79.5/64.0): E 185.5 fJ (target <= 195 met), delay and slew
-within the cascade's at tt and at ss (467.0/502.6 against 524.5/764.1, slew 106.1/84.3 against
+184.4/143.0): E 24.1 fJ (target <= 25 met), every data and select edge no slower than mux2_1's at
+tt (select arcs 165.1/284.1 and 260.7/333.1) and at ss (A0 248.0/413.7 against 298.1/532.1, worst
+516.7 against 628.8), slew 174.3/160.6 ps, data Cin 1.48 fF. mux2ci_16 against mux2_1 ->
+clkbuf_16 (E 240.0, 329.7/463.7, slew 79.5/64.0): E 185.8 fJ (target <= 195 met), delay and slew
+within the cascade's at tt and at ss (467.3/503.2 against 524.5/764.1, slew 106.1/84.3 against
 116.3/100.5). Drive 4 and 8 wider: the taper's stages; their energy barely moves.
 Duty-cycle distortion at the rated load stays above 15 % at drive 1 (130.6/224.6 ps at 5 fF: the
 pair's pfet stack is the slow edge; balancing it means pfets of about 0.84 and E above 25 fJ);
@@ -132,17 +132,17 @@ drive 16 at 80 fF 327/352 ps (7 %).
 
 Waste: two transmission-gate levels put 32 fJ per period on the data pin's driver (Cin 9.9 fF).
 Change (cells above): four three-high clocked inverters (S0 enable, S1 enable, data next to m) onto
-one node; data Cin 1.43 fF. A first version (two clocked-inverter pairs into a TG pair on S1)
-measured 37.1 fJ; the one-level form 35.1 fJ. The rest of E_int is the unselected inverters'
+one node; data Cin 9.90 -> 1.49 fF. A first version (two clocked-inverter pairs into a TG pair on S1)
+measured 37.1 fJ; the one-level form 35.3 fJ. The rest of E_int is the unselected inverters'
 inner pfet nodes that follow m while their data pins sit at 0, and m's wiring; 32 fJ was not
 reached.
 
 | cell, load (tt) | E before | E after | A0->X r/f before | after | worst arc before / after (kit) | width um before / after |
 |---|---|---|---|---|---|---|
-| mux4tg_1, 10 fF | 54.2 | 35.1 | 257.1/201.5 | 258.7/466.2 | 331.9 / 632.7 (mux4_1 634.4) | 12.42 / 12.88 |
-| mux4tg_16, 50 fF | 243.4 | 200.1 | 433.8/372.7 | 423.4/568.0 | 508.6 / 739.1 (cascade 792.2) | 15.18 / 17.94 |
+| mux4tg_1, 10 fF | 54.2 | 35.3 | 257.1/201.5 | 259.1/467.4 | 331.9 / 633.3 (mux4_1 634.4) | 12.42 / 12.88 |
+| mux4tg_16, 50 fF | 243.4 | 200.3 | 433.8/372.7 | 423.8/569.1 | 508.6 / 739.6 (cascade 792.2) | 15.18 / 17.94 |
 
-At ss mux4tg_1's worst arc is 1003.6 ps against mux4_1's 1132.1.
+At ss mux4tg_1's worst arc is 1004.5 ps against mux4_1's 1132.1; data Cin 1.49 fF.
 
 ### mux2tg_1 (buffer)
 
