@@ -5,6 +5,6 @@ per corner; cells run in parallel under make -j (8 cores here). 5 x 5 tables, ev
 
 | corner | cells | CPU-serial s | slowest cell | its s |
 |---|---|---|---|---|
-| tt | 31 | 1977 | octim_sc18__mux4tg_4 | 357 |
-| ss | 31 | 1633 | octim_sc18__mux4tg_16 | 264 |
-| ff | 31 | 1277 | octim_sc18__mux4tg_16 | 170 |
+| tt | 31 | 1252 | octim_sc18__mux2gdi_16 | 193 |
+| ss | 31 | 1291 | octim_sc18__mux4tg_16 | 156 |
+| ff | 31 | 987 | octim_sc18__mux4tg_16 | 95 |

@@ -18,10 +18,10 @@ and each cell's rated load (5 fF x drive); worst arc. Energy: internal energy pe
 | [octim_sc18__fill_2](cells/octim_sc18__fill_2.md) | 5.63 | - | 0 | 0.0 | 0.000 |
 | [octim_sc18__fill_4](cells/octim_sc18__fill_4.md) | 11.26 | - | 0 | 0.0 | 0.000 |
 | [octim_sc18__fill_8](cells/octim_sc18__fill_8.md) | 22.52 | - | 0 | 0.0 | 0.000 |
-| [octim_sc18__mux2ci_1](cells/octim_sc18__mux2ci_1.md) | 39.41 | 4.42 | 310 | 24.7 | 0.205 |
-| [octim_sc18__mux2ci_16](cells/octim_sc18__mux2ci_16.md) | 70.38 | 4.41 | 439 | 106.9 | 2.867 |
+| [octim_sc18__mux2ci_1](cells/octim_sc18__mux2ci_1.md) | 39.41 | 4.43 | 311 | 24.8 | 0.205 |
+| [octim_sc18__mux2ci_16](cells/octim_sc18__mux2ci_16.md) | 70.38 | 4.42 | 439 | 107.0 | 2.867 |
 | [octim_sc18__mux2ci_4](cells/octim_sc18__mux2ci_4.md) | 56.30 | 4.42 | 430 | 48.1 | 1.119 |
-| [octim_sc18__mux2ci_8](cells/octim_sc18__mux2ci_8.md) | 61.93 | 4.41 | 448 | 69.3 | 1.784 |
+| [octim_sc18__mux2ci_8](cells/octim_sc18__mux2ci_8.md) | 61.93 | 4.42 | 449 | 69.4 | 1.784 |
 | [octim_sc18__mux2gdi_1](cells/octim_sc18__mux2gdi_1.md) | 25.34 | 5.33 | 477 | 12.2 | 0.276 |
 | [octim_sc18__mux2gdi_16](cells/octim_sc18__mux2gdi_16.md) | 59.12 | 5.33 | 647 | 135.3 | 3.984 |
 | [octim_sc18__mux2gdi_4](cells/octim_sc18__mux2gdi_4.md) | 28.15 | 5.32 | 682 | 30.7 | 0.750 |
@@ -30,10 +30,10 @@ and each cell's rated load (5 fF x drive); worst arc. Energy: internal energy pe
 | [octim_sc18__mux2tg_16](cells/octim_sc18__mux2tg_16.md) | 56.30 | 5.64 | 412 | 113.6 | 3.246 |
 | [octim_sc18__mux2tg_4](cells/octim_sc18__mux2tg_4.md) | 39.41 | 5.64 | 248 | 38.3 | 1.022 |
 | [octim_sc18__mux2tg_8](cells/octim_sc18__mux2tg_8.md) | 45.04 | 5.64 | 306 | 62.4 | 1.763 |
-| [octim_sc18__mux4tg_1](cells/octim_sc18__mux4tg_1.md) | 78.83 | 8.68 | 607 | 47.2 | 0.229 |
-| [octim_sc18__mux4tg_16](cells/octim_sc18__mux4tg_16.md) | 109.79 | 9.65 | 788 | 135.1 | 2.891 |
+| [octim_sc18__mux4tg_1](cells/octim_sc18__mux4tg_1.md) | 78.83 | 8.68 | 608 | 47.2 | 0.229 |
+| [octim_sc18__mux4tg_16](cells/octim_sc18__mux4tg_16.md) | 109.79 | 9.65 | 789 | 135.1 | 2.891 |
 | [octim_sc18__mux4tg_4](cells/octim_sc18__mux4tg_4.md) | 95.72 | 9.12 | 752 | 73.9 | 1.144 |
-| [octim_sc18__mux4tg_8](cells/octim_sc18__mux4tg_8.md) | 101.35 | 9.29 | 790 | 96.0 | 1.808 |
+| [octim_sc18__mux4tg_8](cells/octim_sc18__mux4tg_8.md) | 101.35 | 9.29 | 791 | 96.0 | 1.808 |
 | [octim_sc18__tap_1](cells/octim_sc18__tap_1.md) | 5.63 | - | 0 | 0.0 | 0.000 |
 | [octim_sc18__tiehi_1](cells/octim_sc18__tiehi_1.md) | 11.26 | - | 0 | 0.0 | 0.000 |
 | [octim_sc18__tielo_1](cells/octim_sc18__tielo_1.md) | 11.26 | - | 0 | 0.0 | 0.000 |
