@@ -52,7 +52,9 @@ if {$idxmode eq "kit"} {
     lassign [kit_indices $cell $corner] slews loads cslews
 } else {
     set slews [char_slews]
-    set loads [char_loads [dict get $spec drive]]
+    # loads up to 0.15 pF per unit of drive: about where a drive-1 output inverter's edge reaches
+    # char_maxtran (the kit's dfrtp_1 states 0.16 pF); char_loads takes the top load in pF
+    set loads [char_loads [format %.4g [expr {0.15 * [dict get $spec drive]}]]]
     # constraint tables: 3 x 3 (see the README section)
     set cslews [seq_cslews $slews]
 }

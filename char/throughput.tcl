@@ -16,6 +16,12 @@ foreach corner [lrange $argv 2 end] {
         set cell [file tail [file rootname [file rootname $t]]]
         set f [open $t]; set tl [lindex [split [string trim [read $f]] \n] end]; close $f
         set f [open [file rootname $t].log]; set log [read $f]; close $f
+        # sequential cells (char/seqchar.tcl: searches, not table points): CPU counted apart
+        set sp [file join cells $cell spec.tcl]
+        if {[file exists $sp] && [dict get [source $sp] kind] eq "seq" && [llength $tl] == 3} {
+            set seqcpu($corner) [expr {([info exists seqcpu($corner)] ? $seqcpu($corner) : 0) + [lindex $tl 1] + [lindex $tl 2]}]
+            continue
+        }
         if {[llength $tl] != 3 || ![regexp {OCTIM points (\d+)} $log -> p]} { lappend bad $cell; continue }
         lassign $tl w u s
         incr n; incr pts $p
@@ -29,7 +35,8 @@ foreach corner [lrange $argv 2 end] {
     if {[llength $bad]} {
         puts "FAIL char_throughput $corner: no time or point count for [join $bad {, }]"
     } else {
-        puts "PASS char_throughput $corner: $n cells, $pts table points in [format %.0f $cpu] CPU s ([format %.1f $rate] points per CPU s)"
+        set sq [expr {[info exists seqcpu($corner)] ? [format "; sequential cells %.0f CPU s" $seqcpu($corner)] : ""}]
+        puts "PASS char_throughput $corner: $n cells, $pts table points in [format %.0f $cpu] CPU s ([format %.1f $rate] points per CPU s)$sq"
     }
 }
 close $h
