@@ -110,7 +110,7 @@ kit cell copied to build/kit/), through `extract_pex` in pcells/magic_util.tcl:
 
 Drawn by `cells/draw_seq_schematics.tcl` (schematics and Verilog models with state), laid out by
 the placer/router of `pcells/sc_seq.tcl` from a per-cell plan (the cell's .tcl), tested by
-`checks/sim/seqsim.tcl` (checks/seq/seq.mk: every input edge at tt, ss and ff on the C-extracted
+`checks/sim/seqsim.tcl` (checks/seq/seq.mk: every input edge at tt, ss and ff on the R+C
 netlist against the Verilog model run by iverilog over the same stimulus; a falling-edge netlist
 offered as the rising-edge flop must fail).
 
