@@ -8,15 +8,6 @@ cd $out
 gds readonly true
 gds read $::env(OCTIM_GDS)
 load $d
-# DRC on the flattened block (as checks/block/merge.tcl: router vias over a cell's own contacts
-# are one shape in the mask data)
-flatten ${d}_flat
-load ${d}_flat
-write_drc ${d}_flat [drc_full_count]
-load $d
-extract path .
-extract unique notopports
-extract all
-ext2spice lvs
-ext2spice -o ${d}_layout.spice
+# DRC on the flattened block and its LVS netlist (pcells/magic_util.tcl)
+block_drc_extract $d
 quit -noprompt

@@ -103,3 +103,18 @@ proc mutant_copy {src out} {
     load $cell
     return $cell
 }
+
+# a placed block (loaded as d): full DRC of its flattened copy (Magic's hierarchical check flags
+# router vias over a cell's contacts of the same net, which the flat mask data does not have) to
+# drc_magic.txt, then its LVS netlist d_layout.spice; the block merge and the gcd check share it
+proc block_drc_extract {d} {
+    flatten ${d}_flat
+    load ${d}_flat
+    write_drc ${d}_flat [drc_full_count]
+    load $d
+    extract path .
+    extract unique notopports
+    extract all
+    ext2spice lvs
+    ext2spice -o ${d}_layout.spice
+}

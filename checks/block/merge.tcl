@@ -10,15 +10,6 @@ def read $d.def
 load $d
 save $d
 gds write $d.gds
-# DRC on the flattened block (Magic's hierarchical check flags router vias that overlap a
-# cell's contacts of the same net, which the flat mask data does not have)
-flatten ${d}_flat
-load ${d}_flat
-write_drc ${d}_flat [drc_full_count]
-load $d
-extract path .
-extract unique notopports
-extract all
-ext2spice lvs
-ext2spice -o ${d}_layout.spice
+# DRC on the flattened block and its LVS netlist (pcells/magic_util.tcl)
+block_drc_extract $d
 quit -noprompt
