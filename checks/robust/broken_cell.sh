@@ -9,7 +9,9 @@ rm -rf "$out"; mkdir -p "$out/tree/cells"
 for d in pcells template checks char views flow lib tests Makefile; do ln -s "$root/$d" "$out/tree/$d"; done
 mkdir -p "$out/tree/build"; ln -s "$root/build/tools.ok" "$out/tree/build/tools.ok"
 src=octim_sc18__clkinv_1
-for c in octim_sc18__tap_1 $src build.tcl build_status.sh; do ln -s "$root/cells/$c" "$out/tree/cells/$c"; done
+# the tap cell, the good cell and every file of cells/ that is not a cell folder (the build's scripts)
+for c in octim_sc18__tap_1 $src; do ln -s "$root/cells/$c" "$out/tree/cells/$c"; done
+for f in "$root"/cells/*; do [ -f "$f" ] && ln -s "$f" "$out/tree/cells/$(basename "$f")"; done
 # copy the good cell under a new name, then damage it as the case says
 mkcase() {
     local name=octim_sc18__broken_$1; local d="$out/tree/cells/$name"
@@ -19,7 +21,7 @@ mkcase() {
     done
     echo "$name"
 }
-w=$(mkcase w);   sed -i 's/W=0.55/W=abc/' "$out/tree/cells/$w/$w.sch"
+w=$(mkcase w);   sed -i '0,/ W=[0-9.]*/s// W=abc/' "$out/tree/cells/$w/$w.sch"
 s=$(mkcase sym); sed -i 's#symbols/pfet_01v8.sym#symbols/pfet_01v8_xyz.sym#' "$out/tree/cells/$s/$s.sch"
 p=$(mkcase pcell); printf 'octim::pc::fet {flavour nfet_01v8 W 1 L 0.15 nf 200}\n' > "$out/tree/cells/$p/$p.tcl"
 cells="$w $s $p $src"
