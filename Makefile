@@ -379,6 +379,10 @@ $(B)/designs/clkgrid/clkgrid.v: tests/cases/block/clkgrid_gen.tcl
 	@tclsh $< $(@D) > /dev/null
 $(B)/designs/clkgrid/clkgrid.sdc: $(B)/designs/clkgrid/clkgrid.v
 
+# the cells each block must use: clktree every cell of the library; clkgrid (the clock network at
+# scale) every clock and row cell, not the data and logic cells
+BLOCK_CELLS_clktree := $(CELLS)
+BLOCK_CELLS_clkgrid := $(foreach c,$(CELLS),$(if $(shell grep -lE "kind (buf|inv|logic|decap|diode)( |$$)" cells/$(c)/spec.tcl),,$(c)))
 define block_rules
 $(B)/block/$(1)/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) $(foreach f,$(LIB_FILES),$(call committed,lib/$(f))) \
                  flow/run.tcl flow/platform/pdn.tcl flow/platform/tapcell.tcl template/template.tcl \
@@ -404,8 +408,8 @@ $(R)/block/$(1).lvs.res: $(B)/block/$(1)/done checks/block/lvs.sh
 	@./checks/block/lvs.sh $(B)/block/$(1) $(1) $(CELLS) > $$@
 $(R)/block/$(1).cells.res: $(B)/block/$(1)/done
 	@mkdir -p $$(@D)
-	@miss=""; for c in $(CELLS); do grep -q " $$$$c + " $(B)/block/$(1)/$(1).def || miss="$$$$miss $$$$c"; done; \
-	 if [ -z "$$$$miss" ]; then echo "PASS block_cells $(1): every library cell is in the routed DEF"; \
+	@miss=""; for c in $(BLOCK_CELLS_$(1)); do grep -q " $$$$c + " $(B)/block/$(1)/$(1).def || miss="$$$$miss $$$$c"; done; \
+	 if [ -z "$$$$miss" ]; then echo "PASS block_cells $(1): every cell it must use ($(words $(BLOCK_CELLS_$(1)))) is in the routed DEF"; \
 	 else echo "FAIL block_cells $(1): missing$$$$miss"; fi > $$@
 endef
 $(foreach d,$(BLOCKS),$(eval $(call block_rules,$(d))))

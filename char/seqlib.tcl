@@ -177,11 +177,11 @@ proc seq_lib_cell {fig} {
         if {$sense ne ""} { append s "        timing_sense : $sense ;\n" }
         append s "        timing_type : $tt ;\n"
         foreach {oe pe} $edges {
-            append s [sl_table "        " cell_$oe del_5x5 $slews $loads [list sl_arc $fig $arc $oe 0 $pin $pe]]
-            append s [sl_table "        " ${oe}_transition del_5x5 $slews $loads [list sl_arc $fig $arc $oe 1 $pin $pe]]
+            append s [sl_table "        " cell_$oe del_7x7 $slews $loads [list sl_arc $fig $arc $oe 0 $pin $pe]]
+            append s [sl_table "        " ${oe}_transition del_7x7 $slews $loads [list sl_arc $fig $arc $oe 1 $pin $pe]]
         }
         append s "      }\n      internal_power () {\n        related_pin : \"$pin\" ;\n"
-        foreach {oe pe} $edges { append s [sl_table "        " ${oe}_power pwr_5x5 $slews $loads [list sl_arc $fig $arc $oe 2 $pin $pe]] }
+        foreach {oe pe} $edges { append s [sl_table "        " ${oe}_power pwr_7x7 $slews $loads [list sl_arc $fig $arc $oe 2 $pin $pe]] }
         append s "      }\n"
     }
     append s "    }\n  }\n"

@@ -1,7 +1,7 @@
-# Duty-cycle distortion for reports/compare_kit.md (`make compare`): every clock cell of ours (all
-# but tap, fill and tie cells) at its rated load, one ngspice run per corner for all of them
+# Duty-cycle distortion for reports/compare_kit.md (`make compare`): every clock cell of ours (the
+# clock inverters, buffers and muxes; not the data, logic, sequential or row cells) at its rated load, one ngspice run per corner for all of them
 # (checks/sim/compare_dcd.tcl, about 1 min of one core per corner).
-CLOCK_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -lE "kind (tap|fill|tie)( |$$)" cells/$(c)/spec.tcl),,$(c)))
+CLOCK_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -lE "kind (clkinv|clkbuf|mux2tg|mux2ci|mux2gdi|mux2i|mux4tg)( |$$)" cells/$(c)/spec.tcl),$(c)))
 DCD_RUNS    := $(foreach k,$(CORNERS),$(B)/compare/dcd.$(k).dict)
 $(B)/compare/dcd.%.dict: $(foreach c,$(CLOCK_CELLS),$(B)/cells/$(c)/done) checks/sim/compare_dcd.tcl char/bench.tcl char/corners.tcl \
                          $(foreach c,$(CLOCK_CELLS),cells/$(c)/spec.tcl)
