@@ -18,6 +18,10 @@ PCELL_BAD  := $(wildcard tests/cases/pcells_bad/*.tcl)
 SYMBOLS    := $(wildcard pcells/symbols/*.sym)
 
 CELLS      := $(notdir $(wildcard cells/octim_sc18__*))
+# the list of cells as a file, rewritten only when the list changes: the library-wide steps depend
+# on it, so a cell added or removed remakes the views, the array and the blocks
+CELL_LIST  := $(B)/cell_list
+$(shell mkdir -p $(B); echo "$(CELLS)" | cmp -s - $(CELL_LIST) || echo "$(CELLS)" > $(CELL_LIST))
 CELL_SRC   := cells/implant_edges.py $(PCELL_SRC) $(filter-out pcells/pcells.tcl pcells/rules.tcl pcells/magic_util.tcl,$(wildcard pcells/*.tcl)) template/template.tcl cells/build.tcl cells/octim_sc18__tap_1/octim_sc18__tap_1.tcl
 
 # a committed file a result reads: the file itself, or (when it is missing) a phony target so the
@@ -133,7 +137,7 @@ $(R)/cells/%.lvs.res: $(B)/cells/%/done checks/lvs/lvs.sh checks/lvs/lvs_judge.p
 	  | sed 's#^\(PASS\|FAIL\) lvs $*#\1 lvs cell/$*#'; fi > $@
 
 # the abutment array (OCTIM_TAPS=0: the mutant without tap cells)
-$(B)/array/done $(B)/array_notap/done: $(B)/%/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) checks/cells/array.tcl
+$(B)/array/done $(B)/array_notap/done: $(B)/%/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) checks/cells/array.tcl $(CELL_LIST)
 	@rm -rf $(@D); mkdir -p $(@D)
 	@echo "array  $(@D)"
 	@$(ENV) OCTIM_OUT=$(@D) OCTIM_CELLS="$(CELLS)" OCTIM_TAPS=$(if $(findstring notap,$*),0,1) \
@@ -267,7 +271,7 @@ $(B)/char/%.lib: $$(B)/cells/$$(notdir $$*)/done $(CHAR_SRC) cells/$$(notdir $$*
 	@echo "char   $*"
 	@rm -f $(R)/char/$(subst /,.,$*).res; /usr/bin/time -f "%e %U %S" -o $@.time tclsh char/char.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) $@ > $@.log 2>&1 || { mkdir -p $(R)/char; echo "FAIL char cell/$(notdir $*) $(patsubst %/,%,$(dir $*)): $$(grep -m1 -iE 'error|missing' $@.log | cut -c1-160) (see $@.log)" > $(R)/char/$(subst /,.,$*).res; : > $@; }
 
-$(B)/lef_cuts/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) views/lef_cuts.py
+$(B)/lef_cuts/done: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) views/lef_cuts.py $(CELL_LIST)
 	@mkdir -p $(@D)
 	@rm -f $(R)/views/lef_cuts.res; klayout -b -r views/lef_cuts.py -rd gdsdir=$(B)/cells -rd cells="$(CELLS)" -rd out=$(@D) > $(@D)/klayout.log 2>&1 || \
 	  { mkdir -p $(R)/views; echo "FAIL lef_cuts all: $$(grep -m1 ERROR $(@D)/klayout.log | cut -c1-200)" > $(R)/views/lef_cuts.res; }; touch $@
@@ -275,12 +279,12 @@ $(B)/lib/octim_sc18.lef: $(B)/lef_cuts/done views/mklef.tcl template/template.tc
 	@mkdir -p $(@D)
 	@rm -f $(R)/views/mklef.res; tclsh views/mklef.tcl $@ $(CELLS) 2> $@.err || \
 	  { mkdir -p $(R)/views; echo "FAIL mklef lib/octim_sc18.lef: $$(head -1 $@.err)" > $(R)/views/mklef.res; }
-$(B)/lib/octim_sc18.v: $(foreach c,$(CELLS),cells/$(c)/$(c).v)
+$(B)/lib/octim_sc18.v: $(foreach c,$(CELLS),cells/$(c)/$(c).v) $(CELL_LIST)
 	@mkdir -p $(@D)
 	@{ echo "// octim_sc18: behavioural models of every cell (cells/*/*.v, concatenated by make)"; \
 	   for f in $(sort $^); do cat $$f; echo; done; } > $@
 define lib_rule
-$(B)/lib/$(call LIBNAME,$(1)): $(foreach c,$(CELLS),$(B)/char/$(1)/$(c).lib) char/mklib.tcl
+$(B)/lib/$(call LIBNAME,$(1)): $(foreach c,$(CELLS),$(B)/char/$(1)/$(c).lib) char/mklib.tcl $(CELL_LIST)
 	@mkdir -p $$(@D)
 	@tclsh char/mklib.tcl $(1) $$@ $(CELLS)
 endef
@@ -343,7 +347,7 @@ KIT_GDS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 KIT_TLEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 ROW_H    := $(shell echo 'source template/template.tcl; puts [dict get [octim_template] height]' | tclsh)
 XOR      := klayout -b -r checks/xor/xor_kit.py -rd kit=$(KIT_GDS) -rd tlef=$(KIT_TLEF) -rd height=$(ROW_H)
-$(R)/xor/kit.res: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) checks/xor/xor_kit.py
+$(R)/xor/kit.res: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) checks/xor/xor_kit.py $(CELL_LIST)
 	@mkdir -p $(@D)
 	@$(XOR) -rd gdsdir=$(B)/cells -rd cells="$(CELLS)" -rd out=$@ > $(@:.res=.log) 2>&1 || \
 	  echo "FAIL kit_xor all: klayout failed, see $(@:.res=.log)" > $@
