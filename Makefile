@@ -282,7 +282,7 @@ $(B)/lib/octim_sc18.lef: $(B)/lef_cuts/done views/mklef.tcl template/template.tc
 $(B)/lib/octim_sc18.v: $(foreach c,$(CELLS),cells/$(c)/$(c).v) $(CELL_LIST)
 	@mkdir -p $(@D)
 	@{ echo "// octim_sc18: behavioural models of every cell (cells/*/*.v, concatenated by make)"; \
-	   for f in $(sort $^); do cat $$f; echo; done; } > $@
+	   for f in $(sort $(filter %.v,$^)); do cat $$f; echo; done; } > $@
 define lib_rule
 $(B)/lib/$(call LIBNAME,$(1)): $(foreach c,$(CELLS),$(B)/char/$(1)/$(c).lib) char/mklib.tcl $(CELL_LIST)
 	@mkdir -p $$(@D)
