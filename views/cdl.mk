@@ -1,6 +1,6 @@
 # lib/octim_sc18.cdl: every cell's schematic netlist for LVS (ORFS CDL_FILE, LibreLane, netgen).
 # Built into build/lib like the other views, copied to lib/ by `make views`, checked equal.
-$(B)/lib/octim_sc18.cdl: views/cdl.sh $(foreach c,$(CELLS),cells/$(c)/$(c).sch) $(SYMBOLS)
+$(B)/lib/octim_sc18.cdl: views/cdl.sh $(foreach c,$(CELLS),cells/$(c)/$(c).sch) $(SYMBOLS) $(CELL_LIST)
 	@mkdir -p $(@D)
 	@./views/cdl.sh $@ $(B)/lib/cdl $(CELLS)
 views: cdl-view
