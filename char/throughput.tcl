@@ -14,6 +14,8 @@ foreach corner [lrange $argv 2 end] {
     set n 0; set pts 0; set cpu 0.0; set wall 0.0; set bad {}; set slow ""; set smax 0
     foreach t [lsort [glob -nocomplain [file join $dir $corner *.lib.time]]] {
         set cell [file tail [file rootname [file rootname $t]]]
+        # a fragment left by a cell no longer in the library (build/ of an earlier tree)
+        if {![file isdirectory [file join cells $cell]]} continue
         set f [open $t]; set tl [lindex [split [string trim [read $f]] \n] end]; close $f
         set f [open [file rootname $t].log]; set log [read $f]; close $f
         # sequential cells (char/seqchar.tcl: searches, not table points): CPU counted apart
