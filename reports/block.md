@@ -14,29 +14,34 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 
 ## clktree
 
-- instances in the routed DEF: 179, of which 34 logic (the rest tap and fill)
-- die: ( 0 0 ) ( 81200 81200 ) (DEF units, 1000 per um); cell area 1328.8 um2; core area 3344.5 um2; utilisation 0.434
-- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.683 ns, worst hold slack 1.583 ns, clock skew 0.238 ns
-- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -2.011 ns, worst hold slack 1.921 ns, clock skew 0.434 ns
-- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.009 ns, worst hold slack 1.276 ns, clock skew 0.159 ns
-- skew tt per clock: clk0 0.088 ns over 8 sinks; clk1 0.086 ns over 8 sinks; clk2 0.206 ns over 8 sinks; clk3 0.238 ns over 8 sinks
-- skew ss per clock: clk0 0.059 ns over 8 sinks; clk1 0.062 ns over 8 sinks; clk2 0.282 ns over 8 sinks; clk3 0.434 ns over 8 sinks
-- skew ff per clock: clk0 0.080 ns over 8 sinks; clk1 0.078 ns over 8 sinks; clk2 0.157 ns over 8 sinks; clk3 0.159 ns over 8 sinks
-- runtime on 8 cores (s): openroad 70 magic 9
+- instances in the routed DEF: 272, of which 62 logic (the rest tap and fill)
+- die: ( 0 0 ) ( 93440 93440 ) (DEF units, 1000 per um); cell area 1849.6 um2; core area 4923.8 um2; utilisation 0.399
+- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -3.104 ns, worst hold slack 1.367 ns, clock skew 2.625 ns
+- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -5.293 ns, worst hold slack 1.528 ns, clock skew 3.753 ns
+- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -1.995 ns, worst hold slack 1.139 ns, clock skew 2.030 ns
+- skew tt per clock: clk0 2.625 ns over 12 sinks; clk1 2.625 ns over 12 sinks; clk2 2.625 ns over 12 sinks; clk3 2.625 ns over 12 sinks
+- skew ss per clock: clk0 3.753 ns over 12 sinks; clk1 3.753 ns over 12 sinks; clk2 3.753 ns over 12 sinks; clk3 3.753 ns over 12 sinks
+- skew ff per clock: clk0 2.030 ns over 12 sinks; clk1 2.030 ns over 12 sinks; clk2 2.030 ns over 12 sinks; clk3 2.030 ns over 12 sinks
 
 | check | result |
 |---|---|
-| cells | PASS block_cells clktree: every library cell is in the routed DEF |
-| ff.sta | PASS block_sta clktree ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.009 ns, clock skew 0.159 ns |
+| cells | PASS block_cells clktree: every cell it must use (55) is in the routed DEF |
+| ff.sta | PASS block_sta clktree ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -1.995 ns, clock skew 2.030 ns |
 | klayout_drc | PASS klayout_drc block/clktree |
 | lvs | PASS block_lvs clktree |
 | magic_drc | PASS magic_drc block/clktree |
 | route | PASS block_route clktree: 0 detailed-routing violations |
-| ss.sta | PASS block_sta clktree ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -2.011 ns, clock skew 0.434 ns |
-| tt.sta | PASS block_sta clktree tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.683 ns, clock skew 0.238 ns |
+| ss.sta | PASS block_sta clktree ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -5.293 ns, clock skew 3.753 ns |
+| tt.sta | PASS block_sta clktree tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -3.104 ns, clock skew 2.625 ns |
 
 | cell | instances |
 |---|---|
+| octim_sc18__and2_1 | 1 |
+| octim_sc18__aoi21_1 | 1 |
+| octim_sc18__buf_1 | 4 |
+| octim_sc18__buf_2 | 1 |
+| octim_sc18__buf_4 | 1 |
+| octim_sc18__buf_8 | 1 |
 | octim_sc18__clkbuf_1 | 1 |
 | octim_sc18__clkbuf_16 | 3 |
 | octim_sc18__clkbuf_4 | 2 |
@@ -45,10 +50,16 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 | octim_sc18__clkinv_16 | 2 |
 | octim_sc18__clkinv_4 | 2 |
 | octim_sc18__clkinv_8 | 2 |
-| octim_sc18__fill_1 | 14 |
-| octim_sc18__fill_2 | 25 |
-| octim_sc18__fill_4 | 16 |
-| octim_sc18__fill_8 | 68 |
+| octim_sc18__decap_4 | 1 |
+| octim_sc18__decap_8 | 1 |
+| octim_sc18__diode_1 | 1 |
+| octim_sc18__fill_1 | 22 |
+| octim_sc18__fill_2 | 31 |
+| octim_sc18__fill_4 | 23 |
+| octim_sc18__fill_8 | 108 |
+| octim_sc18__inv_1 | 2 |
+| octim_sc18__inv_2 | 1 |
+| octim_sc18__inv_4 | 1 |
 | octim_sc18__mux2ci_1 | 1 |
 | octim_sc18__mux2ci_16 | 1 |
 | octim_sc18__mux2ci_4 | 1 |
@@ -57,6 +68,10 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 | octim_sc18__mux2gdi_16 | 1 |
 | octim_sc18__mux2gdi_4 | 1 |
 | octim_sc18__mux2gdi_8 | 1 |
+| octim_sc18__mux2i_1 | 1 |
+| octim_sc18__mux2i_16 | 1 |
+| octim_sc18__mux2i_4 | 1 |
+| octim_sc18__mux2i_8 | 1 |
 | octim_sc18__mux2tg_1 | 1 |
 | octim_sc18__mux2tg_16 | 1 |
 | octim_sc18__mux2tg_4 | 1 |
@@ -65,32 +80,39 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 | octim_sc18__mux4tg_16 | 1 |
 | octim_sc18__mux4tg_4 | 1 |
 | octim_sc18__mux4tg_8 | 1 |
-| octim_sc18__tap_1 | 22 |
+| octim_sc18__nand2_1 | 1 |
+| octim_sc18__nand2_2 | 1 |
+| octim_sc18__nor2_1 | 1 |
+| octim_sc18__nor2_2 | 1 |
+| octim_sc18__oai21_1 | 1 |
+| octim_sc18__or2_1 | 1 |
+| octim_sc18__tap_1 | 26 |
 | octim_sc18__tiehi_1 | 1 |
 | octim_sc18__tielo_1 | 1 |
+| octim_sc18__xnor2_1 | 1 |
+| octim_sc18__xor2_1 | 1 |
 
 ## clkgrid
 
-- instances in the routed DEF: 2828, of which 702 logic (the rest tap and fill)
-- die: ( 0 0 ) ( 246440 246440 ) (DEF units, 1000 per um); cell area 20072.4 um2; core area 49862.8 um2; utilisation 0.435
-- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -1.306 ns, worst hold slack 0.691 ns, clock skew 0.101 ns
-- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -3.010 ns, worst hold slack 0.769 ns, clock skew 0.184 ns
-- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.469 ns, worst hold slack 0.647 ns, clock skew 0.092 ns
-- skew tt per clock: clk0 0.101 ns over 256 sinks; clk1 0.101 ns over 256 sinks; clk2 0.101 ns over 256 sinks; clk3 0.101 ns over 256 sinks
-- skew ss per clock: clk0 0.184 ns over 256 sinks; clk1 0.184 ns over 256 sinks; clk2 0.184 ns over 256 sinks; clk3 0.184 ns over 256 sinks
-- skew ff per clock: clk0 0.092 ns over 256 sinks; clk1 0.092 ns over 256 sinks; clk2 0.092 ns over 256 sinks; clk3 0.092 ns over 256 sinks
-- runtime on 8 cores (s): openroad 208 magic 95
+- instances in the routed DEF: 2836, of which 706 logic (the rest tap and fill)
+- die: ( 0 0 ) ( 246440 246440 ) (DEF units, 1000 per um); cell area 20244.1 um2; core area 49862.8 um2; utilisation 0.438
+- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -1.543 ns, worst hold slack 0.713 ns, clock skew 0.139 ns
+- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -3.267 ns, worst hold slack 0.793 ns, clock skew 0.187 ns
+- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.686 ns, worst hold slack 0.668 ns, clock skew 0.129 ns
+- skew tt per clock: clk0 0.139 ns over 256 sinks; clk1 0.139 ns over 256 sinks; clk2 0.139 ns over 256 sinks; clk3 0.139 ns over 256 sinks
+- skew ss per clock: clk0 0.187 ns over 256 sinks; clk1 0.187 ns over 256 sinks; clk2 0.187 ns over 256 sinks; clk3 0.187 ns over 256 sinks
+- skew ff per clock: clk0 0.129 ns over 256 sinks; clk1 0.129 ns over 256 sinks; clk2 0.129 ns over 256 sinks; clk3 0.129 ns over 256 sinks
 
 | check | result |
 |---|---|
-| cells | PASS block_cells clkgrid: every library cell is in the routed DEF |
-| ff.sta | PASS block_sta clkgrid ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.469 ns, clock skew 0.092 ns |
+| cells | PASS block_cells clkgrid: every cell it must use (35) is in the routed DEF |
+| ff.sta | PASS block_sta clkgrid ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.686 ns, clock skew 0.129 ns |
 | klayout_drc | PASS klayout_drc block/clkgrid |
 | lvs | PASS block_lvs clkgrid |
 | magic_drc | PASS magic_drc block/clkgrid |
 | route | PASS block_route clkgrid: 0 detailed-routing violations |
-| ss.sta | PASS block_sta clkgrid ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -3.010 ns, clock skew 0.184 ns |
-| tt.sta | PASS block_sta clkgrid tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -1.306 ns, clock skew 0.101 ns |
+| ss.sta | PASS block_sta clkgrid ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -3.267 ns, clock skew 0.187 ns |
+| tt.sta | PASS block_sta clkgrid tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -1.543 ns, clock skew 0.139 ns |
 
 | cell | instances |
 |---|---|
@@ -102,10 +124,10 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 | octim_sc18__clkinv_16 | 1 |
 | octim_sc18__clkinv_4 | 1 |
 | octim_sc18__clkinv_8 | 1 |
-| octim_sc18__fill_1 | 268 |
-| octim_sc18__fill_2 | 306 |
-| octim_sc18__fill_4 | 251 |
-| octim_sc18__fill_8 | 1016 |
+| octim_sc18__fill_1 | 259 |
+| octim_sc18__fill_2 | 326 |
+| octim_sc18__fill_4 | 260 |
+| octim_sc18__fill_8 | 1000 |
 | octim_sc18__mux2ci_1 | 64 |
 | octim_sc18__mux2ci_16 | 1 |
 | octim_sc18__mux2ci_4 | 1 |
@@ -114,6 +136,10 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 | octim_sc18__mux2gdi_16 | 1 |
 | octim_sc18__mux2gdi_4 | 1 |
 | octim_sc18__mux2gdi_8 | 1 |
+| octim_sc18__mux2i_1 | 1 |
+| octim_sc18__mux2i_16 | 1 |
+| octim_sc18__mux2i_4 | 1 |
+| octim_sc18__mux2i_8 | 1 |
 | octim_sc18__mux2tg_1 | 128 |
 | octim_sc18__mux2tg_16 | 1 |
 | octim_sc18__mux2tg_4 | 1 |

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2ci_1.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.205 | S 4.43, A1 1.47, A0 1.48 | 243 | 311 | 68 | 77 | 22.4 | 27.2 |
-| ss_100C_1v60 | 1.297 | S 4.36, A1 1.43, A0 1.44 | 361 | 479 | 94 | 124 | 18.2 | 21.8 |
-| ff_n40C_1v95 | 0.042 | S 4.48, A1 1.50, A0 1.51 | 184 | 215 | 55 | 55 | 25.7 | 31.5 |
+| tt_025C_1v80 | 0.205 | S 4.41, A1 1.46, A0 1.47 | 263 | 331 | 78 | 84 | 30.4 | 18.9 |
+| ss_100C_1v60 | 1.297 | S 4.35, A1 1.43, A0 1.44 | 383 | 502 | 104 | 131 | 24.5 | 15.3 |
+| ff_n40C_1v95 | 0.042 | S 4.49, A1 1.50, A0 1.50 | 202 | 233 | 64 | 61 | 35.2 | 21.9 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

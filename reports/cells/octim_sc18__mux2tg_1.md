@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2tg_1.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.343 | S 4.44, A1 4.73, A0 4.67 | 186 | 226 | 54 | 49 | 15.2 | 22.5 |
-| ss_100C_1v60 | 2.055 | S 4.36, A1 4.80, A0 4.75 | 276 | 332 | 71 | 80 | 12.5 | 18.0 |
-| ff_n40C_1v95 | 0.075 | S 4.50, A1 4.64, A0 4.59 | 149 | 169 | 50 | 34 | 17.3 | 26.2 |
+| tt_025C_1v80 | 0.343 | S 4.42, A1 4.72, A0 4.67 | 201 | 244 | 61 | 55 | 23.3 | 14.3 |
+| ss_100C_1v60 | 2.055 | S 4.35, A1 4.79, A0 4.75 | 295 | 353 | 79 | 88 | 18.9 | 11.5 |
+| ff_n40C_1v95 | 0.075 | S 4.49, A1 4.63, A0 4.58 | 163 | 184 | 57 | 40 | 26.8 | 16.6 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.
