@@ -2,7 +2,8 @@
 // clock-buffer and clock-inverter trees (every cell of the library is used; tap and fill cells
 // are added by the flow).
 module clktree (clk0, clk1, clk2, clk3, sel0, sel1,
-                out0, out1, out2, out3, out4, out5, out6, out7, out8);
+                out0, out1, out2, out3, out4, out5, out6, out7, out8,
+                rst_n, out9);
   input clk0, clk1, clk2, clk3, sel0, sel1;
   output out0, out1, out2, out3, out4, out5, out6, out7, out8;
   wire hi, lo, a1, a2, a3, a4, b1, b2, b3, b4, c1, c2, c3, c4, d1, d2, d3, d4;
@@ -52,4 +53,8 @@ module clktree (clk0, clk1, clk2, clk3, sel0, sel1,
   octim_sc18__mux2i_4  u_h2 (.A0(h1), .A1(a2), .S(sel0), .Y(h2));
   octim_sc18__mux2i_8  u_h3 (.A0(h2), .A1(b1), .S(sel1), .Y(h3));
   octim_sc18__mux2i_16 u_h4 (.A0(h3), .A1(c2), .S(sel0), .Y(out8));
+  // the glitch-free clock mux switching between clk1 and clk2 (sel1 synchronised inside)
+  input rst_n;
+  output out9;
+  octim_sc18__clkmux2gf_1 u_gf (.CLK0(clk1), .CLK1(clk2), .SEL(sel1), .RESET_B(rst_n), .CLK(out9));
 endmodule

@@ -220,3 +220,35 @@ cells/draw_schematics.tcl.
   With 10 x (0.55/1.0) last the extracted cell gave 213.8 fJ but a rise slew of 82.8 ps, over the
   cascade's; the wider pfets buy it back for 5.5 fJ. E misses the 195 fJ drive-16 target: the
   pre-layout model of this taper said 190 fJ, the extracted wiring adds about 30 fJ.
+
+## Glitch-free clock mux (`clkmux2gf_1`)
+
+`octim_sc18__clkmux2gf_1` (pins CLK0, CLK1, SEL, RESET_B -> CLK; spec `kind clkmux`, `test clkmux`)
+switches between two running clocks without a glitch, all in one cell. Schematic drawn by
+cells/draw_clkmux_schematics.tcl from the flop structures of cells/draw_seq_schematics.tcl; layout by
+the sequential placer/router (pcells/sc_seq.tcl); Verilog model = the machine the proof runs on.
+
+- Per side k a two-stage synchroniser of the select in its own clock domain: stage 1 (s<k>a, a
+  reset flop) on the side's **rising** edge, stage 2 (s<k>b, the side's enable) on its **falling**
+  edge. Why: the enable then changes only while the side's clock is low, so the AND gate neither
+  cuts a high phase short nor starts one in the middle; the rising-edge stage gives the sampled
+  select half a period to settle before stage 2 takes it.
+- Cross-coupling: side k's stage 1 may set only while both stages of the other side are low (a
+  NOR2 of the other side's stages feeds a NAND3 with the side's select term and RESET_B, the flop's
+  input gate): one side is closed before the other opens.
+- AOI22 (CLK0 & s0b | CLK1 & s1b, the clock nfets next to the rail) and an output inverter of the
+  clock-inverter rule (drive 1: 0.55/1.20 um). RESET_B low clears the four stages (CLK low).
+- Switch latency: the old clock gives at most 2 more output pulses after SEL changes; the new
+  clock's first output pulse comes at most ceil((1.5 P_old + 0.5 ns) / P_new) + 2 of its rising
+  edges after the SEL change (checked by the sweep).
+- One clock stopped: a side's stages change only on its own clock. Switching from a running clock
+  to a stopped one closes the running side and then waits: CLK is held low (tested by the sweep,
+  CLK1 stopped low). Switching from a stopped clock to a running one cannot complete (the stopped
+  side cannot close): CLK stays as the stopped clock left it until RESET_B clears the stages (not
+  tested). Use RESET_B to leave a stopped clock.
+- Taps: the cell is 104 um wide, more than the tap pitch, so it carries its own substrate and well
+  taps (plan item `g`: empty slots every 1.4 x lu_dist) and ties its wells to its rails: no VPB/VNB
+  pins (like the tap cell). It needs two more met2 tracks over the p row and one over the n row than
+  the flops (set in its layout script only).
+- Checks: formal proof and its mutant (checks/formal/formal.mk), switch sweep at tt/ss/ff and its
+  mutant (checks/gf/gf.mk), DRC/LVS like every cell; figures in reports/clkmux_gf.md.
