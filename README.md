@@ -293,3 +293,16 @@ mux4, drive 16; ours and the kit's) are drawn with **gnuplot** (Debian package g
 installed by checks/tools.sh) into build/compare/e_vs_delay_*.png; they are not committed. Every
 bench runs once per cell and corner (reports/cells.md reads clkbuf_16's figures from the same runs).
 
+
+## Glitch-free clock mux (checks/formal/, checks/gf/)
+
+`octim_sc18__clkmux2gf_1` (spec `kind clkmux`; cells/README.md says how it is built and why its
+edges): `make check` adds the SymbiYosys proof on its Verilog model (checks/formal/formal.mk: no
+output change without an input clock change, no output phase shorter than the shorter half period,
+a switch both ways covered; ~45 CPU s) and its mutant (the model without cross-coupling must fail),
+the transistor-level switch sweep on the R+C netlist at tt, ss and ff (checks/gf/gf.mk: 200 SEL
+toggles at chosen phases of 10 ns / 7.3 ns clocks, runts, following, one clock stopped) and its
+mutant (a plain mux must fail), and reports/clkmux_gf.md. Its Liberty group comes from
+char/clkmux.tcl (char/char.tcl routes kind clkmux there): scalar CLK0->CLK / CLK1->CLK arcs with
+`when` !SEL / SEL, SEL and RESET_B as inputs without timing checks (synchronised inside /
+asynchronous clear), re-simulated at other periods by char/verify_clkmux.tcl.
