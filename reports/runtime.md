@@ -9,7 +9,7 @@ them per stage and prints the table at the end of `make check`).
 | stop 8 (before this round) | 31 cells, 5 x 5 tables, C-only netlists | 2 (`taskset -c 0,1`) | 2393 s | 77.3 min user | 663 passed |
 | this round, 2026-12-16 | 61 cells incl. the sequential ones, gcd on two ORFS platforms (59167dc) | 6 (`taskset -c 2-7`, other work on the other cores) | 30 min 18 s | 174.5 min | views stale, seq/gcd DRC failures |
 | this round | the same tree | 2 (`taskset -c 0,1`) | stopped after 61 min, not finished (it was at the abutment array, after all characterisation) | - | - |
-| this round, final tree | 55 cells (no sequential cells, no gcd), R+C netlists, 7 x 7 tables (056c8f4) | 8 | 21 min 3 s | 160.9 min (9623 CPU s by stage) | 1211 passed, 4 failed (Liberty equality byte by byte; fixed in 7c7d978: 1215 passed, 0 failed) |
+| this round, final tree | 55 cells (no sequential cells, no gcd), R+C netlists, 7 x 7 tables (056c8f4) | 8 | 21 min 3 s | 160.8 min (9623 CPU s by stage) | 1211 passed, 4 failed (Liberty equality byte by byte; fixed in 7c7d978: 1215 passed, 0 failed) |
 
 The 2-core time of the final tree was not measured. Its CPU time, 9623 s by stage, is more than
 80 minutes of two cores even with no idle core, so the final tree does NOT meet the 60-minute
