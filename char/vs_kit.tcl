@@ -159,6 +159,10 @@ puts $h "mux2i_1 at a 1.5 ns input slew, an internal-power entry crossing zero),
 puts $h "large ratio. Pin capacitance: ours is 5-20 % above the kit's on the buffered inputs (C-only extraction of the"
 puts $h "gate nets; the kit's rise and fall values differ where ours, integrated over the whole edge, are nearly equal)."
 puts $h "Internal power agrees within the target for the buffers and inverters; the muxes' medians are 3-14 %.\n"
+puts $h "On the R+C netlists (the figures above) the delay/transition error did not close: the median over the"
+puts $h "worst cell went from 24.2 % (C-only, first run) to 45.1 %. So the missing wire R was not the whole cause;"
+puts $h "not yet found which side of the comparison moved (the R+C kit extraction, or our fast settings at the"
+puts $h "kit's own indices, which reach 1.5 ns slews and loads up to max_capacitance). Open in the unmet list.\n"
 if {[info exists worsts]} {
     puts $h "Worst entry per cell, corner and kind:\n\n| corner | cell | kind | entry |\n|---|---|---|---|"
     foreach w $worsts { puts $h $w }

@@ -11,31 +11,31 @@ pin cap = capacitance, rise_ and fall_capacitance of every input.
 
 | corner | cell | delay med | delay worst | transition med | transition worst | power med | power worst | pin cap med | pin cap worst |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | clkinv_1 | 10.4 | 66.3 | 8.2 | 22.9 | 1.7 | 51.8 | 3.9 | 10.0 |
-| tt | clkbuf_4 | 5.4 | 9.9 | 6.2 | 12.2 | 1.9 | 2433.7 | 9.1 | 15.6 |
-| tt | clkbuf_16 | 10.2 | 29.9 | 18.5 | 32.5 | 3.7 | 10.3 | 10.2 | 18.2 |
-| tt | buf_1 | 10.2 | 17.7 | 7.6 | 19.5 | 4.2 | 70.3 | 6.0 | 10.5 |
-| tt | mux2_1 | 8.0 | 22.0 | 9.3 | 23.4 | 2.7 | 685.7 | 17.1 | 24.8 |
-| tt | mux2i_1 | 5.1 | 31.1 | 6.3 | 34.9 | 13.6 | 21583.9 | 10.2 | 24.1 |
-| tt | mux4_1 | 7.1 | 23.1 | 11.5 | 52.2 | 7.4 | 3039.9 | 11.8 | 29.9 |
-| ss | clkinv_1 | 15.9 | 221.0 | 4.3 | 21.0 | 1.4 | 64.3 | 2.6 | 7.4 |
-| ss | clkbuf_4 | 11.5 | 25.4 | 11.9 | 20.2 | 1.3 | 7.9 | 7.0 | 12.5 |
-| ss | clkbuf_16 | 19.7 | 37.1 | 22.4 | 38.2 | 2.2 | 12.8 | 7.1 | 13.5 |
-| ss | buf_1 | 7.8 | 44.8 | 4.8 | 21.4 | 2.7 | 18.3 | 5.7 | 8.7 |
-| ss | mux2_1 | 12.4 | 30.6 | 9.8 | 25.4 | 3.1 | 99.5 | 19.7 | 26.4 |
-| ss | mux2i_1 | 21.2 | 64.2 | 11.2 | 28.5 | 12.3 | 5879.0 | 7.5 | 20.8 |
-| ss | mux4_1 | 11.1 | 33.4 | 5.3 | 36.3 | 6.4 | 41788.9 | 13.1 | 30.5 |
-| ff | clkinv_1 | 13.9 | 296.0 | 7.8 | 38.0 | 1.2 | 2121.1 | 5.3 | 11.2 |
-| ff | clkbuf_4 | 10.0 | 33.1 | 8.8 | 29.3 | 2.6 | 72.3 | 9.1 | 15.7 |
-| ff | clkbuf_16 | 8.9 | 36.7 | 10.7 | 33.3 | 2.8 | 10.7 | 10.2 | 17.4 |
-| ff | buf_1 | 21.9 | 801.3 | 17.3 | 33.5 | 7.0 | 6240.9 | 4.6 | 9.3 |
-| ff | mux2_1 | 18.0 | 730.8 | 19.0 | 50.6 | 4.9 | 1021.5 | 13.9 | 21.0 |
-| ff | mux2i_1 | 17.6 | 4280.6 | 13.9 | 26.0 | 10.5 | 5034.3 | 12.1 | 25.5 |
-| ff | mux4_1 | 20.0 | 38.3 | 24.2 | 35.9 | 8.6 | 1704.3 | 9.8 | 22.6 |
+| tt | clkinv_1 | 14.2 | 70.1 | 3.8 | 38.0 | 1.7 | 56.7 | 4.0 | 10.0 |
+| tt | clkbuf_4 | 7.6 | 16.9 | 11.2 | 28.4 | 1.6 | 1931.3 | 9.3 | 15.9 |
+| tt | clkbuf_16 | 2.3 | 10.8 | 8.6 | 26.5 | 3.4 | 11.1 | 10.2 | 18.1 |
+| tt | buf_1 | 16.3 | 25.6 | 19.1 | 32.1 | 3.4 | 83.5 | 5.9 | 10.3 |
+| tt | mux2_1 | 9.6 | 29.9 | 15.9 | 32.8 | 2.8 | 685.7 | 17.0 | 25.1 |
+| tt | mux2i_1 | 9.1 | 32.8 | 14.6 | 39.6 | 13.4 | 21519.4 | 10.2 | 24.2 |
+| tt | mux4_1 | 14.4 | 37.7 | 33.8 | 72.2 | 7.8 | 3082.7 | 11.7 | 29.7 |
+| ss | clkinv_1 | 13.9 | 225.0 | 8.5 | 18.6 | 1.4 | 63.0 | 2.7 | 7.5 |
+| ss | clkbuf_4 | 7.0 | 24.1 | 4.4 | 11.2 | 1.2 | 7.8 | 7.1 | 12.6 |
+| ss | clkbuf_16 | 12.9 | 22.4 | 11.0 | 21.2 | 1.8 | 14.1 | 7.0 | 13.4 |
+| ss | buf_1 | 5.8 | 43.5 | 7.8 | 15.9 | 2.0 | 16.9 | 6.0 | 9.3 |
+| ss | mux2_1 | 11.0 | 28.8 | 11.8 | 23.8 | 3.2 | 95.3 | 20.2 | 26.6 |
+| ss | mux2i_1 | 16.6 | 60.8 | 7.7 | 29.8 | 12.3 | 5879.0 | 7.4 | 20.7 |
+| ss | mux4_1 | 8.3 | 30.9 | 15.1 | 50.5 | 6.4 | 41900.0 | 13.1 | 30.0 |
+| ff | clkinv_1 | 20.3 | 204.6 | 6.4 | 54.9 | 1.1 | 2292.8 | 5.4 | 11.3 |
+| ff | clkbuf_4 | 17.8 | 44.6 | 24.3 | 47.2 | 2.2 | 86.5 | 9.0 | 15.5 |
+| ff | clkbuf_16 | 6.6 | 67.8 | 11.6 | 43.3 | 2.8 | 12.1 | 10.3 | 17.4 |
+| ff | buf_1 | 31.7 | 915.5 | 27.6 | 48.7 | 5.4 | 6773.7 | 4.6 | 9.3 |
+| ff | mux2_1 | 25.1 | 823.0 | 26.2 | 60.8 | 5.1 | 1325.2 | 13.9 | 21.4 |
+| ff | mux2i_1 | 28.3 | 6133.6 | 27.5 | 44.6 | 10.6 | 5282.5 | 12.2 | 25.9 |
+| ff | mux4_1 | 31.3 | 93.6 | 45.1 | 65.7 | 8.5 | 1716.5 | 9.9 | 22.1 |
 
-Summary (targets in checks/targets.tcl): delay/transition median, worst cell 24.2 % (<= 3),
-worst entry 4280.6 % (<= 8; sky130_fd_sc_hd__mux2i_1 ff: A1 negative cell_fall at 1.5 ns, 0.0070316 pF: ours 0.0927, kit 0.0021), pin capacitance worst
-30.5 % (<= 5), internal power median, worst cell 13.6 % (<= 10).
+Summary (targets in checks/targets.tcl): delay/transition median, worst cell 45.1 % (<= 3),
+worst entry 6133.6 % (<= 8; sky130_fd_sc_hd__mux2i_1 ff: A1 negative cell_fall at 1.5 ns, 0.0070316 pF: ours 0.1319, kit 0.0021), pin capacitance worst
+30.0 % (<= 5), internal power median, worst cell 13.4 % (<= 10).
 
 Causes of the misses, as measured when this comparison was first run (Magic C-only netlists, no wire or
 contact resistance): our delays and transitions are shorter than the kit's, by 5-20 % at small loads and by
@@ -50,70 +50,75 @@ large ratio. Pin capacitance: ours is 5-20 % above the kit's on the buffered inp
 gate nets; the kit's rise and fall values differ where ours, integrated over the whole edge, are nearly equal).
 Internal power agrees within the target for the buffers and inverters; the muxes' medians are 3-14 %.
 
+On the R+C netlists (the figures above) the delay/transition error did not close: the median over the
+worst cell went from 24.2 % (C-only, first run) to 45.1 %. So the missing wire R was not the whole cause;
+not yet found which side of the comparison moved (the R+C kit extraction, or our fast settings at the
+kit's own indices, which reach 1.5 ns slews and loads up to max_capacitance). Open in the unmet list.
+
 Worst entry per cell, corner and kind:
 
 | corner | cell | kind | entry |
 |---|---|---|---|
-| tt | sky130_fd_sc_hd__clkinv_1 | delay | A negative cell_rise at 1.5 ns, 0.0005 pF: ours 0.2108, kit 0.1268 |
-| tt | sky130_fd_sc_hd__clkinv_1 | transition | A negative rise_transition at 0.01 ns, 0.0005 pF: ours 0.0128, kit 0.0104 |
+| tt | sky130_fd_sc_hd__clkinv_1 | delay | A negative cell_rise at 1.5 ns, 0.0005 pF: ours 0.2157, kit 0.1268 |
+| tt | sky130_fd_sc_hd__clkinv_1 | transition | A negative rise_transition at 0.01 ns, 0.0005 pF: ours 0.0144, kit 0.0104 |
 | tt | sky130_fd_sc_hd__clkinv_1 | power | A  fall_power at 1.5 ns, 0.0005 pF: ours -0.0019, kit -0.0012 |
-| tt | sky130_fd_sc_hd__clkbuf_4 | delay | A positive cell_fall at 1.5 ns, 0.0005 pF: ours 0.5675, kit 0.5162 |
-| tt | sky130_fd_sc_hd__clkbuf_4 | transition | A positive fall_transition at 0.01 ns, 0.0005 pF: ours 0.0230, kit 0.0205 |
-| tt | sky130_fd_sc_hd__clkbuf_4 | power | A  fall_power at 0.01 ns, 0.0160823 pF: ours 0.0012, kit 0.0000 |
-| tt | sky130_fd_sc_hd__clkbuf_16 | delay | A positive cell_rise at 0.01 ns, 1.53169 pF: ours 0.8001, kit 1.1409 |
-| tt | sky130_fd_sc_hd__clkbuf_16 | transition | A positive rise_transition at 0.282311 ns, 1.53169 pF: ours 1.0183, kit 1.5082 |
-| tt | sky130_fd_sc_hd__clkbuf_16 | power | A  fall_power at 0.650743 ns, 0.0276739 pF: ours 0.0512, kit 0.0464 |
-| tt | sky130_fd_sc_hd__buf_1 | delay | A positive cell_fall at 1.5 ns, 0.0005 pF: ours 0.4189, kit 0.3559 |
-| tt | sky130_fd_sc_hd__buf_1 | transition | A positive rise_transition at 0.01 ns, 0.0005 pF: ours 0.0239, kit 0.0200 |
-| tt | sky130_fd_sc_hd__buf_1 | power | A  fall_power at 0.01 ns, 0.00806272 pF: ours -0.0002, kit -0.0008 |
-| tt | sky130_fd_sc_hd__mux2_1 | delay | S positive cell_rise at 0.0230506 ns, 0.173045 pF: ours 1.3888, kit 1.1381 |
-| tt | sky130_fd_sc_hd__mux2_1 | transition | S negative rise_transition at 0.01 ns, 0.00930174 pF: ours 0.1170, kit 0.0948 |
+| tt | sky130_fd_sc_hd__clkbuf_4 | delay | A positive cell_fall at 0.01 ns, 0.0005 pF: ours 0.1198, kit 0.1025 |
+| tt | sky130_fd_sc_hd__clkbuf_4 | transition | A positive fall_transition at 0.01 ns, 0.0005 pF: ours 0.0263, kit 0.0205 |
+| tt | sky130_fd_sc_hd__clkbuf_4 | power | A  fall_power at 0.01 ns, 0.0160823 pF: ours 0.0009, kit 0.0000 |
+| tt | sky130_fd_sc_hd__clkbuf_16 | delay | A positive cell_rise at 0.122474 ns, 1.53169 pF: ours 1.0631, kit 1.1923 |
+| tt | sky130_fd_sc_hd__clkbuf_16 | transition | A positive fall_transition at 0.01 ns, 0.0005 pF: ours 0.0293, kit 0.0232 |
+| tt | sky130_fd_sc_hd__clkbuf_16 | power | A  fall_power at 0.650743 ns, 0.0276739 pF: ours 0.0516, kit 0.0464 |
+| tt | sky130_fd_sc_hd__buf_1 | delay | A positive cell_rise at 0.01 ns, 0.130015 pF: ours 1.3415, kit 1.0685 |
+| tt | sky130_fd_sc_hd__buf_1 | transition | A positive rise_transition at 0.01 ns, 0.0005 pF: ours 0.0264, kit 0.0200 |
+| tt | sky130_fd_sc_hd__buf_1 | power | A  fall_power at 1.5 ns, 0.00806272 pF: ours 0.0001, kit 0.0007 |
+| tt | sky130_fd_sc_hd__mux2_1 | delay | S positive cell_rise at 0.01 ns, 0.173045 pF: ours 1.4737, kit 1.1346 |
+| tt | sky130_fd_sc_hd__mux2_1 | transition | S negative rise_transition at 0.01 ns, 0.00930174 pF: ours 0.1259, kit 0.0948 |
 | tt | sky130_fd_sc_hd__mux2_1 | power | A1  fall_power at 0.01 ns, 0.00930174 pF: ours 0.0012, kit -0.0002 |
-| tt | sky130_fd_sc_hd__mux2i_1 | delay | A0 negative cell_rise at 0.01 ns, 0.0005 pF: ours 0.0503, kit 0.0731 |
-| tt | sky130_fd_sc_hd__mux2i_1 | transition | A1 negative rise_transition at 0.282311 ns, 0.0005 pF: ours 0.1321, kit 0.0980 |
+| tt | sky130_fd_sc_hd__mux2i_1 | delay | S positive cell_fall at 1.5 ns, 0.0005 pF: ours 0.4730, kit 0.3562 |
+| tt | sky130_fd_sc_hd__mux2i_1 | transition | A1 negative rise_transition at 0.282311 ns, 0.0005 pF: ours 0.1367, kit 0.0980 |
 | tt | sky130_fd_sc_hd__mux2i_1 | power | A1  fall_power at 0.282311 ns, 0.00113573 pF: ours -0.0033, kit 0.0000 |
-| tt | sky130_fd_sc_hd__mux4_1 | delay | S1 negative cell_rise at 1.5 ns, 0.0005 pF: ours 0.6504, kit 0.5283 |
-| tt | sky130_fd_sc_hd__mux4_1 | transition | S0 positive fall_transition at 1.5 ns, 0.0005 pF: ours 0.1255, kit 0.0825 |
-| tt | sky130_fd_sc_hd__mux4_1 | power | S0  fall_power at 0.01 ns, 0.0235034 pF: ours -0.0051, kit -0.0002 |
-| ss | sky130_fd_sc_hd__clkinv_1 | delay | A negative cell_rise at 5 ns, 0.0005 pF: ours 0.4459, kit 0.1389 |
-| ss | sky130_fd_sc_hd__clkinv_1 | transition | A negative fall_transition at 0.629961 ns, 0.117088 pF: ours 1.3516, kit 1.7105 |
+| tt | sky130_fd_sc_hd__mux4_1 | delay | S1 positive cell_rise at 0.01 ns, 0.161143 pF: ours 1.5733, kit 1.1427 |
+| tt | sky130_fd_sc_hd__mux4_1 | transition | S0 positive fall_transition at 0.0531329 ns, 0.0005 pF: ours 0.1132, kit 0.0657 |
+| tt | sky130_fd_sc_hd__mux4_1 | power | S0  fall_power at 0.01 ns, 0.0235034 pF: ours -0.0052, kit -0.0002 |
+| ss | sky130_fd_sc_hd__clkinv_1 | delay | A negative cell_rise at 5 ns, 0.0005 pF: ours 0.4514, kit 0.1389 |
+| ss | sky130_fd_sc_hd__clkinv_1 | transition | A negative rise_transition at 0.01 ns, 0.0005 pF: ours 0.0202, kit 0.0170 |
 | ss | sky130_fd_sc_hd__clkinv_1 | power | A  fall_power at 5 ns, 0.0005 pF: ours -0.0006, kit -0.0015 |
-| ss | sky130_fd_sc_hd__clkbuf_4 | delay | A positive cell_rise at 5 ns, 0.0005 pF: ours 0.9552, kit 1.2811 |
-| ss | sky130_fd_sc_hd__clkbuf_4 | transition | A positive rise_transition at 0.0281727 ns, 0.30928 pF: ours 1.1251, kit 1.4101 |
+| ss | sky130_fd_sc_hd__clkbuf_4 | delay | A positive cell_rise at 5 ns, 0.0005 pF: ours 0.9718, kit 1.2811 |
+| ss | sky130_fd_sc_hd__clkbuf_4 | transition | A positive fall_transition at 0.0793701 ns, 0.0005 pF: ours 0.0382, kit 0.0343 |
 | ss | sky130_fd_sc_hd__clkbuf_4 | power | A  fall_power at 0.629961 ns, 0.0018082 pF: ours 0.0170, kit 0.0158 |
-| ss | sky130_fd_sc_hd__clkbuf_16 | delay | A positive cell_rise at 0.01 ns, 3.45689 pF: ours 2.3517, kit 3.7368 |
-| ss | sky130_fd_sc_hd__clkbuf_16 | transition | A positive rise_transition at 0.0281727 ns, 0.792014 pF: ours 0.7289, kit 1.1786 |
-| ss | sky130_fd_sc_hd__clkbuf_16 | power | A  fall_power at 5 ns, 0.0415746 pF: ours 0.0262, kit 0.0232 |
-| ss | sky130_fd_sc_hd__buf_1 | delay | A positive cell_rise at 5 ns, 0.0005 pF: ours 0.4084, kit 0.7392 |
-| ss | sky130_fd_sc_hd__buf_1 | transition | A positive fall_transition at 0.223607 ns, 0.0959773 pF: ours 0.8393, kit 1.0672 |
-| ss | sky130_fd_sc_hd__buf_1 | power | A  fall_power at 5 ns, 0.011719 pF: ours -0.0036, kit -0.0044 |
-| ss | sky130_fd_sc_hd__mux2_1 | delay | A1 positive cell_fall at 0.0281727 ns, 0.0005 pF: ours 0.4103, kit 0.5910 |
-| ss | sky130_fd_sc_hd__mux2_1 | transition | A1 positive rise_transition at 5 ns, 0.00150274 pF: ours 0.1459, kit 0.1956 |
-| ss | sky130_fd_sc_hd__mux2_1 | power | S  fall_power at 0.629961 ns, 0.0135741 pF: ours 0.0042, kit 0.0021 |
-| ss | sky130_fd_sc_hd__mux2i_1 | delay | A0 negative cell_fall at 5 ns, 0.0005 pF: ours 0.2538, kit 0.7095 |
-| ss | sky130_fd_sc_hd__mux2i_1 | transition | A1 negative fall_transition at 0.01 ns, 0.0556071 pF: ours 0.7015, kit 0.9816 |
+| ss | sky130_fd_sc_hd__clkbuf_16 | delay | A positive cell_rise at 0.0281727 ns, 3.45689 pF: ours 2.9095, kit 3.7488 |
+| ss | sky130_fd_sc_hd__clkbuf_16 | transition | A positive rise_transition at 1.77477 ns, 3.45689 pF: ours 3.9526, kit 5.0128 |
+| ss | sky130_fd_sc_hd__clkbuf_16 | power | A  fall_power at 5 ns, 0.0415746 pF: ours 0.0265, kit 0.0232 |
+| ss | sky130_fd_sc_hd__buf_1 | delay | A positive cell_rise at 5 ns, 0.0005 pF: ours 0.4175, kit 0.7392 |
+| ss | sky130_fd_sc_hd__buf_1 | transition | A positive fall_transition at 0.223607 ns, 0.0959773 pF: ours 0.8974, kit 1.0672 |
+| ss | sky130_fd_sc_hd__buf_1 | power | A  fall_power at 5 ns, 0.011719 pF: ours -0.0037, kit -0.0044 |
+| ss | sky130_fd_sc_hd__mux2_1 | delay | A0 positive cell_fall at 0.01 ns, 0.0005 pF: ours 0.4005, kit 0.5628 |
+| ss | sky130_fd_sc_hd__mux2_1 | transition | A1 positive rise_transition at 5 ns, 0.00150274 pF: ours 0.1491, kit 0.1956 |
+| ss | sky130_fd_sc_hd__mux2_1 | power | S  fall_power at 0.629961 ns, 0.0135741 pF: ours 0.0041, kit 0.0021 |
+| ss | sky130_fd_sc_hd__mux2i_1 | delay | A0 negative cell_fall at 5 ns, 0.0005 pF: ours 0.2778, kit 0.7095 |
+| ss | sky130_fd_sc_hd__mux2i_1 | transition | A1 negative rise_transition at 0.629961 ns, 0.0005 pF: ours 0.2367, kit 0.1823 |
 | ss | sky130_fd_sc_hd__mux2i_1 | power | A0  fall_power at 0.629961 ns, 0.0005 pF: ours -0.0020, kit 0.0000 |
-| ss | sky130_fd_sc_hd__mux4_1 | delay | S1 negative cell_fall at 5 ns, 0.0005 pF: ours 0.9471, kit 1.4211 |
-| ss | sky130_fd_sc_hd__mux4_1 | transition | S0 positive fall_transition at 5 ns, 0.0005 pF: ours 0.2047, kit 0.1502 |
+| ss | sky130_fd_sc_hd__mux4_1 | delay | S1 negative cell_fall at 5 ns, 0.0005 pF: ours 0.9819, kit 1.4211 |
+| ss | sky130_fd_sc_hd__mux4_1 | transition | S0 positive fall_transition at 5 ns, 0.0005 pF: ours 0.2260, kit 0.1502 |
 | ss | sky130_fd_sc_hd__mux4_1 | power | A3  fall_power at 0.629961 ns, 0.013333 pF: ours 0.0038, kit 0.0000 |
-| ff | sky130_fd_sc_hd__clkinv_1 | delay | A negative cell_fall at 1.5 ns, 0.00143797 pF: ours -0.0175, kit 0.0089 |
-| ff | sky130_fd_sc_hd__clkinv_1 | transition | A negative rise_transition at 0.01 ns, 0.0005 pF: ours 0.0105, kit 0.0076 |
-| ff | sky130_fd_sc_hd__clkinv_1 | power | A  fall_power at 0.650743 ns, 0.0005 pF: ours -0.0022, kit -0.0001 |
-| ff | sky130_fd_sc_hd__clkbuf_4 | delay | A positive cell_fall at 0.01 ns, 0.0005 pF: ours 0.0911, kit 0.0684 |
-| ff | sky130_fd_sc_hd__clkbuf_4 | transition | A positive fall_transition at 0.0230506 ns, 0.0005 pF: ours 0.0199, kit 0.0154 |
-| ff | sky130_fd_sc_hd__clkbuf_4 | power | A  fall_power at 1.5 ns, 0.0183803 pF: ours 0.0008, kit 0.0029 |
-| ff | sky130_fd_sc_hd__clkbuf_16 | delay | A positive cell_rise at 1.5 ns, 0.0005 pF: ours 0.1185, kit 0.0867 |
-| ff | sky130_fd_sc_hd__clkbuf_16 | transition | A positive fall_transition at 0.01 ns, 1.95374 pF: ours 0.5764, kit 0.8644 |
-| ff | sky130_fd_sc_hd__clkbuf_16 | power | A  fall_power at 0.0230506 ns, 0.031255 pF: ours 0.0583, kit 0.0526 |
-| ff | sky130_fd_sc_hd__buf_1 | delay | A positive cell_rise at 1.5 ns, 0.00935082 pF: ours 0.0913, kit 0.0101 |
-| ff | sky130_fd_sc_hd__buf_1 | transition | A positive rise_transition at 0.0230506 ns, 0.0005 pF: ours 0.0187, kit 0.0140 |
-| ff | sky130_fd_sc_hd__buf_1 | power | A  fall_power at 0.650743 ns, 0.00935082 pF: ours -0.0024, kit -0.0000 |
-| ff | sky130_fd_sc_hd__mux2_1 | delay | A0 positive cell_rise at 1.5 ns, 0.0005 pF: ours 0.0967, kit 0.0116 |
-| ff | sky130_fd_sc_hd__mux2_1 | transition | A0 positive rise_transition at 0.282311 ns, 0.0298573 pF: ours 0.3034, kit 0.2015 |
-| ff | sky130_fd_sc_hd__mux2_1 | power | A0  fall_power at 1.5 ns, 0.0107406 pF: ours -0.0005, kit -0.0000 |
-| ff | sky130_fd_sc_hd__mux2i_1 | delay | A1 negative cell_fall at 1.5 ns, 0.0070316 pF: ours 0.0927, kit 0.0021 |
-| ff | sky130_fd_sc_hd__mux2i_1 | transition | S negative rise_transition at 0.01 ns, 0.0070316 pF: ours 0.1774, kit 0.1408 |
-| ff | sky130_fd_sc_hd__mux2i_1 | power | A0  fall_power at 0.650743 ns, 0.00120688 pF: ours -0.0034, kit 0.0001 |
-| ff | sky130_fd_sc_hd__mux4_1 | delay | S0 negative cell_rise at 1.5 ns, 0.207835 pF: ours 2.0687, kit 1.4961 |
-| ff | sky130_fd_sc_hd__mux4_1 | transition | S1 negative rise_transition at 1.5 ns, 0.207835 pF: ours 2.0259, kit 1.4905 |
-| ff | sky130_fd_sc_hd__mux4_1 | power | S0  fall_power at 1.5 ns, 0.0278485 pF: ours -0.0118, kit 0.0007 |
+| ff | sky130_fd_sc_hd__clkinv_1 | delay | A negative cell_fall at 1.5 ns, 0.00143797 pF: ours -0.0093, kit 0.0089 |
+| ff | sky130_fd_sc_hd__clkinv_1 | transition | A negative rise_transition at 0.01 ns, 0.0005 pF: ours 0.0118, kit 0.0076 |
+| ff | sky130_fd_sc_hd__clkinv_1 | power | A  fall_power at 0.650743 ns, 0.0005 pF: ours -0.0024, kit -0.0001 |
+| ff | sky130_fd_sc_hd__clkbuf_4 | delay | A positive cell_fall at 0.01 ns, 0.0005 pF: ours 0.0990, kit 0.0684 |
+| ff | sky130_fd_sc_hd__clkbuf_4 | transition | A positive fall_transition at 0.0230506 ns, 0.0005 pF: ours 0.0227, kit 0.0154 |
+| ff | sky130_fd_sc_hd__clkbuf_4 | power | A  fall_power at 1.5 ns, 0.0183803 pF: ours 0.0004, kit 0.0029 |
+| ff | sky130_fd_sc_hd__clkbuf_16 | delay | A positive cell_rise at 1.5 ns, 0.0005 pF: ours 0.1455, kit 0.0867 |
+| ff | sky130_fd_sc_hd__clkbuf_16 | transition | A positive fall_transition at 0.01 ns, 0.0005 pF: ours 0.0253, kit 0.0177 |
+| ff | sky130_fd_sc_hd__clkbuf_16 | power | A  fall_power at 0.0531329 ns, 0.031255 pF: ours 0.0581, kit 0.0518 |
+| ff | sky130_fd_sc_hd__buf_1 | delay | A positive cell_rise at 1.5 ns, 0.00935082 pF: ours 0.1028, kit 0.0101 |
+| ff | sky130_fd_sc_hd__buf_1 | transition | A positive rise_transition at 0.01 ns, 0.0005 pF: ours 0.0209, kit 0.0140 |
+| ff | sky130_fd_sc_hd__buf_1 | power | A  fall_power at 0.650743 ns, 0.00935082 pF: ours -0.0026, kit -0.0000 |
+| ff | sky130_fd_sc_hd__mux2_1 | delay | A0 positive cell_rise at 1.5 ns, 0.0005 pF: ours 0.1074, kit 0.0116 |
+| ff | sky130_fd_sc_hd__mux2_1 | transition | A0 positive rise_transition at 0.01 ns, 0.0107406 pF: ours 0.1265, kit 0.0787 |
+| ff | sky130_fd_sc_hd__mux2_1 | power | A0  fall_power at 1.5 ns, 0.0107406 pF: ours -0.0006, kit -0.0000 |
+| ff | sky130_fd_sc_hd__mux2i_1 | delay | A1 negative cell_fall at 1.5 ns, 0.0070316 pF: ours 0.1319, kit 0.0021 |
+| ff | sky130_fd_sc_hd__mux2i_1 | transition | S negative rise_transition at 0.01 ns, 0.0005 pF: ours 0.0693, kit 0.0479 |
+| ff | sky130_fd_sc_hd__mux2i_1 | power | A0  fall_power at 0.650743 ns, 0.00120688 pF: ours -0.0036, kit 0.0001 |
+| ff | sky130_fd_sc_hd__mux4_1 | delay | S1 positive cell_rise at 1.5 ns, 0.0005 pF: ours 0.1154, kit 0.0596 |
+| ff | sky130_fd_sc_hd__mux4_1 | transition | A0 positive rise_transition at 0.0230506 ns, 0.0278485 pF: ours 0.3486, kit 0.2103 |
+| ff | sky130_fd_sc_hd__mux4_1 | power | S0  fall_power at 1.5 ns, 0.0278485 pF: ours -0.0119, kit 0.0007 |
