@@ -8,13 +8,17 @@ proc lib_eval {fn vals} {
     return [expr $e]
 }
 
-# the arcs: for each input, one sensitising assignment of the other inputs per sense
-# (positive: output follows the input; negative: it inverts). Returns list {pin sense others}.
-proc arcs {fn ins} {
+# the arcs with every sensitising state: for each input and sense (positive: output follows the
+# input; negative: it inverts), every assignment of the other inputs under which the input switches
+# the output. A timing group without `when` is what STA uses in all of them, so the characteriser
+# and the re-simulation check take the worst over them (issue 20: mux4tg_1's selected input fell
+# 36 % later with the unselected inputs high than in the first state). Returns list
+# {pin sense {others ...}}, states in the order of their binary count (others' first pin lowest).
+proc arc_states {fn ins} {
     set out {}
     foreach pin $ins {
         set others [lsearch -all -inline -not -exact $ins $pin]
-        set seen {}
+        set st {}
         for {set m 0} {$m < (1 << [llength $others])} {incr m} {
             set vals {}
             set i 0
@@ -22,12 +26,14 @@ proc arcs {fn ins} {
             set f0 [lib_eval $fn [dict merge $vals [list $pin 0]]]
             set f1 [lib_eval $fn [dict merge $vals [list $pin 1]]]
             if {$f0 == $f1} continue
-            set sense [expr {$f1 ? "positive" : "negative"}]
-            if {$sense in $seen} continue
-            lappend seen $sense
-            lappend out [list $pin $sense $vals]
+            dict lappend st [expr {$f1 ? "positive" : "negative"}] $vals
+        }
+        foreach sense {positive negative} {
+            if {[dict exists $st $sense]} { lappend out [list $pin $sense [dict get $st $sense]] }
         }
     }
     return $out
 }
+# the arcs with their first sensitising state only: list {pin sense others}
+proc arcs {fn ins} { return [lmap a [arc_states $fn $ins] {lassign $a p s v; list $p $s [lindex $v 0]}] }
 

@@ -64,7 +64,9 @@ set outs [dict get $spec outputs]
 set fn [expr {[dict exists $spec lib_function] ? [dict get $spec lib_function] : ""}]
 set o [lindex $outs 0]
 set drive [expr {[dict exists $spec drive] ? [dict get $spec drive] : 1}]
-set arcs [expr {[llength $ins] && [llength $outs] ? [arcs $fn $ins] : {}}]
+# every arc with all its sensitising states (char/arcs.tcl); the states that get tables are picked
+# below ("states"), and the tables hold the worst of them
+set astates [expr {[llength $ins] && [llength $outs] ? [arc_states $fn $ins] : {}}]
 set idx {}
 if {[dict get $opt -index] ne ""} {
     set h [open [dict get $opt -index]]; set idx [read $h]; close $h
@@ -131,11 +133,20 @@ set t0 0.1e-9
 # delays d, transitions t (s), VPWR charge q and input charge c per half (a: after the input's
 # rise, b: after its fall), and the output at the end of each half (e); "" when one is missing
 # regions: {} or the expected interval {lo hi} of each output edge (a, b; times from the start)
+# The other inputs hold their levels, except those in the dict `sw` (pin -> {level-a level-b}): an arc
+# whose worst state differs between its output edges (char "states" below) runs edge a in one
+# state and edge b in the other. Those inputs switch at t0 + half, with the related pin high (the
+# output keeps its value: both are sensitising states of the same sense), and the input falls a
+# further half later (gap), when the cell has settled; the energy and charge windows leave the gap out.
+set sw {}
+# the gap between the two halves of a point: a half when other inputs switch there, else none
+proc gap {half} { return [expr {[dict size $::sw] ? $half : 0}] }
 proc point {pin sense s l half trest {regions {}}} {
-    global o vdd lo hi mid t0 isref fast ref nbp
+    global o vdd lo hi mid t0 isref fast ref nbp sw
     set ramp [expr {$s * 1e-9 / 0.6}]
     set oe [expr {$sense eq "positive" ? {rise fall} : {fall rise}}]
-    set stop [expr {$t0 + 2 * $half}]
+    set gap [gap $half]
+    set stop [expr {$t0 + 2 * $half + $gap}]
     set bps {}
     if {$isref} {
         set step [dict get $ref tstep]
@@ -159,11 +170,15 @@ proc point {pin sense s l half trest {regions {}}} {
         if {[llength $pts] < 4} { set pts {0 0 1 0} }
         append cmd "alter @Vbp$i\[pwl\] = \[ $pts \]\n"
     }
-    append cmd "alter @V$pin\[pulse\] = \[ 0 $vdd $t0 $ramp $ramp [expr {$half - $ramp}] [expr {2 * $half}] \]\n"
+    append cmd "alter @V$pin\[pulse\] = \[ 0 $vdd $t0 $ramp $ramp [expr {$half + $gap - $ramp}] [expr {2 * ($half + $gap)}] \]\n"
+    dict for {p ab} $sw {
+        lassign $ab va vb
+        append cmd "alter @V$p\[pulse\] = \[ $va $vb [expr {$t0 + $half}] 20p 20p 1 2 \]\n"
+    }
     append cmd "alter Cl$o = ${l}p\ntran $step $stop\n"
     append cmd "meas tran da trig v($pin) val=$mid rise=1 targ v($o) val=$mid [lindex $oe 0]=1\n"
     append cmd "meas tran db trig v($pin) val=$mid fall=1 targ v($o) val=$mid [lindex $oe 1]=1\n"
-    foreach e {a b} edge $oe from [list $t0 [expr {$t0 + $half}]] {
+    foreach e {a b} edge $oe from [list $t0 [expr {$t0 + $half + $gap}]] {
         set y0 [expr {$edge eq "rise" ? $lo : $hi}]; set y1 [expr {$edge eq "rise" ? $hi : $lo}]
         set to [expr {$from + $half - 1e-12}]
         append cmd "meas tran t$e trig v($o) val=$y0 td=$from $edge=1 targ v($o) val=$y1 td=$from $edge=1\n"
@@ -229,7 +244,7 @@ proc predict {seen s l half} {
     lassign [dict get $prev [lindex $ss end]] da db ta tb
     set trest [expr {min($ta, $tb)}]
     set regions {}
-    foreach d1 [list $da $db] tr [list $ta $tb] from [list $t0 [expr {$t0 + $half}]] k {0 1} {
+    foreach d1 [list $da $db] tr [list $ta $tb] from [list $t0 [expr {$t0 + $half + [gap $half]}]] k {0 1} {
         if {[llength $ss] >= 2} {
             set r0 [expr {[lindex $ss end-1] * 1e-9 / 0.6}]
             set d0 [lindex [dict get $prev [lindex $ss end-1]] $k]
@@ -263,11 +278,86 @@ proc run_point {pin sense s l half {trest 1} {regions {}}} {
 set ps [lindex $slews [expr {[llength $slews] / 2}]]
 set nretry 0
 set maxtran [expr {[char_maxtran] * 1e-9}]
+
+# ---- states: the slowest sensitising states of each arc ----------------------------------------
+# A timing group without `when` is what STA uses in every state of the other inputs, so it must be
+# the worst over them (issue 20: mux4tg_1's selected input fell 36 % later with the unselected
+# inputs high than in the first state). An arc with several states runs each once at the middle
+# slew and a small load (where the other inputs' internal nodes weigh most against the output
+# stage). Each output edge needs a state within 2 % of its largest delay and one within 2 % of its
+# largest transition (one state when one is both); each table entry is the worst of the passes
+# that run them. A state both edges need runs as one pass;
+# the others pair up, edge a in one state and edge b in another in one transient (`sw` above). The re-simulation check
+# (char/verify_arc.tcl) runs every state off the indices against the tables.
+# Passes: list {pin sense state-of-edge-a state-of-edge-b}.
+set lr [expr {[dict exists $idx loads] ? [lindex [dict get $idx loads] end] / 16.0 : 0.01 * $drive}]
+set arcs {}
+set nsens 0
+foreach a $astates {
+    lassign $a pin sense sts
+    if {[llength $sts] == 1} { lappend arcs [list $pin $sense [lindex $sts 0] [lindex $sts 0]]; continue }
+    set guess 3e-9; set figs {}
+    foreach vals $sts {
+        foreach {p v} $vals { hold $p [expr {$v * $vdd}] }
+        set r [run_point $pin $sense $ps $lr $guess]
+        incr nsens
+        set f [lmap k {da db ta tb} {expr {abs([dict get $r $k])}}]
+        lappend figs $f
+        lassign $f da db ta tb
+        # the next state's window: twice this one's delay and settling
+        set guess [expr {max($guess, $ps * 1e-9 / 0.6 + 2 * (max($da, $db) + [dict get $fast settle] * max($ta, $tb)))}]
+    }
+    hold $pin 0
+    # the states within 2 % of the largest of figure k (0 delay a, 1 delay b, 2 transition a,
+    # 3 transition b): a tie within the simulator's noise and the tables' interpolation needs no
+    # pass of its own (the re-simulation check allows 10 %)
+    set near {{k} {
+        upvar figs figs
+        set col [lmap f $figs {lindex $f $k}]
+        set m [tcl::mathfunc::max {*}$col]
+        return [lsearch -all -exact -integer [lmap v $col {expr {$v >= 0.98 * $m}}] 1]
+    }}
+    set A [lmap k {0 1 2 3} {apply $near $k}]
+    # the first of list x that is also in list y, else the first of x
+    set pick {{x y} { foreach i $x { if {$i in $y} { return $i } }; return [lindex $x 0] }}
+    set both {{x y} { lmap i $x {expr {$i in $y ? $i : [continue]}} }}
+    lassign $A Ada Adb Ata Atb
+    set Sa [apply $both $Ada $Ata]; set Sb [apply $both $Adb $Atb]
+    # the states each edge needs: one that is near the largest delay and transition, else one for each
+    set ra [expr {[llength $Sa] ? [list [apply $pick $Sa $Sb]] : [list [apply $pick $Ada [concat $Adb $Atb]] [apply $pick $Ata [concat $Adb $Atb]]]}]
+    set rb [expr {[llength $Sb] ? [list [apply $pick $Sb $ra]] : [list [apply $pick $Adb $ra] [apply $pick $Atb $ra]]}]
+    set ra [lsort -unique -integer $ra]; set rb [lsort -unique -integer $rb]
+    # passes: a state both edges need runs alone (no gap); the others pair up, edge a / edge b
+    set pass {}
+    foreach i $ra {
+        if {$i in $rb} { lappend pass [list $i $i]; set ra [lsearch -all -inline -not $ra $i]; set rb [lsearch -all -inline -not $rb $i] }
+    }
+    while {[llength $ra] || [llength $rb]} {
+        set i [expr {[llength $ra] ? [lindex $ra 0] : [lindex $pass 0 0]}]; set ra [lrange $ra 1 end]
+        set j [expr {[llength $rb] ? [lindex $rb 0] : [lindex $pass 0 1]}]; set rb [lrange $rb 1 end]
+        lappend pass [list $i $j]
+    }
+    foreach pr $pass {
+        lassign $pr ia ib
+        lappend arcs [list $pin $sense [lindex $sts $ia] [lindex $sts $ib]]
+    }
+    puts "OCTIM states $pin $sense: delay/transition a, b (ps) per state: [join [lmap f $figs {join [lmap x $f {format %.1f [expr {$x * 1e12}]}] /}] {, }]"
+    puts "OCTIM states $pin $sense: [llength $sts] sensitising, passes (edge a / edge b) [join [lmap pr $pass {lassign $pr ia ib; list [lindex $sts $ia] / [lindex $sts $ib]}] { + }]"
+}
+# set the other inputs for a pass: the levels of edge a's state, and `sw` for those that change
+proc pass_inputs {va vb} {
+    global vdd sw
+    set sw {}
+    foreach {p v} $va {
+        hold $p [expr {$v * $vdd}]
+        if {[dict get $vb $p] != $v} { dict set sw $p [list [expr {$v * $vdd}] [expr {[dict get $vb $p] * $vdd}]] }
+    }
+}
 set probe {}
 set cmax 1e9
 foreach a $arcs {
-    lassign $a pin sense vals
-    foreach {p v} $vals { hold $p [expr {$v * $vdd}] }
+    lassign $a pin sense vals valsb
+    pass_inputs $vals $valsb
     set pd {da {} db {} ta {} tb {}}
     # the first probe window: long enough for a weak cell at the first probe load
     set guess 3e-9
@@ -294,7 +384,7 @@ foreach a $arcs {
         set c4 [expr {$c3 + ($maxtran - $tr3) * ($c3 - $c2) / ($tr3 - $tr2)}]
         set cmax [expr {min($cmax, $c4)}]
     }
-    dict set probe $pin $sense $pd
+    dict set probe [dict size $probe] $pd
     hold $pin 0
 }
 if {[dict exists $idx loads]} {
@@ -312,10 +402,11 @@ set res {}
 set npts 0
 set nretry 0
 set nmissed 0
+set ai -1
 foreach a $arcs {
-    lassign $a pin sense vals
-    foreach {p v} $vals { hold $p [expr {$v * $vdd}] }
-    set pd [dict get $probe $pin $sense]
+    lassign $a pin sense vals valsb
+    pass_inputs $vals $valsb
+    set pd [dict get $probe [incr ai]]
     set oe [expr {$sense eq "positive" ? {rise fall} : {fall rise}}]
     set seen {}
     foreach s $slews {
@@ -334,13 +425,29 @@ foreach a $arcs {
                 # tools add 1/2 C V^2 per toggle as switching power); negative on a falling output
                 # edge at large loads, where little is drawn from VPWR
                 set ev [expr {-[dict get $r q$e] * $vdd * 1e12 - 0.5 * $l * $vdd * $vdd}]
-                dict set res $pin $sense $edge [list $s $l] [list $d $tr $ev]
-                # pin charge on the input edge -> capacitance (pF)
-                dict lappend caps $pin [expr {$e eq "a" ? "r" : "f"}] [expr {abs([dict get $r c$e]) / $vdd * 1e12}]
+                # the worst of the arc's states at this point (several states of one sense)
+                set v [list $d $tr $ev]
+                if {[dict exists $res $pin $sense $edge [list $s $l]]} {
+                    set v [lmap x $v y [dict get $res $pin $sense $edge [list $s $l]] {expr {max($x, $y)}}]
+                }
+                dict set res $pin $sense $edge [list $s $l] $v
+                # pin charge on the input edge -> capacitance (pF), per arc state
+                dict lappend acaps [list $pin $ai [expr {$e eq "a" ? "r" : "f"}]] [expr {abs([dict get $r c$e]) / $vdd * 1e12}]
             }
         }
     }
     hold $pin 0
+    set sw {}
+}
+# a pin's capacitance: the mean over the table points of each of its arc states, the largest state
+set caps {}
+proc mean {l} { return [expr {[::tcl::mathop::+ {*}$l] / double([llength $l])}] }
+if {[info exists acaps]} {
+    dict for {k v} $acaps {
+        lassign $k pin ai e
+        set m [mean $v]
+        if {![dict exists $caps $pin $e] || $m > [lindex [dict get $caps $pin $e] 0]} { dict set caps $pin $e [list $m] }
+    }
 }
 # inputs on no arc (a cell without an output: the antenna diode): capacitance from one ramp each
 foreach pin $ins {
@@ -379,5 +486,5 @@ set area [expr {[dict exists $spec area] ? [dict get $spec area] : [lib_area [fi
 set f [open $out w]
 puts -nonewline $f [lib_cell $cell $spec $res [expr {[info exists caps] ? $caps : {}}] $leak $slews $loads $area]
 close $f
-puts "OCTIM points $npts retries $nretry missed $nmissed probe-retries $nprobe"
+puts "OCTIM points $npts retries $nretry missed $nmissed probe-retries $nprobe state-points $nsens"
 puts "OCTIM seconds load [expr {($tload - $tstart) / 1e3}] probe+tables [expr {($ttab - $tload) / 1e3}]"

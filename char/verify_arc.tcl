@@ -1,8 +1,9 @@
 # Re-simulation check of a Liberty file: for one cell, take its slowest arc (largest delay at the
 # middle of its table), simulate it with a bench of its own at a slew and a load that are not
-# table indices (midway between the two indices below the middle one and the middle one), and
-# compare delay and transition of both output edges with the table's bilinear interpolation (the
-# worst of the pin's timing groups, one per sense): each within 10 %. One result line.
+# table indices (midway between the two indices below the middle one and the middle one) in every
+# sensitising state of the other inputs, and compare the worst delay and transition of both output
+# edges with the table's bilinear interpolation (the worst of the pin's timing groups, one per
+# sense): each within 10 %. One result line.
 # usage: tclsh char/verify_arc.tcl LIB CELL CORNER OUTDIR
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
@@ -63,7 +64,7 @@ lassign [lindex [dict get $tabs $pin cell_rise] 0] i1 i2
 set m [expr {[llength $i1] / 2}]
 set s [expr {([lindex $i1 [expr {$m - 1}]] + [lindex $i1 $m]) / 2.0}]
 set l [expr {([lindex $i2 [expr {$m - 1}]] + [lindex $i2 $m]) / 2.0}]
-# the bench: each sensitising state of the pin, one rise and one fall of the input
+# the bench: every sensitising state of the pin, one rise and one fall of the input each
 set spec [source [file join $root cells $cell spec.tcl]]
 set c [dict get $::octim_corners $corner]
 set vdd [dict get $c vdd]
@@ -76,10 +77,11 @@ set g [open $deck w]
 puts $g "* re-simulation of $cell $pin -> $o, slew $s ns, load $l pF, $corner"
 bench_header $g $corner $net
 puts $g "X1 $ports $cell\nCl $o 0 ${l}p"
+# every sensitising state of each sense (char/arcs.tcl): the tables must hold the worst of them
 set senses {}
-foreach a [arcs [dict get $spec lib_function] [dict get $spec inputs]] {
-    lassign $a p sense vals
-    if {$p eq $pin} { lappend senses $sense $vals }
+foreach a [arc_states [dict get $spec lib_function] [dict get $spec inputs]] {
+    lassign $a p sense sts
+    if {$p eq $pin} { foreach vals $sts { lappend senses $sense $vals } }
 }
 set i 0
 set mid [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
@@ -109,7 +111,7 @@ puts $g ".control\nset num_threads=1\n$ctl.endc\n.end"
 close $g
 catch {exec stdbuf -oL ngspice -b $deck 2>@1} log
 set log [string tolower $log]
-# worst over the sensitising states, as the table holds
+# worst over all the sensitising states, as the table must hold (issue 20)
 set fails {}; set shown {}
 foreach {kind grp} {d_rise cell_rise d_fall cell_fall t_rise rise_transition t_fall fall_transition} {
     set sim -1

@@ -29,6 +29,7 @@ set octim_targets {
   {id gcd_fmax         figure "gcd fmax on octim_sc18 / on sky130hd" cond "tt, same ORFS run" goal {>= 1.0} unit x how "reports/gcd.md"}
   {id gcd_clkpower     figure "gcd clock-network power on octim_sc18 / on sky130hd" cond "tt, same activity" goal {<= 0.8} unit x how "reports/gcd.md"}
   {id ci_2core         figure "make check from a clean clone, 2 cores" cond "taskset -c 0,1" goal {<= 45} unit min how "reports/runtime.md (measured by hand, written to build/measured by .ci/run)"}
+  {id ci_2core_cpu     figure "make check's recipe CPU seconds over 2 cores (a lower bound of the 2-core time, on any machine)" cond "every .ci/run, build/times/log" goal {<= 60} unit min how ".ci/run"}
   {id make_2core       figure "make (every view) from a clean clone, 2 cores" cond "taskset -c 0,1, make -j2" goal {<= 15} unit min how "checks/timing/measure.sh make (by hand; reports/runtime.md)"}
   {id edit_recheck     figure "re-check after a one-cell edit, 2 cores" cond "a drive-1 cell's layout moved, then taskset -c 0,1 make -j2 check" goal {<= 3} unit min how "checks/timing/measure.sh edit (by hand; reports/runtime.md)"}
 }

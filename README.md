@@ -96,7 +96,9 @@ list holds a row.
 - views: regenerated LEF/Liberty/Verilog equal the committed ones; OpenSTA and Yosys read each
   Liberty file without a warning; LEF pin rectangles lie on their nets; LEF, Liberty and Verilog
   name the same cells with the same areas; one arc per cell and corner re-simulated off the table
-  indices within 10 %; mutants: a LEF pin moved, a Liberty delay halved.
+  indices within 10 %, in every sensitising state of the other inputs (the worst of them against
+  the table: a timing group without `when` must hold the worst state, char/README.md); mutants: a
+  LEF pin moved, a Liberty delay halved.
 - comparison with the kit (reports/cells.md, reports/compare_kit.md by `make compare`): the same
   bench on R+C netlists of our cells and the kit's clkbuf_16, mux2_1, mux4_1; for the muxes
   (mux2 each style drive 1, 4, 16; mux4 drive 1, 16) area, Cin of every pin selected and

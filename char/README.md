@@ -24,6 +24,23 @@ group (`libwriter.tcl`); `mklib.tcl` assembles the library. Options: `-spec`, `-
   large loads (the re-simulation check `verify_arc.tcl` measures off-index points within 10 %).
 - every sense of an arc gets its own timing group (a mux select: positive_unate and
   negative_unate, as in the kit); internal power per related pin is the worse sense.
+- the worst sensitising state (issue 20). A group without `when` is what STA uses whatever the
+  other inputs hold, so its tables hold the worst of the states in which the arc switches: a mux's
+  unselected data inputs are other clocks, and mux4tg_1's selected input fell 36 % later with them
+  high than in the one state characterised before. `char.tcl` runs every sensitising state of an
+  arc once at the middle slew and a small load (10 fF x drive; the kit's first load index / 16 with
+  `-index`), keeps for each output edge the states within 2 % of its largest delay and of its
+  largest transition, and runs full tables for them: one pass when one state is the worst of
+  both edges, a pass per state otherwise (mux4tg_1's data arcs: the fall is slowest with the
+  unselected inputs high, its transition longest with them low), or one pass that switches the
+  other inputs between the two halves of each point when each edge has its own single worst state
+  (the inputs switch with the related pin high, where both states give the same output, and the
+  input's second edge waits a further half; the energy windows leave that gap out). Each table entry
+  is the worst over the passes, energy included; a pin's capacitance is the mean over the points of
+  each state's pass, the largest state. The log (`build/char/<corner>/<cell>.lib.log`) lists every
+  state's figures and the passes. `verify_arc.tcl` re-simulates every sensitising state off the
+  indices against the tables. Cost: mux4tg_1 at tt 392 table points before, 784 + 64 state
+  points now (its four data arcs and four select arcs each need two passes).
 - internal power per output edge, the kit's convention (checked against its tables): VPWR energy
   of the half period after the input edge less 1/2 C V^2 of the load on both edges (negative on a
   falling edge at large loads). The tools add 1/2 C V^2 per toggle as switching power.
