@@ -358,12 +358,11 @@ VIEW_RES := $(foreach f,$(LIB_FILES),$(R)/views/equal.$(f).res) \
             $(R)/views/lefpins.res $(R)/views/cross.res \
             $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(R)/views/resim.$(k).$(c).res)) \
             $(foreach c,$(MUTANT_CELLS),$(R)/harness/lef_move.$(c).res $(R)/harness/lib_halve.$(c).res)
-# kit XOR: no cell of ours equals a kit cell on diff/poly/li1/met1 (one KLayout process); the
-# mutant copies a kit cell under our name and must be caught
+# kit XOR: no cell of ours holds a kit cell's diff/tap/poly at any offset and orientation (one
+# KLayout process, checks/xor/xor_kit.py); the mutant copies a kit cell under our name and must be
+# caught; the kit-copy cases (shared c-kit-embed, tests/cases/xor) are in checks/xor/xor.mk
 KIT_GDS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
-KIT_TLEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
-ROW_H    := $(shell echo 'source template/template.tcl; puts [dict get [octim_template] height]' | tclsh)
-XOR      := klayout -b -r checks/xor/xor_kit.py -rd kit=$(KIT_GDS) -rd tlef=$(KIT_TLEF) -rd height=$(ROW_H)
+XOR      := klayout -b -r checks/xor/xor_kit.py -rd kit=$(KIT_GDS)
 $(R)/xor/kit.res: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) checks/xor/xor_kit.py $(CELL_LIST)
 	@mkdir -p $(@D)
 	@$(XOR) -rd gdsdir=$(B)/cells -rd cells="$(CELLS)" -rd out=$@ > $(@:.res=.log) 2>&1 || \
@@ -373,7 +372,7 @@ $(R)/harness/xor_copy.res: checks/xor/xor_kit.py checks/xor/copy_kit_cell.py
 	@klayout -b -r checks/xor/copy_kit_cell.py -rd kit=$(KIT_GDS) -rd src=sky130_fd_sc_hd__inv_1 -rd name=octim_copy -rd out=$(B)/harness/xor > /dev/null 2>&1
 	@$(XOR) -rd gdsdir=$(B)/harness/xor -rd cells=octim_copy -rd out=$(B)/harness/xor/res.txt > /dev/null 2>&1; \
 	 r=$$(cat $(B)/harness/xor/res.txt 2>/dev/null); case "$$r" in \
-	   FAIL*inv_1*) echo "PASS mutant_kit_copy octim_copy: caught ($$(echo $$r | cut -c1-100))";; \
+	   FAIL*"sky130_fd_sc_hd__inv_1 ("*) echo "PASS mutant_kit_copy octim_copy: caught ($$(echo $$r | cut -c1-100))";; \
 	   *) echo "FAIL mutant_kit_copy octim_copy: not caught ($$r)";; esac > $@
 VIEW_RES += $(R)/xor/kit.res $(R)/harness/xor_copy.res
 

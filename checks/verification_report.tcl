@@ -17,7 +17,7 @@ puts "time per stage, reports/runtime.md the measured 2-core CI time.\n"
 puts "| check | tool | checked | clean/passed |\n|---|---|---|---|"
 set tools {magic_drc Magic klayout_drc "KLayout sky130A_mr.drc" lvs netgen sim ngspice swing ngspice
     resim ngspice lef_pins KLayout opensta_read OpenSTA yosys_read Yosys views_equal cmp views_cross Tcl
-    array_wells "Magic extraction" pcell_badparam Magic rules_vs_kit Tcl template Tcl kit_xor KLayout
+    array_wells "Magic extraction" pcell_badparam Magic rules_vs_kit Tcl template Tcl kit_xor KLayout kit_embed "KLayout (kit-copy cases)"
     block_route "OpenROAD detailed route" block_lvs netgen block_sta "OpenSTA + SPEF" block_cells "DEF"
     compare_kit ngspice rc_cap "Tcl (R+C vs C-only netlist)" rc_res "Tcl (R+C vs C-only netlist)"
     gdi_row_sim ngspice gdi_row_report "Tcl (reports/gdi_row.md)"
@@ -32,7 +32,7 @@ puts "| mutant | subject | check expected to fail | caught |\n|---|---|---|---|"
 set expect {mutant_drc_spacing "Magic + KLayout DRC (li.3)" mutant_lvs_wchange "LVS (property W)"
     mutant_lvs_swap "LVS (nets/pins)" mutant_label_move "LVS (pins/nets)" mutant_array_notap "Magic DRC (LU.2, LU.3, nwell.4) + well check"
     mutant_lef_move "LEF pin check (off its shape)" mutant_lib_halve "equality + re-simulation (cell_rise)"
-    mutant_kit_copy "kit XOR (equal to the copied kit cell)" mutant_swap_inputs "LVS (pins/nets) + simulation"
+    mutant_kit_copy "kit XOR (holds the copied kit cell)" mutant_swap_inputs "LVS (pins/nets) + simulation"
     mutant_gdi_cut "LVS (nets) + simulation" mutant_contact_cut "LVS (nets)"
     mutant_rc_nor "R+C netlist check (no resistor on a signal net)" mutant_rc_cap2 "R+C netlist check (net C off by > 2 %)"
     mutant_devless "diode/decap bench (clamp current, capacitance)" mutant_diode_area "LVS (property area/perim)"
