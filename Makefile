@@ -358,7 +358,7 @@ VIEW_RES := $(foreach f,$(LIB_FILES),$(R)/views/equal.$(f).res) \
             $(R)/views/lefpins.res $(R)/views/cross.res \
             $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(R)/views/resim.$(k).$(c).res)) \
             $(foreach c,$(MUTANT_CELLS),$(R)/harness/lef_move.$(c).res $(R)/harness/lib_halve.$(c).res)
-# kit XOR: no cell of ours holds a kit cell's diff/tap/poly at any offset and orientation (one
+# kit XOR: no cell of ours holds a kit cell's diff/tap/poly at any offset, in any orientation (one
 # KLayout process, checks/xor/xor_kit.py); the mutant copies a kit cell under our name and must be
 # caught; the kit-copy cases (shared c-kit-embed, tests/cases/xor) are in checks/xor/xor.mk
 KIT_GDS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds

@@ -2,14 +2,16 @@
 # kit's sky130_fd_sc_hd GDS (read in place, never copied)? Compared: the device-defining layers,
 # diff 65/20, tap 65/44 and poly 66/20, each flattened and merged. Rails, li1 and metal are left
 # out: a kit cell moved into our 6.12 um row gets new rails and routing, its devices stay the kit's.
-# Each kit cell, in four orientations (R0, MX, MY, R180), is tried at every candidate offset:
+# Each kit cell, in all eight orientations (R0, R90, R180, R270 and their mirrors), is tried at
+# every candidate offset:
 #   - where at least half its diff/tap/poly polygons lie in our cell unchanged (a hash of each
 #     polygon's shape, so any offset is found, also beside extra shapes of ours), and
 #   - with the compared layers' bounding boxes on a common lower-left corner when the total areas
 #     differ by at most FRAC (the whole cell, even when every polygon was altered a little).
 # At an offset the window is the kit cell's own diff/tap/poly box; the mismatch is the XOR area of
-# our shapes inside the window against the kit cell's, summed over the three layers, over the kit
-# cell's area on them. Our cell holds a copy of the kit cell when
+# our polygons that touch the window (whole: shapes of ours merged with the kit cell's count in
+# full, so a slice of a larger layout is no copy) against the kit cell's, summed over the three
+# layers, over the kit cell's area on them. Our cell holds a copy of the kit cell when
 #   (a) the mismatch is at most FRAC (0.05: a copy with a small shape added or taken away), or
 #   (b) the kit cell has 4 or more polygons and all of them but at most one lie in our cell
 #       unchanged at that offset (a copy with one shape, of any size, added, removed or altered).
@@ -22,7 +24,8 @@
 import pya
 
 LAYERS = [(65, 20), (65, 44), (66, 20)]            # diff, tap, poly
-ORIENTS = {"R0": pya.Trans.R0, "MX": pya.Trans.M0, "MY": pya.Trans.M90, "R180": pya.Trans.R180}
+ORIENTS = {"R0": pya.Trans.R0, "R90": pya.Trans.R90, "R180": pya.Trans.R180, "R270": pya.Trans.R270,
+           "MX": pya.Trans.M0, "MY": pya.Trans.M90, "MXR90": pya.Trans.M45, "MYR90": pya.Trans.M135}
 FRAC = float(globals().get("frac", "0.05"))        # rule (a): mismatch at most this
 MINPOLY = 4                                        # rule (b): kit cells of at least this many polygons
 
@@ -53,9 +56,10 @@ class Kit:
         self.polys = [(li, p) for li, r in enumerate(self.regs) for p in r.each()]
 
 def mismatch(kit, ours, dx, dy):
-    """XOR area inside the kit cell's window at offset (dx, dy) over the kit cell's area"""
+    """XOR of the kit cell at offset (dx, dy) against our polygons that touch its window (whole
+    polygons: a slice of a larger layout is no copy), over the kit cell's area"""
     w = pya.Region(kit.box.moved(dx, dy))
-    return sum(((o & w) ^ k.moved(dx, dy)).area() for o, k in zip(ours, kit.regs)) / float(kit.area)
+    return sum((o.interacting(w) ^ k.moved(dx, dy)).area() for o, k in zip(ours, kit.regs)) / float(kit.area)
 
 def is_copy(kit, m, v):
     """rule (a) or (b) above: mismatch m, v of the kit cell's polygons unchanged"""
@@ -118,7 +122,7 @@ def judge(label, gds, name):
         return "FAIL kit_xor cell/%s: its diff/tap/poly hold a copy of %s%s" % (label, text, more)
     near = "nearest by XOR %s %s at %.2f %%" % (best[0].name, best[0].orient, 100 * best[1]) if best[0] else "no offset to try"
     mp = "most polygons unchanged %d of %d (%s)" % (most[1], len(most[0].polys), most[0].name) if most else "no polygon shared"
-    return "PASS kit_xor cell/%s: diff/tap/poly hold none of the %d kit cells, any offset, 4 orientations (%d offsets tried; %s; %s)" % (
+    return "PASS kit_xor cell/%s: diff/tap/poly hold none of the %d kit cells, any offset, 8 orientations (%d offsets tried; %s; %s)" % (
         label, nkit, len(cands), near, mp)
 
 if "itemlist" in globals():

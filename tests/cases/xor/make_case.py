@@ -1,9 +1,10 @@
 # KLayout batch script (our kit-copy cases, tests/cases/xor/cases.tsv): writes OUT holding one cell
 # NAME made of the kit cell KIT (every layer of the kit's sky130_fd_sc_hd GDS) moved DX um right and
-# DY um up (as ../shared/cases/c-kit-embed/make_case.py moves it up), turned by ORIENT within the
-# same box, plus 0.48 um met1 and li1 rails on y = 0 and y = 6.12 (our row) over the cell's width.
+# DY um up (as ../shared/cases/c-kit-embed/make_case.py moves it up; turned by ORIENT about its
+# origin, its box's lower-left corner goes where the unturned one's would be), plus 0.48 um met1
+# and li1 rails on y = 0 and y = 6.12 (our row) over the cell's width.
 # Options (-rd key=value):
-#   dx=UM orient=R0|MX|MY|R180   (default 0, R0)
+#   dx=UM orient=R0|R90|R180|R270|MX|MY|MXR90|MYR90   (default 0, R0; MXR90: MX then R90)
 #   beside=1    extra devices of ours (diff, poly gate, tap) left and right of the kit cell
 #   drop=LAYER[,N[,small|large]]  the kit cell's N smallest (or largest) polygons on diff or poly
 #               taken away (default 1, small)
@@ -15,7 +16,8 @@
 import os, pya
 P = globals()
 src = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
-ORIENTS = {"R0": pya.Trans.R0, "MX": pya.Trans.M0, "MY": pya.Trans.M90, "R180": pya.Trans.R180}
+ORIENTS = {"R0": pya.Trans.R0, "R90": pya.Trans.R90, "R180": pya.Trans.R180, "R270": pya.Trans.R270,
+           "MX": pya.Trans.M0, "MY": pya.Trans.M90, "MXR90": pya.Trans.M45, "MYR90": pya.Trans.M135}
 DIFF, TAP, POLY, LI1, MET1 = (65, 20), (65, 44), (66, 20), (67, 20), (68, 20)
 lk = pya.Layout(); lk.read(src)
 kc = lk.cell(kit)
