@@ -116,9 +116,10 @@ def judge(label, gds, name):
         if m < best[1]: best = (k, m)
     if found:
         hits = sorted(found.items(), key=lambda h: (h[1][0], h[1][1], h[0]))  # closest, larger first
+        show = max(6, sum(1 for h in hits if h[1][0] == hits[0][1][0]))     # every equally close one
         text = ", ".join("%s (%s, origin at %.3f %.3f um; %d of %d polygons unchanged, XOR %.1f %% of its area)" % (
-            n, o, x * kl.dbu, y * kl.dbu, v, np, 100 * m) for n, (m, _, o, x, y, v, np) in hits[:6])
-        more = " and %d more" % (len(hits) - 6) if len(hits) > 6 else ""
+            n, o, x * kl.dbu, y * kl.dbu, v, np, 100 * m) for n, (m, _, o, x, y, v, np) in hits[:show])
+        more = " and %d more" % (len(hits) - show) if len(hits) > show else ""
         return "FAIL kit_xor cell/%s: its diff/tap/poly hold a copy of %s%s" % (label, text, more)
     near = "nearest by XOR %s %s at %.2f %%" % (best[0].name, best[0].orient, 100 * best[1]) if best[0] else "no offset to try"
     mp = "most polygons unchanged %d of %d (%s)" % (most[1], len(most[0].polys), most[0].name) if most else "no polygon shared"
