@@ -123,8 +123,8 @@ def judge(label, gds, name):
         return "FAIL kit_xor cell/%s: its diff/tap/poly hold a copy of %s%s" % (label, text, more)
     near = "nearest by XOR %s %s at %.2f %%" % (best[0].name, best[0].orient, 100 * best[1]) if best[0] else "no offset to try"
     mp = "most polygons unchanged %d of %d (%s)" % (most[1], len(most[0].polys), most[0].name) if most else "no polygon shared"
-    return "PASS kit_xor cell/%s: diff/tap/poly hold none of the %d kit cells, any offset, 8 orientations (%d offsets tried; %s; %s)" % (
-        label, nkit, len(cands), near, mp)
+    return "PASS kit_xor cell/%s: diff/tap/poly hold none of the %d kit cells, any offset, %d orientations (%d offsets tried; %s; %s)" % (
+        label, nkit, len(ORIENTS), len(cands), near, mp)
 
 if "itemlist" in globals():
     items = [l.split() for l in open(itemlist) if l.strip() and not l.startswith("#")]
