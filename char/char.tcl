@@ -431,15 +431,19 @@ foreach a $arcs {
                     set v [lmap x $v y [dict get $res $pin $sense $edge [list $s $l]] {expr {max($x, $y)}}]
                 }
                 dict set res $pin $sense $edge [list $s $l] $v
-                # pin charge on the input edge -> capacitance (pF), per arc state
-                dict lappend acaps [list $pin $ai [expr {$e eq "a" ? "r" : "f"}]] [expr {abs([dict get $r c$e]) / $vdd * 1e12}]
+                # pin charge on the input edge -> capacitance (pF), per arc state, at the slowest
+                # slew: the charge a settled edge takes is the same at every slew (charge-conserving
+                # models), and the slow ramp's current integrates best (the middle slew's read
+                # 1.3 % low against the 1 ps reference on clkinv_1)
+                if {$s == [lindex $slews end]} { dict lappend acaps [list $pin $ai [expr {$e eq "a" ? "r" : "f"}]] [expr {abs([dict get $r c$e]) / $vdd * 1e12}] }
             }
         }
     }
     hold $pin 0
     set sw {}
 }
-# a pin's capacitance: the mean over the table points of each of its arc states, the largest state
+# a pin's capacitance: the mean over the loads at the slowest slew of each of its arc states' passes,
+# the largest (before: the last table point's, a dict overwrite)
 set caps {}
 proc mean {l} { return [expr {[::tcl::mathop::+ {*}$l] / double([llength $l])}] }
 if {[info exists acaps]} {
@@ -467,9 +471,12 @@ destroy all"]]
     hold $pin 0
 }
 set ttab [clock milliseconds]
-# leakage: every input state, DC
+# leakage: every input state, DC, with gmin 1e-15 S (ngspice's default 1e-12 S from every junction
+# is itself a leakage: 1.866 pA, 0.003358 nW in inv_1 with A low against 0.00012 nW at 1e-15,
+# issue 23); the transients above keep the default
 set nstate [expr {1 << [llength $ins]}]
 set leak {}
+ng "option gmin=1e-15"
 for {set m 0} {$m < $nstate} {incr m} {
     set i 0
     foreach p $ins { hold $p [expr {(($m >> $i) & 1) * $vdd}]; incr i }
