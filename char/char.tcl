@@ -228,6 +228,46 @@ proc window {pd s l} {
     set w [expr {$w + [dict get $fast margin]}]
     return [expr {$ramp + ($isref ? [dict get $ref window_x] * $w : $w)}]
 }
+# The supply and input charge of an edge go on after the output has settled while the cell's
+# internal nodes settle (a GDI mux's pass nodes, a mux4tg's unselected stacks: mux4tg_4's VPWR charge
+# 24.3 fC 1 ns after an A3 edge, 26.0 fC at 2 ns, 26.07 fC at 4 ns; issue 23 found the energy 7-11 %
+# and GDI pin charges 3-5 % short). One long point per pass (half H, eight checkpoints): the time
+# after the input ramp by which each half's VPWR and input charge are within 0.3 % (or 0.02 fC) of
+# their value at H; every point's half is then at least its ramp plus that time (internal nodes
+# settle independently of the output load). Returns the time (s) or "" if H was not long enough.
+proc tail {pin sense s l H trest} {
+    global o vdd t0
+    set ramp [expr {$s * 1e-9 / 0.6}]
+    set gap [gap $H]
+    set stop [expr {$t0 + 2 * $H + $gap}]
+    set step [expr {min($stop / 400.0, $trest / 20.0)}]
+    set cmd "alter @V$pin\[pulse\] = \[ 0 $vdd $t0 $ramp $ramp [expr {$H + $gap - $ramp}] [expr {2 * ($H + $gap)}] \]\n"
+    dict for {p ab} $::sw {
+        lassign $ab va vb
+        append cmd "alter @V$p\[pulse\] = \[ $va $vb [expr {$t0 + $H}] 20p 20p 1 2 \]\n"
+    }
+    append cmd "alter Cl$o = ${l}p\ntran $step $stop\n"
+    foreach e {a b} from [list $t0 [expr {$t0 + $H + $gap}]] {
+        for {set k 1} {$k <= 8} {incr k} {
+            set to [expr {$from + $k * $H / 8.0 - 1e-12}]
+            append cmd "meas tran q$e$k integ i(Vpwr) from=$from to=$to\nmeas tran c$e$k integ i(V$pin) from=$from to=$to\n"
+        }
+    }
+    append cmd "destroy all"
+    set r [::results [ng $cmd]]
+    set need 0
+    foreach e {a b} {
+        foreach x {q c} {
+            for {set k 1} {$k <= 8} {incr k} { if {![dict exists $r $x$e$k]} { return "" } }
+            set fin [dict get $r $x${e}8]
+            set k 1
+            while {$k < 8 && abs([dict get $r $x$e$k] - $fin) > max(0.003 * abs($fin), 0.02e-15)} { incr k }
+            if {$k == 8} { return "" }
+            set need [expr {max($need, $k * $H / 8.0 - $ramp)}]
+        }
+    }
+    return $need
+}
 # the faster output edge's estimated transition at load l (s): sets the time step
 proc trans {pd l} { return [expr {min([est [dict get $pd ta] $l], [est [dict get $pd tb] $l])}] }
 # the expected interval of each output edge at slew s and load l, from the delays and
@@ -384,6 +424,14 @@ foreach a $arcs {
         set c4 [expr {$c3 + ($maxtran - $tr3) * ($c3 - $c2) / ($tr3 - $tr2)}]
         set cmax [expr {min($cmax, $c4)}]
     }
+    # the internal settling time of this pass (tail above), from a point 4 x (then 8 x) its window
+    set l1 [lindex [lsort -real -stride 2 -index 0 [dict get $pd da]] 0]
+    foreach x {4 8} {
+        set tint [tail $pin $sense $ps $l1 [expr {$x * [window $pd $ps $l1]}] [trans $pd $l1]]
+        if {$tint ne ""} break
+    }
+    if {$tint eq ""} { error "char.tcl: $cell $pin ($sense): the supply charge had not settled 8 windows after the edge (see $deck)" }
+    dict set pd tint $tint
     dict set probe [dict size $probe] $pd
     hold $pin 0
 }
@@ -411,7 +459,7 @@ foreach a $arcs {
     set seen {}
     foreach s $slews {
         foreach l $loads {
-            set half [window $pd $s $l]
+            set half [expr {max([window $pd $s $l], $s * 1e-9 / 0.6 + [dict get $pd tint])}]
             lassign [predict $seen $s $l $half] trest regions
             if {$trest eq ""} { set trest [trans $pd $l] }
             set r [run_point $pin $sense $s $l $half $trest $regions]
