@@ -110,3 +110,34 @@ proc libr_records {file cell} {
     }
     return $recs
 }
+
+# the leakage of one cell of Liberty file `file`: {cell VALUE states {WHEN VALUE ...}}; WHEN is the
+# group's when string as written (cell: cell_leakage_power, "" when absent)
+proc libr_leakage {file cell} {
+    set h [open $file]; set t [read $h]; close $h
+    set top [lindex [libr_parse [libr_cell_text $t $cell $file]] 0]
+    set a [lindex $top 2]
+    set r [dict create cell [expr {[dict exists $a cell_leakage_power] ? [dict get $a cell_leakage_power] : ""}] states {}]
+    foreach g [lindex $top 3] {
+        lassign $g type - ga
+        if {$type ne "leakage_power" || ![dict exists $ga value]} continue
+        dict set r states [expr {[dict exists $ga when] ? [dict get $ga when] : ""}] [dict get $ga value]
+    }
+    return $r
+}
+# the literals of a when string ("A&!B" and "!B & A" give the same sorted list {!B A})
+proc libr_when_set {w} { return [lsort [lmap x [split [string map {" " ""} $w] &] {string trim $x}]] }
+
+# bilinear interpolation of a table record (i1 slews, i2 loads, rows[slew][load]) at (s, l), as
+# STA looks a table up (extrapolated linearly from the end segments outside the indices)
+proc libr_interp {rec s l} {
+    set i1 [dict get $rec i1]; set i2 [dict get $rec i2]; set rows [dict get $rec rows]
+    set a [expr {min(max([lsearch -bisect -real $i1 $s], 0), [llength $i1] - 2)}]
+    set b [expr {min(max([lsearch -bisect -real $i2 $l], 0), [llength $i2] - 2)}]
+    lassign [lrange $i1 $a [expr {$a + 1}]] s0 s1
+    lassign [lrange $i2 $b [expr {$b + 1}]] l0 l1
+    set u [expr {($s - $s0) / double($s1 - $s0)}]; set v [expr {($l - $l0) / double($l1 - $l0)}]
+    set q00 [lindex $rows $a $b]; set q01 [lindex $rows $a [expr {$b + 1}]]
+    set q10 [lindex $rows [expr {$a + 1}] $b]; set q11 [lindex $rows [expr {$a + 1}] [expr {$b + 1}]]
+    return [expr {(1 - $u) * (1 - $v) * $q00 + (1 - $u) * $v * $q01 + $u * (1 - $v) * $q10 + $u * $v * $q11}]
+}
