@@ -141,6 +141,15 @@ list holds a row.
 
     make -j2 build/res/gdi_row/report.res   # the rows, their checks and reports/gdi_row.md
 
+- the Liberty's power and capacitance entries (checks/lib_entries/, issue 23): per combinational
+  cell at tt and ss (mux4tg at drive 1 only) a bench of its own on the R+C netlist, every arc in
+  every sensitising state off the table indices: VPWR energy of each half period less 1/2 C V^2
+  against internal_power (bilinear, 5 % or 0.5 fJ), input charge per edge over VDD against the
+  pin capacitances (3 %), a DC operating point per state with gmin 1e-15 against leakage_power
+  above 0.1 nW (2 %); the committed lib/ against every row of
+  ../shared/cases/c-lib-entries/points.tsv within the row's tolerance; mutants: a characteriser
+  doubling internal energy and pin charge, a leakage x 2 edit, lib/ with each entry type x 2.
+  What it measured and what it finds: checks/lib_entries/README.md.
 - reports/verification.md: counts per check and the mutant table (no run times: those go to
   build/runtime.md, time per stage from checks/timed.sh).
 
