@@ -312,11 +312,11 @@ views: $(foreach f,$(LIB_FILES),$(B)/lib/$(f))
 
 # checks: regenerated = committed, readers accept the Liberty, LEF pins on their nets, LEF/Liberty
 # agree, one arc per cell re-simulated off the table's indices, and the damage that must be caught
-$(R)/views/equal.%.res: $(B)/lib/% $$(call committed,lib/$$*) checks/views/lib_equal.tcl
+$(R)/views/equal.%.res: $(B)/lib/% $$(call committed,lib/$$*) checks/views/lib_equal.tcl checks/views/libfig.tcl
 	@mkdir -p $(@D)
 	@if [ ! -e lib/$* ]; then echo "FAIL views_equal lib/$*: the committed file is missing (make views writes it)"; \
-	 elif cmp -s $< lib/$* || { case "$*" in *.lib) tclsh checks/views/lib_equal.tcl $< lib/$* > $(@:.res=.diff);; *) false;; esac; }; then echo "PASS views_equal lib/$*: regenerated file equals the committed one (Liberty numbers within checks/views/lib_equal.tcl)"; \
-	 else echo "FAIL views_equal lib/$*: differs from the regenerated $< ($$(diff $< lib/$* 2>&1 | wc -l) diff lines)"; fi > $@
+	 elif cmp -s $< lib/$* || { case "$*" in *.lib) tclsh checks/views/lib_equal.tcl $< lib/$* > $(@:.res=.diff);; *) false;; esac; }; then echo "PASS views_equal lib/$*: regenerated file equals the committed one (Liberty: every number equal in value, checks/views/lib_equal.tcl)"; \
+	 else echo "FAIL views_equal lib/$*: differs from the regenerated $< ($$(diff $< lib/$* 2>&1 | wc -l) diff lines$$(case "$*" in *.lib) echo "; $$(head -c 400 $(@:.res=.diff))";; esac))"; fi > $@
 $(R)/views/sta.%.res: $(B)/lib/%
 	@mkdir -p $(@D)
 	@echo "read_liberty $<" > $(@:.res=.tcl)
