@@ -121,7 +121,9 @@ foreach {kind grp} {d_rise cell_rise d_fall cell_fall t_rise rise_transition t_f
         set sim [expr {max($sim, abs($v) * 1e9)}]
     }
     set tab [interp_worst [dict get $tabs $pin $grp] $s $l]
-    set err [expr {abs($sim - $tab) / $tab}]
+    # within 10 % of the simulated value, either way (issue 22: relative to the table, a table
+    # 11 % high passed)
+    set err [expr {abs($sim - $tab) / $sim}]
     lappend shown [format "%s %.4f/%.4f" $grp $sim $tab]
     if {$err > 0.10} { lappend fails [format "%s sim %.4f ns table %.4f ns (%.0f %%)" $grp $sim $tab [expr {$err * 100}]] }
 }

@@ -24,7 +24,8 @@ foreach {k p} {0 CLK0 1 CLK1} {
     foreach {g m} [list cell_rise dr$k cell_fall df$k rise_transition tr$k fall_transition tf$k] {
         if {![regexp "$g \\(\"scalar\"\\) \\x7b\\s*values \\(\"(\[-0-9.eE+\]+)\"\\)" $tg -> v]} { puts "FAIL resim $subj: no $g of $p"; exit 0 }
         set sim [expr {[dict get $r $m] * 1e9}]
-        set err [expr {abs($sim - $v) / $v}]
+        # relative to the simulation, either way (relative to the table let one 11 % high pass)
+        set err [expr {abs($sim - $v) / $sim}]
         set worst [expr {max($worst, $err)}]
         incr n
         if {$err > 0.10} { lappend bad "$p $g [format %.4f $v] ns in the Liberty, [format %.4f $sim] ns simulated" }

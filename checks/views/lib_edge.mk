@@ -18,3 +18,16 @@ $(R)/views/lib_edge.res: $(LIB_CASE_DEPS) tests/cases/lib_edge/equal.tsv
 	@tclsh checks/views/lib_cases.tcl lib_edge tests/cases/lib_edge/equal.tsv $(B)/lib lib $(B)/harness/lib_edge $(LIB_LIBS) > $@ 2>&1 || \
 	  echo "FAIL lib_edge all: checks/views/lib_cases.tcl error (see $@)" >> $@
 EXTRA_RES += $(R)/views/lib_drift.res $(R)/views/lib_edge.res
+
+# the 10 % re-simulation checks just past and just inside their limit on each side
+# (tests/cases/lib_edge/resim.tsv, checks/views/resim_edge.tcl): from the build's own groups and
+# result lines of those cells; the arc cases re-simulate one small cell
+RESIM_EDGE_TSV  := tests/cases/lib_edge/resim.tsv
+RESIM_EDGE_KEYS := $(shell awk '!/^\#/ && NF == 5 {print $$3 "." $$2}' $(RESIM_EDGE_TSV) | sort -u)
+$(R)/harness/resim_edge.res: $(RESIM_EDGE_TSV) checks/views/resim_edge.tcl checks/views/lib_edit.tcl checks/views/libfig.tcl \
+                             char/verify_arc.tcl char/verify_seq.tcl char/libread.tcl \
+                             $(foreach k,$(RESIM_EDGE_KEYS),$(R)/views/resim.$(k).res $(B)/char/$(subst .,/,$(k)).lib)
+	@mkdir -p $(@D)
+	@tclsh checks/views/resim_edge.tcl $< $(B) $(B)/harness/resim_edge > $@ 2>&1 || \
+	  echo "FAIL resim_edge all: checks/views/resim_edge.tcl error (see $@)" >> $@
+EXTRA_RES += $(R)/harness/resim_edge.res
