@@ -99,6 +99,22 @@ list holds a row.
   indices within 10 %, in every sensitising state of the other inputs (the worst of them against
   the table: a timing group without `when` must hold the worst state, char/README.md); mutants: a
   LEF pin moved, a Liberty delay halved.
+- views equality and the limits of the Liberty checks (issue 22): LEF and Verilog byte for byte;
+  Liberty token by token with every number equal in value (checks/views/lib_equal.tcl): no
+  tolerance, since the regenerated Liberty of a clean clone is byte-identical to the committed
+  one (the former "1 % or 0.0002 in any unit" let a 9 % pin-capacitance edit through); a FAIL
+  names the first differing figure, its cell, pin, group, kind and unit. Edits it must judge
+  (checks/views/lib_edge.mk; each row edits a copy of one committed file with
+  checks/views/lib_edit.tcl, the other corner files must keep their PASS): the five rows of
+  ../shared/cases/c-lib-drift/edits.tsv (each must FAIL; a missing ../shared is a FAIL line) and
+  tests/cases/lib_edge/equal.tsv (for a time, a near-zero hold time, a capacitance, an energy and a
+  leakage: one step of the last printed digit of one number FAILs, x 1.009 / 0.991 FAILs, the same
+  figures respelled PASS). The re-simulation checks (char/verify_arc.tcl, verify_seq.tcl,
+  verify_clkmux.tcl) judge the table within 10 % of the simulated value, either way (it was 10 %
+  of the table, which let a table 11.1 % high pass); at their limit (tests/cases/lib_edge/resim.tsv,
+  checks/views/resim_edge.tcl): clkinv_1's four compared tables at tt set 11 % above and below the
+  re-simulated values FAIL (re-simulated), 9 % above and below PASS; dff_1's setup tables at tt
+  the same against the build's re-simulated setup (verify_seq.tcl given that value).
 - comparison with the kit (reports/cells.md, reports/compare_kit.md by `make compare`): the same
   bench on R+C netlists of our cells and the kit's clkbuf_16, mux2_1, mux4_1; for the muxes
   (mux2 each style drive 1, 4, 16; mux4 drive 1, 16) area, Cin of every pin selected and
@@ -215,7 +231,8 @@ against the bench it replaced:
 - the same Liberty on every machine: glibc picks an FMA/AVX2 variant of exp, log and pow on CPUs
   that have them, whose last bit differs from the baseline's; the benches carried that to the 4th
   digit (63 of 192 cell-corner groups changed with those features hidden from glibc, and the CI
-  machine's Liberty differed from ours beyond the 1 % equality). Every bench pins glibc's baseline
+  machine's Liberty differed from ours beyond the 1 % equality then in force; the equality is exact
+  since issue 22). Every bench pins glibc's baseline
   variant for its ngspice (`bench_libm_baseline` in char/bench.tcl, through GLIBC_TUNABLES);
   char/libm_check.sh in `make check` shows three groups byte-identical with FMA/AVX2 hidden, and
   the native variant (its mutant) changing them. The run time did not move (mux4tg_16 tt 181 /
@@ -293,8 +310,11 @@ clock-gate pin attributes), all raw figures (`<cell>.lib.dict`) and the CPU seco
   surfaces are smooth and nearly linear in each slew (kit tables), and the searches are 60 % of
   the run time; a 7 x 7 table would cost 5 times as much.
 - Re-simulation (char/verify_seq.tcl, through char/verify_arc.tcl): the larger setup table
-  re-measured at the off-index point midway between the 2nd and 3rd index, within 10 % of the
-  interpolated table. Mutant: the setup tables moved (x 0.5 - 50 ps) must fail it.
+  re-measured at the off-index point midway between the 2nd and 3rd index; the interpolated table
+  within 10 % of the re-measured value, either way (until issue 22 the 10 % was of the table, which
+  let a table 11.1 % high pass). Mutant: the setup tables moved (x 0.5 - 50 ps) must fail it; at
+  the limit (tests/cases/lib_edge/resim.tsv): dff_1's setup tables at tt 11 % above or below the
+  re-measured setup fail, 9 % pass. The hold tables are not re-measured.
 - Kit comparison (reports/seq_vs_kit.md) and validation (reports/char_vs_kit_seq.md): the same
   characteriser on the kit cells extracted in build/kit (char/seq_kit.tcl lists them, the spec each
   would have, and its counterpart of ours). `make seq-validate-corners` adds ss and ff validation
