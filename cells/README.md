@@ -8,6 +8,9 @@ how the schematics and models of the row cells were drawn.
 
 ## Clock-tree sizing rule (clkinv, clkbuf)
 
+Figures in this section: the schematics (cells/*/*.sch, drawn by
+cells/draw_schematics.tcl) and spec.tcl of the cells.<!-- facts: cells/*/*.sch cells/*/spec.tcl cells/draw_schematics.tcl -->
+
 - Clock unit: nfet_01v8 Wn = 0.42 um, pfet_01v8 Wp = 1.00 um, L = 0.15 um (Wp/Wn = 2.38). A
   stage of u units is drawn as the fewest fingers (1, or an even number so the drains lie inside)
   whose pfet stays within 2.0 um (`units` in draw_schematics.tcl).
@@ -20,6 +23,8 @@ how the schematics and models of the row cells were drawn.
 
 ## Row infrastructure
 
+Figures in this section: the schematics, spec.tcl and layouts of the cells.<!-- facts: cells/*/*.sch cells/*/spec.tcl cells/*/*.tcl lib/octim_sc18.lef template/template.tcl -->
+
 - `tap_1` (2 sites: its tap diffusions keep diff/tap.3 to any neighbour): a p+ tap to VGND and an
   n+ tap in the nwell to VPWR; pins VPWR, VGND only (its wells are the rails).
 - `fill_1/2/4/8`: rails, li1 stripes and wells only.
@@ -28,6 +33,8 @@ how the schematics and models of the row cells were drawn.
   50 mV of the rail with a 10 uA load at tt and ss).
 
 ## Clock muxes (drives 1, 4, 8, 16)
+
+Figures in this section: the schematics and spec.tcl of the cells, unless a paragraph names its run.<!-- facts: cells/*/*.sch cells/*/spec.tcl cells/draw_schematics.tcl checks/sim/gdi_window.tcl -->
 
 Every mux has its front end at drive-independent, small sizes (low select and data capacitance);
 only the output stage grows with the drive (the clock-inverter rule above).
@@ -55,21 +62,27 @@ only the output stage grows with the drive (the clock-inverter rule above).
   the rails), then a swing-restoring inverter and the output inverter; above drive 4 an extra
   unit and k/4 inverter taper up to the output (measured: with a restoring inverter scaled to
   the output stage, mux2gdi_16 failed its ss functional test, the pass node loaded too much).
-  Device choices, measured on the extracted cell (checks/sim/gdi_window.tcl, 2 ns half period):
+  Device choices, measured on the extracted cell (checks/sim/gdi_window.tcl, 2 ns half period);
+  the window and trip point below are the ones each spec.tcl states, and `make check` measures
+  them in every run (the `swing` result lines give the measured values, which must lie within
+  30 mV of spec.tcl's, with the trip point inside the window by spec.tcl's margin, 0.10 V):
   - pass pair nfet_01v8_lvt + pfet_01v8_lvt, L 0.35 um (the pfet_01v8_lvt minimum; the nfet
-    takes the same L so the pair shares one gate column), W 0.65 um: window 0.485-1.180 V at tt,
-    0.486-1.001 V at ss, 0.475-1.311 V at ff (the low-Vt devices are where the threshold drop lies);
-  - restoring inverter nfet_01v8 0.84 um + pfet_01v8_hvt 1.26 um: trip point 0.793 V (tt),
-    0.729 V (ss), 0.835 V (ff), inside the window by more than 0.2 V at every corner; the high-Vt pfet cuts the
-    current the reduced high level (1.18 / 1.00 V) would otherwise leave flowing through it.
-  These figures are stated in each spec.tcl and checked by `make check` (swing lines).
+    takes the same L so the pair shares one gate column), W 0.65 um: window 0.48-1.18 V at tt,
+    0.49-1.00 V at ss, 0.47-1.31 V at ff (the low-Vt devices are where the threshold drop lies);
+  - restoring inverter nfet_01v8 0.84 um + pfet_01v8_hvt 1.26 um: trip point 0.79 V (tt),
+    0.73 V (ss), 0.83 V (ff); the high-Vt pfet cuts the current the reduced high level
+    (1.18 / 1.00 V) would otherwise leave flowing through it.
 
-Comparison with the kit (reports/compare_kit.md, same bench, tt, 10 fF; read off C-only extractions before the R+C netlists: the regenerated report has the R+C figures): select Cin
+Comparison with the kit (run of 2026-12-16, commit 2088c84; reports/compare_kit.md has the current
+figures), same bench, tt, 10 fF, read off C-only extractions before the R+C netlists: select Cin
 target met by mux2gdi_1, data Cin by mux2ci_1 (1.42 fF); internal energy with S static is not met
 by any style (closest mux2tg_1, 17.5 fJ); the delay and drive-16 energy/delay targets are met
 (see the energy rework below for E = E_int + E_drv).
 
 ## Simulation netlists: R+C
+
+Figures in this section: the run of 2026-12-16, commit 18d653b (the effect of R: the run of
+2026-12-16, commit faa8979), where a paragraph names no source; `make check` does not remake them.
 
 `cells/build.tcl` writes two netlists per cell (and `char/kit_extract.tcl` the same two for each
 kit cell copied to build/kit/), through `extract_pex` in pcells/magic_util.tcl:
@@ -100,7 +113,7 @@ kit cell copied to build/kit/), through `extract_pex` in pcells/magic_util.tcl:
   output R of eight fingers). Transitions +4..+41 % (medians +10..+31 %). ss moves a little less
   (clkbuf_16 median +14 %), ff more (+20 %). Characterisation time: clkbuf_16 20 -> 23 s, mux2tg_1 33 -> 38 s,
   mux4tg_16 168 -> 236 s (one ngspice process each, shared machine).
-- Checks (checks/rc/, `make check`): per cell with devices and per extracted kit cell, every
+- <!-- facts: checks/rc/rc_check.tcl -->Checks (checks/rc/, `make check`): per cell with devices and per extracted kit cell, every
   net's total C in the R+C netlist within 2 % of the C-only netlist (`rc_cap`, a FAIL names the
   net and both values), at least one resistor on every signal net with two or more contacts and
   the same devices in both (`rc_res`). Mutants: all R removed (must fail `rc_res`), one net's C
@@ -108,18 +121,22 @@ kit cell copied to build/kit/), through `extract_pex` in pcells/magic_util.tcl:
 
 ## Sequential cells (dffr_1, dffnr_1, dff_1, dlatn_1, icg_1, icg_4)
 
+Figures in this section: the run of 2026-12-16, commit 813ab5a, where a paragraph names no other
+source (not remade by `make check`; the sequential characteriser's reports/seq_vs_kit.md has the
+current figures).
+
 Drawn by `cells/draw_seq_schematics.tcl` (schematics and Verilog models with state), laid out by
 the placer/router of `pcells/sc_seq.tcl` from a per-cell plan (the cell's .tcl), tested by
 `checks/sim/seqsim.tcl` (checks/seq/seq.mk: every input edge at tt, ss and ff on the R+C
 netlist against the Verilog model run by iverilog over the same stimulus; a falling-edge netlist
 offered as the rising-edge flop must fail).
 
-- Clock load: the clock pin drives one minimum inverter (n/p 0.42 um, pfet_01v8); a second
+- <!-- facts: cells/*/*.sch cells/draw_seq_schematics.tcl -->Clock load: the clock pin drives one minimum inverter (n/p 0.42 um, pfet_01v8); a second
   minimum inverter makes the other phase. Each latch has one clocked transmission gate (two per
   flip-flop), its state held by a weak keeper: a minimum inverter whose sources reach the rails
   through always-on long devices (nfet L 2 um, gate VPWR; pfet L 1 um, gate VGND), so the keeper
-  loads its input with two minimum gates only. A long-gate keeper (first version) loaded the slave
-  so much that clock->Q rise was 1.1 ns.
+  loads its input with two minimum gates only (a long-gate keeper loaded the slave too much: see
+  the measurements below).
 - Reset (dffr, dffnr): NAND(D, RESET_B) in front of the master, a pull-up of the master node,
   NAND(s, RESET_B) as the slave's forward gate: while RESET_B is low no node fights another.
 - Spec keys for the characteriser: `kind seq`, `seq` (ff, latch, icg), `clock`, `edge` (for a
@@ -129,11 +146,11 @@ offered as the rising-edge flop must fail).
   clock flags, functions, area; no timing, power or capacitance: that is the sequential
   characteriser's job). Yosys `dfflibmap` maps rising, rising-with-reset and falling-with-reset
   flops onto dff_1, dffr_1, dffnr_1 with it.
-- Layout: one n row over one p row (the 6.12 um row's second tier is not used), met2 tracks
-  above and below, short nets in the channel between the rows; cells are wide (dffr_1 23.46 um,
-  143.6 um2 against the kit dfrtp_1's 25.0 um2).
+- Layout: one n row over one p row (the 6.12 um<!-- = in template/template.tcl --> row's second tier is not used), met2 tracks
+  above and below, short nets in the channel between the rows; cells are wide (dffr_1 23.46 um<!-- = in lib/octim_sc18.lef -->,
+  143.6 um2<!-- = lib tt dffr_1 - area --> in the Liberty; the kit's dfrtp_1 is a sixth of that).
 
-Measured (a quick bench, not a check: tt, 10 ns clock, 50 ps edges, 5 fF on the output, C-extracted
+Measured in the run of 2026-12-16, commit 813ab5a (a quick bench, not a check: tt, 10 ns clock, 50 ps edges, 5 fF on the output, C-extracted
 ours and the kit's, data input static): CLK capacitance, VPWR energy per clock period, clock->Q.
 
 | cell | CLK Cin fF | kit | ratio | E/period fJ (D=0 / D=1) | kit | ratio | clk->Q r/f ps | kit |
@@ -145,7 +162,8 @@ ours and the kit's, data input static): CLK capacitance, VPWR energy per clock p
 | icg_1 / dlclkp_1 | 2.936 | 4.329 | 0.68 | 21.37 / 64.89 | 26.44 / 65.01 | 0.81 / 1.00 | 132 (rise) | 138 |
 | icg_4 / dlclkp_4 | 3.724 | 5.058 | 0.74 | 21.39 / 102.80 | 27.71 / 102.55 | 0.77 / 1.00 | 106 (rise) | 138 |
 
-Missed at this bench (issue 13 targets: CLK Cin and clock energy with D static <= 0.8x the kit's
+The first version's long-gate keeper (run of 2026-12-16, commit 509d5c8) loaded the slave so much
+that clock->Q rise was 1.1 ns. Missed at this bench (run of 2026-12-16, commit 813ab5a; issue 13 targets: CLK Cin and clock energy with D static <= 0.8x the kit's
 at no worse clock->Q): dlatn_1 clock->Q fall (+33 ps; a 0.84 um gate pfet gave +17 ps but 0.815x energy; its rising
 write passes the pfet, which opens on the second gate inverter); icg_1 energy with
 GATE=0 (0.81) and with GATE=1 (1.00: the output stage switching its load dominates); icg_4 energy
@@ -159,10 +177,13 @@ Data cells are small: they drive a few gate inputs and short wires, and OpenROAD
 among the drives. They carry no clock attributes in the Liberty (kind `inv`, `buf`, `logic` in
 spec.tcl; only `clkinv`/`clkbuf` get `is_clock_cell`), so repair_design may use `buf_k`.
 
+Figures in this section: the schematics and spec.tcl of the cells, cells/draw_schematics.tcl,
+pcells/sc_logic.tcl and the template.<!-- facts: cells/*/*.sch cells/*/spec.tcl cells/draw_schematics.tcl pcells/sc_logic.tcl template/template.tcl -->
+
 - Unit data inverter: nfet_01v8 Wn = 0.52 um, pfet_01v8 Wp = 0.84 um, L = 0.15 um (Wp/Wn = 1.6:
-  a smaller p than the clock rule's 2.2, data edges need not be balanced).
+  a smaller p than the clock rule's 2.38, data edges need not be balanced).
 - Drive k: fingers of at most two units (nf = ceil(k/2), W = unit x k / nf): inv_2 is one finger of
-  1.04/1.68, inv_4 two fingers of it. The tall row (nmos zone 2.1 um, pmos zone 2.4 um) holds a
+  1.04/1.68, inv_4 two fingers of it. The tall row (nmos zone 2.1 um<!-- = tcl template/template.tcl {lassign [dict get [octim_template] nmos_zone] a b; expr {$b - $a}} -->, pmos zone 2.4 um<!-- = tcl template/template.tcl {lassign [dict get [octim_template] pmos_zone] a b; expr {$b - $a}} -->) holds a
   double-width finger, which is narrower than two fingers.
 - buf_k = inverter of drive max(1, k/4) into the inverter of drive k (as the clock buffers); buf_1
   and buf_2 are drawn by the logic generator (two single-finger stages), buf_4/8 and inv_k by the
@@ -188,8 +209,10 @@ tried: left open.
 
 ## Antenna diode and decoupling cells
 
+Figures in this section: the cells' folders (schematic, layout script, spec.tcl).<!-- facts: cells/octim_sc18__diode_1/* cells/octim_sc18__decap_4/* cells/octim_sc18__decap_8/* -->
+
 - `diode_1` (2 sites, LEF CLASS CORE ANTENNACELL): an n+ diode in the p-well (sky130_fd_pr
-  diode_pw2nd_05v5, 0.50 x 0.87 um = 0.435 um2, the kit's diode_2 area) under pin DIODE (li1).
+  diode_pw2nd_05v5, 0.50 x 0.87 um, the kit's diode_2 area) under pin DIODE (li1).
   Its Liberty has the input pin only (capacitance, leakage per state), as the kit's diode_2.
   Checked: at least 1 uA when DIODE is 0.8 V below VGND, at most 1 nA when DIODE is at VPWR.
 - `decap_4`, `decap_8` (LEF CLASS CORE SPACER, as the kit's decap cells): nfet 1.4 x 1.0 um with
@@ -202,7 +225,11 @@ tried: left open.
 `mux2i_k`: Y = !(S ? A1 : A0). Layout procs in pcells/sc_mux2i.tcl, schematic from
 cells/draw_schematics.tcl.
 
-- Core (all of mux2i_1, 6 sites = 2.76 x 6.12 = 16.89 um2): two clocked inverters straight onto Y,
+Figures in this section: the run of 2026-12-16, commit a6b9eb2, where a paragraph names no other
+source (the sweeps and measurements are not remade by `make check`; reports/compare_kit.md has the
+current figures).
+
+- <!-- facts: lib/octim_sc18.lef pcells/sc_mux2i.tcl template/template.tcl -->Core (all of mux2i_1, 6 sites = 2.76 x 6.12 = 16.89 um2<!-- = lib tt mux2i_1 - area -->): two clocked inverters straight onto Y,
   data devices next to Y, enables at the rails, and the select inverter, on one n strip and one p
   strip of five gates sharing diffusion (VGND/VPWR -[en]- -[A0]- Y -[A1]- -[en]- VGND/VPWR -[S]- sb).
   A0, A1 and the select inverter's gate are straight poly; the two enable gates are split (n on sb,
@@ -214,7 +241,7 @@ cells/draw_schematics.tcl.
   chosen by a sweep on the extracted cell (pfet width only, tt, 10 fF): 0.84 um gave data Cin 2.07
   fF (over the 2.0 fF target) and rise slew 385 ps; 0.70 um 1.91 fF and 453 ps; 0.77 um meets both
   (1.99 fF, 414 ps in reports/compare_kit.md).
-- Measured (tt, 10 fF, reports/compare_kit.md): E = E_int + E_drv = 10.3 + 6.4 = 16.7 fJ against the
+- Measured (tt, 10 fF, reports/compare_kit.md of that run): E = E_int + E_drv = 10.3 + 6.4 = 16.7 fJ against the
   kit mux2i_1's 20.0 (0.83x); delays 203 / 144 ps (rise / fall; kit mux2_1 194 / 321 sorted, kit
   mux2i_1 216 / 101); select Cin 4.5-4.8 fF. Duty-cycle distortion at its rated 5 fF: 24.8 % at tt
   (the stacked pfets rise slower than the stacked minimum nfets fall; balancing it needs a slower
@@ -232,6 +259,10 @@ cells/draw_schematics.tcl.
   pre-layout model of this taper said 190 fJ, the extracted wiring adds about 30 fJ.
 
 ## Energy rework (issue 12)
+
+Figures in this section and its subsections: the run of 2026-12-16, commit b1d4a97, on the
+C-only extractions of that time (not remade by `make check`; reports/compare_kit.md has the
+current figures, on the R+C netlists).
 
 Measured with the compare bench (checks/sim/compare.tcl, compare_arc.tcl: tt 1.80 V 25 C, 4 ns
 period, Magic C-extractions of ours and the kit's cells made the same way); E = E_int + E_drv per
@@ -333,6 +364,9 @@ procs are evaluated); layouts by pcells/sc_clkmux.tcl on the sequential placer/r
 (pcells/sc_seq.tcl); Verilog model = the machine the proof runs on (the three drives' models are
 the same text but for the name, checked in make check).
 
+Figures in this section: the cells' schematics, the LEF, checks/gf/gfsweep.tcl, pcells/sc_clkmux.tcl
+and the template, where a figure names no other source.<!-- facts: cells/octim_sc18__clkmux2gf_*/*.sch cells/draw_clkmux_schematics.tcl lib/octim_sc18.lef checks/gf/gfsweep.tcl pcells/sc_clkmux.tcl template/template.tcl -->
+
 - Per side k a two-stage synchroniser of the select in its own clock domain: stage 1 (s<k>a, a
   reset flop) on the side's **rising** edge, stage 2 (s<k>b, the side's enable) on its **falling**
   edge. Why: the enable then changes only while the side's clock is low, so the AND gate neither
@@ -358,7 +392,7 @@ the same text but for the name, checked in make check).
   item `g`: empty slots every 1.4 x lu_dist) and ties its wells to its rails: no VPB/VNB pins (like
   the tap cell). It needs two more met2 tracks over the p row and one over the n row than the
   flops (set in pcells/sc_clkmux.tcl only).
-- Area: 4.5x the same function from kit cells (712 against 159 um2 at drive 1): the placer's one
+- Area: 4.5x<!-- = row reports/clkmux_gf.md "area (um2)" "ours / kit" --> the same function from kit cells (712<!-- = row reports/clkmux_gf.md "area (um2)" ours --> against 159 um2<!-- = row reports/clkmux_gf.md "area (um2)" "kit cells" --> at drive 1): the placer's one
   device pair per column and the own taps; the energy is what the cell wins (reports/clkmux_gf.md).
 - Checks: formal proof and its mutant (checks/formal/formal.mk), switch sweep at tt/ss/ff and its
   mutant (checks/gf/gf.mk), DRC/LVS like every cell; figures in reports/clkmux_gf.md.
@@ -367,6 +401,9 @@ the same text but for the name, checked in make check).
   grid taps it covers and puts a tap cell against each side (as its own DRC check has it).
 
 ## Drive-1 mux2 in 6 sites (issue 12, area <= 1.5 x mux2_1 = 16.9 um2)
+
+Figures in this section and the next: the run of 2026-12-16, commit 1639f1b, where a paragraph
+names no other (not remade by `make check`; reports/compare_kit.md has the current figures).
 
 mux2tg_1, mux2ci_1 and mux2gdi_1 are 6 sites each (2.76 x 6.12 = 16.89 um2, as mux2i_1), drawn by
 pcells/sc_mux2d1.tcl. The tall row holds two tiers per well: the main n strip sits 0.54 um below
@@ -402,7 +439,7 @@ poly.2 to the main strip's gate ends (`d1::tier_n_top`, `d1::tier_p_bot`).
   spot of its li1 lay within met1.2 of a met1 column); with the pad cleared and S run on left,
   pin access passed but a met1 short between a route and mux2tg_1's X column at the cell edge
   stayed through 60+ stubborn iterations; X in met2 (the block's vertical layer) routes clktree
-  with 0 violations (69-79 s wall, 2 threads).
+  with 0 violations (69-79 s wall, 2 threads; run of 2026-12-16, commit 112f63f).
 
 Measured (reports/compare_kit.md, tt, 10 fF; before = the 13/14/9-site layouts of the previous
 commit through the same bench). Delays rise / fall on the A0 arc, worst select arc, slew on A0.

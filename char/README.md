@@ -8,17 +8,19 @@ group (`libwriter.tcl`); `mklib.tcl` assembles the library. Options: `-spec`, `-
 
 ## Characterisation tables
 
+<!-- facts: char/tables.tcl -->
 7 x 7 like the kit (`tables.tcl` is the one source):
 
-- input slew (20-80 %): 10 ps to 1.5 ns, geometric, the kit's seven values, for every cell;
+- <!-- facts: char/tables.tcl -->input slew (20-80 %): 10 ps to 1.5 ns, geometric, the kit's seven values, for every cell;
   1.5 ns is `max_transition` on every input pin and the library's `default_max_transition`.
-- `max_capacitance` of each output is measured per cell and corner, by the kit's own rule: the
+- <!-- facts: char/tables.tcl char/char.tcl -->`max_capacitance` of each output is measured per cell and corner, by the kit's own rule: the
   load at which the slower output edge of the slowest arc reaches a 1.5 ns transition, at the
   middle input slew (a probe of three loads per arc, secant on the transition). So a weak cell
   (a drive-1 mux) gets a small one and clkbuf_16 a large one, with no per-drive constant to
   keep up to date; `drive` in spec.tcl only sizes the first probe load (10 fF x drive).
-  Measured at tt: clkinv_1 0.220 pF, clkbuf_16 3.57 pF, mux2tg_1 0.220 pF.
-- loads: geometric from 0.5 fF (below any input pin, so no net is under the table) to
+  At tt (lib/octim_sc18__tt_025C_1v80.lib, which `make` regenerates): clkinv_1 0.1611 pF<!-- = lib tt clkinv_1 Y max_capacitance -->,
+  clkbuf_16 1.753 pF<!-- = lib tt clkbuf_16 X max_capacitance -->, mux2tg_1 0.1645 pF<!-- = lib tt mux2tg_1 X max_capacitance -->; every output pin of every cell has its own there.
+- <!-- facts: char/tables.tcl char/verify_arc.tcl -->loads: geometric from 0.5 fF (below any input pin, so no net is under the table) to
   max_capacitance. Delay and transition are near-linear in the load, so the geometric grid keeps
   the small-load corner, where clock nets sit, dense and costs nothing in interpolation error at
   large loads (the re-simulation check `verify_arc.tcl` measures off-index points within 10 %).
@@ -28,11 +30,15 @@ group (`libwriter.tcl`); `mklib.tcl` assembles the library. Options: `-spec`, `-
   of the half period after the input edge less 1/2 C V^2 of the load on both edges (negative on a
   falling edge at large loads). The tools add 1/2 C V^2 per toggle as switching power.
 
+<!-- facts: char/tables.tcl -->
 `table_range.tcl` checks the blocks' lookups against the ranges (OpenSTA does not warn when it
 extrapolates): every input pin's slew within 10 ps-1.5 ns, no max_transition/max_capacitance
 violator (`build/res/char/range.<block>.<corner>.res`).
 
 ## Speed
+
+Figures in this section: the run of 2026-12-16, commit 9dc5ba6, where a paragraph names no other
+(they are not remade by `make check`; a run's own throughput is in build/reports/char_throughput.md).
 
 Where the time went (old characteriser, tt, 31 cells, 5 x 5): 5.0 CPU s per process only to read
 the kit's model library, a fixed 6 ns transient per point at a 5 ps maximum step (1 220+ time
@@ -50,13 +56,15 @@ points each). What changed, each kept only if the tables stay within the limits 
   global bound (transition / 20). `.option reltol=1e-4` (tighter than the default): with the
   default the 0.2 pF points of mux2tg_1 were 1.4 % off in delay.
 
+<!-- facts: char/speed.tcl char/char.tcl -->
 Accuracy, `speed.tcl` (in `make check` for clkinv_1 and mux2tg_1 at tt, `build/char_speed/speed.md`):
 every table entry against the reference, `-ref 1`, at the same indices: 1 ps step, ngspice's
-default options, windows twice as long. The 5 ps step first proposed as reference was itself up
-to 5 % off on the 10-20 ps transitions of the small loads (against a 0.25 ps step; 1 ps is within
-0.3 % of it), so the reference is 1 ps. Limits: delay and transition 1 %, energy 2 % (of the
-point's cycle energy: the per-edge internal entry crosses zero), pin capacitance 1 %. Measured
-(tt): worst delay 0.77 %, transition 0.36 %, energy 0.16 %, pin capacitance 0.75 % over clkinv_1,
+default options, windows twice as long. Limits: delay and transition 1 %, energy 2 % (of the
+point's cycle energy: the per-edge internal entry crosses zero), pin capacitance 1 %.
+
+The 5 ps step first proposed as reference was itself up to 5 % off on the 10-20 ps transitions of
+the small loads (against a 0.25 ps step; 1 ps is within 0.3 % of it), so the reference is 1 ps.
+Measured (tt): worst delay 0.77 %, transition 0.36 %, energy 0.16 %, pin capacitance 0.75 % over clkinv_1,
 mux2tg_1, clkbuf_16 (294 points); the fast run 15 CPU s against 187 CPU s for the reference.
 
 Throughput, table points per CPU second per core (`build/reports/char_throughput.md` by
@@ -69,7 +77,7 @@ Throughput, table points per CPU second per core (`build/reports/char_throughput
 | after, on the same 5 x 5 points (`-index`) | 2 200 | 182 | 12.1 (2.9 x) |
 | after, the new 7 x 7 tables up to max_capacitance (three runs) | 4 312 | 338-391 | 11.0-12.7 (2.7-3.1 x) |
 
-Last run, all corners (`make -j2` of the three libraries, cells built): 10 min 51 s wall, tt 338,
+Last run, all corners (run of 2026-12-16, commit d63719d; `make -j2` of the three libraries, cells built): 10 min 51 s wall, tt 338,
 ss 367, ff 368 CPU s (12.7, 11.8, 11.7 points per CPU s); the old characteriser's reports/char.md
 gave 465 / 642 / 463 s (wall, 5 x 5) and 535 CPU s at tt in the rerun here. The 7 x 7 points cost
 more each than the old 5 x 5 ones (loads up to max_capacitance: 1.5 ns output edges, long
@@ -81,7 +89,8 @@ took 5 min 8 s wall and 381 CPU s in the first run after the change; the old cha
 535 CPU s were measured with xargs -P2 (its `make` run was disturbed by an edit), so its wall
 time is not comparable.
 
-Determinism: Magic writes the parasitic capacitors in an order that changes between
+Determinism (run of 2026-12-16, commit 2f23871; the libm part: run of 2026-12-16, commit 474a11b):
+Magic writes the parasitic capacitors in an order that changes between
 extractions, which moved the adaptive runs' results in the 5th decimal (enough to fail the
 committed-equals-regenerated check). `bench_netlist` now writes every netlist copy in a canonical
 order (R/C nodes sorted, elements sorted, R/C renamed): two extractions of clkbuf_16 in different
@@ -106,10 +115,10 @@ the comparison adds the two. See the report for the figures and the unmet list f
 
 Where the difference comes from (reports/char_vs_kit.md, "Where the difference comes from"): the small
 cells (clkinv_1, buf_1, clkbuf_4) run once more at tt on the kit's own transistor netlist
-(`kit_netlist.tcl sch`, from sky130_fd_sc_hd.spice) and on the C-only extraction (`kit_netlist.tcl c`),
-about 10 CPU s; the report reads from the tables each netlist's drive per output edge (delay slope
-against the load at the largest loads) and the input threshold the slowest-slew delays imply. Measured:
-the conventions (thresholds, 20-80 % slews, ramp of slew / 0.6), the indices and our fast settings
+(`kit_netlist.tcl sch`, from sky130_fd_sc_hd.spice) and on the C-only extraction (`kit_netlist.tcl c`);
+the report reads from the tables each netlist's drive per output edge (delay slope against the load
+at the largest loads) and the input threshold the slowest-slew delays imply, and gives the current
+figures. What they showed in the run of 2026-12-16, commit 78dc8c4 (about 10 CPU s then): the conventions (thresholds, 20-80 % slews, ramp of slew / 0.6), the indices and our fast settings
 (within 0.5 % of `-ref 1` on the kit cells) are not the cause; the open_pdks models (continuous and the
 original micro-binned ones alike) give clkinv_1, buf_1, mux2_1 and mux4_1 a pull-up 17-36 % weaker
 relative to the pull-down than the kit's Liberty implies (clkinv_1's threshold 0.844 V against 0.895 V:

@@ -1,5 +1,9 @@
 ## Runtime
 
+Figures in this section: measured runs, each named in its row or paragraph by its stop and commit
+(the newest: the run of 2026-12-17, commit 9ffc931); this file is written by hand and `make check`
+remakes none of it (a run's own times: build/runtime.md).
+
 Measured from clean clones with `.ci/run` (make -j`nproc` check). Time per stage of any run:
 build/runtime.md (checks/timed.sh logs every recipe's CPU and wall time; checks/runtime.tcl sums
 them per stage and prints the table at the end of `make check`). The run-time targets (ci_2core,
