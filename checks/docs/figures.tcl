@@ -38,16 +38,16 @@
 #                                          <!-- expect: FAIL "text" --> against the result
 
 set units {
-    % x × ps ns us µs ms fs s min h
-    aF fF pF nF uF nm um um2 mm uV mV V pA nA uA mA aJ fJ pJ nJ uJ nW uW mW W kHz MHz GHz Hz
-    ohm kohm Mohm CPU
+    % percent x × ps ns us µs ms fs s min h seconds minutes hours days
+    aF fF pF nF uF nm um µm um2 mm uV mV V pA nA uA mA aJ fJ pJ nJ uJ nW uW mW W kHz MHz GHz Hz
+    ohm kohm Mohm Ω kΩ °C kB MB GB CPU
     instance instances cell cells case cases site sites track tracks unit units point points
     group groups cell-corner run runs violation violations error errors passed failed core cores
     thread threads toggle toggles stage stages start-ups net nets pin pins line lines iteration
     iterations trial trials transistor transistors finger fingers device devices row rows times
 }
 # units whose figure may be written with another SI prefix in a source file
-set prefixed {ps ns us µs ms fs s aF fF pF nF uF nm um mm uV mV V pA nA uA mA aJ fJ pJ nJ uJ nW uW mW W kHz MHz GHz Hz ohm kohm Mohm}
+set prefixed {ps ns us µs ms fs s aF fF pF nF uF nm um µm mm uV mV V pA nA uA mA aJ fJ pJ nJ uJ nW uW mW W kHz MHz GHz Hz ohm kohm Mohm Ω kΩ}
 set NUM {[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
 set UNIT_RE "^\\s?([join [lsort -command {apply {{a b} {expr {[string length $b] - [string length $a]}}}} $units] |])(?!\[A-Za-z0-9_\])"
 set SEP_RE {^(?:\s*(?:-|–|\.\.|/|->|→)\s*|,\s*|\s+(?:to|and|or|vs|of)\s+)[-+]?$}

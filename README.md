@@ -89,7 +89,7 @@ fail.
 - A cell whose build fails (a schematic value that is not a number, a missing symbol, a PCell
   refusal, a Magic error) gives one `FAIL build cell/<name>: <file>: ... parameter <p> ...` line; the
   other cells still build and check (`checks/robust/broken_cell.sh` proves it in `make check`).
-- <!-- facts: pcells/rules.tcl -->The PCells refuse, with an error naming the parameter and drawing nothing: values below the kit's
+- The PCells refuse, with an error naming the parameter and drawing nothing: values below the kit's<!-- facts: pcells/rules.tcl -->
   minimums or above the bounds in pcells/rules.tcl (nf 32, W 10 um, L 5 um), unknown keys, and a
   Magic started without the kit's technology (`-rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`).
 - Every result depends on the committed files it reads; a missing committed file gives a FAIL line,
@@ -292,16 +292,16 @@ hands them over): one ngspice process per cell and corner, driven through a pipe
 because each step of a constraint search needs the previous result. It writes the Liberty group
 (ff / latch group, or `clock_gating_integrated_cell : "latch_posedge"` with a statetable and the
 clock-gate pin attributes), all raw figures (`<cell>.lib.dict`) and the CPU seconds (`.lib.cpu`).
-- <!-- facts: char/seqchar.tcl char/tables.tcl -->clock->output (and latch D->Q, reset->Q) NLDM delay, transition and internal energy over
+- clock->output (and latch D->Q, reset->Q) NLDM delay, transition and internal energy over<!-- facts: char/seqchar.tcl char/tables.tcl -->
   char/tables.tcl's slews x loads; the energy of an arc is less the related pin's own energy with
   the output static (counted once, by the pin's internal_power).
-- <!-- facts: char/seqchar.tcl -->input pin power and capacitance (charge per edge / VDD) with the output static, averaged over every
+- input pin power and capacitance (charge per edge / VDD) with the output static, averaged over every<!-- facts: char/seqchar.tcl -->
   state of the cell's model in which toggling the pin leaves the output alone (so CLK power is "D
   static"); tables over the three constraint slews (pin power hardly depends on the slew).
-- <!-- facts: char/seqchar.tcl -->leakage per state: a Tcl model of the cell (char/seqbench.tcl) finds every reachable state and a
+- leakage per state: a Tcl model of the cell (char/seqbench.tcl) finds every reachable state and a<!-- facts: char/seqchar.tcl -->
   tour through them; each state is held 50 us with 1 us steps (nodes of a held state settle over
   microseconds) and the VPWR current is averaged; abstol 1e-15 A for that run.
-- <!-- facts: char/seqchar.tcl -->setup, hold (rise and fall), recovery, removal: 3 x 3 tables (first, middle, last slew for
+- setup, hold (rise and fall), recovery, removal: 3 x 3 tables (first, middle, last slew for<!-- facts: char/seqchar.tcl -->
   clock and data) and min pulse width (3 clock slews). Criterion: an output that must switch
   reaches its value with a delay at most 10 % longer than with the constraint relaxed (the kit's
   violation_delay_degrade_pct); an output that must hold (latch hold, a gated clock, removal) moves
@@ -314,7 +314,7 @@ clock-gate pin attributes), all raw figures (`<cell>.lib.dict`) and the CPU seco
   (target seq_cpu in checks/targets.tcl; the value in build/measured/seq_cpu and the unmet list).
   Why 3 x 3: the constraint surfaces are smooth and nearly linear in each slew (kit tables), and
   the searches are most of the run time (below).
-- <!-- facts: char/verify_seq.tcl char/verify_arc.tcl checks/views/seq_mutant.tcl -->Re-simulation (char/verify_seq.tcl, through char/verify_arc.tcl): the larger setup table
+- Re-simulation (char/verify_seq.tcl, through char/verify_arc.tcl): the larger setup table<!-- facts: char/verify_seq.tcl char/verify_arc.tcl checks/views/seq_mutant.tcl -->
   re-measured at the off-index point midway between the 2nd and 3rd index, within 10 % of the
   interpolated table. Mutant: the setup tables moved (x 0.5 - 50 ps) must fail it.
 - Kit comparison (reports/seq_vs_kit.md) and validation (reports/char_vs_kit_seq.md): the same

@@ -113,7 +113,7 @@ kit cell copied to build/kit/), through `extract_pex` in pcells/magic_util.tcl:
   output R of eight fingers). Transitions +4..+41 % (medians +10..+31 %). ss moves a little less
   (clkbuf_16 median +14 %), ff more (+20 %). Characterisation time: clkbuf_16 20 -> 23 s, mux2tg_1 33 -> 38 s,
   mux4tg_16 168 -> 236 s (one ngspice process each, shared machine).
-- <!-- facts: checks/rc/rc_check.tcl -->Checks (checks/rc/, `make check`): per cell with devices and per extracted kit cell, every
+- Checks (checks/rc/, `make check`): per cell with devices and per extracted kit cell, every<!-- facts: checks/rc/rc_check.tcl -->
   net's total C in the R+C netlist within 2 % of the C-only netlist (`rc_cap`, a FAIL names the
   net and both values), at least one resistor on every signal net with two or more contacts and
   the same devices in both (`rc_res`). Mutants: all R removed (must fail `rc_res`), one net's C
@@ -131,7 +131,7 @@ the placer/router of `pcells/sc_seq.tcl` from a per-cell plan (the cell's .tcl),
 netlist against the Verilog model run by iverilog over the same stimulus; a falling-edge netlist
 offered as the rising-edge flop must fail).
 
-- <!-- facts: cells/*/*.sch cells/draw_seq_schematics.tcl -->Clock load: the clock pin drives one minimum inverter (n/p 0.42 um, pfet_01v8); a second
+- Clock load: the clock pin drives one minimum inverter (n/p 0.42 um, pfet_01v8); a second<!-- facts: cells/*/*.sch cells/draw_seq_schematics.tcl -->
   minimum inverter makes the other phase. Each latch has one clocked transmission gate (two per
   flip-flop), its state held by a weak keeper: a minimum inverter whose sources reach the rails
   through always-on long devices (nfet L 2 um, gate VPWR; pfet L 1 um, gate VGND), so the keeper
@@ -229,7 +229,7 @@ Figures in this section: the run of 2026-12-16, commit a6b9eb2, where a paragrap
 source (the sweeps and measurements are not remade by `make check`; reports/compare_kit.md has the
 current figures).
 
-- <!-- facts: lib/octim_sc18.lef pcells/sc_mux2i.tcl template/template.tcl -->Core (all of mux2i_1, 6 sites = 2.76 x 6.12 = 16.89 um2<!-- = lib tt mux2i_1 - area -->): two clocked inverters straight onto Y,
+- Core (all of mux2i_1, 6 sites = 2.76 x 6.12 = 16.89 um2<!-- = lib tt mux2i_1 - area -->): two clocked inverters straight onto Y,<!-- facts: lib/octim_sc18.lef pcells/sc_mux2i.tcl template/template.tcl -->
   data devices next to Y, enables at the rails, and the select inverter, on one n strip and one p
   strip of five gates sharing diffusion (VGND/VPWR -[en]- -[A0]- Y -[A1]- -[en]- VGND/VPWR -[S]- sb).
   A0, A1 and the select inverter's gate are straight poly; the two enable gates are split (n on sb,

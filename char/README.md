@@ -11,16 +11,16 @@ group (`libwriter.tcl`); `mklib.tcl` assembles the library. Options: `-spec`, `-
 <!-- facts: char/tables.tcl -->
 7 x 7 like the kit (`tables.tcl` is the one source):
 
-- <!-- facts: char/tables.tcl -->input slew (20-80 %): 10 ps to 1.5 ns, geometric, the kit's seven values, for every cell;
+- input slew (20-80 %): 10 ps to 1.5 ns, geometric, the kit's seven values, for every cell;<!-- facts: char/tables.tcl -->
   1.5 ns is `max_transition` on every input pin and the library's `default_max_transition`.
-- <!-- facts: char/tables.tcl char/char.tcl -->`max_capacitance` of each output is measured per cell and corner, by the kit's own rule: the
+- `max_capacitance` of each output is measured per cell and corner, by the kit's own rule: the<!-- facts: char/tables.tcl char/char.tcl -->
   load at which the slower output edge of the slowest arc reaches a 1.5 ns transition, at the
   middle input slew (a probe of three loads per arc, secant on the transition). So a weak cell
   (a drive-1 mux) gets a small one and clkbuf_16 a large one, with no per-drive constant to
   keep up to date; `drive` in spec.tcl only sizes the first probe load (10 fF x drive).
   At tt (lib/octim_sc18__tt_025C_1v80.lib, which `make` regenerates): clkinv_1 0.1611 pF<!-- = lib tt clkinv_1 Y max_capacitance -->,
   clkbuf_16 1.753 pF<!-- = lib tt clkbuf_16 X max_capacitance -->, mux2tg_1 0.1645 pF<!-- = lib tt mux2tg_1 X max_capacitance -->; every output pin of every cell has its own there.
-- <!-- facts: char/tables.tcl char/verify_arc.tcl -->loads: geometric from 0.5 fF (below any input pin, so no net is under the table) to
+- loads: geometric from 0.5 fF (below any input pin, so no net is under the table) to<!-- facts: char/tables.tcl char/verify_arc.tcl -->
   max_capacitance. Delay and transition are near-linear in the load, so the geometric grid keeps
   the small-load corner, where clock nets sit, dense and costs nothing in interpolation error at
   large loads (the re-simulation check `verify_arc.tcl` measures off-index points within 10 %).
