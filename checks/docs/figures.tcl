@@ -237,6 +237,8 @@ proc same {fg v} {
 # the value a checked figure's source gives
 proc source_value {src} {
     set kind [lindex $src 0]; set a [lrange $src 1 end]
+    # the file of row, line, count and tcl: $PDK_ROOT / $FLOW_HOME expanded
+    if {$kind in {row line count tcl}} { lset a 0 [lindex [tag_files [list [lindex $a 0]]] 0] }
     switch -- $kind {
         lib {
             lassign $a corner cell pin attr

@@ -46,7 +46,7 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
                 octim_sc18__ff_n40C_1v95.lib, octim_sc18.v
     checks/     drc/ (Magic counts, the kit's KLayout deck one layout or a batch), lvs/, sim/, cells/, views/,
                 pcells/, mutants/ (damage that must be caught), robust/ (broken cells, stale results), seq/,
-                gf/ + formal/ (glitch-free mux), gdi_row/, gcd/, synth/, targets.tcl + unmet.tcl (the one list
+                gf/ + formal/ (glitch-free mux), gdi_row/, gcd/, synth/, xor/ (kit copies), targets.tcl + unmet.tcl (the one list
                 of unmet figures), timed.sh + runtime.tcl (time per stage), timing/measure.sh (run-time targets
                 by hand), docs/ (the figures in the prose), summary.sh
     flow/       run.tcl (OpenROAD), platform/ (tap cells, PDN, wide cells), designs/clktree (the block),
@@ -58,6 +58,7 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
     tests/cases/pcells_bad/   bad-parameter cases: the named error, and no layout left
     tests/cases/char_kit/     what the characteriser needs to run on seven kit cells (char/vs_kit.tcl)
     tests/cases/gdi_row/      the chained GDI-MUX rows (row.tcl: the description; draw.tcl: Magic; schematic.tcl: LVS)
+    tests/cases/xor/          kit-copy cases (cases.tsv, make_case.py: kit cells moved, turned, embedded, altered)
 
 ## The list of unmet figures
 
@@ -113,14 +114,35 @@ fail.
 - views: regenerated LEF/Liberty/Verilog equal the committed ones; OpenSTA and Yosys read each
   Liberty file without a warning; LEF pin rectangles lie on their nets; LEF, Liberty and Verilog
   name the same cells with the same areas; one arc per cell and corner re-simulated off the table
-  indices within 10 %<!-- = in char/verify_arc.tcl -->; mutants: a LEF pin moved, a Liberty delay halved.
+  indices within 10 %<!-- = in char/verify_arc.tcl -->, in every sensitising state of the other inputs (the worst of them against
+  the table: a timing group without `when` must hold the worst state, char/README.md); mutants: a
+  LEF pin moved, a Liberty delay halved.
 - comparison with the kit (reports/cells.md, reports/compare_kit.md by `make compare`): the same
   bench on R+C netlists of our cells and the kit's clkbuf_16, mux2_1, mux4_1; for the muxes
   (mux2 each style drive 1, 4, 16; mux4 drive 1, 16) area, Cin of every pin selected and
   unselected, energy per period and per select toggle, delays and slew at every corner, one ngspice
   run per cell and corner.
-- kit XOR: no cell of ours equals any sky130_fd_sc_hd cell on diff/poly/li1/met1 (both alignments);
-  mutant: a kit cell copied under our name must be caught.
+- kit XOR (checks/xor/xor_kit.py, one KLayout process over our cells and the kit's 437 cells<!-- = count $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef {^MACRO } -->):
+  no cell of ours holds any sky130_fd_sc_hd cell's diff (65/20), tap (65/44) and poly (66/20) at
+  any offset, in any of the 8 orientations. Rails, li1 and metal are not compared (a kit cell moved
+  into our 6.12 um<!-- = in template/template.tcl --> row gets new rails and routing; its devices stay the kit's). Each kit cell is
+  tried where at least half its polygons on those layers lie in our cell unchanged (a hash of each
+  polygon's shape) and with the layers' bounding boxes on one corner when the total areas are
+  within 5 %<!-- = in checks/xor/xor_kit.py -->. Our polygons touching the kit cell's own diff/tap/poly box are XORed (whole) with it:
+  a copy when (a) the XOR is at most 5 %<!-- = in checks/xor/xor_kit.py --> of the kit cell's area on those layers, or (b) it has 4 or
+  more polygons and all but at most one lie in our cell unchanged. The FAIL line names the kit
+  cell(s); each PASS line gives the nearest kit cell by XOR and the most polygons found unchanged.
+  Our library (run of 2026-12-17, commit c7668b7): nearest 10.37 % (aoi21_1 and oai21_1 against a21oi_1 mirrored: small
+  cells drawn to minimum rules look alike), at most 1 polygon of 7 unchanged. Not reported, by
+  design (to stay clear of that): a kit cell of 3 or fewer polygons (inv, clkinv, tap, conb, diode)
+  with more than 5 %<!-- = in checks/xor/xor_kit.py --> of its area changed, or a larger one with two or more polygons altered,
+  removed or merged with shapes of ours (shared diffusion, joined poly) and more than 5 %<!-- = in checks/xor/xor_kit.py --> of its
+  area changed. Mutant: a kit cell copied under our name must be caught. Cases (checks/xor/xor.mk,
+  one result line a row, written under build/harness/kit_embed): every row of
+  ../shared/cases/c-kit-embed (kit cells moved up into our row with our rails; a missing ../shared
+  is a FAIL) and of tests/cases/xor/cases.tsv (horizontal and vertical offsets, turned and mirrored,
+  beside extra devices of ours, one shape removed, altered or added, the 5 %<!-- = in checks/xor/xor_kit.py --> line just
+  inside and just outside) must get the expected verdict, a FAIL naming the kit cell.
 - the blocks (flow/): `make block` places and routes flow/designs/clktree (every cell of the
   library: clock selectors, trees, the sequential, logic and data cells on the selected clock) and clkgrid (709 instances<!-- = count build/designs/clkgrid/clkgrid.v {^\s+octim_sc18__} --> before taps and fill, generated by
   tests/cases/block/clkgrid_gen.tcl: a mux4 clock selector, a clkbuf tree 16/8/4/1 to 256 sink
