@@ -10,8 +10,9 @@
 # rows. Not figures: code (`...`, fenced or indented blocks), HTML comments, numbers inside names
 # (clkbuf_16, met1).
 # Every figure must be one of:
-#   checked     an inline tag right after it, <!-- = SOURCE -->; the figure must equal SOURCE to
-#               its printed digits. SOURCE (paths from the repository root):
+#   checked     an inline tag right after it (after its unit, or one word: "35 sinks<!-- ... -->"),
+#               <!-- = SOURCE -->; the figure must equal SOURCE to its printed digits. SOURCE
+#               (paths from the repository root; $PDK_ROOT and $FLOW_HOME expanded):
 #                 lib CORNER CELL PIN ATTR  a pin attribute in lib/ (CELL without octim_sc18__;
 #                                           PIN - for an attribute of the cell, such as area)
 #                 row FILE LABEL COLUMN     a table of FILE: the first row whose first cell holds
@@ -101,7 +102,9 @@ proc line_figures {s table tagcols} {
         set fig [expr {$table || $unit ne "" || [regexp {(?:^|[^A-Za-z0-9_])[x×]\s?[-+]?$} $before]}]
         set e [expr {$b + [string length [lindex [regexp -inline $UNIT_RE $rest] 0]]}]
         foreach c $tagcols {
-            if {$c > $e && [string trim [string range $s [expr {$e + 1}] [expr {$c - 1}]]] eq ""} { set fig 1 }
+            # right before a tag, or before a word (what it counts: "35 sinks") and then the tag
+            set gap [string range $s [expr {$e + 1}] [expr {$c - 1}]]
+            if {$c > $e && [regexp {^\s?([A-Za-z][\w-]*)?\s*$} $gap]} { set fig 1; set e [expr {$c - 1}] }
         }
         set txt [string range $s $a $b]
         set dec [expr {[regexp {\.([0-9]+)} $txt -> f] && ![regexp {[eE]} $txt] ? [string length $f] : 0}]
@@ -226,9 +229,11 @@ proc fact_found {fg files} {
     return 0
 }
 
-# the figure equals value v to its printed digits (the sign of a figure written "-1.757" or "1.757" alike)
+# the figure equals value v to its printed digits (a figure written without a sign, "missed by
+# 34 ps", is compared by magnitude; one written with a sign, "-1.757 ns", with it)
 proc same {fg v} {
-    set p [expr {abs([dict get $fg value])}]; set v [expr {abs($v)}]
+    set p [dict get $fg value]
+    if {![regexp {^[-+]} [dict get $fg text]]} { set p [expr {abs($p)}]; set v [expr {abs($v)}] }
     set tol [expr {0.5 * pow(10, -[dict get $fg dec]) * (1 + 1e-9)}]
     if {[regexp {[eE]} [dict get $fg text]]} { set tol [expr {abs($p) * 1e-9}] }
     expr {abs($p - $v) <= $tol}

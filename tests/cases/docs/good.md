@@ -1,13 +1,13 @@
 <!-- expect: PASS -->
 # A prose file whose every figure is classified (checks/docs/figures.tcl must pass it)
 
-Checked against the files that make them: clkinv_1's max_capacitance at tt is 0.1611 pF<!-- = lib tt clkinv_1 Y max_capacitance -->,
-rounded 0.161 pF<!-- = lib tt clkinv_1 Y max_capacitance -->; its area 8.4456 um2<!-- = lib tt clkinv_1 - area -->;
-clkgrid has 709 instances<!-- = count build/designs/clkgrid/clkgrid.v {^\s+octim_sc18__} --> (generated);
-gcd's fmax 350.1<!-- = row reports/gcd.md "fmax =" octim_sc18 --> vs 298.2 MHz<!-- = row reports/gcd.md "fmax =" sky130hd -->;
+Checked against the files that make them (figures that stay while the design stays): clkinv_1's
+input A takes at most 1.5 ns<!-- = lib tt clkinv_1 A max_transition -->, its area is 8.4456 um2<!-- = lib tt clkinv_1 - area -->
+(8.45 um2<!-- = lib tt clkinv_1 - area --> rounded); the library is characterised at 1.80 V<!-- = line lib/octim_sc18__tt_025C_1v80.lib {nom_voltage : ([0-9.]+)} -->;
+clkgrid has 709 instances<!-- = count build/designs/clkgrid/clkgrid.v {^\s+octim_sc18__} --> (generated); gcd has 35<!-- = row reports/gcd.md "clock sinks" octim_sc18 -->
+vs 35 sinks<!-- = row reports/gcd.md "clock sinks" sky130hd --> on 1 core<!-- = row reports/gcd.md "cores" octim_sc18 -->;
 16 cases<!-- = files tests/cases/pcells_bad/*.tcl --> of bad parameters; a row of 6.12 um<!-- = tcl template/template.tcl {dict get [octim_template] height} -->;
-a worst slack of -1.757 ns<!-- = line reports/gcd.md {^\| worst setup slack at 1.1 ns \(ns\) \| (\S+) } -->; every input
-within 10 %<!-- = in char/verify_arc.tcl --> when re-simulated, table slews 10 ps to 1.5 ns<!-- = in char/tables.tcl -->.
+every input within 10 %<!-- = in char/verify_arc.tcl --> when re-simulated, table slews 10 ps to 1.5 ns<!-- = in char/tables.tcl -->.
 
 <!-- facts: template/template.tcl pcells/rules.tcl -->
 Design facts of this block: 18 tracks of 0.34 um, rails 0.48 um wide, fingers up to 10 um.
