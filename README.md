@@ -1,5 +1,6 @@
 # octim_sc18: clock-mux standard cells for SkyWater SKY130
 
+<!-- facts: template/template.tcl -->
 Our own tall template (18 met1 tracks of 0.34 um, 6.12 um rows), our own Magic Tcl PCells, row
 cells, transmission-gate / clocked-inverter / GDI clock muxes at drives 1, 4, 8, 16, their LEF,
 Liberty (tt, ss, ff) and Verilog views, and a check harness that can fail. Schematics (xschem) are the
@@ -47,7 +48,7 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
                 pcells/, mutants/ (damage that must be caught), robust/ (broken cells, stale results), seq/,
                 gf/ + formal/ (glitch-free mux), gdi_row/, gcd/, synth/, xor/ (kit copies), targets.tcl + unmet.tcl (the one list
                 of unmet figures), timed.sh + runtime.tcl (time per stage), timing/measure.sh (run-time targets
-                by hand), summary.sh
+                by hand), docs/ (the figures in the prose), summary.sh
     flow/       run.tcl (OpenROAD), platform/ (tap cells, PDN, wide cells), designs/clktree (the block),
                 platforms/octim_sc18 (our ORFS platform), gcd.mk + gcd_*.tcl (ORFS's gcd on both platforms)
     reports/    pcells.md, cells.md, compare_kit.md (against the kit; `make compare`), index.md + cells/<name>.md (datasheets),
@@ -68,12 +69,25 @@ a row nothing measured is "not measured") before the `N passed, N failed` line, 
 build/unmet.md. A missed target does not fail the run; `make release` refuses to tag while the
 list holds a row.
 
+## Figures in the prose
+
+The current figures live in the reports that `make check` writes (reports/*.md but the hand-kept
+runtime.md), and the prose points to them. A figure in this README, char/README.md,
+cells/README.md or reports/runtime.md (every *.md no rule writes) must be *checked* (a comment
+right after it names the file that makes it, e.g. `<!-- = row reports/gcd.md "fmax =" octim_sc18 -->`
+or `<!-- = lib tt clkinv_1 Y max_capacitance -->`, and it must equal that file's value to its
+printed digits), a *design fact* (`<!-- facts: FILE... -->` on its paragraph or section, the number
+written in one of those files) or *historical* (its paragraph or section names "run of DATE,
+commit HASH", a commit of this history); `make check` fails on any other (`docs_figures`,
+checks/docs/figures.tcl, whose header gives the tags), and tests/cases/docs/ holds stale figures
+that must fail.
+
 ## Errors and stale results
 
 - A cell whose build fails (a schematic value that is not a number, a missing symbol, a PCell
   refusal, a Magic error) gives one `FAIL build cell/<name>: <file>: ... parameter <p> ...` line; the
   other cells still build and check (`checks/robust/broken_cell.sh` proves it in `make check`).
-- The PCells refuse, with an error naming the parameter and drawing nothing: values below the kit's
+- The PCells refuse, with an error naming the parameter and drawing nothing: values below the kit's<!-- facts: pcells/rules.tcl -->
   minimums or above the bounds in pcells/rules.tcl (nf 32, W 10 um, L 5 um), unknown keys, and a
   Magic started without the kit's technology (`-rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`).
 - Every result depends on the committed files it reads; a missing committed file gives a FAIL line,
@@ -82,14 +96,14 @@ list holds a row.
 
 ## What `make check` runs (one result line per check)
 
-- template: tracks equal ORFS sky130hd, row = 18 tracks, LU.2/LU.3 distance from Magic's tech,
+- template: tracks equal ORFS sky130hd, row = 18 tracks<!-- = tcl template/template.tcl {dict get [octim_template] ntracks} -->, LU.2/LU.3 distance from Magic's tech,
   tap pitch, site LEF current. rules_vs_kit: every PCell rule value equals Magic's tech.
-- PCell sweep (56 cases): Magic full DRC (between taps), KLayout deck, netgen LVS against a
-  schematic of the PCell's symbol; 12 bad-parameter cases; mutants: li1 spacing cut (DRC must
-  report li.3), W x 1.1 and D/G swapped in the schematic (LVS must fail).
+- PCell sweep (56 cases<!-- = files tests/cases/pcells/[0-9]*.tcl -->): Magic full DRC (between taps), KLayout deck, netgen LVS against a
+  schematic of the PCell's symbol; bad-parameter cases (16 cases<!-- = files tests/cases/pcells_bad/*.tcl -->); mutants: li1 spacing cut (DRC must
+  report li.3), W x 1.1<!-- = in checks/mutants/lvs_sch_mutant.sh --> and D/G swapped in the schematic (LVS must fail).
 - every cell: Magic full DRC and KLayout deck with the cell between two tap cells; LVS against its
   schematic (tap/fill: no devices, pins equal); ngspice on the cell's R+C netlist at tt,
-  ss and ff (corners: char/corners.tcl, the one list), every input vector against the Verilog model; tie cells DC with 10 uA; GDI cells: pass-node
+  ss and ff (corners: char/corners.tcl, the one list), every input vector against the Verilog model; tie cells DC with 10 uA<!-- = in cells/octim_sc18__tiehi_1/spec.tcl cells/octim_sc18__tielo_1/spec.tcl -->; GDI cells: pass-node
   window and restoring trip point against spec.tcl.
 - the abutment array (two rows, mirrored, every cell beside itself and its mirror, taps at the
   policy's pitch): Magic DRC, KLayout DRC, wells joined to the rails; mutants: no taps (Magic must
@@ -97,7 +111,7 @@ list holds a row.
 - views: regenerated LEF/Liberty/Verilog equal the committed ones; OpenSTA and Yosys read each
   Liberty file without a warning; LEF pin rectangles lie on their nets; LEF, Liberty and Verilog
   name the same cells with the same areas; one arc per cell and corner re-simulated off the table
-  indices within 10 %, in every sensitising state of the other inputs (the worst of them against
+  indices within 10 %<!-- = in char/verify_arc.tcl -->, in every sensitising state of the other inputs (the worst of them against
   the table: a timing group without `when` must hold the worst state, char/README.md); mutants: a
   LEF pin moved, a Liberty delay halved.
 - views equality and the limits of the Liberty checks (issue 22): LEF and Verilog byte for byte;
@@ -121,32 +135,32 @@ list holds a row.
   (mux2 each style drive 1, 4, 16; mux4 drive 1, 16) area, Cin of every pin selected and
   unselected, energy per period and per select toggle, delays and slew at every corner, one ngspice
   run per cell and corner.
-- kit XOR (checks/xor/xor_kit.py, one KLayout process over our cells and the kit's 437 cells):
+- kit XOR (checks/xor/xor_kit.py, one KLayout process over our cells and the kit's 437 cells<!-- = count $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef {^MACRO } -->):
   no cell of ours holds any sky130_fd_sc_hd cell's diff (65/20), tap (65/44) and poly (66/20) at
   any offset, in any of the 8 orientations. Rails, li1 and metal are not compared (a kit cell moved
-  into our 6.12 um row gets new rails and routing; its devices stay the kit's). Each kit cell is
+  into our 6.12 um<!-- = in template/template.tcl --> row gets new rails and routing; its devices stay the kit's). Each kit cell is
   tried where at least half its polygons on those layers lie in our cell unchanged (a hash of each
   polygon's shape) and with the layers' bounding boxes on one corner when the total areas are
-  within 5 %. Our polygons touching the kit cell's own diff/tap/poly box are XORed (whole) with it:
-  a copy when (a) the XOR is at most 5 % of the kit cell's area on those layers, or (b) it has 4 or
+  within 5 %<!-- = in checks/xor/xor_kit.py -->. Our polygons touching the kit cell's own diff/tap/poly box are XORed (whole) with it:
+  a copy when (a) the XOR is at most 5 %<!-- = in checks/xor/xor_kit.py --> of the kit cell's area on those layers, or (b) it has 4 or
   more polygons and all but at most one lie in our cell unchanged. The FAIL line names the kit
   cell(s); each PASS line gives the nearest kit cell by XOR and the most polygons found unchanged.
-  Our library (2026-12-17): nearest 10.37 % (aoi21_1 and oai21_1 against a21oi_1 mirrored: small
+  Our library (run of 2026-12-17, commit c7668b7): nearest 10.37 % (aoi21_1 and oai21_1 against a21oi_1 mirrored: small
   cells drawn to minimum rules look alike), at most 1 polygon of 7 unchanged. Not reported, by
   design (to stay clear of that): a kit cell of 3 or fewer polygons (inv, clkinv, tap, conb, diode)
-  with more than 5 % of its area changed, or a larger one with two or more polygons altered,
-  removed or merged with shapes of ours (shared diffusion, joined poly) and more than 5 % of its
+  with more than 5 %<!-- = in checks/xor/xor_kit.py --> of its area changed, or a larger one with two or more polygons altered,
+  removed or merged with shapes of ours (shared diffusion, joined poly) and more than 5 %<!-- = in checks/xor/xor_kit.py --> of its
   area changed. Mutant: a kit cell copied under our name must be caught. Cases (checks/xor/xor.mk,
   one result line a row, written under build/harness/kit_embed): every row of
   ../shared/cases/c-kit-embed (kit cells moved up into our row with our rails; a missing ../shared
   is a FAIL) and of tests/cases/xor/cases.tsv (horizontal and vertical offsets, turned and mirrored,
-  beside extra devices of ours, one shape removed, altered or added, the 5 % line just
+  beside extra devices of ours, one shape removed, altered or added, the 5 %<!-- = in checks/xor/xor_kit.py --> line just
   inside and just outside) must get the expected verdict, a FAIL naming the kit cell.
 - the blocks (flow/): `make block` places and routes flow/designs/clktree (every cell of the
-  library: clock selectors, trees, the sequential, logic and data cells on the selected clock) and clkgrid (706 instances before taps and fill, generated by
+  library: clock selectors, trees, the sequential, logic and data cells on the selected clock) and clkgrid (709 instances<!-- = count build/designs/clkgrid/clkgrid.v {^\s+octim_sc18__} --> before taps and fill, generated by
   tests/cases/block/clkgrid_gen.tcl: a mux4 clock selector, a clkbuf tree 16/8/4/1 to 256 sink
   inverters behind local mux2s of every style, mux4 fold trees back to the outputs) with a plain
-  OpenROAD script (flow/run.tcl: core sized from the cell area at 40 % utilisation; our
+  OpenROAD script (flow/run.tcl: core sized from the cell area at 40 %<!-- = in Makefile --> utilisation; our
   tapcell.tcl and pdn.tcl in flow/platform/, the kit's tech LEF, ORFS sky130hd make_tracks.tcl and
   rcx_patterns.rules), writes OpenRCX SPEF, merges the GDS with Magic; checks per block: 0 routing
   violations, Magic and KLayout DRC on the merged GDS, netgen LVS of its extraction against the
@@ -161,23 +175,24 @@ list holds a row.
 - gcd (flow/gcd.mk): ORFS's own gcd through the unmodified ORFS Makefile on our platform and on
   sky130hd; on ours 0 routing/antenna violations, Magic and KLayout DRC on ORFS's GDS, netgen LVS,
   OpenSTA at tt/ss/ff (setup reported, hold met, every driver annotated); reports/gcd.md side by side,
-  build/measured/gcd_fmax and gcd_clkpower; mutants for the flow, LVS and STA checks (about 510 CPU s).
+  build/measured/gcd_fmax and gcd_clkpower; mutants for the flow, LVS and STA checks (the CPU seconds of a run: build/gcd/runtime.md).
 - robustness (checks/robust/): broken cells named in one FAIL line each while the rest builds;
-  stale committed lib/ files caught; every cell's implant edges on the cell edge or >= 0.38 um
+  stale committed lib/ files caught; every cell's implant edges on the cell edge or >= 0.38 um<!-- = in checks/cells/implant_check.py -->
   inside (checks/cells/implant_check.py, mutant: Magic's raw GDS); every cell's shapes half their
   spacing inside its committed LEF SIZE (checks/cells/edge_check.py, mutants: a stale SIZE, a
   shape moved to the edge).
 - the chained GDI-MUX rows (checks/gdi_row/, reports/gdi_row.md; issue 13 part 3): 12 raw GDI
   stages (mux2gdi_1's two-transistor core, drawn by tests/cases/gdi_row/draw.tcl from our PCells)
-  with its restoring inverter after every N = 1, 2, 3, 4 stages, between taps: Magic full DRC per
+  with its restoring inverter after every N = 1, 2, 3, 4 stages<!-- = in tests/cases/gdi_row/row.tcl -->, between taps: Magic full DRC per
   row, the KLayout deck, netgen LVS against a schematic written from the same description, the
   R+C transient at tt/ss/ff (swing after each stage, delay, energy), the paper's rule N = 0.2 VDD /
   Vdrop from the measured Vdrop, and the recommended N (computed in checks/gdi_row/report.tcl);
-  mutants: no taps, an li1 spacing cut, a cut link, a moved link. About 75 CPU s.
+  mutants: no taps, an li1 spacing cut, a cut link, a moved link (its CPU seconds: build/runtime.md,
+  stages gdi_row and check gdi_row).
 
     make -j2 build/res/gdi_row/report.res   # the rows, their checks and reports/gdi_row.md
 
-- the Liberty's power and capacitance entries (checks/lib_entries/, issue 23): per combinational
+- the Liberty's power and capacitance entries (checks/lib_entries/, issue 23)<!-- facts: checks/lib_entries/resim.tcl checks/lib_entries/mutant.sh -->: per combinational
   cell at tt and ss (mux4tg at drive 1 only) a bench of its own on the R+C netlist, every arc in
   every sensitising state off the table indices: VPWR energy of each half period less 1/2 C V^2
   against internal_power (bilinear, 5 % or 0.5 fJ), input charge per edge over VDD against the
@@ -186,12 +201,16 @@ list holds a row.
   ../shared/cases/c-lib-entries/points.tsv within the row's tolerance; mutants: a characteriser
   doubling internal energy and pin charge, a leakage x 2 edit, lib/ with each entry type x 2.
   What it measured and what it finds: checks/lib_entries/README.md.
+- figures in the prose (checks/docs/docs.mk, section "Figures in the prose"): every figure of
+  every prose file checked, a fact found in its file, or from a named run; mutants:
+  tests/cases/docs/ (a stale Liberty, report, count or fact figure, an untagged one, a run naming
+  no commit of the history must each fail).
 - reports/verification.md: counts per check and the mutant table (no run times: those go to
   build/runtime.md, time per stage from checks/timed.sh).
 
 ## Sequential cells back: why they shorted in a block, and the cell-edge check
 
-The sequential cells (dffr_1, dffnr_1, dff_1, dlatn_1, icg_1, icg_4) were left out of the last
+The run of 2026-12-16, commit b6fdb1f: the sequential cells (dffr_1, dffnr_1, dff_1, dlatn_1, icg_1, icg_4) were left out of the last
 release because clktree with them gave 260 Magic and 73 KLayout errors, all at sequential cells.
 The cause: the committed lib/octim_sc18.lef was stale. The seq layouts had grown (dffr_1 23.46 um,
 dff_1 20.70, dlatn_1 13.34, icg_1 15.18, icg_4 15.64 um wide) while the LEF the block places by
@@ -207,15 +226,17 @@ and the nwell band (drawn past the edges so neighbours merge) are the only shape
 the edge, and near an edge the nwell must be exactly the template's band. Cut layers lie inside
 their metals with enclosure, and implants have their own policy (implant_check.py). The values come
 from pcells/rules.tcl and the template (checks/cells/edge_rules.tcl). Mutants in `make check`:
-dffr_1 with last round's stale SIZE, and an li1 shape of inv_1 moved to 0.055 um from its edge.
-It also found a real edge fault: the sequential placer's first gate contact got Magic's npc (grown
-0.1 um around the contact, from the tech's cifoutput) 0.095 um from the left edge, under half of
-npc.2 (0.27 um); pcells/sc_seq.tcl now starts the first gate so that npc keeps 0.135 um (dff_1
-mirrored beside dffnr_1, left edge to left edge: 2 npc.2 errors in the KLayout deck before, 0 after).
-The check costs about 8 CPU s with its two mutants.
+dffr_1 with last round's stale SIZE, and an li1 shape of inv_1 moved to 0.055 um<!-- = in checks/cells/edges.mk --> from its edge.
+
+It also found a real edge fault (run of 2026-12-16, commit 0d10132): the sequential placer's first
+gate contact got Magic's npc (grown 0.1 um around the contact, from the tech's cifoutput) 0.095 um
+from the left edge, under half of npc.2 (0.27 um); pcells/sc_seq.tcl now starts the first gate so
+that npc keeps 0.135 um (dff_1 mirrored beside dffnr_1, left edge to left edge: 2 npc.2 errors in
+the KLayout deck before, 0 after). The check cost about 8 CPU s with its two mutants.
 
 ## Characterisation tables, speed and the check against the kit
 
+<!-- facts: char/tables.tcl char/char.tcl -->
 Details and the measured figures in char/README.md. Tables are 7 x 7: input slews 10 ps to 1.5 ns
 (the kit's values; 1.5 ns is every input's `max_transition` and the library default); loads
 geometric from 0.5 fF to each output's `max_capacitance`, measured per cell and corner as the load
@@ -226,38 +247,39 @@ reference on two cells (`char_speed`), the throughput of the library build (`cha
 build/reports/char_throughput.md), every block lookup inside the table ranges (`table_range`), and
 reports/char_vs_kit.md: our characteriser on seven kit cells at the kit's indices against the
 kit's Liberty at tt, ss and ff (`char_vs_kit`, figures in build/measured, misses in the unmet list).
-Throughput at tt: 4.1 table points per CPU second before, 11.0-12.7 after on the 7 x 7 tables
+
+Throughput at tt (run of 2026-12-16, commit d63719d; each run's in build/reports/char_throughput.md): 4.1 table points per CPU second before, 11.0-12.7 after on the 7 x 7 tables
 (12.1 on the old 5 x 5 points), within the fast settings' limits against the reference.
 
 ## Run time (issue 11)
 
 Where a run's time goes: build/runtime.md (every recipe's CPU and wall time, by checks/timed.sh as
 make's SHELL); the measured runs are in reports/runtime.md. What this round changed, each measured
-against the bench it replaced:
+against the bench it replaced (each item names its run):
 
 - every ngspice bench uses KLU as its linear solver (`.option klu` in char/bench.tcl's header): on
-  the R+C netlists Sparse 1.3 spent half of each Newton iteration in factorisation; mux4tg_16's
-  characterisation at tt went 282 -> 148 CPU s with every table entry equal within 1e-4 relative;
-- the comparison benches (checks/sim/compare.tcl, compare_dcd.tcl) keep a 1 ps print step but let
+  the R+C netlists Sparse 1.3 spent half of each Newton iteration in factorisation (run of
+  2026-12-16, commit bb9b324, as the next two items); mux4tg_16's characterisation at tt went 282 -> 148 CPU s with every table entry equal within 1e-4 relative;
+- the comparison benches (run of 2026-12-16, commit bb9b324; checks/sim/compare.tcl, compare_dcd.tcl) keep a 1 ps print step but let
   ngspice step up to 10 ps (they were bounded at 1 ps): mux4tg_1 95 -> 12 CPU s, every figure
   within 1.1 % (the printed rounding); the multi-input functional sims step up to 20 ps (they only
   read settled levels; the one-input cells whose delays go to reports/cells.md keep 2 ps):
   mux4tg_1 65 -> 10 CPU s; the re-simulation bench steps up to 5 ps (within 1 % of the 1 ps bench
   on five cells at tt/ss), and reads the cell's own characterised group, so a one-cell edit
   re-simulates that cell only;
-- the kit's KLayout deck runs once over every PCell case and once over every cell
-  (checks/drc/klayout_batch.sh: the layouts side by side 20 um apart in one GDS; the deck reports
+- the kit's KLayout deck runs once over every PCell case and once over every cell (run of
+  2026-12-16, commit bb9b324; checks/drc/klayout_batch.sh: the layouts side by side 20 um apart in one GDS; the deck reports
   each marker in the cell it lies in, so it goes to that layout's result line): 231 + 228 CPU s
   for 111 start-ups of the deck became about 16; a mutant puts a damaged case among healthy ones
   and requires it alone to fail;
 - a block depends on the cells it uses (an edit of a cell clkgrid does not use leaves clkgrid be);
-- determinism: Magic's parasitic values move in their last printed digit between two extractions
+- determinism (run of 2026-12-16, commit 2f23871): Magic's parasitic values move in their last printed digit between two extractions
   of the same layout, and the adaptive benches amplified that (a mux4tg_1 internal-power entry
   1.1 % apart, failing the committed-Liberty check on a clean clone); every bench's netlist copy
   keeps 3 significant digits of each R and C (char/bench.tcl), and two extractions then give
   byte-identical Liberty groups. The glitch-free muxes' bench steps at most 20 ps (at 0.5 ns its
   figures moved 2 % between extractions and its internal power was 15 % off);
-- the same Liberty on every machine: glibc picks an FMA/AVX2 variant of exp, log and pow on CPUs
+- the same Liberty on every machine (run of 2026-12-16, commit 474a11b): glibc picks an FMA/AVX2 variant of exp, log and pow on CPUs
   that have them, whose last bit differs from the baseline's; the benches carried that to the 4th
   digit (63 of 192 cell-corner groups changed with those features hidden from glibc, and the CI
   machine's Liberty differed from ours beyond the 1 % equality then in force; the equality is exact
@@ -293,18 +315,20 @@ comparison) reads `build/cells/<cell>/<cell>_pex.spice` (kit cells: `build/kit/<
 netlist: Magic `extresist` resistors (li1, met1, met2, poly, diffusion, contacts) with the
 capacitance of the C-only extraction `<cell>_c.spice` spread over each net's sub-nodes
 (pcells/rcnet.tcl; Magic's raw R+C netlist double-counts substrate C and drops internal coupling
-C). Resistors below 5 ohm and C pieces below 0.05 fF are merged (delays within 0.7 % of the
-unmerged netlist, ngspice 3x faster). Wire R is not negligible: against C-only, every Liberty
-table entry at tt moves by +2.6..+61 % in delay (per-cell medians +7..+28 %) and +3.7..+41 % in
-transition (medians +10..+31 %). `make check` runs checks/rc/ per cell with devices and per extracted kit cell:
-each net's total C within 2 % of the C-only netlist (`rc_cap`), a resistor on every multi-contact
+C). Resistors below 5 ohm<!-- = in pcells/rcnet.tcl --> and C pieces below 0.05 fF<!-- = in pcells/rcnet.tcl --> are merged. `make check` runs checks/rc/ per cell with devices and per extracted kit cell:
+each net's total C within 2 %<!-- = in checks/rc/rc_check.tcl --> of the C-only netlist (`rc_cap`), a resistor on every multi-contact
 signal net and the same devices (`rc_res`); mutants (R removed, one net's C doubled) must fail.
 The netlist does not depend on the order Magic writes its lines in (pcells/rcnet.tcl sorts every
 input before the merge: a GDI row's capacitors landed on other sub-nodes in two runs, and
 reports/gdi_row.md moved in its last digit): `rc_order` merges every cell's and GDI row's inputs
 again reversed, with each R and C's ends swapped, and requires the same file (the merge before
 this change fails it on mux4tg_1 and gdirow_4).
-Details and measurements: cells/README.md, "Simulation netlists: R+C".
+
+Measured when the R+C netlists came in (run of 2026-12-16, commit faa8979; not remade by `make
+check`): merging kept delays within 0.7 % of the unmerged netlist and made ngspice 3x faster;
+against C-only, every Liberty table entry at tt moved by +2.6..+61 % in delay (per-cell medians
++7..+28 %) and +3.7..+41 % in transition (medians +10..+31 %). Details: cells/README.md,
+"Simulation netlists: R+C".
 
 ## Sequential characterisation (char/seqchar.tcl)
 
@@ -313,41 +337,46 @@ hands them over): one ngspice process per cell and corner, driven through a pipe
 because each step of a constraint search needs the previous result. It writes the Liberty group
 (ff / latch group, or `clock_gating_integrated_cell : "latch_posedge"` with a statetable and the
 clock-gate pin attributes), all raw figures (`<cell>.lib.dict`) and the CPU seconds (`.lib.cpu`).
-- clock->output (and latch D->Q, reset->Q) NLDM delay, transition and internal energy over
+- clock->output (and latch D->Q, reset->Q) NLDM delay, transition and internal energy over<!-- facts: char/seqchar.tcl char/tables.tcl -->
   char/tables.tcl's slews x loads; the energy of an arc is less the related pin's own energy with
   the output static (counted once, by the pin's internal_power).
-- input pin power and capacitance (charge per edge / VDD) with the output static, averaged over every
+- input pin power and capacitance (charge per edge / VDD) with the output static, averaged over every<!-- facts: char/seqchar.tcl -->
   state of the cell's model in which toggling the pin leaves the output alone (so CLK power is "D
   static"); tables over the three constraint slews (pin power hardly depends on the slew).
-- leakage per state: a Tcl model of the cell (char/seqbench.tcl) finds every reachable state and a
+- leakage per state: a Tcl model of the cell (char/seqbench.tcl) finds every reachable state and a<!-- facts: char/seqchar.tcl -->
   tour through them; each state is held 50 us with 1 us steps (nodes of a held state settle over
   microseconds) and the VPWR current is averaged; abstol 1e-15 A for that run.
-- setup, hold (rise and fall), recovery, removal: 3 x 3 tables (first, middle, last slew for
+- setup, hold (rise and fall), recovery, removal: 3 x 3 tables (first, middle, last slew for<!-- facts: char/seqchar.tcl -->
   clock and data) and min pulse width (3 clock slews). Criterion: an output that must switch
   reaches its value with a delay at most 10 % longer than with the constraint relaxed (the kit's
   violation_delay_degrade_pct); an output that must hold (latch hold, a gated clock, removal) moves
   less than 10 % of VDD. Search (fewer, smarter trials): the guess at a table point is the row
   above shifted by this row's first value, and the bracket grows from it by 5 ps (doubling; 20-30
   ps from a neighbour when there is no row above); inside the bracket a secant (Illinois) on the
-  push-out margin when both ends carry one, else the midpoint; stop at 5 ps. dffr_1 at tt: 316
-  trials for 54 constraint values and 9 pulse widths, constraint part 99.5 -> 61 CPU s against
-  the plain bisection, every value within 3.3 ps of it. The kit cells the validation does not need
-  (dfrtn_1, dlxtn_1, dfxtp_1) run a `cmp` mode with only the comparison's figures. Measured CPU of the
-  whole sequential part (checks/seq/seq_cpu.tcl, target seq_cpu <= 900 s, not met): 1895 s, of
-  which characterisation 1444 (tt 445, ss 532, ff 459; dffr_1 and dffnr_1 about 130-165 s per
-  corner each), functional simulation 122, kit extraction and benches 232, checks 97. Why 3 x 3: the constraint
-  surfaces are smooth and nearly linear in each slew (kit tables), and the searches are 60 % of
-  the run time; a 7 x 7 table would cost 5 times as much.
-- Re-simulation (char/verify_seq.tcl, through char/verify_arc.tcl): the larger setup table
+  push-out margin when both ends carry one, else the midpoint; stop at 5 ps. The kit cells the
+  validation does not need (dfrtn_1, dlxtn_1, dfxtp_1) run a `cmp` mode with only the comparison's
+  figures. The CPU of the whole sequential part is measured by checks/seq/seq_cpu.tcl in every run
+  (target seq_cpu in checks/targets.tcl; the value in build/measured/seq_cpu and the unmet list).
+  Why 3 x 3: the constraint surfaces are smooth and nearly linear in each slew (kit tables), and
+  the searches are most of the run time (below).
+- Re-simulation (char/verify_seq.tcl, through char/verify_arc.tcl): the larger setup table<!-- facts: char/verify_seq.tcl char/verify_arc.tcl checks/views/seq_mutant.tcl tests/cases/lib_edge/resim.tsv -->
   re-measured at the off-index point midway between the 2nd and 3rd index; the interpolated table
   within 10 % of the re-measured value, either way (until issue 22 the 10 % was of the table, which
-  let a table 11.1 % high pass). Mutant: the setup tables moved (x 0.5 - 50 ps) must fail it; at
+  let a table 11 % high pass). Mutant: the setup tables moved (x 0.5 - 50 ps) must fail it; at
   the limit (tests/cases/lib_edge/resim.tsv): dff_1's setup tables at tt 11 % above or below the
   re-measured setup fail, 9 % pass. The hold tables are not re-measured.
 - Kit comparison (reports/seq_vs_kit.md) and validation (reports/char_vs_kit_seq.md): the same
   characteriser on the kit cells extracted in build/kit (char/seq_kit.tcl lists them, the spec each
   would have, and its counterpart of ours). `make seq-validate-corners` adds ss and ff validation
   runs into reports/char_vs_kit_seq_corners.md (make check runs tt).
+
+Measured when the search came in (run of 2026-12-16, commit b6fdb1f; not remade by `make check`):
+dffr_1 at tt took 316 trials for 54 constraint values and 9 pulse widths, constraint part 99.5 ->
+61 CPU s against the plain bisection, every value within 3.3 ps of it. The sequential part's CPU in
+the run of 2026-12-16, commit 0d10132: 1895 s, of which characterisation 1444 (tt 445, ss 532, ff
+459; dffr_1 and dffnr_1 about 130-165 s per corner each), functional simulation 122, kit extraction
+and benches 232, checks 97; the searches were 60 % of the run time, and a 7 x 7 table would have
+cost 5 times as much.
 
 ## Data cells and the synthesis check
 
@@ -361,9 +390,9 @@ tools between taps, LVS, extracted simulation at tt/ss/ff, abutment array, views
 diode is checked for clamping and blocking current, the decaps for VPWR-VGND capacitance (mutants:
 the netlists without their devices must fail).
 
-`checks/synth/synth.mk` (3 s here): Yosys `synth; abc -liberty lib/<tt>.lib` (clock cells and
-muxes dont_use) maps tests/cases/synth/alu16.v (a 16-bit ALU, about 400 cells) with no generic
-cell left; a SAT miter proves the mapped netlist (with lib/octim_sc18.v) equal to the RTL, and a
+`checks/synth/synth.mk`: Yosys `synth; abc -liberty lib/<tt>.lib` (clock cells and
+muxes dont_use) maps tests/cases/synth/alu16.v (a 16-bit ALU; its cell count is in the result line
+`synth_map alu16`) with no generic cell left; a SAT miter proves the mapped netlist (with lib/octim_sc18.v) equal to the RTL, and a
 netlist with one cell swapped (NAND2<->NOR2, AND2<->OR2, AOI21<->OAI21) must fail the proof.
 OpenROAD's `repair_design` (max fanout 4) on the placed netlist must insert `buf_k` cells; with
 the data buffers dont_use it must stop with RSZ-0022.
@@ -379,6 +408,7 @@ maps logic onto it and `dfflibmap` / `clockgate` map flops, the latch and the cl
 The views a flow needs are committed under lib/ (small text); the cell GDS is built by `make cells`
 into build/cells/<cell>/<cell>.gds (one flat GDS per cell, never committed).
 
+<!-- facts: template/template.tcl -->
 | file | what | Yosys | OpenROAD / ORFS | LibreLane |
 |---|---|---|---|---|
 | lib/octim_sc18__tt_025C_1v80.lib (and ss_100C_1v60, ff_n40C_1v95) | Liberty per corner | `dfflibmap -liberty`, `abc -liberty` | `read_liberty`, LIB_FILES | LIB |
@@ -407,24 +437,29 @@ and the unmodified ORFS Makefile runs from a build folder of yours, which receiv
 
     cd build/mydesign && make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/path/to/config.mk WORK_HOME=. NUM_CORES=$(nproc)
 
+<!-- facts: flow/platforms/octim_sc18/config.mk -->
 (flow/designs/gcd_octim/config.mk is an example; flow/gcd.mk runs it.) The platform gives tie, fill,
 tap and antenna-diode cells, MIN_BUF_CELL_AND_PORTS/ABC_DRIVER_CELL (buf_1), the latch and clock-gate
 maps, the PDN (met1 rails as wide as the template's, met4 straps), taps at the template's pitch plus a
-tap at any row end farther than half a pitch from the row's first/last tap (the stagger leaves every
-other row's start 29.4 um from its first tap on gcd: 7 LU.2 + 7 LU.3 Magic errors without them), and
-a dont-use list: the clock muxes (mux2tg/mux2ci/mux2gdi/mux2i/mux4tg) and three cells the router cannot
-reach cleanly, aoi21_1, oai21_1 and buf_2 (their li1 inputs sit side by side on one met1 track: gcd with
-them had 893 violations after the first detailed-routing iteration and still 1 after six, about 190
-CPU s; without them 0 after five, 89 CPU s). Yosys alone may use all three; ORFS and the LibreLane
-exclude lists keep them out until their pins are redrawn.
-Hold is repaired with a 0.1 ns margin (HOLD_SLACK_MARGIN): ORFS repairs at tt only, and without it
-gcd's input paths missed hold at ss by 34 ps (clock insertion 0.52 ns against the SDC's 0.22 ns input delay).
+tap at any row end farther than half a pitch from the row's first/last tap, and a dont-use list: the
+clock muxes (mux2tg/mux2ci/mux2gdi/mux2i/mux4tg) and three cells the router cannot reach cleanly,
+aoi21_1, oai21_1 and buf_2 (their li1 inputs sit side by side on one met1 track). Yosys alone may
+use all three; ORFS and the LibreLane exclude lists keep them out until their pins are redrawn.
+Hold is repaired with a 0.1 ns margin (HOLD_SLACK_MARGIN): ORFS repairs at tt only.
 CTS builds the tree from our clock buffers: CTS_BUF_LIST clkbuf_4 and `-wire_unit 27` (whole microns;
-TritonCTS's default is 10 x the root buffer's height, 61.2 um on our rows, 27.2 um on sky130hd's; on
-gcd the tree came out the same either way). ORFS's `make lvs` (KLayout) does not run as installed; use
-Magic extraction and netgen (checks/block/lvs.sh, flow/gcd.mk).
+TritonCTS's default is 10 x the root buffer's height, 61.2 um on our rows, 27.2 um on sky130hd's).
+ORFS's `make lvs` (KLayout) does not run as installed; use Magic extraction and netgen
+(checks/block/lvs.sh, flow/gcd.mk).
 
-Clock power on gcd, what was tried (2026-12-16, placed or routed gcd, tt, the activity of
+Why, as measured on gcd (run of 2026-12-16, commit 5ed622d): the stagger leaves every other row's
+start 29.4 um from its first tap, 7 LU.2 + 7 LU.3 Magic errors without the row-end taps; with
+aoi21_1, oai21_1 and buf_2 gcd had 893 violations after the first detailed-routing iteration and
+still 1 after six, about 190 CPU s, without them 0 after five, 89 CPU s. Without the hold margin
+gcd's input paths missed hold at ss by 34 ps (clock insertion 0.52 ns against the SDC's 0.22 ns
+input delay; run of 2026-12-16, commit 8f976ed); the clock tree came out the same with either
+wire unit.
+
+Clock power on gcd, what was tried (run of 2026-12-16, commit 5ed622d; placed or routed gcd, tt, the activity of
 flow/gcd_sta.tcl; report_power's Clock group, sky130hd 0.945 mW routed): CTS_BUF_LIST clkbuf_4 gives
 0.830 mW routed (0.88x; the wires are 141 of the 208 fF the tree drives, sky130hd's 79 of 170 fF: our
 core is 4.4x larger, the flop alone 20.7 um wide); clkbuf_1 0.766 mW (0.81x) but 77 ps skew and 7 %
@@ -433,7 +468,8 @@ lower fmax than sky130hd; clkbuf_8 or clkbuf_16 in the list: TritonCTS builds fr
 congested (GRT-0116); PLACE_DENSITY 0.8 instead of 0.6: 0.800 mW (0.85x) with fmax 332 MHz; sink
 clustering size/diameter and wire unit: no change. Clock gating would need an RTL or ORFS change
 (ORFS maps only OPENROAD_CLKGATE instances the RTL names) and OpenSTA's power report gives a gated
-clock the clock's activity. The 0.8x target stays in the list of unmet figures.
+clock the clock's activity. Whether the gcd_clkpower target (checks/targets.tcl) is met now: the
+unmet list of `make check`, and reports/gcd.md.
 
 **LibreLane.** lib/octim_sc18.librelane.yaml holds the SCL variables (LIB per corner, CELL_LEFS,
 CELL_GDS, CELL_CDLS, tie/fill/decap/welltap/diode cells, SYNTH_BUFFER_CELL, SYNTH_DRIVING_CELL,
@@ -443,7 +479,7 @@ merge them into your design config (flow/librelane_gcd.py does it for gcd) and r
 PDK's default (LibreLane loads that library's settings from $PDK_ROOT, where octim_sc18 is not) and
 every SCL variable is replaced. LibreLane reads the cell models only to blackbox them, and its
 blackboxing breaks the flops' if/else bodies, so the config names port-only models
-(lib/octim_sc18_bb.v, written by Yosys from lib/octim_sc18.v). Seen here (2026-12-16, by hand, not
+(lib/octim_sc18_bb.v, written by Yosys from lib/octim_sc18.v). Seen here (run of 2026-12-16, commit 74b5a4e, by hand, not
 in `make check`: it costs more than 2 CPU minutes and LibreLane is not a project dependency):
 librelane 3.0.12 installs from PyPI into a venv (`python3 -m venv build/llvenv &&
 build/llvenv/bin/pip install librelane==3.0.12`) and takes ORFS's gcd (10 ns clock,
@@ -453,6 +489,7 @@ KLayout DRC 360 (m1.2 179, m1.7 161, nsdm.1 20), 8 illegal overlaps, LVS 252 err
 pins). Not analysed this round; LU.2/LU.3 and nsdm.1 are what the ORFS platform's tapcell.tcl fixes
 (row ends without a tap, stacked boundary taps), which LibreLane's own tap insertion does not do.
 
+<!-- facts: template/template.tcl $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef -->
 **Rows of 6.12 um and sky130_fd_sc_hd's 2.72 um do not share a region.** OpenROAD places one row
 height per core region: `initialize_floorplan -site octim_sc18_site -additional_sites unithd` stops
 with `[ERROR IFP-0054] Site unithd height 2.72um is not a multiple of site octim_sc18_site height 6.12um`
@@ -469,19 +506,22 @@ repair_timing after global routing, post-CTS setup repair without buffer moves, 
 each config says why). On ours: 0 routing and 0 antenna violations, Magic's full DRC and the kit
 KLayout deck clean on ORFS's GDS, netgen LVS of its Magic extraction matching the final netlist with
 our schematics, OpenSTA on the SPEF at tt/ss/ff with every driver annotated and hold met; mutants: a
-route log with 3 violations and a post log with an antenna net, the netlist with two flops' D inputs
-swapped, an STA log with a hold violation and one with an unannotated driver must each fail. The run
-of 2026-12-16 (reports/gcd.md): fmax 342.3 vs 298.2 MHz (1.148x, target met), clock-network power
-0.833 vs 0.937 mW (0.889x, target 0.8x not met), core area 4.37x; the gcd part of `make check` took
-507 CPU s (ORFS 137 on ours, 229 on sky130hd, where pin access alone is about 110 s; Magic's DRC and
-extraction of the flat block 121 s). First and last rows: OpenROAD's tapcell stacks taps there over
-the next row's taps, whose implants then face at 0.26 um; the platform's tapcell.tcl removes those
-stacked taps (those rows keep the inner rows' tap pitch) and adds a tap at row ends left uncovered.
-Both gcd runs are flat (OPENROAD_HIERARCHICAL=0, so without ORFS's SWAP_ARITH_OPERATORS, which needs
-the hierarchical mode): the LVS netlist must carry the supplies into every cell. With ORFS's own
-sky130hd gcd settings (hierarchical, operators swapped) an earlier run here (2026-12-16, last round's
-settings and cells) gave sky130hd 361.1 MHz and octim_sc18 304.8 MHz (0.84x): the fmax row is met only
-in the flat comparison.
+route log with 3 violations<!-- = in flow/gcd.mk --> and a post log with an antenna net, the netlist with two flops' D inputs
+swapped, an STA log with a hold violation and one with an unannotated driver must each fail. The
+figures are those of reports/gcd.md, which every `make check` rewrites: fmax 350.1<!-- = row reports/gcd.md "fmax =" octim_sc18 -->
+vs 298.2 MHz<!-- = row reports/gcd.md "fmax =" sky130hd --> (1.174x<!-- = row reports/gcd.md "fmax =" "ours / hd" -->), clock-network power 0.786<!-- = row reports/gcd.md "clock-network power" octim_sc18 -->
+vs 0.937 mW<!-- = row reports/gcd.md "clock-network power" sky130hd --> (0.839x<!-- = row reports/gcd.md "clock-network power" "ours / hd" -->), core area 4.37x<!-- = row reports/gcd.md "core area" "ours / hd" -->; the targets
+gcd_fmax and gcd_clkpower (checks/targets.tcl) are judged in the unmet list of every `make check`,
+and a run's CPU seconds go to build/gcd/runtime.md. First and last rows: OpenROAD's tapcell stacks
+taps there over the next row's taps, whose implants then face at 0.26 um<!-- = in flow/platforms/octim_sc18/tapcell.tcl -->; the platform's
+tapcell.tcl removes those stacked taps (those rows keep the inner rows' tap pitch) and adds a tap at
+row ends left uncovered. Both gcd runs are flat (OPENROAD_HIERARCHICAL=0, so without ORFS's
+SWAP_ARITH_OPERATORS, which needs the hierarchical mode): the LVS netlist must carry the supplies
+into every cell.
+
+With ORFS's own sky130hd gcd settings (hierarchical, operators swapped) an earlier run (run of
+2026-12-16, commit b07c4ab; last round's settings and cells) gave sky130hd 361.1 MHz and
+octim_sc18 304.8 MHz (0.84x): with those settings the fmax target would not have been met.
 
 **Magic.** The PCells (pcells/pcells.tcl) need the kit's Magic technology; start Magic as
 
@@ -492,7 +532,7 @@ then `source pcells/pcells.tcl`.
 ## The comparison's energy, duty cycle and plots (`make compare`, part of `make check`)
 
 reports/compare_kit.md also gives, per cell and corner, E = E_int + E_drv (E_int: energy from VPWR
-per 4 ns period less C_load VDD^2; E_drv: VDD x the charge the clocked data pin's driver gives per
+per 4 ns<!-- = in checks/sim/compare.tcl --> period less C_load VDD^2; E_drv: VDD x the charge the clocked data pin's driver gives per
 period) and its ratio to the kit reference of the group (mux2_1, mux4_1, mux2i_1, clkbuf_16, or
 the kit mux driving its clkbuf_16 at drive 16); the duty-cycle distortion |tpd_rise - tpd_fall| /
 mean of every clock cell at its rated load (spec.tcl load_ff; checks/sim/compare_dcd.tcl, one
@@ -506,6 +546,7 @@ bench runs once per cell and corner (reports/cells.md reads clkbuf_16's figures 
 
 ## Glitch-free clock mux (checks/formal/, checks/gf/)
 
+<!-- facts: checks/gf/gfsweep.tcl checks/gf/gf.mk -->
 `octim_sc18__clkmux2gf_1`, `_4`, `_16` (spec `kind clkmux`; cells/README.md says how they are
 built and why their edges): `make check` adds the SymbiYosys proof on the drive-1 Verilog model
 (checks/formal/formal.mk: no output change without an input clock change, no output phase shorter

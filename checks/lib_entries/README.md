@@ -6,6 +6,9 @@ re-simulation check (char/verify_arc.tcl) covers delay and transition only. Thes
 
 ## 1. Re-simulation (`resim.tcl`, result `lib_entries`)
 
+Figures in this section: the settings of resim.tcl and char/corners.tcl, where a paragraph names no
+run.<!-- facts: checks/lib_entries/resim.tcl char/corners.tcl -->
+
 Per cell and corner one ngspice process of its own on the cell's R+C netlist (char/bench.tcl for
 the models, the netlist copy and the supplies, VPB on its own source; nothing of char.tcl's
 measurement code), against the cell's group as the characteriser wrote it
@@ -22,18 +25,21 @@ measurement code), against the cell's group as the characteriser wrote it
   rise_capacitance and fall_capacitance, and the largest mean of the two against `capacitance`
   (the characteriser's convention since issue 20: the largest state);
 - leakage: a DC operating point per input state (VPWR power) with gmin 1e-15, against the
-  leakage_power group of the same `when`, where the simulation or the Liberty exceeds 0.1 nW;
+  leakage_power group of the same `when`, where the simulation or the Liberty exceeds 0.1 nW<!-- = in checks/lib_entries/resim.tcl -->;
   cell_leakage_power against the mean of the states. ngspice's default gmin (1e-12) puts about
-  1.9 pA per node at VDD into VPWR (0.0034 nW each at tt): below 0.1 nW the Liberty holds that
-  floor, not the cell (inv_1 !A: 0.003358 nW in the Liberty, 0.00012 nW with gmin 1e-15).
+  1.9 pA per node at VDD into VPWR (0.0034 nW each at tt): below 0.1 nW<!-- = in checks/lib_entries/resim.tcl --> the Liberty holds that
+  floor, not the cell (inv_1 !A: 0.003358 nW in the Liberty, 0.00012 nW with gmin 1e-15; run of
+  2026-12-17, commit 159a973).
 
-Cells: every cell with a logic function of its inputs at tt and ss (42 cells): not the sequential
+Cells (run of 2026-12-17, commit 159a973): every cell with a logic function of its inputs at tt and ss (42 cells): not the sequential
 cells and glitch-free muxes (their own benches), not tap/fill/decap/tie (no input), not the antenna
 diode (its netlist loads the kit's whole model library: 11 CPU s), and of the mux4tg only drive 1:
 a mux4tg has 64 sensitising states, 30-58 CPU s a corner for drives 4-16 against 1-5 s for every
 other cell.
 
 ### Settings and tolerances, measured
+
+Figures in this section: the run of 2026-12-17, commit 159a973, but the tolerances (resim.tcl's).
 
 - Bench settings (`tmax 50 ps, reltol 3e-4, chgtol 1e-18`): against a reference of 1 ps maximum
   step, reltol 1e-4 and twice the half period, on all 45 combinational cells at tt: energy within
@@ -46,13 +52,15 @@ other cell.
   on mux2gdi_4; pin charge moves by less than 0.1 % between those points.
 - The characteriser's own limits against its 1 ps reference (char/README.md): energy 2 % of the
   point's cycle energy, pin capacitance 1 %.
-- Tolerances: internal power 5 % or 0.5 fJ (0.9 + 1.7 + 2 %; the absolute part for the entries
+- Tolerances: internal power 5 %<!-- = in checks/lib_entries/resim.tcl --> or 0.5 fJ<!-- = in checks/lib_entries/resim.tcl --> (0.9 + 1.7 + 2 %; the absolute part for the entries
   that cross zero: 2 % of the smallest cycle energy at the point, 0.023 pJ on mux2i_1 at tt),
-  pin capacitance 3 % (0.15 + 1 %, and the Liberty's value is a mean over table points against
-  the bench's one point: up to 1.4 % on the inverters and buffers), leakage 2 % (the same DC
+  pin capacitance 3 %<!-- = in checks/lib_entries/resim.tcl --> (0.15 + 1 %, and the Liberty's value is a mean over table points against
+  the bench's one point: up to 1.4 % on the inverters and buffers), leakage 2 %<!-- = in checks/lib_entries/resim.tcl --> (the same DC
   operating point: 0.0 % with gmin 1e-15, seven cells).
 
 ### What it finds on the library of 27a6144 (build/char of the lead's 04:30 build, tt and ss)
+
+Figures in this section: the run of 2026-12-17, commit 27a6144 (the lead's build), by hand.
 
 `make -j3` of the 84 results: 59 PASS, 25 FAIL (lib_points and the mutants all PASS).
 
@@ -83,7 +91,7 @@ pin, a pin's `capacitance` attribute ("largest over the arcs' states": the chara
 convention), the leakage_power group whose `when` has the row's literals in any order. The
 tolerance column is read generically: alternatives joined by "or", each "N %" of the reference
 or "N unit" (any SI prefix of the row's unit). One line per cell and corner. On the committed
-lib/ (unchanged since 6ec75ec) the reader gives the liberty_now column within 0.015 % on every
+lib/ (unchanged since 6ec75ec; run of 2026-12-17, commit 159a973) the reader gives the liberty_now column within 0.015 % on every
 row (the slew and load columns are rounded); every row passes, also on the Liberty of the lead's
 build of 27a6144 (build/lib).
 
