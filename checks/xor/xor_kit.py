@@ -6,8 +6,8 @@
 # every candidate offset:
 #   - where at least half its diff/tap/poly polygons lie in our cell unchanged (a hash of each
 #     polygon's shape, so any offset is found, also beside extra shapes of ours), and
-#   - with the compared layers' bounding boxes on a common lower-left corner when the total areas
-#     differ by at most FRAC (the whole cell, even when every polygon was altered a little).
+#   - with the compared layers' bounding boxes on a common lower-left corner when the areas, layer
+#     by layer, differ by at most FRAC in all (the whole cell, every polygon altered a little).
 # At an offset the window is the kit cell's own diff/tap/poly box; the mismatch is the XOR area of
 # our polygons that touch the window (whole: shapes of ours merged with the kit cell's count in
 # full, so a slice of a larger layout is no copy) against the kit cell's, summed over the three
@@ -17,7 +17,7 @@
 #       unchanged at that offset (a copy with one shape, of any size, added, removed or altered).
 # Our library's nearest cells are far from both (see the PASS lines: README gives the figures).
 # Kit cells without diff, tap and poly (fill_*) have nothing to compare. One line per cell; a FAIL
-# names the kit cells found, a PASS the nearest one by XOR and the most polygons matched.
+# names the kit cells found, a PASS the nearest one tried (by XOR) and the most polygons matched.
 # usage: klayout -b -r xor_kit.py -rd kit=KIT.gds -rd out=RES [-rd frac=0.05]
 #          ( -rd gdsdir=build/cells -rd cells="A B ..." | -rd itemlist=FILE )
 #        itemlist FILE: one line per item "label gds_file cell_name" (label: the result line's item)
@@ -52,7 +52,8 @@ class Kit:
         self.regs = [r.moved(-b.left, -b.bottom) for r in regs]
         self.org = (-b.left, -b.bottom)             # where the kit cell's origin lies
         self.name, self.orient, self.box = name, orient, bbox(self.regs)
-        self.area = sum(r.area() for r in self.regs)
+        self.areas = [r.area() for r in self.regs]
+        self.area = sum(self.areas)
         self.polys = [(li, p) for li, r in enumerate(self.regs) for p in r.each()]
 
 def mismatch(kit, ours, dx, dy):
@@ -91,10 +92,13 @@ def candidates(ours):
                 else: votes[key] = [k, 1]
     most = max(votes.values(), key=lambda kv: float(kv[1]) / len(kv[0].polys), default=None)
     cands = {key: kv for key, kv in votes.items() if 2 * kv[1] >= len(kv[0].polys)}
-    area, ob = sum(r.area() for r in ours), bbox(ours)
+    areas, ob = [r.area() for r in ours], bbox(ours)
+    area = sum(areas)
     for k in kits:
         key = (id(k), ob.left, ob.bottom)
-        if abs(area - k.area) <= FRAC * k.area and key not in cands: cands[key] = [k, 0]
+        if abs(area - k.area) <= FRAC * k.area and key not in cands and \
+           sum(abs(a - b) for a, b in zip(areas, k.areas)) <= FRAC * k.area:
+            cands[key] = [k, 0]
     return cands, most
 
 def judge(label, gds, name):
@@ -121,7 +125,7 @@ def judge(label, gds, name):
             n, o, x * kl.dbu, y * kl.dbu, v, np, 100 * m) for n, (m, _, o, x, y, v, np) in hits[:show])
         more = " and %d more" % (len(hits) - show) if len(hits) > show else ""
         return "FAIL kit_xor cell/%s: its diff/tap/poly hold a copy of %s%s" % (label, text, more)
-    near = "nearest by XOR %s %s at %.2f %%" % (best[0].name, best[0].orient, 100 * best[1]) if best[0] else "no offset to try"
+    near = "nearest tried: %s %s, XOR %.2f %%" % (best[0].name, best[0].orient, 100 * best[1]) if best[0] else "no offset to try"
     mp = "most polygons unchanged %d of %d (%s)" % (most[1], len(most[0].polys), most[0].name) if most else "no polygon shared"
     return "PASS kit_xor cell/%s: diff/tap/poly hold none of the %d kit cells, any offset, %d orientations (%d offsets tried; %s; %s)" % (
         label, nkit, len(ORIENTS), len(cands), near, mp)

@@ -108,13 +108,15 @@ list holds a row.
   any offset, in any of the 8 orientations. Rails, li1 and metal are not compared (a kit cell moved
   into our 6.12 um row gets new rails and routing; its devices stay the kit's). Each kit cell is
   tried where at least half its polygons on those layers lie in our cell unchanged (a hash of each
-  polygon's shape) and with the layers' bounding boxes on one corner when the total areas are
-  within 5 %. Our polygons touching the kit cell's own diff/tap/poly box are XORed (whole) with it:
-  a copy when (a) the XOR is at most 5 % of the kit cell's area on those layers, or (b) it has 4 or
-  more polygons and all but at most one lie in our cell unchanged. The FAIL line names the kit
-  cell(s); each PASS line gives the nearest kit cell by XOR and the most polygons found unchanged.
-  Our library (2026-12-17): nearest 10.37 % (aoi21_1 and oai21_1 against a21oi_1 mirrored: small
-  cells drawn to minimum rules look alike), at most 1 polygon of 7 unchanged. Not reported, by
+  polygon's shape) and with the layers' bounding boxes on one corner when the areas, layer by
+  layer, differ by at most 5 % of its area. Our polygons touching the kit cell's own diff/tap/poly
+  box are XORed (whole) with it: a copy when (a) the XOR is at most 5 % of the kit cell's area on
+  those layers, or (b) it has 4 or more polygons and all but at most one lie in our cell unchanged.
+  The FAIL line names the kit cell(s); each PASS line gives the nearest kit cell tried and the most
+  polygons found unchanged. Our library (2026-12-17): nearest tried 15.21 % (aoi21_1 and oai21_1
+  against nand3_1); with every kit cell XORed at the corner alignment (no area filter) the nearest
+  was 10.37 % (the same two against a21oi_1 mirrored: small cells drawn to minimum rules look
+  alike); at most 1 polygon of 7 unchanged. Not reported, by
   design (to stay clear of that): a kit cell of 3 or fewer polygons (inv, clkinv, tap, conb, diode)
   with more than 5 % of its area changed, or a larger one with two or more polygons altered,
   removed or merged with shapes of ours (shared diffusion, joined poly) and more than 5 % of its
