@@ -114,9 +114,9 @@ list holds a row.
   those layers, or (b) it has 4 or more polygons and all but at most one lie in our cell unchanged.
   The FAIL line names the kit cell(s); each PASS line gives the nearest kit cell tried and the most
   polygons found unchanged. Our library (2026-12-17): nearest tried 15.21 % (aoi21_1 and oai21_1
-  against nand3_1); with every kit cell XORed at the corner alignment (no area filter) the nearest
-  was 10.37 % (the same two against a21oi_1 mirrored: small cells drawn to minimum rules look
-  alike); at most 1 polygon of 7 unchanged. Not reported, by
+  against nand3_1); with the corner alignment tried for every kit cell of total area within 5 %
+  the nearest was 10.37 % (the same two against a21oi_1 mirrored: small cells drawn to minimum
+  rules look alike); at most 1 polygon of 7 unchanged. Not reported, by
   design (to stay clear of that): a kit cell of 3 or fewer polygons (inv, clkinv, tap, conb, diode)
   with more than 5 % of its area changed, or a larger one with two or more polygons altered,
   removed or merged with shapes of ours (shared diffusion, joined poly) and more than 5 % of its
