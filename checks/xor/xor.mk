@@ -5,10 +5,12 @@
 # the expected one (checks/xor/kit_cases.tcl: one result line a row; two KLayout runs in all).
 KIT_EMBED   := ../shared/cases/c-kit-embed
 KITCASE_SRC := checks/xor/kit_cases.tcl checks/xor/gen_rows.py checks/xor/xor_kit.py tests/cases/xor/cases.tsv tests/cases/xor/make_case.py
-# the shared files, or (when ../shared is missing) a phony target so the result is remade and fails
-kit_embed_src = $(if $(wildcard $(KIT_EMBED)/cases.tsv),$(KIT_EMBED)/cases.tsv $(KIT_EMBED)/make_case.py,MISSING_SHARED_CASE)
-.PHONY: MISSING_SHARED_CASE
-MISSING_SHARED_CASE:
+# whether ../shared holds the cases, as a file rewritten only when that changes (so the result is
+# remade when ../shared appears or goes), and the shared files themselves when they are there
+KIT_EMBED_STATE := $(B)/harness/kit_embed.state
+$(shell mkdir -p $(B)/harness; s=$(if $(wildcard $(KIT_EMBED)/cases.tsv),present,missing); \
+  echo $$s | cmp -s - $(KIT_EMBED_STATE) || echo $$s > $(KIT_EMBED_STATE))
+kit_embed_src = $(KIT_EMBED_STATE) $(wildcard $(KIT_EMBED)/cases.tsv $(KIT_EMBED)/make_case.py)
 
 $(R)/harness/kit_embed.res: $(KITCASE_SRC) $(kit_embed_src)
 	@mkdir -p $(@D)
