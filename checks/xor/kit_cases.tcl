@@ -1,6 +1,6 @@
-# Kit-copy cases: every row of each set's cases.tsv is written by the set's make_case.py (one
-# KLayout process for all rows of all sets, checks/xor/gen_rows.py), the kit-copy check runs once
-# over all of them (checks/xor/xor_kit.py) and each row's verdict must be the expected one. One
+# Kit-copy cases: every row of each set's cases.tsv is written by the set's make_case.py
+# (checks/xor/gen_rows.py) and the kit-copy check runs once over all of them (checks/xor/xor_kit.py),
+# both in one KLayout process (checks/xor/kit_cases.py); each row's verdict must be the expected one. One
 # result line a row; a set whose cases.tsv or make_case.py is missing, or has no rows, is one FAIL
 # line, never a skip.
 # cases.tsv columns (tab-separated, # comments): kit cell, name given, dy (um), expected verdict
@@ -70,9 +70,9 @@ proc octim::kitcases::main {outdir kitgds args} {
     }
     close $gl; close $il
     if {[llength $all] == 0} return
-    klayout $outdir/gen.log -r $dir/gen_rows.py -rd rows=$outdir/rows.txt
-    if {![klayout $outdir/xor.log -r $dir/xor_kit.py -rd kit=$kitgds -rd itemlist=$outdir/items.txt -rd out=$outdir/xor.txt]} {
-        puts "FAIL kit_embed all: the kit-copy check failed, see $outdir/xor.log"; return
+    if {![klayout $outdir/klayout.log -r $dir/kit_cases.py -rd dir=$dir -rd rows=$outdir/rows.txt \
+              -rd kit=$kitgds -rd itemlist=$outdir/items.txt -rd out=$outdir/xor.txt]} {
+        puts "FAIL kit_embed all: the kit-copy check failed, see $outdir/klayout.log"; return
     }
     set got {}
     set f [open $outdir/xor.txt]

@@ -2,9 +2,9 @@
 # read in place from ../shared/cases; a missing ../shared is a FAIL line, not a skip) and of our
 # tests/cases/xor/cases.tsv is written under build/ by its make_case.py and put through the
 # kit-copy check (checks/xor/xor_kit.py, the one that judges our cells); each row's verdict must be
-# the expected one (checks/xor/kit_cases.tcl: one result line a row; two KLayout runs in all).
+# the expected one (checks/xor/kit_cases.tcl: one result line a row; one KLayout run in all).
 KIT_EMBED   := ../shared/cases/c-kit-embed
-KITCASE_SRC := checks/xor/kit_cases.tcl checks/xor/gen_rows.py checks/xor/xor_kit.py tests/cases/xor/cases.tsv tests/cases/xor/make_case.py
+KITCASE_SRC := checks/xor/kit_cases.tcl checks/xor/kit_cases.py checks/xor/gen_rows.py checks/xor/xor_kit.py tests/cases/xor/cases.tsv tests/cases/xor/make_case.py
 # whether ../shared holds the cases, as a file rewritten only when that changes (so the result is
 # remade when ../shared appears or goes), and the shared files themselves when they are there
 KIT_EMBED_STATE := $(B)/harness/kit_embed.state
