@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $here .. .. char bench.tcl]
+source [file join $here judge.tcl]
 lassign $argv cell corner out
 file mkdir $out
 set spec [source [file join $root cells $cell spec.tcl]]
@@ -59,14 +60,8 @@ if {[dict get $spec test] eq "dc"} {
     close $f
     set log [exec stdbuf -oL ngspice -b $deck 2>@1]
     if {![regexp -line "v\\([string tolower $o]\\) = (\\S+)" [string tolower $log] -> v]} { puts "FAIL sim $subj: no operating point"; exit 0 }
-    set err [expr {abs($v - $rail) * 1000.0}]
-    set tol [dict get $spec dc_tol_mv]
-    set fm [open [file join $out $corner.meas] w]; puts $fm "dc_v $v\ndc_err_mv $err"; close $fm
-    if {$err <= $tol} {
-        puts "PASS sim $subj: $o = [format %.4f $v] V with ${ua} uA load ([format %.1f $err] mV from its rail)"
-    } else {
-        puts "FAIL sim $subj: $o = [format %.4f $v] V with ${ua} uA load, [format %.1f $err] mV > $tol mV"
-    }
+    set fm [open [file join $out $corner.meas] w]; puts $fm "dc_v $v\ndc_err_mv [expr {abs($v - $rail) * 1000.0}]"; close $fm
+    puts [octim::judge::tie $subj $spec $corner [dict create v $v]]
     exit 0
 }
 if {[dict get $spec test] in {diode decap}} {
@@ -78,6 +73,7 @@ if {[dict get $spec test] in {diode decap}} {
         puts $f "V$p $p 0 0"
         puts $f ".control\nset num_threads=1"
         puts $f "alter V$p dc = [dict get $spec clamp_v]\nop\nlet iclamp = i(V$p)\nprint iclamp"
+        puts $f "alter V$p dc = 0\nop\nlet iblock0 = i(V$p)\nprint iblock0"
         puts $f "alter V$p dc = $vdd\nop\nlet iblock = i(V$p)\nprint iblock\n.endc\n.end"
     } else {
         puts $f ".control\nset num_threads=1\nop\nlet ileak = -i(Vpwr)\nprint ileak"
@@ -86,22 +82,11 @@ if {[dict get $spec test] in {diode decap}} {
     close $f
     set log [string tolower [exec stdbuf -oL ngspice -b $deck 2>@1]]
     set got {}
-    foreach k {iclamp iblock ileak cap} {
+    foreach k {iclamp iblock0 iblock ileak cap} {
         if {[regexp -line "^$k = (\\S+)" $log -> v]} { dict set got $k [expr {double([string trimright $v ,])}] }
     }
     set fm [open [file join $out $corner.meas] w]; dict for {k v} $got { puts $fm "$k $v" }; close $fm
-    if {$t eq "diode"} {
-        if {![dict exists $got iclamp] || ![dict exists $got iblock]} { puts "FAIL sim $subj: no operating point"; exit 0 }
-        # the source's current flows out of the diode's cathode when it clamps
-        set ic [expr {abs([dict get $got iclamp]) * 1e6}]; set ib [expr {abs([dict get $got iblock]) * 1e9}]
-        set ok [expr {$ic >= [dict get $spec clamp_ua_min] && $ib <= [dict get $spec block_na_max]}]
-        puts "[expr {$ok ? "PASS" : "FAIL"}] sim $subj: [format %.2f $ic] uA at [dict get $spec clamp_v] V (min [dict get $spec clamp_ua_min]), [format %.4f $ib] nA at $vdd V (max [dict get $spec block_na_max])"
-    } else {
-        if {![dict exists $got cap] || ![dict exists $got ileak]} { puts "FAIL sim $subj: no AC or operating point result" ; exit 0 }
-        set c [expr {[dict get $got cap] * 1e15}]; set il [expr {abs([dict get $got ileak]) * 1e9}]
-        set ok [expr {$c >= [dict get $spec cap_ff_min] && $il <= [dict get $spec leak_na_max]}]
-        puts "[expr {$ok ? "PASS" : "FAIL"}] sim $subj: VPWR-VGND [format %.2f $c] fF (min [dict get $spec cap_ff_min]), leakage [format %.4f $il] nA (max [dict get $spec leak_na_max])"
-    }
+    puts [octim::judge::$t $subj $spec $corner $got]
     exit 0
 }
 # transient: every input vector in binary order and back down, so every input rises and falls

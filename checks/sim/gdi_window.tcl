@@ -2,11 +2,13 @@
 # data/select state) and the trip point of the restoring inverter (DC sweep of its schematic
 # devices MN2/MP2). Passes when the trip point lies inside the measured window with at least
 # `margin` on each side and the measured window and trip point are those stated in spec.tcl
-# (levels within 30 mV). Writes OUT/<corner>.gdi with the figures.
+# (levels within 30 mV): the judge is octim::judge::gdi (checks/sim/judge.tcl). Writes
+# OUT/<corner>.gdi with the figures.
 # usage: tclsh gdi_window.tcl CELL CORNER OUTDIR
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $here .. .. char bench.tcl]
+source [file join $here judge.tcl]
 lassign $argv cell corner out
 file mkdir $out
 set spec [source [file join $root cells $cell spec.tcl]]
@@ -66,19 +68,8 @@ set log [string tolower $log]
 foreach k {lo0 lo1 hi0 hi1 trip} {
     if {![regexp -line "^$k\\s+=\\s+(\\S+)" $log -> v($k)]} { puts "FAIL swing $subj: no $k"; exit 0 }
 }
-set lo [expr {max($v(lo0), $v(lo1))}]
-set hi [expr {min($v(hi0), $v(hi1))}]
-set trip $v(trip)
+set m [dict create lo0 $v(lo0) lo1 $v(lo1) hi0 $v(hi0) hi1 $v(hi1) trip $v(trip)]
 set fo [open [file join $out $corner.gdi] w]
-puts $fo [list low $lo high $hi trip $trip]
+puts $fo [list low [expr {max($v(lo0), $v(lo1))}] high [expr {min($v(hi0), $v(hi1))}] trip $v(trip) {*}$m]
 close $fo
-set st [dict get $spec swing $corner]
-set margin [dict get $spec swing margin]
-set msg [format "window %.3f..%.3f V, trip %.3f V" $lo $hi $trip]
-if {$trip - $lo < $margin || $hi - $trip < $margin} {
-    puts "FAIL swing $subj: $msg, trip not inside by $margin V"
-} elseif {abs($lo - [dict get $st low]) > 0.03 || abs($hi - [dict get $st high]) > 0.03 || abs($trip - [dict get $st trip]) > 0.03} {
-    puts "FAIL swing $subj: $msg differs from spec.tcl's [dict get $spec swing $corner]"
-} else {
-    puts "PASS swing $subj: $msg (spec: [dict get $spec swing $corner])"
-}
+puts [octim::judge::gdi $subj $spec $corner $m]

@@ -1,7 +1,7 @@
 # Mutants of the antenna-diode and decap checks (checks/sim/cellsim.tcl tests diode/decap, LVS): the
 # cell's extracted netlist without its devices (parasitic C only) must fail the bench at tt.
 DEVLESS_CELLS := octim_sc18__diode_1 octim_sc18__decap_4
-$(R)/harness/devless.%.res: $(B)/cells/%/done checks/sim/cellsim.tcl char/bench.tcl
+$(R)/harness/devless.%.res: $(B)/cells/%/done checks/sim/cellsim.tcl checks/sim/judge.tcl char/bench.tcl
 	@mkdir -p $(@D) $(B)/harness/devless/$*
 	@grep -v '^X' $(B)/cells/$*/$*_pex.spice > $(B)/harness/devless/$*/$*_pex.spice; \
 	 r=$$(OCTIM_PEX=$(B)/harness/devless/$*/$*_pex.spice tclsh checks/sim/cellsim.tcl $* tt $(B)/harness/devless/$* 2>&1 | head -1); \
