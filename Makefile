@@ -157,12 +157,12 @@ $(B)/array/done $(B)/array_notap/done: $(B)/%/done: $(foreach c,$(CELLS),$(B)/ce
 	@touch $@
 
 # every cell's implant edges on the cell edge or >= 0.38 um inside (any two cells can abut)
-$(R)/cells/implant_edges.res: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) $(B)/lib/octim_sc18.lef checks/cells/implant_check.py
+$(R)/cells/implant_edges.res: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) $(B)/lib/octim_sc18.lef checks/cells/implant_check.py checks/cells/lef_sizes.py
 	@mkdir -p $(@D)
 	@klayout -b -r checks/cells/implant_check.py -rd gdsdir=$(B)/cells -rd cells="$(CELLS)" -rd lef=$(B)/lib/octim_sc18.lef -rd out=$@ > $(@:.res=.log) 2>&1 || \
 	  echo "FAIL implant_edges all: klayout failed, see $(@:.res=.log)" > $@
 # mutant: a cell's GDS as Magic wrote it (before the implant policy) must fail the check
-$(R)/harness/implant_raw.res: $(B)/cells/octim_sc18__nand2_1/done checks/cells/implant_check.py $(B)/lib/octim_sc18.lef
+$(R)/harness/implant_raw.res: $(B)/cells/octim_sc18__nand2_1/done checks/cells/implant_check.py checks/cells/lef_sizes.py $(B)/lib/octim_sc18.lef
 	@mkdir -p $(@D) $(B)/harness/implant/octim_sc18__nand2_1
 	@cd $(B)/harness/implant && $(ENV) OCTIM_CELL=octim_sc18__nand2_1 OCTIM_OUT=$(CURDIR)/$(B)/harness/implant/octim_sc18__nand2_1 $(MAGIC) $(CURDIR)/cells/build.tcl < /dev/null > magic.log 2>&1; \
 	 klayout -b -r $(CURDIR)/checks/cells/implant_check.py -rd gdsdir=. -rd cells=octim_sc18__nand2_1 -rd lef=$(CURDIR)/$(B)/lib/octim_sc18.lef -rd out=res.txt > kl.log 2>&1; \
@@ -201,14 +201,14 @@ $(R)/harness/label_move.%.res: $(B)/cells/%/done checks/mutants/label_move.sh ch
 # muxes, "test clkmux", their formal proof and switch sweep: checks/formal/formal.mk, checks/gf/gf.mk)
 SIM_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -lE "test (nodevices|seq|clkmux)" cells/$(c)/spec.tcl),,$(c)))
 CORNERS   := $(shell echo 'source char/corners.tcl; puts [dict keys $$octim_corners]' | tclsh)
-$(R)/sim/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/cellsim.tcl char/bench.tcl char/corners.tcl cells/$$(basename $$*)/spec.tcl cells/$$(basename $$*)/$$(basename $$*).v
+$(R)/sim/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/cellsim.tcl checks/sim/judge.tcl char/bench.tcl char/corners.tcl cells/$$(basename $$*)/spec.tcl cells/$$(basename $$*)/$$(basename $$*).v
 	@mkdir -p $(@D) $(B)/sim
 	@tclsh checks/sim/cellsim.tcl $(basename $*) $(subst .,,$(suffix $*)) $(B)/sim/$(basename $*) > $@ 2>$(B)/sim/$*.err || \
 	  echo "FAIL sim cell/$*: bench error, see $(B)/sim/$*.err" > $@
 
 # reduced-swing cells (GDI): the pass-node window and the restoring trip point per corner
 SWING_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -l "swing {" cells/$(c)/spec.tcl),$(c)))
-$(R)/swing/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/gdi_window.tcl char/bench.tcl char/corners.tcl cells/$$(basename $$*)/spec.tcl
+$(R)/swing/%.res: $$(B)/cells/$$(basename $$*)/done checks/sim/gdi_window.tcl checks/sim/judge.tcl char/bench.tcl char/corners.tcl cells/$$(basename $$*)/spec.tcl
 	@mkdir -p $(@D) $(B)/sim
 	@tclsh checks/sim/gdi_window.tcl $(basename $*) $(subst .,,$(suffix $*)) $(B)/sim/$(basename $*) > $@ 2>$(B)/sim/$*.swing.err || \
 	  echo "FAIL swing cell/$*: bench error, see $(B)/sim/$*.swing.err" > $@

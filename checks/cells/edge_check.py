@@ -6,7 +6,9 @@
 # shorting against its neighbours in a block. The policy (layers, half spacings, rails, band) comes
 # from checks/cells/edge_rules.tcl (pcells/rules.tcl and the template). One result line per cell.
 # usage: klayout -b -r edge_check.py -rd gdsdir=build/cells -rd cells="..." -rd lef=LEF -rd rules=FILE -rd out=FILE
-import pya, re
+import pya, os, sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from lef_sizes import lef_sizes
 
 def um(v):
     return int(round(float(v) * 1000))  # dbu 0.001 um
@@ -20,8 +22,7 @@ for ln in open(rules).read().splitlines():
     elif f[0] == "band": band = (int(f[2]), int(f[3]), um(f[4]), um(f[5]), um(f[6]), um(f[7]), f[8])
 if not edges or band is None:
     raise SystemExit("edge_check.py: no policy in %s" % rules)
-sizes = dict((m.group(1), (um(m.group(2)), um(m.group(3))))
-             for m in re.finditer(r"MACRO (\S+)\n.*?SIZE ([0-9.]+) BY ([0-9.]+)", open(lef).read(), re.S))
+sizes = dict((k, (um(w), um(h))) for k, (w, h) in lef_sizes(open(lef).read()).items())
 BIG = 100000
 
 # the first shape of region r inside the side bands of width h (its distance to that edge, um, negative: outside the cell)

@@ -10,13 +10,13 @@ EDGE_LEF := lib/octim_sc18.lef
 $(B)/cells/edge_rules.txt: checks/cells/edge_rules.tcl pcells/rules.tcl template/template.tcl
 	@mkdir -p $(@D)
 	@tclsh $< > $@
-$(R)/cells/edges.res: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) $(call committed,$(EDGE_LEF)) $(B)/cells/edge_rules.txt checks/cells/edge_check.py $(CELL_LIST)
+$(R)/cells/edges.res: $(foreach c,$(CELLS),$(B)/cells/$(c)/done) $(call committed,$(EDGE_LEF)) $(B)/cells/edge_rules.txt checks/cells/edge_check.py checks/cells/lef_sizes.py $(CELL_LIST)
 	@mkdir -p $(@D)
 	@if [ ! -e $(EDGE_LEF) ]; then echo "FAIL cell_edges all: the committed $(EDGE_LEF) is missing (make views writes it)" > $@; \
 	 else klayout -b -r checks/cells/edge_check.py -rd gdsdir=$(B)/cells -rd cells="$(CELLS)" -rd lef=$(EDGE_LEF) \
 	   -rd rules=$(B)/cells/edge_rules.txt -rd out=$@ > $(@:.res=.log) 2>&1 || \
 	   echo "FAIL cell_edges all: klayout failed, see $(@:.res=.log)" > $@; fi
-$(R)/harness/edge_stale_lef.res: $(B)/cells/octim_sc18__dffr_1/done $(call committed,$(EDGE_LEF)) $(B)/cells/edge_rules.txt checks/cells/edge_check.py
+$(R)/harness/edge_stale_lef.res: $(B)/cells/octim_sc18__dffr_1/done $(call committed,$(EDGE_LEF)) $(B)/cells/edge_rules.txt checks/cells/edge_check.py checks/cells/lef_sizes.py
 	@mkdir -p $(@D) $(B)/harness/edges
 	@awk -v c=octim_sc18__dffr_1 '$$1=="MACRO"{m=($$2==c)} m && $$1=="SIZE"{$$2=sprintf("%.3f",$$2-2.30); print "  " $$0; next} {print}' \
 	   $(EDGE_LEF) > $(B)/harness/edges/stale.lef; \
@@ -25,7 +25,7 @@ $(R)/harness/edge_stale_lef.res: $(B)/cells/octim_sc18__dffr_1/done $(call commi
 	 r=$$(cat $(B)/harness/edges/stale.txt 2>/dev/null); case "$$r" in "FAIL cell_edges cell/octim_sc18__dffr_1:"*right\ edge*) \
 	   echo "PASS mutant_edge_stale_lef dffr_1: caught ($$(echo $$r | cut -c1-150))";; \
 	   *) echo "FAIL mutant_edge_stale_lef dffr_1: not caught ($$r)";; esac > $@
-$(R)/harness/edge_moved.res: $(B)/cells/octim_sc18__inv_1/done $(call committed,$(EDGE_LEF)) $(B)/cells/edge_rules.txt checks/cells/edge_check.py checks/cells/edge_mutant.py
+$(R)/harness/edge_moved.res: $(B)/cells/octim_sc18__inv_1/done $(call committed,$(EDGE_LEF)) $(B)/cells/edge_rules.txt checks/cells/edge_check.py checks/cells/lef_sizes.py checks/cells/edge_mutant.py
 	@mkdir -p $(@D) $(B)/harness/edges
 	@klayout -b -r checks/cells/edge_mutant.py -rd gds=$(B)/cells/octim_sc18__inv_1/octim_sc18__inv_1.gds -rd cell=octim_sc18__inv_1 \
 	   -rd lef=$(EDGE_LEF) -rd rules=$(B)/cells/edge_rules.txt -rd outdir=$(B)/harness/edges > $(B)/harness/edges/moved.log 2>&1; \

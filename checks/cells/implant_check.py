@@ -1,12 +1,28 @@
 # Implant edge policy check: in each cell's GDS every n+/p+ implant edge facing a cell edge is
 # either on that edge or at least 0.38 um (nsdm.2/psdm.2) inside it, and no implant lies outside
 # the cell. Then any two cells abut or sit a site apart without an implant spacing or width error.
-# One result line per cell to OUT.
+# Every boundary edge of the merged implant is judged, not each piece as a whole: an implant that
+# touches the cell edge in one place and steps back to 0.2 um from it in another (a notch facing
+# the neighbour) fails. One result line per cell to OUT.
 # usage: klayout -b -r implant_check.py -rd gdsdir=build/cells -rd cells="..." -rd lef=LEF -rd out=FILE
-import pya, re
+import pya, os, sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from lef_sizes import lef_sizes
 SPACE = 0.38
-sizes = dict((m.group(1), (float(m.group(2)), float(m.group(3))))
-             for m in re.finditer(r"MACRO (\S+).*?SIZE ([0-9.]+) BY ([0-9.]+)", open(lef).read(), re.S))
+
+# the smallest distance (dbu) from each cell edge of the region's boundary edges that face that
+# edge from inside the cell, closer than s and not on it: {side: distance}
+def facing_gaps(r, W, H, s):
+    gaps = {}
+    for e in r.edges().each():
+        dx, dy = e.p2.x - e.p1.x, e.p2.y - e.p1.y
+        nx, ny = dy, -dx   # the polygon's inside lies to the right of each edge
+        for side, faces, d in (("left", nx > 0, min(e.p1.x, e.p2.x)), ("right", nx < 0, W - max(e.p1.x, e.p2.x)),
+                               ("bottom", ny > 0, min(e.p1.y, e.p2.y)), ("top", ny < 0, H - max(e.p1.y, e.p2.y))):
+            if faces and 0 < d < s and d < gaps.get(side, s): gaps[side] = d
+    return gaps
+
+sizes = lef_sizes(open(lef).read())
 lines = []
 for c in cells.split():
     try:
@@ -22,17 +38,8 @@ for c in cells.split():
     for name, (l, d) in (("nsdm", (93, 44)), ("psdm", (94, 20))):
         r = pya.Region(top.begin_shapes_rec(ly.layer(l, d))).merged()
         if not (r - cellbox).is_empty(): bad.append("%s outside the cell" % name)
-        # implant inside the band but not reaching the edge: a gap under 0.38 um to the edge
-        for side, band, edge in (("left", pya.Box(0, 0, s, H), pya.Box(0, 0, 1, H)),
-                                 ("right", pya.Box(W - s, 0, W, H), pya.Box(W - 1, 0, W, H)),
-                                 ("bottom", pya.Box(0, 0, W, s), pya.Box(0, 0, W, 1)),
-                                 ("top", pya.Box(0, H - s, W, H), pya.Box(0, H - 1, W, H))):
-            for p in (r & pya.Region(band)).each():
-                if (pya.Region(p) & pya.Region(edge)).is_empty():
-                    b = p.bbox()
-                    bad.append("%s %s edge %.3f..%.3f um off the edge" % (name, side,
-                        (b.left if side == "left" else W - b.right if side == "right" else b.bottom if side == "bottom" else H - b.top) * dbu, SPACE))
-                    break
+        for side, g in sorted(facing_gaps(r, W, H, s).items()):
+            bad.append("%s %s edge %.3f um off the edge (on it or >= %.2f)" % (name, side, g * dbu, SPACE))
     if bad: lines.append("FAIL implant_edges cell/%s: %s" % (c, "; ".join(bad[:3])))
     else: lines.append("PASS implant_edges cell/%s: every implant edge on the cell edge or >= %.2f um inside" % (c, SPACE))
 open(out, "w").write("\n".join(lines) + "\n")
