@@ -2,7 +2,9 @@
 # psdm 94/20) that ends closer than the implant spacing (0.38 um, nsdm.2/psdm.2) to a cell edge is
 # drawn out to that edge, as the kit's cells do, so that any two cells side by side either join
 # their implants or keep them 0.38 um apart, and an empty site (0.46 um) between them never leaves
-# a sliver. The extension stops at the other implant (they may touch, never overlap).
+# a sliver. The extension stops at the other implant (they may touch, never overlap). Every edge of
+# an implant facing a cell edge counts, not only each piece's bounding box (checks/cells/implant_check.py
+# judges the same edges).
 # usage: klayout -b -r implant_edges.py -rd gds=CELL.gds -rd cell=NAME -rd width=W -rd height=H (um)
 import pya
 SPACE = 0.38
@@ -27,4 +29,26 @@ for k, other in (("nsdm", "psdm"), ("psdm", "nsdm")):
     add = (add - regs[other]) - r
     if not add.is_empty():
         top.shapes(layers[k]).insert(add)
+        regs[k] = (r + add).merged()
+
+# the strips between a cell edge and every boundary edge of r facing it closer than s (not on it):
+# a piece that touches the edge in one place can still step back from it in another (a notch, e.g.
+# mux2tg_1's nsdm 0.145 um from its right edge over 0.29 um: nsdm.1 beside its mirror)
+def notch_fill(r, W, H, s):
+    add = pya.Region()
+    for e in r.edges().each():
+        x1, x2 = sorted((e.p1.x, e.p2.x)); y1, y2 = sorted((e.p1.y, e.p2.y))
+        nx, ny = e.p2.y - e.p1.y, e.p1.x - e.p2.x   # the inside lies to the right of each edge
+        if nx > 0 and 0 < x1 < s and y2 > y1: add.insert(pya.Box(0, y1, x1, y2))
+        if nx < 0 and 0 < W - x2 < s and y2 > y1: add.insert(pya.Box(x2, y1, W, y2))
+        if ny > 0 and 0 < y1 < s and x2 > x1: add.insert(pya.Box(x1, 0, x2, y1))
+        if ny < 0 and 0 < H - y2 < s and x2 > x1: add.insert(pya.Box(x1, y2, x2, H))
+    return add
+
+# then the notches, until none is left that the other implant does not block
+for k, other in (("nsdm", "psdm"), ("psdm", "nsdm")) * 2:
+    add = (notch_fill(regs[k], W, H, s) - regs[other]) - regs[k]
+    if not add.is_empty():
+        top.shapes(layers[k]).insert(add)
+        regs[k] = (regs[k] + add).merged()
 ly.write(gds)
