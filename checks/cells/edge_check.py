@@ -1,8 +1,8 @@
 # Cell-edge check: in each cell's GDS every shape of the checked layers stays at least half that
-# layer's spacing inside the left and right edges of the cell's SIZE in the LEF the blocks place
-# by, except the shapes the template draws to abut (the met1/li1 rails, the nwell band); the nwell
-# near a side edge is exactly the template's band. Two cells side by side (either mirrored) then
-# keep every spacing, and a layout wider than its LEF SIZE (a stale LEF) fails here instead of
+# layer's spacing inside the four edges of the cell's SIZE in the LEF the blocks place by, except
+# the shapes the template draws to abut (the met1/li1 rails, the nwell band); the nwell near a side
+# edge is exactly the template's band. Two cells side by side (either mirrored), or in rows above
+# and below, then keep every spacing, and a layout wider than its LEF SIZE (a stale LEF) fails here instead of
 # shorting against its neighbours in a block. The policy (layers, half spacings, rails, band) comes
 # from checks/cells/edge_rules.tcl (pcells/rules.tcl and the template). One result line per cell.
 # usage: klayout -b -r edge_check.py -rd gdsdir=build/cells -rd cells="..." -rd lef=LEF -rd rules=FILE -rd out=FILE
@@ -25,16 +25,22 @@ if not edges or band is None:
 sizes = dict((k, (um(w), um(h))) for k, (w, h) in lef_sizes(open(lef).read()).items())
 BIG = 100000
 
-# the first shape of region r inside the side bands of width h (its distance to that edge, um, negative: outside the cell)
-def near_edge(r, W, h):
-    for side, zone in (("left", pya.Box(-BIG, -BIG, h, BIG)), ("right", pya.Box(W - h, -BIG, W + BIG, BIG))):
+# the first shape of region r inside the bands of width h along the cell's four edges (its distance
+# to that edge, um, negative: outside the cell). Top and bottom count too: the rows above and below
+# are mirrored about the shared rail, so a cell's shapes face the other row's across it.
+def near_edge(r, W, H, h):
+    for side, zone in (("left", pya.Box(-BIG, -BIG, h, BIG)), ("right", pya.Box(W - h, -BIG, W + BIG, BIG)),
+                       ("bottom", pya.Box(-BIG, -BIG, BIG, h)), ("top", pya.Box(-BIG, H - h, BIG, BIG))):
         hit = r & pya.Region(zone)
         if not hit.is_empty():
-            b = min((p.bbox() for p in hit.each()), key=lambda b: b.left if side == "left" else W - b.right)
+            dist = {"left": lambda b: b.left, "right": lambda b: W - b.right,
+                    "bottom": lambda b: b.bottom, "top": lambda b: H - b.top}[side]
+            b = min((p.bbox() for p in hit.each()), key=dist)
             full = [p.bbox() for p in r.each() if p.bbox().overlaps(b) or p.bbox().contains(b.center())]
             bb = full[0] if full else b
-            d = bb.left if side == "left" else W - bb.right
-            return "%.3f um from the %s edge at y %.2f..%.2f" % (d / 1000.0, side, bb.bottom / 1000.0, bb.top / 1000.0)
+            at = ("y %.2f..%.2f" % (bb.bottom / 1000.0, bb.top / 1000.0)) if side in ("left", "right") else \
+                 ("x %.2f..%.2f" % (bb.left / 1000.0, bb.right / 1000.0))
+            return "%.3f um from the %s edge at %s" % (dist(bb) / 1000.0, side, at)
     return None
 
 lines = []
@@ -54,7 +60,7 @@ for c in cells.split():
         r = pya.Region(top.begin_shapes_rec(ly.layer(l, d))).merged()
         for y0, y1 in keeps.get(name, []):
             r -= pya.Region(pya.Box(0, y0, W, y1))
-        s = near_edge(r, W, h)
+        s = near_edge(r, W, H, h)
         if s: bad.append("%s %s (%s: >= %.3f)" % (name, s, rule, h / 1000.0))
     l, d, y0, y1, ext, h, rule = band
     nw = pya.Region(top.begin_shapes_rec(ly.layer(l, d))).merged()
@@ -68,6 +74,6 @@ for c in cells.split():
     if bad:
         lines.append("FAIL cell_edges cell/%s: width %.3f um (%s): %s" % (c, W / 1000.0, lef, "; ".join(bad[:4])))
     else:
-        lines.append("PASS cell_edges cell/%s: width %.3f um: %s at least half their spacing inside both side edges, nwell the template band"
+        lines.append("PASS cell_edges cell/%s: width %.3f um: %s at least half their spacing inside every edge, nwell the template band"
                      % (c, W / 1000.0, "/".join(e[0] for e in edges)))
 open(out, "w").write("\n".join(lines) + "\n")

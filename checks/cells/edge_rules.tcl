@@ -1,8 +1,9 @@
 # The cell-edge policy for checks/cells/edge_check.py, from the one rule table (pcells/rules.tcl)
 # and the template: one line per checked GDS layer "edge NAME LAYER DATATYPE HALF_UM RULE", then
 # "keep ..." lines for the shapes the template draws to abut (rails, wells) and "band ..." for the
-# nwell band every cell carries. Any two cells placed side by side (either one mirrored) then keep
-# each layer's spacing if every shape of that layer stays half the spacing inside both side edges.
+# nwell band every cell carries. Any two cells placed side by side (either one mirrored), or in the
+# rows above and below (mirrored about the shared rail), then keep each layer's spacing if every
+# shape of that layer stays half the spacing inside every edge (rails aside).
 # Layers not listed: the cuts (licon, mcon, via) lie inside li1/met1/met2 with their enclosure, so
 # a cut that is too close to an edge makes its metal too close as well (li1 0.085 + 0 >= licon
 # 0.085, met1 0.07 + 0.03 >= mcon 0.095, met1 0.07 + 0.055 >= via 0.085); the implants have their

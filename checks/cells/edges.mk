@@ -1,5 +1,5 @@
 # Cell edges (checks/cells/edge_check.py): every cell's GDS keeps each layer half its spacing inside
-# the side edges of its SIZE in the committed LEF the blocks place by (lib/octim_sc18.lef), rails
+# the four edges of its SIZE in the committed LEF the blocks place by (lib/octim_sc18.lef), rails
 # and the nwell band aside; the policy comes from pcells/rules.tcl and the template
 # (checks/cells/edge_rules.tcl). It catches before a block what shorted the sequential cells in
 # clktree last round: layouts 1.4-3.2 um wider than their committed LEF SIZE. About 2.5 CPU-s.
