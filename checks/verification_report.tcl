@@ -21,7 +21,9 @@ set tools {magic_drc Magic klayout_drc "KLayout sky130A_mr.drc" lvs netgen sim n
     block_route "OpenROAD detailed route" block_lvs netgen block_sta "OpenSTA + SPEF" block_cells "DEF"
     compare_kit ngspice rc_cap "Tcl (R+C vs C-only netlist)" rc_res "Tcl (R+C vs C-only netlist)"
     gdi_row_sim ngspice gdi_row_report "Tcl (reports/gdi_row.md)"
-    synth_map "Yosys + ABC" synth_equiv "Yosys SAT miter" synth_repair "OpenROAD repair_design"}
+    synth_map "Yosys + ABC" synth_equiv "Yosys SAT miter" synth_repair "OpenROAD repair_design"
+    limits_rc_cap "rc_check.tcl on boundary netlists" limits_sim "checks/sim/judge.tcl on boundary figures"
+    limits_implant "implant_check.py on boundary GDS" limits_cell_edges "edge_check.py on boundary GDS"}
 foreach chk [lsort [dict keys $n]] {
     if {[string match mutant_* $chk]} continue
     set t [expr {[dict exists $tools $chk] ? [dict get $tools $chk] : "-"}]
@@ -40,7 +42,8 @@ set expect {mutant_drc_spacing "Magic + KLayout DRC (li.3)" mutant_lvs_wchange "
     mutant_gdirow_cut "LVS (nets) + row transient" mutant_gdirow_link "LVS (nets)"
     mutant_synth_equiv "SAT equivalence proof" mutant_synth_repair "repair_design (RSZ-0022)"
     mutant_klayout_batch "batched KLayout DRC (the marker on its own layout)"
-    mutant_block_empty "block Magic DRC (no layout)"}
+    mutant_block_empty "block Magic DRC (no layout)"
+    mutant_limits_flip "boundary-case runner (every expected verdict swapped)"}
 foreach l $lines {
     set w [split $l]
     if {![string match mutant_* [lindex $w 1]]} continue
