@@ -3,11 +3,9 @@
 # rails and the nwell band come from the edge policy file (checks/cells/edge_rules.tcl's output),
 # so the base cell is what the template draws; the distances are the cases' own numbers.
 # usage: klayout -b -r edge_cases.py -rd cases=cases.txt -rd rules=edge_rules.txt -rd outdir=DIR
-#    or: klayout -b -rd .. -rm edge_cases.py -r checks/cells/edge_check.py -rd ..
+#        (make check runs it through checks/limits/geom_cases.py)
 import pya, os
 
-# everything in a function: run with -rm before the check in one KLayout process, nothing here may
-# shadow the check's -rd variables (rules is read by both, unchanged)
 def draw_edge_cases(cases, rules, outdir):
     W, H = 1380, 6120                                     # dbu: three sites of 0.46 um, one row
     um = lambda v: int(round(float(v) * 1000))

@@ -2,7 +2,7 @@
 # OUTDIR/<case>/<case>.gds and OUTDIR/cases.lef with each case's SIZE, for the real
 # checks/cells/implant_check.py (see cases.txt for what a case moves).
 # usage: klayout -b -r implant_cases.py -rd cases=cases.txt -rd outdir=DIR
-#    or: klayout -b -rd cases=.. -rd outdir=DIR -rm implant_cases.py -r checks/cells/implant_check.py -rd ..
+#        (make check runs it through checks/limits/geom_cases.py)
 import pya, os
 W, H = 1.38, 6.12          # um: three sites of 0.46 um, the template's row height
 LAYERS = {"nsdm": (93, 44), "psdm": (94, 20)}
@@ -27,8 +27,7 @@ def move_edge(r, side, dist, span):
              "top":    pya.Box(lo, um(H) - x1, hi, um(H) - x0)}[side]
     return r - pya.Region(strip) if d > 0 else r + pya.Region(strip)
 
-# every case: its GDS, and its MACRO in the LEF (a function: when run with -rm before the check
-# in one KLayout process, nothing here may shadow the check's -rd variables)
+# every case: its GDS, and its MACRO in the LEF
 def draw_cases(cases, outdir):
     lef = []
     for line in open(cases).read().splitlines():

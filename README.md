@@ -126,9 +126,25 @@ list holds a row.
   build/measured/gcd_fmax and gcd_clkpower; mutants for the flow, LVS and STA checks (about 510 CPU s).
 - robustness (checks/robust/): broken cells named in one FAIL line each while the rest builds;
   stale committed lib/ files caught; every cell's implant edges on the cell edge or >= 0.38 um
-  inside (checks/cells/implant_check.py, mutant: Magic's raw GDS); every cell's shapes half their
-  spacing inside its committed LEF SIZE (checks/cells/edge_check.py, mutants: a stale SIZE, a
-  shape moved to the edge).
+  inside (checks/cells/implant_check.py, every boundary edge of the implant, a notch too; mutant:
+  Magic's raw GDS); every cell's shapes half their spacing inside its committed LEF SIZE
+  (checks/cells/edge_check.py, mutants: a stale SIZE, a shape moved to the edge).
+- boundary cases of the physical and bench gates (checks/limits/phys.mk, issue 22; 4.2 CPU s, no
+  ngspice): the real judges on small inputs of ours just inside and just past each limit, one line per
+  case. rc_cap (tests/cases/rc_edge): a net's C x 1.019/0.981 passes, x 1.021/0.979 fails naming that
+  net alone, likewise around the 0.001 fF floor, a net missing or extra. Bench judges
+  (checks/sim/judge.tcl, split from the ngspice runs; tests/cases/sim_edge): tie output 49/51 mV from
+  its rail above and below at tt/ss/ff; diode clamp 1.01/0.99 uA and a clamp current the wrong way,
+  blocking 0.99/1.01 nA either way at VGND and VPWR; decap C 1 % above/below cap_ff_min, leakage
+  0.99/1.01 nA; GDI low/high/trip 29/31 mV off spec.tcl each way, the trip 0.101/0.099 V inside the
+  window on each side, one corner off. Implant (generated GDS through implant_check.py): nsdm/psdm on
+  every edge at 0.37/0.38/0.39 um and 5 nm inside/outside the edge, notches 0.2/0.37/0.38 um deep.
+  Cell edges (through edge_check.py): each layer on each side edge (top and bottom: those without
+  a rail) 5 nm short of its half spacing, at it, beyond it, across the edge; all layers at their half with one 5 nm closer; rails 5 nm taller
+  or wider; the nwell band moved 5 nm, other nwell 0.630/0.635 um in. Both geometric checks: a MACRO
+  without SIZE. Mutant: every expected verdict swapped fails every case. The mended implant check
+  found steps in mux2tg_1's and tap_1's implants (mux2tg_1 beside its mirror: nsdm.1 and psdm.1 in
+  the kit deck); cells/implant_edges.py now fills every such step.
 - the chained GDI-MUX rows (checks/gdi_row/, reports/gdi_row.md; issue 13 part 3): 12 raw GDI
   stages (mux2gdi_1's two-transistor core, drawn by tests/cases/gdi_row/draw.tcl from our PCells)
   with its restoring inverter after every N = 1, 2, 3, 4 stages, between taps: Magic full DRC per
@@ -155,7 +171,8 @@ clock mux" below) and the gcd flow on the ORFS platform (flow/gcd.mk, reports/gc
 
 `checks/cells/edge_check.py` (checks/cells/edges.mk) now catches this before a block: in every
 cell's GDS every diff, tap, poly, npc, li1, met1 and met2 shape lies at least half its layer's
-spacing inside the left and right edges of the cell's SIZE in the committed LEF; the met1/li1 rails
+spacing inside the four edges of the cell's SIZE in the committed LEF (top and bottom since issue
+22: the rows above and below face the cell across the shared rail); the met1/li1 rails
 and the nwell band (drawn past the edges so neighbours merge) are the only shapes that may reach
 the edge, and near an edge the nwell must be exactly the template's band. Cut layers lie inside
 their metals with enclosure, and implants have their own policy (implant_check.py). The values come
@@ -307,7 +324,7 @@ CLASS CORE ANTENNACELL, pin DIODE) and decoupling cells `decap_4/8` (LEF CLASS C
 gates come from one series/parallel generator (pcells/sc_logic.tcl), sizes and nets read from each
 schematic; the sizing rule is in cells/README.md. Each gets the checks every cell gets (DRC both
 tools between taps, LVS, extracted simulation at tt/ss/ff, abutment array, views, datasheet); the
-diode is checked for clamping and blocking current, the decaps for VPWR-VGND capacitance (mutants:
+diode is checked for clamping (a current flowing out of the pin) and blocking current at VGND and at VPWR, the decaps for VPWR-VGND capacitance (mutants:
 the netlists without their devices must fail).
 
 `checks/synth/synth.mk` (3 s here): Yosys `synth; abc -liberty lib/<tt>.lib` (clock cells and
