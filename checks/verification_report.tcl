@@ -23,7 +23,9 @@ set tools {magic_drc Magic klayout_drc "KLayout sky130A_mr.drc" lvs netgen sim n
     gdi_row_sim ngspice gdi_row_report "Tcl (reports/gdi_row.md)"
     synth_map "Yosys + ABC" synth_equiv "Yosys SAT miter" synth_repair "OpenROAD repair_design"
     docs_figures "Tcl (prose figures against their sources)" docs_figures_control "Tcl (a correctly tagged case)"
-    lib_entries "ngspice (internal power, pin capacitance, leakage)" lib_points "Tcl (shared reference points)"}
+    lib_entries "ngspice (internal power, pin capacitance, leakage)" lib_points "Tcl (shared reference points)"
+    limits_rc_cap "rc_check.tcl on boundary netlists" limits_sim "checks/sim/judge.tcl on boundary figures"
+    limits_implant "implant_check.py on boundary GDS" limits_cell_edges "edge_check.py on boundary GDS"}
 foreach chk [lsort [dict keys $n]] {
     if {[string match mutant_* $chk]} continue
     set t [expr {[dict exists $tools $chk] ? [dict get $tools $chk] : "-"}]
@@ -46,7 +48,8 @@ set expect {mutant_drc_spacing "Magic + KLayout DRC (li.3)" mutant_lvs_wchange "
     mutant_docs_figures "prose figures check (a stale, untagged or misdated figure)"
     mutant_lib_entries_char2 "power/capacitance re-simulation (internal_power, capacitance)"
     mutant_lib_entries_leak2 "power/capacitance re-simulation (leakage_power)"
-    mutant_lib_points "shared reference points (every row of the entry type)"}
+    mutant_lib_points "shared reference points (every row of the entry type)"
+    mutant_limits_flip "boundary-case runner (every expected verdict swapped)"}
 foreach l $lines {
     set w [split $l]
     if {![string match mutant_* [lindex $w 1]]} continue
