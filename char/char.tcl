@@ -324,9 +324,9 @@ set maxtran [expr {[char_maxtran] * 1e-9}]
 # the worst over them (issue 20: mux4tg_1's selected input fell 36 % later with the unselected
 # inputs high than in the first state). An arc with several states runs each once at the middle
 # slew and a small load (where the other inputs' internal nodes weigh most against the output
-# stage). Each output edge needs a state within 2 % of its largest delay and one within 2 % of its
-# largest transition (one state when one is both); each table entry is the worst of the passes
-# that run them. A state both edges need runs as one pass;
+# stage). Each output edge needs a state within 2 % of its largest delay, one within 2 % of its
+# largest transition and one within 2 % of its largest supply energy (the fewest states that are
+# all three); each table entry, energy included, is the worst of the passes that run them. A state both edges need runs as one pass;
 # the others pair up, edge a in one state and edge b in another in one transient (`sw` above). The re-simulation check
 # (char/verify_arc.tcl) runs every state off the indices against the tables.
 # Passes: list {pin sense state-of-edge-a state-of-edge-b}.
@@ -342,6 +342,7 @@ foreach a $astates {
         set r [run_point $pin $sense $ps $lr $guess]
         incr nsens
         set f [lmap k {da db ta tb} {expr {abs([dict get $r $k])}}]
+        lappend f [expr {-[dict get $r qa] * $vdd * 1e12}] [expr {-[dict get $r qb] * $vdd * 1e12}]
         lappend figs $f
         lassign $f da db ta tb
         # the next state's window: twice this one's delay and settling
@@ -349,24 +350,36 @@ foreach a $astates {
     }
     hold $pin 0
     # the states within 2 % of the largest of figure k (0 delay a, 1 delay b, 2 transition a,
-    # 3 transition b): a tie within the simulator's noise and the tables' interpolation needs no
-    # pass of its own (the re-simulation check allows 10 %)
+    # 3 transition b, 4 VPWR energy a, 5 energy b; an energy also within 0.2 fJ): a tie within the
+    # simulator's noise and the tables' interpolation needs no pass of its own (the re-simulation
+    # checks allow 10 % and 5 %)
     set near {{k} {
         upvar figs figs
         set col [lmap f $figs {lindex $f $k}]
         set m [tcl::mathfunc::max {*}$col]
-        return [lsearch -all -exact -integer [lmap v $col {expr {$v >= 0.98 * $m}}] 1]
+        set tol [expr {$k >= 4 ? max(0.02 * abs($m), 2e-4) : 0.02 * $m}]
+        return [lsearch -all -exact -integer [lmap v $col {expr {$v >= $m - $tol}}] 1]
     }}
-    set A [lmap k {0 1 2 3} {apply $near $k}]
-    # the first of list x that is also in list y, else the first of x
-    set pick {{x y} { foreach i $x { if {$i in $y} { return $i } }; return [lindex $x 0] }}
-    set both {{x y} { lmap i $x {expr {$i in $y ? $i : [continue]}} }}
-    lassign $A Ada Adb Ata Atb
-    set Sa [apply $both $Ada $Ata]; set Sb [apply $both $Adb $Atb]
-    # the states each edge needs: one that is near the largest delay and transition, else one for each
-    set ra [expr {[llength $Sa] ? [list [apply $pick $Sa $Sb]] : [list [apply $pick $Ada [concat $Adb $Atb]] [apply $pick $Ata [concat $Adb $Atb]]]}]
-    set rb [expr {[llength $Sb] ? [list [apply $pick $Sb $ra]] : [list [apply $pick $Adb $ra] [apply $pick $Atb $ra]]}]
-    set ra [lsort -unique -integer $ra]; set rb [lsort -unique -integer $rb]
+    set A [lmap k {0 1 2 3 4 5} {apply $near $k}]
+    # the fewest states that hit every set of an edge (greedy), preferring states the other edge
+    # can use as well
+    set cover {{sets prefer} {
+        set got {}
+        while {[llength $sets]} {
+            set best ""; set bn -1
+            foreach i [lsort -unique -integer [concat {*}$sets]] {
+                set n [llength [lmap x $sets {expr {$i in $x ? 1 : [continue]}}]]
+                set n [expr {2 * $n + ($i in $prefer)}]
+                if {$n > $bn} { set bn $n; set best $i }
+            }
+            lappend got $best
+            set sets [lmap x $sets {expr {$best in $x ? [continue] : $x}}]
+        }
+        return $got
+    }}
+    lassign $A Ada Adb Ata Atb Aea Aeb
+    set ra [apply $cover [list $Ada $Ata $Aea] [concat $Adb $Atb $Aeb]]
+    set rb [apply $cover [list $Adb $Atb $Aeb] $ra]
     # passes: a state both edges need runs alone (no gap); the others pair up, edge a / edge b
     set pass {}
     foreach i $ra {
@@ -381,7 +394,7 @@ foreach a $astates {
         lassign $pr ia ib
         lappend arcs [list $pin $sense [lindex $sts $ia] [lindex $sts $ib]]
     }
-    puts "OCTIM states $pin $sense: delay/transition a, b (ps) per state: [join [lmap f $figs {join [lmap x $f {format %.1f [expr {$x * 1e12}]}] /}] {, }]"
+    puts "OCTIM states $pin $sense: delay/transition a, b (ps), VPWR energy a, b (fJ) per state: [join [lmap f $figs {join [concat [lmap x [lrange $f 0 3] {format %.1f [expr {$x * 1e12}]}] [lmap x [lrange $f 4 5] {format %.2f [expr {$x * 1e3}]}]] /}] {, }]"
     puts "OCTIM states $pin $sense: [llength $sts] sensitising, passes (edge a / edge b) [join [lmap pr $pass {lassign $pr ia ib; list [lindex $sts $ia] / [lindex $sts $ib]}] { + }]"
 }
 # set the other inputs for a pass: the levels of edge a's state, and `sw` for those that change
