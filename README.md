@@ -114,7 +114,7 @@ that must fail.
   indices within 10 %<!-- = in char/verify_arc.tcl -->, in every sensitising state of the other inputs (the worst of them against
   the table: a timing group without `when` must hold the worst state, char/README.md); mutants: a
   LEF pin moved, a Liberty delay halved.
-- views equality and the limits of the Liberty checks (issue 22): LEF and Verilog byte for byte;
+- views equality and the limits of the Liberty checks (issue 22; the figures as of the run of 2026-12-17, commit e2c632e)<!-- facts: checks/views/lib_equal.tcl tests/cases/lib_edge/equal.tsv tests/cases/lib_edge/resim.tsv char/verify_arc.tcl -->: LEF and Verilog byte for byte;
   Liberty token by token with every number equal in value (checks/views/lib_equal.tcl): no
   tolerance, since the regenerated Liberty of a clean clone is byte-identical to the committed
   one (the former "1 % or 0.0002 in any unit" let a 9 % pin-capacitance edit through); a FAIL
@@ -183,7 +183,7 @@ that must fail.
   inside (checks/cells/implant_check.py, every boundary edge of the implant, a notch too; mutant:
   Magic's raw GDS); every cell's shapes half their spacing inside its committed LEF SIZE
   (checks/cells/edge_check.py, mutants: a stale SIZE, a shape moved to the edge).
-- boundary cases of the physical and bench gates (checks/limits/phys.mk, issue 22; 4.2 CPU s, no
+- boundary cases of the physical and bench gates (checks/limits/phys.mk, issue 22; run of 2026-12-17, commit 08e3e43: 4.2 CPU s, no
   ngspice): the real judges on small inputs of ours just inside and just past each limit, one line per
   case. rc_cap (tests/cases/rc_edge): a net's C x 1.019/0.981 passes, x 1.021/0.979 fails naming that
   net alone, likewise around the 0.001 fF floor, a net missing or extra. Bench judges
