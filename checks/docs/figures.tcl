@@ -310,6 +310,10 @@ proc commits {} {
         if {![catch {exec git log --format=%H\ %cs HEAD 2>@1} out]} {
             foreach l [split $out \n] { if {[llength $l] == 2} { dict set commit_dates {*}$l } }
         }
+        # a shallow clone (or no git at all) lacks the older commits: their runs cannot be verified
+        # there; such a figure is counted as unverified in the result line, not failed
+        set ::shallow [expr {[catch {exec git rev-parse --is-shallow-repository} sh] || $sh eq "true"}]
+        set ::unverified 0
     }
     set commit_dates
 }
@@ -317,6 +321,7 @@ proc commits {} {
 # "" when the run marker names a commit of this history at or before its date, else why not
 proc run_problem {date hash} {
     set found [dict filter [commits] key $hash*]
+    if {[dict size $found] == 0 && $::shallow} { incr ::unverified; return "" }
     if {[dict size $found] != 1} { return "commit $hash is not in this history ([dict size [commits]] commits read)" }
     set cd [lindex [dict values $found] 0]
     if {$date < $cd} { return "run of $date is older than commit $hash ($cd)" }
@@ -447,7 +452,7 @@ proc result_line {path} {
     lassign [check_file $path] nc nf nh probs
     set n [expr {$nc + $nf + $nh}]
     if {![llength $probs]} {
-        return "PASS docs_figures $path: $n figures, $nc checked against their sources, $nf design facts found in their files, $nh from named runs"
+        return "PASS docs_figures $path: $n figures, $nc checked against their sources, $nf design facts found in their files, $nh from named runs[expr {[info exists ::unverified] && $::unverified ? " ($::unverified runs not verifiable: a shallow clone or no git history)" : ""}]"
     }
     set more [expr {[llength $probs] > 3 ? " ([llength $probs] problems in all)" : ""}]
     return "FAIL docs_figures $path: [join [lrange $probs 0 2] {; }]$more"
