@@ -65,5 +65,7 @@ EXTRA_RES += $(GF_SWEEP_RES) $(R)/gf/report.res
 check-gf: $(GF_SWEEP_RES) $(R)/gf/report.res
 .PHONY: check-gf
 
-# the clock muxes' Liberty groups come from char/clkmux.tcl and its bench (char/char.tcl routes them)
+# the clock muxes' Liberty groups come from char/clkmux.tcl and its bench (char/char.tcl routes them);
+# their re-simulation (char/verify_clkmux.tcl) runs that bench's running-clocks transient
 $(foreach k,$(CORNERS),$(foreach c,$(GF_CELLS),$(B)/char/$(k)/$(c).lib)): char/clkmux.tcl char/clkmux_bench.tcl
+$(foreach k,$(CORNERS),$(foreach c,$(GF_CELLS),$(R)/views/resim.$(k).$(c).res)): char/clkmux_bench.tcl

@@ -45,7 +45,8 @@ Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16.
                 octim_sc18__ff_n40C_1v95.lib, octim_sc18.v
     checks/     drc/ (Magic counts, the kit's KLayout deck one layout or a batch), lvs/, sim/, cells/, views/,
                 pcells/, mutants/ (damage that must be caught), robust/ (broken cells, stale results), seq/,
-                gf/ + formal/ (glitch-free mux), gdi_row/, gcd/, synth/, targets.tcl + unmet.tcl (the one list
+                gf/ + formal/ (glitch-free mux), gdi_row/, gcd/, synth/, points/ (shared cases' points
+                against STA), targets.tcl + unmet.tcl (the one list
                 of unmet figures), timed.sh + runtime.tcl (time per stage), timing/measure.sh (run-time targets
                 by hand), summary.sh
     flow/       run.tcl (OpenROAD), platform/ (tap cells, PDN, wide cells), designs/clktree (the block),
@@ -97,6 +98,14 @@ list holds a row.
   Liberty file without a warning; LEF pin rectangles lie on their nets; LEF, Liberty and Verilog
   name the same cells with the same areas; one arc per cell and corner re-simulated off the table
   indices within 10 %; mutants: a LEF pin moved, a Liberty delay halved.
+- STA points (checks/points/points.mk): every row of the shared cases ../shared/cases/c-gf-load and
+  c-arc-states against the committed Liberty as OpenSTA computes it (checks/points/sta_points.tcl:
+  one instance per row, set_input_transition on the related pin in the library's slew measure,
+  set_load, set_case_analysis on the row's side inputs so a `when` group is picked by its condition,
+  the other inputs' arcs disabled, report_checks), within 10 % of the row's reference; a missing
+  case is a FAIL. Read against the Liberty of 6ec75ec it gives every row's `liberty_now` column to
+  the printed digit (54 of 54). Mutant: a table's cells' cell_rise halved in a copy of the libraries
+  must give half the STA value and FAIL every cell_rise row.
 - comparison with the kit (reports/cells.md, reports/compare_kit.md by `make compare`): the same
   bench on R+C netlists of our cells and the kit's clkbuf_16, mux2_1, mux4_1; for the muxes
   (mux2 each style drive 1, 4, 16; mux4 drive 1, 16) area, Cin of every pin selected and
@@ -208,8 +217,9 @@ against the bench it replaced:
   of the same layout, and the adaptive benches amplified that (a mux4tg_1 internal-power entry
   1.1 % apart, failing the committed-Liberty check on a clean clone); every bench's netlist copy
   keeps 3 significant digits of each R and C (char/bench.tcl), and two extractions then give
-  byte-identical Liberty groups. The glitch-free muxes' bench steps at most 20 ps (at 0.5 ns its
-  figures moved 2 % between extractions and its internal power was 15 % off);
+  byte-identical Liberty groups. The glitch-free muxes' running bench (char/clkmux_bench.tcl
+  clkmux_run, now for the kit cells' comparison only) steps at most 20 ps (at 0.5 ns its figures
+  moved 2 % between extractions and its internal power was 15 % off);
 - the same Liberty on every machine: glibc picks an FMA/AVX2 variant of exp, log and pow on CPUs
   that have them, whose last bit differs from the baseline's; the benches carried that to the 4th
   digit (63 of 192 cell-corner groups changed with those features hidden from glibc, and the CI
@@ -465,13 +475,23 @@ tt, ss and ff (checks/gf/gf.mk: 10 ns / 7.3 ns clocks, drive 1 200 SEL toggles a
 20 ps steps at the edges, scheduled by the cell's model so no slot waits for the worst switch;
 drives 4 and 16 20 toggles at the sampling edges; runts, following within the latency bound, one
 clock stopped) and its mutant (a plain mux must fail); the same function from kit cells through
-the same bench (char/kit_gf.tcl); and reports/clkmux_gf.md. Liberty groups come from
-char/clkmux.tcl (char/char.tcl routes kind clkmux there): scalar CLK0->CLK / CLK1->CLK arcs with
-`when` !SEL / SEL (the arc of the selected clock once a switch has completed), SEL and RESET_B as
-input pins without timing arcs or checks (the Liberty manual's way for an input that the cell
-synchronises itself / an asynchronous clear whose timing is not checked: no setup, hold, recovery
-or removal group, so STA neither times a path to them nor through them), re-simulated at other
-periods by char/verify_clkmux.tcl. The cells are wider than the tap pitch; in a block
+a running bench (char/kit_gf.tcl); and reports/clkmux_gf.md. Liberty groups come from
+char/clkmux.tcl (char/char.tcl routes kind clkmux there; char/README.md "Glitch-free muxes"):
+CLK0->CLK / CLK1->CLK arcs with `when` !SEL / SEL (the arc of the selected clock once a switch has
+completed: then a combinational path through the AOI22 and the output stage) as NLDM tables over
+the library's slews and loads like every other cell's (7 x 7, cell_rise, cell_fall, rise/fall
+transition, rise/fall power; loads up to CLK's max_capacitance, measured where the slower output
+edge reaches 1.5 ns; max_transition 1.5 ns on every input), each entry the slower of the two
+levels of the unselected clock (it moves the AOI's pull-up: clkmux2gf_1 tt CLK0->CLK rise 6 %
+slower with CLK1 low, fall 10 % slower with CLK1 high); the unselected clock's own edges as that
+pin's internal power `when` the other side is selected. The scalars they replace (one slew, one
+load) were 24-61 % off the delay and 2.2-3.3x off the transition at 4x the rated load
+(../shared/cases/c-gf-load); every row of that case is now within 6.5 % of what STA reads from the
+tables. SEL and RESET_B are input pins without timing arcs or checks (the Liberty manual's way for
+an input that the cell synchronises itself / an asynchronous clear whose timing is not checked: no
+setup, hold, recovery or removal group, so STA neither times a path to them nor through them).
+char/verify_clkmux.tcl re-simulates both arcs off the table indices with both clocks running
+(within 10 %). The cells are wider than the tap pitch; in a block
 flow/platform/wide_cells.tcl places them in their own rows before tapcell and puts a tap cell
 against each side (clktree and clkgrid use all three).
 

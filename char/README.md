@@ -95,6 +95,64 @@ changed in the 4th digit (e.g. mux4tg_1 internal power -0.03278 / -0.03290 pJ, t
 down to "run-to-run" noise in checks/views/lib_equal.tcl). bench.tcl pins the baseline variant for
 every ngspice it starts (`bench_libm_baseline`); char/libm_check.sh checks it in `make check`.
 
+## Glitch-free muxes (`clkmux.tcl`, `clkmux_bench.tcl`, `verify_clkmux.tcl`)
+
+The clkmux2gf cells (spec `kind clkmux`; `char.tcl` hands them to `clkmux.tcl`) get the same tables
+as every cell: CLK0->CLK (`when` !SEL) and CLK1->CLK (`when` SEL), 7 x 7 over `char_slews` and
+`char_loads` up to CLK's max_capacitance (where the slower output edge reaches `char_maxtran` at the
+middle slew), delay, transition and internal power per output edge, max_transition on the inputs.
+Once a switch has completed, the selected clock reaches CLK through the AOI22 and the output stage:
+a combinational path. What it costs to reach that state is the synchronisers, so the table bench
+(`clkmux_bench.tcl`, `cmt_*`) reaches it once per transient and then measures many points in it: one
+ngspice process in pipe mode, RESET_B low at the operating point (every stage clear), released, one
+preamble pulse of the selected clock (stage 1 on its rise, stage 2 on its fall: the side is open),
+then one pulse per (slew, load) point; the load is one of eight capacitors on CLK behind switches
+that change between pulses while CLK and every capacitor sit at 0 V. Per arc: a probe transient (the
+middle slew at the spec's load c1, 4 x c1 and 20 x c1, each at both levels of the unselected clock:
+windows, max_capacitance by char.tcl's secant, the level that makes each output edge slower, the
+unselected clock's edge energies, SEL's and RESET_B's pin charges) and two table transients (the
+loads below 20 fF, then the rest). The unselected clock's level moves the AOI's pull-up stack:
+clkmux2gf_1 tt, CLK0->CLK rise 6 / 4 / 1 % slower with CLK1 low at c1 / 4 c1 / 20 c1, fall 10 / 8 / 4 %
+slower with CLK1 high; CLK1->CLK rise within 0.6 %, fall 12 % slower with CLK0 high. Each table
+entry is the slower level (the unselected clock changes level in a 0.5 ns gap before the input
+edge where the two edges of a point want different levels: CLK0->CLK). Pin capacitances: the
+clocks' as char.tcl's (mean input charge over the table points), SEL's and RESET_B's from their
+edges while RESET_B holds the stages.
+
+Step control, measured against a 2 ps step bound and against the same bench with chgtol 1e-16
+everywhere: trtol 2 and no step bound (the step follows every node's edges) is within 2.5 % at
+loads of 20 fF and up, but ngspice's chgtol (1e-14 C, the charge below which truncation error is
+not weighed) is above CLK's charge at small loads, where the output edge got too few steps:
+transitions 9-12 % off at 1 fF (clkmux2gf_1), 27 % at 0.5 fF, 28-53 % on clkmux2gf_4 at 0.5 fF.
+Loads below 20 fF run with trtol 3 and chgtol 1e-15 (1.5-1.7 x the iterations there). Result on
+clkmux2gf_1 tt against chgtol 1e-16: delays within 0.7 %, transitions within 2.6 % (the 0.5 fF
+column), rise power within 1 %, fall power within 4.1 % (an entry of -0.032 pJ at 70 fF, 0.0013 pJ).
+
+Validation: at the old running bench's point (10 / 7.3 ns clocks, 100 ps ramps, 5 fF x drive, the
+worst of six edges) the tables read as STA does give its scalars within 1.5 % (delays) and 4.7 %
+(transitions) at all nine cell-corners, and its energy per output period with both clocks running
+within 0.7 % (tt, and ss clkmux2gf_1). The 24 rows of ../shared/cases/c-gf-load (4x the rated
+load, tt and ss, both clocks running) lie within 6.5 % of what OpenSTA reads from the tables
+(checks/points, `make check`), the largest on cell_fall (the tables above the rows there).
+`verify_clkmux.tcl` (the re-simulation in `make check`) runs both arcs at a slew and a load between
+the indices with both clocks running (`cmt_clocks`: the other clock's period 1.37 x, four output
+pulses after the side opened, the slowest of them), each figure within 10 % of the tables'
+bilinear interpolation: all nine pass, the largest difference +5.5 % (clkmux2gf_1 tt CLK0->CLK
+fall_transition at 0.088 ns, 6.7 fF: 0.0804 ns simulated, 0.0762 ns in the table, 0.0764 ns from
+the table bench at that very point: with both clocks running the falling edges come out slower
+than the held slower level gives); an edge of the unselected clock 0.05-1 ns before the input
+edge makes no figure slower (held-level bench, the same point; the rise up to 2 % faster at
+0.05 ns).
+
+CPU (user + system, the same machine load for old and new, run side by side): clkmux2gf_1 tt char
+70.9 -> 104.8 s and re-simulation 60.3 -> 14.0 s; clkmux2gf_16 ss char 74.4 -> 120.2 s and
+re-simulation 64.8 -> 21.3 s: the characterisation costs ~1.5 x the old scalar run, char and
+re-simulation together 0.91 / 1.02 x. All nine by `make -j3` on the shared machine (load 8-19):
+char 133-195 s each, 1 400 s in all, re-simulation 18-34 s, 216 s in all; the main build's run
+before (its own load) took 752 s and 733 s. Where the iterations go (clkmux2gf_1 tt, ~74 000): each
+edge of the selected clock, which also clocks its side's two synchroniser flops (~230-270
+iterations an edge), each level change of the unselected clock (~120-200), the probe (~7 700).
+
 ## Validation against the kit (`vs_kit.tcl`, reports/char_vs_kit.md)
 
 `char.tcl`, unchanged, on the kit's clkinv_1, clkbuf_4, clkbuf_16, buf_1, mux2_1, mux2i_1, mux4_1
