@@ -586,7 +586,9 @@ tt, ss and ff (checks/gf/gf.mk: 10 ns / 7.3 ns clocks, drive 1 200 SEL toggles a
 20 ps steps at the edges, scheduled by the cell's model so no slot waits for the worst switch;
 drives 4 and 16 20 toggles at the sampling edges; runts, following within the latency bound, one
 clock stopped) and its mutant (a plain mux must fail); the same function from kit cells through
-a running bench (char/kit_gf.tcl); and reports/clkmux_gf.md. Liberty groups come from
+a running bench (char/kit_gf.tcl); and reports/clkmux_gf.md.
+
+Liberty groups (figures from the run of 2026-12-17, commit 0a26376) come from
 char/clkmux.tcl (char/char.tcl routes kind clkmux there; char/README.md "Glitch-free muxes"):
 CLK0->CLK / CLK1->CLK arcs with `when` !SEL / SEL (the arc of the selected clock once a switch has
 completed: then a combinational path through the AOI22 and the output stage) as NLDM tables over

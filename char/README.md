@@ -124,6 +124,8 @@ every ngspice it starts (`bench_libm_baseline`); char/libm_check.sh checks it in
 
 ## Glitch-free muxes (`clkmux.tcl`, `clkmux_bench.tcl`, `verify_clkmux.tcl`)
 
+Figures in this section: run of 2026-12-17, commit 0a26376.
+
 The clkmux2gf cells (spec `kind clkmux`; `char.tcl` hands them to `clkmux.tcl`) get the same tables
 as every cell: CLK0->CLK (`when` !SEL) and CLK1->CLK (`when` SEL), 7 x 7 over `char_slews` and
 `char_loads` up to CLK's max_capacitance (where the slower output edge reaches `char_maxtran` at the
