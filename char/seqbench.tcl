@@ -32,6 +32,8 @@ proc ses_cpu {p} {
     return [expr {([lindex $s 11] + [lindex $s 12]) / double([exec getconf CLK_TCK])}]
 }
 proc ses_close {p} { puts $p quit; catch {close $p} }
+# transients run and their time points (the latter with OCTIM_SEQ_PROFILE set only)
+set ses_ntran 0; set ses_npts 0
 
 # ---- waveforms -----------------------------------------------------------------------------------
 # PWL point list of a pin: starts at v0 (0/1), edges {t50 v slew} (ns, 20-80 % slew); vdd scales
@@ -57,6 +59,11 @@ proc trial {p vdd waves tstop meas {load {}} {step 10p}} {
     }
     foreach {o l} $load { ses_cmd $p "alter Cl$o = ${l}p" }
     ses_cmd $p "tran $step ${tstop}n"
+    incr ::ses_ntran
+    # OCTIM_SEQ_PROFILE: count the time points of every transient (char/seqchar.tcl's phases)
+    if {[info exists ::env(OCTIM_SEQ_PROFILE)] && [regexp {=\s*(\S+)} [ses_cmd $p "print length(time)"] -> n]} {
+        set ::ses_npts [expr {$::ses_npts + int($n)}]
+    }
     set r {}
     foreach m $meas {
         set out [ses_cmd $p $m]

@@ -73,6 +73,17 @@ set rmax [expr {[lindex $slews end] / 0.6}]
 # half period: the corner's, at least the slowest ramp plus 1.5 ns so every edge settles
 set H [expr {max([dict get $c char_half] * 1e9, $rmax + 1.5)}]
 set t1 [expr {$rmax + 0.5}]
+# where the CPU goes: phase NAME charges the ngspice CPU seconds, transients and time points
+# since the previous call of phase (dict ::phases: name -> {cpu transients points}; points counted
+# with OCTIM_SEQ_PROFILE set only)
+set phases {}; set phase_last {0 0 0}
+proc phase {name} {
+    set now [list [ses_cpu $::sp] $::ses_ntran $::ses_npts]
+    set d [lmap a $now b $::phase_last {expr {$a - $b}}]
+    if {[dict exists $::phases $name]} { set d [lmap a $d b [dict get $::phases $name] {expr {$a + $b}}] }
+    dict set ::phases $name $d
+    set ::phase_last $now
+}
 # measurement results are ns / pJ
 proc ns {v} { return [expr {$v * 1e9}] }
 
@@ -82,6 +93,7 @@ lassign [bench_netlist $srcnet $wdir $cell] net ports
 set deck [file join $wdir $cell.$corner.seq.spice]
 seq_deck $deck $corner $net $ports $cell $ins [list $Q]
 set sp [ses_open $deck]
+phase load
 
 # meas commands
 proc m_delay {n a ae ta b be tb} { return "meas tran $n trig v($a) val=$::mid td=${ta}n $ae=1 targ v($b) val=$::mid td=${tb}n $be=1" }
@@ -430,7 +442,7 @@ proc con_value {kind e cs ds guess {st 0.03}} {
     # the relaxed reference depends on the clock slew only (the data edge is far away), except for
     # a latch's setup (its D->Q delay): measured once per key
     set key [list $kind $e $cs [expr {$::type eq "latch" ? $ds : ""}]]
-    if {![info exists ::refs($key)]} { set ::refs($key) [con_trial $kind $e $cs $ds "" $big] }
+    if {![info exists ::refs($key)]} { phase cons:$kind; set ::refs($key) [con_trial $kind $e $cs $ds "" $big]; phase ref:$kind }
     set ref $::refs($key)
     if {$ref eq "" || ($kind in {removal} || ($::type eq "latch" && $kind eq "hold")) && $ref > 0} {
         return -code error "seqchar: $::cell $kind $e: fails even at ${big} ns (cs $cs ds $ds)"
@@ -493,7 +505,9 @@ proc mpw_trial {kind cs ref pw} {
 proc mpw_value {kind cs guess} {
     set H [hc $cs $cs]
     set lo [expr {$cs / 0.6 + 0.001}]
+    phase mpw:$kind
     set ref [mpw_trial $kind $cs "" [expr {1.5 * $H}]]
+    phase ref:mpw
     if {$kind ne "clear" && $ref eq ""} { return -code error "seqchar: $::cell min pulse $kind: no output change at [expr {1.5 * $H}] ns" }
     return [root [list mpw_trial $kind $cs $ref] $lo [expr {1.5 * $H}] $guess]
 }
@@ -531,6 +545,7 @@ set DQ [expr {[dict get $c char_half] * 1e9}]
 set dq 0
 dict for {arc es} [nldm_point $s0 $cload] { dict for {oe v} $es { set dq [expr {max($dq, [lindex $v 0])}] } }
 set DQ $dq
+phase probe
 
 # a caller that wants the procs and the session only (char/verify_seq.tcl) stops here
 if {[info exists ::seqchar_procs_only]} return
@@ -547,14 +562,14 @@ foreach s $slews {
     }
 }
 dict set fig arcs $arcs
-dict set fig cpu_parts nldm [ses_cpu $sp]
+phase nldm
 # input pin power over the constraint slews (it hardly depends on the slew; 3 runs, not 7)
 set pp {}
 foreach s $cslews { dict set pp $s [pinpow_point $s] }
 dict set fig pinpow $pp
-dict set fig cpu_parts pinpow [ses_cpu $sp]
+phase pinpow
 if {$idxmode eq "cmp"} { dict set fig leak {} } else { dict set fig leak [leakage] }
-dict set fig cpu_parts leak [ses_cpu $sp]
+phase leak
 set cons {}
 set kinds {setup hold}
 if {$R ne "" && $idxmode ne "cmp"} { lappend kinds recovery removal }
@@ -572,20 +587,22 @@ foreach kind $kinds {
                 dict set cons $kind $e [list $cs $ds] [dict get $v [list $i $j]]
             }
         }
+        phase cons:$kind
         set first [dict get $v {0 0}]
     }
 }
 dict set fig con_trials $NTRIAL
 dict set fig cons $cons
-dict set fig cpu_parts cons [ses_cpu $sp]
 set mpw {}
 set mk [expr {$type eq "ff" ? "active inactive" : "active"}]
 if {$R ne ""} { lappend mk clear }
 if {$idxmode eq "cmp"} { set mk {} }
-foreach k $mk { set g 0; foreach cs $cslews { set g [mpw_value $k $cs $g]; dict set mpw $k $cs $g } }
+foreach k $mk { set g 0; foreach cs $cslews { set g [mpw_value $k $cs $g]; dict set mpw $k $cs $g }; phase mpw:$k }
 dict set fig mpw $mpw
 # energy per clock period at the comparison condition (char/seq_kit.tcl)
 dict set fig period [period_energy [dict get $octim_seq_cmp slew] [dict get $octim_seq_cmp load]]
+phase period
+dict set fig cpu_parts $phases
 set cpu [ses_cpu $sp]
 ses_close $sp
 dict set fig cpu $cpu
