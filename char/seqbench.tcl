@@ -52,26 +52,56 @@ proc pwl {vdd v0 edges} {
 }
 # one transient: waves is a dict pin -> {v0 edges}; meas a list of ngspice meas commands (their
 # names are the keys of the returned dict; a failed meas is absent); load {pin pF}; step: the
-# tran step (ngspice's largest step too)
-proc trial {p vdd waves tstop meas {load {}} {step 10p}} {
+# tran step (ngspice's largest step too). early {t T meas M decide CMD}: the transient pauses at
+# T ns (ngspice `stop when`), the meas M run on what is there, and when {*}CMD on their results
+# is true, those results (with key early) are returned; else it resumes to tstop (what it computed
+# up to T is what a run without the pause computes)
+proc trial {p vdd waves tstop meas {load {}} {step 10p} {early {}}} {
     dict for {pin w} $waves {
         ses_cmd $p "alter @V$pin\[pwl\] = \[ [pwl $vdd {*}$w] \]"
     }
     foreach {o l} $load { ses_cmd $p "alter Cl$o = ${l}p" }
-    ses_cmd $p "tran $step ${tstop}n"
     incr ::ses_ntran
-    # OCTIM_SEQ_PROFILE: count the time points of every transient (char/seqchar.tcl's phases)
-    if {[info exists ::env(OCTIM_SEQ_PROFILE)] && [regexp {=\s*(\S+)} [ses_cmd $p "print length(time)"] -> n]} {
-        set ::ses_npts [expr {$::ses_npts + int($n)}]
+    if {[llength $early] && [dict get $early t] < $tstop} {
+        ses_cmd $p "stop when time > [dict get $early t]n"
+        ses_cmd $p "tran $step ${tstop}n"
+        # (their names changed: a meas result is a vector of the plot, and one named after a node
+        # would replace that node's vector for the rest of the run)
+        set r {}
+        dict for {k v} [trial_meas $p [lmap m [dict get $early meas] {lreplace $m 2 2 pause_[lindex $m 2]}]] {
+            dict set r [string range $k 6 end] $v
+        }
+        ses_cmd $p "delete all"
+        if {[{*}[dict get $early decide] $r]} {
+            trial_count $p
+            ses_cmd $p "destroy all"
+            dict set r early 1
+            return $r
+        }
+        ses_cmd $p "resume"
+    } else {
+        ses_cmd $p "tran $step ${tstop}n"
     }
+    trial_count $p
+    set r [trial_meas $p $meas]
+    ses_cmd $p "destroy all"
+    return $r
+}
+# the results of meas commands: name -> value (a failed one absent)
+proc trial_meas {p meas} {
     set r {}
     foreach m $meas {
         set out [ses_cmd $p $m]
         set name [lindex $m 2]
         if {[regexp -line "^[string tolower $name]\\s+=\\s+(\\S+)" [string tolower $out] -> v]} { dict set r $name $v }
     }
-    ses_cmd $p "destroy all"
     return $r
+}
+# OCTIM_SEQ_PROFILE: count the time points of every transient (char/seqchar.tcl's phases)
+proc trial_count {p} {
+    if {[info exists ::env(OCTIM_SEQ_PROFILE)] && [regexp {=\s*(\S+)} [ses_cmd $p "print length(time)"] -> n]} {
+        set ::ses_npts [expr {$::ses_npts + int($n)}]
+    }
 }
 # the deck of a cell: models, supplies, one PWL source per input, a load on each output
 proc seq_deck {file corner net ports cell ins outs} {
