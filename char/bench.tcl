@@ -135,15 +135,21 @@ proc bench_models {corner} {
     return $out
 }
 
+# The kit's special FETs of its standard-cell layouts (the kit's sequential cells have
+# special_nfet_01v8). The kit defines them in combined/corners/<corner>.spice (their own model
+# files, included there), which bench_models keeps as it is: a cut model file has them unchanged.
+set octim_special_fets {special_nfet_01v8 special_pfet_01v8_hvt}
+
 # models, netlist, temperature and the four supplies of a corner, written to an open deck. A
-# netlist with any device other than the core FETs gets the kit's whole library.
-proc bench_header {f corner net} {
+# netlist with any device other than the core FETs (and the devices in also: a bench that admits
+# the special FETs passes $octim_special_fets) gets the kit's whole library.
+proc bench_header {f corner net {also {}}} {
     set c [dict get $::octim_corners $corner]
     set vdd [dict get $c vdd]
     set h [open $net]; set t [read $h]; close $h
     set other {}
     foreach d [lsort -unique [regexp -all -inline {sky130_fd_pr__\w+} $t]] {
-        if {[string range $d 14 end] ni $::octim_core_fets} { lappend other $d }
+        if {[string range $d 14 end] ni [concat $::octim_core_fets $also]} { lappend other $d }
     }
     if {[llength $other]} {
         puts $f ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $c lib]"

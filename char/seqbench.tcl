@@ -107,7 +107,9 @@ proc trial_count {p} {
 proc seq_deck {file corner net ports cell ins outs} {
     set f [open $file w]
     puts $f "* $cell sequential bench, $corner (char/seqbench.tcl)"
-    bench_header $f $corner $net
+    # the kit's sequential cells have special_nfet_01v8: the cut model file holds it as the kit's
+    # whole library does (and ngspice reads it in 0.2 s instead of 5-10 s)
+    bench_header $f $corner $net $::octim_special_fets
     puts $f ".option noinit"
     foreach p $ins { puts $f "V$p $p 0 PWL(0 0 1n 0)" }
     foreach o $outs { puts $f "Cl$o $o 0 1f" }

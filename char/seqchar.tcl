@@ -507,7 +507,10 @@ set root_slopes {}
 # the guess for a constraint at table point (i, j) (clock slew i, data slew j) from the points
 # already found (dict v: {i j} -> value, filled row by row) and prev, the same kind's table of the
 # other data edge ("" for the first). Returns {guess step}:
-#   interior: the row above shifted by this row's first point (step TOL);
+#   interior: the row above shifted by this row's first point (step TOL; 10 ps from the third data
+#     slew on, 20 ps where both slews are from the third on: measured on the six cells at tt and
+#     ss, the guess is off by at most 5 and 12 ps at the second slews, median 2.5 and p90 11 ps at
+#     the third data slew, median 17 and p90 75 ps where both are the third);
 #   first row / column: the neighbour moved as prev moved there; without prev, as a constraint
 #     moves with the ramps (r = slew / 0.6; measured on every table of the six cells at tt and
 #     ss): a setup or recovery grows by 0.22 of the data ramp's growth from the first slew to
@@ -522,7 +525,8 @@ proc con_guess {kind v i j prev} {
     global TOL DQ
     set sg [expr {[con_lead $kind 1] > 0 ? 1 : -1}]
     if {$i > 0 && $j > 0} {
-        return [list [expr {[dict get $v [list [expr {$i - 1}] $j]] + [dict get $v [list $i 0]] - [dict get $v [list [expr {$i - 1}] 0]]}] $TOL]
+        set st [expr {$i > 1 && $j > 1 ? 0.02 : ($j > 1 ? 0.01 : $TOL)}]
+        return [list [expr {[dict get $v [list [expr {$i - 1}] $j]] + [dict get $v [list $i 0]] - [dict get $v [list [expr {$i - 1}] 0]]}] $st]
     }
     if {$i == 0 && $j == 0} {
         if {$prev ne ""} { return [list [dict get $prev {0 0}] 0.02] }
