@@ -8,6 +8,9 @@ cd $out
 gds readonly true
 gds read $::env(OCTIM_GDS)
 load $d
-# DRC on the flattened block and its LVS netlist (pcells/magic_util.tcl)
+# DRC on the flattened block and its LVS netlist (pcells/magic_util.tcl); that netlist needs devices
+# and connectivity only, so the extraction computes no capacitance, coupling or resistance (clkgrid:
+# 162 of Magic's 214 CPU s went there, for the same netlist)
+foreach k {capacitance coupling resistance adjust} { extract no $k }
 block_drc_extract $d
 quit -noprompt

@@ -14,6 +14,9 @@ load $d
 if {![llength [cellname list children $d]]} { puts "merge: $d.def placed no cell"; quit -noprompt }
 save $d
 gds write $d.gds
-# DRC on the flattened block and its LVS netlist (pcells/magic_util.tcl)
+# DRC on the flattened block and its LVS netlist (pcells/magic_util.tcl); that netlist needs devices
+# and connectivity only, so the extraction computes no capacitance, coupling or resistance (clkgrid:
+# 162 of Magic's 214 CPU s went there, for the same netlist)
+foreach k {capacitance coupling resistance adjust} { extract no $k }
 block_drc_extract $d
 quit -noprompt
