@@ -94,9 +94,11 @@ list holds a row.
   policy's pitch): Magic DRC, KLayout DRC, wells joined to the rails; mutants: no taps (Magic must
   report LU.2/LU.3/nwell.4), pin label moved (LVS must fail).
 - views: regenerated LEF/Liberty/Verilog equal the committed ones; OpenSTA and Yosys read each
-  Liberty file without a warning; LEF pin rectangles lie on their nets; LEF, Liberty and Verilog
-  name the same cells with the same areas; one arc per cell and corner re-simulated off the table
-  indices within 10 %; mutants: a LEF pin moved, a Liberty delay halved.
+  Liberty file without a warning; LEF pin rectangles lie on their nets; the LEF keeps every shape
+  Magic wrote for a cell (as its pin or as OBS: views/mklef.tcl cuts a pin wider than a row to the
+  shapes joined to its label); LEF, Liberty and Verilog name the same cells with the same areas;
+  one arc per cell and corner re-simulated off the table
+  indices within 10 %; mutants: a LEF pin moved, a LEF shape dropped, a Liberty delay halved.
 - comparison with the kit (reports/cells.md, reports/compare_kit.md by `make compare`): the same
   bench on R+C netlists of our cells and the kit's clkbuf_16, mux2_1, mux4_1; for the muxes
   (mux2 each style drive 1, 4, 16; mux4 drive 1, 16) area, Cin of every pin selected and
@@ -110,8 +112,10 @@ list holds a row.
   inverters behind local mux2s of every style, mux4 fold trees back to the outputs) with a plain
   OpenROAD script (flow/run.tcl: core sized from the cell area at 40 % utilisation; our
   tapcell.tcl and pdn.tcl in flow/platform/, the kit's tech LEF, ORFS sky130hd make_tracks.tcl and
-  rcx_patterns.rules), writes OpenRCX SPEF, merges the GDS with Magic; checks per block: 0 routing
-  violations, Magic and KLayout DRC on the merged GDS, netgen LVS of its extraction against the
+  rcx_patterns.rules; one site of padding beside each placed cell, signals on met1-met5, 80 % of
+  met1 kept from global routing for the cells' own met1), writes OpenRCX SPEF, merges the GDS
+  with Magic; checks per block: 0 routing violations, Magic and KLayout DRC on the merged GDS,
+  netgen LVS of its extraction against the
   block's Verilog with the cells' schematics, every cell present, OpenSTA (flow/sta.tcl) at tt and
   ss on the SPEF with every driver annotated, no unconstrained endpoint, worst slacks and clock
   skew (reports/block.md).
@@ -204,6 +208,17 @@ against the bench it replaced:
   for 111 start-ups of the deck became about 16; a mutant puts a damaged case among healthy ones
   and requires it alone to fail;
 - a block depends on the cells it uses (an edit of a cell clkgrid does not use leaves clkgrid be);
+- the blocks (issue 19): OpenROAD's pin access took 12-180 CPU s for one instance of a clkmux2gf
+  or mux4tg cell alone (clkmux2gf_16 180), whose LEF pins were whole nets spanning the cell (RESET_B
+  of clkmux2gf_16: 43 rectangles over 108 um); a pin wider than a row now keeps the shapes joined
+  to its label and the rest of its net is OBS (views/mklef.tcl, checks/views/lef_shapes.tcl):
+  clkmux2gf_16 alone 8 CPU s. Placement keeps one site free beside each cell and global routing
+  leaves met1 to the cells' own met1; the LVS extraction of a block computes no parasitics (the
+  same netlist; clkgrid's Magic step 214 -> 60 CPU s, gcd's 197 -> 25). Measured side by side, 2
+  cores each (taskset, a loaded 8-core machine), the blocks' targets: 2159 -> 715 CPU s. clkgrid:
+  pin access 519 -> 85, detailed routing 910 -> 393 (violations after passes 0-3: 1696, 904, 882,
+  47 -> 1080, 436, 382, 16; the stubborn-tile pass 581 -> 218), OpenROAD + Magic 1629 -> 542;
+  clktree: pin access 368 -> 83, OpenROAD + Magic 471 -> 113; KLayout DRC, LVS and STA 59 -> 61;
 - determinism: Magic's parasitic values move in their last printed digit between two extractions
   of the same layout, and the adaptive benches amplified that (a mux4tg_1 internal-power entry
   1.1 % apart, failing the committed-Liberty check on a clean clone); every bench's netlist copy
