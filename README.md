@@ -175,7 +175,7 @@ that must fail.
   inverters behind local mux2s of every style, mux4 fold trees back to the outputs) with a plain
   OpenROAD script (flow/run.tcl: core sized from the cell area at 40 %<!-- = in Makefile --> utilisation; our
   tapcell.tcl and pdn.tcl in flow/platform/, the kit's tech LEF, ORFS sky130hd make_tracks.tcl and
-  rcx_patterns.rules; one site of padding beside each placed cell, signals on met1-met5, 80 % of
+  rcx_patterns.rules; one site of padding beside each placed cell, signals on met1-met5, 80 %<!-- = in flow/run.tcl --> of
   met1 kept from global routing for the cells' own met1), writes OpenRCX SPEF, merges the GDS
   with Magic; checks per block: 0 routing violations, Magic and KLayout DRC on the merged GDS,
   netgen LVS of its extraction against the
