@@ -337,6 +337,31 @@ against the bench it replaced (each item names its run):
   only on a 2-core machine, so on a larger one the unmet list shows the three as not measured and
   reports/runtime.md holds the hand measurements.
 
+## The 60-minute bound on 2 cores (issue 19): not met
+
+Figures in this section: run of 2026-12-17, commit 69cef4f, unless named otherwise.
+
+Stated plainly: `make check` from a clean clone does not end within 60 minutes on 2 cores. The
+last 2-core measurement (run of 2026-12-17, commit 9ffc931; reports/runtime.md) took 80.0 min, and
+this round added work the issues asked for (every sensitising state of an arc in the tables, the
+glitch-free muxes' NLDM tables, the settling tails of the energy windows, the Liberty-entry and
+point checks), about as much as it took out (the sequential characteriser's CPU cut by about 40 %,
+the blocks' from 2159 to 715 CPU s in the side-by-side run named above). What `.ci/run` does about
+it:
+
+- on a 2-core machine (nproc 2, e.g. `taskset -c 0,1 .ci/run`) a `make check` longer than 60
+  minutes is a failure: `FAIL ci_time 2core: ...`, counted in the last line, and the exit status is
+  1, whatever the tests said; under 60 minutes it prints `PASS ci_time 2core`;
+- on any machine it prints the recipes' CPU seconds (build/times/log) over 2 cores, a lower bound of
+  the 2-core time, and keeps it in build/measured/ci_2core_cpu: the target ci_2core_cpu (<= 60 min)
+  puts it in the unmet list of every run.
+
+Where the time goes is in each run's build/runtime.md (CPU and wall time per stage). The bulk is
+ngspice: characterisation of 64 cells at three corners with 7 x 7 tables, now per worst state.
+Tried and measured on mux2tg_1 at tt against the committed settings, none kept: `method=gear`,
+trtol 14, fewer breakpoints per output edge (bp_div 1-2: 13-15 against 21 CPU s, but transitions
+2-7.7 % off the current tables, over the characteriser's 1 % limit).
+
 ## PCells (pcells/pcells.tcl, inside Magic)
 
     source pcells/pcells.tcl
