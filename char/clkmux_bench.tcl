@@ -8,6 +8,7 @@
 # The table bench (cmt_*, below): char/clkmux.tcl's NLDM tables; its running-clocks transient
 # (cmt_clocks): char/verify_clkmux.tcl.
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
+source [file join [file dirname [file normalize [info script]]] libread.tcl]
 
 # run the bench: cell, corner, out dir, dict {p0 p1 slew load_ff ?src? ?nmax?} (nmax: the longest
 # window in periods, 12; 6 where no energy is read); returns a dict of measurements
@@ -400,16 +401,6 @@ proc cmt_clocks {k r l p po n0 n {tol 0.002}} {
     }
     return $out
 }
-# bilinear interpolation of a table {index_1 index_2 rows} at (s, l), extrapolated linearly from
-# the edge cells (as OpenSTA does)
-proc cm_interp {tab s l} {
-    lassign $tab i1 i2 rows
-    set a [expr {min(max([lsearch -bisect -real $i1 $s], 0), [llength $i1] - 2)}]
-    set b [expr {min(max([lsearch -bisect -real $i2 $l], 0), [llength $i2] - 2)}]
-    set s0 [lindex $i1 $a]; set s1 [lindex $i1 [expr {$a + 1}]]
-    set l0 [lindex $i2 $b]; set l1 [lindex $i2 [expr {$b + 1}]]
-    set u [expr {($s - $s0) / ($s1 - $s0)}]; set w [expr {($l - $l0) / ($l1 - $l0)}]
-    set q00 [lindex $rows $a $b]; set q01 [lindex $rows $a [expr {$b + 1}]]
-    set q10 [lindex $rows [expr {$a + 1}] $b]; set q11 [lindex $rows [expr {$a + 1}] [expr {$b + 1}]]
-    return [expr {(1 - $u) * (1 - $w) * $q00 + (1 - $u) * $w * $q01 + $u * (1 - $w) * $q10 + $u * $w * $q11}]
-}
+# bilinear interpolation of a table {index_1 index_2 rows} at (s, l), as OpenSTA does
+# (char/libread.tcl's libr_interp)
+proc cm_interp {tab s l} { lassign $tab i1 i2 rows; return [libr_interp [dict create i1 $i1 i2 $i2 rows $rows] $s $l] }

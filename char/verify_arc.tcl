@@ -35,18 +35,8 @@ foreach {- pin tg} [regexp -all -inline {timing \(\) \x7b\s*?related_pin : "(\w+
     }
 }
 if {![dict size $tabs]} { puts "PASS resim $subj: no timing arcs (nothing to re-simulate)"; exit 0 }
-# bilinear interpolation of a table at (s, l)
-proc interp {tab s l} {
-    lassign $tab i1 i2 rows
-    set a [expr {min(max([lsearch -bisect -real $i1 $s], 0), [llength $i1] - 2)}]
-    set b [expr {min(max([lsearch -bisect -real $i2 $l], 0), [llength $i2] - 2)}]
-    set s0 [lindex $i1 $a]; set s1 [lindex $i1 [expr {$a + 1}]]
-    set l0 [lindex $i2 $b]; set l1 [lindex $i2 [expr {$b + 1}]]
-    set u [expr {($s - $s0) / ($s1 - $s0)}]; set v [expr {($l - $l0) / ($l1 - $l0)}]
-    set q00 [lindex $rows $a $b]; set q01 [lindex $rows $a [expr {$b + 1}]]
-    set q10 [lindex $rows [expr {$a + 1}] $b]; set q11 [lindex $rows [expr {$a + 1}] [expr {$b + 1}]]
-    return [expr {(1 - $u) * (1 - $v) * $q00 + (1 - $u) * $v * $q01 + $u * (1 - $v) * $q10 + $u * $v * $q11}]
-}
+# bilinear interpolation of a table {index_1 index_2 rows} at (s, l), as STA (char/libread.tcl)
+proc interp {tab s l} { lassign $tab i1 i2 rows; return [libr_interp [dict create i1 $i1 i2 $i2 rows $rows] $s $l] }
 # the worst (largest) of a pin's tables of one group at (s, l)
 proc interp_worst {tl s l} { return [tcl::mathfunc::max {*}[lmap t $tl {interp $t $s $l}]] }
 # slowest arc: largest of cell_rise/cell_fall at the middle of the table
