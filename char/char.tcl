@@ -29,7 +29,7 @@ source [file join $here arcs.tcl]
 #     interval where each output edge is expected gets breakpoints every transition / bp_div
 #     (ngspice restarts its step small at each), the rest runs at the coarse step; a point whose
 #     edge lands outside its interval is re-run with the global bound.
-set fast {settle 4.0 margin 30e-12 tol 0.002 tstep_div 100 edge_div 20 bp_div 5 options {reltol=1e-4}}
+set fast {settle 4.0 margin 30e-12 tol 0.002 tstep_div 100 edge_div 20 bp_div 5 options {reltol=1e-4} tail_tol 0.003}
 # the reference: 1 ps step, default options, windows twice the fast estimate (and lengthened by
 # the same settle check). A 5 ps step was tried first: it is itself up to 5 % off on the 10-20 ps
 # transitions of the small loads against a 0.25 ps step; 1 ps is within 0.3 % of it.
@@ -261,7 +261,7 @@ proc tail {pin sense s l H trest} {
             for {set k 1} {$k <= 8} {incr k} { if {![dict exists $r $x$e$k]} { return "" } }
             set fin [dict get $r $x${e}8]
             set k 1
-            while {$k < 8 && abs([dict get $r $x$e$k] - $fin) > max(0.003 * abs($fin), 0.02e-15)} { incr k }
+            while {$k < 8 && abs([dict get $r $x$e$k] - $fin) > max([dict get $::fast tail_tol] * abs($fin), 0.02e-15)} { incr k }
             if {$k == 8} { return "" }
             set need [expr {max($need, $k * $H / 8.0 - $ramp)}]
         }
@@ -443,7 +443,16 @@ foreach a $arcs {
         set tint [tail $pin $sense $ps $l1 [expr {$x * [window $pd $ps $l1]}] [trans $pd $l1]]
         if {$tint ne ""} break
     }
-    if {$tint eq ""} { error "char.tcl: $cell $pin ($sense): the supply charge had not settled 8 windows after the edge (see $deck)" }
+    # The edge's energy is what it draws within the corner's characterisation horizon (char_half,
+    # char/corners.tcl: the half period in which the slowest arc of the corner settles; the
+    # re-simulation checks use a half period of the same order): a GDI pass node closing in on its
+    # rail below threshold creeps on for tens of ns (mux2gdi_1 at ss: still moving 8 windows after
+    # the edge), a leakage-like tail that no table entry can hold. The settling time is capped there.
+    set hz [expr {[dict get $c char_half] - $ps * 1e-9 / 0.6}]
+    if {$tint eq "" || $tint > $hz} {
+        puts "OCTIM tail $pin $sense: the supply or input charge still moves [expr {$tint eq "" ? "8 windows" : [format %.3g $tint]}] s after the edge: capped at char_half ([format %.3g $hz] s after the ramp)"
+        set tint $hz
+    }
     dict set pd tint $tint
     dict set probe [dict size $probe] $pd
     hold $pin 0
