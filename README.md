@@ -577,9 +577,9 @@ KLayout deck clean on ORFS's GDS, netgen LVS of its Magic extraction matching th
 our schematics, OpenSTA on the SPEF at tt/ss/ff with every driver annotated and hold met; mutants: a
 route log with 3 violations<!-- = in flow/gcd.mk --> and a post log with an antenna net, the netlist with two flops' D inputs
 swapped, an STA log with a hold violation and one with an unannotated driver must each fail. The
-figures are those of reports/gcd.md, which every `make check` rewrites: fmax 350.1<!-- = row reports/gcd.md "fmax =" octim_sc18 -->
-vs 298.2 MHz<!-- = row reports/gcd.md "fmax =" sky130hd --> (1.174x<!-- = row reports/gcd.md "fmax =" "ours / hd" -->), clock-network power 0.786<!-- = row reports/gcd.md "clock-network power" octim_sc18 -->
-vs 0.937 mW<!-- = row reports/gcd.md "clock-network power" sky130hd --> (0.839x<!-- = row reports/gcd.md "clock-network power" "ours / hd" -->), core area 4.37x<!-- = row reports/gcd.md "core area" "ours / hd" -->; the targets
+figures are those of reports/gcd.md, which every `make check` rewrites (the current result is there,
+not here); the run of 2026-12-17, commit aebac51 (the worst-state Liberty, the cut LEF) gave fmax
+343.4 vs 298.2 MHz (1.152x), clock-network power 0.859 vs 0.937 mW (0.917x), core area 4.37x; the targets
 gcd_fmax and gcd_clkpower (checks/targets.tcl) are judged in the unmet list of every `make check`,
 and a run's CPU seconds go to build/gcd/runtime.md. First and last rows: OpenROAD's tapcell stacks
 taps there over the next row's taps, whose implants then face at 0.26 um<!-- = in flow/platforms/octim_sc18/tapcell.tcl -->; the platform's
