@@ -14,25 +14,25 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 
 ## clktree
 
-- instances in the routed DEF: 1108, of which 67 logic (the rest tap and fill)
+- instances in the routed DEF: 1131, of which 67 logic (the rest tap and fill)
 - die: ( 0 0 ) ( 173000 173000 ) (DEF units, 1000 per um); cell area 4608.5 um2; core area 22431.5 um2; utilisation 0.234
-- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -3.032 ns, worst hold slack -0.858 ns, clock skew 0.001 ns
-- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -4.985 ns, worst hold slack -1.600 ns, clock skew 0.001 ns
-- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -2.159 ns, worst hold slack -0.501 ns, clock skew 0.001 ns
-- skew tt per clock: clk0 0.001 ns over 4 sinks; clk1 0.001 ns over 4 sinks; clk2 0.001 ns over 4 sinks; clk3 0.001 ns over 4 sinks
-- skew ss per clock: clk0 0.001 ns over 4 sinks; clk1 0.001 ns over 4 sinks; clk2 0.001 ns over 4 sinks; clk3 0.001 ns over 4 sinks
-- skew ff per clock: clk0 0.001 ns over 4 sinks; clk1 0.001 ns over 4 sinks; clk2 0.001 ns over 4 sinks; clk3 0.001 ns over 4 sinks
+- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -3.238 ns, worst hold slack -0.862 ns, clock skew 0.000 ns
+- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -5.401 ns, worst hold slack -1.609 ns, clock skew 0.000 ns
+- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -2.195 ns, worst hold slack -0.495 ns, clock skew 0.000 ns
+- skew tt per clock: clk0 0.000 ns over 4 sinks; clk1 0.000 ns over 4 sinks; clk2 0.000 ns over 4 sinks; clk3 0.000 ns over 4 sinks
+- skew ss per clock: clk0 0.000 ns over 4 sinks; clk1 0.000 ns over 4 sinks; clk2 0.000 ns over 4 sinks; clk3 0.000 ns over 4 sinks
+- skew ff per clock: clk0 0.000 ns over 4 sinks; clk1 0.000 ns over 4 sinks; clk2 0.000 ns over 4 sinks; clk3 0.000 ns over 4 sinks
 
 | check | result |
 |---|---|
 | cells | PASS block_cells clktree: every cell it must use (64) is in the routed DEF |
-| ff.sta | PASS block_sta clktree ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -2.159 ns, clock skew 0.001 ns |
+| ff.sta | PASS block_sta clktree ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -2.195 ns, clock skew 0.000 ns |
 | klayout_drc | PASS klayout_drc block/clktree |
 | lvs | PASS block_lvs clktree |
 | magic_drc | PASS magic_drc block/clktree |
 | route | PASS block_route clktree: 0 detailed-routing violations |
-| ss.sta | PASS block_sta clktree ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -4.985 ns, clock skew 0.001 ns |
-| tt.sta | PASS block_sta clktree tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -3.032 ns, clock skew 0.001 ns |
+| ss.sta | PASS block_sta clktree ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -5.401 ns, clock skew 0.000 ns |
+| tt.sta | PASS block_sta clktree tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -3.238 ns, clock skew 0.000 ns |
 
 | cell | instances |
 |---|---|
@@ -60,10 +60,10 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 | octim_sc18__dffr_1 | 1 |
 | octim_sc18__diode_1 | 1 |
 | octim_sc18__dlatn_1 | 1 |
-| octim_sc18__fill_1 | 37 |
-| octim_sc18__fill_2 | 109 |
-| octim_sc18__fill_4 | 91 |
-| octim_sc18__fill_8 | 684 |
+| octim_sc18__fill_1 | 31 |
+| octim_sc18__fill_2 | 150 |
+| octim_sc18__fill_4 | 86 |
+| octim_sc18__fill_8 | 677 |
 | octim_sc18__icg_1 | 1 |
 | octim_sc18__icg_4 | 1 |
 | octim_sc18__inv_1 | 1 |
@@ -103,25 +103,25 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 
 ## clkgrid
 
-- instances in the routed DEF: 2726, of which 709 logic (the rest tap and fill)
+- instances in the routed DEF: 3017, of which 709 logic (the rest tap and fill)
 - die: ( 0 0 ) ( 234200 234200 ) (DEF units, 1000 per um); cell area 17915.9 um2; core area 44508.3 um2; utilisation 0.433
-- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -1.676 ns, worst hold slack 0.659 ns, clock skew 0.151 ns
-- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -3.476 ns, worst hold slack 0.734 ns, clock skew 0.279 ns
-- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.782 ns, worst hold slack 0.620 ns, clock skew 0.135 ns
-- skew tt per clock: clk0 0.151 ns over 256 sinks; clk1 0.151 ns over 256 sinks; clk2 0.151 ns over 256 sinks; clk3 0.151 ns over 256 sinks
-- skew ss per clock: clk0 0.279 ns over 256 sinks; clk1 0.279 ns over 256 sinks; clk2 0.279 ns over 256 sinks; clk3 0.279 ns over 256 sinks
-- skew ff per clock: clk0 0.135 ns over 256 sinks; clk1 0.135 ns over 256 sinks; clk2 0.135 ns over 256 sinks; clk3 0.135 ns over 256 sinks
+- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -1.735 ns, worst hold slack 0.719 ns, clock skew 0.130 ns
+- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -3.566 ns, worst hold slack 0.803 ns, clock skew 0.290 ns
+- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.824 ns, worst hold slack 0.666 ns, clock skew 0.111 ns
+- skew tt per clock: clk0 0.130 ns over 256 sinks; clk1 0.130 ns over 256 sinks; clk2 0.130 ns over 256 sinks; clk3 0.130 ns over 256 sinks
+- skew ss per clock: clk0 0.290 ns over 256 sinks; clk1 0.290 ns over 256 sinks; clk2 0.290 ns over 256 sinks; clk3 0.290 ns over 256 sinks
+- skew ff per clock: clk0 0.111 ns over 256 sinks; clk1 0.111 ns over 256 sinks; clk2 0.111 ns over 256 sinks; clk3 0.111 ns over 256 sinks
 
 | check | result |
 |---|---|
 | cells | PASS block_cells clkgrid: every cell it must use (38) is in the routed DEF |
-| ff.sta | PASS block_sta clkgrid ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.782 ns, clock skew 0.135 ns |
+| ff.sta | PASS block_sta clkgrid ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.824 ns, clock skew 0.111 ns |
 | klayout_drc | PASS klayout_drc block/clkgrid |
 | lvs | PASS block_lvs clkgrid |
 | magic_drc | PASS magic_drc block/clkgrid |
 | route | PASS block_route clkgrid: 0 detailed-routing violations |
-| ss.sta | PASS block_sta clkgrid ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -3.476 ns, clock skew 0.279 ns |
-| tt.sta | PASS block_sta clkgrid tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -1.676 ns, clock skew 0.151 ns |
+| ss.sta | PASS block_sta clkgrid ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -3.566 ns, clock skew 0.290 ns |
+| tt.sta | PASS block_sta clkgrid tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -1.735 ns, clock skew 0.130 ns |
 
 | cell | instances |
 |---|---|
@@ -136,10 +136,10 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 | octim_sc18__clkmux2gf_1 | 1 |
 | octim_sc18__clkmux2gf_16 | 1 |
 | octim_sc18__clkmux2gf_4 | 1 |
-| octim_sc18__fill_1 | 304 |
-| octim_sc18__fill_2 | 335 |
-| octim_sc18__fill_4 | 275 |
-| octim_sc18__fill_8 | 861 |
+| octim_sc18__fill_1 | 260 |
+| octim_sc18__fill_2 | 745 |
+| octim_sc18__fill_4 | 319 |
+| octim_sc18__fill_8 | 742 |
 | octim_sc18__mux2ci_1 | 64 |
 | octim_sc18__mux2ci_16 | 1 |
 | octim_sc18__mux2ci_4 | 1 |

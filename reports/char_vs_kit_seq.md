@@ -10,5 +10,5 @@ ours is stated in char/seqchar.tcl.
 
 | cell | corner | clk->Q delay median / max % | (to mid load) max % | transition median / max % | setup rise/fall median / max ps | hold rise/fall median / max ps | CLK Cin ours / kit fF |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | tt | 13.2 / 30.1 | 17.1 | 29.7 / 36.2 | 34/35 / 58/72 | 19/8 / 41/30 | 2.07 / 1.79 |
-| sky130_fd_sc_hd__dlclkp_1 | tt | 7.3 / 23.7 | 17.0 | 22.9 / 33.4 | 39/95 / 68/156 | 12/51 / 35/111 | 4.34 / 4.15 |
+| sky130_fd_sc_hd__dfrtp_1 | tt | 13.2 / 30.1 | 17.1 | 29.7 / 36.2 | 34/36 / 58/74 | 18/8 / 42/30 | 2.07 / 1.79 |
+| sky130_fd_sc_hd__dlclkp_1 | tt | 7.3 / 23.7 | 17.0 | 22.9 / 33.4 | 42/97 / 70/155 | 14/50 / 38/107 | 4.34 / 4.15 |

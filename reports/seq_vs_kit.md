@@ -13,11 +13,11 @@ push-out, see char/seqchar.tcl). Area: our FIXED_BBOX, the kit LEF SIZE.
 
 | ours / kit | area um2 | CLK Cin fF | clk->Q rise ps | clk->Q fall ps | setup r/f ps | hold r/f ps | E/period D static fJ | E/period D toggling fJ |
 |---|---|---|---|---|---|---|---|---|
-| octim_sc18__dffr_1 / sky130_fd_sc_hd__dfrtp_1 | 143.58 / 18.40 (7.80 x) | 1.49 / 2.06 (0.72 x) | 410 / 397 (1.03 x) | 435 / 444 (0.98 x) | 347/313 / 91/142 | -148/-50 / -49/-49 | 32.0 / 42.1 (0.76 x) | 131.9 / 91.4 (1.44 x) |
-| octim_sc18__dffnr_1 / sky130_fd_sc_hd__dfrtn_1 | 143.58 / 18.40 (7.80 x) | 1.50 / 2.06 (0.73 x) | 487 / 503 (0.97 x) | 422 / 423 (1.00 x) | 218/352 / -51/166 | -25/11 / 108/-45 | 32.6 / 42.1 (0.77 x) | 133.3 / 94.2 (1.42 x) |
-| octim_sc18__dlatn_1 / sky130_fd_sc_hd__dlxtn_1 | 81.64 / 11.04 (7.40 x) | 1.49 / 1.98 (0.75 x) | 333 / 488 (0.68 x) | 378 / 334 (1.13 x) | 168/155 / 173/147 | -128/-113 / -154/-135 | 21.7 / 27.6 (0.79 x) | 68.3 / 66.3 (1.03 x) |
-| octim_sc18__icg_1 / sky130_fd_sc_hd__dlclkp_1 | 92.90 / 12.88 (7.21 x) | 2.95 / 4.34 (0.68 x) | 166 / 169 (0.98 x) | 221 / 167 (1.33 x) | 220/239 / 157/191 | -121/-201 / -73/-167 | 42.2 / 44.1 (0.96 x) | 86.0 / 69.5 (1.24 x) |
-| octim_sc18__dff_1 / sky130_fd_sc_hd__dfxtp_1 | 126.68 / 14.72 (8.61 x) | 1.50 / 2.03 (0.74 x) | 381 / 363 (1.05 x) | 380 / 370 (1.02 x) | 202/254 / 79/129 | -86/-36 / -45/-48 | 31.3 / 41.0 (0.76 x) | 116.4 / 89.3 (1.30 x) |
+| octim_sc18__dffr_1 / sky130_fd_sc_hd__dfrtp_1 | 143.58 / 18.40 (7.80 x) | 1.49 / 2.07 (0.72 x) | 410 / 397 (1.03 x) | 435 / 444 (0.98 x) | 348/314 / 92/144 | -145/-49 / -49/-48 | 32.0 / 42.1 (0.76 x) | 131.7 / 91.4 (1.44 x) |
+| octim_sc18__dffnr_1 / sky130_fd_sc_hd__dfrtn_1 | 143.58 / 18.40 (7.80 x) | 1.50 / 2.05 (0.73 x) | 487 / 503 (0.97 x) | 422 / 423 (1.00 x) | 221/353 / -52/168 | -24/10 / 109/-44 | 32.6 / 42.1 (0.77 x) | 133.2 / 94.2 (1.41 x) |
+| octim_sc18__dlatn_1 / sky130_fd_sc_hd__dlxtn_1 | 81.64 / 11.04 (7.40 x) | 1.49 / 1.98 (0.76 x) | 333 / 488 (0.68 x) | 378 / 334 (1.13 x) | 168/156 / 180/150 | -127/-111 / -154/-134 | 21.7 / 27.5 (0.79 x) | 68.3 / 66.1 (1.03 x) |
+| octim_sc18__icg_1 / sky130_fd_sc_hd__dlclkp_1 | 92.90 / 12.88 (7.21 x) | 2.95 / 4.33 (0.68 x) | 166 / 169 (0.98 x) | 221 / 167 (1.32 x) | 221/239 / 157/192 | -121/-199 / -70/-167 | 42.2 / 44.0 (0.96 x) | 85.9 / 69.4 (1.24 x) |
+| octim_sc18__dff_1 / sky130_fd_sc_hd__dfxtp_1 | 126.68 / 14.72 (8.61 x) | 1.49 / 2.03 (0.73 x) | 381 / 363 (1.05 x) | 380 / 370 (1.02 x) | 205/255 / 79/130 | -86/-36 / -44/-47 | 31.3 / 41.0 (0.76 x) | 116.3 / 89.4 (1.30 x) |
 
 - seq_clk_cin (goal <= 0.8 x at no worse clock->output): worst 1.325 x (octim_sc18__icg_1)
 - seq_clk_energy (goal <= 0.8 x at no worse clock->output): worst 1.325 x (octim_sc18__icg_1)
@@ -27,9 +27,9 @@ push-out, see char/seqchar.tcl). Area: our FIXED_BBOX, the kit LEF SIZE.
 - octim_sc18__dffr_1: clock->output 1.03 x the kit's, so its e_static figure counts as 1.03 (target not met for this cell)
 - octim_sc18__dlatn_1: clock->output 1.13 x the kit's, so its cin figure counts as 1.13 (target not met for this cell)
 - octim_sc18__dlatn_1: clock->output 1.13 x the kit's, so its e_static figure counts as 1.13 (target not met for this cell)
-- octim_sc18__icg_1: clock->output 1.33 x the kit's, so its cin figure counts as 1.33 (target not met for this cell)
-- octim_sc18__icg_1: clock->output 1.33 x the kit's, so its e_static figure counts as 1.33 (target not met for this cell)
-- CLK Cin ours/kit alone (clock->output aside): worst 0.75 x (octim_sc18__dlatn_1), best 0.68 x
+- octim_sc18__icg_1: clock->output 1.32 x the kit's, so its cin figure counts as 1.32 (target not met for this cell)
+- octim_sc18__icg_1: clock->output 1.32 x the kit's, so its e_static figure counts as 1.32 (target not met for this cell)
+- CLK Cin ours/kit alone (clock->output aside): worst 0.76 x (octim_sc18__dlatn_1), best 0.68 x
 - energy per period, D static ours/kit alone (clock->output aside): worst 0.96 x (octim_sc18__icg_1), best 0.76 x
 
 CPU seconds of the bench runs and of the sequential characterisation: build/seq_cpu.md (run times are not committed).

@@ -15,7 +15,7 @@ time per stage, reports/runtime.md the measured 2-core CI time.
 | build | - | 64 | 64 |
 | cell_edges | - | 64 | 64 |
 | char_libm | - | 1 | 1 |
-| char_speed | - | 2 | 2 |
+| char_speed | - | 2 | 1 |
 | char_throughput | - | 3 | 3 |
 | char_vs_kit | - | 1 | 1 |
 | char_vs_kit_seq | - | 1 | 1 |
@@ -43,7 +43,7 @@ time per stage, reports/runtime.md the measured 2-core CI time.
 | resim | ngspice | 174 | 174 |
 | resim_seq | - | 19 | 19 |
 | robust_build | - | 4 | 4 |
-| robust_stale | - | 1 | 1 |
+| robust_stale | - | 1 | 0 |
 | rules_vs_kit | Tcl | 45 | 45 |
 | seq_cpu | - | 1 | 1 |
 | seq_vs_kit | - | 1 | 1 |
@@ -57,7 +57,7 @@ time per stage, reports/runtime.md the measured 2-core CI time.
 | table_range | - | 6 | 6 |
 | template | Tcl | 9 | 9 |
 | views_cross | Tcl | 4 | 4 |
-| views_equal | cmp | 10 | 10 |
+| views_equal | cmp | 10 | 7 |
 | yosys_map | - | 1 | 1 |
 | yosys_read | Yosys | 3 | 3 |
 
@@ -128,5 +128,5 @@ time per stage, reports/runtime.md the measured 2-core CI time.
 | mutant_swap_inputs | octim_sc18__mux2tg_1 | LVS (pins/nets) + simulation | yes |
 | mutant_synth_repair | alu16 | repair_design (RSZ-0022) | yes |
 | mutant_vs_kit_decomp | build/harness/vs_kit | - | yes |
-| mutant_kit_copy | octim_copy | kit XOR (equal to the copied kit cell) | yes |
+| mutant_kit_copy | octim_copy | kit XOR (holds the copied kit cell) | yes |
 | mutant_synth_equiv | alu16 | SAT equivalence proof | yes |

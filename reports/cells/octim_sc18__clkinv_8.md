@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__clkinv_8.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.336 | A 15.63 | 82 | 74 | 69 | 53 | 109.2 | -79.6 |
-| ss_100C_1v60 | 6.288 | A 15.37 | 96 | 98 | 80 | 69 | 87.7 | -62.9 |
-| ff_n40C_1v95 | 0.390 | A 15.78 | 73 | 56 | 64 | 46 | 127.7 | -92.9 |
+| tt_025C_1v80 | 1.330 | A 15.62 | 82 | 74 | 69 | 53 | 109.3 | -79.6 |
+| ss_100C_1v60 | 6.283 | A 15.39 | 96 | 98 | 80 | 69 | 87.7 | -62.8 |
+| ff_n40C_1v95 | 0.383 | A 15.82 | 73 | 56 | 64 | 46 | 127.8 | -92.8 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

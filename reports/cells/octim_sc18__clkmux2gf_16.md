@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__clkmux2gf_16.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 7.993 | CLK0 14.52, CLK1 13.74, SEL 8.56, RESET_B 49.67 | 384 | 438 | 87 | 73 | 195.9 | 195.9 |
-| ss_100C_1v60 | 41.317 | CLK0 14.46, CLK1 13.60, SEL 8.54, RESET_B 49.26 | 567 | 606 | 111 | 103 | 157.2 | 157.2 |
-| ff_n40C_1v95 | 2.291 | CLK0 14.59, CLK1 13.86, SEL 8.60, RESET_B 50.05 | 287 | 345 | 75 | 57 | 227.8 | 227.8 |
+| tt_025C_1v80 | 7.993 | CLK0 14.46, CLK1 13.56, SEL 10.84, RESET_B 50.12 | 393 | 447 | 87 | 72 | 258.5 | 61.0 |
+| ss_100C_1v60 | 41.317 | CLK0 14.35, CLK1 13.43, SEL 10.81, RESET_B 56.03 | 577 | 615 | 111 | 102 | 206.5 | 48.1 |
+| ff_n40C_1v95 | 2.291 | CLK0 14.57, CLK1 13.66, SEL 10.91, RESET_B 53.38 | 295 | 355 | 75 | 56 | 301.2 | 71.0 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

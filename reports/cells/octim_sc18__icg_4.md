@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__icg_4.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.545 | CLK 3.74, GATE 1.96 | 169 | 267 | 67 | 72 | 33.5 | 32.2 |
-| ss_100C_1v60 | 8.040 | CLK 3.65, GATE 1.93 | 243 | 363 | 89 | 99 | 27.0 | 25.2 |
-| ff_n40C_1v95 | 0.413 | CLK 3.80, GATE 1.99 | 128 | 208 | 55 | 57 | 37.7 | 38.3 |
+| tt_025C_1v80 | 1.545 | CLK 3.73, GATE 1.96 | 169 | 267 | 67 | 72 | 33.4 | 32.3 |
+| ss_100C_1v60 | 8.040 | CLK 3.66, GATE 1.93 | 243 | 363 | 89 | 99 | 26.9 | 25.3 |
+| ff_n40C_1v95 | 0.413 | CLK 3.80, GATE 1.99 | 128 | 208 | 55 | 57 | 37.4 | 38.6 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

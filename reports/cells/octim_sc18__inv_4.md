@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__inv_4.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.613 | A 7.65 | 88 | 64 | 73 | 46 | 53.3 | -38.6 |
-| ss_100C_1v60 | 2.985 | A 7.54 | 103 | 86 | 87 | 57 | 42.8 | -30.5 |
-| ff_n40C_1v95 | 0.168 | A 7.77 | 78 | 49 | 68 | 41 | 62.4 | -45.2 |
+| tt_025C_1v80 | 0.609 | A 7.68 | 88 | 64 | 73 | 46 | 53.3 | -38.6 |
+| ss_100C_1v60 | 2.982 | A 7.55 | 103 | 86 | 87 | 57 | 42.8 | -30.5 |
+| ff_n40C_1v95 | 0.165 | A 7.80 | 78 | 49 | 68 | 41 | 62.4 | -45.1 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.
