@@ -204,18 +204,6 @@ proc point {pin sense s l half trest {regions {}}} {
     }
     return $r
 }
-# estimate of a figure (delay or transition, s) at load l from the probe points {c v ...} of an
-# arc's output edge: piecewise linear in the load, extrapolated from the end segments
-proc est {pts l} {
-    set pts [lsort -real -index 0 -stride 2 $pts]
-    set n [expr {[llength $pts] / 2}]
-    # one point: proportional to the load above it (an upper bound for an affine figure)
-    if {$n == 1} { return [expr {[lindex $pts 1] * max(1.0, $l / [lindex $pts 0])}] }
-    set i 0
-    while {$i < $n - 2 && $l > [lindex $pts [expr {2 * ($i + 1)}]]} { incr i }
-    lassign [lrange $pts [expr {2 * $i}] [expr {2 * $i + 3}]] c0 v0 c1 v1
-    return [expr {max($v0 + ($v1 - $v0) * ($l - $c0) / ($c1 - $c0), 0.1 * $v0)}]
-}
 # the window (half period) of a point from the arc's probe data: input ramp, then the slower
 # output edge's delay and settle x its transition
 proc window {pd s l} {
@@ -223,7 +211,7 @@ proc window {pd s l} {
     set ramp [expr {$s * 1e-9 / 0.6}]
     set w 0
     foreach e {a b} {
-        set w [expr {max($w, [est [dict get $pd d$e] $l] + [dict get $fast settle] * [est [dict get $pd t$e] $l])}]
+        set w [expr {max($w, [char_est [dict get $pd d$e] $l] + [dict get $fast settle] * [char_est [dict get $pd t$e] $l])}]
     }
     set w [expr {$w + [dict get $fast margin]}]
     return [expr {$ramp + ($isref ? [dict get $ref window_x] * $w : $w)}]
@@ -269,7 +257,7 @@ proc tail {pin sense s l H trest} {
     return $need
 }
 # the faster output edge's estimated transition at load l (s): sets the time step
-proc trans {pd l} { return [expr {min([est [dict get $pd ta] $l], [est [dict get $pd tb] $l])}] }
+proc trans {pd l} { return [expr {min([char_est [dict get $pd ta] $l], [char_est [dict get $pd tb] $l])}] }
 # the expected interval of each output edge at slew s and load l, from the delays and
 # transitions measured at the previous slews of the same load (seen: load -> slew -> {da db ta
 # tb}): delay extrapolated linearly in the input ramp, widened by the change and the transition.

@@ -43,23 +43,12 @@ set pex [file join [dict get $opt -dir] ${cell}_pex.spice]
 cmt_start $cell $corner [file dirname $out] $pex
 set leak [cmt_leak]
 
-# estimate of a figure at load l from points {c v ...}: piecewise linear in the load, extrapolated
-# from the end segments (as char.tcl's)
-proc cm_est {pts l} {
-    set pts [lsort -real -index 0 -stride 2 $pts]
-    set n [expr {[llength $pts] / 2}]
-    if {$n == 1} { return [expr {[lindex $pts 1] * max(1.0, $l / [lindex $pts 0])}] }
-    set i 0
-    while {$i < $n - 2 && $l > [lindex $pts [expr {2 * ($i + 1)}]]} { incr i }
-    lassign [lrange $pts [expr {2 * $i}] [expr {2 * $i + 3}]] c0 v0 c1 v1
-    return [expr {max($v0 + ($v1 - $v0) * ($l - $c0) / ($c1 - $c0), 0.1 * $v0)}]
-}
 # the half window at ramp r and load l from an arc's probe points (pd: dr df tr tf -> {c v ...})
 proc cm_half {pd r l} {
     global cm
     set w 0
     foreach e {r f} {
-        set w [expr {max($w, [cm_est [dict get $pd d$e] $l] + [dict get $cm settle] * [cm_est [dict get $pd t$e] $l])}]
+        set w [expr {max($w, [char_est [dict get $pd d$e] $l] + [dict get $cm settle] * [char_est [dict get $pd t$e] $l])}]
     }
     return [expr {$r + $w + [dict get $cm margin]}]
 }

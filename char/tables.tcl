@@ -23,3 +23,16 @@ proc char_loads {cmax} {
     set c0 [char_minload]
     return [lmap i {0 1 2 3 4 5 6} {format %.6g [expr {$c0 * pow($cmax / $c0, $i / 6.0)}]}]
 }
+# estimate of a figure (delay or transition, s) at load l from the probe points {c v ...} of an
+# arc's output edge: piecewise linear in the load, extrapolated from the end segments (the
+# characterisers' windows: char.tcl, clkmux.tcl)
+proc char_est {pts l} {
+    set pts [lsort -real -index 0 -stride 2 $pts]
+    set n [expr {[llength $pts] / 2}]
+    # one point: proportional to the load above it (an upper bound for an affine figure)
+    if {$n == 1} { return [expr {[lindex $pts 1] * max(1.0, $l / [lindex $pts 0])}] }
+    set i 0
+    while {$i < $n - 2 && $l > [lindex $pts [expr {2 * ($i + 1)}]]} { incr i }
+    lassign [lrange $pts [expr {2 * $i}] [expr {2 * $i + 3}]] c0 v0 c1 v1
+    return [expr {max($v0 + ($v1 - $v0) * ($l - $c0) / ($c1 - $c0), 0.1 * $v0)}]
+}
