@@ -15,11 +15,13 @@ time per stage, reports/runtime.md the measured 2-core CI time.
 | build | - | 64 | 64 |
 | cell_edges | - | 64 | 64 |
 | char_libm | - | 1 | 1 |
-| char_speed | - | 2 | 1 |
+| char_speed | - | 2 | 2 |
 | char_throughput | - | 3 | 3 |
 | char_vs_kit | - | 1 | 1 |
 | char_vs_kit_seq | - | 1 | 1 |
 | compare_kit | ngspice | 1 | 1 |
+| docs_figures | Tcl (prose figures against their sources) | 5 | 5 |
+| docs_figures_control | Tcl (a correctly tagged case) | 1 | 1 |
 | formal | - | 3 | 3 |
 | gcd_flow | - | 2 | 2 |
 | gcd_report | - | 1 | 1 |
@@ -30,9 +32,19 @@ time per stage, reports/runtime.md the measured 2-core CI time.
 | gf_schematic | - | 1 | 1 |
 | gf_sweep | - | 9 | 9 |
 | implant_edges | - | 64 | 64 |
+| kit_embed | KLayout (kit-copy cases) | 22 | 22 |
 | kit_xor | KLayout | 64 | 64 |
 | klayout_drc | KLayout sky130A_mr.drc | 125 | 125 |
 | lef_pins | KLayout | 64 | 64 |
+| lef_shapes | - | 64 | 64 |
+| lib_drift | - | 5 | 5 |
+| lib_edge | - | 12 | 12 |
+| lib_entries | ngspice (internal power, pin capacitance, leakage) | 84 | 84 |
+| lib_points | Tcl (shared reference points) | 18 | 18 |
+| limits_cell_edges | edge_check.py on boundary GDS | 104 | 104 |
+| limits_implant | implant_check.py on boundary GDS | 38 | 38 |
+| limits_rc_cap | rc_check.tcl on boundary netlists | 16 | 16 |
+| limits_sim | checks/sim/judge.tcl on boundary figures | 56 | 56 |
 | lvs | netgen | 124 | 124 |
 | magic_drc | Magic | 128 | 128 |
 | opensta_read | OpenSTA | 3 | 3 |
@@ -41,14 +53,16 @@ time per stage, reports/runtime.md the measured 2-core CI time.
 | rc_order | - | 63 | 63 |
 | rc_res | Tcl (R+C vs C-only netlist) | 53 | 53 |
 | resim | ngspice | 174 | 174 |
+| resim_edge | - | 8 | 8 |
 | resim_seq | - | 19 | 19 |
 | robust_build | - | 4 | 4 |
-| robust_stale | - | 1 | 0 |
+| robust_stale | - | 1 | 1 |
 | rules_vs_kit | Tcl | 45 | 45 |
 | seq_cpu | - | 1 | 1 |
 | seq_vs_kit | - | 1 | 1 |
 | seqsim | - | 18 | 18 |
 | sim | ngspice | 150 | 150 |
+| sta_points | - | 54 | 54 |
 | sta_virtual | - | 3 | 3 |
 | swing | ngspice | 12 | 12 |
 | synth_equiv | Yosys SAT miter | 2 | 2 |
@@ -57,7 +71,7 @@ time per stage, reports/runtime.md the measured 2-core CI time.
 | table_range | - | 6 | 6 |
 | template | Tcl | 9 | 9 |
 | views_cross | Tcl | 4 | 4 |
-| views_equal | cmp | 10 | 7 |
+| views_equal | cmp | 10 | 10 |
 | yosys_map | - | 1 | 1 |
 | yosys_read | Yosys | 3 | 3 |
 
@@ -74,6 +88,17 @@ time per stage, reports/runtime.md the measured 2-core CI time.
 | mutant_devless | cell/octim_sc18__decap_4 | diode/decap bench (clamp current, capacitance) | yes |
 | mutant_devless | cell/octim_sc18__diode_1 | diode/decap bench (clamp current, capacitance) | yes |
 | mutant_diode_area | diode_1 | LVS (property area/perim) | yes |
+| mutant_docs_figures | tests/cases/docs/bad_run.md | prose figures check (a stale, untagged or misdated figure) | yes |
+| mutant_docs_figures | tests/cases/docs/run_before_commit.md | prose figures check (a stale, untagged or misdated figure) | yes |
+| mutant_docs_figures | tests/cases/docs/stale_count.md | prose figures check (a stale, untagged or misdated figure) | yes |
+| mutant_docs_figures | tests/cases/docs/stale_fact.md | prose figures check (a stale, untagged or misdated figure) | yes |
+| mutant_docs_figures | tests/cases/docs/stale_lib.md | prose figures check (a stale, untagged or misdated figure) | yes |
+| mutant_docs_figures | tests/cases/docs/stale_report.md | prose figures check (a stale, untagged or misdated figure) | yes |
+| mutant_docs_figures | tests/cases/docs/stale_section.md | prose figures check (a stale, untagged or misdated figure) | yes |
+| mutant_docs_figures | tests/cases/docs/stale_sign.md | prose figures check (a stale, untagged or misdated figure) | yes |
+| mutant_docs_figures | tests/cases/docs/stale_untagged.md | prose figures check (a stale, untagged or misdated figure) | yes |
+| mutant_docs_figures | tests/cases/docs/table_untagged.md | prose figures check (a stale, untagged or misdated figure) | yes |
+| mutant_docs_figures | tests/cases/docs/tag_adrift.md | prose figures check (a stale, untagged or misdated figure) | yes |
 | mutant_drc_spacing | 001_nfet_01v8_nf1_w0p42_l0p15 | Magic + KLayout DRC (li.3) | yes |
 | mutant_drc_spacing | 016_pfet_01v8_nf3_w5_l0p15 | Magic + KLayout DRC (li.3) | yes |
 | mutant_drc_spacing | 048_pfet_01v8_hvt_gatebottom_nf3 | Magic + KLayout DRC (li.3) | yes |
@@ -103,15 +128,27 @@ time per stage, reports/runtime.md the measured 2-core CI time.
 | mutant_lef_move | octim_sc18__clkinv_4 | LEF pin check (off its shape) | yes |
 | mutant_lef_move | octim_sc18__mux2gdi_1 | LEF pin check (off its shape) | yes |
 | mutant_lef_move | octim_sc18__mux2tg_1 | LEF pin check (off its shape) | yes |
+| mutant_lef_shapes | octim_sc18__clkmux2gf_16 | - | yes |
+| mutant_lib_entries_char2 | cell/octim_sc18__nand2_1 | power/capacitance re-simulation (internal_power, capacitance) | yes |
+| mutant_lib_entries_leak2 | cell/octim_sc18__nand2_1 | power/capacitance re-simulation (leakage_power) | yes |
 | mutant_lib_halve | octim_sc18__clkinv_4 | equality + re-simulation (cell_rise) | yes |
 | mutant_lib_halve | octim_sc18__mux2gdi_1 | equality + re-simulation (cell_rise) | yes |
 | mutant_lib_halve | octim_sc18__mux2tg_1 | equality + re-simulation (cell_rise) | yes |
+| mutant_lib_points | cap | shared reference points (every row of the entry type) | yes |
+| mutant_lib_points | leakage | shared reference points (every row of the entry type) | yes |
+| mutant_lib_points | power | shared reference points (every row of the entry type) | yes |
+| mutant_limits_flip | cell_edges | boundary-case runner (every expected verdict swapped) | yes |
+| mutant_limits_flip | implant | boundary-case runner (every expected verdict swapped) | yes |
+| mutant_limits_flip | rc | boundary-case runner (every expected verdict swapped) | yes |
+| mutant_limits_flip | sim | boundary-case runner (every expected verdict swapped) | yes |
 | mutant_lvs_swap | 001_nfet_01v8_nf1_w0p42_l0p15 | LVS (nets/pins) | yes |
 | mutant_lvs_swap | 016_pfet_01v8_nf3_w5_l0p15 | LVS (nets/pins) | yes |
 | mutant_lvs_swap | 048_pfet_01v8_hvt_gatebottom_nf3 | LVS (nets/pins) | yes |
 | mutant_lvs_wchange | 001_nfet_01v8_nf1_w0p42_l0p15 | LVS (property W) | yes |
 | mutant_lvs_wchange | 016_pfet_01v8_nf3_w5_l0p15 | LVS (property W) | yes |
 | mutant_lvs_wchange | 048_pfet_01v8_hvt_gatebottom_nf3 | LVS (property W) | yes |
+| mutant_points_halved | arc_states | - | yes |
+| mutant_points_halved | gf_load | - | yes |
 | mutant_rc_cap2 | cell/octim_sc18__clkbuf_4 | R+C netlist check (net C off by > 2 %) | yes |
 | mutant_rc_cap2 | cell/octim_sc18__mux2gdi_1 | R+C netlist check (net C off by > 2 %) | yes |
 | mutant_rc_cap2 | cell/octim_sc18__mux2tg_1 | R+C netlist check (net C off by > 2 %) | yes |
