@@ -29,7 +29,7 @@ source [file join $here arcs.tcl]
 #     interval where each output edge is expected gets breakpoints every transition / bp_div
 #     (ngspice restarts its step small at each), the rest runs at the coarse step; a point whose
 #     edge lands outside its interval is re-run with the global bound.
-set fast {settle 4.0 margin 30e-12 tol 0.002 tstep_div 100 edge_div 20 bp_div 5 options {reltol=1e-4} tail_tol 0.003}
+set fast {settle 4.0 margin 30e-12 tol 0.002 tstep_div 100 edge_div 20 bp_div 5 options {reltol=1e-4} tail_tol 0.003 lead_n 10}
 # the reference: 1 ps step, default options, windows twice the fast estimate (and lengthened by
 # the same settle check). A 5 ps step was tried first: it is itself up to 5 % off on the 10-20 ps
 # transitions of the small loads against a 0.25 ps step; 1 ps is within 0.3 % of it.
@@ -153,13 +153,25 @@ proc point {pin sense s l half trest {regions {}}} {
     } else {
         set step [expr {$stop / double([dict get $fast tstep_div])}]
         if {![llength $regions]} {
-            set step [expr {min($step, $trest / double([dict get $fast edge_div]))}]
+            set step [expr {min($step, [tcl::mathfunc::min {*}$trest] / double([dict get $fast edge_div]))}]
         } else {
-            # breakpoints over the regions, at most 100 per source
-            set len [::tcl::mathop::+ {*}[lmap {a b} [concat {*}$regions] {expr {$b - $a}}]]
-            set sp [expr {max($trest / double([dict get $fast bp_div]), $len / (100.0 * $nbp - 4))}]
-            foreach rg $regions {
+            # breakpoints over each region every transition / bp_div of its own edge (trest: one
+            # transition for both, or one per edge), at most 100 per source (else spaced wider)
+            set ln [dict get $fast lead_n]
+            set trs [expr {[llength $trest] == 2 ? $trest : [list $trest $trest]}]
+            set sps [lmap tr $trs {expr {$tr / double([dict get $fast bp_div])}}]
+            set n [::tcl::mathop::+ {*}[lmap rg $regions sp $sps {expr {([lindex $rg 1] - [lindex $rg 0]) / $sp}}]]
+            set budget [expr {100.0 * $nbp - 4 - 2 * $ln}]
+            if {$n > $budget} { set sps [lmap sp $sps {expr {$sp * $n / $budget}}] }
+            # and lead_n between the end of the input ramp and each region (the cell's internal
+            # nodes move there: a mux2gdi_16 fall delay read 1 % short without them)
+            foreach rg $regions sp $sps from [list $t0 [expr {$t0 + $half + $gap}]] {
                 lassign $rg a b
+                set e [expr {$from + $ramp}]
+                if {$ln > 0 && $a - $e > $sp} {
+                    set lsp [expr {($a - $e) / double($ln)}]
+                    for {set t $e} {$t < $a - 0.5 * $lsp} {set t [expr {$t + $lsp}]} { lappend bps [format %.5g $t] 0 }
+                }
                 for {set t $a} {$t <= $b} {set t [expr {$t + $sp}]} { lappend bps [format %.5g $t] 0 }
             }
         }
@@ -228,7 +240,8 @@ proc tail {pin sense s l H trest} {
     set ramp [expr {$s * 1e-9 / 0.6}]
     set gap [gap $H]
     set stop [expr {$t0 + 2 * $H + $gap}]
-    set step [expr {min($stop / 400.0, $trest / 20.0)}]
+    # the checkpoints are H/8 apart: the step control resolves the edge itself
+    set step [expr {$stop / 400.0}]
     set cmd "alter @V$pin\[pulse\] = \[ 0 $vdd $t0 $ramp $ramp [expr {$H + $gap - $ramp}] [expr {2 * ($H + $gap)}] \]\n"
     dict for {p ab} $::sw {
         lassign $ab va vb
@@ -258,38 +271,87 @@ proc tail {pin sense s l H trest} {
 }
 # the faster output edge's estimated transition at load l (s): sets the time step
 proc trans {pd l} { return [expr {min([char_est [dict get $pd ta] $l], [char_est [dict get $pd tb] $l])}] }
-# the expected interval of each output edge at slew s and load l, from the delays and
-# transitions measured at the previous slews of the same load (seen: load -> slew -> {da db ta
-# tb}): delay extrapolated linearly in the input ramp, widened by the change and the transition.
-# Returns {transition {region-a region-b}}, or {"" {}} with fewer than one previous slew.
-proc predict {seen s l half} {
-    global t0
-    if {![dict exists $seen $l]} { return {"" {}} }
-    set prev [dict get $seen $l]
-    set ss [dict keys $prev]
-    set r1 [expr {[lindex $ss end] * 1e-9 / 0.6}]
+# The expected interval of each output edge at slew s and load l, so that only there the step is
+# fine (breakpoints, `point`). From what the arc has shown (seen: load -> slew -> {da db ta tb}):
+#  1. previous slews at this load: the delay extrapolated linearly in the input ramp (one previous
+#     slew: a quarter of the ramp's change), widened by the change and the transition;
+#  2. else previous loads at this slew (the first slew of the table): the delay extrapolated
+#     linearly in the load (one previous load: the probe's slope), widened by the change;
+#  3. else (the table's first point) the probe's estimate at the middle slew, widened by half the
+#     ramp's difference and a fifth of the delay.
+# A point whose edge lands outside its interval, or whose faster edge is faster than the transition
+# that set the breakpoint spacing, is re-run (run_point). Before, cases 2 and 3 ran with a fine step
+# over the whole window: 25-52 % of the characteriser's time steps (issue 19).
+# Returns {{transition-a transition-b} {region-a region-b}}: each edge's breakpoint spacing.
+proc predict {seen s l half pd} {
+    global t0 ps
     set ramp [expr {$s * 1e-9 / 0.6}]
-    lassign [dict get $prev [lindex $ss end]] da db ta tb
-    set trest [expr {min($ta, $tb)}]
+    set froms [list $t0 [expr {$t0 + $half + [gap $half]}]]
     set regions {}
-    foreach d1 [list $da $db] tr [list $ta $tb] from [list $t0 [expr {$t0 + $half + [gap $half]}]] k {0 1} {
-        if {[llength $ss] >= 2} {
-            set r0 [expr {[lindex $ss end-1] * 1e-9 / 0.6}]
-            set d0 [lindex [dict get $prev [lindex $ss end-1]] $k]
-            set inc [expr {($d1 - $d0) * ($ramp - $r1) / ($r1 - $r0)}]
-        } else {
-            set inc [expr {0.25 * ($ramp - $r1)}]
+    if {[dict exists $seen $l]} {
+        set prev [dict get $seen $l]
+        set ss [dict keys $prev]
+        set r1 [expr {[lindex $ss end] * 1e-9 / 0.6}]
+        lassign [dict get $prev [lindex $ss end]] da db ta tb
+        foreach d1 [list $da $db] tr [list $ta $tb] from $froms k {0 1} {
+            if {[llength $ss] >= 2} {
+                set r0 [expr {[lindex $ss end-1] * 1e-9 / 0.6}]
+                set d0 [lindex [dict get $prev [lindex $ss end-1]] $k]
+                set inc [expr {($d1 - $d0) * ($ramp - $r1) / ($r1 - $r0)}]
+            } else {
+                set inc [expr {0.25 * ($ramp - $r1)}]
+            }
+            set c [expr {$from + $ramp / 2 + $d1 + $inc}]
+            set w [expr {0.5 * abs($inc) + 0.1 * ($ramp - $r1) + 1.5 * $tr}]
+            lappend regions [list [expr {max($from, $c - $w)}] [expr {$c + $w}]]
         }
-        set c [expr {$from + $ramp / 2 + $d1 + $inc}]
-        set w [expr {0.5 * abs($inc) + 0.1 * ($ramp - $r1) + 1.5 * $tr}]
+        return [list [list $ta $tb] $regions]
+    }
+    set pl {}
+    foreach lx [dict keys $seen] { if {[dict exists $seen $lx $s]} { lappend pl $lx } }
+    set pl [lsort -real $pl]
+    if {[llength $pl]} {
+        set l1 [lindex $pl end]
+        lassign [dict get $seen $l1 $s] da db ta tb
+        foreach d1 [list $da $db] tr [list $ta $tb] from $froms k {0 1} e {a b} {
+            if {[llength $pl] >= 2} {
+                set l0 [lindex $pl end-1]
+                set d0 [lindex [dict get $seen $l0 $s] $k]
+                set inc [expr {($d1 - $d0) * ($l - $l1) / ($l1 - $l0)}]
+            } else {
+                set inc [expr {[char_est [dict get $pd d$e] $l] - [char_est [dict get $pd d$e] $l1]}]
+            }
+            # the transition grows with the load as the probe's does
+            set trl [expr {$tr + max(0.0, [char_est [dict get $pd t$e] $l] - [char_est [dict get $pd t$e] $l1])}]
+            set c [expr {$from + $ramp / 2 + $d1 + $inc}]
+            set w [expr {0.5 * abs($inc) + 1.5 * $trl}]
+            lappend regions [list [expr {max($from, $c - $w)}] [expr {$c + $w}]]
+        }
+        # the smaller load's transitions: a spacing no coarser than this point's
+        return [list [list $ta $tb] $regions]
+    }
+    set dr [expr {abs($ramp - $ps * 1e-9 / 0.6)}]
+    set trs {}
+    foreach from $froms e {a b} {
+        set d [char_est [dict get $pd d$e] $l]; set tr [char_est [dict get $pd t$e] $l]
+        lappend trs $tr
+        set c [expr {$from + $ramp / 2 + $d}]
+        set w [expr {0.5 * $dr + 0.2 * abs($d) + 1.5 * $tr}]
         lappend regions [list [expr {max($from, $c - $w)}] [expr {$c + $w}]]
     }
-    return [list $trest $regions]
+    return [list $trs $regions]
 }
 # run a point, lengthening the window until every figure is there and the output has settled
 proc run_point {pin sense s l half {trest 1} {regions {}}} {
     for {set try 0} {$try < 6} {incr try} {
         set r [point $pin $sense $s $l $half $trest $regions]
+        # the breakpoints spaced for an edge slower than the faster one seen: again, spaced for it
+        if {$r ne "" && [llength $regions] && [llength $trest] == 2 &&
+            ([lindex $trest 0] > 1.1 * abs([dict get $r ta]) || [lindex $trest 1] > 1.1 * abs([dict get $r tb]))} {
+            set trest [list [expr {abs([dict get $r ta])}] [expr {abs([dict get $r tb])}]]
+            incr ::nspace; incr ::nretry
+            continue
+        }
         if {$r ne "" && ![dict exists $r unsettled] && ![dict exists $r missed]} { return $r }
         incr ::nretry
         if {$r ne "" && [dict exists $r missed]} { set regions {}; incr ::nmissed; continue }
@@ -460,6 +522,7 @@ set res {}
 set npts 0
 set nretry 0
 set nmissed 0
+set nspace 0
 set ai -1
 foreach a $arcs {
     lassign $a pin sense vals valsb
@@ -470,8 +533,7 @@ foreach a $arcs {
     foreach s $slews {
         foreach l $loads {
             set half [expr {max([window $pd $s $l], $s * 1e-9 / 0.6 + [dict get $pd tint])}]
-            lassign [predict $seen $s $l $half] trest regions
-            if {$trest eq ""} { set trest [trans $pd $l] }
+            lassign [predict $seen $s $l $half $pd] trest regions
             set r [run_point $pin $sense $s $l $half $trest $regions]
             dict set seen $l $s [list [dict get $r da] [dict get $r db] [expr {abs([dict get $r ta])}] [expr {abs([dict get $r tb])}]]
             incr npts
@@ -551,5 +613,5 @@ set area [expr {[dict exists $spec area] ? [dict get $spec area] : [lib_area [fi
 set f [open $out w]
 puts -nonewline $f [lib_cell $cell $spec $res [expr {[info exists caps] ? $caps : {}}] $leak $slews $loads $area]
 close $f
-puts "OCTIM points $npts retries $nretry missed $nmissed probe-retries $nprobe state-points $nsens"
+puts "OCTIM points $npts retries $nretry missed $nmissed respaced $nspace probe-retries $nprobe state-points $nsens"
 puts "OCTIM seconds load [expr {($tload - $tstart) / 1e3}] probe+tables [expr {($ttab - $tload) / 1e3}]"
