@@ -68,11 +68,21 @@ points each). What changed, each kept only if the tables stay within the limits 
 - per-point windows: each half period = ramp + delay + 4 x transition + 30 ps, estimated from a
   three-load probe per arc; a point is re-run 1.5 x longer when the output is not within 0.2 %
   of its rail at the end of a half (the energy integral is complete).
-- time steps: coarse (window / 100) away from the output edges; where an edge is expected
-  (predicted from the two previous slews at the same load) PWL breakpoint sources force steps of
-  about a fifth of the transition; a point whose edge lands outside its interval is re-run with a
-  global bound (transition / 20). `.option reltol=1e-4` (tighter than the default): with the
-  default the 0.2 pF points of mux2tg_1 were 1.4 % off in delay.
+- time steps: coarse (window / 100) away from the output edges; where an edge is expected, PWL
+  breakpoint sources force steps of about a fifth of that edge's transition, and ten more
+  breakpoints lie between the end of the input ramp and each expected edge (the internal nodes
+  move there). Where an edge is expected: from the two previous slews at the same load; on the
+  first slew of a table, from the previous loads at that slew (extrapolated in the load); at the
+  table's first point, from the probe. A point whose edge lands outside its interval is re-run
+  with a global bound (transition / 20), one whose edge is faster than the spacing assumed is
+  re-run with the spacing of the edge seen. `.option reltol=1e-4` (tighter than the default):
+  with the default the 0.2 pF points of mux2tg_1 were 1.4 % off in delay.
+- issue 19: the first slew of every table used to run with the global bound (no previous slew
+  to predict from): 25-52 % of all time steps of a cell, mux4tg_16 at tt 226 484 of 483 914
+  (run of 2026-12-17, commit c169ced). Predicted as above, mux4tg_16 at tt takes 302 481 time
+  steps, and the lead breakpoints resolve the internal nodes before the output edge: a mux2gdi_16
+  fall delay read 1.1 % short of the 1 ps reference at the first slew without them, and every
+  delay is within 0.6 % of it with them (run of 2026-12-17, commit 49a66f3).
 
 <!-- facts: char/speed.tcl char/char.tcl -->
 Accuracy, `speed.tcl` (in `make check` for clkinv_1 and mux2tg_1 at tt, `build/char_speed/speed.md`):
