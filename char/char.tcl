@@ -84,7 +84,10 @@ bench_header $f $corner $net
 puts $f ".option noinit"
 if {!$isref && [dict get $fast options] ne ""} { puts $f ".option [dict get $fast options]" }
 # every input is a pulse source: the switching one is altered per point, the others hold a level
-foreach p $ins { puts $f "V$p $p 0 PULSE(0 0 0.1n 1p 1p 1n 2n)" }
+# (a held level's corners lie beyond any transient: ngspice puts a breakpoint at every PULSE corner,
+# even of a constant one, and cuts its step there; the old 2 ns period cost mux4tg_1 about 100 of
+# its 436 time steps a point, issue 19)
+foreach p $ins { puts $f "V$p $p 0 PULSE(0 0 0 1 1 1 4)" }
 foreach p $outs { puts $f "Cl$p $p 0 1f" }
 # breakpoint sources (their PWL corners force small steps where an output edge is expected)
 set nbp 3
@@ -125,7 +128,7 @@ set tstart [clock milliseconds]
 ng "set num_threads=1"
 set tload [clock milliseconds]
 # set an input to a constant level
-proc hold {p v} { ng "alter @V$p\[pulse\] = \[ $v $v 0.1n 1p 1p 1n 2n \]" }
+proc hold {p v} { ng "alter @V$p\[pulse\] = \[ $v $v 0 1 1 1 4 \]" }
 
 set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]; set mid [expr {0.5 * $vdd}]
 set t0 0.1e-9
@@ -163,13 +166,14 @@ proc point {pin sense s l half trest {regions {}}} {
             set n [::tcl::mathop::+ {*}[lmap rg $regions sp $sps {expr {([lindex $rg 1] - [lindex $rg 0]) / $sp}}]]
             set budget [expr {100.0 * $nbp - 4 - 2 * $ln}]
             if {$n > $budget} { set sps [lmap sp $sps {expr {$sp * $n / $budget}}] }
-            # and lead_n between the end of the input ramp and each region (the cell's internal
-            # nodes move there: a mux2gdi_16 fall delay read 1 % short without them)
+            # and lead_n between the end of the input ramp and each region, no closer than the
+            # region's (the cell's internal nodes move there: a mux2gdi_16 fall delay read 1 % short
+            # without them)
             foreach rg $regions sp $sps from [list $t0 [expr {$t0 + $half + $gap}]] {
                 lassign $rg a b
                 set e [expr {$from + $ramp}]
                 if {$ln > 0 && $a - $e > $sp} {
-                    set lsp [expr {($a - $e) / double($ln)}]
+                    set lsp [expr {max(($a - $e) / double($ln), $sp)}]
                     for {set t $e} {$t < $a - 0.5 * $lsp} {set t [expr {$t + $lsp}]} { lappend bps [format %.5g $t] 0 }
                 }
                 for {set t $a} {$t <= $b} {set t [expr {$t + $sp}]} { lappend bps [format %.5g $t] 0 }

@@ -100,11 +100,12 @@ bench_header $g $corner $net
 puts $g ".option reltol=$reltol chgtol=$chgtol"
 puts $g "X1 $ports $cell"
 if {$o ne ""} { puts $g "Cl $o 0 ${l}p" }
-foreach p $ins { puts $g "V$p $p 0 PULSE(0 0 0 1p 1p 1n 2n)" }
+# (held levels: corners beyond the transient; a PULSE corner is a breakpoint even when constant)
+foreach p $ins { puts $g "V$p $p 0 PULSE(0 0 0 1 1 1 4)" }
 set t0 0.2e-9
 set t1 [expr {$t0 + $half}]; set t2 [expr {$t0 + 2 * $half}]
 # a source held at a level
-proc level {p v} { return "alter @V$p\[pulse\] = \[ $v $v 0 1p 1p 1n 2n \]\n" }
+proc level {p v} { return "alter @V$p\[pulse\] = \[ $v $v 0 1 1 1 4 \]\n" }
 set ctl "set num_threads=1\n"
 set k 0
 foreach run $runs {
