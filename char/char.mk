@@ -15,9 +15,12 @@ $(R)/char/speed.res: $(foreach c,$(CHAR_SPEED_CELLS),$(B)/cells/$(c)/done) $(CHA
 	@tclsh char/speed.tcl tt $(B)/char_speed $(CHAR_SPEED_CELLS) > $@ 2> $(@:.res=.err) || \
 	  echo "FAIL char_speed tt: speed.tcl failed, see $(@:.res=.err)" >> $@
 
-# the Liberty is the same on every x86-64 CPU (char/bench.tcl pins glibc's baseline libm; these
-# three cells' tt groups moved with the FMA/AVX2 variant before): char/libm_check.sh, ~20 CPU s
-LIBM_CELLS := octim_sc18__buf_4 octim_sc18__clkinv_4 octim_sc18__nor2_1
+# the Liberty is the same on every x86-64 CPU (char/bench.tcl pins glibc's baseline libm):
+# char/libm_check.sh, ~70 CPU s. Its mutant needs a cell whose tt group moves with the native
+# variant: since every table point has breakpoints at its edges (issue 19) none of the 25 simple
+# cells does (buf_4, clkinv_4 and nor2_1 did before); mux2ci_1 does (one line), as do dff_1 and
+# the glitch-free muxes (measured on the characteriser of commit 985620f)
+LIBM_CELLS := octim_sc18__nor2_1 octim_sc18__mux2ci_1
 $(R)/char/libm.res: $(foreach c,$(LIBM_CELLS),$(B)/char/tt/$(c).lib) $(CHAR_SRC) char/libm_check.sh
 	@mkdir -p $(@D)
 	@./char/libm_check.sh $(B)/char_libm $(LIBM_CELLS) > $@

@@ -16,9 +16,9 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 
 - instances in the routed DEF: 1131, of which 67 logic (the rest tap and fill)
 - die: ( 0 0 ) ( 173000 173000 ) (DEF units, 1000 per um); cell area 4608.5 um2; core area 22431.5 um2; utilisation 0.234
-- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -3.238 ns, worst hold slack -0.862 ns, clock skew 0.000 ns
-- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -5.401 ns, worst hold slack -1.609 ns, clock skew 0.000 ns
-- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -2.195 ns, worst hold slack -0.495 ns, clock skew 0.000 ns
+- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -3.235 ns, worst hold slack -0.859 ns, clock skew 0.000 ns
+- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -5.403 ns, worst hold slack -1.604 ns, clock skew 0.000 ns
+- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -2.197 ns, worst hold slack -0.492 ns, clock skew 0.000 ns
 - skew tt per clock: clk0 0.000 ns over 4 sinks; clk1 0.000 ns over 4 sinks; clk2 0.000 ns over 4 sinks; clk3 0.000 ns over 4 sinks
 - skew ss per clock: clk0 0.000 ns over 4 sinks; clk1 0.000 ns over 4 sinks; clk2 0.000 ns over 4 sinks; clk3 0.000 ns over 4 sinks
 - skew ff per clock: clk0 0.000 ns over 4 sinks; clk1 0.000 ns over 4 sinks; clk2 0.000 ns over 4 sinks; clk3 0.000 ns over 4 sinks
@@ -26,13 +26,13 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 | check | result |
 |---|---|
 | cells | PASS block_cells clktree: every cell it must use (64) is in the routed DEF |
-| ff.sta | PASS block_sta clktree ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -2.195 ns, clock skew 0.000 ns |
+| ff.sta | PASS block_sta clktree ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -2.197 ns, clock skew 0.000 ns |
 | klayout_drc | PASS klayout_drc block/clktree |
 | lvs | PASS block_lvs clktree |
 | magic_drc | PASS magic_drc block/clktree |
 | route | PASS block_route clktree: 0 detailed-routing violations |
-| ss.sta | PASS block_sta clktree ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -5.401 ns, clock skew 0.000 ns |
-| tt.sta | PASS block_sta clktree tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -3.238 ns, clock skew 0.000 ns |
+| ss.sta | PASS block_sta clktree ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -5.403 ns, clock skew 0.000 ns |
+| tt.sta | PASS block_sta clktree tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -3.235 ns, clock skew 0.000 ns |
 
 | cell | instances |
 |---|---|
@@ -105,23 +105,23 @@ clkgrid: the A pins of its 256 sink inverters), the largest over the four clocks
 
 - instances in the routed DEF: 3017, of which 709 logic (the rest tap and fill)
 - die: ( 0 0 ) ( 234200 234200 ) (DEF units, 1000 per um); cell area 17915.9 um2; core area 44508.3 um2; utilisation 0.433
-- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -1.735 ns, worst hold slack 0.719 ns, clock skew 0.130 ns
-- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -3.566 ns, worst hold slack 0.803 ns, clock skew 0.290 ns
-- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.824 ns, worst hold slack 0.666 ns, clock skew 0.111 ns
-- skew tt per clock: clk0 0.130 ns over 256 sinks; clk1 0.130 ns over 256 sinks; clk2 0.130 ns over 256 sinks; clk3 0.130 ns over 256 sinks
+- timing tt (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -1.737 ns, worst hold slack 0.719 ns, clock skew 0.125 ns
+- timing ss (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -3.569 ns, worst hold slack 0.802 ns, clock skew 0.290 ns
+- timing ff (OpenSTA, SPEF from the routed wires, propagated clocks): worst setup slack -0.828 ns, worst hold slack 0.666 ns, clock skew 0.111 ns
+- skew tt per clock: clk0 0.125 ns over 256 sinks; clk1 0.125 ns over 256 sinks; clk2 0.125 ns over 256 sinks; clk3 0.125 ns over 256 sinks
 - skew ss per clock: clk0 0.290 ns over 256 sinks; clk1 0.290 ns over 256 sinks; clk2 0.290 ns over 256 sinks; clk3 0.290 ns over 256 sinks
 - skew ff per clock: clk0 0.111 ns over 256 sinks; clk1 0.111 ns over 256 sinks; clk2 0.111 ns over 256 sinks; clk3 0.111 ns over 256 sinks
 
 | check | result |
 |---|---|
 | cells | PASS block_cells clkgrid: every cell it must use (38) is in the routed DEF |
-| ff.sta | PASS block_sta clkgrid ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.824 ns, clock skew 0.111 ns |
+| ff.sta | PASS block_sta clkgrid ff: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -0.828 ns, clock skew 0.111 ns |
 | klayout_drc | PASS klayout_drc block/clkgrid |
 | lvs | PASS block_lvs clkgrid |
 | magic_drc | PASS magic_drc block/clkgrid |
 | route | PASS block_route clkgrid: 0 detailed-routing violations |
-| ss.sta | PASS block_sta clkgrid ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -3.566 ns, clock skew 0.290 ns |
-| tt.sta | PASS block_sta clkgrid tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -1.735 ns, clock skew 0.130 ns |
+| ss.sta | PASS block_sta clkgrid ss: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -3.569 ns, clock skew 0.290 ns |
+| tt.sta | PASS block_sta clkgrid tt: every driver annotated from the SPEF, no unconstrained endpoints, worst setup slack -1.737 ns, clock skew 0.125 ns |
 
 | cell | instances |
 |---|---|

@@ -11,31 +11,31 @@ pin cap = capacitance, rise_ and fall_capacitance of every input.
 
 | corner | cell | delay med | delay worst | transition med | transition worst | power med | power worst | pin cap med | pin cap worst |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | clkinv_1 | 14.2 | 70.1 | 3.8 | 37.9 | 1.7 | 56.7 | 4.2 | 10.5 |
-| tt | clkbuf_4 | 7.6 | 17.0 | 11.2 | 28.6 | 1.6 | 1931.3 | 9.4 | 16.2 |
-| tt | clkbuf_16 | 2.0 | 10.8 | 9.0 | 29.6 | 3.5 | 11.4 | 10.4 | 18.4 |
-| tt | buf_1 | 16.0 | 25.5 | 19.1 | 32.0 | 3.5 | 83.5 | 6.0 | 10.7 |
-| tt | mux2_1 | 9.7 | 29.9 | 15.8 | 32.8 | 2.8 | 889.0 | 17.1 | 24.8 |
-| tt | mux2i_1 | 10.2 | 32.7 | 16.9 | 50.3 | 13.7 | 21261.3 | 10.6 | 24.1 |
-| tt | mux4_1 | 15.0 | 37.7 | 34.7 | 74.3 | 6.0 | 4150.1 | 11.2 | 41.2 |
-| ss | clkinv_1 | 13.9 | 225.0 | 8.5 | 18.6 | 1.4 | 63.0 | 2.7 | 8.0 |
-| ss | clkbuf_4 | 7.0 | 24.2 | 4.4 | 11.7 | 1.2 | 8.0 | 7.1 | 12.8 |
-| ss | clkbuf_16 | 13.1 | 22.4 | 12.0 | 21.7 | 1.9 | 14.3 | 7.3 | 14.1 |
-| ss | buf_1 | 5.9 | 43.6 | 7.8 | 15.9 | 1.8 | 16.9 | 6.0 | 9.3 |
-| ss | mux2_1 | 10.1 | 29.0 | 11.7 | 23.6 | 3.0 | 92.9 | 20.1 | 26.3 |
-| ss | mux2i_1 | 13.2 | 60.9 | 7.6 | 39.3 | 13.8 | 5425.8 | 7.4 | 20.4 |
-| ss | mux4_1 | 8.0 | 31.0 | 14.7 | 41.5 | 5.7 | 54233.3 | 12.5 | 41.7 |
-| ff | clkinv_1 | 20.3 | 204.6 | 6.5 | 54.9 | 1.1 | 2262.5 | 5.6 | 11.9 |
-| ff | clkbuf_4 | 17.8 | 44.8 | 24.5 | 47.7 | 2.2 | 86.2 | 9.2 | 15.7 |
-| ff | clkbuf_16 | 6.4 | 68.8 | 12.3 | 47.0 | 2.8 | 12.5 | 10.6 | 18.3 |
-| ff | buf_1 | 31.6 | 915.2 | 27.7 | 48.8 | 5.5 | 6747.1 | 4.6 | 9.3 |
-| ff | mux2_1 | 29.5 | 823.0 | 29.8 | 60.8 | 5.4 | 671.0 | 13.9 | 21.3 |
-| ff | mux2i_1 | 30.4 | 6131.2 | 28.2 | 44.8 | 10.1 | 4596.4 | 12.2 | 25.7 |
-| ff | mux4_1 | 32.4 | 94.6 | 46.6 | 66.6 | 9.2 | 542.3 | 9.3 | 25.5 |
+| tt | clkinv_1 | 14.1 | 70.1 | 3.8 | 38.0 | 1.7 | 56.7 | 4.2 | 10.5 |
+| tt | clkbuf_4 | 7.5 | 16.5 | 11.3 | 28.7 | 1.7 | 1843.9 | 9.4 | 16.2 |
+| tt | clkbuf_16 | 2.0 | 10.8 | 9.0 | 29.7 | 3.6 | 11.4 | 10.3 | 18.3 |
+| tt | buf_1 | 16.0 | 25.5 | 19.2 | 32.3 | 3.5 | 83.5 | 6.0 | 10.6 |
+| tt | mux2_1 | 9.8 | 29.9 | 15.8 | 32.8 | 2.7 | 864.8 | 16.8 | 24.8 |
+| tt | mux2i_1 | 10.2 | 32.7 | 17.0 | 50.3 | 13.8 | 21132.3 | 10.5 | 24.1 |
+| tt | mux4_1 | 14.9 | 37.7 | 34.8 | 74.3 | 6.0 | 4199.0 | 11.1 | 41.1 |
+| ss | clkinv_1 | 13.9 | 225.0 | 8.5 | 18.6 | 1.4 | 63.0 | 2.6 | 7.9 |
+| ss | clkbuf_4 | 7.0 | 24.2 | 4.4 | 11.4 | 1.2 | 7.7 | 7.1 | 12.8 |
+| ss | clkbuf_16 | 13.1 | 22.4 | 12.0 | 21.6 | 1.9 | 14.3 | 7.3 | 14.1 |
+| ss | buf_1 | 5.9 | 43.6 | 7.9 | 15.9 | 1.9 | 16.9 | 6.0 | 9.3 |
+| ss | mux2_1 | 10.1 | 28.8 | 11.8 | 23.4 | 2.9 | 96.7 | 19.9 | 26.1 |
+| ss | mux2i_1 | 13.2 | 60.9 | 7.6 | 39.3 | 14.0 | 5425.8 | 7.3 | 20.4 |
+| ss | mux4_1 | 7.9 | 31.0 | 14.8 | 41.6 | 5.6 | 53011.1 | 12.2 | 41.1 |
+| ff | clkinv_1 | 20.3 | 204.7 | 6.5 | 55.2 | 1.1 | 2262.5 | 5.7 | 11.9 |
+| ff | clkbuf_4 | 17.7 | 44.4 | 24.5 | 47.7 | 2.2 | 86.2 | 9.2 | 15.7 |
+| ff | clkbuf_16 | 6.4 | 68.8 | 12.4 | 47.1 | 2.8 | 12.4 | 10.6 | 18.3 |
+| ff | buf_1 | 31.6 | 915.5 | 27.7 | 48.9 | 5.7 | 6747.1 | 4.6 | 9.3 |
+| ff | mux2_1 | 29.5 | 821.5 | 29.9 | 61.0 | 5.3 | 671.0 | 13.5 | 21.3 |
+| ff | mux2i_1 | 30.4 | 6130.3 | 28.2 | 44.9 | 10.0 | 4581.8 | 12.0 | 25.6 |
+| ff | mux4_1 | 32.3 | 94.1 | 46.6 | 66.6 | 8.7 | 543.0 | 9.1 | 25.3 |
 
 Summary (targets in checks/targets.tcl): delay/transition median, worst cell 46.6 % (<= 3),
-worst entry 6131.2 % (<= 8; sky130_fd_sc_hd__mux2i_1 ff: A1 negative cell_fall at 1.5 ns, 0.0070316 pF: ours 0.1319, kit 0.0021), pin capacitance worst
-41.7 % (<= 5), internal power median, worst cell 13.8 % (<= 10).
+worst entry 6130.3 % (<= 8; sky130_fd_sc_hd__mux2i_1 ff: A1 negative cell_fall at 1.5 ns, 0.0070316 pF: ours 0.1319, kit 0.0021), pin capacitance worst
+41.1 % (<= 5), internal power median, worst cell 14.0 % (<= 10).
 
 ## Where the difference comes from
 
@@ -63,16 +63,16 @@ output crosses 50 % when a linear input ramp reaches it):
 |---|---|---|---|---|---|---|---|
 | kit's Liberty | clkinv_1 | - | - | 3.78 | 5.69 | 0.66 | 0.895 |
 | kit netlist (transistors only) | clkinv_1 | 12.2 | 11.6 | 4.36 (+15 %) | 5.13 (-10 %) | 0.85 | 0.844 |
-| C-only extraction | clkinv_1 | 10.4 | 8.2 | 4.36 (+15 %) | 5.13 (-10 %) | 0.85 | 0.844 |
-| R+C extraction (the runs above) | clkinv_1 | 14.2 | 3.8 | 4.76 (+26 %) | 5.48 (-4 %) | 0.87 | 0.844 |
+| C-only extraction | clkinv_1 | 10.3 | 8.1 | 4.36 (+15 %) | 5.13 (-10 %) | 0.85 | 0.844 |
+| R+C extraction (the runs above) | clkinv_1 | 14.1 | 3.8 | 4.76 (+26 %) | 5.48 (-4 %) | 0.87 | 0.845 |
 | kit's Liberty | buf_1 | - | - | 7.85 | 4.17 | 1.88 | 0.825 |
-| kit netlist (transistors only) | buf_1 | 11.2 | 13.5 | 9.26 (+18 %) | 4.16 (-0 %) | 2.22 | 0.804 |
-| C-only extraction | buf_1 | 10.2 | 7.8 | 9.26 (+18 %) | 4.15 (-0 %) | 2.23 | 0.804 |
-| R+C extraction (the runs above) | buf_1 | 16.0 | 19.1 | 9.89 (+26 %) | 4.49 (+8 %) | 2.20 | 0.804 |
+| kit netlist (transistors only) | buf_1 | 11.3 | 13.6 | 9.26 (+18 %) | 4.16 (-0 %) | 2.23 | 0.804 |
+| C-only extraction | buf_1 | 10.1 | 7.7 | 9.26 (+18 %) | 4.14 (-1 %) | 2.23 | 0.804 |
+| R+C extraction (the runs above) | buf_1 | 16.0 | 19.2 | 9.89 (+26 %) | 4.47 (+7 %) | 2.21 | 0.804 |
 | kit's Liberty | clkbuf_4 | - | - | 2.01 | 1.35 | 1.49 | 0.837 |
-| kit netlist (transistors only) | clkbuf_4 | 12.9 | 15.1 | 1.84 (-8 %) | 1.29 (-5 %) | 1.43 | 0.810 |
+| kit netlist (transistors only) | clkbuf_4 | 12.9 | 15.1 | 1.84 (-8 %) | 1.28 (-5 %) | 1.43 | 0.810 |
 | C-only extraction | clkbuf_4 | 5.3 | 6.2 | 1.84 (-8 %) | 1.28 (-5 %) | 1.43 | 0.810 |
-| R+C extraction (the runs above) | clkbuf_4 | 7.6 | 11.2 | 2.19 (+9 %) | 1.41 (+5 %) | 1.55 | 0.810 |
+| R+C extraction (the runs above) | clkbuf_4 | 7.5 | 11.3 | 2.19 (+9 %) | 1.41 (+5 %) | 1.55 | 0.810 |
 
 1. The device models give the pull-up a different weight from the kit's Liberty, whatever the netlist. On the
    transistor-only netlist the rise/fall drive ratio is 28 % (clkinv_1) and 18 % (buf_1) above the kit's, and
@@ -122,11 +122,11 @@ to the rising edge at every corner. Hence the worst medians at ff:
 |---|---|---|---|
 | clkinv_1 | +26 / -4 | +9 / -15 | +44 / +0 |
 | clkbuf_4 | +9 / +5 | -7 / -4 | +32 / +5 |
-| clkbuf_16 | -12 / -9 | -23 / -13 | +3 / -11 |
-| buf_1 | +26 / +8 | +7 / -14 | +40 / +12 |
-| mux2_1 | +31 / +7 | +11 / -15 | +60 / +10 |
+| clkbuf_16 | -12 / -10 | -23 / -13 | +3 / -11 |
+| buf_1 | +26 / +7 | +7 / -14 | +40 / +11 |
+| mux2_1 | +31 / +7 | +11 / -15 | +60 / +11 |
 | mux2i_1 | +19 / +12 | +2 / -20 | +39 / +24 |
-| mux4_1 | +41 / +8 | +22 / -18 | +66 / +13 |
+| mux4_1 | +41 / +8 | +22 / -19 | +66 / +13 |
 
 Open in the unmet list: no bug of the comparison or of the characteriser was found; the residual is the
 reference's models and netlists (1-3), which this flow cannot reproduce with open_pdks' models and Magic.
@@ -138,63 +138,63 @@ Worst entry per cell, corner and kind:
 | tt | sky130_fd_sc_hd__clkinv_1 | delay | A negative cell_rise at 1.5 ns, 0.0005 pF: ours 0.2157, kit 0.1268 |
 | tt | sky130_fd_sc_hd__clkinv_1 | transition | A negative rise_transition at 0.01 ns, 0.0005 pF: ours 0.0144, kit 0.0104 |
 | tt | sky130_fd_sc_hd__clkinv_1 | power | A  fall_power at 1.5 ns, 0.0005 pF: ours -0.0019, kit -0.0012 |
-| tt | sky130_fd_sc_hd__clkbuf_4 | delay | A positive cell_fall at 0.01 ns, 0.0005 pF: ours 0.1200, kit 0.1025 |
+| tt | sky130_fd_sc_hd__clkbuf_4 | delay | A positive cell_fall at 0.01 ns, 0.0005 pF: ours 0.1194, kit 0.1025 |
 | tt | sky130_fd_sc_hd__clkbuf_4 | transition | A positive fall_transition at 0.01 ns, 0.0005 pF: ours 0.0264, kit 0.0205 |
 | tt | sky130_fd_sc_hd__clkbuf_4 | power | A  fall_power at 0.01 ns, 0.0160823 pF: ours 0.0009, kit 0.0000 |
-| tt | sky130_fd_sc_hd__clkbuf_16 | delay | A positive cell_rise at 0.122474 ns, 1.53169 pF: ours 1.0632, kit 1.1923 |
+| tt | sky130_fd_sc_hd__clkbuf_16 | delay | A positive cell_rise at 0.122474 ns, 1.53169 pF: ours 1.0633, kit 1.1923 |
 | tt | sky130_fd_sc_hd__clkbuf_16 | transition | A positive fall_transition at 0.0230506 ns, 0.0005 pF: ours 0.0301, kit 0.0232 |
 | tt | sky130_fd_sc_hd__clkbuf_16 | power | A  fall_power at 0.650743 ns, 0.0276739 pF: ours 0.0517, kit 0.0464 |
-| tt | sky130_fd_sc_hd__buf_1 | delay | A positive cell_rise at 0.01 ns, 0.130015 pF: ours 1.3415, kit 1.0685 |
+| tt | sky130_fd_sc_hd__buf_1 | delay | A positive cell_rise at 0.01 ns, 0.130015 pF: ours 1.3414, kit 1.0685 |
 | tt | sky130_fd_sc_hd__buf_1 | transition | A positive rise_transition at 0.01 ns, 0.0005 pF: ours 0.0264, kit 0.0200 |
 | tt | sky130_fd_sc_hd__buf_1 | power | A  fall_power at 1.5 ns, 0.00806272 pF: ours 0.0001, kit 0.0007 |
-| tt | sky130_fd_sc_hd__mux2_1 | delay | S positive cell_rise at 0.01 ns, 0.173045 pF: ours 1.4737, kit 1.1346 |
+| tt | sky130_fd_sc_hd__mux2_1 | delay | S positive cell_rise at 0.01 ns, 0.173045 pF: ours 1.4735, kit 1.1346 |
 | tt | sky130_fd_sc_hd__mux2_1 | transition | S negative rise_transition at 0.01 ns, 0.00930174 pF: ours 0.1260, kit 0.0948 |
 | tt | sky130_fd_sc_hd__mux2_1 | power | A1  fall_power at 0.01 ns, 0.00930174 pF: ours 0.0016, kit -0.0002 |
 | tt | sky130_fd_sc_hd__mux2i_1 | delay | S positive cell_fall at 1.5 ns, 0.0005 pF: ours 0.4726, kit 0.3562 |
 | tt | sky130_fd_sc_hd__mux2i_1 | transition | A0 negative fall_transition at 0.650743 ns, 0.0005 pF: ours 0.1476, kit 0.0982 |
 | tt | sky130_fd_sc_hd__mux2i_1 | power | A1  fall_power at 0.282311 ns, 0.00113573 pF: ours -0.0033, kit 0.0000 |
 | tt | sky130_fd_sc_hd__mux4_1 | delay | S1 positive cell_rise at 0.01 ns, 0.161143 pF: ours 1.5735, kit 1.1427 |
-| tt | sky130_fd_sc_hd__mux4_1 | transition | S0 positive fall_transition at 0.01 ns, 0.0005 pF: ours 0.1146, kit 0.0658 |
-| tt | sky130_fd_sc_hd__mux4_1 | power | S0  fall_power at 0.01 ns, 0.0235034 pF: ours 0.0066, kit -0.0002 |
+| tt | sky130_fd_sc_hd__mux4_1 | transition | S0 positive fall_transition at 0.01 ns, 0.0005 pF: ours 0.1147, kit 0.0658 |
+| tt | sky130_fd_sc_hd__mux4_1 | power | S0  fall_power at 0.01 ns, 0.0235034 pF: ours 0.0067, kit -0.0002 |
 | ss | sky130_fd_sc_hd__clkinv_1 | delay | A negative cell_rise at 5 ns, 0.0005 pF: ours 0.4514, kit 0.1389 |
 | ss | sky130_fd_sc_hd__clkinv_1 | transition | A negative rise_transition at 0.01 ns, 0.0005 pF: ours 0.0202, kit 0.0170 |
 | ss | sky130_fd_sc_hd__clkinv_1 | power | A  fall_power at 5 ns, 0.0005 pF: ours -0.0006, kit -0.0015 |
 | ss | sky130_fd_sc_hd__clkbuf_4 | delay | A positive cell_rise at 5 ns, 0.0005 pF: ours 0.9714, kit 1.2811 |
-| ss | sky130_fd_sc_hd__clkbuf_4 | transition | A positive fall_transition at 0.0281727 ns, 0.0005 pF: ours 0.0384, kit 0.0344 |
-| ss | sky130_fd_sc_hd__clkbuf_4 | power | A  fall_power at 0.0281727 ns, 0.0005 pF: ours 0.0193, kit 0.0179 |
-| ss | sky130_fd_sc_hd__clkbuf_16 | delay | A positive cell_rise at 0.0281727 ns, 3.45689 pF: ours 2.9098, kit 3.7488 |
+| ss | sky130_fd_sc_hd__clkbuf_4 | transition | A positive fall_transition at 0.0793701 ns, 0.0005 pF: ours 0.0383, kit 0.0343 |
+| ss | sky130_fd_sc_hd__clkbuf_4 | power | A  fall_power at 0.629961 ns, 0.0018082 pF: ours 0.0170, kit 0.0158 |
+| ss | sky130_fd_sc_hd__clkbuf_16 | delay | A positive cell_rise at 0.0281727 ns, 3.45689 pF: ours 2.9099, kit 3.7488 |
 | ss | sky130_fd_sc_hd__clkbuf_16 | transition | A positive fall_transition at 0.629961 ns, 0.0005 pF: ours 0.0524, kit 0.0431 |
 | ss | sky130_fd_sc_hd__clkbuf_16 | power | A  fall_power at 5 ns, 0.0415746 pF: ours 0.0265, kit 0.0232 |
-| ss | sky130_fd_sc_hd__buf_1 | delay | A positive cell_rise at 5 ns, 0.0005 pF: ours 0.4172, kit 0.7392 |
+| ss | sky130_fd_sc_hd__buf_1 | delay | A positive cell_rise at 5 ns, 0.0005 pF: ours 0.4171, kit 0.7392 |
 | ss | sky130_fd_sc_hd__buf_1 | transition | A positive fall_transition at 0.0281727 ns, 0.0959773 pF: ours 0.8973, kit 1.0667 |
 | ss | sky130_fd_sc_hd__buf_1 | power | A  fall_power at 5 ns, 0.011719 pF: ours -0.0037, kit -0.0044 |
-| ss | sky130_fd_sc_hd__mux2_1 | delay | S negative cell_fall at 5 ns, 0.0005 pF: ours 0.9071, kit 1.2768 |
-| ss | sky130_fd_sc_hd__mux2_1 | transition | A1 positive rise_transition at 5 ns, 0.00150274 pF: ours 0.1495, kit 0.1956 |
-| ss | sky130_fd_sc_hd__mux2_1 | power | S  fall_power at 0.629961 ns, 0.0135741 pF: ours 0.0041, kit 0.0021 |
-| ss | sky130_fd_sc_hd__mux2i_1 | delay | A0 negative cell_fall at 5 ns, 0.0005 pF: ours 0.2773, kit 0.7095 |
-| ss | sky130_fd_sc_hd__mux2i_1 | transition | A0 negative fall_transition at 1.77477 ns, 0.0005 pF: ours 0.3425, kit 0.2459 |
+| ss | sky130_fd_sc_hd__mux2_1 | delay | S negative cell_fall at 5 ns, 0.0005 pF: ours 0.9094, kit 1.2768 |
+| ss | sky130_fd_sc_hd__mux2_1 | transition | A1 positive rise_transition at 5 ns, 0.00150274 pF: ours 0.1497, kit 0.1956 |
+| ss | sky130_fd_sc_hd__mux2_1 | power | S  fall_power at 0.629961 ns, 0.0135741 pF: ours 0.0042, kit 0.0021 |
+| ss | sky130_fd_sc_hd__mux2i_1 | delay | A0 negative cell_fall at 5 ns, 0.0005 pF: ours 0.2776, kit 0.7095 |
+| ss | sky130_fd_sc_hd__mux2i_1 | transition | A0 negative fall_transition at 1.77477 ns, 0.0005 pF: ours 0.3427, kit 0.2459 |
 | ss | sky130_fd_sc_hd__mux2i_1 | power | A0  fall_power at 0.629961 ns, 0.0005 pF: ours -0.0019, kit 0.0000 |
-| ss | sky130_fd_sc_hd__mux4_1 | delay | S1 negative cell_fall at 5 ns, 0.0005 pF: ours 0.9812, kit 1.4211 |
-| ss | sky130_fd_sc_hd__mux4_1 | transition | S0 positive fall_transition at 5 ns, 0.0005 pF: ours 0.2124, kit 0.1502 |
-| ss | sky130_fd_sc_hd__mux4_1 | power | A3  fall_power at 0.629961 ns, 0.013333 pF: ours 0.0049, kit 0.0000 |
+| ss | sky130_fd_sc_hd__mux4_1 | delay | S1 negative cell_fall at 5 ns, 0.0005 pF: ours 0.9808, kit 1.4211 |
+| ss | sky130_fd_sc_hd__mux4_1 | transition | S0 positive fall_transition at 5 ns, 0.0005 pF: ours 0.2126, kit 0.1502 |
+| ss | sky130_fd_sc_hd__mux4_1 | power | A3  fall_power at 0.629961 ns, 0.013333 pF: ours 0.0048, kit 0.0000 |
 | ff | sky130_fd_sc_hd__clkinv_1 | delay | A negative cell_fall at 1.5 ns, 0.00143797 pF: ours -0.0093, kit 0.0089 |
 | ff | sky130_fd_sc_hd__clkinv_1 | transition | A negative rise_transition at 0.01 ns, 0.0005 pF: ours 0.0118, kit 0.0076 |
 | ff | sky130_fd_sc_hd__clkinv_1 | power | A  fall_power at 0.650743 ns, 0.0005 pF: ours -0.0023, kit -0.0001 |
-| ff | sky130_fd_sc_hd__clkbuf_4 | delay | A positive cell_fall at 0.01 ns, 0.0005 pF: ours 0.0991, kit 0.0684 |
+| ff | sky130_fd_sc_hd__clkbuf_4 | delay | A positive cell_fall at 0.01 ns, 0.0005 pF: ours 0.0989, kit 0.0684 |
 | ff | sky130_fd_sc_hd__clkbuf_4 | transition | A positive fall_transition at 0.0230506 ns, 0.0005 pF: ours 0.0227, kit 0.0154 |
 | ff | sky130_fd_sc_hd__clkbuf_4 | power | A  fall_power at 1.5 ns, 0.0183803 pF: ours 0.0004, kit 0.0029 |
 | ff | sky130_fd_sc_hd__clkbuf_16 | delay | A positive cell_rise at 1.5 ns, 0.0005 pF: ours 0.1464, kit 0.0867 |
 | ff | sky130_fd_sc_hd__clkbuf_16 | transition | A positive fall_transition at 0.01 ns, 0.0005 pF: ours 0.0260, kit 0.0177 |
-| ff | sky130_fd_sc_hd__clkbuf_16 | power | A  fall_power at 0.0230506 ns, 0.031255 pF: ours 0.0592, kit 0.0526 |
+| ff | sky130_fd_sc_hd__clkbuf_16 | power | A  fall_power at 0.282311 ns, 0.031255 pF: ours 0.0574, kit 0.0511 |
 | ff | sky130_fd_sc_hd__buf_1 | delay | A positive cell_rise at 1.5 ns, 0.00935082 pF: ours 0.1028, kit 0.0101 |
 | ff | sky130_fd_sc_hd__buf_1 | transition | A positive rise_transition at 0.01 ns, 0.0005 pF: ours 0.0209, kit 0.0140 |
 | ff | sky130_fd_sc_hd__buf_1 | power | A  fall_power at 0.650743 ns, 0.00935082 pF: ours -0.0026, kit -0.0000 |
-| ff | sky130_fd_sc_hd__mux2_1 | delay | A0 positive cell_rise at 1.5 ns, 0.0005 pF: ours 0.1074, kit 0.0116 |
-| ff | sky130_fd_sc_hd__mux2_1 | transition | A0 positive rise_transition at 0.01 ns, 0.0107406 pF: ours 0.1265, kit 0.0787 |
+| ff | sky130_fd_sc_hd__mux2_1 | delay | A0 positive cell_rise at 1.5 ns, 0.0005 pF: ours 0.1073, kit 0.0116 |
+| ff | sky130_fd_sc_hd__mux2_1 | transition | A0 positive rise_transition at 0.0230506 ns, 0.0107406 pF: ours 0.1268, kit 0.0788 |
 | ff | sky130_fd_sc_hd__mux2_1 | power | A0  fall_power at 1.5 ns, 0.0107406 pF: ours -0.0003, kit -0.0000 |
 | ff | sky130_fd_sc_hd__mux2i_1 | delay | A1 negative cell_fall at 1.5 ns, 0.0070316 pF: ours 0.1319, kit 0.0021 |
 | ff | sky130_fd_sc_hd__mux2i_1 | transition | S negative rise_transition at 0.01 ns, 0.0005 pF: ours 0.0694, kit 0.0479 |
 | ff | sky130_fd_sc_hd__mux2i_1 | power | A0  fall_power at 0.650743 ns, 0.00120688 pF: ours -0.0031, kit 0.0001 |
-| ff | sky130_fd_sc_hd__mux4_1 | delay | S1 positive cell_rise at 1.5 ns, 0.0005 pF: ours 0.1161, kit 0.0596 |
+| ff | sky130_fd_sc_hd__mux4_1 | delay | S1 positive cell_rise at 1.5 ns, 0.0005 pF: ours 0.1157, kit 0.0596 |
 | ff | sky130_fd_sc_hd__mux4_1 | transition | S0 positive rise_transition at 0.0230506 ns, 0.010194 pF: ours 0.1487, kit 0.0893 |
 | ff | sky130_fd_sc_hd__mux4_1 | power | A0  fall_power at 0.282311 ns, 0.010194 pF: ours 0.0086, kit 0.0013 |

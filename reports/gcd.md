@@ -15,17 +15,17 @@ repair_timing after global routing, no metrics reports (the design configs say w
 |---|---|---|---|
 | core area (um2) | 26497 | 6061 | 4.372 |
 | die area (um2) | 28607 | 6788 | 4.214 |
-| standard-cell area, no tap/fill (um2) | 14496 | 4239 | 3.419 |
-| cells, no tap/fill | 782 | 437 | 1.789 |
-| worst setup slack at 1.1 ns (ns) | -1.817 | -2.254 | 0.806 |
-| fmax = 1 / (1.1 ns - worst slack) (MHz) | 342.9 | 298.2 | 1.150 |
-| total power (mW) | 6.810 | 6.590 | 1.033 |
-| clock-network power (mW) | 0.836 | 0.937 | 0.892 |
-| sequential power (mW) | 1.570 | 1.790 | 0.877 |
+| standard-cell area, no tap/fill (um2) | 14788 | 4239 | 3.489 |
+| cells, no tap/fill | 795 | 437 | 1.819 |
+| worst setup slack at 1.1 ns (ns) | -1.715 | -2.254 | 0.761 |
+| fmax = 1 / (1.1 ns - worst slack) (MHz) | 355.2 | 298.2 | 1.191 |
+| total power (mW) | 7.000 | 6.590 | 1.062 |
+| clock-network power (mW) | 0.846 | 0.937 | 0.903 |
+| sequential power (mW) | 1.600 | 1.790 | 0.894 |
 | CTS buffers | 5 | 5 | 1.000 |
 | CTS buffer area (um2) | 98.5 | 68.8 | 1.432 |
-| clock skew over the flops (ns) | 0.0158 | 0.0107 | 1.477 |
-| clock insertion delay, latest (ns) | 0.366 | 0.293 | 1.247 |
+| clock skew over the flops (ns) | 0.0186 | 0.0107 | 1.738 |
+| clock insertion delay, latest (ns) | 0.375 | 0.293 | 1.278 |
 | clock sinks (flops) | 35 | 35 | 1.000 |
 | cores (NUM_CORES) | 1 | 1 | |
 
@@ -36,9 +36,9 @@ Run times of the run (ORFS wall and CPU, CPU per ORFS step, the CPU of the whole
 
 | corner | worst setup slack at 1.1 ns (ns) | fmax (MHz) | worst hold slack (ns) | clock skew (ns) |
 |---|---|---|---|---|
-| tt | -1.817 | 342.8 | 0.14 | 0.016 |
-| ss | -2.97 | 245.7 | 0.095 | 0.019 |
-| ff | -1.246 | 426.3 | 0.164 | 0.014 |
+| tt | -1.715 | 355.2 | 0.128 | 0.019 |
+| ss | -2.862 | 252.4 | 0.078 | 0.023 |
+| ff | -1.133 | 447.8 | 0.155 | 0.017 |
 
 ## Checks of this run (build/res/gcd)
 
@@ -47,9 +47,9 @@ Run times of the run (ORFS wall and CPU, CPU per ORFS step, the CPU of the whole
 - `PASS magic_drc gcd/octim`
 - `PASS klayout_drc gcd/octim`
 - `PASS block_lvs gcd/octim`
-- `PASS gcd_sta gcd/octim tt: every loaded driver annotated from the SPEF, nothing unconstrained, hold met (worst 0.140 ns), worst setup slack -1.817 ns at the 1.1 ns clock, skew 0.016 ns`
-- `PASS gcd_sta gcd/octim ss: every loaded driver annotated from the SPEF, nothing unconstrained, hold met (worst 0.095 ns), worst setup slack -2.970 ns at the 1.1 ns clock, skew 0.019 ns`
-- `PASS gcd_sta gcd/octim ff: every loaded driver annotated from the SPEF, nothing unconstrained, hold met (worst 0.164 ns), worst setup slack -1.246 ns at the 1.1 ns clock, skew 0.014 ns`
+- `PASS gcd_sta gcd/octim tt: every loaded driver annotated from the SPEF, nothing unconstrained, hold met (worst 0.128 ns), worst setup slack -1.715 ns at the 1.1 ns clock, skew 0.019 ns`
+- `PASS gcd_sta gcd/octim ss: every loaded driver annotated from the SPEF, nothing unconstrained, hold met (worst 0.078 ns), worst setup slack -2.862 ns at the 1.1 ns clock, skew 0.023 ns`
+- `PASS gcd_sta gcd/octim ff: every loaded driver annotated from the SPEF, nothing unconstrained, hold met (worst 0.155 ns), worst setup slack -1.133 ns at the 1.1 ns clock, skew 0.017 ns`
 - `PASS mutant_gcd_flow gcd/octim: 3 routing violations and 1 antenna net each caught`
 - `PASS mutant_gcd_lvs gcd/octim: two flops' D inputs swapped caught (FAIL block_lvs gcd: badnets 1)`
 - `PASS mutant_gcd_sta gcd/octim: a hold violation and an unannotated driver each caught`

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2ci_8.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.768 | S 4.86, A1 1.47, A0 1.47 | 397 | 487 | 80 | 67 | 132.4 | 5.1 |
-| ss_100C_1v60 | 8.996 | S 4.79, A1 1.43, A0 1.44 | 571 | 725 | 103 | 98 | 106.0 | 4.1 |
-| ff_n40C_1v95 | 0.455 | S 4.92, A1 1.50, A0 1.51 | 311 | 353 | 70 | 50 | 153.8 | 6.1 |
+| tt_025C_1v80 | 1.768 | S 4.85, A1 1.47, A0 1.47 | 396 | 486 | 80 | 67 | 132.5 | 5.2 |
+| ss_100C_1v60 | 8.996 | S 4.78, A1 1.43, A0 1.44 | 570 | 724 | 103 | 98 | 106.1 | 4.1 |
+| ff_n40C_1v95 | 0.455 | S 4.91, A1 1.50, A0 1.50 | 311 | 352 | 70 | 50 | 153.6 | 6.1 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2gdi_16.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.960 | S 3.66, A1 4.64, A0 5.37 | 462 | 695 | 66 | 53 | 266.3 | 3.2 |
-| ss_100C_1v60 | 18.350 | S 3.57, A1 4.62, A0 5.47 | 809 | 1142 | 84 | 73 | 214.7 | 1.1 |
-| ff_n40C_1v95 | 1.187 | S 3.75, A1 4.67, A0 5.36 | 330 | 477 | 56 | 42 | 308.8 | 7.6 |
+| tt_025C_1v80 | 3.960 | S 3.66, A1 4.65, A0 5.37 | 461 | 696 | 66 | 53 | 266.0 | 3.3 |
+| ss_100C_1v60 | 18.350 | S 3.57, A1 4.63, A0 5.46 | 813 | 1147 | 84 | 73 | 213.8 | 1.1 |
+| ff_n40C_1v95 | 1.187 | S 3.75, A1 4.65, A0 5.36 | 329 | 477 | 56 | 42 | 308.6 | 6.9 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

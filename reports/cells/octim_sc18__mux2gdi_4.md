@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2gdi_4.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.740 | S 3.67, A1 4.64, A0 5.37 | 393 | 717 | 92 | 120 | 60.0 | 1.9 |
-| ss_100C_1v60 | 3.413 | S 3.58, A1 4.61, A0 5.46 | 780 | 1253 | 170 | 191 | 50.0 | 1.6 |
-| ff_n40C_1v95 | 0.225 | S 3.75, A1 4.69, A0 5.36 | 249 | 462 | 63 | 83 | 68.8 | 3.7 |
+| tt_025C_1v80 | 0.740 | S 3.67, A1 4.64, A0 5.36 | 394 | 717 | 92 | 120 | 60.0 | 1.8 |
+| ss_100C_1v60 | 3.413 | S 3.57, A1 4.62, A0 5.46 | 785 | 1258 | 170 | 191 | 49.9 | 1.5 |
+| ff_n40C_1v95 | 0.225 | S 3.75, A1 4.65, A0 5.36 | 249 | 462 | 63 | 83 | 68.8 | 3.4 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

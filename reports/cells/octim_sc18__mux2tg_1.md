@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2tg_1.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.338 | S 3.50, A1 4.78, A0 4.83 | 220 | 272 | 67 | 62 | 26.2 | 18.3 |
-| ss_100C_1v60 | 2.052 | S 3.43, A1 4.86, A0 4.90 | 327 | 397 | 87 | 98 | 21.3 | 14.6 |
-| ff_n40C_1v95 | 0.069 | S 3.56, A1 4.70, A0 4.75 | 174 | 205 | 61 | 45 | 30.1 | 21.4 |
+| tt_025C_1v80 | 0.338 | S 3.49, A1 4.78, A0 4.83 | 220 | 272 | 67 | 62 | 26.2 | 18.3 |
+| ss_100C_1v60 | 2.052 | S 3.42, A1 4.85, A0 4.90 | 327 | 397 | 87 | 98 | 21.3 | 14.7 |
+| ff_n40C_1v95 | 0.069 | S 3.56, A1 4.70, A0 4.74 | 174 | 204 | 61 | 45 | 30.1 | 21.3 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

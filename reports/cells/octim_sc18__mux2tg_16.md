@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2tg_16.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.230 | S 4.43, A1 5.64, A0 5.58 | 428 | 462 | 105 | 97 | 251.5 | -14.5 |
-| ss_100C_1v60 | 15.033 | S 4.36, A1 5.71, A0 5.66 | 601 | 633 | 143 | 130 | 199.4 | -16.7 |
-| ff_n40C_1v95 | 0.962 | S 4.49, A1 5.56, A0 5.51 | 329 | 377 | 84 | 80 | 299.3 | 0.7 |
+| tt_025C_1v80 | 3.230 | S 4.42, A1 5.64, A0 5.58 | 428 | 461 | 105 | 97 | 251.4 | -14.7 |
+| ss_100C_1v60 | 15.033 | S 4.36, A1 5.71, A0 5.66 | 602 | 631 | 143 | 130 | 199.3 | -16.7 |
+| ff_n40C_1v95 | 0.962 | S 4.49, A1 5.56, A0 5.50 | 329 | 377 | 84 | 80 | 299.3 | 0.2 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux2tg_4.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.015 | S 4.43, A1 5.64, A0 5.58 | 268 | 273 | 61 | 49 | 66.1 | 10.3 |
-| ss_100C_1v60 | 4.895 | S 4.35, A1 5.71, A0 5.65 | 373 | 379 | 80 | 69 | 53.2 | 7.9 |
-| ff_n40C_1v95 | 0.288 | S 4.49, A1 5.56, A0 5.51 | 208 | 218 | 51 | 39 | 76.5 | 12.4 |
+| tt_025C_1v80 | 1.015 | S 4.42, A1 5.63, A0 5.58 | 268 | 273 | 61 | 49 | 66.1 | 10.3 |
+| ss_100C_1v60 | 4.895 | S 4.35, A1 5.70, A0 5.65 | 374 | 378 | 80 | 69 | 53.2 | 8.0 |
+| ff_n40C_1v95 | 0.288 | S 4.49, A1 5.56, A0 5.50 | 208 | 217 | 52 | 39 | 76.5 | 12.4 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.

@@ -7,8 +7,8 @@ Layout: `build/png/octim_sc18__mux4tg_4.png` (made by `make`, not committed)
 
 | corner | leakage nW | input capacitance fF | cell_rise ps | cell_fall ps | rise_tr ps | fall_tr ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.123 | S1 9.75, S0 10.01, A3 1.53, A2 1.48, A1 1.53, A0 1.48 | 583 | 868 | 78 | 66 | 98.7 | 51.5 |
-| ss_100C_1v60 | 6.036 | S1 9.53, S0 9.87, A3 1.50, A2 1.44, A1 1.49, A0 1.45 | 909 | 1309 | 103 | 97 | 78.9 | 40.6 |
-| ff_n40C_1v95 | 0.268 | S1 9.78, S0 10.11, A3 1.57, A2 1.51, A1 1.57, A0 1.52 | 432 | 622 | 67 | 51 | 110.6 | 61.4 |
+| tt_025C_1v80 | 1.123 | S1 9.61, S0 10.00, A3 1.53, A2 1.47, A1 1.53, A0 1.48 | 583 | 869 | 78 | 66 | 98.4 | 51.2 |
+| ss_100C_1v60 | 6.036 | S1 9.50, S0 9.91, A3 1.49, A2 1.44, A1 1.49, A0 1.44 | 903 | 1305 | 103 | 97 | 78.7 | 41.0 |
+| ff_n40C_1v95 | 0.268 | S1 9.67, S0 10.06, A3 1.56, A2 1.51, A1 1.56, A0 1.51 | 432 | 624 | 67 | 50 | 110.4 | 61.2 |
 
 Figures at 0.1 ns input slew and the rated load, worst arc; see lib/ for the full tables.
