@@ -339,28 +339,40 @@ against the bench it replaced (each item names its run):
 
 ## The 60-minute bound on 2 cores (issue 19): not met
 
-Figures in this section: run of 2026-12-17, commit 69cef4f, unless named otherwise.
+Figures in this section: run of 2026-12-17, commit be94e32, unless named otherwise.
 
-Stated plainly: `make check` from a clean clone does not end within 60 minutes on 2 cores. The
-last 2-core measurement (run of 2026-12-17, commit 9ffc931; reports/runtime.md) took 80.0 min, and
-this round added work the issues asked for (every sensitising state of an arc in the tables, the
-glitch-free muxes' NLDM tables, the settling tails of the energy windows, the Liberty-entry and
-point checks), about as much as it took out (the sequential characteriser's CPU cut by about 40 %,
-the blocks' from 2159 to 715 CPU s in the side-by-side run named above). What `.ci/run` does about
-it:
+Stated plainly: `make check` from a clean clone does not end within 60 minutes on 2 cores, and
+this round did not bring it there. `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of
+be94e32 (the shared folder beside it; another 2-core run and short benches on other cores of the
+8-core machine) took 83.0 min: 9771 CPU s in its recipes, two recipes running for all but 30 s of
+it, so the wall time is the CPU time over two. To end in 60 minutes the same checks would have to
+fit in about 7200 CPU s. What `.ci/run` does about it:
 
 - on a 2-core machine (nproc 2, e.g. `taskset -c 0,1 .ci/run`) a `make check` longer than 60
   minutes is a failure: `FAIL ci_time 2core: ...`, counted in the last line, and the exit status is
-  1, whatever the tests said; under 60 minutes it prints `PASS ci_time 2core`;
+  1, whatever the tests said (the run above ended `FAIL ci_time 2core: make check took 83.0 min
+  on 2 cores`); under 60 minutes it prints `PASS ci_time 2core`;
 - on any machine it prints the recipes' CPU seconds (build/times/log) over 2 cores, a lower bound of
   the 2-core time, and keeps it in build/measured/ci_2core_cpu: the target ci_2core_cpu (<= 60 min)
   puts it in the unmet list of every run.
 
-Where the time goes is in each run's build/runtime.md (CPU and wall time per stage). The bulk is
-ngspice: characterisation of 64 cells at three corners with 7 x 7 tables, now per worst state.
-Tried and measured on mux2tg_1 at tt against the committed settings, none kept: `method=gear`,
-trtol 14, fewer breakpoints per output edge (bp_div 1-2: 13-15 against 21 CPU s, but transitions
-2-7.7 % off the current tables, over the characteriser's 1 % limit).
+Where the time goes (that run's build/runtime.md, CPU s): characterisation of the 64 cells at
+three corners 5838 (the four mux4tg drives 2440 of it, every sensitising state's tables; the
+glitch-free muxes 692; the flops, latches and clock gates 830), the characteriser on kit cells 502,
+view checks and re-simulations 442, the glitch-free sweeps 395, the blocks 359, gcd on two ORFS
+platforms 299, cell builds 297, comparison benches 246, the characteriser's accuracy checks 245,
+everything else about 1150.
+
+What this round cut (char/README.md "Speed" has the measurements): every table point now runs with
+breakpoints only where its output edges are expected; the first slew of every table used to run
+with a fine step over its whole window (25-52 % of a cell's time steps), and every input held at a
+level used to put a breakpoint at each nanosecond of the transient. Time steps of mux4tg_16 at tt:
+483 914 before (run of 2026-12-17, commit c169ced), 244 673 after both (run of 2026-12-17, commit
+985620f); the characteriser stays within 1 % of its 1 ps reference (char_speed). The 2-core run of
+the final tree is in reports/runtime.md. What is left would need the characterisation at about
+half its CPU and the rest cut by a fifth; the stepping changes tried beyond these failed the
+characteriser's accuracy check (char/README.md) and none of the checks was dropped or made
+cheaper by testing less.
 
 ## PCells (pcells/pcells.tcl, inside Magic)
 

@@ -83,6 +83,17 @@ points each). What changed, each kept only if the tables stay within the limits 
   steps, and the lead breakpoints resolve the internal nodes before the output edge: a mux2gdi_16
   fall delay read 1.1 % short of the 1 ps reference at the first slew without them, and every
   delay is within 0.6 % of it with them (run of 2026-12-17, commit 49a66f3).
+- issue 19, held inputs: an input held at a level was a PULSE between equal levels with a 2 ns
+  period, and ngspice puts a breakpoint (a step cut to a tenth, the integration order to one) at
+  every corner of a PULSE source, constant or not: one mux4tg_1 point took 436 time steps with
+  them, about 16 at each nanosecond corner, and 240 with the held levels' corners beyond the
+  transient; mux4tg_16 at tt 244 673 time steps in all (run of 2026-12-17, commit 985620f).
+  The same fix in checks/lib_entries/resim.tcl. Tried and not kept (char_speed failed): three or
+  two and a half breakpoints per transition instead of five (mux2tg_1 transition 1.07-1.17 % off
+  the reference), ngspice's truncation-error control alone (trtol 1 or 2, no breakpoints: 9-26 %),
+  narrower edge intervals (2.4-2.6 %); half the coarse steps between edges
+  passed but took about the same CPU (clkinv_1 1.28 against 1.34 s, energy 1.66 % off the
+  reference against 1.18 %).
 
 <!-- facts: char/speed.tcl char/char.tcl -->
 Accuracy, `speed.tcl` (in `make check` for clkinv_1 and mux2tg_1 at tt, `build/char_speed/speed.md`):

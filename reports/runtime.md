@@ -22,6 +22,7 @@ make_2core, edit_recheck in checks/targets.tcl) are measured by hand with
 | stop 16's CI (e003a1f, CI machine) | the same | CI's | 1188 s | 8800 s by stage | 1468 passed, 3 failed: the tt and ff Liberty regenerated there differed from ours beyond the 1 % equality (and the stale-result test, which the untouched ff file then broke) |
 | stop 17, libm pinned (474a11b) | the same + char_libm | 6 (`taskset -c 2-7`; a 2-core run and six ORFS trials on the other cores) | 40 min 20 s | - | **1472 passed, 0 failed**; its Liberty byte-identical to the committed one |
 | stop 17, order-independent R+C merge (9ffc931) | + rc_order (63 lines) | 2 (`measure.sh check`, nothing else running) | 80.0 min (4800 s) | 9456 CPU s by stage | **1535 passed, 0 failed**, exit 0; `git status` clean afterwards (its reports equal the ones committed from another build) and its Liberty byte-identical to lib/ |
+| stop 25, first-slew breakpoints (be94e32) | 64 cells, every sensitising state's tables, glitch-free NLDM tables | 2 (`CI=true taskset -c 0,1 bash .ci/run` on a clean clone; another 2-core run on cores 2-3) | 83.0 min (4978 s) | 9771 CPU s (char 5838) | 2044 passed, 2 failed (char_libm's mutant, fixed in 1539ef0; `FAIL ci_time 2core`) |
 
 ci_2core (stop 17): **80.0 min (4800 s)** on cores 0 and 1 of a quiet machine for 9ffc931 (`checks/timing/measure.sh
 check /work/m3`), over the 45-minute target and the 60-minute hard bound. The same tree used
