@@ -23,12 +23,12 @@ source [file join $here arcs.tcl]
 #     from the probe points); tol: output must be within tol x vdd of its rail at the end of each
 #     half window, else the point is re-run with a window 1.5 x longer; tstep_div: print step
 #     (and so max step) = window / tstep_div; options: ngspice .option line.
-#   edge_div: without a predicted output edge (first slew of a row, or a prediction missed),
-#     the step is at most the estimated output transition / edge_div everywhere;
-#   bp_div: with a prediction (from the two previous slews of the same load), only the
-#     interval where each output edge is expected gets breakpoints every transition / bp_div
-#     (ngspice restarts its step small at each), the rest runs at the coarse step; a point whose
-#     edge lands outside its interval is re-run with the global bound.
+#   edge_div: without a predicted output edge (a prediction missed), the step is at most the
+#     output transition / edge_div everywhere;
+#   bp_div: the interval where each output edge is expected (predict) gets breakpoints every
+#     transition of that edge / bp_div (ngspice restarts its step small at each), the rest runs at
+#     the coarse step; a point whose edge lands outside its interval is re-run with the global bound;
+#   lead_n: breakpoints between the end of the input ramp and each interval.
 set fast {settle 4.0 margin 30e-12 tol 0.002 tstep_div 100 edge_div 20 bp_div 5 options {reltol=1e-4} tail_tol 0.003 lead_n 10}
 # the reference: 1 ps step, default options, windows twice the fast estimate (and lengthened by
 # the same settle check). A 5 ps step was tried first: it is itself up to 5 % off on the 10-20 ps
