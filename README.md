@@ -339,40 +339,45 @@ against the bench it replaced (each item names its run):
 
 ## The 60-minute bound on 2 cores (issue 19): not met
 
-Figures in this section: run of 2026-12-17, commit be94e32, unless named otherwise.
+Figures in this section: run of 2026-12-17, commit 1539ef0, unless named otherwise.
 
-Stated plainly: `make check` from a clean clone does not end within 60 minutes on 2 cores, and
-this round did not bring it there. `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of
-be94e32 (the shared folder beside it; another 2-core run and short benches on other cores of the
-8-core machine) took 83.0 min: 9771 CPU s in its recipes, two recipes running for all but 30 s of
-it, so the wall time is the CPU time over two. To end in 60 minutes the same checks would have to
-fit in about 7200 CPU s. What `.ci/run` does about it:
+Stated plainly: `make check` from a clean clone does not end within 60 minutes on 2 cores. The
+last measurement, `CI=true taskset -c 2,3 bash .ci/run` on a clean clone of 1539ef0 (the shared
+folder beside it; another 2-core run on two other cores of the 8-core machine for its first 22 minutes),
+took 70.1 min: 8280 CPU s in its recipes, two recipes running for all but 17 s of it (the wall
+time is the CPU time over two), every test passed (2045 passed) and `.ci/run` ended `FAIL ci_time
+2core: make check took 70.1 min on 2 cores, over the 60-minute bound`, exit 1. The same
+measurement of be94e32, the round's first change, took 83.0 min (run of 2026-12-17, commit
+be94e32: 9771 CPU s); stop 17's of 9ffc931, with less work to do, 80.0 min (reports/runtime.md).
+To end in 60 minutes the same checks must fit in about 7200 CPU s. What `.ci/run` does about it:
 
 - on a 2-core machine (nproc 2, e.g. `taskset -c 0,1 .ci/run`) a `make check` longer than 60
   minutes is a failure: `FAIL ci_time 2core: ...`, counted in the last line, and the exit status is
-  1, whatever the tests said (the run above ended `FAIL ci_time 2core: make check took 83.0 min
-  on 2 cores`); under 60 minutes it prints `PASS ci_time 2core`;
+  1, whatever the tests said; under 60 minutes it prints `PASS ci_time 2core`;
 - on any machine it prints the recipes' CPU seconds (build/times/log) over 2 cores, a lower bound of
   the 2-core time, and keeps it in build/measured/ci_2core_cpu: the target ci_2core_cpu (<= 60 min)
   puts it in the unmet list of every run.
 
 Where the time goes (that run's build/runtime.md, CPU s): characterisation of the 64 cells at
-three corners 5838 (the four mux4tg drives 2440 of it, every sensitising state's tables; the
-glitch-free muxes 692; the flops, latches and clock gates 830), the characteriser on kit cells 502,
-view checks and re-simulations 442, the glitch-free sweeps 395, the blocks 359, gcd on two ORFS
-platforms 299, cell builds 297, comparison benches 246, the characteriser's accuracy checks 245,
-everything else about 1150.
+three corners 4241 (the four mux4tg drives 1747 of it, every sensitising state's tables; the
+glitch-free muxes 540; the flops, latches and clock gates 652), the characteriser on kit cells 488,
+the blocks 407, view checks and re-simulations 401, the glitch-free sweeps 373, gcd on two ORFS
+platforms 302, the characteriser's accuracy checks 296, comparison benches 272, functional
+simulations 230, cell builds 202, everything else about 1070.
 
 What this round cut (char/README.md "Speed" has the measurements): every table point now runs with
 breakpoints only where its output edges are expected; the first slew of every table used to run
 with a fine step over its whole window (25-52 % of a cell's time steps), and every input held at a
 level used to put a breakpoint at each nanosecond of the transient. Time steps of mux4tg_16 at tt:
 483 914 before (run of 2026-12-17, commit c169ced), 244 673 after both (run of 2026-12-17, commit
-985620f); the characteriser stays within 1 % of its 1 ps reference (char_speed). The 2-core run of
-the final tree is in reports/runtime.md. What is left would need the characterisation at about
-half its CPU and the rest cut by a fifth; the stepping changes tried beyond these failed the
-characteriser's accuracy check (char/README.md) and none of the checks was dropped or made
-cheaper by testing less.
+985620f); the characteriser stays within 1 % of its 1 ps reference (char_speed). Characterisation
+took 5838 CPU s in the be94e32 run and 4241 in this one; the machine's load moves such figures
+(the glitch-free muxes' characterisation, whose code did not change, took 692 and 540). None of
+the checks was dropped or made to test less. Left to reach the bound, about 1100 CPU s: the
+stepping changes tried beyond these failed the characteriser's accuracy check (char/README.md);
+not yet tried are a pass's repeated half (an edge whose state an earlier pass of the arc already
+ran: 36 of 498 halves), one probe per arc instead of per pass, and the breakpoint scheme in the
+sequential characteriser (fixed 10-20 ps steps) and the glitch-free table bench.
 
 ## PCells (pcells/pcells.tcl, inside Magic)
 

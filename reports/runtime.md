@@ -1,7 +1,7 @@
 ## Runtime
 
 Figures in this section: measured runs, each named in its row or paragraph by its stop and commit
-(the newest: the run of 2026-12-17, commit 9ffc931); this file is written by hand and `make check`
+(the newest: the run of 2026-12-17, commit 1539ef0); this file is written by hand and `make check`
 remakes none of it (a run's own times: build/runtime.md).
 
 Measured from clean clones with `.ci/run` (make -j`nproc` check). Time per stage of any run:
@@ -23,6 +23,7 @@ make_2core, edit_recheck in checks/targets.tcl) are measured by hand with
 | stop 17, libm pinned (474a11b) | the same + char_libm | 6 (`taskset -c 2-7`; a 2-core run and six ORFS trials on the other cores) | 40 min 20 s | - | **1472 passed, 0 failed**; its Liberty byte-identical to the committed one |
 | stop 17, order-independent R+C merge (9ffc931) | + rc_order (63 lines) | 2 (`measure.sh check`, nothing else running) | 80.0 min (4800 s) | 9456 CPU s by stage | **1535 passed, 0 failed**, exit 0; `git status` clean afterwards (its reports equal the ones committed from another build) and its Liberty byte-identical to lib/ |
 | stop 25, first-slew breakpoints (be94e32) | 64 cells, every sensitising state's tables, glitch-free NLDM tables | 2 (`CI=true taskset -c 0,1 bash .ci/run` on a clean clone; another 2-core run on cores 2-3) | 83.0 min (4978 s) | 9771 CPU s (char 5838) | 2044 passed, 2 failed (char_libm's mutant, fixed in 1539ef0; `FAIL ci_time 2core`) |
+| stop 25, held inputs off the breakpoints (1539ef0) | the same | 2 (`CI=true taskset -c 2,3 bash .ci/run` on a clean clone; the be94e32 run on cores 0-1 for its first 22 min) | **70.1 min** (4206 s) | 8280 CPU s (char 4241) | **2045 passed**, 1 failed (`FAIL ci_time 2core`); `git status` clean afterwards |
 
 ci_2core (stop 17): **80.0 min (4800 s)** on cores 0 and 1 of a quiet machine for 9ffc931 (`checks/timing/measure.sh
 check /work/m3`), over the 45-minute target and the 60-minute hard bound. The same tree used
