@@ -33,6 +33,9 @@ check /work/m3`), over the 45-minute target and the 60-minute hard bound. The sa
 in its build/runtime.md (this one: char 4712, blocks 1285, view checks 551, gcd 388, glitch-free
 checks 371). A 2-core run
 started beside other work (474a11b, stopped after 89 min and 10166 CPU s) is not counted.
+edit_recheck (stop 25): **3.9 min** (232 s) for 1539ef0 in its clone after the 70.1-minute run (nand2_1's
+layout script touched, `taskset -c 2,3 make -j2 check`: 2045 passed, 0 failed; the make_2core
+measurement below ran on cores 0 and 1 meanwhile), against the 3-minute target.
 edit_recheck (stop 17): **5.0 min** on cores 0 and 1 in the same tree after that run (`measure.sh
 edit /work/m3`: nand2_1's layout script touched, `make -j2 check`: 1535 passed, 0 failed), against
 the 3-minute target; stop 16 measured 7 min 50 s on the 55-cell tree.
