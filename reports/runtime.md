@@ -33,6 +33,10 @@ check /work/m3`), over the 45-minute target and the 60-minute hard bound. The sa
 in its build/runtime.md (this one: char 4712, blocks 1285, view checks 551, gcd 388, glitch-free
 checks 371). A 2-core run
 started beside other work (474a11b, stopped after 89 min and 10166 CPU s) is not counted.
+make_2core (stop 25): **38.5 min** for 1539ef0 (`checks/timing/measure.sh make /work/mk`: a clean clone,
+`make -j2` on cores 0 and 1, every view; 4531 CPU s in its recipes, the characterisation most of
+it; the edit_recheck measurement below ran on cores 2 and 3 for its first 4 minutes), against the
+15-minute target.
 edit_recheck (stop 25): **3.9 min** (232 s) for 1539ef0 in its clone after the 70.1-minute run (nand2_1's
 layout script touched, `taskset -c 2,3 make -j2 check`: 2045 passed, 0 failed; the make_2core
 measurement below ran on cores 0 and 1 meanwhile), against the 3-minute target.
