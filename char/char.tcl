@@ -239,7 +239,7 @@ proc window {pd s l} {
 # after the input ramp by which each half's VPWR and input charge are within 0.3 % (or 0.02 fC) of
 # their value at H; every point's half is then at least its ramp plus that time (internal nodes
 # settle independently of the output load). Returns the time (s) or "" if H was not long enough.
-proc tail {pin sense s l H trest} {
+proc tail {pin sense s l H} {
     global o vdd t0
     set ramp [expr {$s * 1e-9 / 0.6}]
     set gap [gap $H]
@@ -273,8 +273,6 @@ proc tail {pin sense s l H trest} {
     }
     return $need
 }
-# the faster output edge's estimated transition at load l (s): sets the time step
-proc trans {pd l} { return [expr {min([char_est [dict get $pd ta] $l], [char_est [dict get $pd tb] $l])}] }
 # The expected interval of each output edge at slew s and load l, so that only there the step is
 # fine (breakpoints, `point`). From what the arc has shown (seen: load -> slew -> {da db ta tb}):
 #  1. previous slews at this load: the delay extrapolated linearly in the input ramp (one previous
@@ -287,6 +285,8 @@ proc trans {pd l} { return [expr {min([char_est [dict get $pd ta] $l], [char_est
 # that set the breakpoint spacing, is re-run (run_point). Before, cases 2 and 3 ran with a fine step
 # over the whole window: 25-52 % of the characteriser's time steps (issue 19).
 # Returns {{transition-a transition-b} {region-a region-b}}: each edge's breakpoint spacing.
+# the interval c +- w of an expected edge, not before its half's start from
+proc interval {from c w} { return [list [expr {max($from, $c - $w)}] [expr {$c + $w}]] }
 proc predict {seen s l half pd} {
     global t0 ps
     set ramp [expr {$s * 1e-9 / 0.6}]
@@ -307,7 +307,7 @@ proc predict {seen s l half pd} {
             }
             set c [expr {$from + $ramp / 2 + $d1 + $inc}]
             set w [expr {0.5 * abs($inc) + 0.1 * ($ramp - $r1) + 1.5 * $tr}]
-            lappend regions [list [expr {max($from, $c - $w)}] [expr {$c + $w}]]
+            lappend regions [interval $from $c $w]
         }
         return [list [list $ta $tb] $regions]
     }
@@ -329,7 +329,7 @@ proc predict {seen s l half pd} {
             set trl [expr {$tr + max(0.0, [char_est [dict get $pd t$e] $l] - [char_est [dict get $pd t$e] $l1])}]
             set c [expr {$from + $ramp / 2 + $d1 + $inc}]
             set w [expr {0.5 * abs($inc) + 1.5 * $trl}]
-            lappend regions [list [expr {max($from, $c - $w)}] [expr {$c + $w}]]
+            lappend regions [interval $from $c $w]
         }
         # the smaller load's transitions: a spacing no coarser than this point's
         return [list [list $ta $tb] $regions]
@@ -341,7 +341,7 @@ proc predict {seen s l half pd} {
         lappend trs $tr
         set c [expr {$from + $ramp / 2 + $d}]
         set w [expr {0.5 * $dr + 0.2 * abs($d) + 1.5 * $tr}]
-        lappend regions [list [expr {max($from, $c - $w)}] [expr {$c + $w}]]
+        lappend regions [interval $from $c $w]
     }
     return [list $trs $regions]
 }
@@ -494,7 +494,7 @@ foreach a $arcs {
     # the internal settling time of this pass (tail above), from a point 4 x (then 8 x) its window
     set l1 [lindex [lsort -real -stride 2 -index 0 [dict get $pd da]] 0]
     foreach x {4 8} {
-        set tint [tail $pin $sense $ps $l1 [expr {$x * [window $pd $ps $l1]}] [trans $pd $l1]]
+        set tint [tail $pin $sense $ps $l1 [expr {$x * [window $pd $ps $l1]}]]
         if {$tint ne ""} break
     }
     # The edge's energy is what it draws within the corner's characterisation horizon (char_half,
